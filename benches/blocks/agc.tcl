@@ -1,0 +1,168 @@
+# AGC amplifier: gain law, stages, large signal and wiper glitch
+
+namespace eval agc {
+    variable codes 64
+    variable mid_code 32
+    variable compression_code 0
+    variable large_mvppd 560.0
+    variable small_mvppd 56.0
+    variable edge 20e-12
+}
+
+# Static code bits as deck placeholders
+proc agc::code_subs {code} {
+    set subs {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        dict set subs agc$bit [expr {($code >> $bit) & 1 ? [spice::get vdd] : 0}]
+    }
+    return $subs
+}
+
+# Code bits that step from one code to another at each given time
+proc agc::code_steps {codes times} {
+    variable edge
+    set vdd [spice::get vdd]
+    set subs {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set level [expr {([lindex $codes 0] >> $bit) & 1 ? $vdd : 0}]
+        set points [list 0 $level]
+        foreach code [lrange $codes 1 end] time $times {
+            set next [expr {($code >> $bit) & 1 ? $vdd : 0}]
+            lappend points $time $level [expr {$time + $edge}] $next
+            set level $next
+        }
+        dict set subs agc$bit "PWL([join $points { }])"
+    }
+    return $subs
+}
+
+# vga2 drives the real ctle and pdet inputs where they exist
+proc agc::loads {} {
+    set root [spice::get root]
+    set cwire [spice::get cwire]
+    set lines {}
+    if {[file exists [file join $root circuits ctle.sp]]} {
+        lappend lines "xctle v2p v2n eqp eqn ib3 vdd 0 ctle" \
+            "cw_eqp eqp 0 $cwire" "cw_eqn eqn 0 $cwire"
+    } else {
+        puts stderr "agc: no ctle netlist, vga2 loaded by 10 fF a side in its place"
+        lappend lines "cctlep v2p 0 10f" "cctlen v2n 0 10f"
+    }
+    if {[file exists [file join $root circuits pdet.sp]]} {
+        lappend lines "xdet v2p v2n vdet ib4 vdd 0 pdet" "cw_vdet vdet 0 $cwire"
+    } else {
+        puts stderr "agc: no pdet netlist, vga2 loaded by 10 fF a side in its place"
+        lappend lines "cdetp v2p 0 10f" "cdetn v2n 0 10f"
+    }
+    return [join $lines \n]
+}
+
+proc agc::ac_source {} {
+    return "vinp srcp vcm dc 0 ac 0.5\nvinn srcn vcm dc 0 ac 0.5 180"
+}
+
+# Sine at the pads, the source open-circuit amplitude twice the pads' own
+proc agc::sine_source {mvppd} {
+    set amplitude [expr {$mvppd * 1e-3 / 2.0}]
+    return "vinp srcp vcm dc 0 sin(0 $amplitude 1g)\nvinn srcn vcm dc 0 sin(0 -$amplitude 1g)"
+}
+
+proc agc::chain_subs {source code_subs} {
+    return [dict merge $code_subs [dict create source $source loads [agc::loads]]]
+}
+
+proc agc::gain_table {} {
+    variable codes
+    set body [spice::deck vga_chain.sp]\n[spice::deck vga_gain.sp]
+    set figures [spice::run vga_gain $body [agc::chain_subs [agc::ac_source] [agc::code_subs 0]]]
+    set table [file join [spice::get dir] vga_gain table.txt]
+    set out [open $table w]
+    set result {}
+    for {set code 0} {$code < $codes} {incr code} {
+        set gain [lindex [spice::need $figures gain_c$code] 0]
+        puts $out "$code $gain"
+        set name [format vga_gain_db_c%02d $code]
+        spice::report $name $gain
+        dict set result $name $gain
+    }
+    close $out
+
+    set law [spice::figures [spice::python -m sunward_rx.gainlaw $table]]
+    foreach name {vga_gain_range_db vga_linearity_db vga_max_step_db vga_mean_step_db
+                  vga_monotonic vga_min_gain_db vga_max_gain_db} {
+        set value [lindex [spice::need $law $name] 0]
+        spice::report $name $value
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc agc::stages {} {
+    variable mid_code
+    set body [spice::deck vga_chain.sp]\n[spice::deck vga_stage.sp]
+    set figures [spice::run vga_stage $body \
+        [agc::chain_subs [agc::ac_source] [agc::code_subs $mid_code]]]
+    lassign [spice::need $figures vga1_bw vga2_bw vga1_cm vga2_cm vga1_ma vga2_ma dac_ua bias_ua] \
+        bw1 bw2 cm1 cm2 ma1 ma2 dac bias
+    set result [dict create \
+        vga1_bw_ghz [expr {$bw1 / 1e9}] vga2_bw_ghz [expr {$bw2 / 1e9}] \
+        vga1_out_cm_v $cm1 vga_out_cm_v $cm2 \
+        vga1_ma $ma1 vga2_ma $ma2 agc_dac_ua $dac bias_cgm_ua $bias]
+    dict for {name value} $result {
+        spice::report $name $value
+    }
+    return $result
+}
+
+# Gain drop at the lowest code from 56 to 560 mVppd at the pads, 1 GHz
+proc agc::compression {} {
+    variable compression_code
+    variable large_mvppd
+    variable small_mvppd
+    set body [spice::deck vga_chain.sp]\n[spice::deck vga_compression.sp]
+    set gains {}
+    foreach {name mvppd} [list vga_small $small_mvppd vga_large $large_mvppd] {
+        set figures [spice::run $name $body \
+            [agc::chain_subs [agc::sine_source $mvppd] [agc::code_subs $compression_code]]]
+        lassign [spice::need $figures pad_pp out_pp] pad out
+        if {$pad <= 0 || $out <= 0} {
+            error "$name: no swing at the pads or the output"
+        }
+        lappend gains [expr {20 * log10($out / $pad)}]
+        if {$name eq "vga_large"} {
+            spice::report vga_large_pad_mvppd [expr {$pad * 1e3}]
+        }
+    }
+    set drop [expr {[lindex $gains 0] - [lindex $gains 1]}]
+    spice::report vga_compression_db $drop
+    return [dict create vga_compression_db $drop]
+}
+
+proc agc::vga {} {
+    set result [agc::gain_table]
+    set result [dict merge $result [agc::stages]]
+    return [dict merge $result [agc::compression]]
+}
+
+# Largest wiper excursion beyond its settled values, 31 to 32 at 1 ns and back at 3.5 ns
+proc agc::glitch {} {
+    set body [spice::deck vga_chain.sp]\n[spice::deck agc_glitch.sp]
+    set figures [spice::run agc_glitch $body \
+        [agc::chain_subs [agc::ac_source] [agc::code_steps {31 32 31} {1e-9 3.5e-9}]]]
+    set worst 0.0
+    foreach wiper {vc1 vc2} {
+        lassign [spice::need $figures ${wiper}_at31 ${wiper}_at32 ${wiper}_back] before after back
+        foreach {edge from to} [list up $before $after down $after $back] {
+            lassign [spice::need $figures ${wiper}_${edge}_max ${wiper}_${edge}_min] high low
+            set top [expr {max($from, $to)}]
+            set bottom [expr {min($from, $to)}]
+            set worst [expr {max($worst, $high - $top, $bottom - $low)}]
+        }
+    }
+    set worst [expr {$worst * 1e3}]
+    spice::report agc_glitch_mv $worst
+    return [dict create agc_glitch_mv $worst]
+}
+
+bench::register blocks 20 vga agc::vga
+bench::register blocks 21 agc_glitch agc::glitch

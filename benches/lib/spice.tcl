@@ -1,0 +1,138 @@
+# ngspice runner for the command benches
+
+namespace eval spice {
+    variable ctx {}
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+}
+
+# Read the corner from signoff's environment
+proc spice::context {} {
+    variable ctx
+    variable root
+    foreach {key var} {
+        header SIGNOFF_HEADER netlist SIGNOFF_NETLIST dir SIGNOFF_DIR corner SIGNOFF_CORNER
+        vdd SIGNOFF_VDD temp SIGNOFF_TEMP rscale SIGNOFF_RSCALE cscale SIGNOFF_CSCALE cwire SIGNOFF_CWIRE
+    } {
+        if {![info exists ::env($var)] || $::env($var) eq ""} {
+            error "$var is not set: run this bench through signoff"
+        }
+        dict set ctx $key $::env($var)
+    }
+    foreach key {header netlist} {
+        if {![file readable [dict get $ctx $key]]} {
+            error "cannot read [dict get $ctx $key]"
+        }
+    }
+    dict set ctx root $root
+    return $ctx
+}
+
+proc spice::get {key} {
+    variable ctx
+    return [dict get $ctx $key]
+}
+
+# Write a deck in its own folder and run it
+# The body may use {{name}} placeholders from subs; header, netlist, root and the
+# corner values are always available.
+proc spice::run {name body {subs {}} {minutes 30}} {
+    variable ctx
+    variable osdi
+    set dir [file join [dict get $ctx dir] $name]
+    file mkdir $dir
+    set map {}
+    dict for {key value} [dict merge $ctx $subs] {
+        lappend map "{{$key}}" $value
+    }
+    set deck [file join $dir deck.sp]
+    set out [open $deck w]
+    puts $out "* $name"
+    puts $out ".include \"[dict get $ctx header]\""
+    puts $out ".include \"[dict get $ctx netlist]\""
+    puts $out [string map $map $body]
+    puts $out ".end"
+    close $out
+    set init [open [file join $dir .spiceinit] w]
+    puts $init "set num_threads=1"
+    puts $init "osdi $osdi"
+    close $init
+    set log [file join $dir run.log]
+    puts stderr "spice: $name ([dict get $ctx corner])"
+    set status [catch {
+        exec sh -c "cd '$dir' && timeout [expr {$minutes * 60}] ngspice -b deck.sp > run.log 2>&1"
+    } message]
+    set text [spice::slurp $log]
+    if {$status} {
+        error "ngspice failed on $name: $message (see $log)"
+    }
+    spice::check_log $name $text $log
+    return [spice::figures $text]
+}
+
+proc spice::slurp {path} {
+    set in [open $path r]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# Fail on anything that voids a run
+proc spice::check_log {name text log} {
+    foreach pattern {
+        {\merror\M} {aborted} {timestep too small} {no simulations run}
+        {failed} {singular matrix} {unable to find definition}
+    } {
+        if {[regexp -nocase -line "^.*${pattern}.*$" $text line]} {
+            error "ngspice reported a fault in $name: [string trim $line] (see $log)"
+        }
+    }
+}
+
+# Collect "name = number" lines, the last value of each name
+proc spice::figures {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.\[\]]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value]
+            && [string is double -strict $value]} {
+            dict set result [string tolower $key] $value
+        }
+    }
+    return $result
+}
+
+# Fetch figures that a later step needs, failing where one is missing
+proc spice::need {figures args} {
+    set values {}
+    foreach key $args {
+        set key [string tolower $key]
+        if {![dict exists $figures $key]} {
+            error "figure $key was not measured"
+        }
+        lappend values [dict get $figures $key]
+    }
+    return $values
+}
+
+# Print a figure for signoff
+proc spice::report {name value} {
+    if {![string is double -strict $value]} {
+        error "figure $name is not a number: $value"
+    }
+    puts [format "%s = %.6g" $name $value]
+    flush stdout
+}
+
+# Read a deck body from benches/decks
+proc spice::deck {name} {
+    return [spice::slurp [file join [spice::get root] benches decks $name]]
+}
+
+# Run a module of the model package and return what it printed
+proc spice::python {args} {
+    set ::env(PYTHONPATH) [file join [spice::get root] model]
+    if {[catch {exec python3 {*}$args 2>@ stderr} output]} {
+        error "python3 $args failed: $output"
+    }
+    return $output
+}

@@ -1,0 +1,28 @@
+#!/usr/bin/env tclsh
+# sunward-rx command benches
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib spice.tcl]
+source [file join $here lib bench.tcl]
+foreach file [lsort [glob -nocomplain [file join $here blocks *.tcl]]] {
+    source $file
+}
+
+set mode [lindex $argv 0]
+if {$mode ni {blocks lane}} {
+    puts stderr "usage: rxbench.tcl blocks|lane"
+    exit 2
+}
+
+if {[catch {
+    spice::context
+    bench::run_steps blocks
+    if {$mode eq "lane"} {
+        bench::run_steps lane
+    }
+} message options]} {
+    puts stderr "rxbench $mode: $message"
+    puts stderr [dict get $options -errorinfo]
+    exit 1
+}
+exit 0

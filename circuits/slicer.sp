@@ -1,0 +1,50 @@
+* StrongARM slicer with SR latch
+.subckt slicer inp inn clk q qb vdd vss
+.param ja=9.18e-16 jp=27n jl=34n
+
+* StrongARM stage
+Nt t clk vss vss nmos_lvt l=20n nfin=48 asej={48*ja} adej={48*ja} psej={2*(48*jp+jl)} pdej={2*(48*jp+jl)} $ tail, sets the 24 ps decision
+Ni1 x1 inp t vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ 192 fins for the offset budget
+Ni2 x2 inn t vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ 192 fins for the offset budget
+Nl1 om op x1 vss nmos_lvt l=20n nfin=24 asej={24*ja} adej={24*ja} psej={2*(24*jp+jl)} pdej={2*(24*jp+jl)} $ latch gain ahead of the x-node load
+Nl2 op om x2 vss nmos_lvt l=20n nfin=24 asej={24*ja} adej={24*ja} psej={2*(24*jp+jl)} pdej={2*(24*jp+jl)} $ latch gain ahead of the x-node load
+Npl1 om op vdd vdd pmos_lvt l=20n nfin=12 asej={12*ja} adej={12*ja} psej={2*(12*jp+jl)} pdej={2*(12*jp+jl)} $ restores the full level
+Npl2 op om vdd vdd pmos_lvt l=20n nfin=12 asej={12*ja} adej={12*ja} psej={2*(12*jp+jl)} pdej={2*(12*jp+jl)} $ restores the full level
+Npr1 om clk vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={2*(8*jp+jl)} pdej={2*(8*jp+jl)} $ reset within the low half period
+Npr2 op clk vdd vdd pmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={2*(8*jp+jl)} pdej={2*(8*jp+jl)} $ reset within the low half period
+Npr3 x1 clk vdd vdd pmos_lvt l=20n nfin=12 asej={12*ja} adej={12*ja} psej={2*(12*jp+jl)} pdej={2*(12*jp+jl)} $ full x-node reset, else the last decision leaks in
+Npr4 x2 clk vdd vdd pmos_lvt l=20n nfin=12 asej={12*ja} adej={12*ja} psej={2*(12*jp+jl)} pdej={2*(12*jp+jl)} $ full x-node reset, else the last decision leaks in
+
+* set and reset buffers
+* The latch's input capacitance depends on the held state, which gave the
+* StrongARM a memory of over 2 mV. Inverters that reset with it hide that.
+Nis_n sn om vss vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={2*(4*jp+jl)} pdej={2*(4*jp+jl)} $ light load on om
+Nis_p sn om vdd vdd pmos_lvt l=20n nfin=6 asej={6*ja} adej={6*ja} psej={2*(6*jp+jl)} pdej={2*(6*jp+jl)} $ fast set edge into the latch
+Nir_n rn op vss vss nmos_lvt l=20n nfin=4 asej={4*ja} adej={4*ja} psej={2*(4*jp+jl)} pdej={2*(4*jp+jl)} $ light load on op
+Nir_p rn op vdd vdd pmos_lvt l=20n nfin=6 asej={6*ja} adej={6*ja} psej={2*(6*jp+jl)} pdej={2*(6*jp+jl)} $ fast reset edge into the latch
+Nisb_n snb sn vss vss nmos_lvt l=20n nfin=3 asej={3*ja} adej={3*ja} psej={2*(3*jp+jl)} pdej={2*(3*jp+jl)} $ drives one pull-up gate
+Nisb_p snb sn vdd vdd pmos_lvt l=20n nfin=3 asej={3*ja} adej={3*ja} psej={2*(3*jp+jl)} pdej={2*(3*jp+jl)} $ drives one pull-up gate
+Nirb_n rnb rn vss vss nmos_lvt l=20n nfin=3 asej={3*ja} adej={3*ja} psej={2*(3*jp+jl)} pdej={2*(3*jp+jl)} $ drives one pull-up gate
+Nirb_p rnb rn vdd vdd pmos_lvt l=20n nfin=3 asej={3*ja} adej={3*ja} psej={2*(3*jp+jl)} pdej={2*(3*jp+jl)} $ drives one pull-up gate
+
+* SR latch with driven pull-ups, holds the decision while the StrongARM resets
+Nq_up q snb vdd vdd pmos_lvt l=20n nfin=12 asej={12*ja} adej={12*ja} psej={2*(12*jp+jl)} pdej={2*(12*jp+jl)} $ raises q on a set, about 4 fF load
+Nq_dn q rn vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={2*(8*jp+jl)} pdej={2*(8*jp+jl)} $ lowers q on a reset
+Nqb_up qb rnb vdd vdd pmos_lvt l=20n nfin=12 asej={12*ja} adej={12*ja} psej={2*(12*jp+jl)} pdej={2*(12*jp+jl)} $ raises qb on a reset
+Nqb_dn qb sn vss vss nmos_lvt l=20n nfin=8 asej={8*ja} adej={8*ja} psej={2*(8*jp+jl)} pdej={2*(8*jp+jl)} $ lowers qb on a set
+Nkq_n q qb vss vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*(2*jp+jl)} pdej={2*(2*jp+jl)} $ keeper, weak against the drivers
+Nkq_p q qb vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*(2*jp+jl)} pdej={2*(2*jp+jl)} $ keeper, weak against the drivers
+Nkqb_n qb q vss vss nmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*(2*jp+jl)} pdej={2*(2*jp+jl)} $ keeper, weak against the drivers
+Nkqb_p qb q vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*(2*jp+jl)} pdej={2*(2*jp+jl)} $ keeper, weak against the drivers
+
+* wire loads
+Cw_t t vss {cwire}
+Cw_x1 x1 vss {cwire}
+Cw_x2 x2 vss {cwire}
+Cw_om om vss {cwire}
+Cw_op op vss {cwire}
+Cw_sn sn vss {cwire}
+Cw_rn rn vss {cwire}
+Cw_snb snb vss {cwire}
+Cw_rnb rnb vss {cwire}
+.ends slicer

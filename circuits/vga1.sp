@@ -1,0 +1,43 @@
+* first AGC amplifier stage
+.subckt vga1 inp inn outp outn vc ibias vdd vss
+.param aj=9.18e-16 pf=27n ps=34n
+
+* bias mirror
+Nbias ibias ibias vss vss nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={2*(4*pf+ps)} pdej={2*(4*pf+ps)} $ 20 uA reference at 5 uA a fin
+Ntailp srcp ibias vss vss nmos_lvt l=20n nfin=252 asej={252*aj} adej={252*aj} psej={2*(252*pf+ps)} pdej={2*(252*pf+ps)} $ 1.19 mA at 0.18 V drain, below the diode's
+Ntailn srcn ibias vss vss nmos_lvt l=20n nfin=252 asej={252*aj} adej={252*aj} psej={2*(252*pf+ps)} pdej={2*(252*pf+ps)} $ 1.19 mA at 0.18 V drain, below the diode's
+
+* input pair
+Ninp outn inp srcp vss nmos_lvt l=20n nfin=360 asej={360*aj} adej={360*aj} psej={2*(360*pf+ps)} pdej={2*(360*pf+ps)} $ 3.3 uA a fin for gm/Id near 14
+Ninn outp inn srcn vss nmos_lvt l=20n nfin=360 asej={360*aj} adej={360*aj} psej={2*(360*pf+ps)} pdej={2*(360*pf+ps)} $ 3.3 uA a fin for gm/Id near 14
+
+* triode degeneration
+Ndegen srcp vc srcn vss nmos_lvt l=20n nfin=150 asej={150*aj} adej={150*aj} psej={2*(150*pf+ps)} pdej={2*(150*pf+ps)} $ full gain near vc of 0.55 V
+
+* loads
+Rloadp vdd outp {258*rscale}
+Rloadn vdd outn {258*rscale}
+
+* common-mode feedback
+* The output common mode is servoed to the input common mode, so every stage of the
+* chain sits at the pads' vcm and the source node matches the agc_dac replica.
+Rsenip inp cmin {20k*rscale}
+Rsenin inn cmin {20k*rscale}
+Rsenop outp cmout {20k*rscale}
+Rsenon outn cmout {20k*rscale}
+Ncmtail cmsrc ibias vss vss nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={2*(4*pf+ps)} pdej={2*(4*pf+ps)} $ 20 uA, copy of the reference
+Ncmo cmdiode cmout cmsrc vss nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*(2*pf+ps)} pdej={2*(2*pf+ps)} $ small fin count keeps cmsrc low
+Ncmi cmgate cmin cmsrc vss nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*(2*pf+ps)} pdej={2*(2*pf+ps)} $ small fin count keeps cmsrc low
+Nloadcmd cmdiode cmdiode vdd vdd pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={2*(4*pf+ps)} pdej={2*(4*pf+ps)} $ 10 uA, unit of the injection mirror
+Nloadcmm cmgate cmdiode vdd vdd pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={2*(4*pf+ps)} pdej={2*(4*pf+ps)} $ mirror load, sets the loop gain
+Ninjp outp cmgate vdd vdd pmos_lvt l=20n nfin=168 asej={168*aj} adej={168*aj} psej={2*(168*pf+ps)} pdej={2*(168*pf+ps)} $ 0.42 mA at tt, wide for the gate range at ss
+Ninjn outn cmgate vdd vdd pmos_lvt l=20n nfin=168 asej={168*aj} adej={168*aj} psej={2*(168*pf+ps)} pdej={2*(168*pf+ps)} $ 0.42 mA at tt, wide for the gate range at ss
+
+Cw_srcp srcp vss {cwire}
+Cw_srcn srcn vss {cwire}
+Cw_cmin cmin vss {cwire}
+Cw_cmout cmout vss {cwire}
+Cw_cmsrc cmsrc vss {cwire}
+Cw_cmdiode cmdiode vss {cwire}
+Cw_cmgate cmgate vss {cwire}
+.ends vga1

@@ -1,0 +1,43 @@
+* second AGC amplifier stage
+.subckt vga2 inp inn outp outn vc ibias vdd vss
+.param aj=9.18e-16 pf=27n ps=34n
+
+* bias mirror
+Nbias ibias ibias vss vss nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={2*(4*pf+ps)} pdej={2*(4*pf+ps)} $ 20 uA reference at 5 uA a fin
+Ntailp srcp ibias vss vss nmos_lvt l=20n nfin=210 asej={210*aj} adej={210*aj} psej={2*(210*pf+ps)} pdej={2*(210*pf+ps)} $ 0.99 mA, five sixths of vga1
+Ntailn srcn ibias vss vss nmos_lvt l=20n nfin=210 asej={210*aj} adej={210*aj} psej={2*(210*pf+ps)} pdej={2*(210*pf+ps)} $ 0.99 mA, five sixths of vga1
+
+* input pair
+Ninp outn inp srcp vss nmos_lvt l=20n nfin=300 asej={300*aj} adej={300*aj} psej={2*(300*pf+ps)} pdej={2*(300*pf+ps)} $ density of vga1, so the same source node
+Ninn outp inn srcn vss nmos_lvt l=20n nfin=300 asej={300*aj} adej={300*aj} psej={2*(300*pf+ps)} pdej={2*(300*pf+ps)} $ density of vga1, so the same source node
+
+* triode degeneration
+Ndegen srcp vc srcn vss nmos_lvt l=20n nfin=125 asej={125*aj} adej={125*aj} psej={2*(125*pf+ps)} pdej={2*(125*pf+ps)} $ five sixths of vga1, same law in vc
+
+* loads
+Rloadp vdd outp {310*rscale}
+Rloadn vdd outn {310*rscale}
+
+* common-mode feedback
+* The output common mode is servoed to the input common mode, so every stage of the
+* chain sits at the pads' vcm and the source node matches the agc_dac replica.
+Rsenip inp cmin {20k*rscale}
+Rsenin inn cmin {20k*rscale}
+Rsenop outp cmout {20k*rscale}
+Rsenon outn cmout {20k*rscale}
+Ncmtail cmsrc ibias vss vss nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={2*(4*pf+ps)} pdej={2*(4*pf+ps)} $ 20 uA, copy of the reference
+Ncmo cmdiode cmout cmsrc vss nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*(2*pf+ps)} pdej={2*(2*pf+ps)} $ small fin count keeps cmsrc low
+Ncmi cmgate cmin cmsrc vss nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*(2*pf+ps)} pdej={2*(2*pf+ps)} $ small fin count keeps cmsrc low
+Nloadcmd cmdiode cmdiode vdd vdd pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={2*(4*pf+ps)} pdej={2*(4*pf+ps)} $ 10 uA, unit of the injection mirror
+Nloadcmm cmgate cmdiode vdd vdd pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={2*(4*pf+ps)} pdej={2*(4*pf+ps)} $ mirror load, sets the loop gain
+Ninjp outp cmgate vdd vdd pmos_lvt l=20n nfin=140 asej={140*aj} adej={140*aj} psej={2*(140*pf+ps)} pdej={2*(140*pf+ps)} $ 0.35 mA at tt, wide for the gate range at ss
+Ninjn outn cmgate vdd vdd pmos_lvt l=20n nfin=140 asej={140*aj} adej={140*aj} psej={2*(140*pf+ps)} pdej={2*(140*pf+ps)} $ 0.35 mA at tt, wide for the gate range at ss
+
+Cw_srcp srcp vss {cwire}
+Cw_srcn srcn vss {cwire}
+Cw_cmin cmin vss {cwire}
+Cw_cmout cmout vss {cwire}
+Cw_cmsrc cmsrc vss {cwire}
+Cw_cmdiode cmdiode vss {cwire}
+Cw_cmgate cmgate vss {cwire}
+.ends vga2

@@ -1,0 +1,1 @@
+"""sunward-rx lane model: channel, pulse responses, statistical eye and AGC loop."""

@@ -1,0 +1,14 @@
+# Regenerate the channel's SPICE ladder from the RLGC model
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set ::env(PYTHONPATH) [file join $root model]
+set target benches/sub/channel.sp
+puts "channel: fitting the ladder"
+if {[catch {exec python3 -m sunward_rx.ladder > $target.new 2>@ stderr}]} {
+    file delete -force $target.new
+    puts stderr "channel: the generator failed, $target is unchanged"
+    exit 1
+}
+file rename -force $target.new $target
+puts "channel: wrote $target"

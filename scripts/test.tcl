@@ -1,0 +1,22 @@
+# Unit tests, then the whole sign-off
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set ::env(PYTHONPATH) [file join $root model]
+
+puts "test: Tcl bench library"
+if {[catch {exec tclsh tests/spice.test >@ stdout 2>@ stderr}]} {
+    puts stderr "test: Tcl bench library failed"
+    exit 1
+}
+
+puts "test: pytest"
+if {[catch {exec python3 -m pytest -q tests >@ stdout 2>@ stderr}]} {
+    puts stderr "test: pytest failed"
+    exit 1
+}
+
+if {"--only-units" in $argv} {
+    exit 0
+}
+exit [catch {exec tclsh scripts/signoff.tcl >@ stdout 2>@ stderr}]

@@ -1,0 +1,67 @@
+# Tests of the bench library
+
+package require tcltest
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib spice.tcl]
+source [file join $here .. benches lib bench.tcl]
+
+test figures-1 {name = number lines, last value wins} -body {
+    spice::figures "gain_db = 3.5\nnoise\nGain_dB = -1.25e-1\nbw = 1.2e10\n"
+} -result {gain_db -1.25e-1 bw 1.2e10}
+
+test figures-2 {garbled values are not figures} -body {
+    spice::figures "gain = nan\nbw = 12 GHz\nx = \n= 4\n"
+} -result {}
+
+test need-1 {a missing figure fails} -body {
+    spice::need {a 1} a b
+} -returnCodes error -result {figure b was not measured}
+
+test need-2 {figures come back in the order asked} -body {
+    spice::need {a 1 b 2} b a
+} -result {2 1}
+
+test log-1 {a timestep failure voids the run} -body {
+    spice::check_log deck "doAnalyses: TRAN:  Timestep too small; time = 1e-9" run.log
+} -returnCodes error -match glob -result {ngspice reported a fault in deck*}
+
+test log-2 {a failed measure voids the run} -body {
+    spice::check_log deck "meas tran tdelay failed!" run.log
+} -returnCodes error -match glob -result {*failed*}
+
+test log-3 {a clean log passes} -body {
+    spice::check_log deck "Circuit: deck\ngain = 2\n" run.log
+} -result {}
+
+test report-1 {a figure must be a number} -body {
+    spice::report gain abc
+} -returnCodes error -result {figure gain is not a number: abc}
+
+test report-2 {figures print as name = number} -body {
+    spice::report gain_db -3.25
+} -output "gain_db = -3.25\n"
+
+test context-1 {benches run only under signoff} -setup {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+} -body {
+    spice::context
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -match glob -result {SIGNOFF_HEADER is not set*}
+
+test measured-1 {a later step reads an earlier step's figure} -setup {
+    bench::register blocks 1 first {dict create gain 2}
+    bench::run_steps blocks
+} -body {
+    bench::measured first gain
+} -result 2
+
+test measured-2 {a figure never measured fails} -body {
+    bench::measured first bw
+} -returnCodes error -result {step first did not measure bw}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
