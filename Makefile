@@ -2,18 +2,21 @@
 
 TCLSH ?= tclsh
 
-.PHONY: lane blocks test pytest signoff channel plots
+.PHONY: setup lane blocks test pytest signoff channel plots
 
-lane:
+setup:
+	$(TCLSH) scripts/setup.tcl
+
+lane: setup
 	$(TCLSH) scripts/sim.tcl lane tt
 
-blocks:
+blocks: setup
 	$(TCLSH) scripts/sim.tcl blocks tt
 
-test:
+test: setup
 	$(TCLSH) scripts/test.tcl
 
-pytest:
+pytest: setup
 	$(TCLSH) scripts/test.tcl --only-units
 
 signoff:

@@ -16,8 +16,11 @@ if {$mode ni {blocks lane}} {
 
 if {[catch {
     spice::context
-    bench::run_steps blocks
-    if {$mode eq "lane"} {
+    if {$mode eq "blocks"} {
+        bench::run_steps blocks
+    } else {
+        # the lane measures again only the blocks whose figures choose its codes
+        bench::run_steps blocks {channel vga summer slicer pdet}
         bench::run_steps lane
     }
 } message options]} {

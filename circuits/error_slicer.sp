@@ -10,11 +10,14 @@ Rrp refp grp {320*rscale}
 Rrn refn grn {320*rscale}
 
 * StrongARM stage
-Nt t clk vss vss nmos_lvt l=20n nfin=64 asej={64*ja} adej={64*ja} psej={2*(64*jp+jl)} pdej={2*(64*jp+jl)} $ tail, feeds both pairs
-Ni1 x1 inp t vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ 192 fins for the offset budget
-Ni2 x2 inn t vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ 192 fins for the offset budget
-Nr1 x1 grn t vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ level pair, matches the main pair for k near 1
-Nr2 x2 grp t vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ level pair, matches the main pair for k near 1
+* Each pair has its own tail, so a common-mode difference between the level
+* and the main inputs steers less current from one pair to the other.
+Ntm tm clk vss vss nmos_lvt l=20n nfin=40 asej={40*ja} adej={40*ja} psej={2*(40*jp+jl)} pdej={2*(40*jp+jl)} $ main pair's own tail
+Ntr tr clk vss vss nmos_lvt l=20n nfin=40 asej={40*ja} adej={40*ja} psej={2*(40*jp+jl)} pdej={2*(40*jp+jl)} $ level pair's own tail, equal for k near 1
+Ni1 x1 inp tm vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ 192 fins for the offset budget
+Ni2 x2 inn tm vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ 192 fins for the offset budget
+Nr1 x1 grn tr vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ level pair, matches the main pair for k near 1
+Nr2 x2 grp tr vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ level pair, matches the main pair for k near 1
 Nl1 om op x1 vss nmos_lvt l=20n nfin=24 asej={24*ja} adej={24*ja} psej={2*(24*jp+jl)} pdej={2*(24*jp+jl)} $ latch gain ahead of the x-node load
 Nl2 op om x2 vss nmos_lvt l=20n nfin=24 asej={24*ja} adej={24*ja} psej={2*(24*jp+jl)} pdej={2*(24*jp+jl)} $ latch gain ahead of the x-node load
 Npl1 om op vdd vdd pmos_lvt l=20n nfin=12 asej={12*ja} adej={12*ja} psej={2*(12*jp+jl)} pdej={2*(12*jp+jl)} $ restores the full level
@@ -49,7 +52,8 @@ Nkqb_p qb q vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*(2*jp+
 * wire loads
 Cw_grp grp vss {cwire}
 Cw_grn grn vss {cwire}
-Cw_t t vss {cwire}
+Cw_tm tm vss {cwire}
+Cw_tr tr vss {cwire}
 Cw_x1 x1 vss {cwire}
 Cw_x2 x2 vss {cwire}
 Cw_om om vss {cwire}

@@ -26,6 +26,7 @@ Nrest vdet weak vss vss nmos_lvt l=20n nfin=53 asej={53*aj} adej={53*aj} psej={2
 Rout vdet vss {26k*rscale}
 Cout vdet vss {385f*cscale}
 
+* wire load
 Cw_pweak pweak vss {cwire}
 Cw_weak weak vss {cwire}
 Cw_gp gp vss {cwire}

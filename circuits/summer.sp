@@ -42,6 +42,7 @@ Ntapan outn fbn tapsrca vss nmos_lvt l=20n nfin=16 asej={16*aj} adej={16*aj} pse
 Ntapbp outn fbp tapsrcb vss nmos_lvt l=20n nfin=16 asej={16*aj} adej={16*aj} psej={2*(16*pf+ps)} pdej={2*(16*pf+ps)} $ steers 0.3 mA fully on CMOS levels
 Ntapbn outp fbn tapsrcb vss nmos_lvt l=20n nfin=16 asej={16*aj} adej={16*aj} psej={2*(16*pf+ps)} pdej={2*(16*pf+ps)} $ steers 0.3 mA fully on CMOS levels
 
+* wire load
 Cw_loadtop loadtop vss {cwire}
 Cw_srcp srcp vss {cwire}
 Cw_srcn srcn vss {cwire}

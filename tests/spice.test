@@ -62,6 +62,17 @@ test measured-2 {a figure never measured fails} -body {
     bench::measured first bw
 } -returnCodes error -result {step first did not measure bw}
 
+test steps-1 {a stage runs only the steps named, in order} -setup {
+    set bench::steps {}
+    set ::order {}
+    bench::register blocks 20 late {lappend ::order late; dict create}
+    bench::register blocks 10 early {lappend ::order early; dict create}
+    bench::register blocks 15 skipped {lappend ::order skipped; dict create}
+} -body {
+    bench::run_steps blocks {late early}
+    set ::order
+} -result {early late}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -142,11 +142,19 @@ def test_staircase_threshold():
     assert value == pytest.approx(0.025)
 
 
+def test_staircase_single_flip_averages():
+    print("one flip near the threshold counts by zeros")
+    levels = [0.0, 0.01, 0.02, 0.03, 0.04, 0.05]
+    value = cm.staircase_threshold(stair_set([0, 0, 1, 0, 1, 1]), VDD, T, 50e-12, levels)
+    assert value == pytest.approx(0.025)
+
+
 def test_staircase_faults():
-    print("non-monotonic and out-of-range staircases fail")
-    levels = [0.0, 0.01, 0.02, 0.03, 0.04]
+    print("noisy and out-of-range staircases fail")
+    levels = [0.0, 0.01, 0.02, 0.03, 0.04, 0.05]
     with pytest.raises(cm.MeasureError):
-        cm.staircase_threshold(stair_set([0, 1, 0, 1, 1]), VDD, T, 50e-12, levels)
+        cm.staircase_threshold(stair_set([0, 1, 0, 1, 0, 1]), VDD, T, 50e-12, levels)
+    levels = levels[:5]
     with pytest.raises(cm.MeasureError):
         cm.staircase_threshold(stair_set([0, 0, 0, 0, 0]), VDD, T, 50e-12, levels)
 
@@ -211,10 +219,10 @@ def test_match_words_rejects_error():
 
 def test_flop_pass_and_fail():
     print("flop search pass test")
-    t = np.arange(0, 0.6e-9, STEP)
+    t = np.arange(0, 0.8e-9, STEP)
     clk = square(t, T, 100e-12, T / 2)
-    good = np.where(t > 100e-12 + T + 15e-12, VDD, 0.0)
-    late = np.where(t > 100e-12 + T + 40e-12, VDD, 0.0)
+    good = np.where(t > 100e-12 + 2 * T + 15e-12, VDD, 0.0)
+    late = np.where(t > 100e-12 + 2 * T + 40e-12, VDD, 0.0)
     signals = {"t": t, "clk": clk, "good": good, "late": late}
     cases = {"a": ("good", "rise", 1), "b": ("late", "rise", 1)}
     delays = {"a": 15e-12, "b": 15e-12}
@@ -245,3 +253,9 @@ def test_clock_command_prints_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "clkdiv_ok = 1" in out
     assert "clkbuf_skew_ps = 2" in out
+
+
+def test_divider_window_starts_between_edges():
+    print("window opening between a ck3g fall and its ck1g5 edge")
+    figures = cm.clock_figures(clock_set(), VDD, T, 0.61e-9, 3e-9)
+    assert figures["clkdiv_ok"] == 1

@@ -237,3 +237,84 @@ def test_cli_fails_on_missing_meta(tmp_path, capsys):
     meta = tmp_path / "meta.json"
     meta.write_text(json.dumps({"ui": UI}))
     assert measure.main(["lane", str(table), str(meta)]) == 1
+
+
+def square(time, period, rise_at, high_for):
+    phase = (time - rise_at) % period
+    return np.where(phase < high_for, 0.7, 0.0)
+
+
+def flop(time, clock_edges, source, delay):
+    """Output of a flop that takes `source` at each edge and shows it `delay` later."""
+    out = np.zeros_like(time)
+    for edge in clock_edges:
+        value = np.interp(edge, time, source)
+        out[time >= edge + delay] = value
+    return out
+
+
+def pairing_case(flip=False, level=0.05, retimer=25e-12, capture_at=40e-12):
+    """Clocks and flops whose error samples pair with known even bits."""
+    step = 1e-12
+    time = np.arange(0, 20e-9, step)
+    bits = measure.prbs7(260)
+    ck0 = square(time, 160e-12, 10e-12, 80e-12)
+    ck180 = square(time, 160e-12, 90e-12, 80e-12)
+    ck1g5 = square(time, 640e-12, capture_at, 320e-12)
+    # each bit's summer level holds for the UI centred on its sampling instant
+    index = np.clip(np.floor((time - 10e-12 + UI / 2) / UI).astype(int), 0, bits.size - 1)
+    level_of_bit = np.where(bits == 1, 0.1, -0.1)
+    level_of_bit[::3] *= 0.3
+    summer = level_of_bit[index]
+    decided = np.where(summer > level, 0.7, 0.0)
+    if flip:
+        decided = 0.7 - decided
+    edges = {name: measure.crossings(time, wave, 0.35)
+             for name, wave in (("ck0", ck0), ("ck180", ck180), ("ck1g5", ck1g5))}
+    ee = flop(time, edges["ck0"], decided, 30e-12)
+    eer = flop(time, edges["ck180"], ee, retimer)
+    err = flop(time, edges["ck1g5"], eer, 20e-12)
+    table = {"time": time, "v(ck0)": ck0, "v(ck180)": ck180, "v(ck1g5)": ck1g5,
+             "v(ee)": ee, "v(eer)": eer, "v(err)": err,
+             "v(sumep)": summer / 2, "v(sumen)": -summer / 2}
+    meta = {"vdd": 0.7, "ui": UI, "start": 0.0, "flight": 10e-12, "aperture": 0.0,
+            "first": 16, "count": 200, "error_level": level}
+    words = measure.crossings(time, ck1g5, 0.35, rising=False)
+    return table, meta, words
+
+
+def test_error_pairing_known_case():
+    table, meta, edges = pairing_case()
+    result = measure.error_pairing(table["time"], table, meta, edges, shift=-24)
+    assert result["err_mismatches"] == 0
+    assert result["err_checked"] > 20
+    # even bits only, so the position is even
+    assert result["err_bit_position"] % 2 == 0
+    moved = measure.error_pairing(table["time"], table, meta, edges, shift=-32)
+    assert moved["err_bit_position"] == result["err_bit_position"]
+    assert moved["err_lag_bytes"] == result["err_lag_bytes"] + 1
+
+
+def test_error_pairing_catches_inverted_err():
+    table, meta, edges = pairing_case(flip=True)
+    result = measure.error_pairing(table["time"], table, meta, edges, shift=-24)
+    assert result["err_mismatches"] == result["err_checked"]
+
+
+def test_error_pairing_follows_a_late_retimer():
+    # ck1g5 rises 100 ps after ck0, 10 ps after ck180; a 25 ps retimer has not
+    # yet moved, so the capture holds the bit from one clock period earlier
+    table, meta, words = pairing_case(capture_at=110e-12)
+    early = measure.error_pairing(table["time"], table, meta, words, shift=-24)
+    assert early["err_mismatches"] == 0
+    table, meta, words = pairing_case(capture_at=110e-12, retimer=5e-12)
+    late = measure.error_pairing(table["time"], table, meta, words, shift=-24)
+    assert late["err_mismatches"] == 0
+    assert (late["err_bit_position"] - early["err_bit_position"]) % 8 == 2
+
+
+def test_error_pairing_catches_wrong_level():
+    table, meta, edges = pairing_case(level=0.05)
+    meta["error_level"] = -0.05
+    result = measure.error_pairing(table["time"], table, meta, edges, shift=-24)
+    assert result["err_mismatches"] > 0

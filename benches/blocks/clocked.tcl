@@ -34,7 +34,6 @@ bench::register blocks 60 clock clocked::clock
 proc clocked::stair {common sign levels first} {
     variable period
     set points {}
-
     set index 0
     foreach level $levels {
         set value [expr {$common + $sign * $level / 2.0}]
@@ -51,12 +50,14 @@ proc clocked::stair {common sign levels first} {
     return [join $points " "]
 }
 
-# Thresholds of the error slicer at codes 0 and 31, narrowed in two passes
+# Thresholds of the error slicer at codes 0 and 31, narrowed in two passes,
+# with the main inputs at the summer's measured output common mode
 proc clocked::thresholds {} {
     variable period
     set count 12
-    set first 125e-12
-    set ranges [dict create 0 {-0.03 0.03} 31 {0.04 0.16}]
+    set first 285e-12
+    set common [bench::measured summer summer_out_cm_v]
+    set ranges [dict create 0 {-0.03 0.03} 31 {0.02 0.24}]
     for {set pass 1} {$pass <= 2} {incr pass} {
         set subs [dict create stop [expr {$first + ($count + 0.2) * $period}]]
         set specs {}
@@ -67,8 +68,8 @@ proc clocked::thresholds {} {
             for {set k 0} {$k < $count} {incr k} {
                 lappend levels [expr {$low + $k * $step}]
             }
-            dict set subs stair_p$code [clocked::stair 0.5 1 $levels $first]
-            dict set subs stair_n$code [clocked::stair 0.5 -1 $levels $first]
+            dict set subs stair_p$code [clocked::stair $common 1 $levels $first]
+            dict set subs stair_n$code [clocked::stair $common -1 $levels $first]
             lappend specs --level threshold_c$code=q$code,$low,$step,$count
         }
         set name clocked_threshold_$pass
@@ -79,7 +80,7 @@ proc clocked::thresholds {} {
             lassign $range low high
             set step [expr {($high - $low) / ($count - 1)}]
             set middle [lindex [spice::need $found threshold_c$code] 0]
-            dict set ranges $code [list [expr {$middle - $step / 2}] [expr {$middle + $step / 2}]]
+            dict set ranges $code [list [expr {$middle - 0.6 * $step}] [expr {$middle + 0.6 * $step}]]
         }
     }
     set result {}
@@ -99,11 +100,10 @@ proc clocked::level {} {
     return $levels
 }
 
-
 proc clocked::slicer {} {
     variable period
-    set subs [dict create half_a 0.010 half_b 0.001]
-    spice::run clocked_slicer [spice::deck clocked_slicer.sp] $subs
+    set subs [dict create half_a 0.010 half_b 0.001 common [bench::measured summer summer_out_cm_v]]
+    set supply [spice::run clocked_slicer [spice::deck clocked_slicer.sp] $subs]
     set dir [file join [spice::get dir] clocked_slicer]
     set figures [clocked::measure slicer [file join $dir slicer.txt] --vdd [spice::get vdd] \
         --period $period --start 0.4e-9]
@@ -111,6 +111,7 @@ proc clocked::slicer {} {
     foreach name {slicer_clk_q_ps slicer_sr_ps slicer_ok} {
         dict set result $name [lindex [spice::need $figures $name] 0]
     }
+    dict set result slicer_ma [lindex [spice::need $supply slicer_ma] 0]
 
     # level DAC and the error slicer's threshold against it
     set levels [clocked::level]
@@ -121,8 +122,8 @@ proc clocked::slicer {} {
         }
     }
     set thresholds [clocked::thresholds]
-    set zero [dict get $thresholds 0]
-    set top [dict get $thresholds 31]
+    set zero [expr {round([dict get $thresholds 0] * 1e6) * 1e-6}]
+    set top [expr {round([dict get $thresholds 31] * 1e6) * 1e-6}]
     set span [expr {([lindex $levels 31] - [lindex $levels 0]) * 1e-3}]
     if {$span <= 0} {
         error "level DAC span is not positive: $span V"
@@ -204,8 +205,8 @@ proc clocked::flop_search {block period} {
     set low -40e-12
     set high 50e-12
     set subs [dict create period $period high [expr {$period / 2 - 18.75e-12}] \
-        stop [expr {100e-12 + 3 * $period}]]
-    set edges [dict create rise [expr {122e-12 + $period}] fall [expr {122e-12 + 1.5 * $period}]]
+        stop [expr {100e-12 + 4 * $period}]]
+    set edges [dict create rise [expr {122e-12 + 2 * $period}] fall [expr {122e-12 + 2.5 * $period}]]
 
     # one run of all cases at the given offsets, with delays for the pass test
     set run 0

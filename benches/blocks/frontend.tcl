@@ -16,11 +16,12 @@ proc frontend::pad {} {
     return [dict create pad_cap_ff $cap pad_term_ohm $ohm]
 }
 
-# Measure the CTLE under both summers and keep its response
+# Measure the CTLE at vga2's output common mode under both summers
 proc frontend::ctle {} {
     set acfile [file join [spice::get dir] ctle ctle_ac.txt]
     file delete $acfile
-    set figures [spice::run ctle [spice::deck frontend_ctle.sp] [dict create acfile $acfile]]
+    set subs [dict create acfile $acfile incm [bench::measured vga vga_out_cm_v]]
+    set figures [spice::run ctle [spice::deck frontend_ctle.sp] $subs]
     lassign [spice::need $figures ctle_dc_gain_db ctle_nyquist_db ctle_out_cm_v ctle_ma] \
         dc nyquist cm current
     frontend::need_file $acfile
@@ -33,11 +34,11 @@ proc frontend::ctle {} {
     return $result
 }
 
-# Measure the even summer at the CTLE's output common mode
+# Measure the even summer behind the CTLE
 proc frontend::summer {} {
     set acfile [file join [spice::get dir] summer summer_ac.txt]
     file delete $acfile
-    set subs [dict create acfile $acfile incm [bench::measured ctle ctle_out_cm_v] \
+    set subs [dict create acfile $acfile vgacm [bench::measured vga vga_out_cm_v] \
         half [expr {[spice::get vdd] / 2.0}]]
     set figures [spice::run summer [spice::deck frontend_summer.sp] $subs]
     frontend::need_file $acfile
@@ -51,13 +52,33 @@ proc frontend::summer {} {
     set tap [spice::figures [spice::python -m sunward_rx.frontend_measure tap {*}$pairs]]
 
     set result [dict create ac_file $acfile]
-    foreach name {summer_gain summer_tau_ps summer_load_ohm summer_out_cm_v summer_ma
-                  summer_full_cm_v summer_full_ma summer_settle_ps} {
+    foreach name {summer_gain summer_tau_ps summer_load_ohm summer_in_cm_v summer_out_cm_v
+                  summer_ma summer_full_cm_v summer_full_ma summer_settle_ps} {
         dict set result $name [lindex [spice::need $figures $name] 0]
     }
     foreach name {summer_tap_mv_lsb summer_tap_max_mv summer_tap_spread_mv summer_tap_sign_ok} {
         dict set result $name [lindex [spice::need $tap $name] 0]
     }
+
+    # time the DFE loop with 20 mV at the odd slicer
+    set incm [dict get $result summer_in_cm_v]
+    set input [expr {0.02 / [dict get $result summer_gain]}]
+    set loop [spice::run summer_dfe [spice::deck frontend_dfe.sp] [dict create \
+        vgacm [bench::measured vga vga_out_cm_v] \
+        low [expr {$incm - $input / 2}] high [expr {$incm + $input / 2}] \
+        half [expr {[spice::get vdd] / 2.0}]]]
+    lassign [spice::need $loop dfe_loop_rise_ps dfe_loop_fall_ps dfe_step_a_mv dfe_step_b_mv \
+        dfe_step_c_mv dfe_input_mv] rise fall step_a step_b step_c input_mv
+    if {$step_a * $step_b >= 0} {
+        error "the odd decision did not toggle the even summer's tap"
+    }
+    if {abs($step_a - $step_c) > 1.0} {
+        error "the DFE loop had not settled from start-up ([format %.2f $step_a] and\
+            [format %.2f $step_c] mV)"
+    }
+    dict set result summer_loop_ps [expr {max($rise, $fall)}]
+    dict set result summer_loop_input_mv $input_mv
+
     dict for {name value} $result {
         if {$name ne "ac_file"} {
             spice::report $name $value

@@ -3,10 +3,13 @@
 namespace eval lane {
     variable ui 80e-12
     variable preamble 16
-    variable compared 254
     variable max_latency 120
     variable start 2e-9
-    variable launch 0.1
+    # launch in Vppd, bits compared, and the suffix of the run's figures
+    variable runs {
+        {0.1 254 ""}
+        {0.63 127 _630}
+    }
 }
 
 # Code sources, CMOS levels through 1 kohm
@@ -20,11 +23,17 @@ proc lane::code_lines {prefix bits value} {
     return [join $lines \n]
 }
 
-# AGC code, the chain's response at that code, and the clock's delay
+proc lane::codes {agc tap elev} {
+    return [join [list [lane::code_lines agc 6 $agc] [lane::code_lines tap 6 $tap] \
+        [lane::code_lines elev 5 $elev]] \n]
+}
+
+# AGC code for each launch, the chain's response at that code, and the clock's delay
 proc lane::chain {} {
-    variable launch
+    variable runs
     set dir [file join [spice::get dir] chain]
     file mkdir $dir
+    set result {}
 
     set table [file join $dir gain.txt]
     set out [open $table w]
@@ -33,49 +42,56 @@ proc lane::chain {} {
     }
     close $out
 
-    # pads' low-frequency level, which no code moves
-    set codes [lane::code_lines agc 6 0]\n[lane::code_lines tap 6 0]\n[lane::code_lines elev 5 0]
+    # pads' low-frequency level for a 1 V source, which no code moves
     set vref [bench::measured pdet pdet_vref_v]
     set probe [spice::run pads [spice::deck lane_chain_ac.sp] \
-        [dict create codes $codes vref $vref out pads]]
-    set pad_mvppd [expr {2e3 * $launch * [lindex [spice::need $probe pad_lf] 0]}]
-    spice::report lane_pad_lf_mvppd $pad_mvppd
-    set need [expr {20 * log10(200.0 / $pad_mvppd)}]
-    set agc [lindex [spice::need [spice::figures [spice::python -m sunward_rx.plan agc \
-        --gain-table $table --need-db $need]] agc_code] 0]
-    spice::report lane_agc_need_db $need
-    spice::report lane_agc_code $agc
+        [dict create codes [lane::codes 0 0 0] vref $vref out pads]]
+    set pad_lf [lindex [spice::need $probe pad_lf] 0]
 
-    set codes [lane::code_lines agc 6 $agc]\n[lane::code_lines tap 6 0]\n[lane::code_lines elev 5 0]
-    spice::run chain [spice::deck lane_chain_ac.sp] [dict create codes $codes vref $vref out chain]
-    set clock [spice::run clock [spice::deck lane_clock.sp] [dict create codes $codes]]
+    foreach run $runs {
+        lassign $run launch - suffix
+        set pad_mvppd [expr {2e3 * $launch * $pad_lf}]
+        set need [expr {20 * log10(200.0 / $pad_mvppd)}]
+        set agc [lindex [spice::need [spice::figures [spice::python -m sunward_rx.plan agc \
+            --gain-table $table --need-db $need]] agc_code] 0]
+        spice::report lane_pad_lf_mvppd$suffix $pad_mvppd
+        spice::report lane_agc_need_db$suffix $need
+        spice::report lane_agc_code$suffix $agc
+        spice::run chain$suffix [spice::deck lane_chain_ac.sp] \
+            [dict create codes [lane::codes $agc 0 0] vref $vref out chain$suffix]
+        dict set result agc_code$suffix $agc
+        dict set result ac_file$suffix [file join [spice::get dir] chain$suffix even.txt]
+    }
+
+    set clock [spice::run clock [spice::deck lane_clock.sp] [dict create codes [lane::codes 0 0 0]]]
     set delay [lindex [spice::need $clock clkbuf_delay] 0]
     spice::report lane_clkbuf_delay_ps $delay
-    return [dict create agc_code $agc ac_file [file join $dir even.txt] clkbuf_delay_ps $delay]
+    dict set result clkbuf_delay_ps $delay
+    return $result
 }
 
-proc lane::run {} {
+# One PRBS7 run of the transistor lane
+proc lane::prbs {launch compared suffix} {
     variable ui
     variable preamble
-    variable compared
     variable max_latency
     variable start
-    variable launch
-    set dir [file join [spice::get dir] lane]
+    set name lane$suffix
+    set dir [file join [spice::get dir] $name]
     file mkdir $dir
 
     # tap, level and sampling phase from the model's pulse
+    set level_lsb [bench::measured slicer level_dac_lsb_mv]
     set plan [spice::figures [spice::python -m sunward_rx.plan codes \
-        --chain-ac [bench::measured chain ac_file] --launch $launch \
-        --tap-lsb-mv [bench::measured summer summer_tap_mv_lsb] \
-        --level-lsb-mv [bench::measured slicer level_dac_lsb_mv] \
+        --chain-ac [bench::measured chain ac_file$suffix] --launch $launch \
+        --tap-lsb-mv [bench::measured summer summer_tap_mv_lsb] --level-lsb-mv $level_lsb \
         --clkbuf-delay [expr {[bench::measured chain clkbuf_delay_ps] * 1e-12}] \
         --start $start]]
-    lassign [spice::need $plan tap_code elev_code flight_ps clock_delay_ps h0_mv h1_mv] \
-        tap elev flight clock_delay h0 h1
-    set agc [bench::measured chain agc_code]
-    foreach name {tap_code elev_code flight_ps clock_delay_ps h0_mv h1_mv} {
-        spice::report lane_$name [dict get $plan $name]
+    lassign [spice::need $plan tap_code elev_code flight_ps clock_delay_ps] \
+        tap elev flight clock_delay
+    set agc [bench::measured chain agc_code$suffix]
+    foreach key {tap_code elev_code flight_ps clock_delay_ps h0_mv h1_mv hm1_mv} {
+        spice::report lane_$key$suffix [dict get $plan $key]
     }
 
     # transmitter and run description
@@ -84,24 +100,30 @@ proc lane::run {} {
     spice::python -m sunward_rx.measure tx --bits $bits --first $preamble --count $compared \
         --max-latency $max_latency --launch $launch --common 0.5 --start $start \
         --flight $flight_s --vdd [spice::get vdd] --dir $dir \
-        --error-level [expr {$elev * [bench::measured slicer level_dac_lsb_mv] * 1e-3}]
+        --error-level [expr {$elev * $level_lsb * 1e-3}]
     set stop [expr {$start + ($preamble + $compared + 8) * $ui + $flight_s + 60 * $ui}]
 
-    set codes [lane::code_lines agc 6 $agc]\n[lane::code_lines tap 6 $tap]\n[lane::code_lines elev 5 $elev]
     set subs [dict create vcm 0.5 vref [bench::measured pdet pdet_vref_v] \
-        clock_delay [format %.4gp $clock_delay] codes $codes \
-        stop [format %.6gn [expr {$stop * 1e9}]]]
-    spice::run lane [spice::deck lane_prbs.sp] $subs 60
+        clock_delay [format %.4gp $clock_delay] codes [lane::codes $agc $tap $elev] \
+        stop [format %.6gn [expr {$stop * 1e9}]] run $name]
+    spice::run $name [spice::deck lane_prbs.sp] $subs 60
 
     set figures [spice::figures [spice::python -m sunward_rx.measure lane \
         [file join $dir waves.txt] [file join $dir meta.json]]]
-    foreach name {bit_errors bits_compared launch_mvppd latency_ui eye_height_mv eye_width_ui
-                  eye_height_even_mv eye_height_odd_mv eye_width_even_ui eye_width_odd_ui
-                  energy_pj_per_bit err_bit_position err_lag_bytes err_checked err_mismatches} {
-        spice::report $name [lindex [spice::need $figures $name] 0]
+    set names {bit_errors bits_compared latency_ui eye_height_mv eye_width_ui
+               eye_height_even_mv eye_height_odd_mv eye_width_even_ui eye_width_odd_ui
+               energy_pj_per_bit err_bit_position err_lag_bytes err_checked err_mismatches}
+    foreach key $names {
+        spice::report $key$suffix [lindex [spice::need $figures $key] 0]
     }
+    spice::report [expr {$suffix eq "" ? "launch_mvppd" : "launch${suffix}_mvppd"}] \
+        [lindex [spice::need $figures launch_mvppd] 0]
     return $figures
 }
 
 bench::register lane 5 chain lane::chain
-bench::register lane 10 lane lane::run
+foreach run $lane::runs {
+    lassign $run launch compared suffix
+    bench::register lane [expr {10 + [lsearch $lane::runs $run]}] lane$suffix \
+        [list lane::prbs $launch $compared $suffix]
+}

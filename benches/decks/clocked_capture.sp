@@ -1,6 +1,10 @@
 * back end from the slicers to the second demux stage on synthetic PRBS7
 
-vsupply vdd 0 {vdd}
+* supplies ramp up from zero so the operating point has no latch states to solve
+vsupply vdd 0 pwl(0 0 100p {vdd})
+* The level DAC has no latch. It is powered from the start, because its
+* reservoirs would take tens of nanoseconds to charge after a ramp.
+vdac vdddac 0 {vdd}
 vckp ckp_src 0 pulse(0 {vdd} 100p 18.75p 18.75p 61.25p 160p)
 vckn ckn_src 0 pulse({vdd} 0 100p 18.75p 18.75p 61.25p 160p)
 rckp ckp_src ckp 50
@@ -25,7 +29,7 @@ xdiv ck0 ck180 ck3g ck3gb ck1g5 vdd 0 clkdiv
 * decisions and error sample
 xse sumep sumen ck0 de deb vdd 0 slicer
 xso sumop sumon ck180 do dob vdd 0 slicer
-xlevel code code code code code refp refn vdd 0 level_dac
+xlevel code code code code code refp refn vdddac 0 level_dac
 xserr sumep sumen refp refn ck0 ee eeb vdd 0 error_slicer
 
 * tap pair gates of the other phase's summer

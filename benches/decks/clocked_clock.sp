@@ -1,8 +1,9 @@
 * clock buffer and dividers with the lane's clock loads
 
-vsupply vdd 0 {vdd}
-vclk vddclk 0 {vdd}
-vdiv vdddiv 0 {vdd}
+* supplies ramp up from zero so the operating point has no latch states to solve
+vsupply vdd 0 pwl(0 0 100p {vdd})
+vclk vddclk 0 pwl(0 0 100p {vdd})
+vdiv vdddiv 0 pwl(0 0 100p {vdd})
 
 * bench clock, 15 ps edges through 50 ohm
 vckp ckp_src 0 pulse(0 {vdd} 100p 18.75p 18.75p 61.25p 160p)

@@ -1,6 +1,7 @@
 * setup and hold search on one flop type, one instance a case
 
-vsupply vdd 0 {vdd}
+* supplies ramp up from zero so the operating point has no latch states to solve
+vsupply vdd 0 pwl(0 0 100p {vdd})
 vckp ckp_src 0 pulse(0 {vdd} 100p 18.75p 18.75p {{high}} {{period}})
 vckn ckn_src 0 pulse({vdd} 0 100p 18.75p 18.75p {{high}} {{period}})
 rckp ckp_src ckp 50

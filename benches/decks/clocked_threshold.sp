@@ -1,6 +1,10 @@
 * error slicer thresholds at level codes 0 and 31, on a rising staircase
 
-vsupply vdd 0 {vdd}
+* supplies ramp up from zero so the operating point has no latch states to solve
+vsupply vdd 0 pwl(0 0 100p {vdd})
+* The level DAC has no latch. It is powered from the start, because its
+* reservoirs would take tens of nanoseconds to charge after a ramp.
+vdac vdddac 0 {vdd}
 vckp ckp_src 0 pulse(0 {vdd} 100p 18.75p 18.75p 61.25p 160p)
 vckn ckn_src 0 pulse({vdd} 0 100p 18.75p 18.75p 61.25p 160p)
 rckp ckp_src ckp 50
@@ -14,8 +18,8 @@ vlow low_src 0 0
 vhigh high_src 0 {vdd}
 rlow low_src low 1k
 rhigh high_src high 1k
-xlevel0 low low low low low refp0 refn0 vdd 0 level_dac
-xlevel31 high high high high high refp31 refn31 vdd 0 level_dac
+xlevel0 low low low low low refp0 refn0 vdddac 0 level_dac
+xlevel31 high high high high high refp31 refn31 vdddac 0 level_dac
 cw_refp0 refp0 0 {cwire}
 cw_refn0 refn0 0 {cwire}
 cw_refp31 refp31 0 {cwire}

@@ -12,8 +12,8 @@ rib6 ib6 0 10k
 rib7 ib7 0 10k
 
 * input at vga2's common mode, 1 V differential
-vinp inp 0 dc 0.5 ac 0.5
-vinn inn 0 dc 0.5 ac 0.5 180
+vinp inp 0 dc {{incm}} ac 0.5
+vinn inn 0 dc {{incm}} ac 0.5 180
 xctle inp inn eqp eqn ib0 vddctle 0 ctle
 
 * summers at tap code 0, decisions and clock held
@@ -36,11 +36,13 @@ cw_sumop sumop 0 {cwire}
 cw_sumon sumon 0 {cwire}
 
 .control
+* bias point
 op
 let ctle_out_cm_v = (v(eqp) + v(eqn)) / 2
 let ctle_ma = -1e3 * i(vctle)
 print ctle_out_cm_v ctle_ma
 
+* response, differential out over differential in
 ac dec 40 1meg 30g
 let ctle = v(eqp) - v(eqn)
 let ctle_db = db(ctle)
@@ -49,6 +51,7 @@ meas ac ctle_nyquist_db find ctle_db at=6.25e9
 meas ac ctle_max_db max ctle_db
 print ctle_dc_gain_db ctle_nyquist_db ctle_max_db
 
+* write the response for the model
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

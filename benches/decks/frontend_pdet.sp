@@ -5,7 +5,7 @@
 .include "{{txfile}}"
 
 vsupply vdd 0 {vdd}
-vdet200 vdd200 0 {vdd}
+vsupply200 vdd200 0 {vdd}
 vcm vcm 0 0.5
 xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdd 0 bias_cgm
 rib3 ib3 0 10k
@@ -50,14 +50,19 @@ cw_vdet200 vdet200 0 {cwire}
 cw_vdet400 vdet400 0 {cwire}
 
 .control
+* A 4 ps step moved the averages by under 0.5 mV against 1 ps at tt.
 tran 4p {{stop}}
+
+* average vdet over the last strobe period and the one before
 meas tran pdet_vdet_100_v avg v(vdet100) from={{last}} to={{stop}}
 meas tran pdet_vdet_200_v avg v(vdet200) from={{last}} to={{stop}}
 meas tran pdet_vdet_400_v avg v(vdet400) from={{last}} to={{stop}}
 meas tran pdet_before_100_v avg v(vdet100) from={{before}} to={{last}}
 meas tran pdet_before_200_v avg v(vdet200) from={{before}} to={{last}}
 meas tran pdet_before_400_v avg v(vdet400) from={{before}} to={{last}}
-meas tran pdet_supply_a avg i(vdet200) from={{before}} to={{stop}}
+
+* supply of the 200 mVppd detector
+meas tran pdet_supply_a avg i(vsupply200) from={{before}} to={{stop}}
 let pdet_ma = -1e3 * pdet_supply_a
 print pdet_vdet_100_v pdet_vdet_200_v pdet_vdet_400_v
 print pdet_before_100_v pdet_before_200_v pdet_before_400_v pdet_ma

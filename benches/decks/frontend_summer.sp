@@ -1,11 +1,10 @@
-* summer with the even phase's slicer and error slicer as load
+* summer driven by the CTLE, with the even phase's slicer and error slicer as load
 
 .include "{{root}}/benches/sub/bias_cgm.sp"
 
 vsupply vdd 0 {vdd}
 vsummer vddsum 0 {vdd}
 xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdd 0 bias_cgm
-rib1 ib1 0 10k
 rib2 ib2 0 10k
 rib3 ib3 0 10k
 rib4 ib4 0 10k
@@ -13,9 +12,10 @@ rib5 ib5 0 10k
 rib6 ib6 0 10k
 rib7 ib7 0 10k
 
-* input at the CTLE's common mode, 1 V differential
-vinp inp 0 dc {{incm}} ac 0.5
-vinn inn 0 dc {{incm}} ac 0.5 180
+* CTLE input at vga2's common mode, 1 V differential
+vinp inp 0 dc {{vgacm}} ac 0.5
+vinn inn 0 dc {{vgacm}} ac 0.5 180
+xctle inp inn eqp eqn ib1 vdd 0 ctle
 
 * decision with real edges, rising at 100 ps
 vfbp fbp_src 0 dc 0 pulse(0 {vdd} 100p 10p 10p 1n 2n)
@@ -37,7 +37,7 @@ rtap3 tap3_src tap3 1k
 rtap4 tap4_src tap4 1k
 rtap5 tap5_src tap5 1k
 
-xsum inp inn fbp fbn tap0 tap1 tap2 tap3 tap4 tap5 outp outn ib0 vddsum 0 summer
+xsum eqp eqn fbp fbn tap0 tap1 tap2 tap3 tap4 tap5 outp outn ib0 vddsum 0 summer
 
 * even load, clock held high so the input pairs conduct
 vclk clk 0 {vdd}
@@ -50,6 +50,8 @@ xerror outp outn refp refn clk errq errqb vdd 0 error_slicer
 ioutp 0 outp dc 0 ac 0
 ioutn 0 outn dc 0 ac 0
 
+cw_eqp eqp 0 {cwire}
+cw_eqn eqn 0 {cwire}
 cw_outp outp 0 {cwire}
 cw_outn outn 0 {cwire}
 cw_fbp fbp 0 {cwire}
@@ -60,17 +62,20 @@ cw_fbn fbn 0 {cwire}
 op
 let summer_out_cm_v = (v(outp) + v(outn)) / 2
 let summer_ma = -1e3 * i(vsummer)
-print summer_out_cm_v summer_ma
+let summer_in_cm_v = (v(eqp) + v(eqn)) / 2
+print summer_out_cm_v summer_ma summer_in_cm_v
 
-* gain and bandwidth
+* gain and bandwidth from the summer's own input
 ac dec 40 1meg 100g
-let summer = v(outp) - v(outn)
+let summer = (v(outp) - v(outn)) / (v(eqp) - v(eqn))
 let summer_mag = mag(summer)
 meas ac summer_gain find summer_mag at=1e6
 let summer_corner = summer_gain / sqrt(2)
 meas ac summer_f3db when summer_mag=summer_corner fall=1
 let summer_tau_ps = 1e12 / (2 * pi * summer_f3db)
 print summer_gain summer_tau_ps
+
+* write the response for the model
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -127,7 +132,7 @@ op
 let d31_s1_fb0 = v(outp) - v(outn)
 print d31_s1_fb0
 
-* tap step at code 31, sign 0: settling to 90%
+* time the tap step at code 31 and tap5 low to 90%
 alter @vtap5[dc] = 0
 tran 0.2p 400p
 let tap_diff = v(outp) - v(outn)

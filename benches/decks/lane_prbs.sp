@@ -3,7 +3,7 @@
 .include "{{root}}/circuits/rx_lane.sp"
 .include "{{root}}/benches/sub/bias_cgm.sp"
 .include "{{root}}/benches/sub/channel.sp"
-.include "{{dir}}/lane/tx.sp"
+.include "{{dir}}/{{run}}/tx.sp"
 
 * supply ramped from zero, the bias generator's current included
 * The run starts from zero with uic because the flip-flops and latches leave the
@@ -54,14 +54,14 @@ cdec agcdec 0 1f
 .control
 save v(txp) v(txn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(ck1g5) v(err) v(agcdec)
 + v(xlane.ck0) v(xlane.ck180) v(xlane.sumep) v(xlane.sumen) v(xlane.sumop) v(xlane.sumon)
-+ v(xlane.ee) i(vsupply)
++ v(xlane.ee) v(xlane.eer) i(vsupply)
 option klu
 tran 0.5p {{stop}} 0 4p uic
 linearize
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata {{dir}}/lane/waves.txt v(txp) v(txn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
+wrdata {{dir}}/{{run}}/waves.txt v(txp) v(txn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 + v(ck1g5) v(err) v(agcdec) v(xlane.ck0) v(xlane.ck180) v(xlane.sumep) v(xlane.sumen)
-+ v(xlane.sumop) v(xlane.sumon) v(xlane.ee) i(vsupply)
++ v(xlane.sumop) v(xlane.sumon) v(xlane.ee) v(xlane.eer) i(vsupply)
 .endc

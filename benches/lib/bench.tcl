@@ -11,11 +11,15 @@ proc bench::register {stage order name command} {
     lappend steps [list $stage $order $name $command]
 }
 
-proc bench::run_steps {stage} {
+# Run a stage's steps in order, or only those named
+proc bench::run_steps {stage {only {}}} {
     variable steps
     variable measured
     foreach step [lsort -integer -index 1 [lsearch -all -inline -index 0 $steps $stage]] {
         lassign $step - - name command
+        if {[llength $only] && $name ni $only} {
+            continue
+        }
         puts stderr "bench: $name"
         set figures [uplevel #0 $command]
         dict set measured $name $figures

@@ -67,10 +67,10 @@ def first_after(times, when, limit):
 def clock_figures(signals, vdd, period, start, stop):
     half = vdd / 2
     t = signals["t"]
-    edges = {}
+    edges, every = {}, {}
     for name in ("ck0", "ck180", "ck3g", "ck3gb", "ck1g5"):
-        edges[name] = (in_window(crossings(t, signals[name], half, 1), start, stop),
-                       in_window(crossings(t, signals[name], half, -1), start, stop))
+        every[name] = (crossings(t, signals[name], half, 1), crossings(t, signals[name], half, -1))
+        edges[name] = tuple(in_window(times, start, stop) for times in every[name])
     figures = {}
 
     # duty of both phases, the one farther from half reported
@@ -101,16 +101,21 @@ def clock_figures(signals, vdd, period, start, stop):
         raise MeasureError("ck180 rising edges do not pair with ck0 falling edges")
     figures["clkbuf_skew_ps"] = max(abs(value) for value in skews) * 1e12
 
-    figures["clkdiv_ok"] = 1 if divider_ok(edges, period) else 0
+    figures["clkdiv_ok"] = 1 if divider_ok(edges, every, period) else 0
     return figures
 
 
-def divider_ok(edges, period):
-    """Frequencies and phase order of ck3g, ck3gb and ck1g5 against ck0."""
+def divider_ok(edges, every, period):
+    """Frequencies and phase order of ck3g, ck3gb and ck1g5 against ck0.
+
+    The edges inside the window are checked, and the edges that they follow
+    are looked up in the whole record.
+    """
     lag = period / 2
-    ck0_rises = edges["ck0"][0]
+    ck0_rises = every["ck0"][0]
     g_rises, g_falls = edges["ck3g"]
-    gb_rises, gb_falls = edges["ck3gb"]
+    all_g_falls = every["ck3g"][1]
+    gb_rises, gb_falls = every["ck3gb"]
     q_rises, q_falls = edges["ck1g5"]
     if min(len(g_rises), len(g_falls), len(q_rises), len(q_falls)) < 2:
         return False
@@ -138,7 +143,7 @@ def divider_ok(edges, period):
 
     # every ck1g5 edge just after a ck3g falling edge
     for edge in np.concatenate([q_rises, q_falls]):
-        before = g_falls[g_falls < edge]
+        before = all_g_falls[all_g_falls < edge]
         if before.size == 0 or edge - before[-1] > lag:
             return False
     return True
@@ -211,10 +216,14 @@ def staircase_threshold(signals, vdd, period, start, levels):
                  for edge in clock[:len(levels)]]
     if decisions[0] or not decisions[-1]:
         raise MeasureError("the threshold lies outside the staircase")
-    first = decisions.index(True)
-    if not all(decisions[first:]):
+
+    # count the zeros, so that one flip near the threshold averages out
+    switches = sum(1 for before, after in zip(decisions, decisions[1:]) if before != after)
+    if switches > 3:
         raise MeasureError("decisions on the staircase are not monotonic")
-    return (levels[first - 1] + levels[first]) / 2
+    zeros = decisions.count(False)
+    step = levels[1] - levels[0]
+    return levels[0] + (zeros - 0.5) * step
 
 
 # captures in the back end
@@ -386,12 +395,15 @@ def clock_edges(signals, vdd):
 
 
 def flop_edges(signals, vdd, period):
-    """Capture edges of the search: second rising, second falling, third rising."""
+    """Capture edges of the search: the third rising edge, the falling edge
+    after it and the rising edge after that (the first two settle the supply)."""
     rises, falls = clock_edges(signals, vdd)
-    falls = falls[falls > rises[0]] if rises.size else falls
-    if rises.size < 3 or falls.size < 2:
+    if rises.size < 4:
         raise MeasureError("too few clock edges for the flop search")
-    return {"rise": rises[1], "fall": falls[1], "next": rises[2]}
+    after = falls[falls > rises[2]]
+    if after.size == 0 or after[0] > rises[3]:
+        raise MeasureError("no falling edge inside the search period")
+    return {"rise": rises[2], "fall": after[0], "next": rises[3]}
 
 
 def flop_result(signals, vdd, period, cases, delays=None):

@@ -210,26 +210,45 @@ def last_before(edges, instants):
     return edges[index]
 
 
+def clock_to_output(time, clock_edges, wave, vdd):
+    """Median delay from a clock edge to the change of a flop's output that it caused."""
+    changes = np.sort(np.concatenate([crossings(time, wave, vdd / 2, rising=True),
+                                      crossings(time, wave, vdd / 2, rising=False)]))
+    changes = changes[changes > clock_edges[0]]
+    if changes.size < 4:
+        raise MeasureError("too few output changes to time the flop")
+    return float(np.median(changes - last_before(clock_edges, changes)))
+
+
 def error_pairing(time, table, meta, word_edges, shift):
     """Trace each retimed error sample back to the even bit that the error slicer saw.
 
-    err is captured on a ck1g5 rising edge from the ck180 retimer, which took it
-    from the error slicer's decision on the ck0 edge before.  The pairing is the
-    byte position of that bit in d and the lag, in bytes, from the byte that
-    arrives with err to the byte that holds the bit.  A sample counts as a
-    mismatch when the summer's sample lies clear of the level (by `margin`) and
-    err says the other side.
+    err is captured on a ck1g5 rising edge from the ck180 retimer's output
+    eer, which took the error slicer's decision ee on a ck0 edge.  Each
+    capture takes the value that its source had settled to, so the source's
+    own clock-to-output delay, measured on the waveforms, decides which edge
+    a capture saw.  The pairing is the byte position of that bit in d and
+    the lag, in bytes, from the byte that arrives with err to the byte that
+    holds the bit.  A sample counts as a mismatch when the summer's sample
+    lies clear of the level (by `margin`) and err says the other side.
     """
     vdd = meta["vdd"]
     margin = meta.get("error_margin", 0.01)
     ck0 = crossings(time, table["v(ck0)"], vdd / 2)
     ck180 = crossings(time, table["v(ck180)"], vdd / 2)
     ck1g5 = crossings(time, table["v(ck1g5)"], vdd / 2)
-    keep = word_edges > ck1g5[0] + 1e-12
+    retimer = clock_to_output(time, ck180, table["v(eer)"], vdd)
+    slicer = clock_to_output(time, ck0, table["v(ee)"], vdd)
+
+    # samples early in the run, before the chain of edges exists, are not paired
+    keep = word_edges > ck1g5[0]
+    keep[keep] = last_before(ck1g5, word_edges[keep]) - retimer > ck180[0]
+    keep[keep] = last_before(ck180, last_before(ck1g5, word_edges[keep]) - retimer) \
+        - slicer > ck0[0]
     word_index = np.nonzero(keep)[0]
     capture = last_before(ck1g5, word_edges[keep])
-    retime = last_before(ck180, capture)
-    decision = last_before(ck0, retime) + meta["aperture"]
+    retime = last_before(ck180, capture - retimer)
+    decision = last_before(ck0, retime - slicer) + meta["aperture"]
     errors = sample(time, table["v(err)"], word_edges[keep]) > vdd / 2
     diff = table["v(sumep)"] - table["v(sumen)"]
     seen = sample(time, diff, decision) - meta["error_level"]

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan of the lane was reviewed before any circuit was drawn. Each finding
+below was worked by hand through a concrete case, and the plan was changed
+before the first cut of the blocks. The second table holds cases from a
+second reading of the plan, each checked by the shortest simulation that
+shows it. A run named in the last column is a bench of ``signoff run
+signoff/lane.toml``, or a step of one, at the corners given. "Not yet run"
+means that the part that would show it is not built.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - One wiper counted up and the other down the string. Both VGAs degenerate
+       with NMOS triode devices, so the two gains cancelled, the 64 codes spanned
+       about 2 dB, and on half the codes the integrator stepped the wrong way.
+     - Serious
+     - Both wipers rise with the code, ``vc2``'s taps lag ``vc1``'s, and unequal
+       segments straighten the cascade in dB.
+     - ``blocks`` step ``vga``: gain at all 64 codes and ``vga_monotonic``, at
+       tt, ss and ff.
+   * - R2
+     - At least 20 dB over 63 steps of at most 0.35 dB leaves a window of 20.0 to
+       22.05 dB at every corner. A constant-swing bias moved the range by 2 to
+       6 dB between ss and ff.
+     - Serious
+     - Constant-gm bias in the bench, the string hung from a replica of the VGA
+       source node plus one triode threshold with a fixed I·R span, 21 dB at tt.
+     - ``blocks`` step ``vga``: ``vga_gain_range_db``, ``vga_max_step_db`` and
+       ``vga_linearity_db`` at tt, ss and ff (rows ``vga_gain_range``,
+       ``agc_step``, ``vga_db_linearity``).
+   * - R3
+     - With the top of the range lower at ss, a 100 mVppd launch needed more gain
+       than the VGAs had, the code ran to 63 and training timed out. A fixed
+       ``vref`` moved the target with the detector's gain.
+     - Serious
+     - The window of -10 to +11 dB at tt, held over corners by R2's measures, and
+       ``vref`` set at each corner from the detector's own block bench.
+     - ``lane`` step ``chain`` prints the code needed and chosen at each corner
+       (``lane_agc_need_db``, ``lane_agc_code``). The model's AGC loop from 100
+       and 630 mVppd is not yet run.
+   * - R4
+     - The first offset budget gave 9.9 mV at tt and 10.5 to 11 mV at ss, where
+       the summer's gain fell with temperature.
+     - Serious
+     - Slicer input pairs of 192 fins a device, the summer's gain held at 2 by
+       the constant-gm bias, a budget of 8.9 mV at 3 sigma.
+     - Not yet run: the mismatch bench ``offset`` is not built.
+   * - R5
+     - The divided clocks follow ``ck0``, as do the even and error decisions, so
+       the first demux stage and the error sample captured inside the window in
+       which those decisions change.
+     - Serious
+     - A ``dff`` on ``ck180`` retimes the even and error decisions before the
+       demux and the ``ck1g5`` sample. The tap still takes the SR latch outputs.
+     - ``blocks`` step ``capture``: setup and hold margin of each capture at tt.
+       ``lane``: bit comparison at every corner.
+   * - R6
+     - A 300-bit run spent bits on its preamble and lost others to the channel
+       and demux latency, so only 180 to 223 of 254 bits reached ``d[7:0]``.
+     - Serious
+     - The run is the preamble, 254 bits, the measured latency and one byte.
+     - ``lane``: ``bits_compared`` and ``latency_ui``.
+   * - R7
+     - The DFE loop table counted 17 to 22 ps for the tap, but 90% settling alone
+       takes 2.3 time constants before the tap pair's own edge.
+     - Minor
+     - The loop table counts each step, 56 ps at tt and 70 ps at ss.
+     - ``blocks`` step ``summer`` prints the summer's time constant. A bench of
+       the closed loop delay is not yet run.
+   * - R8
+     - A self-synchronising PRBS7 checker sees no error in all zeros, so a dead
+       lane could pass training.
+     - Minor
+     - The checker also counts ones.
+     - Not yet run: the logic is not built. The lane bench's own comparison
+       refuses a stuck stream, since every alignment then gives the same count.
+   * - R9
+     - A limit cycle across codes 31 and 32 switched every bit of both switch
+       trees while data flowed.
+     - Minor
+     - One-hot switch trees with break-before-make.
+     - ``blocks`` step ``agc_glitch``: ``agc_glitch_mv`` for 31 to 32 and back.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The top of the launch range was never run on transistors. At 630 mVppd
+       each pad swings about 140 mV, and the gain and PRBS rows used small
+       signals and 100 mVppd only.
+     - Serious
+     - A second transistor PRBS7 run at 630 mVppd with its own codes, held to
+       zero errors at every corner (rows ``prbs_630`` and ``prbs_630_bits``).
+     - ``lane`` step ``lane_630``. ``blocks`` step ``vga``:
+       ``vga_compression_db`` at code 0 with 560 mVppd at the pads.
+   * - 2
+     - An error sample and the data bit it belongs to reach the logic at
+       different times, and the plan named neither the bit nor the lag.
+     - Serious
+     - The lane's port table gives the bit of ``d[7:0]`` and the lag in bytes,
+       and the lane run checks ``err`` against the summer's sample of that bit.
+     - ``lane``: ``err_bit_position``, ``err_lag_bytes`` and ``err_mismatches``.
+   * - 3
+     - The detector measures power, so a threshold set with a tone or a settled
+       level asks for 3.5 to 6.5 dB more gain than PRBS data at the same
+       low-frequency level.
+     - Serious
+     - ``vref`` is the detector's output for channel-shaped PRBS7 at 200 mVppd
+       low-frequency level, measured at each corner.
+     - ``blocks`` step ``pdet``: ``pdet_vref_v``. The check that ``agcdec``
+       changes state around the trained code on transistors is not yet run.
