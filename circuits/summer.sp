@@ -4,8 +4,8 @@
 
 * bias and main pair tails
 Nbias ibias ibias vss vss nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={2*(4*pf+ps)} pdej={2*(4*pf+ps)} $ 20 uA reference at 5 uA a fin
-Ntailp srcp ibias vss vss nmos_lvt l=20n nfin=112 asej={112*aj} adej={112*aj} psej={2*(112*pf+ps)} pdej={2*(112*pf+ps)} $ 0.55 mA a side
-Ntailn srcn ibias vss vss nmos_lvt l=20n nfin=112 asej={112*aj} adej={112*aj} psej={2*(112*pf+ps)} pdej={2*(112*pf+ps)} $ 0.55 mA a side
+Ntailp srcp ibias vss vss nmos_lvt l=20n nfin=112 asej={112*aj} adej={112*aj} psej={2*(112*pf+ps)} pdej={2*(112*pf+ps)} $ about 0.53 mA a side
+Ntailn srcn ibias vss vss nmos_lvt l=20n nfin=112 asej={112*aj} adej={112*aj} psej={2*(112*pf+ps)} pdej={2*(112*pf+ps)} $ about 0.53 mA a side
 
 * main pair
 Ninp outn inp srcp vss nmos_lvt l=20n nfin=256 asej={256*aj} adej={256*aj} psej={2*(256*pf+ps)} pdej={2*(256*pf+ps)} $ 256 fins hold the offset near 2.2 mV sigma
@@ -37,10 +37,10 @@ Nsigna tapsrca tapsignb tapsum vss nmos_lvt l=20n nfin=48 asej={48*aj} adej={48*
 Nsignb tapsrcb tap5 tapsum vss nmos_lvt l=20n nfin=48 asej={48*aj} adej={48*aj} psej={2*(48*pf+ps)} pdej={2*(48*pf+ps)} $ about 30 mV drop at full scale
 
 * tap pairs, fbp high pulls outp down when tap5 is low
-Ntapap outp fbp tapsrca vss nmos_lvt l=20n nfin=16 asej={16*aj} adej={16*aj} psej={2*(16*pf+ps)} pdej={2*(16*pf+ps)} $ steers 0.3 mA fully on CMOS levels
-Ntapan outn fbn tapsrca vss nmos_lvt l=20n nfin=16 asej={16*aj} adej={16*aj} psej={2*(16*pf+ps)} pdej={2*(16*pf+ps)} $ steers 0.3 mA fully on CMOS levels
-Ntapbp outn fbp tapsrcb vss nmos_lvt l=20n nfin=16 asej={16*aj} adej={16*aj} psej={2*(16*pf+ps)} pdej={2*(16*pf+ps)} $ steers 0.3 mA fully on CMOS levels
-Ntapbn outp fbn tapsrcb vss nmos_lvt l=20n nfin=16 asej={16*aj} adej={16*aj} psej={2*(16*pf+ps)} pdej={2*(16*pf+ps)} $ steers 0.3 mA fully on CMOS levels
+Ntapap outp fbp tapsrca vss nmos_lvt l=20n nfin=16 asej={16*aj} adej={16*aj} psej={2*(16*pf+ps)} pdej={2*(16*pf+ps)} $ fully steers the 0.26 mA full scale
+Ntapan outn fbn tapsrca vss nmos_lvt l=20n nfin=16 asej={16*aj} adej={16*aj} psej={2*(16*pf+ps)} pdej={2*(16*pf+ps)} $ fully steers the 0.26 mA full scale
+Ntapbp outn fbp tapsrcb vss nmos_lvt l=20n nfin=16 asej={16*aj} adej={16*aj} psej={2*(16*pf+ps)} pdej={2*(16*pf+ps)} $ fully steers the 0.26 mA full scale
+Ntapbn outp fbn tapsrcb vss nmos_lvt l=20n nfin=16 asej={16*aj} adej={16*aj} psej={2*(16*pf+ps)} pdej={2*(16*pf+ps)} $ fully steers the 0.26 mA full scale
 
 * wire load
 Cw_loadtop loadtop vss {cwire}

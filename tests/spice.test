@@ -30,6 +30,18 @@ test log-2 {a failed measure voids the run} -body {
     spice::check_log deck "meas tran tdelay failed!" run.log
 } -returnCodes error -match glob -result {*failed*}
 
+test log-4 {a stepping method that fails on the way is only a warning} -body {
+    spice::check_log deck "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: singular matrix:  check node a\n" run.log
+} -result {}
+
+test log-5 {an operating point that fails in the end voids the run} -body {
+    spice::check_log deck "Warning: source stepping failed\nError: The operating point could not be simulated successfully." run.log
+} -returnCodes error -match glob -result {*operating point could not be simulated*}
+
+test log-6 {a measure that fails voids the run} -body {
+    spice::check_log deck " meas tran tdelay when v(a)=0.35 rise=1 failed!" run.log
+} -returnCodes error -match glob -result {*failed!*}
+
 test log-3 {a clean log passes} -body {
     spice::check_log deck "Circuit: deck\ngain = 2\n" run.log
 } -result {}

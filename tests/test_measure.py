@@ -253,7 +253,7 @@ def flop(time, clock_edges, source, delay):
     return out
 
 
-def pairing_case(flip=False, level=0.05, retimer=25e-12, capture_at=40e-12):
+def pairing_case(flip=False, level=0.05, retimer=25e-12, capture_at=40e-12, slip=0.0):
     """Clocks and flops whose error samples pair with known even bits."""
     step = 1e-12
     time = np.arange(0, 20e-9, step)
@@ -266,7 +266,7 @@ def pairing_case(flip=False, level=0.05, retimer=25e-12, capture_at=40e-12):
     level_of_bit = np.where(bits == 1, 0.1, -0.1)
     level_of_bit[::3] *= 0.3
     summer = level_of_bit[index]
-    decided = np.where(summer > level, 0.7, 0.0)
+    decided = np.where(np.interp(time - slip, time, summer) > level, 0.7, 0.0)
     if flip:
         decided = 0.7 - decided
     edges = {name: measure.crossings(time, wave, 0.35)
@@ -311,6 +311,13 @@ def test_error_pairing_follows_a_late_retimer():
     late = measure.error_pairing(table["time"], table, meta, words, shift=-24)
     assert late["err_mismatches"] == 0
     assert (late["err_bit_position"] - early["err_bit_position"]) % 8 == 2
+
+
+def test_error_pairing_is_not_absorbed_by_the_aperture():
+    # err taken from the even bit one clock period away is a wrong pairing
+    table, meta, words = pairing_case(slip=160e-12)
+    result = measure.error_pairing(table["time"], table, meta, words, shift=-24)
+    assert result["err_mismatches"] > result["err_checked"] // 5
 
 
 def test_error_pairing_catches_wrong_level():

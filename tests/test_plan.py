@@ -8,15 +8,24 @@ from sunward_rx.plan import PlanError
 UI = 80e-12
 
 
-def write_ac(path, freq, response):
+def lone_bit_run(path, response, bit_start=3e-9, base=0.12, step=0.5e-12, stop=6e-9):
+    """A summer waveform: a settled level plus twice the response to one bit."""
+    time = np.arange(0, stop, step)
+    wave = base + 2 * response(time - bit_start)
     with open(path, "w") as handle:
-        handle.write("frequency even even\n")
-        for f, value in zip(freq, response):
-            handle.write(f"{f:.9e} {value.real:.9e} {value.imag:.9e}\n")
+        handle.write("time even\n")
+        for when, value in zip(time, wave):
+            handle.write(f"{when:.9e} {value:.9e}\n")
 
 
-def low_pass(freq, tau):
-    return 1.0 / (1.0 + 2j * np.pi * freq * tau)
+def rc_pulse(tau, amplitude, delay=0.0):
+    """A UI-long rectangle through a first-order low-pass."""
+    def response(time):
+        t = time - delay
+        rise = np.where(t > 0, 1 - np.exp(-np.clip(t, 0, None) / tau), 0.0)
+        after = np.where(t > UI, 1 - np.exp(-np.clip(t - UI, 0, None) / tau), 0.0)
+        return amplitude * (rise - after)
+    return response
 
 
 def test_agc_code_nearest_and_ties():
@@ -41,37 +50,37 @@ def test_gain_table_needs_all_codes(tmp_path):
 
 def test_cursors_of_first_order_low_pass(tmp_path):
     tau = 40e-12
-    freq = np.logspace(7, np.log10(200e9), 2000)
-    path = tmp_path / "ac.txt"
-    write_ac(path, freq, low_pass(freq, tau))
-    found = plan.chain_cursors(path, 0.1, UI, 0.5e-12)
+    path = tmp_path / "pulse.txt"
+    lone_bit_run(path, rc_pulse(tau, 0.1))
+    found = plan.lone_bit_cursors(path, 3e-9, 0.1, UI)
     decay = np.exp(-UI / tau)
-    assert found["h0"] == pytest.approx(0.1 * (1 - decay), rel=0.02)
-    assert found["h1"] == pytest.approx(0.1 * (1 - decay) * decay, rel=0.03)
-    assert found["flight"] == pytest.approx(UI, abs=2e-12)
-    assert abs(found["hm1"]) < 1e-3
+    assert found["h0"] == pytest.approx(0.1 * (1 - decay), rel=0.01)
+    assert found["h1"] == pytest.approx(0.1 * (1 - decay) * decay, rel=0.02)
+    assert found["flight"] == pytest.approx(UI, abs=1e-12)
+    assert abs(found["hm1"]) < 1e-6
 
 
-def test_cursors_scale_and_delay(tmp_path):
-    freq = np.logspace(7, np.log10(200e9), 2000)
-    path = tmp_path / "ac.txt"
-    write_ac(path, freq, 2 * low_pass(freq, 20e-12) * np.exp(-2j * np.pi * freq * 300e-12))
-    found = plan.chain_cursors(path, 0.1, UI, 0.5e-12)
-    assert found["flight"] == pytest.approx(300e-12 + UI, abs=2e-12)
-    assert found["h0"] == pytest.approx(0.2 * (1 - np.exp(-4)), rel=0.02)
+def test_cursors_scale_delay_and_sign(tmp_path):
+    path = tmp_path / "pulse.txt"
+    lone_bit_run(path, rc_pulse(20e-12, 0.2, delay=1.8e-9), base=-0.3)
+    found = plan.lone_bit_cursors(path, 3e-9, 0.1, UI)
+    assert found["flight"] == pytest.approx(1.8e-9 + UI, abs=1e-12)
+    assert found["h0"] == pytest.approx(0.2 * (1 - np.exp(-4)), rel=0.01)
+    lone_bit_run(path, rc_pulse(20e-12, -0.2, delay=1.8e-9))
+    with pytest.raises(PlanError):
+        plan.lone_bit_cursors(path, 3e-9, 0.1, UI)
 
 
 def test_cursors_refuse_bad_files(tmp_path):
-    path = tmp_path / "ac.txt"
-    path.write_text("frequency even even\n1e9 1 0\n")
+    path = tmp_path / "pulse.txt"
+    path.write_text("time even\n1e-9 1\n")
     with pytest.raises(PlanError):
-        plan.chain_cursors(path, 0.1, UI, 20e-12)
+        plan.lone_bit_cursors(path, 3e-9, 0.1, UI)
     with pytest.raises(PlanError):
-        plan.chain_cursors(tmp_path / "missing.txt", 0.1, UI, 20e-12)
-    freq = np.logspace(7, 9, 50)
-    write_ac(path, freq, low_pass(freq, 10e-12))
+        plan.lone_bit_cursors(tmp_path / "missing.txt", 3e-9, 0.1, UI)
+    lone_bit_run(path, rc_pulse(20e-12, 0.2), bit_start=3e-9, stop=3.1e-9)
     with pytest.raises(PlanError):
-        plan.chain_cursors(path, 0.1, UI, 20e-12)
+        plan.lone_bit_cursors(path, 3e-9, 0.1, UI)
 
 
 def test_tap_code_sign_and_limits():

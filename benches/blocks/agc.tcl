@@ -1,4 +1,4 @@
-# AGC amplifier: gain law, stages, large signal and wiper glitch
+# AGC amplifier benches
 
 namespace eval agc {
     variable codes 64
@@ -74,14 +74,15 @@ proc agc::chain_subs {source code_subs} {
 proc agc::gain_table {} {
     variable codes
     set body [spice::deck vga_chain.sp]\n[spice::deck vga_gain.sp]
-    set figures [spice::run vga_gain $body [agc::chain_subs [agc::ac_source] [agc::code_subs 0]]]
-    set table [file join [spice::get dir] vga_gain table.txt]
+    set table [file join [spice::get dir] vga_gain_table.txt]
     set out [open $table w]
     set result {}
     for {set code 0} {$code < $codes} {incr code} {
-        set gain [lindex [spice::need $figures gain_c$code] 0]
-        puts $out "$code $gain"
         set name [format vga_gain_db_c%02d $code]
+        set figures [spice::run [format vga_gain_c%02d $code] $body \
+            [agc::chain_subs [agc::ac_source] [agc::code_subs $code]]]
+        set gain [lindex [spice::need $figures gain] 0]
+        puts $out "$code $gain"
         spice::report $name $gain
         dict set result $name $gain
     }

@@ -4,7 +4,7 @@ namespace eval lane {
     variable ui 80e-12
     variable preamble 16
     variable max_latency 120
-    variable start 2e-9
+    variable start 3e-9
     # launch in Vppd, bits compared, and the suffix of the run's figures
     variable runs {
         {0.1 254 ""}
@@ -28,7 +28,21 @@ proc lane::codes {agc tap elev} {
         [lane::code_lines elev 5 $elev]] \n]
 }
 
-# AGC code for each launch, the chain's response at that code, and the clock's delay
+# A lone bit through the transmitter, channel and analog chain
+proc lane::lone_bit {name launch agc} {
+    variable ui
+    set bit_start 3e-9
+    set low [expr {0.5 - $launch}]
+    set high [expr {0.5 + $launch}]
+    set subs [dict create codes [lane::codes $agc 0 0] vref [bench::measured pdet pdet_vref_v] \
+        out $name low $low high $high stop 6.5n edge0 $bit_start \
+        edge1 [expr {$bit_start + 20e-12}] edge2 [expr {$bit_start + $ui}] \
+        edge3 [expr {$bit_start + $ui + 20e-12}]]
+    spice::run $name [spice::deck lane_chain_pulse.sp] $subs
+    return [dict create file [file join [spice::get dir] $name pulse.txt] start $bit_start]
+}
+
+# AGC code for each launch, a lone bit at that code, and the clock's delay
 proc lane::chain {} {
     variable runs
     set dir [file join [spice::get dir] chain]
@@ -43,10 +57,8 @@ proc lane::chain {} {
     close $out
 
     # pads' low-frequency level for a 1 V source, which no code moves
-    set vref [bench::measured pdet pdet_vref_v]
-    set probe [spice::run pads [spice::deck lane_chain_ac.sp] \
-        [dict create codes [lane::codes 0 0 0] vref $vref out pads]]
-    set pad_lf [lindex [spice::need $probe pad_lf] 0]
+    set pads [spice::run pads [spice::deck lane_pads.sp]]
+    set pad_lf [lindex [spice::need $pads pad_lf] 0]
 
     foreach run $runs {
         lassign $run launch - suffix
@@ -57,10 +69,10 @@ proc lane::chain {} {
         spice::report lane_pad_lf_mvppd$suffix $pad_mvppd
         spice::report lane_agc_need_db$suffix $need
         spice::report lane_agc_code$suffix $agc
-        spice::run chain$suffix [spice::deck lane_chain_ac.sp] \
-            [dict create codes [lane::codes $agc 0 0] vref $vref out chain$suffix]
+        set bit [lane::lone_bit chain$suffix $launch $agc]
         dict set result agc_code$suffix $agc
-        dict set result ac_file$suffix [file join [spice::get dir] chain$suffix even.txt]
+        dict set result pulse_file$suffix [dict get $bit file]
+        dict set result bit_start$suffix [dict get $bit start]
     }
 
     set clock [spice::run clock [spice::deck lane_clock.sp] [dict create codes [lane::codes 0 0 0]]]
@@ -83,7 +95,8 @@ proc lane::prbs {launch compared suffix} {
     # tap, level and sampling phase from the model's pulse
     set level_lsb [bench::measured slicer level_dac_lsb_mv]
     set plan [spice::figures [spice::python -m sunward_rx.plan codes \
-        --chain-ac [bench::measured chain ac_file$suffix] --launch $launch \
+        --lone-bit [bench::measured chain pulse_file$suffix] \
+        --bit-start [bench::measured chain bit_start$suffix] --launch $launch \
         --tap-lsb-mv [bench::measured summer summer_tap_mv_lsb] --level-lsb-mv $level_lsb \
         --clkbuf-delay [expr {[bench::measured chain clkbuf_delay_ps] * 1e-12}] \
         --start $start]]
@@ -112,7 +125,8 @@ proc lane::prbs {launch compared suffix} {
         [file join $dir waves.txt] [file join $dir meta.json]]]
     set names {bit_errors bits_compared latency_ui eye_height_mv eye_width_ui
                eye_height_even_mv eye_height_odd_mv eye_width_even_ui eye_width_odd_ui
-               energy_pj_per_bit err_bit_position err_lag_bytes err_checked err_mismatches}
+               energy_pj_per_bit err_bit_position err_lag_bytes err_checked err_mismatches
+               err_aperture_ps}
     foreach key $names {
         spice::report $key$suffix [lindex [spice::need $figures $key] 0]
     }

@@ -1,5 +1,5 @@
 * wiper glitch across the major carry, code 31 to 32 and back
-.option noopiter
+.option rshunt=1e10
 
 .control
 tran 2p 6n 0 2p

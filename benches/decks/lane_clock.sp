@@ -9,7 +9,7 @@ rinp rxp vcm 50
 rinn rxn vcm 50
 
 xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdd 0 bias_cgm
-rib7 ib7 vdd 1
+rib7 ib7 0 10k
 
 vckp ckp_src 0 pulse(0 {vdd} 100p 15p 15p 65p 160p)
 vckn ckn_src 0 pulse({vdd} 0 100p 15p 15p 65p 160p)

@@ -17,7 +17,7 @@ xch txp txn rxp rxn channel
 
 * constant-gm bias, seven outputs used
 xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdd 0 bias_cgm
-rib7 ib7 vdd 1
+rib7 ib7 0 10k
 
 * 6.25 GHz clock, full swing, 50 ohm a side
 vckp ckp_src 0 pulse(0 {vdd} {{clock_delay}} 15p 15p 65p 160p)

@@ -1,5 +1,5 @@
 * large-signal gain at 1 GHz
-.option noopiter
+.option rshunt=1e10
 
 .control
 tran 2p 3n 0 2p

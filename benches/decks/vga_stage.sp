@@ -1,5 +1,5 @@
 * stage bandwidth, common mode and currents at one code
-.option noopiter
+.option rshunt=1e10
 
 .control
 op

@@ -78,12 +78,15 @@ proc spice::slurp {path} {
 }
 
 # Fail on anything that voids a run
+# A warning that a stepping method failed is not fatal: ngspice goes on to the
+# next method and says "Error" if the last one fails too.
 proc spice::check_log {name text log} {
-    foreach pattern {
-        {\merror\M} {aborted} {timestep too small} {no simulations run}
-        {failed} {singular matrix} {unable to find definition}
-    } {
-        if {[regexp -nocase -line "^.*${pattern}.*$" $text line]} {
+    foreach line [split $text \n] {
+        set fatal [regexp -nocase {\merror\M|aborted|timestep too small|no simulations run|meas.*failed|unable to find definition} $line]
+        if {!$fatal && ![regexp -nocase {^\s*warning:} $line]} {
+            set fatal [regexp -nocase {failed|singular matrix} $line]
+        }
+        if {$fatal} {
             error "ngspice reported a fault in $name: [string trim $line] (see $log)"
         }
     }

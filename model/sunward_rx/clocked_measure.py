@@ -5,28 +5,21 @@ import sys
 
 import numpy as np
 
-
-class MeasureError(Exception):
-    pass
+from sunward_rx import measure
+from sunward_rx.measure import MeasureError
 
 
 def load(path, names):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if len(header) < 2 or data.shape[0] < 10 or data.shape[1] != len(header):
+    table = measure.read_table(path)
+    if len(table) < 2 or table["time"].size < 10:
         raise MeasureError(f"{path} has no usable waveform table")
     columns = {}
-    for index, name in enumerate(header):
-        name = name.lower()
+    for name, values in table.items():
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]
-        columns[name] = data[:, index]
-    signals = {"t": data[:, 0]}
+        columns[name] = values
+    signals = {"t": table["time"]}
     for name in names:
         key = name.lower()
         if key not in columns:
@@ -39,14 +32,7 @@ def load(path, names):
 
 def crossings(t, v, level, direction):
     """Interpolated times where v crosses level, direction +1 rising or -1 falling."""
-    above = v > level
-    if direction > 0:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = t[index], t[index + 1]
-    v0, v1 = v[index], v[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return measure.crossings(t, v, level, rising=direction > 0)
 
 
 def value_at(t, v, when):
@@ -261,13 +247,7 @@ def capture_margins(signals, vdd, pairs, timing, start):
 
 def prbs7(count, seed=0x7F):
     """PRBS7 (x^7 + x^6 + 1) from an all-ones register."""
-    state = seed
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
+    return measure.prbs7(count, seed).tolist()
 
 
 def sampling_edges(signals, vdd, first, ui, count):

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from .measure import MeasureError, nrz_pwl, prbs7
+from .measure import MeasureError, prbs7, transmitter_lines
 
 TAP_CODE = 31
 
@@ -26,15 +26,7 @@ def write_transmitters(path, launches, bits, ui=80e-12, edge=20e-12, common=0.5)
     for name, launch in launches.items():
         if not 0 < launch < 2:
             raise MeasureError(f"launch swing {launch} V is out of range")
-        lines.append(f".subckt {name} outp outn")
-        for side, sign in (("p", 1), ("n", -1)):
-            points = nrz_pwl(pattern, ui, edge, common - sign * launch / 2,
-                             common + sign * launch / 2)
-            lines.append(f"v{side} src{side} 0 pwl(")
-            lines.extend(f"+ {when:.6e} {value:.6e}" for when, value in points)
-            lines.append("+ )")
-            lines.append(f"r{side} src{side} out{side} 50")
-        lines.append(f".ends {name}")
+        lines += transmitter_lines(name, pattern, ui, edge, launch, common)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

@@ -251,7 +251,6 @@ def error_pairing(time, table, meta, word_edges, shift):
     decision = last_before(ck0, retime - slicer) + meta["aperture"]
     errors = sample(time, table["v(err)"], word_edges[keep]) > vdd / 2
     diff = table["v(sumep)"] - table["v(sumen)"]
-    seen = sample(time, diff, decision) - meta["error_level"]
     bit = np.rint((decision - meta["start"] - meta["flight"]) / meta["ui"]).astype(int)
     received = bit - shift
     valid = (bit >= meta["first"]) & (bit < meta["first"] + meta["count"]) & (received >= 0)
@@ -261,10 +260,20 @@ def error_pairing(time, table, meta, word_edges, shift):
     lag = received[valid] // 8 - word_index[valid]
     if np.unique(position).size != 1 or np.unique(lag).size != 1:
         raise MeasureError("the error samples pair with more than one byte position")
-    clear = valid & (np.abs(seen) > margin)
-    mismatches = int(np.count_nonzero(errors[clear] != (seen[clear] > 0)))
+    # The slicer samples a few picoseconds after its clock's midpoint, where its
+    # own kickback moves the summer's output. The instant that agrees best within
+    # 20 ps is taken as its aperture; a wrong pairing is a whole clock period off.
+    best = None
+    for offset in np.arange(0.0, 20.5e-12, 1e-12):
+        seen = sample(time, diff, decision + offset) - meta["error_level"]
+        clear = valid & (np.abs(seen) > margin)
+        mismatches = int(np.count_nonzero(errors[clear] != (seen[clear] > 0)))
+        if best is None or mismatches < best[0]:
+            best = (mismatches, offset, int(np.count_nonzero(clear)))
+    mismatches, offset, checked = best
     return {"err_bit_position": int(position[0]), "err_lag_bytes": int(lag[0]),
-            "err_checked": int(np.count_nonzero(clear)), "err_mismatches": mismatches}
+            "err_checked": checked, "err_mismatches": mismatches,
+            "err_aperture_ps": offset * 1e12}
 
 
 def lane_figures(table, meta):
@@ -317,15 +326,14 @@ def lane_figures(table, meta):
     return figures
 
 
-def write_transmitter(path, bits, ui, edge, launch, common, start):
-    """Bench transmitter: a PWL source a side behind 50 ohm.
+def transmitter_lines(name, bits, ui, edge, launch, common, start=0.0):
+    """Bench transmitter subcircuit: a PWL source a side behind 50 ohm.
 
     Each side steps by launch / 2 about the common mode, so the open-circuit
     differential source swings +-launch and a matched 100 ohm line sees
     `launch` Vppd.
     """
-    lines = ["* bench transmitter, written by sunward_rx.measure",
-             ".subckt tx outp outn"]
+    lines = [f".subckt {name} outp outn"]
     for side, sign in (("p", 1), ("n", -1)):
         points = nrz_pwl(bits, ui, edge, common - sign * launch / 2, common + sign * launch / 2,
                          start)
@@ -333,7 +341,13 @@ def write_transmitter(path, bits, ui, edge, launch, common, start):
         lines.extend(f"+ {when:.6e} {value:.6e}" for when, value in points)
         lines.append("+ )")
         lines.append(f"r{side} src{side} out{side} 50")
-    lines.append(".ends tx")
+    lines.append(f".ends {name}")
+    return lines
+
+
+def write_transmitter(path, bits, ui, edge, launch, common, start):
+    lines = ["* bench transmitter, written by sunward_rx.measure"]
+    lines += transmitter_lines("tx", bits, ui, edge, launch, common, start)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

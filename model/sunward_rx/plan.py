@@ -28,20 +28,30 @@ def agc_code(gains_db, need_db):
     return int(np.argmin(np.abs(np.asarray(gains_db) - need_db)))
 
 
-def chain_cursors(path, launch, ui, edge):
-    """Cursors at the summer of one launched bit, from the lane's measured AC response.
+def lone_bit_cursors(path, bit_start, launch, ui, baseline=500e-12):
+    """Cursors at the summer from a transistor run of one lone bit.
 
-    The response runs from the transmitter's open-circuit source to the even
-    summer's output, channel included, so a source step of `launch` is a
-    +-launch symbol on the line.
+    The run holds the source at zero difference, then sends a single bit
+    whose source steps by twice the launch at `bit_start`.  Half the
+    summer's change from its settled level before the bit is the response
+    to a +-launch symbol.  The settled level is the mean over the
+    `baseline` before the bit leaves the transmitter.
     """
     try:
-        response = pulse.interpolator(*pulse.read_ac(path))
-        start = 100e-12
-        time, wave = pulse.through(response, ui=ui, rise=edge, launch=start, amplitude=launch)
-        found = pulse.cursors(time, wave, ui=ui, launch=start)
+        data = pulse.read_columns(path)
     except ValueError as error:
         raise PlanError(str(error)) from error
+    if data.shape[1] != 2 or data.shape[0] < 100:
+        raise PlanError(f"{path}: expected columns of time and summer output")
+    time, wave = data[:, 0], data[:, 1]
+    before = (time > bit_start - baseline) & (time <= bit_start)
+    if np.count_nonzero(before) < 10:
+        raise PlanError(f"{path}: no settled level before the bit")
+    response = (wave - wave[before].mean()) / 2
+    try:
+        found = pulse.cursors(time, response, ui=ui, launch=bit_start)
+    except ValueError as error:
+        raise PlanError(f"{path}: {error}") from error
     return {"flight": found["peak_ps"] * 1e-12, "h0": found["h0"], "h1": found["h1"],
             "h2": found["h2"], "hm1": found["hm1"]}
 
@@ -71,22 +81,22 @@ def main(argv=None):
     agc = sub.add_parser("agc", help="AGC code for a launch")
     agc.add_argument("--gain-table", required=True)
     agc.add_argument("--need-db", type=float, required=True)
-    codes = sub.add_parser("codes", help="tap, level and clock phase from the chain's response")
-    codes.add_argument("--chain-ac", required=True)
+    codes = sub.add_parser("codes", help="tap, level and clock phase from a lone bit's response")
+    codes.add_argument("--lone-bit", required=True, help="time and summer output of the run")
+    codes.add_argument("--bit-start", type=float, required=True)
     codes.add_argument("--launch", type=float, required=True)
     codes.add_argument("--tap-lsb-mv", type=float, required=True)
     codes.add_argument("--level-lsb-mv", type=float, required=True)
     codes.add_argument("--clkbuf-delay", type=float, required=True)
     codes.add_argument("--start", type=float, required=True)
     codes.add_argument("--ui", type=float, default=80e-12)
-    codes.add_argument("--edge", type=float, default=20e-12)
     codes.add_argument("--clock-rise", type=float, default=15e-12)
     args = parser.parse_args(argv)
     try:
         if args.command == "agc":
             print(f"agc_code = {agc_code(read_gain_table(args.gain_table), args.need_db)}")
             return 0
-        found = chain_cursors(args.chain_ac, args.launch, args.ui, args.edge)
+        found = lone_bit_cursors(args.lone_bit, args.bit_start, args.launch, args.ui)
         h0_mv, h1_mv = 1e3 * found["h0"], 1e3 * found["h1"]
         delay = clock_delay(found["flight"], args.start, args.clkbuf_delay, args.clock_rise,
                             2 * args.ui)
