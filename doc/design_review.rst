@@ -29,7 +29,7 @@ Findings of the first review
      - Both wipers rise with the code, ``vc2``'s taps lag ``vc1``'s, and unequal
        segments straighten the cascade in dB.
      - ``blocks`` step ``vga``: gain at all 64 codes and ``vga_monotonic``, at
-       tt, ss and ff.
+       tt, ss and ff (row ``vga_monotonic``).
    * - R2
      - At least 20 dB over 63 steps of at most 0.35 dB leaves a window of 20.0 to
        22.05 dB at every corner. A constant-swing bias moved the range by 2 to
@@ -39,7 +39,8 @@ Findings of the first review
        source node plus one triode threshold with a fixed I·R span, 21 dB at tt.
      - ``blocks`` step ``vga``: ``vga_gain_range_db``, ``vga_max_step_db`` and
        ``vga_linearity_db`` at tt, ss and ff (rows ``vga_gain_range``,
-       ``agc_step``, ``vga_db_linearity``).
+       ``agc_step``, ``vga_db_linearity``). The fix does not hold at 0.7 V:
+       17.55 dB at ss and a largest step of 0.403 dB at ff, both pending.
    * - R3
      - With the top of the range lower at ss, a 100 mVppd launch needed more gain
        than the VGAs had, the code ran to 63 and training timed out. A fixed
@@ -64,8 +65,8 @@ Findings of the first review
      - Serious
      - A ``dff`` on ``ck180`` retimes the even and error decisions before the
        demux and the ``ck1g5`` sample. The tap still takes the SR latch outputs.
-     - ``blocks`` step ``capture``: setup and hold margin of each capture at tt.
-       ``lane``: bit comparison at every corner.
+     - ``blocks`` step ``capture``: setup and hold margin of each capture at tt
+       (rows ``capture_*``). ``lane``: bit comparison at every corner.
    * - R6
      - A 300-bit run spent bits on its preamble and lost others to the channel
        and demux latency, so only 180 to 223 of 254 bits reached ``d[7:0]``.
@@ -77,8 +78,9 @@ Findings of the first review
        takes 2.3 time constants before the tap pair's own edge.
      - Minor
      - The loop table counts each step, 56 ps at tt and 70 ps at ss.
-     - ``blocks`` step ``summer`` prints the summer's time constant. A bench of
-       the closed loop delay is not yet run.
+     - ``blocks`` step ``summer``: ``summer_loop_ps``, from the odd slicer's
+       clock edge to 90% of the tap step at the even summer with 20 mV at the
+       slicer (row ``dfe_loop``, at most 75 ps).
    * - R8
      - A self-synchronising PRBS7 checker sees no error in all zeros, so a dead
        lane could pass training.
@@ -112,6 +114,9 @@ Cases of the second review
      - Serious
      - A second transistor PRBS7 run at 630 mVppd with its own codes, held to
        zero errors at every corner (rows ``prbs_630`` and ``prbs_630_bits``).
+       The large-signal gain error is real but of the other sign: at code 0
+       the gain at 560 mVppd is 7.1 dB above the small-signal gain at tt. It
+       is still open and listed.
      - ``lane`` step ``lane_630``. ``blocks`` step ``vga``:
        ``vga_compression_db`` at code 0 with 560 mVppd at the pads.
    * - 2
@@ -120,7 +125,8 @@ Cases of the second review
      - Serious
      - The lane's port table gives the bit of ``d[7:0]`` and the lag in bytes,
        and the lane run checks ``err`` against the summer's sample of that bit.
-     - ``lane``: ``err_bit_position``, ``err_lag_bytes`` and ``err_mismatches``.
+     - ``lane``: ``err_bit_position``, ``err_lag_bytes`` and ``err_mismatches``
+       (rows ``err_pairing`` and ``err_checked``).
    * - 3
      - The detector measures power, so a threshold set with a tone or a settled
        level asks for 3.5 to 6.5 dB more gain than PRBS data at the same
@@ -129,4 +135,5 @@ Cases of the second review
      - ``vref`` is the detector's output for channel-shaped PRBS7 at 200 mVppd
        low-frequency level, measured at each corner.
      - ``blocks`` step ``pdet``: ``pdet_vref_v``. The check that ``agcdec``
-       changes state around the trained code on transistors is not yet run.
+       changes state around the trained code on transistors is not yet run,
+       and is listed.

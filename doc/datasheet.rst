@@ -1,0 +1,341 @@
+sunward-rx datasheet
+====================
+
+sunward-rx receives 12.5 Gb/s NRZ data over a host channel of 14 dB loss at
+6.25 GHz and delivers it as bytes at 1.5625 GHz. It sets its gain with a
+two-stage AGC amplifier whose gain is linear in dB over a 6-bit code, shapes
+the channel with a fixed CTLE, and decides on both phases of a 6.25 GHz clock
+with one direct DFE tap. This is a pre-layout design: every figure below comes
+from the schematic, simulated in ngspice on the ASAP7 models, or from the
+model. Nothing is drawn.
+
+Every figure in the tables comes from one whole ``signoff run
+signoff/lane.toml`` of this tree, made by ``.ci/run`` on a clean clone of commit 37fdd6c, which ended in SIGNOFF OPEN. Figures of the ``lane`` bench
+come from the transistor lane with its PRBS7 run of 254 compared bits (about
+370 simulated bits) at 100 mVppd launch, and 127 compared bits at 630 mVppd.
+Block figures come from the ``blocks`` bench. A short run like these proves no
+low error rate, and ngspice's devices are silent in transient, so no noise
+enters these eyes.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors
+     - Capacitors
+   * - tt
+     - typical
+     - 0.700 V
+     - 25 °C
+     - nominal
+     - nominal
+   * - ss
+     - slow
+     - 0.665 V
+     - 105 °C
+     - +20%
+     - +10%
+   * - ff
+     - fast
+     - 0.735 V
+     - -40 °C
+     - -20%
+     - -10%
+
+Every local net carries 0.15 fF of wire load. Each transistor carries the
+junction areas and perimeters of its fins (27 nm fin pitch, 34 nm source and
+drain length). The ASAP7 cards are BSIM-CMG with ``BULKMOD = 1`` and set no
+junction parameters of their own, so the model's defaults turn these
+geometries into junction capacitance: a 10-fin drain at 0.35 V gains about
+0.28 fF, mostly from the perimeter.
+
+Lane figures
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Bit errors, 100 mVppd, 254 bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Bit errors, 630 mVppd, 127 bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Launch swing, 100 mVppd run, mVppd
+     - 99.8
+     - 98.9
+     - 100.8
+     - at most 101
+   * - Launch swing, 630 mVppd run, mVppd
+     - 626.1
+     - 616.4
+     - 637.9
+     - 
+   * - Eye height, worse summer, mV
+     - 208.5
+     - 179.8
+     - 197.8
+     - at least 40 at ss
+   * - Eye width, worse summer, UI
+     - 0.93
+     - 0.85
+     - 0.93
+     - at least 0.4 at ss
+   * - Eye height at 630 mVppd, mV
+     - 319.0
+     - 264.6
+     - 285.8
+     - 
+   * - Energy, pJ/bit
+     - 0.573
+     - 0.512
+     - 0.654
+     - at most 1.3 at tt
+   * - Latency, launch to the word clock, UI
+     - 35.4
+     - 35.7
+     - 35.2
+     - 
+   * - AGC code chosen, 100 / 630 mVppd
+     - 49 / 1
+     - 61 / 4
+     - 47 / 3
+     - 
+   * - Tap code, 100 mVppd
+     - 10
+     - 14
+     - 10
+     - 
+   * - Main cursor h0 at the summer, mV
+     - 114.3
+     - 114.4
+     - 106.0
+     - 
+   * - First post-cursor h1, mV
+     - 19.6
+     - 25.7
+     - 17.4
+     - 
+   * - Error samples checked / disagreeing
+     - 25 / 0
+     - 25 / 0
+     - 25 / 0
+     - none disagreeing
+   * - Error slicer aperture after ck0's midpoint, ps
+     - 5
+     - 7
+     - 2
+     - 
+
+Block figures
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - VGA gain range, dB
+     - 21.01
+     - **17.55**
+     - 22.95
+     - at least 20
+   * - Gain at codes 0 and 63, dB
+     - -10.12, +10.90
+     - -11.52, +6.03
+     - -9.76, +13.19
+     - 
+   * - Largest step, dB
+     - 0.338
+     - 0.340
+     - **0.403**
+     - at most 0.35
+   * - Gain error from a straight line in dB, dB
+     - 0.011
+     - 0.371
+     - 0.351
+     - at most 1.5
+   * - Gain monotonic
+     - yes
+     - yes
+     - yes
+     - 
+   * - Gain at 560 mVppd less small-signal gain, code 0, dB
+     - +7.1
+     - +3.9
+     - +9.7
+     - 
+   * - Wiper glitch, code 31 to 32 and back, mV
+     - 1.13
+     - 1.04
+     - 1.19
+     - 
+   * - vga1 bandwidth at code 32, GHz
+     - 30.1
+     - 32.8
+     - 34.1
+     - 
+   * - Pad capacitance a side, fF
+     - 150.0
+     - 161.7
+     - 138.2
+     - 
+   * - CTLE peaking at 6.25 GHz over DC, dB
+     - 8.52
+     - 7.42
+     - 8.21
+     - 
+   * - CTLE DC gain, dB
+     - -2.82
+     - -2.01
+     - -3.17
+     - 
+   * - Summer gain
+     - 2.24
+     - 2.03
+     - 2.38
+     - 
+   * - Summer output time constant, ps
+     - 7.45
+     - 7.86
+     - 7.16
+     - 
+   * - Tap step, mV a code
+     - 1.92
+     - 1.85
+     - 1.74
+     - 
+   * - DFE loop, clock edge to 90% of the tap step, ps
+     - 37.4
+     - 49.4
+     - 29.1
+     - at most 75
+   * - Slicer clock to output at 20 mV, ps
+     - 28.4
+     - 38.2
+     - 21.3
+     - 
+   * - Error level step, mV a code
+     - 3.62
+     - 3.41
+     - 4.05
+     - 
+   * - Detector threshold vref, V
+     - 0.436
+     - 0.405
+     - 0.465
+     - 
+   * - Clock duty cycle, %
+     - 50.3
+     - 50.5
+     - 50.3
+     - 
+   * - Channel loss at 6.25 GHz, dB (model)
+     - 14.25
+     - 14.25
+     - 14.25
+     - 14.0 to 14.5
+   * - Ladder pulse error, % of peak
+     - 0.18
+     - 0.18
+     - 0.18
+     - at most 5
+
+Capture margins of the back end at tt, from the ``capture`` step (setup and
+hold in ps, after each flop's own setup and hold time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capture
+     - Setup
+     - Hold
+   * - even decision retimed on ck180
+     - 35.4
+     - 107.5
+   * - error decision retimed on ck180
+     - 35.1
+     - 107.2
+   * - first demux stage, even
+     - 73.4
+     - 70.2
+   * - first demux stage, odd
+     - 67.4
+     - 77.9
+   * - second demux stage, worst of four
+     - 146.4
+     - 156.9
+   * - err on ck1g5
+     - 93.5
+     - 47.3
+
+The gain law is measured at 100 MHz from the pads to the output of vga2, with
+vga2 loaded by the CTLE and the detector. The decks of the gain law give
+every node a 10 Gohm shunt, because at ff some codes find no operating point
+without it; at tt it moves the gain by about 0.02 dB.
+
+Energy
+------
+
+The lane draws 10.2 mA from its supply at tt during the PRBS7 run, the
+bias generator included, which is 0.573 pJ/bit at 12.5 Gb/s. The blocks' own
+benches give the split below at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current at tt
+   * - vga1, vga2
+     - 2.39 mA, 1.99 mA
+   * - agc_dac
+     - 0.08 mA
+   * - ctle
+     - 1.98 mA
+   * - two summers
+     - 2 x 1.07 mA at tap code 0
+   * - slicers (four, with the detector's comparator)
+     - 4 x 0.18 mA
+   * - clkbuf, clkdiv with the demux
+     - 0.17 mA, 0.05 mA
+   * - pdet
+     - 0.14 mA
+   * - bias generator
+     - 0.21 mA
+
+Plots
+-----
+
+.. image:: plots/channel_loss.png
+.. image:: plots/gain_law.png
+.. image:: plots/eye_tt.png
+.. image:: plots/eye_ss.png
+
+The eyes are the differential outputs of the two summers during the compared
+bits of the 100 mVppd run, cut one UI either side of each slicer's clock edge.
+
+Not yet measured
+----------------
+
+The model's statistical eye at 1e-12 with its stated noise and jitter, the
+model's AGC loop, the mismatch bench for the input offset, the logic and its
+flow, the planted faults, and the study of the eye and the offset margin with
+every wire load doubled are not built yet. Each stands in the pending list.

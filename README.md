@@ -14,7 +14,25 @@ The gain control follows I.-H. Wang and S.-I. Liu, "A 0.18-µm CMOS 1.25-Gbps Au
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit 37fdd6c, which ended in SIGNOFF OPEN. Lane figures are from the transistor schematic (the `lane` bench), 254 compared PRBS7 bits at 100 mVppd launch and 127 at 630 mVppd, in runs of about 370 and 240 simulated bits. Block figures are from the schematic (the `blocks` bench). The channel figures are from the model and its ladder.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Bit errors, PRBS7 at 100 mVppd (254 bits) | 0 | 0 | 0 | 0 |
+| Bit errors, PRBS7 at 630 mVppd (127 bits) | 0 | 0 | 0 | 0 (the project's own row) |
+| Launch swing, mVppd | 99.8 | 98.9 | 100.8 | at most 101 |
+| Eye height at the summer outputs, mV | 208.5 | 179.8 | 197.8 | at least 40 at ss |
+| Eye width at the summer outputs, UI | 0.93 | 0.85 | 0.93 | at least 0.4 at ss |
+| Energy, pJ/bit | 0.573 | 0.512 | 0.654 | at most 1.3 at tt |
+| Latency, launch to the word clock, UI | 35.4 | 35.7 | 35.2 | |
+| VGA gain range, dB | 21.01 | **17.55** | 22.95 | at least 20 |
+| Largest gain step, dB | 0.338 | 0.340 | **0.403** | at most 0.35 |
+| Gain error from a straight line in dB, dB | 0.011 | 0.371 | 0.351 | at most 1.5 |
+| Gain monotonic over the 64 codes | yes | yes | yes | |
+| Channel loss at 6.25 GHz, dB (model) | 14.25 | 14.25 | 14.25 | 14.0 to 14.5 |
+| Ladder pulse against the model's FFT pulse, % of peak | 0.18 | 0.18 | 0.18 | at most 5 |
+
+Figures in bold miss their limit and stand in `signoff/pending`. The eye is the vertical opening of the worse summer, lowest one less highest zero at the best phase, with no noise: ngspice's devices are silent in transient, and so short a run proves no low error rate. The model's eye, its AGC loop, the offset bench, the logic and its flow are not built yet, so their rows are pending too. More figures, the energy split and plots are in the datasheet, `doc/datasheet.rst`.
 
 ## Running it
 
@@ -26,6 +44,8 @@ Two commands do all the set-up on a fresh machine (each first installs the Pytho
 |---|---|
 | `make lane` | runs the `lane` bench at the typical corner through `signoff sim` and prints its figures (about 30 minutes of CPU) |
 | `make test` | runs the unit tests, then the whole `signoff run signoff/lane.toml` |
+
+A whole `make test` took 36 minutes on 8 cores, where signoff runs the three corners of each bench side by side. On 2 cores expect about twice as long.
 
 Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, and `make plots` redraws the datasheet's plots from the last `make lane` and `make blocks` runs.
 
@@ -54,7 +74,7 @@ Other targets: `make blocks` runs the block benches at tt, `make channel` refits
 | `tap0` to `tap5` | in | DFE tap, sign and magnitude, `tap5` the sign |
 | `elev0` to `elev4` | in | error slicer level |
 | `d0` to `d7`, `ck1g5` | out | data at 1.5625 GHz, `d0` the earliest bit of each byte, and its clock; sample `d` on the falling edge of `ck1g5` |
-| `err` | out | retimed error sample, ERR_PAIRING |
+| `err` | out | retimed error sample: the error slicer's decision on the even bit that arrives as `d0` of the next byte, one byte after `err` |
 | `agcdec` | out | detector comparator decision, 1 when the signal is too large |
 | `vdd vss` | supply | 0.7 V ±5% |
 
