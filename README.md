@@ -32,7 +32,7 @@ All figures below come from the `signoff run signoff/lane.toml` that `.ci/run` m
 | Channel loss at 6.25 GHz, dB (model) | 14.25 | 14.25 | 14.25 | 14.0 to 14.5 |
 | Ladder pulse against the model's FFT pulse, % of peak | 0.18 | 0.18 | 0.18 | at most 5 |
 
-Figures in bold miss their limit and stand in `signoff/pending`. The eye is the vertical opening of the worse summer, lowest one less highest zero at the best phase, with no noise: ngspice's devices are silent in transient, and so short a run proves no low error rate. The model's eye, its AGC loop, the offset bench, the logic and its flow are not built yet, so their rows are pending too. More figures, the energy split and plots are in the datasheet, `doc/datasheet.rst`.
+Figures in bold miss their limit and stand in `signoff/pending`. The eye is the vertical opening of the worse summer, lowest one less highest zero at the best phase, with no noise: ngspice's devices are silent in transient, and so short a run proves no low error rate. The model's eye, its AGC loop, the offset bench, the logic and its flow are not built yet, so their rows are pending too. More figures, the energy split and plots are in the datasheet in `doc/`.
 
 ## Running it
 
@@ -47,7 +47,7 @@ Two commands do all the set-up on a fresh machine (each first installs the Pytho
 
 A whole `make test` took 36 minutes on 8 cores, where signoff runs the three corners of each bench side by side. On 2 cores expect about twice as long.
 
-Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, and `make plots` redraws the datasheet's plots from the last `make lane` and `make blocks` runs.
+Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, and `make plots` redraws the datasheet's plots from the run folders of the last whole `make test`.
 
 ## Layout
 
