@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from sunward_rx import clocked_measure as cm
+from sunward_rx import measure
 
 VDD = 0.7
 T = 160e-12
@@ -188,14 +189,14 @@ def test_capture_margins_worst_of_two():
 
 def test_prbs7_period_and_weight():
     print("PRBS7 period and ones")
-    bits = cm.prbs7(254)
+    bits = measure.prbs7(254).tolist()
     assert bits[:127] == bits[127:]
     assert sum(bits[:127]) == 64
 
 
 def test_match_words_finds_permutation():
     print("output mapping from words")
-    bits = cm.prbs7(120)
+    bits = measure.prbs7(120).tolist()
     ui = 80e-12
     edges = [index * ui for index in range(120)]
     base = 5
@@ -208,7 +209,7 @@ def test_match_words_finds_permutation():
 
 def test_match_words_rejects_error():
     print("a wrong bit breaks the mapping")
-    bits = cm.prbs7(120)
+    bits = measure.prbs7(120).tolist()
     ui = 80e-12
     edges = [index * ui for index in range(120)]
     words = [[bits[8 * m + 5 + position] for m in range(8)] for position in range(8)]

@@ -52,7 +52,7 @@ def test_cursors_of_first_order_low_pass(tmp_path):
     tau = 40e-12
     path = tmp_path / "pulse.txt"
     lone_bit_run(path, rc_pulse(tau, 0.1))
-    found = plan.lone_bit_cursors(path, 3e-9, 0.1, UI)
+    found = plan.lone_bit_cursors(path, 3e-9, UI)
     decay = np.exp(-UI / tau)
     assert found["h0"] == pytest.approx(0.1 * (1 - decay), rel=0.01)
     assert found["h1"] == pytest.approx(0.1 * (1 - decay) * decay, rel=0.02)
@@ -63,24 +63,24 @@ def test_cursors_of_first_order_low_pass(tmp_path):
 def test_cursors_scale_delay_and_sign(tmp_path):
     path = tmp_path / "pulse.txt"
     lone_bit_run(path, rc_pulse(20e-12, 0.2, delay=1.8e-9), base=-0.3)
-    found = plan.lone_bit_cursors(path, 3e-9, 0.1, UI)
+    found = plan.lone_bit_cursors(path, 3e-9, UI)
     assert found["flight"] == pytest.approx(1.8e-9 + UI, abs=1e-12)
     assert found["h0"] == pytest.approx(0.2 * (1 - np.exp(-4)), rel=0.01)
     lone_bit_run(path, rc_pulse(20e-12, -0.2, delay=1.8e-9))
     with pytest.raises(PlanError):
-        plan.lone_bit_cursors(path, 3e-9, 0.1, UI)
+        plan.lone_bit_cursors(path, 3e-9, UI)
 
 
 def test_cursors_refuse_bad_files(tmp_path):
     path = tmp_path / "pulse.txt"
     path.write_text("time even\n1e-9 1\n")
     with pytest.raises(PlanError):
-        plan.lone_bit_cursors(path, 3e-9, 0.1, UI)
+        plan.lone_bit_cursors(path, 3e-9, UI)
     with pytest.raises(PlanError):
-        plan.lone_bit_cursors(tmp_path / "missing.txt", 3e-9, 0.1, UI)
+        plan.lone_bit_cursors(tmp_path / "missing.txt", 3e-9, UI)
     lone_bit_run(path, rc_pulse(20e-12, 0.2), bit_start=3e-9, stop=3.1e-9)
     with pytest.raises(PlanError):
-        plan.lone_bit_cursors(path, 3e-9, 0.1, UI)
+        plan.lone_bit_cursors(path, 3e-9, UI)
 
 
 def test_tap_code_sign_and_limits():

@@ -297,15 +297,9 @@ proc clocked::prbs_points {bits first ui sign} {
     return [join $points " "]
 }
 
+# The pattern comes from the model, which also decodes the captured words
 proc clocked::prbs7 {count} {
-    set state 0x7F
-    set bits {}
-    for {set index 0} {$index < $count} {incr index} {
-        set bit [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
-        set state [expr {(($state << 1) | $bit) & 0x7F}]
-        lappend bits $bit
-    }
-    return $bits
+    return [spice::python -m sunward_rx.measure prbs7 $count]
 }
 
 proc clocked::capture {} {

@@ -96,7 +96,7 @@ proc lane::prbs {launch compared suffix} {
     set level_lsb [bench::measured slicer level_dac_lsb_mv]
     set plan [spice::figures [spice::python -m sunward_rx.plan codes \
         --lone-bit [bench::measured chain pulse_file$suffix] \
-        --bit-start [bench::measured chain bit_start$suffix] --launch $launch \
+        --bit-start [bench::measured chain bit_start$suffix] \
         --tap-lsb-mv [bench::measured summer summer_tap_mv_lsb] --level-lsb-mv $level_lsb \
         --clkbuf-delay [expr {[bench::measured chain clkbuf_delay_ps] * 1e-12}] \
         --start $start]]

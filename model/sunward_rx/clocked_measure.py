@@ -245,11 +245,6 @@ def capture_margins(signals, vdd, pairs, timing, start):
     return result
 
 
-def prbs7(count, seed=0x7F):
-    """PRBS7 (x^7 + x^6 + 1) from an all-ones register."""
-    return measure.prbs7(count, seed).tolist()
-
-
 def sampling_edges(signals, vdd, first, ui, count):
     """Slicer edge of each bit: ck0 for even bits, ck180 for odd bits."""
     t = signals["t"]
@@ -326,7 +321,7 @@ def capture_figures(args):
     figures = capture_margins(signals, vdd, pairs, timing, args.start)
 
     # decisions of the two slicers against the bits sent
-    bits = prbs7(args.bits)
+    bits = measure.prbs7(args.bits).tolist()
     t = signals["t"]
     edges = sampling_edges(signals, vdd, args.first_bit, ui, len(bits))
     slicer_ok = True

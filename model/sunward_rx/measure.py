@@ -358,6 +358,8 @@ def main(argv=None):
     lane = sub.add_parser("lane", help="figures of a transistor lane run")
     lane.add_argument("table")
     lane.add_argument("meta")
+    pattern = sub.add_parser("prbs7", help="print the first bits of the PRBS7 pattern")
+    pattern.add_argument("count", type=int)
     tx = sub.add_parser("tx", help="bench transmitter and run description for a PRBS7 lane run")
     tx.add_argument("--bits", type=int, required=True, help="bits sent")
     tx.add_argument("--first", type=int, required=True, help="first compared bit")
@@ -377,7 +379,9 @@ def main(argv=None):
     tx.add_argument("--dir", required=True)
     args = parser.parse_args(argv)
     try:
-        if args.command == "lane":
+        if args.command == "prbs7":
+            print(" ".join(str(bit) for bit in prbs7(args.count)))
+        elif args.command == "lane":
             with open(args.meta) as handle:
                 meta = json.load(handle)
             figures = lane_figures(read_table(args.table), meta)

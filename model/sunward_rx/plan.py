@@ -28,7 +28,7 @@ def agc_code(gains_db, need_db):
     return int(np.argmin(np.abs(np.asarray(gains_db) - need_db)))
 
 
-def lone_bit_cursors(path, bit_start, launch, ui, baseline=500e-12):
+def lone_bit_cursors(path, bit_start, ui, baseline=500e-12):
     """Cursors at the summer from a transistor run of one lone bit.
 
     The run holds the source at zero difference, then sends a single bit
@@ -84,7 +84,6 @@ def main(argv=None):
     codes = sub.add_parser("codes", help="tap, level and clock phase from a lone bit's response")
     codes.add_argument("--lone-bit", required=True, help="time and summer output of the run")
     codes.add_argument("--bit-start", type=float, required=True)
-    codes.add_argument("--launch", type=float, required=True)
     codes.add_argument("--tap-lsb-mv", type=float, required=True)
     codes.add_argument("--level-lsb-mv", type=float, required=True)
     codes.add_argument("--clkbuf-delay", type=float, required=True)
@@ -96,7 +95,7 @@ def main(argv=None):
         if args.command == "agc":
             print(f"agc_code = {agc_code(read_gain_table(args.gain_table), args.need_db)}")
             return 0
-        found = lone_bit_cursors(args.lone_bit, args.bit_start, args.launch, args.ui)
+        found = lone_bit_cursors(args.lone_bit, args.bit_start, args.ui)
         h0_mv, h1_mv = 1e3 * found["h0"], 1e3 * found["h1"]
         delay = clock_delay(found["flight"], args.start, args.clkbuf_delay, args.clock_rise,
                             2 * args.ui)
