@@ -1,0 +1,179 @@
+# Lane model from the block figures
+
+namespace eval model {
+    variable codes {0 16 32 48 63}
+    variable launches {100 630}
+    variable pulse_launch 100
+    variable noise_lowest 1meg
+    variable gain_tolerance_db 0.05
+    variable chain_tolerance_pct 5.0
+}
+
+# Detector target at vga2's output, the pdet step's threshold level at the channel output
+proc model::target_mvppd {} {
+    set lf [bench::measured pdet pdet_channel_lf]
+    set launch [bench::measured pdet pdet_launch_200_mvppd]
+    return [expr {2.0 * $lf * $launch}]
+}
+
+proc model::need_file {path} {
+    if {![file exists $path] || [file size $path] == 0} {
+        error "no $path was written"
+    }
+}
+
+# Arguments naming the CTLE, summer and per-code responses
+proc model::frontend_args {} {
+    return [list --pads {*}[bench::measured model_ac pads_files] \
+        --vga {*}[bench::measured model_ac vga_files] \
+        --ctle [bench::measured ctle ac_file] --summer [bench::measured summer ac_file]]
+}
+
+# Measure the pads and the VGAs at a spread of codes
+proc model::ac {} {
+    variable codes
+    variable gain_tolerance_db
+    set body [spice::deck vga_chain.sp]\n[spice::deck model_ac.sp]
+    set result [dict create pads_files {} vga_files {}]
+    foreach code $codes {
+        set name [format model_ac_c%02d $code]
+        set dir [file join [spice::get dir] $name]
+        set padsfile [file join $dir pads_ac.txt]
+        set vgafile [file join $dir vga_ac.txt]
+        file delete $padsfile $vgafile
+        set subs [dict merge [agc::chain_subs [agc::ac_source] [agc::code_subs $code]] \
+            [dict create padsfile $padsfile vgafile $vgafile]]
+        set gain [lindex [spice::need [spice::run $name $body $subs] model_ac_gain_db] 0]
+        model::need_file $padsfile
+        model::need_file $vgafile
+
+        # check the run against the gain table of the same deck
+        set table [bench::measured vga [format vga_gain_db_c%02d $code]]
+        if {abs($gain - $table) > $gain_tolerance_db} {
+            error "model_ac at code $code gives [format %.3f $gain] dB against\
+                [format %.3f $table] dB in the gain table"
+        }
+        dict lappend result pads_files $code=$padsfile
+        dict lappend result vga_files $code=$vgafile
+    }
+
+    set middle [lindex $codes [expr {[llength $codes] / 2}]]
+    set padsfile [file join [spice::get dir] [format model_ac_c%02d $middle] pads_ac.txt]
+    set lf [spice::figures [spice::python -m sunward_rx.frontend_model pad-lf --pads $padsfile]]
+    dict set result model_pad_lf [lindex [spice::need $lf pad_lf] 0]
+    spice::report model_pad_lf [dict get $result model_pad_lf]
+    return $result
+}
+
+# Integrate the noise at the even summer near the balance code of the lowest launch
+proc model::noise {} {
+    variable pulse_launch
+    variable noise_lowest
+    variable chain_tolerance_pct
+    set table [file join [spice::get dir] vga_gain_table.txt]
+    model::need_file $table
+
+    # code from the small-signal law, tap from the model's pulse at that code
+    set pad_lf [bench::measured model_ac model_pad_lf]
+    set need [expr {20 * log10([model::target_mvppd] / ($pad_lf * $pulse_launch))}]
+    set agc [lindex [spice::need [spice::figures [spice::python -m sunward_rx.plan agc \
+        --gain-table $table --need-db $need]] agc_code] 0]
+    set shape [spice::figures [spice::python -m sunward_rx.frontend_model cursors \
+        {*}[model::frontend_args] --agc $agc --launch $pulse_launch \
+        --tap-lsb-mv [bench::measured summer summer_tap_mv_lsb]]]
+    set tap [lindex [spice::need $shape tap_code] 0]
+
+    set chainfile [file join [spice::get dir] model_noise chain_ac.txt]
+    file delete $chainfile
+    set subs [dict create codes [lane::codes $agc $tap 0] vref [bench::measured pdet pdet_vref_v] \
+        chainfile $chainfile lowest $noise_lowest]
+    set noise [lindex [spice::need [spice::run model_noise [spice::deck model_noise.sp] $subs] \
+        noise_summer_mv_rms] 0]
+    model::need_file $chainfile
+
+    # the model's cascade against the whole chain at the same codes
+    set check [spice::figures [spice::python -m sunward_rx.frontend_model chain \
+        {*}[model::frontend_args] --agc $agc --launch $pulse_launch --chain $chainfile]]
+    lassign [spice::need $check model_chain_pulse_error_pct] chain_error
+    if {$chain_error > $chain_tolerance_pct} {
+        error "the model's cascade misses the whole chain's pulse by\
+            [format %.2f $chain_error]% of its peak"
+    }
+
+    set result [dict create noise_agc_code $agc noise_tap_code $tap noise_summer_mv_rms $noise \
+        model_chain_pulse_error_pct $chain_error]
+    dict for {name value} $result {
+        spice::report $name $value
+    }
+    return $result
+}
+
+# Large-signal gain rows from the vga step, pad mVppd against dB above small signal
+# The vga step prints the large run's pad level but does not return it, so the
+# bench's nominal level stands in until it does. The two differ by about 0.2%.
+proc model::large_signal {} {
+    if {[catch {bench::measured vga vga_large_pad_mvppd} large]} {
+        set large $agc::large_mvppd
+    }
+    set drop [bench::measured vga vga_compression_db]
+    return [list $agc::small_mvppd=0 $large=[expr {-$drop}]]
+}
+
+# Write the corner's model file, then its statistical eye and AGC settling
+proc model::build {} {
+    variable launches
+    variable pulse_launch
+    set dir [file join [spice::get dir] model]
+    file mkdir $dir
+    set json [file join $dir model.json]
+    file delete $json
+
+    set written [spice::figures [spice::python -m sunward_rx.modelbuild write \
+        --corner [spice::get corner] --out $json \
+        --gain-table [file join [spice::get dir] vga_gain_table.txt] \
+        {*}[model::frontend_args] \
+        --target-mvppd [model::target_mvppd] --large-signal {*}[model::large_signal] \
+        --pdet-slope-mv-per-db [bench::measured pdet pdet_slope_mv_per_db] \
+        --pdet-ripple-mv [bench::measured pdet pdet_ripple_mv] \
+        --launch {*}$launches --pulse-launch $pulse_launch \
+        --tap-lsb-mv [bench::measured summer summer_tap_mv_lsb] \
+        --level-lsb-mv [bench::measured slicer level_dac_lsb_mv] \
+        --level-zero-mv [bench::measured slicer level_dac_zero_mv] \
+        --noise-mv-rms [bench::measured model_noise noise_summer_mv_rms] \
+        --noise-code [bench::measured model_noise noise_agc_code]]]
+    model::need_file $json
+    set result [dict create model_file $json]
+    set names {model_target_mvppd model_pulse_code model_h0_mv model_h1_mv model_hm1_mv}
+    foreach launch $launches {
+        lappend names model_balance_code_$launch
+    }
+    foreach name $names value [spice::need $written {*}$names] {
+        dict set result $name $value
+    }
+
+    # statistical eye at the pulse's code, then the PRBS7 eye at the same codes
+    set stat [spice::figures [spice::python -m sunward_rx.eye stat --model $json]]
+    set names {stat_agc_code stat_tap_code stat_launch_mvppd stat_noise_mv_rms stat_rj_rms_ps
+               stat_dj_pp_ui stat_ber stat_sample_ps stat_eye_height_mv stat_left_ui stat_right_ui
+               timing_margin_ui}
+    foreach name $names value [spice::need $stat {*}$names] {
+        dict set result $name $value
+    }
+    set pattern [spice::figures [spice::python -m sunward_rx.eye pattern --model $json \
+        --agc [dict get $result stat_agc_code] --tap [dict get $result stat_tap_code]]]
+    dict set result model_pattern_eye_mv [lindex [spice::need $pattern model_eye_height_mv] 0]
+    dict for {name value} $result {
+        if {$name ne "model_file"} {
+            spice::report $name $value
+        }
+    }
+
+    set settle [spice::figures [spice::python -m sunward_rx.agcloop settle --model $json]]
+    dict set result agc_settle_us [lindex [spice::need $settle agc_settle_us] 0]
+    spice::report agc_settle_us [dict get $result agc_settle_us]
+    return $result
+}
+
+bench::register blocks 62 model_ac model::ac
+bench::register blocks 64 model_noise model::noise
+bench::register blocks 90 model model::build

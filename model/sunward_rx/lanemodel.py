@@ -1,0 +1,172 @@
+"""Lane model at one corner: the AGC law, the detector's decision and the cursors at the summer."""
+
+import json
+
+import numpy as np
+
+
+class ModelError(Exception):
+    pass
+
+
+class LaneModel:
+    """A corner's model, read from the JSON that the blocks bench writes.
+
+    Levels are differential: launch and pad swings in mVppd, cursors in mV at
+    the summer output for a +-launch/2 symbol.
+    """
+
+    def __init__(self, data):
+        try:
+            self.corner = str(data["corner"])
+            self.ui_ps = float(data["ui_ps"])
+            self.gain_db = np.asarray(data["gain_db"], dtype=float)
+            self.pad_lf = float(data["pad_lf"])
+            self.target_mvppd = float(data["target_mvppd"])
+            large = np.asarray(data["large_signal"], dtype=float).reshape(-1, 2)
+            self.decision = [(float(entry["launch_mvppd"]),
+                              np.asarray(entry["code_error"], dtype=float),
+                              np.asarray(entry["p_too_large"], dtype=float))
+                             for entry in data["decision"]]
+            pulse = data["pulse"]
+            self.pulse_code = int(pulse["code"])
+            self.pulse_launch = float(pulse["launch_mvppd"])
+            self.cursors = np.asarray(pulse["cursors_mv"], dtype=float)
+            self.main = int(pulse["main"])
+            self.tap_lsb_mv = float(data["tap_lsb_mv"])
+            self.level_lsb_mv = float(data["level_lsb_mv"])
+            self.level_zero_mv = float(data["level_zero_mv"])
+            self.noise_mv = float(data["noise_mv_rms"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise ModelError(f"lane model is missing or garbles {error}") from error
+        self.source = str(data.get("source", ""))
+        self.data = data
+        self.code_cursors = None
+        if "pulse_codes" in data:
+            try:
+                table = data["pulse_codes"]
+                self.code_cursors = np.asarray(table["cursors_mv"], dtype=float)
+                if int(table["main"]) != self.main or \
+                        float(table["launch_mvppd"]) != self.pulse_launch:
+                    raise ValueError("pulse_codes must share the pulse's main index and launch")
+            except (KeyError, TypeError, ValueError) as error:
+                raise ModelError(f"pulse_codes is missing or garbles {error}") from error
+            if self.code_cursors.shape != (64, self.cursors.size) or \
+                    not np.all(np.isfinite(self.code_cursors)):
+                raise ModelError("pulse_codes needs a row of cursors for each of the 64 codes")
+
+        if self.gain_db.shape != (64,) or not np.all(np.isfinite(self.gain_db)):
+            raise ModelError("gain_db needs 64 finite gains")
+        if np.any(np.diff(self.gain_db) <= 0):
+            raise ModelError("gain_db must rise with the code")
+        if self.pad_lf <= 0 or self.target_mvppd <= 0:
+            raise ModelError("pad_lf and target_mvppd must be positive")
+        if large.size and (np.any(large[:, 0] <= 0) or np.any(np.diff(large[:, 0]) <= 0)):
+            raise ModelError("large_signal rows need rising positive pad levels")
+        self.large = large
+        if not self.decision:
+            raise ModelError("decision needs at least one launch")
+        for launch, error, chance in self.decision:
+            if error.shape != chance.shape or error.size < 2 or np.any(np.diff(error) <= 0):
+                raise ModelError("decision tables need rising code errors, one chance each")
+            if np.any(chance < 0) or np.any(chance > 1):
+                raise ModelError("decision chances must lie in 0..1")
+        if not 0 <= self.main < self.cursors.size or self.cursors[self.main] <= 0:
+            raise ModelError("pulse main cursor must be a positive entry of cursors_mv")
+        if not 0 <= self.pulse_code < 64:
+            raise ModelError("pulse code must be 0..63")
+        if min(self.tap_lsb_mv, self.level_lsb_mv) <= 0 or self.noise_mv < 0:
+            raise ModelError("tap and level steps must be positive and the noise not negative")
+        self.mean_step_db = (self.gain_db[-1] - self.gain_db[0]) / 63
+
+    @classmethod
+    def load(cls, path):
+        try:
+            with open(path) as handle:
+                return cls(json.load(handle))
+        except (OSError, json.JSONDecodeError) as error:
+            raise ModelError(f"cannot read lane model {path}: {error}") from error
+
+    # AGC
+
+    def large_signal_db(self, launch_mvppd):
+        """Gain above the small-signal law at this launch's pad level, held beyond the table."""
+        if not self.large.size:
+            return 0.0
+        pad = np.log(launch_mvppd * self.pad_lf)
+        return float(np.interp(pad, np.log(self.large[:, 0]), self.large[:, 1]))
+
+    def need_db(self, launch_mvppd):
+        """Small-signal gain that brings vga2's output to the detector's target."""
+        if launch_mvppd <= 0:
+            raise ModelError("launch must be positive")
+        pad = launch_mvppd * self.pad_lf
+        return 20 * np.log10(self.target_mvppd / pad) - self.large_signal_db(launch_mvppd)
+
+    def code_error(self, code, launch_mvppd):
+        """Codes above the balance point, from the gain law."""
+        return (self.gain_db[int(code)] - self.need_db(launch_mvppd)) / self.mean_step_db
+
+    def balance_code(self, launch_mvppd):
+        """Fractional code whose gain meets the need, clamped to the law's ends."""
+        need = self.need_db(launch_mvppd)
+        return float(np.interp(need, self.gain_db, np.arange(64)))
+
+    def p_too_large(self, code, launch_mvppd):
+        """Chance that the detector says "too large" at this code.
+
+        The table of the launch nearest in dB is used; beyond its ends the
+        decision is certain.
+        """
+        launches = np.array([entry[0] for entry in self.decision])
+        nearest = int(np.argmin(np.abs(np.log(launches / launch_mvppd))))
+        _, error, chance = self.decision[nearest]
+        offset = self.code_error(code, launch_mvppd)
+        if offset < error[0]:
+            return 0.0
+        if offset > error[-1]:
+            return 1.0
+        return float(np.interp(offset, error, chance))
+
+    # Summer
+
+    def cursors_mv(self, code, launch_mvppd):
+        """Cursors at the summer for this code and launch; index `main` is h0.
+
+        With pulse_codes each code has its own measured shape, because the
+        VGAs' bandwidth moves with the code; otherwise the one pulse is
+        scaled by the gain law.
+        """
+        if self.code_cursors is not None:
+            scale_db = self.large_signal_db(launch_mvppd) - self.large_signal_db(self.pulse_launch)
+            shape = self.code_cursors[int(code)]
+        else:
+            scale_db = (self.gain_db[int(code)] + self.large_signal_db(launch_mvppd)
+                        - self.gain_db[self.pulse_code] - self.large_signal_db(self.pulse_launch))
+            shape = self.cursors
+        return shape * (launch_mvppd / self.pulse_launch) * 10 ** (scale_db / 20)
+
+    def tap_mv(self, tap_code):
+        """Tap weight subtracted at the summer, signed; bit 5 is the sign."""
+        magnitude = int(tap_code) & 31
+        return -magnitude * self.tap_lsb_mv if int(tap_code) & 32 else magnitude * self.tap_lsb_mv
+
+    def level_mv(self, level_code):
+        return self.level_zero_mv + int(level_code) * self.level_lsb_mv
+
+    def summer_samples(self, bits, code, launch_mvppd, tap_code, rng=None):
+        """Summer output at each bit's sampling instant, in mV, with the DFE tap applied.
+
+        bits holds 0/1 in time order. A sample needs `main` bits before it
+        for the pre-cursors' history, so the first samples see zeros there.
+        """
+        symbols = 2.0 * np.asarray(bits, dtype=float) - 1.0
+        cursors = self.cursors_mv(code, launch_mvppd)
+        # ISI: sample n sees symbol n - k through cursor main + k
+        full = np.convolve(symbols, cursors)[self.main:self.main + symbols.size]
+        previous = np.concatenate([[0.0], symbols[:-1]])
+        samples = full - self.tap_mv(tap_code) * previous
+        if rng is not None and self.noise_mv > 0:
+            samples = samples + rng.normal(0.0, self.noise_mv, samples.size)
+        return samples
+

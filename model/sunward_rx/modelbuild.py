@@ -1,0 +1,209 @@
+"""Corner model file from the block figures."""
+
+import argparse
+import json
+import sys
+
+import numpy as np
+
+from sunward_rx import frontend_model, gainlaw, pulse
+from sunward_rx.lanemodel import LaneModel, ModelError
+
+
+def decision_table(slope_mv_per_db, ripple_mv, step_db, spacing=0.5):
+    """Chance of "too large" against the code error, from the detector's figures.
+
+    At a code error e the detector's mean output sits slope * e * step mV
+    from the threshold, and the strobe meets the pattern-locked ripple at an
+    even chance anywhere within its peak to peak, so the chance rises
+    linearly from 0 to 1 across one ripple.
+    """
+    if slope_mv_per_db <= 0 or step_db <= 0:
+        raise ModelError("the detector's slope and the code step must be positive")
+    if ripple_mv < 0:
+        raise ModelError("the detector's ripple must not be negative")
+    reach = max(ripple_mv / (2 * slope_mv_per_db * step_db), 1e-3)
+    grid = np.arange(-np.ceil(reach / spacing) - 1, np.ceil(reach / spacing) + 2) * spacing
+    errors = np.unique(np.round(np.concatenate([grid, [-reach, reach]]), 9))
+    chances = np.clip(0.5 + errors / (2 * reach), 0.0, 1.0)
+    return [float(error) for error in errors], [float(chance) for chance in chances]
+
+
+def read_pairs(pairs):
+    """number=number words as a dict, failing on a garbled word."""
+    values = {}
+    for pair in pairs:
+        name, sep, text = pair.partition("=")
+        try:
+            if not sep:
+                raise ValueError("no =")
+            values[float(name)] = float(text)
+        except ValueError as error:
+            raise ModelError(f"expected number=number, got {pair!r}") from error
+    return values
+
+
+def build(corner, gain_db, front, target_mvppd, large_signal, detector, launches,
+          pulse_launch, tap_lsb_mv, level_lsb_mv, level_zero_mv, noise_mv_rms, noise_code):
+    """The corner model as a dict, its pulse taken at the balance code of `pulse_launch`."""
+    step_db = (gain_db[-1] - gain_db[0]) / 63
+    errors, chances = decision_table(detector["slope_mv_per_db"], detector["ripple_mv"], step_db)
+    data = {
+        "corner": corner,
+        "source": f"python3 -m sunward_rx.modelbuild write, from the blocks bench at {corner}",
+        "ui_ps": pulse.UI * 1e12,
+        "gain_db": [float(gain) for gain in gain_db],
+        "target_mvppd": float(target_mvppd),
+        "large_signal": [[float(pad), float(db)] for pad, db in sorted(large_signal.items())],
+        "decision": [{"launch_mvppd": float(launch), "code_error": errors, "p_too_large": chances}
+                     for launch in launches],
+        "detector": {"slope_mv_per_db": float(detector["slope_mv_per_db"]),
+                     "ripple_mv": float(detector["ripple_mv"]),
+                     "decision": "even chance over the ripple's peak to peak"},
+        "pulse": {"code": 0, "launch_mvppd": float(pulse_launch), "cursors_mv": [1.0], "main": 0},
+        "tap_lsb_mv": float(tap_lsb_mv),
+        "level_lsb_mv": float(level_lsb_mv),
+        "level_zero_mv": float(level_zero_mv),
+        "noise_mv_rms": float(noise_mv_rms),
+        "noise_code": int(noise_code),
+        "frontend": front.data,
+    }
+
+    # Take the pads' level at the middle code, where the pads' load barely moves
+    data["pad_lf"] = front.pad_lf(int(np.clip(32, front.pads.codes[0], front.pads.codes[-1])))
+
+    # The balance code needs only the gain law, so the placeholder pulse serves until then
+    balance = int(round(LaneModel(data).balance_code(pulse_launch)))
+
+    # Sample every code's pulse at its own peak, where the lane places its clock
+    rows, samples = [], []
+    for code in range(64):
+        time, value = front.pulse(code, pulse_launch)
+        peak = pulse.cursors(time, value)["peak_ps"] * 1e-12 + pulse.LAUNCH
+        rows.append([float(cursor) for cursor in
+                     frontend_model.sampled_cursors(time, 1e3 * value, peak)])
+        samples.append((peak - pulse.LAUNCH) * 1e12)
+    data["pulse"] = {"code": balance, "launch_mvppd": float(pulse_launch),
+                     "cursors_mv": rows[balance], "main": frontend_model.PRE_CURSORS,
+                     "sample_ps": samples[balance]}
+    data["pulse_codes"] = {"launch_mvppd": float(pulse_launch), "main": frontend_model.PRE_CURSORS,
+                           "sample_ps": samples, "cursors_mv": rows}
+    LaneModel(data)
+    return data
+
+
+def replace_decision(data, launch_mvppd, codes, chances):
+    """Put a measured table in place of one launch's, as code errors from the balance code."""
+    model = LaneModel(data)
+    codes = np.asarray(codes, dtype=float)
+    chances = np.asarray(chances, dtype=float)
+    if codes.shape != chances.shape or codes.size < 2:
+        raise ModelError("give one measured chance for each code, at least two codes")
+    order = np.argsort(codes)
+    entry = {"launch_mvppd": float(launch_mvppd),
+             "code_error": [float(code - model.balance_code(launch_mvppd)) for code in codes[order]],
+             "p_too_large": [float(chance) for chance in chances[order]]}
+    result = dict(data)
+    result["decision"] = [item for item in data["decision"]
+                          if float(item["launch_mvppd"]) != float(launch_mvppd)] + [entry]
+    result["decision"].sort(key=lambda item: item["launch_mvppd"])
+    LaneModel(result)
+    return result
+
+
+def write(path, data):
+    with open(path, "w") as handle:
+        json.dump(data, handle, indent=1)
+        handle.write("\n")
+
+
+def numbers(words):
+    """Numbers given as separate words, comma lists, or both."""
+    try:
+        return [float(part) for word in words for part in word.split(",") if part.strip()]
+    except ValueError as error:
+        raise ModelError(f"garbled list of numbers: {' '.join(words)}") from error
+
+
+def report(figures):
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sunward_rx.modelbuild")
+    commands = parser.add_subparsers(dest="command", required=True)
+    make = commands.add_parser("write", help="corner model file from the block figures")
+    make.add_argument("--corner", required=True)
+    make.add_argument("--out", required=True)
+    make.add_argument("--gain-table", required=True, help="rows of code and gain in dB")
+    make.add_argument("--pads", nargs="+", required=True, help="code=file of Vpad/Voc")
+    make.add_argument("--vga", nargs="+", required=True, help="code=file of vga2 over the pads")
+    make.add_argument("--ctle", required=True, help="wrdata file of the CTLE")
+    make.add_argument("--summer", required=True, help="wrdata file of the summer")
+    make.add_argument("--target-mvppd", type=float, required=True)
+    make.add_argument("--large-signal", nargs="+", required=True,
+                      help="pad_mvppd=dB above the small-signal gain")
+    make.add_argument("--pdet-slope-mv-per-db", type=float, required=True)
+    make.add_argument("--pdet-ripple-mv", type=float, required=True)
+    make.add_argument("--launch", nargs="+", required=True,
+                      help="launches of the decision tables, mVppd")
+    make.add_argument("--pulse-launch", type=float, required=True, help="mVppd")
+    make.add_argument("--tap-lsb-mv", type=float, required=True)
+    make.add_argument("--level-lsb-mv", type=float, required=True)
+    make.add_argument("--level-zero-mv", type=float, required=True)
+    make.add_argument("--noise-mv-rms", type=float, required=True)
+    make.add_argument("--noise-code", type=int, required=True)
+    measured = commands.add_parser("decision", help="replace one launch's decision table")
+    measured.add_argument("--model", required=True)
+    measured.add_argument("--launch", type=float, required=True, help="mVppd")
+    measured.add_argument("--codes", nargs="+", required=True, help="absolute AGC codes")
+    measured.add_argument("--p-too-large", nargs="+", required=True)
+    measured.add_argument("--out", help="default: rewrite the model in place")
+    balance = commands.add_parser("balance", help="fractional code that meets the target")
+    balance.add_argument("--model", required=True)
+    balance.add_argument("--launch", type=float, required=True, help="mVppd")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "balance":
+            report({"balance_code": LaneModel.load(args.model).balance_code(args.launch)})
+            return 0
+        if args.command == "decision":
+            print(f"modelbuild: measured decisions at {args.launch:g} mVppd", file=sys.stderr)
+            data = LaneModel.load(args.model).data
+            data = replace_decision(data, args.launch, numbers(args.codes),
+                                    numbers(args.p_too_large))
+            write(args.out or args.model, data)
+            return 0
+        print(f"modelbuild: writing {args.out}", file=sys.stderr)
+        gain_db = gainlaw.read_table(args.gain_table)
+        front = frontend_model.FrontEnd.from_files(frontend_model.code_files(args.pads),
+                                                   frontend_model.code_files(args.vga),
+                                                   args.ctle, args.summer)
+        detector = {"slope_mv_per_db": args.pdet_slope_mv_per_db,
+                    "ripple_mv": args.pdet_ripple_mv}
+        launches = numbers(args.launch)
+        data = build(args.corner, gain_db, front, args.target_mvppd,
+                     read_pairs(args.large_signal), detector, launches, args.pulse_launch,
+                     args.tap_lsb_mv, args.level_lsb_mv, args.level_zero_mv,
+                     args.noise_mv_rms, args.noise_code)
+        write(args.out, data)
+        model = LaneModel(data)
+        cursors = model.cursors
+        figures = {"model_pad_lf": model.pad_lf, "model_target_mvppd": model.target_mvppd,
+                   "model_pulse_code": model.pulse_code,
+                   "model_h0_mv": cursors[model.main], "model_h1_mv": cursors[model.main + 1],
+                   "model_hm1_mv": cursors[model.main - 1]}
+        for launch in launches:
+            figures[f"model_balance_code_{launch:g}"] = model.balance_code(launch)
+        report(figures)
+    except (ModelError, frontend_model.FrontEndError, gainlaw.GainLawError, ValueError,
+            OSError) as error:
+        print(f"modelbuild: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
