@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: setup lane blocks test pytest signoff channel plots
+.PHONY: setup lane blocks test pytest signoff channel agcfit plots
 
 setup:
 	$(TCLSH) scripts/setup.tcl
@@ -24,6 +24,9 @@ signoff:
 
 channel:
 	$(TCLSH) scripts/channel.tcl
+
+agcfit: setup
+	$(TCLSH) scripts/agcfit.tcl
 
 plots:
 	$(TCLSH) scripts/plots.tcl

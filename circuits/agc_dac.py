@@ -1,21 +1,57 @@
 # AGC DAC netlist writer
 #
 # Writes circuits/agc_dac.sp: python3 circuits/agc_dac.py > circuits/agc_dac.sp
-# The string's segments were fitted at tt to the gain of vga1 and vga2 against
-# their control voltage, measured at fixed vc, so that the cascade's gain rises
-# by 21 dB in equal steps in dB. The fitting script is not kept; the resistances
-# below are its result.
+# The string's offset and segments come from circuits/agc_string.txt, which
+# benches/agcfit.tcl writes. They fit each VGA stage's gain at 100 MHz against
+# its own control voltage, measured at tt with the other stage held still, so
+# that the cascade's gain rises in equal steps in dB over the 64 codes. A string
+# file named as the argument takes the place of circuits/agc_string.txt.
 
+import pathlib
 import sys
 
-OFFSET = 308.0
-SEGMENTS = [
-    109.2, 109.2, 108.8, 108.8, 109.4, 109.7, 110.3, 111.7, 111.7, 114.9, 114.9, 118.2, 119.3,
-    122.4, 124.9, 128.1, 131.7, 135.7, 139.7, 145.6, 149.0, 158.4, 162.7, 171.7, 181.6, 190.0,
-    200.4, 216.3, 231.2, 248.3, 268.6, 292.2, 0.5, 0.5, 0.9, 0.9, 1.2, 1.3, 1.4, 1.7, 1.6, 2.1,
-    2.1, 2.3, 2.4, 2.5, 2.7, 2.8, 2.9, 3.0, 3.1, 3.4, 3.7, 3.8, 3.8, 3.9, 4.0, 4.0, 4.1, 4.1,
-    4.2, 4.2, 4.1,
-]
+STRING = pathlib.Path(__file__).resolve().parent / "agc_string.txt"
+SEGMENT_COUNT = 63
+
+
+class StringError(Exception):
+    pass
+
+
+def read_string(path=STRING):
+    """Offset and the 63 segments, in ohms at rscale 1, from a string file."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise StringError(f"cannot read {path}: {error}") from error
+    offset = None
+    segments = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#", 1)[0].split()
+        if not words:
+            continue
+        try:
+            if words[0] == "offset" and len(words) == 2:
+                if offset is not None:
+                    raise StringError("offset given twice")
+                offset = float(words[1])
+                value = offset
+            elif words[0] == "segment" and len(words) == 3:
+                index = int(words[1])
+                if index in segments:
+                    raise StringError(f"segment {index} given twice")
+                value = segments[index] = float(words[2])
+            else:
+                raise StringError(f"expected 'offset OHMS' or 'segment N OHMS', got {line.strip()!r}")
+        except (ValueError, StringError) as error:
+            raise StringError(f"{path}:{number}: {error}") from error
+        if not 0.05 <= value < 1e5:
+            raise StringError(f"{path}:{number}: {value} ohm is not a usable resistor")
+    if offset is None:
+        raise StringError(f"{path}: no offset")
+    if sorted(segments) != list(range(1, SEGMENT_COUNT + 1)):
+        raise StringError(f"{path}: segments must be numbered 1 to {SEGMENT_COUNT}")
+    return offset, [segments[index] for index in range(1, SEGMENT_COUNT + 1)]
 
 
 def geometry(fins):
@@ -29,7 +65,7 @@ def device(name, drain, gate, source, model, fins, reason):
             f"{geometry(fins)} $ {reason}")
 
 
-def netlist():
+def netlist(offset, segments):
     lines = []
     add = lines.append
     add("* AGC control DAC, written by circuits/agc_dac.py")
@@ -58,8 +94,8 @@ def netlist():
     add(device("Nthresh", "base", "base", "rsrc", "nmos_lvt", 120, "0.16 uA a fin, near threshold"))
     add("")
     add("* tapered string, taps 32 to 63 trim vga1 while vga2 ramps")
-    add(f"Roffset base tap0 {{{OFFSET:.1f}*rscale}}")
-    for index, value in enumerate(SEGMENTS):
+    add(f"Roffset base tap0 {{{offset:.1f}*rscale}}")
+    for index, value in enumerate(segments):
         add(f"Rseg{index + 1} tap{index} tap{index + 1} {{{value:.1f}*rscale}}")
     add("")
     add("* code inputs")
@@ -150,5 +186,15 @@ def netlist():
     return "\n".join(lines) + "\n"
 
 
+def main(argv):
+    try:
+        offset, segments = read_string(*argv[:1])
+    except StringError as error:
+        print(f"agc_dac: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(netlist(offset, segments))
+    return 0
+
+
 if __name__ == "__main__":
-    sys.stdout.write(netlist())
+    sys.exit(main(sys.argv[1:]))

@@ -6,6 +6,8 @@ namespace eval agc {
     variable compression_code 0
     variable large_mvppd 560.0
     variable small_mvppd 56.0
+    variable large_levels {560.0 280.0 88.0}
+    variable target_mvppd 200.0
     variable edge 20e-12
 }
 
@@ -61,10 +63,11 @@ proc agc::ac_source {} {
     return "vinp srcp vcm dc 0 ac 0.5\nvinn srcn vcm dc 0 ac 0.5 180"
 }
 
-# Sine at the pads, the source open-circuit amplitude twice the pads' own
+# Sine of mvppd at the pads through the termination's divider, with an AC source too
 proc agc::sine_source {mvppd} {
-    set amplitude [expr {$mvppd * 1e-3 / 2.0}]
-    return "vinp srcp vcm dc 0 sin(0 $amplitude 1g)\nvinn srcn vcm dc 0 sin(0 -$amplitude 1g)"
+    set termination [expr {50.0 * [spice::get rscale]}]
+    set amplitude [expr {$mvppd * 1e-3 * ($termination + 50.0) / (4.0 * $termination)}]
+    return "vinp srcp vcm dc 0 ac 0.5 sin(0 $amplitude 1g)\nvinn srcn vcm dc 0 ac 0.5 180 sin(0 -$amplitude 1g)"
 }
 
 proc agc::chain_subs {source code_subs} {
@@ -115,28 +118,60 @@ proc agc::stages {} {
     return $result
 }
 
-# Gain drop at the lowest code from 56 to 560 mVppd at the pads, 1 GHz
+# Gain of a pp swing from the pads to the output, in dB above a small-signal gain
+proc agc::excess_db {pad out small} {
+    foreach value [list $pad $out $small] {
+        if {![string is double -strict $value]} {
+            error "not a number: $value"
+        }
+    }
+    if {$pad <= 0 || $out <= 0} {
+        error "no swing at the pads or the output"
+    }
+    return [expr {20 * log10($out / $pad) - $small}]
+}
+
+# Pad level in mVppd and excess at 1 GHz with a large sine at one code
+proc agc::large_signal {name code mvppd} {
+    set body [spice::deck vga_chain.sp]\n[spice::deck vga_compression.sp]
+    set figures [spice::run $name $body \
+        [agc::chain_subs [agc::sine_source $mvppd] [agc::code_subs $code]]]
+    lassign [spice::need $figures small_db pad_pp out_pp] small pad out
+    if {[catch {agc::excess_db $pad $out $small} excess]} {
+        error "$name: $excess"
+    }
+    return [list [expr {$pad * 1e3}] $excess]
+}
+
+# Large-signal excess at the lowest code, and at the code that brings each pad level to the target
 proc agc::compression {} {
     variable compression_code
     variable large_mvppd
-    variable small_mvppd
-    set body [spice::deck vga_chain.sp]\n[spice::deck vga_compression.sp]
-    set gains {}
-    foreach {name mvppd} [list vga_small $small_mvppd vga_large $large_mvppd] {
-        set figures [spice::run $name $body \
-            [agc::chain_subs [agc::sine_source $mvppd] [agc::code_subs $compression_code]]]
-        lassign [spice::need $figures pad_pp out_pp] pad out
-        if {$pad <= 0 || $out <= 0} {
-            error "$name: no swing at the pads or the output"
+    variable large_levels
+    variable target_mvppd
+    set table [file join [spice::get dir] vga_gain_table.txt]
+
+    lassign [agc::large_signal vga_large $compression_code $large_mvppd] pad excess
+    set result [dict create vga_large_pad_mvppd $pad vga_compression_db [expr {-$excess}]]
+
+    foreach level $large_levels {
+        set tag [format p%.0f $level]
+        set need [expr {20 * log10($target_mvppd / $level)}]
+        set code [lindex [spice::need [spice::figures [spice::python -m sunward_rx.plan agc \
+            --gain-table $table --need-db $need]] agc_code] 0]
+        if {$code == $compression_code && $level == $large_mvppd} {
+            lassign [list [dict get $result vga_large_pad_mvppd] $excess] pad level_excess
+        } else {
+            lassign [agc::large_signal vga_large_$tag $code $level] pad level_excess
         }
-        lappend gains [expr {20 * log10($out / $pad)}]
-        if {$name eq "vga_large"} {
-            spice::report vga_large_pad_mvppd [expr {$pad * 1e3}]
-        }
+        dict set result vga_large_code_$tag $code
+        dict set result vga_large_pad_mvppd_$tag $pad
+        dict set result vga_large_excess_db_$tag $level_excess
     }
-    set drop [expr {[lindex $gains 0] - [lindex $gains 1]}]
-    spice::report vga_compression_db $drop
-    return [dict create vga_compression_db $drop]
+    dict for {name value} $result {
+        spice::report $name $value
+    }
+    return $result
 }
 
 proc agc::vga {} {
