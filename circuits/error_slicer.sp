@@ -12,12 +12,19 @@ Rrn refn grn {320*rscale}
 * StrongARM stage
 * Each pair has its own tail, so a common-mode difference between the level
 * and the main inputs steers less current from one pair to the other.
-Ntm tm clk vss vss nmos_lvt l=20n nfin=40 asej={40*ja} adej={40*ja} psej={2*(40*jp+jl)} pdej={2*(40*jp+jl)} $ main pair's own tail
-Ntr tr clk vss vss nmos_lvt l=20n nfin=40 asej={40*ja} adej={40*ja} psej={2*(40*jp+jl)} pdej={2*(40*jp+jl)} $ level pair's own tail, equal for k near 1
-Ni1 x1 inp tm vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ 192 fins for the offset budget
-Ni2 x2 inn tm vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ 192 fins for the offset budget
-Nr1 x1 grn tr vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ level pair, matches the main pair for k near 1
-Nr2 x2 grp tr vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ level pair, matches the main pair for k near 1
+* Each pair is degenerated, with half a tail under each device and a resistor
+* between the sources. Without it both pairs steer fully at a 200 mV level,
+* and the two tails' currents, not the inputs, decide.
+Ntm1 tm1 clk vss vss nmos_lvt l=20n nfin=20 asej={20*ja} adej={20*ja} psej={2*(20*jp+jl)} pdej={2*(20*jp+jl)} $ half the main pair's tail
+Ntm2 tm2 clk vss vss nmos_lvt l=20n nfin=20 asej={20*ja} adej={20*ja} psej={2*(20*jp+jl)} pdej={2*(20*jp+jl)} $ half the main pair's tail
+Rtm tm1 tm2 {400*rscale} $ linear to the top code, costs 1.2 ps at ss
+Ntr1 tr1 clk vss vss nmos_lvt l=20n nfin=20 asej={20*ja} adej={20*ja} psej={2*(20*jp+jl)} pdej={2*(20*jp+jl)} $ half the level pair's tail, equal for k near 1
+Ntr2 tr2 clk vss vss nmos_lvt l=20n nfin=20 asej={20*ja} adej={20*ja} psej={2*(20*jp+jl)} pdej={2*(20*jp+jl)} $ half the level pair's tail, equal for k near 1
+Rtr tr1 tr2 {400*rscale} $ as the main pair, for k near 1
+Ni1 x1 inp tm1 vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ 192 fins for the offset budget
+Ni2 x2 inn tm2 vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ 192 fins for the offset budget
+Nr1 x1 grn tr1 vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ level pair, matches the main pair for k near 1
+Nr2 x2 grp tr2 vss nmos_lvt l=20n nfin=192 asej={192*ja} adej={192*ja} psej={2*(192*jp+jl)} pdej={2*(192*jp+jl)} $ level pair, matches the main pair for k near 1
 Nl1 om op x1 vss nmos_lvt l=20n nfin=24 asej={24*ja} adej={24*ja} psej={2*(24*jp+jl)} pdej={2*(24*jp+jl)} $ latch gain ahead of the x-node load
 Nl2 op om x2 vss nmos_lvt l=20n nfin=24 asej={24*ja} adej={24*ja} psej={2*(24*jp+jl)} pdej={2*(24*jp+jl)} $ latch gain ahead of the x-node load
 Npl1 om op vdd vdd pmos_lvt l=20n nfin=12 asej={12*ja} adej={12*ja} psej={2*(12*jp+jl)} pdej={2*(12*jp+jl)} $ restores the full level
@@ -52,8 +59,10 @@ Nkqb_p qb q vdd vdd pmos_lvt l=20n nfin=2 asej={2*ja} adej={2*ja} psej={2*(2*jp+
 * wire loads
 Cw_grp grp vss {cwire}
 Cw_grn grn vss {cwire}
-Cw_tm tm vss {cwire}
-Cw_tr tr vss {cwire}
+Cw_tm1 tm1 vss {cwire}
+Cw_tm2 tm2 vss {cwire}
+Cw_tr1 tr1 vss {cwire}
+Cw_tr2 tr2 vss {cwire}
 Cw_x1 x1 vss {cwire}
 Cw_x2 x2 vss {cwire}
 Cw_om om vss {cwire}

@@ -4,10 +4,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set ::env(PYTHONPATH) [file join $root model]
 
-puts "test: Tcl bench library"
-if {[catch {exec tclsh tests/spice.test >@ stdout 2>@ stderr}]} {
-    puts stderr "test: Tcl bench library failed"
-    exit 1
+foreach {suite title} {tests/spice.test "Tcl bench library" tests/clocked.test "Tcl clocked benches"} {
+    puts "test: $title"
+    if {[catch {exec tclsh $suite >@ stdout 2>@ stderr}]} {
+        puts stderr "test: $title failed"
+        exit 1
+    }
 }
 
 puts "test: pytest"

@@ -52,12 +52,14 @@ proc clocked::stair {common sign levels first} {
 
 # Thresholds of the error slicer at codes 0 and 31, narrowed in two passes,
 # with the main inputs at the summer's measured output common mode
-proc clocked::thresholds {} {
+# The first pass at code 31 spans half to one and a half times the DAC's own
+# level, so a level gain far from 1 fails rather than clamps.
+proc clocked::thresholds {top} {
     variable period
     set count 12
     set first 285e-12
     set common [bench::measured summer summer_out_cm_v]
-    set ranges [dict create 0 {-0.03 0.03} 31 {0.02 0.24}]
+    set ranges [dict create 0 {-0.03 0.03} 31 [list [expr {0.5 * $top}] [expr {1.5 * $top}]]]
     for {set pass 1} {$pass <= 2} {incr pass} {
         set subs [dict create stop [expr {$first + ($count + 0.2) * $period}]]
         set specs {}
@@ -97,7 +99,7 @@ proc clocked::level {} {
     for {set code 0} {$code < 32} {incr code} {
         lappend levels [lindex [spice::need $figures level_c$code] 0]
     }
-    return $levels
+    return [list $levels [lindex [spice::need $figures level_cm_c31] 0]]
 }
 
 proc clocked::slicer {} {
@@ -112,22 +114,30 @@ proc clocked::slicer {} {
         dict set result $name [lindex [spice::need $figures $name] 0]
     }
     dict set result slicer_ma [lindex [spice::need $supply slicer_ma] 0]
+    set result [dict merge $result [clocked::error_level]]
+    dict for {name value} $result {
+        spice::report $name $value
+    }
+    return $result
+}
 
-    # level DAC and the error slicer's threshold against it
-    set levels [clocked::level]
+# Level DAC and the error slicer's threshold against it
+proc clocked::error_level {} {
+    set result [dict create]
+    lassign [clocked::level] levels common
     set monotonic 1
     for {set code 1} {$code < 32} {incr code} {
         if {[lindex $levels $code] <= [lindex $levels [expr {$code - 1}]]} {
             set monotonic 0
         }
     }
-    set thresholds [clocked::thresholds]
-    set zero [expr {round([dict get $thresholds 0] * 1e6) * 1e-6}]
-    set top [expr {round([dict get $thresholds 31] * 1e6) * 1e-6}]
     set span [expr {([lindex $levels 31] - [lindex $levels 0]) * 1e-3}]
-    if {$span <= 0} {
+    if {$span <= 0 || [lindex $levels 31] <= 0} {
         error "level DAC span is not positive: $span V"
     }
+    set thresholds [clocked::thresholds [expr {[lindex $levels 31] * 1e-3}]]
+    set zero [expr {round([dict get $thresholds 0] * 1e6) * 1e-6}]
+    set top [expr {round([dict get $thresholds 31] * 1e6) * 1e-6}]
     set gain [expr {($top - $zero) / $span}]
     if {$gain <= 0} {
         set monotonic 0
@@ -137,9 +147,7 @@ proc clocked::slicer {} {
     dict set result level_dac_lsb_mv [expr {($top - $zero) * 1e3 / 31}]
     dict set result level_dac_max_mv [expr {$top * 1e3}]
     dict set result level_dac_monotonic $monotonic
-    dict for {name value} $result {
-        spice::report $name $value
-    }
+    dict set result level_dac_cm_v $common
     return $result
 }
 

@@ -3,7 +3,7 @@
 * supplies ramp up from zero so the operating point has no latch states to solve
 vsupply vdd 0 pwl(0 0 100p {vdd})
 * The level DAC has no latch. It is powered from the start, because its
-* reservoirs would take tens of nanoseconds to charge after a ramp.
+* reservoirs take 4 to 8 ns to settle after a ramp, longer than the staircase.
 vdac vdddac 0 {vdd}
 vckp ckp_src 0 pulse(0 {vdd} 100p 18.75p 18.75p 61.25p 160p)
 vckn ckn_src 0 pulse({vdd} 0 100p 18.75p 18.75p 61.25p 160p)
