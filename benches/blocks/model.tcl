@@ -7,6 +7,9 @@ namespace eval model {
     variable noise_lowest 1meg
     variable gain_tolerance_db 0.05
     variable chain_tolerance_pct 5.0
+    variable limit_max_step 2p
+    variable limit_gain_tolerance_pct 5.0
+    variable limit_fit_tolerance_pct 3.0
 }
 
 # Detector target at vga2's output, the pdet step's threshold level at the channel output
@@ -108,6 +111,46 @@ proc model::noise {} {
     return $result
 }
 
+# Drive the CTLE and the even summer with pulses past the summer's limit, and fit the limiter
+proc model::limit {} {
+    variable limit_max_step
+    variable limit_gain_tolerance_pct
+    variable limit_fit_tolerance_pct
+    set dir [file join [spice::get dir] model_limit]
+    file mkdir $dir
+    set sourcefile [file join $dir pulses.sp]
+    set wavefile [file join $dir wave.txt]
+    file delete $sourcefile $wavefile
+    set source [spice::figures [spice::python -m sunward_rx.limiter source --out $sourcefile]]
+    model::need_file $sourcefile
+    set stop [lindex [spice::need $source limit_stop_ns] 0]
+
+    set subs [dict create incm [bench::measured vga vga_out_cm_v] sourcefile $sourcefile \
+        wavefile $wavefile stop ${stop}n maxstep $limit_max_step]
+    spice::run model_limit [spice::deck model_limit.sp] $subs
+    model::need_file $wavefile
+
+    # fit, then check the small-signal peak against the model's own AC responses
+    set fit [spice::figures [spice::python -m sunward_rx.limiter fit --wave $wavefile \
+        --ctle [bench::measured ctle ac_file] --summer [bench::measured summer ac_file]]]
+    set result {}
+    set names {limit_mv limit_sharpness limit_gain limit_ac_gain limit_gain_error_pct
+               limit_fit_error_pct}
+    foreach name $names value [spice::need $fit {*}$names] {
+        dict set result $name $value
+        spice::report $name $value
+    }
+    if {abs([dict get $result limit_gain_error_pct]) > $limit_gain_tolerance_pct} {
+        error "the pulses' small-signal gain misses the AC cascade by\
+            [format %.2f [dict get $result limit_gain_error_pct]]%"
+    }
+    if {[dict get $result limit_fit_error_pct] > $limit_fit_tolerance_pct} {
+        error "the limiter misses a pulse by [format %.2f [dict get $result limit_fit_error_pct]]%\
+            of its limit"
+    }
+    return $result
+}
+
 # Large-signal gain rows from the vga step, pad mVppd against dB above small signal
 # The vga step prints the large run's pad level but does not return it, so the
 # bench's nominal level stands in until it does. The two differ by about 0.2%.
@@ -140,7 +183,9 @@ proc model::build {} {
         --level-lsb-mv [bench::measured slicer level_dac_lsb_mv] \
         --level-zero-mv [bench::measured slicer level_dac_zero_mv] \
         --noise-mv-rms [bench::measured model_noise noise_summer_mv_rms] \
-        --noise-code [bench::measured model_noise noise_agc_code]]]
+        --noise-code [bench::measured model_noise noise_agc_code] \
+        --limit-mv [bench::measured model_limit limit_mv] \
+        --limit-sharpness [bench::measured model_limit limit_sharpness]]]
     model::need_file $json
     set result [dict create model_file $json]
     set names {model_target_mvppd model_pulse_code model_h0_mv model_h1_mv model_hm1_mv}
@@ -176,4 +221,5 @@ proc model::build {} {
 
 bench::register blocks 62 model_ac model::ac
 bench::register blocks 64 model_noise model::noise
+bench::register blocks 66 model_limit model::limit
 bench::register blocks 90 model model::build

@@ -54,12 +54,13 @@ def pattern_waveform(response, bits, launch_mvppd, ui=pulse.UI, rise=pulse.RISE,
     return time, np.fft.irfft(np.fft.rfft(launch_mvppd * source) * gain, time.size)
 
 
-def pattern_eye(time, wave, bits, delay, tap_mv, ui=pulse.UI):
+def pattern_eye(time, wave, bits, delay, tap_mv, ui=pulse.UI, limit=None):
     """Vertical opening of a periodic waveform at its best phase.
 
-    Bit n is sampled at n ui + delay + phase, the tap subtracts tap_mv times
-    the previous bit's symbol, and the opening is the lowest one less the
-    highest zero. The phase runs over one UI, on the waveform's own steps.
+    Bit n is sampled at n ui + delay + phase, the sample passes through
+    `limit` when one is given, the tap subtracts tap_mv times the previous
+    bit's symbol, and the opening is the lowest one less the highest zero.
+    The phase runs over one UI, on the waveform's own steps.
     """
     bits = np.asarray(bits)
     if not (np.any(bits == 1) and np.any(bits == 0)):
@@ -70,20 +71,27 @@ def pattern_eye(time, wave, bits, delay, tap_mv, ui=pulse.UI):
     previous = np.roll(symbols, 1)
     phases = np.arange(-ui / 2, ui / 2, step)
     instants = (np.arange(bits.size)[None, :] * ui + delay + phases[:, None]) % period
-    samples = np.interp(instants, time, wave, period=period) - tap_mv * previous[None, :]
+    samples = np.interp(instants, time, wave, period=period)
+    if limit is not None:
+        samples = limit(samples)
+    samples = samples - tap_mv * previous[None, :]
     opening = samples[:, bits == 1].min(axis=1) - samples[:, bits == 0].max(axis=1)
     best = int(np.argmax(opening))
     return {"height_mv": float(opening[best]), "phase_ps": float(phases[best] * 1e12)}
 
 
-def model_pattern_eye(front, code, launch_mvppd, tap_mv):
-    """PRBS7 eye at the summer output, no noise, sampled about the pulse's peak."""
+def model_pattern_eye(front, code, launch_mvppd, tap_mv, scale=1.0, limit=None):
+    """PRBS7 eye at the summer output, no noise, sampled about the pulse's peak.
+
+    The linear waveform is multiplied by `scale` (the VGA's large-signal
+    excess) and passes through the summer's `limit` before the tap.
+    """
     response = front.response(code)
     time, value = pulse.through(response, amplitude=launch_mvppd * 1e-3)
     delay = pulse.cursors(time, value)["peak_ps"] * 1e-12
     bits = measure.prbs7(PERIOD_BITS)
     wave_time, wave = pattern_waveform(response, bits, launch_mvppd)
-    return pattern_eye(wave_time, wave, bits, delay, tap_mv)
+    return pattern_eye(wave_time, scale * wave, bits, delay, tap_mv, limit=limit)
 
 
 def eye_error_pct(model_mv, transistor_mv):
@@ -158,21 +166,23 @@ def below(levels, noise):
 
 def statistical_eye(time, value, sample, tap_mv=0.0, noise_mv=0.0, rj_rms=RJ_RMS_PS * 1e-12,
                     dj_pp=DJ_PP_UI * pulse.UI, ui=pulse.UI, ber=TARGET_BER,
-                    phase_steps=PHASE_STEPS, bins=VOLTAGE_BINS):
+                    phase_steps=PHASE_STEPS, bins=VOLTAGE_BINS, limit=None):
     """Bathtub and eye height at `ber` from a pulse in mV, around the sampling instant.
 
-    Every cursor of the pulse enters with equiprobable +-1 symbols, the DFE
-    tap takes tap_mv from the first post-cursor, Gaussian noise adds to the
-    summer output, and the sampling instant moves by dual-Dirac jitter of
-    dj_pp peak to peak with Gaussian jitter of rj_rms. The slicer's
-    threshold is zero. Ones and zeros are mirror images, so the error
-    rate is the chance that a one falls below zero.
+    Every cursor of the pulse enters with equiprobable +-1 symbols, and
+    their sum passes through the summer's `limit` when one is given. The
+    DFE tap then subtracts tap_mv times the previous symbol, Gaussian noise
+    adds to the summer output, and the sampling instant moves by dual-Dirac
+    jitter of dj_pp peak to peak with Gaussian jitter of rj_rms. The
+    slicer's threshold is zero. With an odd limit, ones and zeros are
+    mirror images, so the error rate is the chance that a one falls below
+    zero.
     """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if noise_mv < 0:
         raise EyeError("noise must not be negative")
-    # cursors at every phase, the tap taken from the first post-cursor
+    # cursors at every phase, the first post-cursor apart for the tap
     step = ui / phase_steps
     phases = np.arange(-phase_steps, phase_steps + 1) * step
     first = int(np.ceil((time[0] - sample + ui) / ui))
@@ -182,16 +192,27 @@ def statistical_eye(time, value, sample, tap_mv=0.0, noise_mv=0.0, rj_rms=RJ_RMS
     indices = np.arange(first, last + 1)
     instants = sample + phases[:, None] + indices[None, :] * ui
     cursors = np.interp(instants, time, value)
-    cursors[:, indices == 1] -= tap_mv
     main = cursors[:, indices == 0][:, 0]
-    others = cursors[:, indices != 0]
+    post = cursors[:, indices == 1][:, 0]
+    others = cursors[:, (indices != 0) & (indices != 1)]
 
-    # error rate at every phase from the ISI and the noise
+    # ISI of the other cursors, then a one's level for either previous symbol
     reach = np.max(np.sum(np.abs(others), axis=1))
     width = max(reach, 1e-6) / (bins / 2 - 2)
     grid = np.arange(-bins // 2, bins // 2 + 1) * width
     density = isi_density(others, grid)
-    chance = np.sum(density * below(main[:, None] + grid[None, :], noise_mv), axis=1)
+
+    def levels(rows, previous):
+        linear = main[rows, None] + previous * post[rows, None] + grid[None, :]
+        summed = linear if limit is None else limit(linear)
+        return summed - previous * tap_mv
+
+    def ones_below_at(rows, threshold):
+        return 0.5 * sum(np.sum(density[rows] * below(levels(rows, previous) - threshold,
+                                                      noise_mv), axis=1)
+                         for previous in (1.0, -1.0))
+
+    chance = ones_below_at(np.arange(phases.size), 0.0)
 
     # bathtub walls with the jitter
     offsets, weights = jitter_offsets(rj_rms, dj_pp)
@@ -219,11 +240,11 @@ def statistical_eye(time, value, sample, tap_mv=0.0, noise_mv=0.0, rj_rms=RJ_RMS
     rows = np.arange(max(0, centre - reach_steps), min(phases.size, centre + reach_steps + 1))
 
     def ones_below(level):
-        inner = np.sum(density[rows] * below(main[rows, None] + grid[None, :] - level, noise_mv),
-                       axis=1)
-        return float(mixed(phases[rows], inner, 0.0, offsets, weights))
+        return float(mixed(phases[rows], ones_below_at(rows, level), 0.0, offsets, weights))
 
-    low, high = -reach - np.max(main) - 10 * noise_mv, float(np.max(main))
+    spread = np.concatenate([levels(rows, 1.0), levels(rows, -1.0)])
+    low = float(np.min(spread)) - 10 * noise_mv - 1.0
+    high = float(np.max(spread)) + 10 * noise_mv + 1.0
     if ones_below(low) > ber or ones_below(high) < ber:
         raise EyeError("the eye height search does not bracket the error rate")
     for _ in range(60):
@@ -274,7 +295,8 @@ def main(argv=None):
         model, front = load(args.model)
         launch = model.pulse_launch if args.launch is None else args.launch
         if args.command in ("compare", "pattern"):
-            eye = model_pattern_eye(front, args.agc, launch, model.tap_mv(args.tap))
+            eye = model_pattern_eye(front, args.agc, launch, model.tap_mv(args.tap),
+                                    10 ** (model.excess_db(launch) / 20), model.summer)
             figures = {"model_eye_height_mv": eye["height_mv"],
                        "model_eye_phase_ps": eye["phase_ps"]}
             if args.command == "compare":
@@ -284,13 +306,14 @@ def main(argv=None):
             return 0
         code = model.pulse_code if args.agc is None else args.agc
         time, value = front.pulse(code, launch)
+        value = value * 10 ** (model.excess_db(launch) / 20)
         found = pulse.cursors(time, value)
         tap = plan.tap_code(1e3 * found["h1"], model.tap_lsb_mv) if args.tap is None else args.tap
         delay = found["peak_ps"] if args.sample_ps is None else args.sample_ps
         sample = pulse.LAUNCH + delay * 1e-12
         noise = model.noise_mv if args.noise_mv is None else args.noise_mv
         eye = statistical_eye(time, 1e3 * value, sample, model.tap_mv(tap), noise,
-                              args.rj_ps * 1e-12, args.dj_ui * pulse.UI)
+                              args.rj_ps * 1e-12, args.dj_ui * pulse.UI, limit=model.summer)
         report({"stat_agc_code": code, "stat_tap_code": tap, "stat_launch_mvppd": launch,
                 "stat_noise_mv_rms": noise, "stat_rj_rms_ps": args.rj_ps,
                 "stat_dj_pp_ui": args.dj_ui, "stat_ber": TARGET_BER,

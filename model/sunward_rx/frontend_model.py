@@ -244,6 +244,18 @@ def chain_pulse_error(front, code, chain, launch_mvppd):
             "model_cascade_h0_mv": pulse_figures(time, model)["h0_mv"]}
 
 
+def lone_bit(model, front, code, launch_mvppd):
+    """The model's summer output, in volts, for the lane bench's lone bit, halved.
+
+    That run steps the source from zero difference to twice the launch for
+    one bit, so the summer's linear output is twice the pulse, with the
+    VGA's large-signal excess, before the summer's limit.
+    """
+    time, value = front.pulse(code, launch_mvppd)
+    linear = 2e3 * value * 10 ** (model.excess_db(launch_mvppd) / 20)
+    return time, 1e-3 * model.summer(linear) / 2
+
+
 def report(figures):
     for name, number in figures.items():
         print(f"{name} = {number:.6g}")
@@ -290,7 +302,7 @@ def main(argv=None):
             return 0
         model = lanemodel.LaneModel.load(args.model)
         front = FrontEnd(model.data.get("frontend"))
-        time, value = front.pulse(args.agc, args.launch)
+        time, value = lone_bit(model, front, args.agc, args.launch)
         figures = {f"model_{name}": number for name, number in pulse_figures(time, value).items()}
         found = plan.lone_bit_cursors(args.lone_bit, args.bit_start, pulse.UI)
         figures.update({"lone_h0_mv": 1e3 * found["h0"], "lone_h1_mv": 1e3 * found["h1"],

@@ -9,11 +9,23 @@ class ModelError(Exception):
     pass
 
 
+def limited(linear, level, sharpness):
+    """Summer output for its linear output: odd, of unit slope at zero, and bounded by level.
+
+    y = x / (1 + |x / level|^sharpness)^(1 / sharpness), taken through logs
+    so that a large sharpness cannot overflow.
+    """
+    linear = np.asarray(linear, dtype=float)
+    with np.errstate(divide="ignore"):
+        ratio = np.log(np.abs(linear) / level)
+    return linear * np.exp(-np.logaddexp(0.0, sharpness * ratio) / sharpness)
+
+
 class LaneModel:
     """A corner's model, read from the JSON that the blocks bench writes.
 
     Levels are differential: launch and pad swings in mVppd, cursors in mV at
-    the summer output for a +-launch/2 symbol.
+    the summer output for a +-launch/2 symbol, before the summer's limit.
     """
 
     def __init__(self, data):
@@ -41,6 +53,16 @@ class LaneModel:
             raise ModelError(f"lane model is missing or garbles {error}") from error
         self.source = str(data.get("source", ""))
         self.data = data
+        self.limit_mv = self.limit_sharpness = None
+        if "limit" in data:
+            try:
+                self.limit_mv = float(data["limit"]["level_mv"])
+                self.limit_sharpness = float(data["limit"]["sharpness"])
+            except (KeyError, TypeError, ValueError) as error:
+                raise ModelError(f"limit is missing or garbles {error}") from error
+            if not (np.isfinite(self.limit_mv) and np.isfinite(self.limit_sharpness)) or \
+                    min(self.limit_mv, self.limit_sharpness) <= 0:
+                raise ModelError("the limit's level and sharpness must be positive")
         self.code_cursors = None
         if "pulse_codes" in data:
             try:
@@ -138,13 +160,23 @@ class LaneModel:
         scaled by the gain law.
         """
         if self.code_cursors is not None:
-            scale_db = self.large_signal_db(launch_mvppd) - self.large_signal_db(self.pulse_launch)
+            scale_db = self.excess_db(launch_mvppd)
             shape = self.code_cursors[int(code)]
         else:
             scale_db = (self.gain_db[int(code)] + self.large_signal_db(launch_mvppd)
                         - self.gain_db[self.pulse_code] - self.large_signal_db(self.pulse_launch))
             shape = self.cursors
         return shape * (launch_mvppd / self.pulse_launch) * 10 ** (scale_db / 20)
+
+    def excess_db(self, launch_mvppd):
+        """Large-signal gain at this launch over that of the small-signal pulses' launch."""
+        return self.large_signal_db(launch_mvppd) - self.large_signal_db(self.pulse_launch)
+
+    def summer(self, linear_mv):
+        """Summer output for the linear sum of the cursors, through the limit when there is one."""
+        if self.limit_mv is None:
+            return np.asarray(linear_mv, dtype=float)
+        return limited(linear_mv, self.limit_mv, self.limit_sharpness)
 
     def tap_mv(self, tap_code):
         """Tap weight subtracted at the summer, signed; bit 5 is the sign."""
@@ -159,13 +191,15 @@ class LaneModel:
 
         bits holds 0/1 in time order. A sample needs `main` bits before it
         for the pre-cursors' history, so the first samples see zeros there.
+        The tap pairs drain into the summer's loads beside the main pair, so
+        the tap adds after the main pair's limit.
         """
         symbols = 2.0 * np.asarray(bits, dtype=float) - 1.0
         cursors = self.cursors_mv(code, launch_mvppd)
         # ISI: sample n sees symbol n - k through cursor main + k
-        full = np.convolve(symbols, cursors)[self.main:self.main + symbols.size]
+        linear = np.convolve(symbols, cursors)[self.main:self.main + symbols.size]
         previous = np.concatenate([[0.0], symbols[:-1]])
-        samples = full - self.tap_mv(tap_code) * previous
+        samples = self.summer(linear) - self.tap_mv(tap_code) * previous
         if rng is not None and self.noise_mv > 0:
             samples = samples + rng.normal(0.0, self.noise_mv, samples.size)
         return samples

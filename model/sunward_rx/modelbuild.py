@@ -44,8 +44,13 @@ def read_pairs(pairs):
 
 
 def build(corner, gain_db, front, target_mvppd, large_signal, detector, launches,
-          pulse_launch, tap_lsb_mv, level_lsb_mv, level_zero_mv, noise_mv_rms, noise_code):
-    """The corner model as a dict, its pulse taken at the balance code of `pulse_launch`."""
+          pulse_launch, tap_lsb_mv, level_lsb_mv, level_zero_mv, noise_mv_rms, noise_code,
+          limit=None):
+    """The corner model as a dict, its pulse taken at the balance code of `pulse_launch`.
+
+    `limit` holds the summer's level_mv and sharpness; without it the summer
+    stays linear.
+    """
     step_db = (gain_db[-1] - gain_db[0]) / 63
     errors, chances = decision_table(detector["slope_mv_per_db"], detector["ripple_mv"], step_db)
     data = {
@@ -68,6 +73,10 @@ def build(corner, gain_db, front, target_mvppd, large_signal, detector, launches
         "noise_code": int(noise_code),
         "frontend": front.data,
     }
+    if limit is not None:
+        data["limit"] = {"level_mv": float(limit["level_mv"]),
+                         "sharpness": float(limit["sharpness"]),
+                         "form": "x / (1 + |x / level_mv|^sharpness)^(1 / sharpness)"}
 
     # Take the pads' level at the middle code, where the pads' load barely moves
     data["pad_lf"] = front.pad_lf(int(np.clip(32, front.pads.codes[0], front.pads.codes[-1])))
@@ -154,6 +163,8 @@ def main(argv=None):
     make.add_argument("--level-zero-mv", type=float, required=True)
     make.add_argument("--noise-mv-rms", type=float, required=True)
     make.add_argument("--noise-code", type=int, required=True)
+    make.add_argument("--limit-mv", type=float, help="summer's output limit, default none")
+    make.add_argument("--limit-sharpness", type=float, help="sharpness of that limit")
     measured = commands.add_parser("decision", help="replace one launch's decision table")
     measured.add_argument("--model", required=True)
     measured.add_argument("--launch", type=float, required=True, help="mVppd")
@@ -184,10 +195,14 @@ def main(argv=None):
         detector = {"slope_mv_per_db": args.pdet_slope_mv_per_db,
                     "ripple_mv": args.pdet_ripple_mv}
         launches = numbers(args.launch)
+        if (args.limit_mv is None) != (args.limit_sharpness is None):
+            raise ModelError("give the limit and its sharpness together")
+        limit = None if args.limit_mv is None else \
+            {"level_mv": args.limit_mv, "sharpness": args.limit_sharpness}
         data = build(args.corner, gain_db, front, args.target_mvppd,
                      read_pairs(args.large_signal), detector, launches, args.pulse_launch,
                      args.tap_lsb_mv, args.level_lsb_mv, args.level_zero_mv,
-                     args.noise_mv_rms, args.noise_code)
+                     args.noise_mv_rms, args.noise_code, limit)
         write(args.out, data)
         model = LaneModel(data)
         cursors = model.cursors
