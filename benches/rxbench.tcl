@@ -19,8 +19,8 @@ if {[catch {
     if {$mode eq "blocks"} {
         bench::run_steps blocks
     } else {
-        # the lane measures again only the blocks whose figures choose its codes
-        bench::run_steps blocks {channel vga summer slicer pdet}
+        # the lane measures again only the blocks that its model is built from
+        bench::run_steps blocks {channel vga ctle summer slicer pdet model_ac model_noise model}
         bench::run_steps lane
     }
 } message options]} {

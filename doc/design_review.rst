@@ -86,8 +86,10 @@ Findings of the first review
        lane could pass training.
      - Minor
      - The checker also counts ones.
-     - Not yet run: the logic is not built. The lane bench's own comparison
-       refuses a stuck stream, since every alignment then gives the same count.
+     - ``logic`` bench case (g): the data held at 0 must end training in
+       fail at the PRBS step with the ones count as its reason (row
+       ``logic_bench``). The lane bench's own comparison also refuses a stuck
+       stream, since every alignment then gives the same count.
    * - R9
      - A limit cycle across codes 31 and 32 switched every bit of both switch
        trees while data flowed.
@@ -137,3 +139,62 @@ Cases of the second review
      - ``blocks`` step ``pdet``: ``pdet_vref_v``. The check that ``agcdec``
        changes state around the trained code on transistors is not yet run,
        and is listed.
+
+Findings of the review of the first lane
+----------------------------------------
+
+Found by reading the netlists and the waveforms of a clean-clone ``signoff
+run`` of the first lane, with short runs of the project's own decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The detector filtered with one 10 ns pole against a PRBS7 period of
+       10.16 ns, which left 27 to 32 mV of pattern-locked ripple on ``vdet`` at
+       200 mVppd, against 4.1 mV a code. A strobe every 32 ns walks through the
+       pattern, so the decision was "too large" with a chance of 0.13 to 1.00
+       over code errors of -3 to +2, and an integrator that locks on
+       alternation could lock 1 dB off. The threshold step strobed at three
+       pattern periods and averaged, which hid the ripple.
+     - Serious
+     - FIXME_L1
+     - FIXME_L1_RUN
+   * - L2
+     - The level DAC topped out at 105.6 to 125.6 mV over the corners, below
+       the main cursor at the summer (106 to 114 mV at 100 mVppd, 124 to
+       137 mV at 630 mVppd). The code clamped at 31, the error's sign was
+       biased and the sign-sign LMS lost its gradient.
+     - Serious
+     - The level string spans 0.31 of the supply between ``refp`` and ``refn``
+       at code 31 (217, 202 and 242 mV at tt, ss and ff), centred on the
+       summer's output common mode. At that level both input pairs of the
+       error slicer steered fully to one side, so each pair's tail was split
+       under its two devices with a 400 Ω resistor between their sources.
+     - ``lane`` steps ``lane`` and ``lane_630``: ``level_dac_top_mv`` and
+       ``level_margin`` against the main cursor of the lone bit at the trained
+       code, at every corner (rows ``level_range`` and ``level_range_630``, at
+       least 1.25).
+   * - L3
+     - The gain deck with only the temperature changed gave 22.66 dB at ss and
+       -40 °C and 17.36 dB at ff and 105 °C, so temperature alone moves the
+       range by 5 dB.
+     - Serious
+     - Open: a span that follows the devices that make the gain. It belongs to
+       the work that closes the corners.
+     - Not yet run. Rows ``vga_gain_range`` and ``agc_step`` stand in the
+       pending list.
+   * - L4
+     - Python packages without versions regenerated the channel ladder with
+       another last digit on another machine, and a clean-clone test failed.
+     - Serious
+     - Every package in ``requirements.txt`` is pinned to an exact version,
+       and the ladder was regenerated under those versions.
+     - ``.ci/run`` on a clean clone, with the test that the committed ladder
+       equals its generator's output.

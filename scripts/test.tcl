@@ -4,7 +4,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set ::env(PYTHONPATH) [file join $root model]
 
-foreach {suite title} {tests/spice.test "Tcl bench library" tests/clocked.test "Tcl clocked benches"} {
+foreach {suite title} {
+    tests/spice.test "Tcl bench library" tests/clocked.test "Tcl clocked benches"
+    tests/settle.test "Tcl settled start"
+} {
     puts "test: $title"
     if {[catch {exec tclsh $suite >@ stdout 2>@ stderr}]} {
         puts stderr "test: $title failed"

@@ -3,8 +3,8 @@
 namespace eval frontend {
     variable ui 80e-12
     variable period_bits 127
-    variable periods 12
-    variable settle_v 2e-3
+    variable strobe_after 100e-9
+    variable strobe_count 13
 }
 
 # Measure the pad's termination and capacitance
@@ -87,63 +87,101 @@ proc frontend::summer {} {
     return $result
 }
 
-# Set the detector threshold on the waveform the AGC loop will see
+# Set the detector threshold at the strobe instants the AGC loop will see
 proc frontend::pdet {} {
     variable ui
     variable period_bits
-    variable periods
-    variable settle_v
+    variable strobe_after
+    variable strobe_count
 
-    # find the launch that puts 200 mVppd at the channel output at low frequency
+    # find the launch that puts each level at the channel output at low frequency
     set lf [lindex [spice::need [spice::run pdet_lf [spice::deck frontend_pdet_lf.sp]] \
         pdet_channel_lf] 0]
     if {$lf <= 0.05 || $lf > 0.5} {
         error "channel low-frequency ratio $lf is not plausible"
     }
-    set transmitters {}
-    foreach level {100 200 400} {
-        set launch($level) [expr {$level * 1e-3 / (2.0 * $lf)}]
-        lappend transmitters tx_$level=$launch($level)
+    set high [expr {200.0 * sqrt(2.0)}]
+    foreach {name level} [list 100 100.0 178 [expr {200.0 / pow(10, 0.05)}] 200 200.0 \
+                              224 [expr {200.0 * pow(10, 0.05)}] 400 400.0] {
+        set mvppd($name) $level
+        set launch($name) [expr {$level * 1e-3 / (2.0 * $lf)}]
     }
 
-    # write one transmitter for each level
+    # write the constant levels, and a step up by 3 dB after eight PRBS7 periods and back after fourteen
+    set period [expr {$period_bits * $ui}]
     set dir [file join [spice::get dir] pdet]
     file mkdir $dir
+    set transmitters {}
+    foreach name {100 178 200 224 400} {
+        lappend transmitters tx_$name=0:$launch($name)
+    }
+    set launch_high [expr {$high * 1e-3 / (2.0 * $lf)}]
+    lappend transmitters "tx_step=0:$launch(200),[expr {8 * $period_bits}]:$launch_high,[expr {14 * $period_bits}]:$launch(200)"
     set txfile [file join $dir tx.sp]
     file delete $txfile
-    set bits [expr {$period_bits * $periods}]
-    spice::python -m sunward_rx.frontend_measure tx --out $txfile --bits $bits {*}$transmitters
+    set first [expr {int(ceil(($strobe_after - 8e-9) / 32e-9))}]
+    set stop [expr {8e-9 + 32e-9 * ($first + $strobe_count - 1) + 1e-9}]
+    spice::python -m sunward_rx.pdet_measure tx --out $txfile \
+        --bits [expr {int(ceil($stop / $ui)) + 8}] {*}$transmitters
     frontend::need_file $txfile
 
-    # average over the last two strobe periods of three PRBS7 periods each
-    set strobe [expr {3 * $period_bits * $ui}]
-    set stop [expr {$periods * $period_bits * $ui}]
-    set subs [dict create txfile $txfile stop [format %.6gn [expr {$stop * 1e9}]] \
-        last [format %.6gn [expr {($stop - $strobe) * 1e9}]] \
-        before [format %.6gn [expr {($stop - 2 * $strobe) * 1e9}]] \
-        strobe [format %.6gn [expr {$strobe * 1e9}]] \
-        strobe_high [format %.6gn [expr {$strobe * 0.5e9 - 0.05}]]]
-    set figures [spice::run pdet [spice::deck frontend_pdet.sp] $subs]
+    # constant levels over eight periods, comparators held in reset
+    set levels [file join $dir levels.txt]
+    file delete $levels
+    set figures [spice::run pdet [spice::deck frontend_pdet.sp] [dict create txfile $txfile \
+        vref [expr {[spice::get vdd] / 2.0}] out $levels \
+        from [frontend::ns [expr {6 * $period}]] stop [frontend::ns [expr {8 * $period}]]]]
+    frontend::need_file $levels
+    set vdet_200 [lindex [spice::need $figures pdet_vdet_200_v] 0]
 
-    # check that each level has settled
-    set result [dict create pdet_channel_lf $lf pdet_launch_200_mvppd [expr {1e3 * $launch(200)}]]
-    foreach level {100 200 400} {
-        lassign [spice::need $figures pdet_vdet_${level}_v pdet_before_${level}_v] last before
-        if {abs($last - $before) > $settle_v} {
-            error "vdet at $level mVppd moved [format %.1f [expr {1e3 * ($last - $before)}]] mV\
-                over the last strobe period, so it has not settled"
-        }
-        dict set result pdet_vdet_${level}_v $last
+    # the step over twenty periods
+    set stepped [file join $dir step.txt]
+    file delete $stepped
+    spice::run pdet_step [spice::deck frontend_pdet_step.sp] [dict create txfile $txfile \
+        vref $vdet_200 out $stepped stop [frontend::ns [expr {20 * $period}]]]
+    frontend::need_file $stepped
+
+    # 200 mVppd strobed every 32 ns against its own mean
+    set strobed [file join $dir strobe.txt]
+    file delete $strobed
+    set supply [spice::run pdet_strobe [spice::deck frontend_pdet_strobe.sp] [dict create \
+        txfile $txfile vref $vdet_200 out $strobed \
+        after [frontend::ns $strobe_after] stop [frontend::ns $stop]]]
+    frontend::need_file $strobed
+
+    # threshold, ripple, slope and settling
+    set columns {}
+    foreach name {100 178 200 224 400} {
+        lappend columns v(vdet$name)=$mvppd($name)
     }
+    set step [spice::figures [spice::python -m sunward_rx.pdet_measure step \
+        --levels $levels --level {*}$columns \
+        --window [expr {6 * $period}] [expr {8 * $period}] \
+        --step $stepped --step-wave v(vdet) --step-levels $mvppd(200) $high \
+        --steps [expr {8 * $period}] [expr {14 * $period}] \
+        --tails [expr {12 * $period}] [expr {14 * $period}] [expr {18 * $period}] [expr {20 * $period}] \
+        --strobe $strobed --wave v(vdet) --clock v(ckdet) --vdd [spice::get vdd] \
+        --after $strobe_after --minimum $strobe_count \
+        --mean-step-db [bench::measured vga vga_mean_step_db] --period $period]]
 
-    dict set result pdet_rises [expr {[dict get $result pdet_vdet_100_v] < [dict get $result pdet_vdet_200_v]
-        && [dict get $result pdet_vdet_200_v] < [dict get $result pdet_vdet_400_v]}]
-    dict set result pdet_vref_v [dict get $result pdet_vdet_200_v]
-    dict set result pdet_ma [lindex [spice::need $figures pdet_ma] 0]
-    foreach name {pdet_ma pdet_vref_v pdet_vdet_100_v pdet_vdet_400_v pdet_rises pdet_launch_200_mvppd} {
+    set result [dict create pdet_channel_lf $lf pdet_launch_200_mvppd [expr {1e3 * $launch(200)}] \
+        pdet_ma [lindex [spice::need $supply pdet_ma] 0]]
+    foreach {name key} {pdet_vref_v vref_v pdet_vdet_100_v vdet_100_v pdet_vdet_200_v vdet_200_v
+                        pdet_vdet_400_v vdet_400_v pdet_rises rises
+                        pdet_slope_mv_per_db slope_mv_per_db pdet_ripple_mv ripple_mv
+                        pdet_ripple_codes ripple_codes pdet_settle_ns settle_ns
+                        pdet_strobes strobes} {
+        dict set result $name [lindex [spice::need $step $key] 0]
+    }
+    foreach name {pdet_ma pdet_vref_v pdet_vdet_100_v pdet_vdet_400_v pdet_rises pdet_launch_200_mvppd
+                  pdet_slope_mv_per_db pdet_ripple_mv pdet_ripple_codes pdet_settle_ns} {
         spice::report $name [dict get $result $name]
     }
     return $result
+}
+
+proc frontend::ns {seconds} {
+    return [format %.6gn [expr {$seconds * 1e9}]]
 }
 
 proc frontend::need_file {path} {

@@ -1,4 +1,4 @@
-# Transistor lane: PRBS7 through the channel with codes chosen from the block figures
+# Transistor lane: the logic trains on the model, then PRBS7 through the channel on its codes
 
 namespace eval lane {
     variable ui 80e-12
@@ -10,6 +10,7 @@ namespace eval lane {
         {0.1 254 ""}
         {0.63 127 _630}
     }
+    variable seed 7
 }
 
 # Code sources, CMOS levels through 1 kohm
@@ -28,6 +29,65 @@ proc lane::codes {agc tap elev} {
         [lane::code_lines elev 5 $elev]] \n]
 }
 
+proc lane::python_figures {args} {
+    return [spice::figures [spice::python {*}$args]]
+}
+
+# Detector decisions on transistors, then the logic's training on the model
+proc lane::train {} {
+    variable runs
+    variable seed
+    set model [bench::measured model model_file]
+    set dir [file join [spice::get dir] train]
+    file mkdir $dir
+    set trained [file join $dir model.json]
+    file copy -force $model $trained
+    set result [dict create model_file $trained]
+
+    # measure each launch's decisions around the model's balance code
+    foreach run $runs {
+        lassign $run launch - suffix
+        set mvppd [expr {$launch * 1e3}]
+        set balance [lindex [spice::need [lane::python_figures -m sunward_rx.modelbuild balance \
+            --model $trained --launch $mvppd] balance_code] 0]
+        set center [expr {max(3, min(60, int(round($balance))))}]
+        spice::report lane_model_balance_code$suffix $balance
+        set strobe [strobe::decisions $launch $center]
+        dict set result strobe$suffix $strobe
+        spice::python -m sunward_rx.modelbuild decision --model $trained --launch $mvppd \
+            --codes [join [dict get $strobe codes] ,] \
+            --p-too-large [join [dict get $strobe p_too_large] ,]
+    }
+
+    # train at each launch in Icarus around the measured decisions
+    foreach run $runs {
+        lassign $run launch - suffix
+        set folder [file join $dir launch[expr {int(round($launch * 1e3))}]]
+        file mkdir $folder
+        puts stderr "train: [expr {$launch * 1e3}] mVppd in Icarus"
+        set figures [lane::python_figures [file join [spice::get root] benches logic train.py] \
+            --model $trained --launch [expr {$launch * 1e3}] --dir $folder --seed $seed]
+        lassign [spice::need $figures train_state train_fail_step agc_code tap_code elev_code train_us \
+            agc_floor train_errors] state step agc tap elev took floor errors
+        foreach {name value} [list train_state $state train_fail_step $step agc_code $agc \
+                tap_code $tap elev_code $elev train_us $took agc_floor $floor train_errors $errors] {
+            spice::report lane_$name$suffix $value
+            dict set result $name$suffix $value
+        }
+        if {$state != 1} {
+            error "training at [expr {$launch * 1e3}] mVppd ended in fail at step $step"
+        }
+
+        # the detector's majority flips within a code of the trained code
+        # A flip of -1 lies below the codes run: the detector says "too large"
+        # at the lowest of them, as it does where the loop rests at its floor.
+        set flip [dict get $result strobe$suffix flip_code]
+        spice::report agc_flip_code$suffix $flip
+        spice::report agc_flip_codes$suffix [expr {abs($flip - $agc)}]
+    }
+    return $result
+}
+
 # A lone bit through the transmitter, channel and analog chain
 proc lane::lone_bit {name launch agc} {
     variable ui
@@ -38,11 +98,13 @@ proc lane::lone_bit {name launch agc} {
         out $name low $low high $high stop 6.5n edge0 $bit_start \
         edge1 [expr {$bit_start + 20e-12}] edge2 [expr {$bit_start + $ui}] \
         edge3 [expr {$bit_start + $ui + 20e-12}]]
-    spice::run $name [spice::deck lane_chain_pulse.sp] $subs
+    set body [spice::deck lane_chain_pulse.sp]
+    dict set subs settle [settle::conditions $name $body $subs]
+    spice::run $name $body $subs
     return [dict create file [file join [spice::get dir] $name pulse.txt] start $bit_start]
 }
 
-# AGC code for each launch, a lone bit at that code, and the clock's delay
+# Planner's AGC code as a cross-check, a lone bit at the trained code, and the clock's delay
 proc lane::chain {} {
     variable runs
     set dir [file join [spice::get dir] chain]
@@ -64,13 +126,13 @@ proc lane::chain {} {
         lassign $run launch - suffix
         set pad_mvppd [expr {2e3 * $launch * $pad_lf}]
         set need [expr {20 * log10(200.0 / $pad_mvppd)}]
-        set agc [lindex [spice::need [spice::figures [spice::python -m sunward_rx.plan agc \
-            --gain-table $table --need-db $need]] agc_code] 0]
+        set planned [lindex [spice::need [lane::python_figures -m sunward_rx.plan agc \
+            --gain-table $table --need-db $need] agc_code] 0]
+        set agc [bench::measured train agc_code$suffix]
         spice::report lane_pad_lf_mvppd$suffix $pad_mvppd
         spice::report lane_agc_need_db$suffix $need
-        spice::report lane_agc_code$suffix $agc
+        spice::report lane_planner_agc_code$suffix $planned
         set bit [lane::lone_bit chain$suffix $launch $agc]
-        dict set result agc_code$suffix $agc
         dict set result pulse_file$suffix [dict get $bit file]
         dict set result bit_start$suffix [dict get $bit start]
     }
@@ -82,7 +144,7 @@ proc lane::chain {} {
     return $result
 }
 
-# One PRBS7 run of the transistor lane
+# One PRBS7 run of the transistor lane on the trained codes
 proc lane::prbs {launch compared suffix} {
     variable ui
     variable preamble
@@ -92,20 +154,30 @@ proc lane::prbs {launch compared suffix} {
     set dir [file join [spice::get dir] $name]
     file mkdir $dir
 
-    # tap, level and sampling phase from the model's pulse
+    # sampling phase from the lone bit, the planner's tap and level beside the trained ones
     set level_lsb [bench::measured slicer level_dac_lsb_mv]
-    set plan [spice::figures [spice::python -m sunward_rx.plan codes \
+    set level_zero [bench::measured slicer level_dac_zero_mv]
+    set level_top [bench::measured slicer level_dac_max_mv]
+    set plan [lane::python_figures -m sunward_rx.plan codes \
         --lone-bit [bench::measured chain pulse_file$suffix] \
         --bit-start [bench::measured chain bit_start$suffix] \
         --tap-lsb-mv [bench::measured summer summer_tap_mv_lsb] --level-lsb-mv $level_lsb \
         --clkbuf-delay [expr {[bench::measured chain clkbuf_delay_ps] * 1e-12}] \
-        --start $start]]
-    lassign [spice::need $plan tap_code elev_code flight_ps clock_delay_ps] \
-        tap elev flight clock_delay
-    set agc [bench::measured chain agc_code$suffix]
-    foreach key {tap_code elev_code flight_ps clock_delay_ps h0_mv h1_mv hm1_mv} {
+        --start $start]
+    lassign [spice::need $plan tap_code elev_code flight_ps clock_delay_ps h0_mv] \
+        planned_tap planned_elev flight clock_delay h0
+    foreach key {flight_ps clock_delay_ps h0_mv h1_mv hm1_mv} {
         spice::report lane_$key$suffix [dict get $plan $key]
     }
+    spice::report lane_planner_tap_code$suffix $planned_tap
+    spice::report lane_planner_elev_code$suffix $planned_elev
+    spice::report level_dac_top_mv$suffix $level_top
+    spice::report level_margin$suffix [expr {$level_top / $h0}]
+
+    set agc [bench::measured train agc_code$suffix]
+    set tap [bench::measured train tap_code$suffix]
+    set elev [bench::measured train elev_code$suffix]
+    puts stderr "lane: [expr {$launch * 1e3}] mVppd on the trained codes agc $agc tap $tap elev $elev"
 
     # transmitter and run description
     set bits [expr {$preamble + $compared + $max_latency + 8}]
@@ -113,16 +185,18 @@ proc lane::prbs {launch compared suffix} {
     spice::python -m sunward_rx.measure tx --bits $bits --first $preamble --count $compared \
         --max-latency $max_latency --launch $launch --common 0.5 --start $start \
         --flight $flight_s --vdd [spice::get vdd] --dir $dir \
-        --error-level [expr {$elev * $level_lsb * 1e-3}]
+        --error-level [expr {($level_zero + $elev * $level_lsb) * 1e-3}]
     set stop [expr {$start + ($preamble + $compared + 8) * $ui + $flight_s + 60 * $ui}]
 
     set subs [dict create vcm 0.5 vref [bench::measured pdet pdet_vref_v] \
         clock_delay [format %.4gp $clock_delay] codes [lane::codes $agc $tap $elev] \
         stop [format %.6gn [expr {$stop * 1e9}]] run $name]
-    spice::run $name [spice::deck lane_prbs.sp] $subs 60
+    set body [spice::deck lane_prbs.sp]
+    dict set subs settle [settle::conditions $name $body $subs]
+    spice::run $name $body $subs 60
 
-    set figures [spice::figures [spice::python -m sunward_rx.measure lane \
-        [file join $dir waves.txt] [file join $dir meta.json]]]
+    set figures [lane::python_figures -m sunward_rx.measure lane \
+        [file join $dir waves.txt] [file join $dir meta.json]]
     set names {bit_errors bits_compared latency_ui eye_height_mv eye_width_ui
                eye_height_even_mv eye_height_odd_mv eye_width_even_ui eye_width_odd_ui
                energy_pj_per_bit err_bit_position err_lag_bytes err_checked err_mismatches
@@ -132,10 +206,20 @@ proc lane::prbs {launch compared suffix} {
     }
     spice::report [expr {$suffix eq "" ? "launch_mvppd" : "launch${suffix}_mvppd"}] \
         [lindex [spice::need $figures launch_mvppd] 0]
+
+    # the model's pattern eye on the same codes
+    set eye [lindex [spice::need $figures eye_height_mv] 0]
+    set model [lane::python_figures -m sunward_rx.eye compare \
+        --model [bench::measured train model_file] --agc $agc --tap $tap \
+        --launch [expr {$launch * 1e3}] --transistor-eye-mv $eye]
+    foreach key {model_eye_height_mv model_eye_error_pct} {
+        spice::report $key$suffix [lindex [spice::need $model $key] 0]
+    }
     return $figures
 }
 
-bench::register lane 5 chain lane::chain
+bench::register lane 5 train lane::train
+bench::register lane 6 chain lane::chain
 foreach run $lane::runs {
     lassign $run launch compared suffix
     bench::register lane [expr {10 + [lsearch $lane::runs $run]}] lane$suffix \

@@ -152,14 +152,15 @@ proc model::limit {} {
 }
 
 # Large-signal gain rows from the vga step, pad mVppd against dB above small signal
-# The vga step prints the large run's pad level but does not return it, so the
-# bench's nominal level stands in until it does. The two differ by about 0.2%.
+# Each level is measured at the code whose small-signal gain brings it to the
+# detector's target, which is where the loop sits at that level.
 proc model::large_signal {} {
-    if {[catch {bench::measured vga vga_large_pad_mvppd} large]} {
-        set large $agc::large_mvppd
+    set rows {}
+    foreach tag {p88 p280 p560} {
+        lappend rows [bench::measured vga vga_large_pad_mvppd_$tag]=[bench::measured vga \
+            vga_large_excess_db_$tag]
     }
-    set drop [bench::measured vga vga_compression_db]
-    return [list $agc::small_mvppd=0 $large=[expr {-$drop}]]
+    return $rows
 }
 
 # Write the corner's model file, then its statistical eye and AGC settling

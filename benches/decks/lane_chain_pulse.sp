@@ -3,9 +3,11 @@
 .include "{{root}}/benches/sub/bias_cgm.sp"
 .include "{{root}}/benches/sub/channel.sp"
 
-* supply ramped from zero, as in the lane run
-vsupply vdd 0 pwl(0 0 200p {vdd})
-vcm vcm 0 pwl(0 0 200p 0.5)
+* supply up from the start, as in the lane run, and the analog chain at its
+* operating point
+vsupply vdd 0 {vdd}
+vcm vcm 0 0.5
+{{settle}}
 
 * A lone bit from a source held at zero difference. A bit after a run of zeros
 * would carry the channel's slow settling from the start of the run, whose
@@ -24,7 +26,7 @@ rib7 ib7 0 10k
 * The analog chain of the lane top, its summers loaded by their slicers with
 * the clock held high, as they load them while they sample. With the clock
 * still, no kickback falls on the pulse.
-vhi hi 0 pwl(0 0 200p {vdd})
+vhi hi 0 {vdd}
 vlo lo 0 0
 xpad rxp rxn vcm vdd 0 pad_term
 xvga1 rxp rxn v1p v1n vc1 ib0 vdd 0 vga1
@@ -44,7 +46,7 @@ xserr sumep sumen refp refn hi ee eeb vdd 0 error_slicer
 
 .control
 option klu
-tran 0.5p {{stop}} 0 2p uic
+tran 0.5p {{stop}} 0 2p
 linearize
 let even = v(sumep) - v(sumen)
 set wr_singlescale

@@ -5,11 +5,14 @@
 .include "{{root}}/benches/sub/channel.sp"
 .include "{{dir}}/{{run}}/tx.sp"
 
-* supply ramped from zero, the bias generator's current included
-* The run starts from zero with uic because the flip-flops and latches leave the
-* operating point without a unique solution.
-vsupply vdd 0 pwl(0 0 200p {vdd})
-vcm vcm 0 pwl(0 0 200p {{vcm}})
+* supply up from the start, the bias generator's current included
+* The flip-flops and latches have no unique operating point. The start cards
+* hold their nodes at zero through it, as a start from zero would leave them,
+* and set the analog front end, the channel and the bias to the operating point
+* of the lane without its clocked cells.
+vsupply vdd 0 {vdd}
+vcm vcm 0 {{vcm}}
+{{settle}}
 
 * bench transmitter and channel
 xtx txp txn tx
@@ -56,7 +59,7 @@ save v(txp) v(txn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(ck1g5) v(er
 + v(xlane.ck0) v(xlane.ck180) v(xlane.sumep) v(xlane.sumen) v(xlane.sumop) v(xlane.sumon)
 + v(xlane.ee) v(xlane.eer) i(vsupply)
 option klu
-tran 0.5p {{stop}} 0 4p uic
+tran 0.5p {{stop}} 0 4p
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -10,7 +10,7 @@ import xml.etree.ElementTree as ElementTree
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "logic"
 MODEL = ROOT / "model"
-DEFAULT_MODEL = ROOT / "tests" / "cases" / "lane_model_example.json"
+DEFAULT_MODEL = ROOT / "tests" / "cases" / "lane_model_tt.json"
 TOP = "rx_logic"
 OUTPUT_BITS = 16 + 1 + 1 + 6 + 6 + 5 + 1 + 1
 

@@ -12,6 +12,7 @@ from cocotb.utils import get_sim_time
 
 from lane_plant import LanePlant
 from sunward_rx.lanemodel import LaneModel
+from sunward_rx.measure import prbs7
 
 BYTE_PS = 640
 OUTPUTS = ("reg_rdata", "ckw", "ckdet", "agc", "tap", "elev", "done", "fail")
@@ -255,12 +256,21 @@ class LogicBench:
 
     def expected(self, launch_mvppd, agc):
         """Balance code, and the tap and level codes that match the cursors at this code."""
-        cursors = self.model.cursors_mv(agc, launch_mvppd)
-        h0 = cursors[self.model.main]
-        h1 = cursors[self.model.main + 1] if self.model.main + 1 < cursors.size else 0.0
+        # Take the levels that the loops settle on from noise-free samples of
+        # two PRBS7 periods, so that the summer's limit is counted: the tap
+        # from the split of the ones by their previous bit, then the level as
+        # the median of the ones with that tap applied.
+        bits = prbs7(254 + 16)
+        bit, previous = bits[16:] == 1, bits[15:-1] == 1
+        samples = self.model.summer_samples(bits, agc, launch_mvppd, 0)[16:]
+        h1 = (samples[bit & previous].mean() - samples[bit & ~previous].mean()) / 2
+        magnitude = min(31, int(round(abs(h1) / self.model.tap_lsb_mv)))
+        tap_code = magnitude | (32 if h1 < 0 and magnitude else 0)
+        samples = self.model.summer_samples(bits, agc, launch_mvppd, tap_code)[16:]
         return {"balance": self.model.balance_code(launch_mvppd),
                 "tap": h1 / self.model.tap_lsb_mv,
-                "elev": (h0 - self.model.level_zero_mv) / self.model.level_lsb_mv}
+                "elev": (np.median(samples[bit]) - self.model.level_zero_mv)
+                / self.model.level_lsb_mv}
 
     def balance_gain_db(self, launch_mvppd):
         return float(np.interp(self.model.balance_code(launch_mvppd), np.arange(64),

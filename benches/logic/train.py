@@ -12,7 +12,7 @@ import logic_harness as harness  # noqa: E402
 from sunward_rx.lanemodel import LaneModel, ModelError  # noqa: E402
 
 FIGURES = ("train_state", "train_fail_step", "agc_code", "tap_code", "elev_code", "train_us",
-           "balance_code")
+           "balance_code", "agc_floor", "train_errors")
 
 
 def read_training(path):

@@ -53,11 +53,12 @@ Other targets: `make blocks` runs the block benches at tt, `make channel` refits
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit a leaf block, and the lane top `rx_lane` |
-| `benches/` | the command benches (`rxbench.tcl blocks` and `rxbench.tcl lane`), their decks, and the bench's own subcircuits: the constant-gm bias generator and the generated channel ladder |
-| `model/sunward_rx/` | the channel's RLGC model, its ladder generator, pulse responses, the lane's measurements and the code planner (NumPy and scikit-rf) |
+| `circuits/` | one hand-written SPICE subcircuit a leaf block, the lane top `rx_lane`, and the writers of the two DAC strings |
+| `rtl/` | the lane's logic in SystemVerilog, one module a file, top `rx_logic` |
+| `benches/` | the command benches (`rxbench.tcl blocks` and `rxbench.tcl lane`), their decks, the bench's own subcircuits (the constant-gm bias generator and the generated channel ladder), the AGC string's fit, and the logic's cocotb bench in `benches/logic/` |
+| `model/sunward_rx/` | the lane model (channel, pulse responses, PRBS7 and statistical eyes, the corner model file, the AGC loop), the waveform measurements of the benches, and the code planner that is kept as a cross-check |
 | `signoff/` | the configuration, the locked rows and the pending list |
-| `tests/` | unit tests of every measurement the project writes, and of the circuits' form |
+| `tests/` | unit tests of every measurement the project writes, of the circuits' form and of the generated files; test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review, notes on each design failure, and plots |
 
 ## Lane ports
