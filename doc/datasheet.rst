@@ -321,6 +321,263 @@ benches give the split below at tt.
    * - bias generator
      - 0.21 mA
 
+Logic
+-----
+
+The logic in ``rtl/`` trains the lane and then watches it. It takes the
+lane's bytes and error samples on ``ck1g5``, divides that clock by two into
+the 781.25 MHz word clock ``ckw``, on which everything but the first capture
+runs, and drives the AGC, tap and level codes and the detector's strobe
+``ckdet``. Every flop that holds state has the active-low asynchronous reset
+``rst_n``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``rst_n``
+     - in
+     - active-low reset, released to ``ck1g5`` and ``ckw`` inside
+   * - ``ck1g5``, ``d[7:0]``, ``err``
+     - in
+     - bytes and the error sample from the lane, taken on the falling edge of
+       ``ck1g5``
+   * - ``agcdec``
+     - in
+     - detector comparator decision, 1 when the signal is too large,
+       synchronised by two flops and taken 8 word clocks after the rising
+       edge of ``ckdet``
+   * - ``reg_addr[4:0]``, ``reg_wdata[15:0]``, ``reg_write``, ``reg_rdata[15:0]``
+     - in, out
+     - register port on ``ckw``; a write takes effect on the rising edge with
+       ``reg_write`` high, and read data is valid one clock after the address
+   * - ``ckw``
+     - out
+     - word clock, 781.25 MHz
+   * - ``ckdet``
+     - out
+     - detector strobe, 25 word clocks a period (32 ns), 12 high
+   * - ``agc[5:0]``, ``tap[5:0]``, ``elev[4:0]``
+     - out
+     - codes to the lane; ``tap[5]`` is the sign
+   * - ``done``, ``fail``
+     - out
+     - training state
+
+The modules are ``rx_deser`` (8:16 and the error pairing), ``agc_integrator``,
+``lms_tap`` (sign-sign LMS of the tap and the error level), ``prbs7_check``
+(self-synchronising, with a count of ones so that a lane stuck at 0 or 1
+fails), ``train_seq``, ``rx_regs`` and the top ``rx_logic``.
+
+AGC integrator
+~~~~~~~~~~~~~~
+
+The integrator takes one decision every 32 ns. While it acquires, the code
+steps down one on "too large" and up one otherwise, saturating at 0 and 63.
+When the last 16 codes lie within ``LOCK_BAND`` of each other, it takes 16
+more decisions the same way and locks on their rounded mean. Training then
+holds that code. After training, with ``agc_track`` set, the integrator
+tracks from the locked code with a vote counter that steps the code at +2 or
+-2, and it steps on every decision after 4 steps in a row in one direction
+until a decision turns back. It is railed at the top when it sits at 63 after
+16 decisions of "too small", and at its floor when it sits at 0 after 16 of
+"too large". The Python model of the loop, ``sunward_rx.agcloop``, follows
+these rules exactly, and the logic bench compares the two decision by
+decision.
+
+Error level and tap
+~~~~~~~~~~~~~~~~~~~
+
+Both loops use only the error samples whose paired bit is 1. The level counts
+a vote up when ``err`` is 1 and down otherwise, and steps one code at +4 or
+-4. The tap counts a vote up when ``err`` equals the bit before the paired
+bit, and steps at +4 or -4. The tap is a signed value of -31 to +31, sent in
+sign and magnitude. A loop counts as settled after 4 reversals of its step,
+or after 4 blocked steps at a rail, which the status flags.
+
+Registers
+~~~~~~~~~
+
+Unlisted addresses read 0. Write ``start`` to begin training; it restarts
+training from any state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Meaning
+   * - 0x00
+     - CTRL
+     - [0] start, [1] agc_track, [2] agc_override, [3] tap_override,
+       [4] elev_override, [5] count_clear
+     - 0x0002
+     - start and count_clear are one-clock pulses and read as 0
+   * - 0x01
+     - AGC_CODE
+     - [5:0]
+     - 32
+     - integrator start code, and the code driven while agc_override is set
+   * - 0x02
+     - TAP_CODE
+     - [5:0], bit 5 the sign
+     - 0
+     - tap start value, forced while tap_override is set
+   * - 0x03
+     - ELEV_CODE
+     - [4:0]
+     - 16
+     - error level start value, forced while elev_override is set
+   * - 0x04
+     - LOCK_BAND
+     - [5:0]
+     - 4
+     - largest spread of the last 16 codes that counts as lock
+   * - 0x05
+     - AGC_TIMEOUT
+     - [15:0]
+     - 256
+     - decisions (8.19 µs)
+   * - 0x06
+     - TAP_TIMEOUT
+     - [15:0]
+     - 8192
+     - error samples, two a word (5.24 µs)
+   * - 0x07
+     - PRBS_TIMEOUT
+     - [15:0]
+     - 2048
+     - words (2.62 µs)
+   * - 0x08
+     - PRBS_WORDS
+     - [11:0]
+     - 1024
+     - checker window in words (16384 bits, 1.31 µs); 0 acts as 1
+   * - 0x09
+     - ERR_LIMIT
+     - [15:0]
+     - 0
+     - errors allowed in the window
+   * - 0x10
+     - STATUS
+     - read only
+     - 0x0000
+     - see the next table
+   * - 0x11
+     - ERR_COUNT
+     - read only, saturating
+     - 0
+     - prediction errors since the window opened or since count_clear; one
+       line error counts 3, and counting goes on in DONE
+   * - 0x12
+     - ONES_COUNT
+     - read only
+     - 0
+     - ones in the window
+   * - 0x13
+     - WORD_COUNT
+     - read only, saturating
+     - 0
+     - words checked since the window opened or since count_clear
+   * - 0x14
+     - DECISIONS
+     - read only, saturating
+     - 0
+     - detector decisions since RESET
+   * - 0x15
+     - AGC_STATUS
+     - [5:0] live code, [6] fast tracking, [13:8] locked code
+     - 0x2020
+     -
+   * - 0x16
+     - LMS_STATUS
+     - [5:0] live tap, [12:8] live level
+     - 0x1000
+     -
+
+.. list-table:: STATUS
+   :header-rows: 1
+
+   * - Bits
+     - Name
+     - Values
+   * - [2:0]
+     - state
+     - 0 IDLE, 1 RESET, 2 AGC, 3 TAP, 4 PRBS, 5 DONE, 6 FAIL
+   * - [3], [4]
+     - done, fail
+     -
+   * - [6:5]
+     - fail_step
+     - 1 AGC, 2 TAP, 3 PRBS
+   * - [9:7]
+     - fail_reason
+     - 1 time-out, 2 railed, 3 errors, 4 ones
+   * - [10]
+     - agc_locked
+     -
+   * - [11]
+     - agc_floor
+     - the loop rests at code 0 with the signal still too large
+   * - [12]
+     - lms_settled
+     -
+   * - [13], [14]
+     - tap_pinned, elev_pinned
+     - the loop settled against a rail
+   * - [15]
+     - prbs_seeded
+     -
+
+Training sequence
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What runs
+     - Goes on when
+     - Fails when (step, reason)
+     - Default time-out
+   * - RESET
+     - loads AGC_CODE, TAP_CODE and ELEV_CODE, clears the loops and the
+       checker
+     - after one clock
+     -
+     -
+   * - AGC
+     - the integrator, one decision each 32 ns
+     - it locks and holds the locked code, or rests at its floor (flagged),
+       or agc_override skips the step
+     - top rail (1, railed), time-out (1, time-out)
+     - 256 decisions
+   * - TAP
+     - the LMS loops on the samples whose paired bit is 1
+     - both loops have settled
+     - time-out (2, time-out)
+     - 8192 samples
+   * - PRBS
+     - one checker window
+     - no more than ERR_LIMIT errors and 45% to 56% ones
+     - errors (3, errors), ones (3, ones), time-out (3, time-out)
+     - 2048 words
+   * - DONE
+     - the AGC tracks if agc_track is set, otherwise holds; the LMS holds;
+       errors keep counting
+     - start
+     -
+     -
+   * - FAIL
+     - every code holds
+     - start
+     -
+     -
+
 Plots
 -----
 

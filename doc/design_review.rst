@@ -164,8 +164,20 @@ run`` of the first lane, with short runs of the project's own decks.
        alternation could lock 1 dB off. The threshold step strobed at three
        pattern periods and averaged, which hid the ripple.
      - Serious
-     - FIXME_L1
-     - FIXME_L1_RUN
+     - The detector filters its squarer current in three mirror nodes in a
+       loop and an output pole, which leaves 1.3, 0.2 and 8.5 mV of ripple at
+       the strobe instants at tt, ss and ff (0.32, 0.09 and 1.27 codes, so ff
+       is still above one code). The threshold is the mean of ``vdet`` just
+       before each strobe every 32 ns. The integrator locks on the mean of 16
+       decisions taken after its codes settle within a band, and the model's
+       loop draws each decision from the chance of "too large" that the
+       transistors show.
+     - ``blocks`` step ``pdet``: ``pdet_ripple_mv``, ``pdet_ripple_codes`` and
+       ``pdet_settle_ns`` at every corner. ``lane`` step ``train``: the strobe
+       bench strobes every 32 ns over 16 decisions at the model's balance
+       code and three codes either side, on transistors, and the row
+       ``agc_flip`` holds the majority decision's flip within one code of the
+       code that the logic trained, at every corner.
    * - L2
      - The level DAC topped out at 105.6 to 125.6 mV over the corners, below
        the main cursor at the summer (106 to 114 mV at 100 mVppd, 124 to

@@ -83,6 +83,7 @@ proc settle::op_deck {body} {
     }
 
     # Give the output nets that only the clocked cells drove a path to ground.
+    # The gain decks use the same option for the AGC DAC's operating point at ff.
     lappend cards ".option rshunt=1e12" ".control" "op" "set numdgt=10" "print all" ".endc"
     return [join $cards \n]
 }
@@ -124,6 +125,8 @@ proc settle::conditions {name body {subs {}}} {
     set subs [dict merge $subs [dict create settle ""]]
     set analog [spice::run ${name}_op [settle::op_deck $body] $subs]
     set nodes [settle::nodes ${name}_nodes $body $subs]
+
+    # nodeset the analog nodes, hold the rest
     set cards {}
     set counts [dict create nodeset 0 ic 0]
     foreach node $nodes {

@@ -60,6 +60,29 @@ ss      0.4849 V         0.4623 V        1.342             0.996
 ff      0.5057 V         0.4840 V        1.346             0.995
 ======  ===============  ==============  ================  ================
 
-On the same codes and cells, the PRBS7 run at 100 mVppd and tt gave no bit
-errors from either start, and an eye of 173.6 mV from the operating point
-against 208.7 mV from zero.
+The PRBS7 runs at 100 mVppd below used the base run's codes at each corner
+and the same cells. Both starts gave no bit errors in 254 bits.
+
+======  ==================  ==================  =================
+Corner  Eye from zero, mV   Eye settled, mV     Energy settled,
+                                                pJ/bit
+======  ==================  ==================  =================
+tt      208.7               173.6               0.571
+ss      179.8               149.0               0.511
+ff      198.0               170.9               0.652
+======  ==================  ==================  =================
+
+Run time
+--------
+
+The operating point of the front end and the list of nodes take 6 to 20 s of
+CPU for each run, and the run's own operating point about 7 s more. The PRBS7
+transient took 753 s from the operating point against 665 s from zero at tt,
+and 647 s against 652 s at ss. At ff it took 1357 s against 670 s. The AGC DAC
+is the cause. From the operating point its leakage-held nodes, such as the
+eight shared select-line nodes at 0.030 V, start where they would rest, and
+Newton then needs about nine iterations a time point instead of four. From
+zero those nodes start near 0.18 V and are still decaying through the run. A
+0.5 ns run of the front end alone at ff took 1718 iterations with the DAC, 330
+with ``vc1`` and ``vc2`` held by sources in its place, and 1048 with a 10 Mohm
+leak on each select-line node. This is open.
