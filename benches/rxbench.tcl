@@ -20,7 +20,7 @@ if {[catch {
         bench::run_steps blocks
     } else {
         # the lane measures again only the blocks that its model is built from
-        bench::run_steps blocks {channel vga ctle summer slicer pdet model_ac model_noise model}
+        bench::run_steps blocks {channel vga ctle summer slicer pdet model_ac model_noise model_limit model}
         bench::run_steps lane
     }
 } message options]} {
