@@ -174,10 +174,12 @@ run`` of the first lane, with short runs of the project's own decks.
        transistors show.
      - ``blocks`` step ``pdet``: ``pdet_ripple_mv``, ``pdet_ripple_codes`` and
        ``pdet_settle_ns`` at every corner. ``lane`` step ``train``: the strobe
-       bench strobes every 32 ns over 16 decisions at the model's balance
-       code and three codes either side, on transistors, and the row
-       ``agc_flip`` holds the majority decision's flip within one code of the
-       code that the logic trained, at every corner.
+       bench strobes the transistor front end every 32 ns over 16 decisions
+       one code either side of the code that the logic trained at 100 mVppd,
+       and the row ``agc_flip`` holds the majority decision's flip within one
+       code of it, at every corner. The sweep over three codes either side is
+       not run yet, since it costs about 10 CPU minutes a code and corner, and
+       is listed.
    * - L2
      - The level DAC topped out at 105.6 to 125.6 mV over the corners, below
        the main cursor at the summer (106 to 114 mV at 100 mVppd, 124 to

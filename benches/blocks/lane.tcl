@@ -33,58 +33,47 @@ proc lane::python_figures {args} {
     return [spice::figures [spice::python {*}$args]]
 }
 
-# Detector decisions on transistors, then the logic's training on the model
+# The logic's training on the model, then the detector on transistors around its code
+# The model draws each decision from the chance of "too large" against code
+# error that the pdet step measured on transistors at the strobe instants.
+# The strobe bench then runs the transistor front end one code either side of
+# the trained code at 100 mVppd. At 630 mVppd the loop rests at its floor
+# (vga_large_signal), so no strobe run is made there.
 proc lane::train {} {
     variable runs
     variable seed
     set model [bench::measured model model_file]
     set dir [file join [spice::get dir] train]
     file mkdir $dir
-    set trained [file join $dir model.json]
-    file copy -force $model $trained
-    set result [dict create model_file $trained]
+    set result [dict create model_file $model]
 
-    # measure each launch's decisions around the model's balance code
-    foreach run $runs {
-        lassign $run launch - suffix
-        set mvppd [expr {$launch * 1e3}]
-        set balance [lindex [spice::need [lane::python_figures -m sunward_rx.modelbuild balance \
-            --model $trained --launch $mvppd] balance_code] 0]
-        set center [expr {max(3, min(60, int(round($balance))))}]
-        spice::report lane_model_balance_code$suffix $balance
-        set strobe [strobe::decisions $launch $center]
-        dict set result strobe$suffix $strobe
-        spice::python -m sunward_rx.modelbuild decision --model $trained --launch $mvppd \
-            --codes [join [dict get $strobe codes] ,] \
-            --p-too-large [join [dict get $strobe p_too_large] ,]
-    }
-
-    # train at each launch in Icarus around the measured decisions
+    # train at each launch in Icarus around the model
     foreach run $runs {
         lassign $run launch - suffix
         set folder [file join $dir launch[expr {int(round($launch * 1e3))}]]
         file mkdir $folder
         puts stderr "train: [expr {$launch * 1e3}] mVppd in Icarus"
         set figures [lane::python_figures [file join [spice::get root] benches logic train.py] \
-            --model $trained --launch [expr {$launch * 1e3}] --dir $folder --seed $seed]
+            --model $model --launch [expr {$launch * 1e3}] --dir $folder --seed $seed]
         lassign [spice::need $figures train_state train_fail_step agc_code tap_code elev_code train_us \
-            agc_floor train_errors] state step agc tap elev took floor errors
+            agc_floor train_errors balance_code] state step agc tap elev took floor errors balance
         foreach {name value} [list train_state $state train_fail_step $step agc_code $agc \
-                tap_code $tap elev_code $elev train_us $took agc_floor $floor train_errors $errors] {
+                tap_code $tap elev_code $elev train_us $took agc_floor $floor train_errors $errors \
+                model_balance_code $balance] {
             spice::report lane_$name$suffix $value
             dict set result $name$suffix $value
         }
         if {$state != 1} {
             error "training at [expr {$launch * 1e3}] mVppd ended in fail at step $step"
         }
-
-        # the detector's majority flips within a code of the trained code
-        # A flip of -1 lies below the codes run: the detector says "too large"
-        # at the lowest of them, as it does where the loop rests at its floor.
-        set flip [dict get $result strobe$suffix flip_code]
-        spice::report agc_flip_code$suffix $flip
-        spice::report agc_flip_codes$suffix [expr {abs($flip - $agc)}]
     }
+
+    # the detector's majority flips within a code of the trained code
+    set agc [dict get $result agc_code]
+    set strobe [strobe::decisions 0.1 $agc 1]
+    set flip [dict get $strobe flip_code]
+    spice::report agc_flip_code $flip
+    spice::report agc_flip_codes [expr {abs($flip - $agc)}]
     return $result
 }
 

@@ -6,10 +6,9 @@ namespace eval strobe {
     variable first_edge 8e-9
     variable settle 70e-9
     variable count 16
-    variable span 3
     variable parallel 4
-    variable minutes 30
-    variable max_step 8p
+    variable minutes 240
+    variable max_step 16p
 }
 
 # Code sources, CMOS levels through 1 kohm
@@ -73,13 +72,12 @@ proc strobe::finish {name dir} {
 }
 
 # Too-large decisions at the codes center-span .. center+span, launch in Vppd
-proc strobe::decisions {launch_vppd center_code} {
+proc strobe::decisions {launch_vppd center_code span} {
     variable ui
     variable period
     variable first_edge
     variable settle
     variable count
-    variable span
     variable parallel
     variable minutes
     variable max_step

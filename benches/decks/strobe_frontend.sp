@@ -56,6 +56,8 @@ cw_sumop sumop 0 {cwire}
 cw_sumon sumon 0 {cwire}
 
 .control
+* The agc_dac's devices take about nine tenths of the CPU time. At tt the
+* run took 3.9 s of CPU a nanosecond at a 16 ps step limit and 5.4 s at 8 ps.
 option method=gear
 tran 2p {{stop}} 0 {{max_step}}
 set wr_singlescale
