@@ -9,13 +9,22 @@ with one direct DFE tap. This is a pre-layout design: every figure below comes
 from the schematic, simulated in ngspice on the ASAP7 models, or from the
 model. Nothing is drawn.
 
-Every figure in the tables comes from one whole ``signoff run
-signoff/lane.toml`` of this tree, made by ``.ci/run`` on a clean clone of commit 37fdd6c, which ended in SIGNOFF OPEN. Figures of the ``lane`` bench
+The lane trains itself. At each corner the ``lane`` bench measures the blocks,
+builds the model from their figures, runs the logic in Icarus around the model
+until training ends, checks the transistor detector one code either side of
+the trained AGC code, and runs the transistor lane on the codes that the logic
+found, from the operating point of its analog front end.
+
+The lane and block tables below come from the whole ``signoff run
+signoff/lane.toml`` that ``.ci/run`` made on a clean clone of commit 37fdd6c,
+the first lane, whose codes came from a planner and whose detector, error
+level DAC and start-up have since changed. They are kept until a whole run of
+this tree replaces them. The sections on the detector, the error level, the
+model and the logic name their own, newer runs. Figures of the ``lane`` bench
 come from the transistor lane with its PRBS7 run of 254 compared bits (about
-370 simulated bits) at 100 mVppd launch, and 127 compared bits at 630 mVppd.
-Block figures come from the ``blocks`` bench. A short run like these proves no
-low error rate, and ngspice's devices are silent in transient, so no noise
-enters these eyes.
+370 simulated bits) at 100 mVppd launch, and 127 compared bits (about 240
+simulated) at 630 mVppd. A short run like these proves no low error rate, and
+ngspice's devices are silent in transient, so no noise enters these eyes.
 
 Operating conditions
 --------------------
@@ -589,10 +598,91 @@ Plots
 The eyes are the differential outputs of the two summers during the compared
 bits of the 100 mVppd run, cut one UI either side of each slicer's clock edge.
 
+Detector, error level and model
+-------------------------------
+
+These figures come from the ``blocks`` bench of commit 851758b: at tt from
+``signoff sim signoff/lane.toml blocks --corner tt`` on the tree of commit
+394123f, whose blocks are the same, and at ss and ff from a clean-clone
+``signoff run`` of 851758b that was stopped after its blocks benches. Model
+figures are estimates that assume the noise shown, 1.0 ps rms of random
+jitter and 0.10 UI peak to peak of deterministic jitter for the transmitter
+and clock together, at the sampling phase of the pulse's peak.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Source
+   * - Detector ripple at the strobe instants, mV
+     - 1.31
+     - 0.17
+     - 8.49
+     - schematic
+   * - Detector ripple, AGC codes
+     - 0.32
+     - 0.09
+     - 1.27
+     - schematic
+   * - Detector slope, mV/dB
+     - 12.3
+     - 7.07
+     - 18.3
+     - schematic
+   * - Detector settling after a 3 dB step, ns
+     - 19.4
+     - 31.3
+     - 12.8
+     - schematic
+   * - Error level DAC top, mV
+     - 217.0
+     - 202.0
+     - 241.8
+     - schematic
+   * - Error level step, mV a code
+     - 7.00
+     - 6.52
+     - 7.80
+     - schematic
+   * - Summer output limit, mV
+     - 283.8
+     - 310.5
+     - 252.4
+     - schematic, pulses through the CTLE and summer
+   * - Noise at the summer output, mV rms
+     - 4.37
+     - 4.17
+     - 4.05
+     - schematic ``.noise``
+   * - Statistical eye height at 1e-12, mV
+     - 109.3
+     - 96.0
+     - 100.7
+     - model
+   * - Timing margin at 1e-12, UI
+     - 0.232
+     - 0.217
+     - 0.228
+     - model
+   * - AGC settling, worst step between 100 and 630 mVppd, µs
+     - 1.616
+     - **2.032**
+     - 1.520
+     - model, with the logic's rules
+
+The AGC settling at ss misses its 2 µs by one decision: the gain law at ss
+spans 17.54 dB over 63 codes, so the step from 630 to 100 mVppd needs about
+58 codes at one code a decision. It closes with the gain range at ss.
+
 Not yet measured
 ----------------
 
-The model's statistical eye at 1e-12 with its stated noise and jitter, the
-model's AGC loop, the mismatch bench for the input offset, the logic and its
-flow, the planted faults, and the study of the eye and the offset margin with
-every wire load doubled are not built yet. Each stands in the pending list.
+The mismatch bench for the input offset, the logic's flow, the second circuit
+fault and the layout fault, the study of the eye and the offset margin with
+every wire load doubled, and the strobe bench's sweep over three codes either
+side of the trained code are not built or run yet. Each stands in the pending
+list. A whole ``signoff run`` of this tree has not yet been made, so the
+transistor lane on the trained codes at ss and ff is not yet reported here.

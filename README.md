@@ -14,25 +14,27 @@ The gain control follows I.-H. Wang and S.-I. Liu, "A 0.18-µm CMOS 1.25-Gbps Au
 
 ## Results
 
-All figures below come from the `signoff run signoff/lane.toml` that `.ci/run` made on a clean clone of commit 37fdd6c, which ended in SIGNOFF OPEN. Lane figures are from the transistor schematic (the `lane` bench), 254 compared PRBS7 bits at 100 mVppd launch and 127 at 630 mVppd, in runs of about 370 and 240 simulated bits. Block figures are from the schematic (the `blocks` bench). The channel figures are from the model and its ladder.
+The lane trains itself: at each corner the `lane` bench measures the blocks, builds the model from their figures, runs the real logic (`rtl/`) in Icarus around that model until training ends, checks the transistor detector around the trained AGC code, and then runs the transistor lane on exactly the codes that the logic found. Each figure below names its run and whether it comes from the model, the schematic or the logic's bench. The figures of this tree were not all made by one whole `signoff run`: the runs named here are the ones that were made, and the first lane's whole run (commit 37fdd6c) is kept in the datasheet only where nothing newer exists.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Bit errors, PRBS7 at 100 mVppd (254 bits) | 0 | 0 | 0 | 0 |
-| Bit errors, PRBS7 at 630 mVppd (127 bits) | 0 | 0 | 0 | 0 (the project's own row) |
-| Launch swing, mVppd | 99.8 | 98.9 | 100.8 | at most 101 |
-| Eye height at the summer outputs, mV | 208.5 | 179.8 | 197.8 | at least 40 at ss |
-| Eye width at the summer outputs, UI | 0.93 | 0.85 | 0.93 | at least 0.4 at ss |
-| Energy, pJ/bit | 0.573 | 0.512 | 0.654 | at most 1.3 at tt |
-| Latency, launch to the word clock, UI | 35.4 | 35.7 | 35.2 | |
-| VGA gain range, dB | 21.01 | **17.55** | 22.95 | at least 20 |
-| Largest gain step, dB | 0.338 | 0.340 | **0.403** | at most 0.35 |
-| Gain error from a straight line in dB, dB | 0.011 | 0.371 | 0.351 | at most 1.5 |
-| Gain monotonic over the 64 codes | yes | yes | yes | |
-| Channel loss at 6.25 GHz, dB (model) | 14.25 | 14.25 | 14.25 | 14.0 to 14.5 |
-| Ladder pulse against the model's FFT pulse, % of peak | 0.18 | 0.18 | 0.18 | at most 5 |
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| VGA gain range, dB | 21.00 | **17.54** | 22.93 | at least 20 | schematic, `blocks`, commit 851758b |
+| Largest gain step, dB | 0.334 | 0.339 | **0.405** | at most 0.35 | schematic, `blocks`, commit 851758b |
+| Detector ripple at the strobe instants, codes | 0.32 | 0.09 | 1.27 | | schematic, `blocks` step `pdet`, commit 851758b |
+| Detector settling after a 3 dB step, ns | 19.4 | 31.3 | 12.8 | under 32 | schematic, `blocks` step `pdet`, commit 851758b |
+| Error level DAC top, mV | 217.0 | 202.0 | 241.8 | at least 1.25 h0 | schematic, `blocks` step `slicer`, commit 851758b |
+| AGC settling, worst launch step between 100 and 630 mVppd, µs | 1.616 | **2.032** | 1.520 | at most 2 | model (AGC loop with the logic's rules), `blocks`, commit 851758b |
+| Statistical eye height at 1e-12, mV | 109.3 | 96.0 | 100.7 | at least 40 (the project's row) | model, `blocks`, commit 851758b |
+| Timing margin at 1e-12, UI | 0.232 | 0.217 | 0.228 | at least 0.15 (stretch) | model, `blocks`, commit 851758b |
+| Noise at the summer output, mV rms | 4.37 | 4.17 | 4.05 | | schematic `.noise`, `blocks`, commit 851758b |
 
-Figures in bold miss their limit and stand in `signoff/pending`. The eye is the vertical opening of the worse summer, lowest one less highest zero at the best phase, with no noise: ngspice's devices are silent in transient, and so short a run proves no low error rate. The model's eye, its AGC loop, the offset bench, the logic and its flow are not built yet, so their rows are pending too. More figures, the energy split and plots are in the datasheet in `doc/`.
+At tt the `blocks` figures come from `signoff sim signoff/lane.toml blocks --corner tt` on the tree of commit 394123f, whose blocks are those of 851758b; at ss and ff from the blocks benches of a clean-clone `signoff run` of 851758b that was stopped after them. The model's statistical eye assumes the noise above, 1.0 ps rms of random jitter and 0.10 UI peak to peak of deterministic jitter for the transmitter and clock together, at the sampling phase of the pulse's peak.
+
+The logic's self-checking bench (`logic`, cocotb on Icarus around the model of the tt corner in `tests/cases/lane_model_tt.json`) ran 9 cases with 0 failures and 0 unknown outputs after reset. It trained to done at 100 mVppd in 2.90 µs (AGC code 49, tap 4, level 15) and at 630 mVppd in 2.51 µs at the gain floor, settled after launch steps up and down in 1.57 and 1.64 µs, failed as it must at 10 mVppd (step AGC) and with the data stuck at 0 (step PRBS), and followed its Python mirror decision by decision.
+
+On the tt corner of the `lane` bench (the lane stage of commit 567bc47, run on the blocks figures of the 851758b clean-clone run at tt), the logic trained to AGC code 49, tap 5 and level 16 at 100 mVppd (the model's balance code 48.8), and to code 0 at the gain floor, tap 4 and level 30 at 630 mVppd. FIGURES_SMOKE
+
+Figures in bold miss their limit and stand in `signoff/pending` with their causes. ngspice's devices are silent in transient and a run of a few hundred bits proves no low error rate; the datasheet gives the bits simulated of each transistor run. More figures, the registers, the training sequence and the plots are in the datasheet in `doc/`.
 
 ## Running it
 
@@ -42,12 +44,14 @@ Two commands do all the set-up on a fresh machine (each first installs the Pytho
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the `lane` bench at the typical corner through `signoff sim` and prints its figures (about 30 minutes of CPU) |
+| `make lane` | runs the `lane` bench at the typical corner through `signoff sim`, shows each step as it starts and each figure as it comes, and ends in success when the lane ran to its end, listing any row that the run did not measure |
 | `make test` | runs the unit tests, then the whole `signoff run signoff/lane.toml` |
 
-A whole `make test` took 36 minutes on 8 cores, where signoff runs the three corners of each bench side by side. On 2 cores expect about twice as long.
+The run time of `make lane` was not measured as one whole run on this tree. Its steps were timed at tt on an 8-core machine with two other corners running beside them: the blocks that the model needs took 19 minutes of wall time, the strobe bench's two front-end runs about 10 minutes (side by side, one ngspice thread each), the training in Icarus about 3 seconds a launch, the lone bits and their settled starts about 4 minutes, and each PRBS7 run about 13 minutes of CPU (753 s at 100 mVppd). Expect about an hour. At ff each PRBS7 run costs about twice that, because the AGC DAC's leakage-held nodes start at their true rest level and need more Newton iterations.
 
-Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, and `make plots` redraws the datasheet's plots from the run folders of the last whole `make test`.
+A whole `make test` runs the three corners of each bench side by side and is not yet within the 30-minute aim on 8 cores: the lane bench at ff, with its two PRBS7 runs of about 22 CPU minutes each, is the longest path, so expect 75 to 90 minutes. On 2 cores expect about three times as long.
+
+Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the two VGA stages at tt, refits the AGC string and rewrites its netlist, and `make plots` redraws the datasheet's plots from the run folders of the last whole `make test`.
 
 ## Layout
 
@@ -81,6 +85,6 @@ Other targets: `make blocks` runs the block benches at tt, `make channel` refits
 
 ## What is not built yet
 
-The logic (training sequencer, AGC integrator, LMS tap loop, PRBS7 checker, registers), the model's statistical eye and AGC loop, the mismatch bench, the logic's flow, the four planted faults and the wire-load study are not built yet. Each stands as a row of `signoff/pending` with its reason. Until the logic trains the lane, the `lane` bench chooses its codes from the block benches' figures and the model's pulse response.
+The mismatch bench `offset`, the logic's flow, the second circuit fault and the layout fault, and the study with every wire load doubled are not built yet. Each stands as a row of `signoff/pending` with its reason. The AGC law misses its range at ss and its step at ff, the VGA's gain expands at large signals so that the loop rests at its floor at 630 mVppd, and the AGC settling at ss misses by one decision; these are listed with their causes too.
 
 The channel is the project's own model of a host trace and edge connector. No compliance with any standard is claimed.
