@@ -40,7 +40,7 @@ Npfb sq pm vdd vdd pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={2*(4*pf+p
 Npmm vdet pm vdd vdd pmos_lvt l=20n nfin=8 asej={8*aj} adej={8*aj} psej={2*(8*pf+ps)} pdej={2*(8*pf+ps)} $ four times Npm undoes the loop's halving and the 1:2 split
 Nrest vdet weak vss vss nmos_lvt l=20n nfin=47 asej={47*aj} adej={47*aj} psej={2*(47*pf+ps)} pdej={2*(47*pf+ps)} $ takes most of the rest current, keeps the output pair saturated
 Rout vdet vss {32k*rscale}
-Cout vdet vss {0.28p*cscale} $ fourth pole near 3 ns, holds the comparator's kick near 10 mV
+Cout vdet vss {0.28p*cscale} $ fourth pole near 3 ns, holds the comparator's kick to 12 mV at tt
 
 * wire load
 Cw_pweak pweak vss {cwire}

@@ -11,16 +11,6 @@ namespace eval strobe {
     variable max_step 16p
 }
 
-# Code sources, CMOS levels through 1 kohm
-proc strobe::code_lines {prefix bits value} {
-    set lines {}
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        set level [expr {($value >> $bit) & 1 ? "{vdd}" : "0"}]
-        lappend lines "v$prefix$bit ${prefix}${bit}_src 0 $level" "r$prefix$bit ${prefix}${bit}_src $prefix$bit 1k"
-    }
-    return [join $lines \n]
-}
-
 # Write a deck in its own folder and start ngspice on it in the background
 proc strobe::start {name body subs minutes} {
     set dir [file join [spice::get dir] $name]
@@ -117,7 +107,7 @@ proc strobe::decisions {launch_vppd center_code span} {
             set name strobe_${suffix}_c$code
             set table [file join [spice::get dir] $name waves.txt]
             set run_dir [strobe::start $name $body [dict create txfile $txfile vref $vref \
-                codes [strobe::code_lines agc 6 $code] stop [frontend::ns $stop] max_step $max_step \
+                codes [lane::code_lines agc 6 $code] stop [frontend::ns $stop] max_step $max_step \
                 out $table] $minutes]
             lappend running [list $code $name $run_dir $table]
         }
