@@ -11,8 +11,7 @@ model. Nothing is drawn.
 
 The lane trains itself. At each corner the ``lane`` bench measures the blocks,
 builds the model from their figures, runs the logic in Icarus around the model
-until training ends, checks the transistor detector one code either side of
-the trained AGC code, and runs the transistor lane on the codes that the logic
+until training ends, and runs the transistor lane on the codes that the logic
 found, from the operating point of its analog front end.
 
 The lane and block tables below come from the whole ``signoff run
@@ -682,7 +681,8 @@ Not yet measured
 
 The mismatch bench for the input offset, the logic's flow, the second circuit
 fault and the layout fault, the study of the eye and the offset margin with
-every wire load doubled, and the strobe bench's sweep over three codes either
-side of the trained code are not built or run yet. Each stands in the pending
+every wire load doubled, and the strobe bench's check of the transistor
+detector around the trained code (its decks do not yet converge) are not built
+or run yet. Each stands in the pending
 list. A whole ``signoff run`` of this tree has not yet been made, so the
 transistor lane on the trained codes at ss and ff is not yet reported here.

@@ -173,13 +173,11 @@ run`` of the first lane, with short runs of the project's own decks.
        loop draws each decision from the chance of "too large" that the
        transistors show.
      - ``blocks`` step ``pdet``: ``pdet_ripple_mv``, ``pdet_ripple_codes`` and
-       ``pdet_settle_ns`` at every corner. ``lane`` step ``train``: the strobe
-       bench strobes the transistor front end every 32 ns over 16 decisions
-       one code either side of the code that the logic trained at 100 mVppd,
-       and the row ``agc_flip`` holds the majority decision's flip within one
-       code of it, at every corner. The sweep over three codes either side is
-       not run yet, since it costs about 10 CPU minutes a code and corner, and
-       is listed.
+       ``pdet_settle_ns`` at every corner. The strobe bench
+       (``benches/blocks/strobe.tcl``), which strobes the transistor front
+       end every 32 ns over 16 decisions around the trained code, did not yet
+       converge (timestep too small at tt), so the row ``agc_flip`` and the
+       sweep over three codes either side stand in the pending list.
    * - L2
      - The level DAC topped out at 105.6 to 125.6 mV over the corners, below
        the main cursor at the summer (106 to 114 mV at 100 mVppd, 124 to

@@ -33,12 +33,9 @@ proc lane::python_figures {args} {
     return [spice::figures [spice::python {*}$args]]
 }
 
-# The logic's training on the model, then the detector on transistors around its code
+# The logic's training on the model
 # The model draws each decision from the chance of "too large" against code
 # error that the pdet step measured on transistors at the strobe instants.
-# The strobe bench then runs the transistor front end one code either side of
-# the trained code at 100 mVppd. At 630 mVppd the loop rests at its floor
-# (vga_large_signal), so no strobe run is made there.
 proc lane::train {} {
     variable runs
     variable seed
@@ -67,13 +64,6 @@ proc lane::train {} {
             error "training at [expr {$launch * 1e3}] mVppd ended in fail at step $step"
         }
     }
-
-    # the detector's majority flips within a code of the trained code
-    set agc [dict get $result agc_code]
-    set strobe [strobe::decisions 0.1 $agc 1]
-    set flip [dict get $strobe flip_code]
-    spice::report agc_flip_code $flip
-    spice::report agc_flip_codes [expr {abs($flip - $agc)}]
     return $result
 }
 

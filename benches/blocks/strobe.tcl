@@ -8,7 +8,7 @@ namespace eval strobe {
     variable count 16
     variable parallel 4
     variable minutes 240
-    variable max_step 16p
+    variable max_step 8p
 }
 
 # Write a deck in its own folder and start ngspice on it in the background

@@ -56,8 +56,9 @@ cw_sumop sumop 0 {cwire}
 cw_sumon sumon 0 {cwire}
 
 .control
-* The agc_dac's devices take about nine tenths of the CPU time. At tt the
-* run took 3.9 s of CPU a nanosecond at a 16 ps step limit and 5.4 s at 8 ps.
+* The agc_dac's devices take about nine tenths of the CPU time. At tt the run
+* takes 5.4 s of CPU a nanosecond at an 8 ps step limit. At 16 ps it took
+* 3.9 s, but the step collapsed at a strobe edge in the bias generator.
 option method=gear
 tran 2p {{stop}} 0 {{max_step}}
 set wr_singlescale

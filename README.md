@@ -14,7 +14,7 @@ The gain control follows I.-H. Wang and S.-I. Liu, "A 0.18-µm CMOS 1.25-Gbps Au
 
 ## Results
 
-The lane trains itself: at each corner the `lane` bench measures the blocks, builds the model from their figures, runs the real logic (`rtl/`) in Icarus around that model until training ends, checks the transistor detector around the trained AGC code, and then runs the transistor lane on exactly the codes that the logic found. Each figure below names its run and whether it comes from the model, the schematic or the logic's bench. The figures of this tree were not all made by one whole `signoff run`: the runs named here are the ones that were made, and the first lane's whole run (commit 37fdd6c) is kept in the datasheet only where nothing newer exists.
+The lane trains itself: at each corner the `lane` bench measures the blocks, builds the model from their figures, runs the real logic (`rtl/`) in Icarus around that model until training ends, and then runs the transistor lane on exactly the codes that the logic found. Each figure below names its run and whether it comes from the model, the schematic or the logic's bench. The figures of this tree were not all made by one whole `signoff run`: the runs named here are the ones that were made, and the first lane's whole run (commit 37fdd6c) is kept in the datasheet only where nothing newer exists.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -47,9 +47,9 @@ Two commands do all the set-up on a fresh machine (each first installs the Pytho
 | `make lane` | runs the `lane` bench at the typical corner through `signoff sim`, shows each step as it starts and each figure as it comes, and ends in success when the lane ran to its end, listing any row that the run did not measure |
 | `make test` | runs the unit tests, then the whole `signoff run signoff/lane.toml` |
 
-The run time of `make lane` was not measured as one whole run on this tree. Its steps were timed at tt on an 8-core machine with two other corners running beside them: the blocks that the model needs took 19 minutes of wall time, the strobe bench's two front-end runs about 10 minutes (side by side, one ngspice thread each), the training in Icarus about 3 seconds a launch, the lone bits and their settled starts about 4 minutes, and each PRBS7 run about 13 minutes of CPU (753 s at 100 mVppd). Expect about an hour. At ff each PRBS7 run costs about twice that, because the AGC DAC's leakage-held nodes start at their true rest level and need more Newton iterations.
+The run time of `make lane` was not measured as one whole run on this tree. Its steps were timed at tt on an 8-core machine with two other corners running beside them: the blocks that the model needs took 19 minutes of wall time, the training in Icarus about 3 seconds a launch, the lone bits and their settled starts about 4 minutes, and each PRBS7 run about 13 minutes of CPU (753 s at 100 mVppd). Expect about 45 minutes. At ff each PRBS7 run costs about twice that, because the AGC DAC's leakage-held nodes start at their true rest level and need more Newton iterations.
 
-A whole `make test` runs the three corners of each bench side by side and is not yet within the 30-minute aim on 8 cores: the lane bench at ff, with its two PRBS7 runs of about 22 CPU minutes each, is the longest path, so expect 75 to 90 minutes. On 2 cores expect about three times as long.
+A whole `make test` runs the three corners of each bench side by side and is not yet within the 30-minute aim on 8 cores: the lane bench at ff, with its two PRBS7 runs of about 22 CPU minutes each, is the longest path, so expect 60 to 75 minutes. On 2 cores expect about three times as long.
 
 Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the two VGA stages at tt, refits the AGC string and rewrites its netlist, and `make plots` redraws the datasheet's plots from the run folders of the last whole `make test`.
 
