@@ -32,7 +32,7 @@ At tt the `blocks` figures come from `signoff sim signoff/lane.toml blocks --cor
 
 The logic's self-checking bench (`logic`, cocotb on Icarus around the model of the tt corner in `tests/cases/lane_model_tt.json`) ran 9 cases with 0 failures and 0 unknown outputs after reset. It trained to done at 100 mVppd in 2.90 µs (AGC code 49, tap 4, level 15) and at 630 mVppd in 2.51 µs at the gain floor, settled after launch steps up and down in 1.57 and 1.64 µs, failed as it must at 10 mVppd (step AGC) and with the data stuck at 0 (step PRBS), and followed its Python mirror decision by decision.
 
-On the tt corner of the `lane` bench (the lane stage of commit 567bc47, run on the blocks figures of the 851758b clean-clone run at tt), the logic trained to AGC code 49, tap 5 and level 16 at 100 mVppd (the model's balance code 48.8), and to code 0 at the gain floor, tap 4 and level 30 at 630 mVppd. The transistor lane on those codes at 100 mVppd (launch 99.8 mVppd), started from its front end's operating point, compared 254 PRBS7 bits (about 370 simulated) with 0 errors. The worse summer's eye was 185.8 mV and 0.93 UI, the model's PRBS7 eye on the same codes 194.5 mV (4.7% apart, limit 20%), 0.565 pJ/bit, the error level DAC's top 2.24 times the lone bit's main cursor of 96.9 mV, and 20 error samples checked with none disagreeing. The 630 mVppd run and the ss and ff corners of the trained lane were not run on this tree.
+On the tt corner of the `lane` bench (the lane stage of commit 567bc47, run on the blocks figures of the 851758b clean-clone run at tt), the logic trained to AGC code 49, tap 5 and level 16 at 100 mVppd (the model's balance code 48.8), and to code 0 at the gain floor, tap 4 and level 30 at 630 mVppd. The transistor lane on those codes at 100 mVppd (launch 99.8 mVppd), started from its front end's operating point, compared 254 PRBS7 bits (about 370 simulated) with 0 errors. The worse summer's eye was 185.8 mV and 0.93 UI, the model's PRBS7 eye on the same codes 194.5 mV (4.7% apart, limit 20%), 0.565 pJ/bit, the error level DAC's top 2.24 times the lone bit's main cursor of 96.9 mV, and 20 error samples checked with none disagreeing. The same stage at ss (on the blocks figures of that stopped run at ss) trained to AGC code 62, tap 9 and level 17, and the transistor lane compared 254 bits with 0 errors, an eye of 175.5 mV against the model's 187.8 mV (7.0% apart). The 630 mVppd run and the ff corner of the trained lane were not run on this tree.
 
 Figures in bold miss their limit and stand in `signoff/pending` with their causes. ngspice's devices are silent in transient and a run of a few hundred bits proves no low error rate; the datasheet gives the bits simulated of each transistor run. More figures, the registers, the training sequence and the plots are in the datasheet in `doc/`.
 
