@@ -12,8 +12,9 @@ from sunward_rx.lanemodel import limited
 # Pulses as wide as a lone bit at vga2's output, alternating in sign. A dc
 # sweep would not do: during an edge the summer's source nodes add their
 # capacitive current to the tails', so its peak passes the static limit by
-# about 10%.
-AMPLITUDES_MV = (10.0, 40.0, 70.0, 100.0, 130.0, 160.0, 200.0, 300.0)
+# about 10%. The largest pulses reach twice the limit even when the cascade's
+# pulse gain falls to half of the 3.0 it has at tt.
+AMPLITUDES_MV = (10.0, 40.0, 70.0, 100.0, 130.0, 160.0, 200.0, 300.0, 400.0, 500.0)
 FIRST = 0.4e-9
 SPACING = 0.6e-9
 RISE = 60e-12
