@@ -92,7 +92,7 @@ test level-6 {a threshold that falls as the level rises is not monotonic} -setup
 } -cleanup unstub -result 0
 
 test level-7 {a code missing from the DC run fails} -setup {
-    stub spice::run {name body {subs {}} {minutes 30}} {
+    stub spice::run {name body {subs {}}} {
         set figures {}
         for {set code 0} {$code < 32} {incr code} {
             if {$code != 5} {
@@ -112,7 +112,7 @@ puts "clocked.test: the first pass spans half to one and a half times the top"
 test thresholds-1 {first-pass staircase at code 31 from the top level} -setup {
     set bench::measured [dict create summer [dict create summer_out_cm_v 0.54]]
     set ::specs {}
-    stub spice::run {name body {subs {}} {minutes 30}} {return {}}
+    stub spice::run {name body {subs {}}} {return {}}
     stub spice::get {key} {expr {$key eq "root" ? $::root : "/nonexistent"}}
     stub clocked::measure {args} {
         lappend ::specs [lsearch -all -inline -glob $args threshold_c31=*]

@@ -126,6 +126,55 @@ test conditions-3 {a run with no clocked nodes fails} -setup {
     settle::conditions lane $deck
 } -cleanup unstub -returnCodes error -match glob -result {settled start of lane:*}
 
+# lane runs that fail, with the log that each attempt leaves
+proc fake_lane_runs {logs} {
+    set ::fake_logs $logs
+    set ::fake_bodies {}
+    set ::fake_dir [makeDirectory settle_runs]
+    dict set spice::ctx dir $::fake_dir
+    stub settle::conditions {name body subs} {return ".nodeset v(vdd)=0.7"}
+    stub spice::run {name body subs} {
+        lappend ::fake_bodies $body
+        set log [lindex $::fake_logs [expr {[llength $::fake_bodies] - 1}]]
+        file mkdir [file join $::fake_dir $name]
+        set out [open [file join $::fake_dir $name run.log] w]
+        puts $out $log
+        close $out
+        if {$log ne ""} {
+            error "ngspice failed on $name"
+        }
+        return {gain 2.0}
+    }
+}
+
+set klu_body ".control\noption klu\ntran 1p 1n\n.endc"
+
+test run-1 {a KLU deck without an operating point runs again with the sparse solver} -setup {
+    fake_lane_runs [list "Error: Transient op failed, timestep too small" ""]
+} -body {
+    list [settle::run chain $klu_body {}] [llength $::fake_bodies] \
+        [string match "*option sparse*" [lindex $::fake_bodies 1]] \
+        [string match "*option klu*" [lindex $::fake_bodies 1]]
+} -cleanup unstub -result {{gain 2.0} 2 1 0}
+
+test run-2 {any other failure is not run again} -setup {
+    fake_lane_runs [list "Error: no such vector even" ""]
+} -body {
+    settle::run chain $klu_body {}
+} -cleanup unstub -returnCodes error -result {ngspice failed on chain}
+
+test run-3 {a deck without KLU is not run again} -setup {
+    fake_lane_runs [list "Error: Transient op failed, timestep too small" ""]
+} -body {
+    settle::run chain ".control\ntran 1p 1n\n.endc" {}
+} -cleanup unstub -returnCodes error -result {ngspice failed on chain}
+
+test run-4 {the sparse run's own failure fails} -setup {
+    fake_lane_runs [list "Error: Transient op failed" "Error: Transient op failed"]
+} -body {
+    settle::run chain $klu_body {}
+} -cleanup unstub -returnCodes error -result {ngspice failed on chain}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -77,9 +77,7 @@ proc lane::lone_bit {name launch agc} {
         out $name low $low high $high stop 6.5n edge0 $bit_start \
         edge1 [expr {$bit_start + 20e-12}] edge2 [expr {$bit_start + $ui}] \
         edge3 [expr {$bit_start + $ui + 20e-12}]]
-    set body [spice::deck lane_chain_pulse.sp]
-    dict set subs settle [settle::conditions $name $body $subs]
-    spice::run $name $body $subs
+    settle::run $name [spice::deck lane_chain_pulse.sp] $subs
     return [dict create file [file join [spice::get dir] $name pulse.txt] start $bit_start]
 }
 
@@ -170,16 +168,22 @@ proc lane::prbs {launch compared suffix} {
     set subs [dict create vcm 0.5 vref [bench::measured pdet pdet_vref_v] \
         clock_delay [format %.4gp $clock_delay] codes [lane::codes $agc $tap $elev] \
         stop [format %.6gn [expr {$stop * 1e9}]] run $name]
-    set body [spice::deck lane_prbs.sp]
-    dict set subs settle [settle::conditions $name $body $subs]
-    spice::run $name $body $subs 60
+    settle::run $name [spice::deck lane_prbs.sp] $subs
 
     set figures [lane::python_figures -m sunward_rx.measure lane \
         [file join $dir waves.txt] [file join $dir meta.json]]
     set names {bit_errors bits_compared latency_ui eye_height_mv eye_width_ui
                eye_height_even_mv eye_height_odd_mv eye_width_even_ui eye_width_odd_ui
-               energy_pj_per_bit err_bit_position err_lag_bytes err_checked err_mismatches
-               err_aperture_ps}
+               energy_pj_per_bit err_slicer_changes}
+
+    # The rows pair the errors of the lowest launch. At the top of the range the
+    # level trained on the model may lie above the whole swing.
+    if {$suffix eq "" || [dict exists $figures err_checked]} {
+        lappend names err_bit_position err_lag_bytes err_checked err_mismatches err_aperture_ps
+    } else {
+        puts stderr "lane: the error slicer changed [dict get $figures err_slicer_changes] times\
+            at [expr {$launch * 1e3}] mVppd, too few to pair its errors"
+    }
     foreach key $names {
         spice::report $key$suffix [lindex [spice::need $figures $key] 0]
     }

@@ -148,3 +148,22 @@ proc settle::conditions {name body {subs {}}} {
     puts stderr "settle: $name, [dict get $counts nodeset] analog nodes, [dict get $counts ic] held"
     return [join $cards \n]
 }
+
+# Run a lane deck from its settled start
+# KLU finds no operating point for some codes at ff (the lone bit at code 0
+# failed in gmin and source stepping), while the default sparse solver does.
+# Such a deck runs once more without KLU, at about twice the CPU time.
+proc settle::run {name body subs} {
+    dict set subs settle [settle::conditions $name $body $subs]
+    if {![catch {spice::run $name $body $subs} figures options]} {
+        return $figures
+    }
+    set log [file join [spice::get dir] $name run.log]
+    set text [expr {[file exists $log] ? [spice::slurp $log] : ""}]
+    if {![regexp -line {^option klu$} $body] || ![string match "*Transient op failed*" $text]} {
+        return -options $options $figures
+    }
+    puts stderr "settle: KLU found no operating point for $name, so it runs with the sparse solver"
+    regsub -line {^option klu$} $body {option sparse} body
+    return [spice::run $name $body $subs]
+}

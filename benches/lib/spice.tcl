@@ -36,7 +36,7 @@ proc spice::get {key} {
 # Write a deck in its own folder and run it
 # The body may use {{name}} placeholders from subs; header, netlist, root and the
 # corner values are always available.
-proc spice::run {name body {subs {}} {minutes 30}} {
+proc spice::run {name body {subs {}}} {
     variable ctx
     variable osdi
     set dir [file join [dict get $ctx dir] $name]
@@ -60,7 +60,7 @@ proc spice::run {name body {subs {}} {minutes 30}} {
     set log [file join $dir run.log]
     puts stderr "spice: $name ([dict get $ctx corner])"
     set status [catch {
-        exec sh -c "cd '$dir' && timeout [expr {$minutes * 60}] ngspice -b deck.sp > run.log 2>&1"
+        exec sh -c "cd '$dir' && ngspice -b deck.sp > run.log 2>&1"
     } message]
     set text [spice::slurp $log]
     if {$status} {
