@@ -295,6 +295,16 @@ def test_error_pairing_known_case():
     assert moved["err_lag_bytes"] == result["err_lag_bytes"] + 1
 
 
+def test_error_figures_pair_only_a_changing_slicer():
+    table, meta, edges = pairing_case()
+    changing = measure.error_figures(table["time"], table, meta, edges, shift=-24)
+    assert changing["err_slicer_changes"] > 40
+    assert changing["err_mismatches"] == 0
+    table, meta, edges = pairing_case(level=0.2)
+    still = measure.error_figures(table["time"], table, meta, edges, shift=-24)
+    assert still == {"err_slicer_changes": 0}
+
+
 def test_error_pairing_catches_inverted_err():
     table, meta, edges = pairing_case(flip=True)
     result = measure.error_pairing(table["time"], table, meta, edges, shift=-24)

@@ -58,6 +58,9 @@ def read_table(path):
     return table
 
 
+PAIRING_CHANGES = 8
+
+
 def crossings(time, wave, level, rising=True):
     """Times at which wave crosses level, linearly interpolated."""
     above = wave > level
@@ -276,6 +279,22 @@ def error_pairing(time, table, meta, word_edges, shift):
             "err_aperture_ps": offset * 1e12}
 
 
+def error_figures(time, table, meta, word_edges, shift):
+    """Changes of the error slicer over the compared bits, and its pairing where it changes.
+
+    The error slicer changes state only while its level lies inside the
+    summer's swing, so a run whose level sits above every sample leaves no
+    error samples to pair, and only the count of changes is given.
+    """
+    inside = time > meta["start"] + meta["flight"] + meta["first"] * meta["ui"]
+    changes = sum(int(crossings(time[inside], table["v(ee)"][inside], meta["vdd"] / 2,
+                                rising).size) for rising in (True, False))
+    figures = {"err_slicer_changes": changes}
+    if changes >= PAIRING_CHANGES:
+        figures.update(error_pairing(time, table, meta, word_edges, shift))
+    return figures
+
+
 def lane_figures(table, meta):
     """All figures of a lane run from its waveforms and the run's description."""
     ui = meta["ui"]
@@ -317,7 +336,7 @@ def lane_figures(table, meta):
     figures["eye_height_mv"] = min(figures["eye_height_even_mv"], figures["eye_height_odd_mv"])
     figures["eye_width_ui"] = min(figures["eye_width_even_ui"], figures["eye_width_odd_ui"])
 
-    figures.update(error_pairing(time, table, meta, edges, result["shift"]))
+    figures.update(error_figures(time, table, meta, edges, result["shift"]))
 
     stop = meta["start"] + (meta["first"] + meta["count"]) * ui
     start = meta["start"] + meta["first"] * ui
