@@ -10,6 +10,10 @@ namespace eval model {
     variable limit_max_step 2p
     variable limit_gain_tolerance_pct 5.0
     variable limit_fit_tolerance_pct 3.0
+    variable large_small_ratio 8.0
+    variable large_settle 4e-9
+    variable large_periods 1
+    variable ui 80e-12
 }
 
 # Detector target at vga2's output, the pdet step's threshold level at the channel output
@@ -151,14 +155,72 @@ proc model::limit {} {
     return $result
 }
 
-# Large-signal gain rows from the vga step, pad mVppd against dB above small signal
-# Each level is measured at the code whose small-signal gain brings it to the
-# detector's target, which is where the loop sits at that level.
+# dB by which a large launch's swing exceeds ratio times a small one's, from rms and mean
+proc model::power_excess_db {big_rms big_avg small_rms small_avg ratio} {
+    foreach value [list $big_rms $big_avg $small_rms $small_avg $ratio] {
+        if {![string is double -strict $value]} {
+            error "not a number: $value"
+        }
+    }
+    set big [expr {sqrt(max(0.0, $big_rms ** 2 - $big_avg ** 2))}]
+    set small [expr {sqrt(max(0.0, $small_rms ** 2 - $small_avg ** 2))}]
+    if {$big <= 0 || $small <= 0 || $ratio <= 0} {
+        error "no swing at vga2's output"
+    }
+    return [expr {20 * log10($big / ($small * $ratio))}]
+}
+
+# Gain in mean power above small signal, on channel-shaped PRBS7 at each pad level
+# Each level runs at the code whose small-signal gain brings it to the detector's
+# target, where the loop sits at that level. The detector follows mean power, and
+# the vga step's sine of the same level overstates it: a PRBS after the channel
+# reaches its full swing only on long runs.
+proc model::large {} {
+    variable large_small_ratio
+    variable large_settle
+    variable large_periods
+    variable ui
+    set dir [file join [spice::get dir] model_large]
+    file mkdir $dir
+    set pad_lf [bench::measured model_ac model_pad_lf]
+    set from $large_settle
+    set stop [expr {$from + $large_periods * 127 * $ui}]
+    set result {}
+    foreach tag {p88 p280 p560} {
+        set pad [bench::measured vga vga_large_pad_mvppd_$tag]
+        set code [bench::measured vga vga_large_code_$tag]
+        set launch [expr {$pad * 1e-3 / $pad_lf}]
+        set txfile [file join $dir tx_$tag.sp]
+        file delete $txfile
+        spice::python -m sunward_rx.pdet_measure tx --out $txfile \
+            --bits [expr {int(ceil($stop / $ui)) + 8}] tx_big=0:$launch \
+            tx_small=0:[expr {$launch / $large_small_ratio}]
+        model::need_file $txfile
+        set figures [spice::run model_large_$tag [spice::deck model_large.sp] [dict create \
+            txfile $txfile codes [lane::code_lines agc 6 $code] \
+            from [format %.6gn [expr {$from * 1e9}]] stop [format %.6gn [expr {$stop * 1e9}]]]]
+        lassign [spice::need $figures big_rms big_avg small_rms small_avg] big_rms big_avg \
+            small_rms small_avg
+        if {[catch {model::power_excess_db $big_rms $big_avg $small_rms $small_avg \
+                $large_small_ratio} excess]} {
+            error "model_large_$tag: $excess"
+        }
+        dict set result model_large_launch_mvppd_$tag [expr {$launch * 1e3}]
+        dict set result model_large_code_$tag $code
+        dict set result model_large_excess_db_$tag $excess
+    }
+    dict for {name value} $result {
+        spice::report $name $value
+    }
+    return $result
+}
+
+# Large-signal rows for the model, pad mVppd against dB above small signal
 proc model::large_signal {} {
     set rows {}
     foreach tag {p88 p280 p560} {
-        lappend rows [bench::measured vga vga_large_pad_mvppd_$tag]=[bench::measured vga \
-            vga_large_excess_db_$tag]
+        lappend rows [bench::measured vga vga_large_pad_mvppd_$tag]=[bench::measured model_large \
+            model_large_excess_db_$tag]
     }
     return $rows
 }
@@ -223,4 +285,5 @@ proc model::build {} {
 bench::register blocks 62 model_ac model::ac
 bench::register blocks 64 model_noise model::noise
 bench::register blocks 66 model_limit model::limit
+bench::register blocks 68 model_large model::large
 bench::register blocks 90 model model::build
