@@ -133,14 +133,19 @@ proc fake_lane_runs {logs} {
     set ::fake_dir [makeDirectory settle_runs]
     dict set spice::ctx dir $::fake_dir
     stub settle::conditions {name body subs} {return ".nodeset v(vdd)=0.7"}
-    stub spice::run {name body subs} {
+    stub spice::start {name body subs} {
         lappend ::fake_bodies $body
         set log [lindex $::fake_logs [expr {[llength $::fake_bodies] - 1}]]
-        file mkdir [file join $::fake_dir $name]
-        set out [open [file join $::fake_dir $name run.log] w]
+        set dir [file join $::fake_dir $name]
+        file mkdir $dir
+        set out [open [file join $dir run.log] w]
         puts $out $log
         close $out
-        if {$log ne ""} {
+        return [list $name $dir]
+    }
+    stub spice::finish {run} {
+        lassign $run name dir
+        if {[string trim [spice::slurp [file join $dir run.log]]] ne ""} {
             error "ngspice failed on $name"
         }
         return {gain 2.0}

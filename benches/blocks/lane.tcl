@@ -67,7 +67,7 @@ proc lane::train {} {
     return $result
 }
 
-# A lone bit through the transmitter, channel and analog chain
+# Start a lone bit through the transmitter, channel and analog chain
 proc lane::lone_bit {name launch agc} {
     variable ui
     set bit_start 3e-9
@@ -77,8 +77,8 @@ proc lane::lone_bit {name launch agc} {
         out $name low $low high $high stop 6.5n edge0 $bit_start \
         edge1 [expr {$bit_start + 20e-12}] edge2 [expr {$bit_start + $ui}] \
         edge3 [expr {$bit_start + $ui + 20e-12}]]
-    settle::run $name [spice::deck lane_chain_pulse.sp] $subs
-    return [dict create file [file join [spice::get dir] $name pulse.txt] start $bit_start]
+    return [dict create file [file join [spice::get dir] $name pulse.txt] start $bit_start \
+        started [settle::start $name [spice::deck lane_chain_pulse.sp] $subs]]
 }
 
 # Planner's AGC code as a cross-check, a lone bit at the trained code, and the clock's delay
@@ -87,6 +87,7 @@ proc lane::chain {} {
     set dir [file join [spice::get dir] chain]
     file mkdir $dir
     set result {}
+    set bits {}
 
     set table [file join $dir gain.txt]
     set out [open $table w]
@@ -109,7 +110,12 @@ proc lane::chain {} {
         spice::report lane_pad_lf_mvppd$suffix $pad_mvppd
         spice::report lane_agc_need_db$suffix $need
         spice::report lane_planner_agc_code$suffix $planned
-        set bit [lane::lone_bit chain$suffix $launch $agc]
+        lappend bits $suffix [lane::lone_bit chain$suffix $launch $agc]
+    }
+
+    # the lone bits run side by side
+    foreach {suffix bit} $bits {
+        settle::finish [dict get $bit started]
         dict set result pulse_file$suffix [dict get $bit file]
         dict set result bit_start$suffix [dict get $bit start]
     }
@@ -121,8 +127,8 @@ proc lane::chain {} {
     return $result
 }
 
-# One PRBS7 run of the transistor lane on the trained codes
-proc lane::prbs {launch compared suffix} {
+# Start one PRBS7 run of the transistor lane on the trained codes
+proc lane::prbs_start {launch compared suffix} {
     variable ui
     variable preamble
     variable max_latency
@@ -168,8 +174,14 @@ proc lane::prbs {launch compared suffix} {
     set subs [dict create vcm 0.5 vref [bench::measured pdet pdet_vref_v] \
         clock_delay [format %.4gp $clock_delay] codes [lane::codes $agc $tap $elev] \
         stop [format %.6gn [expr {$stop * 1e9}]] run $name]
-    settle::run $name [spice::deck lane_prbs.sp] $subs
+    return [dict create name $name dir $dir launch $launch suffix $suffix agc $agc tap $tap \
+        started [settle::start $name [spice::deck lane_prbs.sp] $subs]]
+}
 
+# Wait for a PRBS7 run, then measure it and compare its eye with the model's
+proc lane::prbs_finish {run} {
+    dict with run {}
+    settle::finish $started
     set figures [lane::python_figures -m sunward_rx.measure lane \
         [file join $dir waves.txt] [file join $dir meta.json]]
     set names {bit_errors bits_compared latency_ui eye_height_mv eye_width_ui
@@ -201,10 +213,20 @@ proc lane::prbs {launch compared suffix} {
     return $figures
 }
 
+# PRBS7 runs at every launch, side by side
+proc lane::prbs {} {
+    variable runs
+    set started {}
+    foreach run $runs {
+        lappend started [lane::prbs_start {*}$run]
+    }
+    set result {}
+    foreach run $started {
+        dict set result [dict get $run name] [lane::prbs_finish $run]
+    }
+    return $result
+}
+
 bench::register lane 5 train lane::train
 bench::register lane 6 chain lane::chain
-foreach run $lane::runs {
-    lassign $run launch compared suffix
-    bench::register lane [expr {10 + [lsearch $lane::runs $run]}] lane$suffix \
-        [list lane::prbs $launch $compared $suffix]
-}
+bench::register lane 10 prbs lane::prbs

@@ -185,7 +185,7 @@ proc model::large {} {
     set pad_lf [bench::measured model_ac model_pad_lf]
     set from $large_settle
     set stop [expr {$from + $large_periods * 127 * $ui}]
-    set result {}
+    set started {}
     foreach tag {p88 p280 p560} {
         set pad [bench::measured vga vga_large_pad_mvppd_$tag]
         set code [bench::measured vga vga_large_code_$tag]
@@ -196,9 +196,16 @@ proc model::large {} {
             --bits [expr {int(ceil($stop / $ui)) + 8}] tx_big=0:$launch \
             tx_small=0:[expr {$launch / $large_small_ratio}]
         model::need_file $txfile
-        set figures [spice::run model_large_$tag [spice::deck model_large.sp] [dict create \
-            txfile $txfile codes [lane::code_lines agc 6 $code] \
-            from [format %.6gn [expr {$from * 1e9}]] stop [format %.6gn [expr {$stop * 1e9}]]]]
+        lappend started $tag $code $launch [spice::start model_large_$tag \
+            [spice::deck model_large.sp] [dict create txfile $txfile \
+            codes [lane::code_lines agc 6 $code] from [format %.6gn [expr {$from * 1e9}]] \
+            stop [format %.6gn [expr {$stop * 1e9}]]]]
+    }
+
+    # the three levels run side by side
+    set result {}
+    foreach {tag code launch run} $started {
+        set figures [spice::finish $run]
         lassign [spice::need $figures big_rms big_avg small_rms small_avg] big_rms big_avg \
             small_rms small_avg
         if {[catch {model::power_excess_db $big_rms $big_avg $small_rms $small_avg \

@@ -150,15 +150,27 @@ proc settle::conditions {name body {subs {}}} {
 }
 
 # Run a lane deck from its settled start
+proc settle::run {name body subs} {
+    return [settle::finish [settle::start $name $body $subs]]
+}
+
+# Start a lane deck from its settled start in the background
+proc settle::start {name body subs} {
+    dict set subs settle [settle::conditions $name $body $subs]
+    return [list [spice::start $name $body $subs] $body $subs]
+}
+
+# Wait for a lane deck
 # KLU finds no operating point for some codes at ff (the lone bit at code 0
 # failed in gmin and source stepping), while the default sparse solver does.
 # Such a deck runs once more without KLU, at about twice the CPU time.
-proc settle::run {name body subs} {
-    dict set subs settle [settle::conditions $name $body $subs]
-    if {![catch {spice::run $name $body $subs} figures options]} {
+proc settle::finish {started} {
+    lassign $started run body subs
+    lassign $run name dir
+    if {![catch {spice::finish $run} figures options]} {
         return $figures
     }
-    set log [file join [spice::get dir] $name run.log]
+    set log [file join $dir run.log]
     set text [expr {[file exists $log] ? [spice::slurp $log] : ""}]
     if {![regexp -line {^option klu$} $body] || ![string match "*Transient op failed*" $text]} {
         return -options $options $figures

@@ -37,10 +37,19 @@ proc spice::get {key} {
 # The body may use {{name}} placeholders from subs; header, netlist, root and the
 # corner values are always available.
 proc spice::run {name body {subs {}}} {
+    return [spice::finish [spice::start $name $body $subs]]
+}
+
+# Write a deck and start ngspice on it in the background
+# A run's shell writes ngspice's exit status to the file status when it ends.
+proc spice::start {name body {subs {}}} {
     variable ctx
     variable osdi
     set dir [file join [dict get $ctx dir] $name]
     file mkdir $dir
+    foreach file {run.log status} {
+        file delete [file join $dir $file]
+    }
     set map {}
     dict for {key value} [dict merge $ctx $subs] {
         lappend map "{{$key}}" $value
@@ -57,14 +66,23 @@ proc spice::run {name body {subs {}}} {
     puts $init "set num_threads=1"
     puts $init "osdi $osdi"
     close $init
-    set log [file join $dir run.log]
     puts stderr "spice: $name ([dict get $ctx corner])"
-    set status [catch {
-        exec sh -c "cd '$dir' && ngspice -b deck.sp > run.log 2>&1"
-    } message]
-    set text [spice::slurp $log]
-    if {$status} {
-        error "ngspice failed on $name: $message (see $log)"
+    exec sh -c "cd '$dir' && ngspice -b deck.sp > run.log 2>&1; echo \$? > status" &
+    return [list $name $dir]
+}
+
+# Wait for a started run, check its log and return its figures
+proc spice::finish {run} {
+    lassign $run name dir
+    set status [file join $dir status]
+    while {![file exists $status] || [file size $status] == 0} {
+        after 1000
+    }
+    set code [string trim [spice::slurp $status]]
+    set log [file join $dir run.log]
+    set text [expr {[file exists $log] ? [spice::slurp $log] : ""}]
+    if {$code ne "0"} {
+        error "ngspice failed on $name: exit status $code (see $log)"
     }
     spice::check_log $name $text $log
     return [spice::figures $text]
