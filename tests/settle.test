@@ -74,7 +74,7 @@ test front-2 {the summers' feedback is held at a zero's levels} -body {
 test op_deck-1 {the operating-point deck runs the front in the lane's place} -body {
     set text [settle::op_deck $deck]
     list [regexp {\nxlane rxp rxn[^\n]*\n\+[^\n]*\n\+[^\n]* vdd 0 rx_lane_front\n} $text] \
-        [string first "tran " $text] [regexp {\.control\nop\n} $text] \
+        [string first "tran " $text] [regexp {\.control\noption sparse\nop\n} $text] \
         [expr {[lsearch -exact [instances $text] rx_lane] >= 0}]
 } -result {1 -1 1 0}
 
@@ -179,6 +179,38 @@ test run-4 {the sparse run's own failure fails} -setup {
 } -body {
     settle::run chain $klu_body {}
 } -cleanup unstub -returnCodes error -result {ngspice failed on chain}
+
+# operating-point runs that fail under the sparse solver with a given log
+proc fake_op_runs {log} {
+    set ::fake_log $log
+    set ::fake_solvers {}
+    set ::fake_dir [makeDirectory settle_ops]
+    dict set spice::ctx dir $::fake_dir
+    stub spice::run {name body subs} {
+        regexp -line {^option (\S+)$} $body -> solver
+        lappend ::fake_solvers $solver
+        file mkdir [file join $::fake_dir $name]
+        set out [open [file join $::fake_dir $name run.log] w]
+        puts $out [expr {$solver eq "klu" ? "" : $::fake_log}]
+        close $out
+        if {$solver ne "klu"} {
+            error "ngspice failed on $name"
+        }
+        return {vdd 0.7}
+    }
+}
+
+test op-1 {an operating point that the sparse solver cannot find runs with KLU} -setup {
+    fake_op_runs "Error: The operating point could not be simulated successfully."
+} -body {
+    list [settle::operating_point chain_op $deck {}] $::fake_solvers
+} -cleanup unstub -result {{vdd 0.7} {sparse klu}}
+
+test op-2 {any other failure of the operating point fails} -setup {
+    fake_op_runs "Error: unknown subckt: xlane"
+} -body {
+    settle::operating_point chain_op $deck {}
+} -cleanup unstub -returnCodes error -result {ngspice failed on chain_op}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -71,7 +71,7 @@ proc settle::front {} {
 }
 
 # Operating-point deck of a run's deck: clocked cells out, the lane top as its front
-proc settle::op_deck {body} {
+proc settle::op_deck {body {solver sparse}} {
     set cards {}
     foreach card [settle::cards [settle::unclocked [settle::uncontrolled $body]]] {
         set tokens [settle::tokens $card]
@@ -84,7 +84,8 @@ proc settle::op_deck {body} {
 
     # Give the output nets that only the clocked cells drove a path to ground.
     # The gain decks use the same option for the AGC DAC's operating point at ff.
-    lappend cards ".option rshunt=1e12" ".control" "op" "set numdgt=10" "print all" ".endc"
+    lappend cards ".option rshunt=1e12" ".control" "option $solver" "op" "set numdgt=10" \
+        "print all" ".endc"
     return [join $cards \n]
 }
 
@@ -115,6 +116,22 @@ proc settle::node_names {log} {
     return $nodes
 }
 
+# The front's operating point
+# At ff the sparse solver found none for the lone bit at code 46, in gmin and
+# source stepping, while KLU does. Such a deck runs once more with KLU.
+proc settle::operating_point {name body subs} {
+    if {![catch {spice::run $name [settle::op_deck $body] $subs} analog options]} {
+        return $analog
+    }
+    set log [file join [spice::get dir] $name run.log]
+    set text [expr {[file exists $log] ? [spice::slurp $log] : ""}]
+    if {![string match "*operating point could not be simulated*" $text]} {
+        return -options $options $analog
+    }
+    puts stderr "settle: the sparse solver found no operating point for $name, so it runs with KLU"
+    return [spice::run $name [settle::op_deck $body klu] $subs]
+}
+
 # Start cards for a run's deck, which then runs without uic
 # Analog nodes get nodesets from the front's operating point, so the run's own
 # operating point also gives the channel's line and inductors their currents.
@@ -123,7 +140,7 @@ proc settle::node_names {log} {
 proc settle::conditions {name body {subs {}}} {
     variable held
     set subs [dict merge $subs [dict create settle ""]]
-    set analog [spice::run ${name}_op [settle::op_deck $body] $subs]
+    set analog [settle::operating_point ${name}_op $body $subs]
     set nodes [settle::nodes ${name}_nodes $body $subs]
 
     # nodeset the analog nodes, hold the rest
