@@ -2,16 +2,16 @@
 #
 # Writes circuits/agc_dac.sp: python3 circuits/agc_dac.py > circuits/agc_dac.sp
 # The string's offset and segments come from circuits/agc_string.txt, which
-# benches/agcfit.tcl writes. They fit each VGA stage's gain at 100 MHz against
-# its own control voltage, measured at tt with the other stage held still, so
-# that the cascade's gain rises in equal steps in dB over the 64 codes. A string
-# file named as the argument takes the place of circuits/agc_string.txt.
+# benches/agcfit.tcl writes. A string file named as the argument takes the place
+# of circuits/agc_string.txt.
 
 import pathlib
 import sys
 
 STRING = pathlib.Path(__file__).resolve().parent / "agc_string.txt"
 SEGMENT_COUNT = 63
+HALF = 32
+FIRST_STAGE_TAP = 14
 
 
 class StringError(Exception):
@@ -65,6 +65,75 @@ def device(name, drain, gate, source, model, fins, reason):
             f"{geometry(fins)} $ {reason}")
 
 
+def replica(add, tag, stage, scale, inputs, outputs, control, sizes, resistors):
+    """A copy of a VGA stage at 1/scale with its common-mode loop, devices named with tag."""
+    inp, inn = inputs
+    outp, outn = outputs
+    pair, tail, degen, inject = sizes
+    load, sense, floor = resistors
+    share = f"1/{scale} of {stage}"
+    add(f"* {tag} pair, tails and degeneration")
+    add(device(f"N{tag}tailp", f"{tag}srcp", "ibias", "vss", "nmos_lvt", tail,
+               f"{share}, same density"))
+    add(device(f"N{tag}tailn", f"{tag}srcn", "ibias", "vss", "nmos_lvt", tail,
+               f"{share}, same density"))
+    add(device(f"N{tag}inp", outn, inp, f"{tag}srcp", "nmos_lvt", pair, f"{share}"))
+    add(device(f"N{tag}inn", outp, inn, f"{tag}srcn", "nmos_lvt", pair, f"{share}"))
+    add(device(f"N{tag}degen", f"{tag}srcp", control, f"{tag}srcn", "nmos_lvt", degen,
+               f"{share}, on the stage's own control"))
+    add(f"* {tag} floor, loads and common-mode loop")
+    add(f"R{tag}floor {tag}srcp {tag}srcn {{{floor}*rscale}}")
+    add(f"R{tag}loadp vdd {outp} {{{load}*rscale}}")
+    add(f"R{tag}loadn vdd {outn} {{{load}*rscale}}")
+    add(f"R{tag}senip {inp} {tag}cmin {{{sense}*rscale}}")
+    add(f"R{tag}senin {inn} {tag}cmin {{{sense}*rscale}}")
+    add(f"R{tag}senop {outp} {tag}cmout {{{sense}*rscale}}")
+    add(f"R{tag}senon {outn} {tag}cmout {{{sense}*rscale}}")
+    add(device(f"N{tag}cmtail", f"{tag}cmsrc", "ibias", "vss", "nmos_lvt", 2,
+               "half the stage's loop at its density"))
+    add(device(f"N{tag}cmo", f"{tag}cmdiode", f"{tag}cmout", f"{tag}cmsrc", "nmos_lvt", 1,
+               "half the stage's loop at its density"))
+    add(device(f"N{tag}cmi", f"{tag}cmgate", f"{tag}cmin", f"{tag}cmsrc", "nmos_lvt", 1,
+               "half the stage's loop at its density"))
+    add(device(f"N{tag}loadcmd", f"{tag}cmdiode", f"{tag}cmdiode", "vdd", "pmos_lvt", 2,
+               "half the stage's loop at its density"))
+    add(device(f"N{tag}loadcmm", f"{tag}cmgate", f"{tag}cmdiode", "vdd", "pmos_lvt", 2,
+               "half the stage's loop at its density"))
+    add(device(f"N{tag}injp", outp, f"{tag}cmgate", "vdd", "pmos_lvt", inject, f"{share}"))
+    add(device(f"N{tag}injn", outn, f"{tag}cmgate", "vdd", "pmos_lvt", inject, f"{share}"))
+    return [f"{tag}{net}" for net in ("srcp", "srcn", "cmin", "cmout", "cmsrc", "cmdiode",
+                                      "cmgate")]
+
+
+def servo(add, tag, measured, target, output):
+    """Two-stage amplifier that drives output until the measured difference equals the target."""
+    measuredp, measuredn = measured
+    targetp, targetn = target
+    add(f"* {tag} input pairs, measured against target")
+    add(device(f"N{tag}taila", f"{tag}ta", "ibias", "vss", "nmos_lvt", 1, "5 uA"))
+    add(device(f"N{tag}tailb", f"{tag}tb", "ibias", "vss", "nmos_lvt", 1, "5 uA"))
+    add(device(f"N{tag}ap", f"{tag}x", measuredp, f"{tag}ta", "nmos_lvt", 16,
+               "weak inversion for gain"))
+    add(device(f"N{tag}an", f"{tag}y", measuredn, f"{tag}ta", "nmos_lvt", 16,
+               "weak inversion for gain"))
+    add(device(f"N{tag}bp", f"{tag}y", targetp, f"{tag}tb", "nmos_lvt", 16,
+               "weak inversion for gain"))
+    add(device(f"N{tag}bn", f"{tag}x", targetn, f"{tag}tb", "nmos_lvt", 16,
+               "weak inversion for gain"))
+    add(f"* {tag} mirror and output stage")
+    add(device(f"N{tag}px", f"{tag}x", f"{tag}x", "vdd", "pmos_lvt", 16,
+               "sets the output stage's current"))
+    add(device(f"N{tag}py", f"{tag}y", f"{tag}x", "vdd", "pmos_lvt", 16,
+               "sets the output stage's current"))
+    add(device(f"N{tag}out", output, f"{tag}y", "vdd", "pmos_lvt", 14,
+               "an eighth below the mirror, so the error is zero near the lowest codes"))
+    add(device(f"N{tag}sink", output, "ibias", "vss", "nmos_lvt", 1, "5 uA"))
+    add(f"* {tag} Miller compensation")
+    add(f"C{tag}miller {output} {tag}z {{20f*cscale}}")
+    add(f"R{tag}zero {tag}z {tag}y {{10k*rscale}}")
+    return [f"{tag}{net}" for net in ("ta", "tb", "x", "y", "z")]
+
+
 def netlist(offset, segments):
     lines = []
     add = lines.append
@@ -74,29 +143,36 @@ def netlist(offset, segments):
     add("")
     add("* bias mirror")
     add(device("Nbias", "ibias", "ibias", "vss", "nmos_lvt", 4, "20 uA reference at 5 uA a fin"))
+    add(device("Npsink", "pgate", "ibias", "vss", "nmos_lvt", 2, "10 uA"))
+    add(device("Npdiode", "pgate", "pgate", "vdd", "pmos_lvt", 8, "1.25 uA a fin"))
     add("")
-    add("* replica of the vga1 source node")
-    add(device("Nreplica", "vdd", "vcm", "rsrc", "nmos_lvt", 12,
-               "40 uA, the vga1 pair's 3.3 uA a fin"))
-    add(device("Nreptail", "rsrc", "ibias", "vss", "nmos_lvt", 13,
-               "60 uA, replica plus string, as vga1 tails"))
+    add("* replica input, 10 mV either side of vcm")
+    add(device("Ndeltap", "rip", "pgate", "vdd", "pmos_lvt", 8, "10 uA"))
+    add(device("Ndeltan", "rin", "ibias", "vss", "nmos_lvt", 2, "10 uA"))
+    add("Rdeltap rip vcm {1k*rscale}")
+    add("Rdeltan vcm rin {1k*rscale}")
     add("")
-    add("* string current")
-    add(device("Nstrsink", "pgate", "ibias", "vss", "nmos_lvt", 4, "20 uA copy of the reference"))
-    add(device("Nstrdiode", "pgate", "pgate", "vdd", "pmos_lvt", 8, "2.5 uA a fin, low gate drive"))
-    add(device("Nstrsrc", "tap63", "pgate", "vdd", "pmos_lvt", 8,
-               "matches the diode, 0.2 V of headroom"))
-    add("")
-    add("* string base, one threshold above the replica source")
-    add("* The base device is wide so that its gate sits near the degeneration devices' "
-        "constant-current")
-    add("* threshold, and the lowest tap leaves each VGA near -5 dB.")
-    add(device("Nthresh", "base", "base", "rsrc", "nmos_lvt", 120, "0.16 uA a fin, near threshold"))
-    add("")
-    add("* tapered string, taps 32 to 63 trim vga1 while vga2 ramps")
-    add(f"Roffset base tap0 {{{offset:.1f}*rscale}}")
+    add("* target string below vcm, 2 kohm for each unit of cascade gain")
+    add(f"Roffset vcm tap0 {{{offset:.1f}*rscale}}")
     for index, value in enumerate(segments):
         add(f"Rseg{index + 1} tap{index} tap{index + 1} {{{value:.1f}*rscale}}")
+    add(device("Nstring", "tap63", "ibias", "vss", "nmos_lvt", 2, "10 uA, as the replica input"))
+    add("")
+    nets = ["pgate", "rip", "rin"] + [f"tap{index}" for index in range(64)]
+    add("* vga1 replica, 1/36 of the stage")
+    nets += replica(add, "r1", "vga1", 36, ("rip", "rin"), ("r1p", "r1n"), "vc1", (10, 7, 6, 5),
+                    ("9288", "720k", "45k"))
+    add("")
+    add("* vga2 replica, 1/30 of the stage, driven by the vga1 replica as vga2 is by vga1")
+    nets += replica(add, "r2", "vga2", 30, ("r1p", "r1n"), ("r2p", "r2n"), "vc2", (10, 7, 6, 5),
+                    ("9300", "600k", "42k"))
+    add("")
+    add("* vc1 servo, vga1 replica against its target")
+    nets += servo(add, "s1", ("r1p", "r1n"), ("vcm", "wipe1"), "vc1")
+    add("")
+    add("* vc2 servo, cascade of replicas against the code's target")
+    nets += servo(add, "s2", ("r2p", "r2n"), ("vcm", "wipe2"), "vc2")
+    nets += ["r1p", "r1n", "r2p", "r2n", "wipe1", "wipe2"]
     add("")
     add("* code inputs")
     for bit in range(6):
@@ -155,24 +231,27 @@ def netlist(offset, segments):
         add(device(f"Nselb{code}n", f"selb{code}", f"sel{code}", "vss", "nmos_lvt", 1,
                    "minimum inverter"))
     add("")
-    add("* vc1 switches, tap k on code k")
+    add("* cascade target, tap k on code k")
     for code in range(64):
-        add(device(f"Nsw1n{code}", f"tap{code}", f"sel{code}", "vc1", "nmos_lvt", 2,
-                   "weak near 0.45 V, pairs the PMOS"))
-        add(device(f"Nsw1p{code}", f"tap{code}", f"selb{code}", "vc1", "pmos_lvt", 2,
-                   "carries the wiper at 0.4 to 0.5 V"))
+        add(device(f"Nsw2n{code}", f"tap{code}", f"sel{code}", "wipe2", "nmos_lvt", 2,
+                   "pairs the PMOS"))
+        add(device(f"Nsw2p{code}", f"tap{code}", f"selb{code}", "wipe2", "pmos_lvt", 2,
+                   "carries the tap at 0.42 to 0.5 V"))
     add("")
-    add("* vc2 switches, held on tap 0 below code 32")
-    add(device("Nsw2nlow", "tap0", "agcb5", "vc2", "nmos_lvt", 2, "weak near 0.4 V, pairs the PMOS"))
-    add(device("Nsw2plow", "tap0", "agcd5", "vc2", "pmos_lvt", 2, "carries the wiper at 0.4 V"))
-    for code in range(32, 64):
-        add(device(f"Nsw2n{code}", f"tap{code - 32}", f"sel{code}", "vc2", "nmos_lvt", 2,
-                   "weak near 0.45 V, pairs the PMOS"))
-        add(device(f"Nsw2p{code}", f"tap{code - 32}", f"selb{code}", "vc2", "pmos_lvt", 2,
-                   "carries the wiper at 0.4 to 0.5 V"))
+    add(f"* vga1 target, tap k + {FIRST_STAGE_TAP} below code {HALF}, "
+        f"held on tap {HALF + FIRST_STAGE_TAP} above")
+    for code in range(HALF):
+        tap = code + FIRST_STAGE_TAP
+        add(device(f"Nsw1n{code}", f"tap{tap}", f"sel{code}", "wipe1", "nmos_lvt", 2,
+                   "pairs the PMOS"))
+        add(device(f"Nsw1p{code}", f"tap{tap}", f"selb{code}", "wipe1", "pmos_lvt", 2,
+                   "carries the tap at 0.42 to 0.5 V"))
+    top = HALF + FIRST_STAGE_TAP
+    add(device("Nsw1nhigh", f"tap{top}", "agcd5", "wipe1", "nmos_lvt", 2, "pairs the PMOS"))
+    add(device("Nsw1phigh", f"tap{top}", "agcb5", "wipe1", "pmos_lvt", 2,
+               "carries the tap at 0.45 V"))
     add("")
     add("* wire load")
-    nets = ["rsrc", "pgate", "base"] + [f"tap{index}" for index in range(64)]
     nets += [f"agcb{bit}" for bit in range(6)] + [f"agcd{bit}" for bit in range(6)]
     for name in ("lowb", "highb"):
         for line in range(8):

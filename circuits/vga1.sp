@@ -12,7 +12,12 @@ Ninp outn inp srcp vss nmos_lvt l=20n nfin=360 asej={360*aj} adej={360*aj} psej=
 Ninn outp inn srcn vss nmos_lvt l=20n nfin=360 asej={360*aj} adej={360*aj} psej={2*(360*pf+ps)} pdej={2*(360*pf+ps)} $ 3.3 uA a fin for gm/Id near 14
 
 * triode degeneration
-Ndegen srcp vc srcn vss nmos_lvt l=20n nfin=150 asej={150*aj} adej={150*aj} psej={2*(150*pf+ps)} pdej={2*(150*pf+ps)} $ full gain near vc of 0.55 V
+Ndegen srcp vc srcn vss nmos_lvt l=20n nfin=216 asej={216*aj} adej={216*aj} psej={2*(216*pf+ps)} pdej={2*(216*pf+ps)} $ wide, so the top gain at ss needs less than 0.5 V
+
+* linear floor
+* The resistor sets most of the degeneration at the lowest codes, 0.7 to 1.6 dB below their gain,
+* so a large signal there meets a linear element instead of a subthreshold device.
+Rfloor srcp srcn {1250*rscale}
 
 * loads
 Rloadp vdd outp {258*rscale}
@@ -30,8 +35,8 @@ Ncmo cmdiode cmout cmsrc vss nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej=
 Ncmi cmgate cmin cmsrc vss nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*(2*pf+ps)} pdej={2*(2*pf+ps)} $ small fin count keeps cmsrc low
 Nloadcmd cmdiode cmdiode vdd vdd pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={2*(4*pf+ps)} pdej={2*(4*pf+ps)} $ 10 uA, unit of the injection mirror
 Nloadcmm cmgate cmdiode vdd vdd pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={2*(4*pf+ps)} pdej={2*(4*pf+ps)} $ mirror load, sets the loop gain
-Ninjp outp cmgate vdd vdd pmos_lvt l=20n nfin=168 asej={168*aj} adej={168*aj} psej={2*(168*pf+ps)} pdej={2*(168*pf+ps)} $ 0.42 mA at tt, wide for the gate range at ss
-Ninjn outn cmgate vdd vdd pmos_lvt l=20n nfin=168 asej={168*aj} adej={168*aj} psej={2*(168*pf+ps)} pdej={2*(168*pf+ps)} $ 0.42 mA at tt, wide for the gate range at ss
+Ninjp outp cmgate vdd vdd pmos_lvt l=20n nfin=180 asej={180*aj} adej={180*aj} psej={2*(180*pf+ps)} pdej={2*(180*pf+ps)} $ 0.42 mA at tt, 5 fins in the replica
+Ninjn outn cmgate vdd vdd pmos_lvt l=20n nfin=180 asej={180*aj} adej={180*aj} psej={2*(180*pf+ps)} pdej={2*(180*pf+ps)} $ 0.42 mA at tt, 5 fins in the replica
 
 Cw_srcp srcp vss {cwire}
 Cw_srcn srcn vss {cwire}

@@ -12,7 +12,12 @@ Ninp outn inp srcp vss nmos_lvt l=20n nfin=300 asej={300*aj} adej={300*aj} psej=
 Ninn outp inn srcn vss nmos_lvt l=20n nfin=300 asej={300*aj} adej={300*aj} psej={2*(300*pf+ps)} pdej={2*(300*pf+ps)} $ density of vga1, so the same source node
 
 * triode degeneration
-Ndegen srcp vc srcn vss nmos_lvt l=20n nfin=125 asej={125*aj} adej={125*aj} psej={2*(125*pf+ps)} pdej={2*(125*pf+ps)} $ five sixths of vga1, same law in vc
+Ndegen srcp vc srcn vss nmos_lvt l=20n nfin=180 asej={180*aj} adej={180*aj} psej={2*(180*pf+ps)} pdej={2*(180*pf+ps)} $ wide, so the top gain at ss needs less than 0.5 V
+
+* linear floor
+* The resistor sets most of the degeneration at the lowest codes, 0.7 to 1.6 dB below their gain,
+* so a large signal there meets a linear element instead of a subthreshold device.
+Rfloor srcp srcn {1400*rscale}
 
 * loads
 Rloadp vdd outp {310*rscale}
@@ -30,8 +35,8 @@ Ncmo cmdiode cmout cmsrc vss nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej=
 Ncmi cmgate cmin cmsrc vss nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj} psej={2*(2*pf+ps)} pdej={2*(2*pf+ps)} $ small fin count keeps cmsrc low
 Nloadcmd cmdiode cmdiode vdd vdd pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={2*(4*pf+ps)} pdej={2*(4*pf+ps)} $ 10 uA, unit of the injection mirror
 Nloadcmm cmgate cmdiode vdd vdd pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={2*(4*pf+ps)} pdej={2*(4*pf+ps)} $ mirror load, sets the loop gain
-Ninjp outp cmgate vdd vdd pmos_lvt l=20n nfin=140 asej={140*aj} adej={140*aj} psej={2*(140*pf+ps)} pdej={2*(140*pf+ps)} $ 0.35 mA at tt, wide for the gate range at ss
-Ninjn outn cmgate vdd vdd pmos_lvt l=20n nfin=140 asej={140*aj} adej={140*aj} psej={2*(140*pf+ps)} pdej={2*(140*pf+ps)} $ 0.35 mA at tt, wide for the gate range at ss
+Ninjp outp cmgate vdd vdd pmos_lvt l=20n nfin=150 asej={150*aj} adej={150*aj} psej={2*(150*pf+ps)} pdej={2*(150*pf+ps)} $ 0.35 mA at tt, 5 fins in the replica
+Ninjn outn cmgate vdd vdd pmos_lvt l=20n nfin=150 asej={150*aj} adej={150*aj} psej={2*(150*pf+ps)} pdej={2*(150*pf+ps)} $ 0.35 mA at tt, 5 fins in the replica
 
 Cw_srcp srcp vss {cwire}
 Cw_srcn srcn vss {cwire}

@@ -2,7 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-puts "agcfit: measuring the stages and fitting the string"
+puts "agcfit: measuring the 64-code law at tt and scaling the string tap by tap"
 if {[catch {exec tclsh benches/agcfit.tcl >@ stdout 2>@ stderr}]} {
     puts stderr "agcfit: the fit failed, circuits/agc_string.txt may be partial"
     exit 1

@@ -3,119 +3,106 @@ import pytest
 
 from sunward_rx import agcfit
 
-CONTROL = np.linspace(0.30, 0.60, 61)
+CODES = np.arange(64)
 
 
-def curves(first_slope=100.0, second_slope=90.0):
-    """Stages straight in dB, -5 dB at 0.40 V."""
-    return (agcfit.Curve("vga1", CONTROL, -5.0 + first_slope * (CONTROL - 0.40)),
-            agcfit.Curve("vga2", CONTROL, -5.0 + second_slope * (CONTROL - 0.40)))
+def geometric(low_db=-10.0, range_db=21.0, ohms_per_unit=2000.0):
+    """Offset and segments of a string whose taps follow the law exactly."""
+    resistance = ohms_per_unit * 10 ** ((low_db + CODES * range_db / 63) / 20)
+    return resistance[0], np.diff(resistance)
 
 
-def write_curves(path, first_slope=100.0, second_slope=90.0):
-    lines = ["Circuit: vga_fit"]
-    for stage, slope in (("vga1", first_slope), ("vga2", second_slope)):
-        lines += [f"curve {stage} {control:.4f} {-5.0 + slope * (control - 0.40):.6f}"
-                  for control in CONTROL]
-    path.write_text("\n".join(lines) + "\n")
+def write_table(path, gains):
+    path.write_text("".join(f"{code} {gain:.6f}\n" for code, gain in enumerate(gains)))
     return path
 
 
-def write_old_string(path, offset=590.0, segment=70.0):
+def write_old_string(path, offset=600.0, segment=100.0):
     agcfit.write_string(path, offset, [segment] * 63, ["old string"])
     return path
 
 
-def test_taps_of_straight_stages():
-    print("stages of 100 and 90 dB/V give 3.33 mV steps and a 0.33 mV trim")
-    taps = agcfit.fit_taps(*curves(), low_db=-10.0, range_db=21.0)
-    assert taps[0] == pytest.approx(0.40, abs=1e-7)
-    assert np.diff(taps[:32]) == pytest.approx(np.full(31, 1 / 300), abs=1e-7)
-    assert taps[32] - taps[31] == pytest.approx(1 / 300, abs=1e-7)
-    assert np.diff(taps[32:]) == pytest.approx(np.full(31, 0.1 / 300), abs=1e-7)
-
-
-def test_law_of_fitted_taps_is_the_line():
-    print("the fitted taps give -10 dB plus 1/3 dB a code")
-    first, second = curves()
-    gains = agcfit.law(first, second, agcfit.fit_taps(first, second, -10.0, 21.0))
-    assert gains == pytest.approx(-10.0 + np.arange(64) / 3, abs=1e-6)
-
-
-def test_string_in_ohms():
-    print("20 uA from a base at 0.39 V: 500 ohm offset, 166.7 and 16.7 ohm segments")
-    taps = agcfit.fit_taps(*curves(), low_db=-10.0, range_db=21.0)
-    offset, segments = agcfit.string(taps, base_v=0.39, current=20e-6)
-    assert offset == pytest.approx(500.0)
-    assert segments[:32] == pytest.approx(np.full(32, 166.7))
-    assert segments[32:] == pytest.approx(np.full(31, 16.7))
-
-
-def test_twice_the_current_halves_the_segments():
-    print("40 uA halves every resistor")
-    taps = agcfit.fit_taps(*curves(), low_db=-10.0, range_db=21.0)
-    offset, segments = agcfit.string(taps, base_v=0.39, current=40e-6)
-    assert offset == pytest.approx(250.0)
-    assert segments[0] == pytest.approx(83.3)
-
-
-def test_steeper_second_stage_cannot_be_trimmed():
-    print("vga2 steeper than vga1 would need vga1 to fall, so the fit fails")
-    with pytest.raises(agcfit.FitError, match="not above"):
-        agcfit.fit_taps(*curves(100.0, 110.0), low_db=-10.0, range_db=21.0)
-
-
-@pytest.mark.parametrize("low, range_db", [(-40.0, 21.0), (-10.0, 40.0), (-10.0, -21.0)])
-def test_law_beyond_the_curves_fails(low, range_db):
-    print(f"a law from {low} dB over {range_db} dB leaves the measured curves")
+def test_target_law():
+    print("-10 dB and 21 dB give a third of a dB a code")
+    assert agcfit.target(-10.0, 21.0) == pytest.approx(-10.0 + CODES / 3)
     with pytest.raises(agcfit.FitError):
-        agcfit.fit_taps(*curves(), low_db=low, range_db=range_db)
+        agcfit.target(-10.0, -21.0)
 
 
-def test_base_above_code_zero_fails():
-    print("a base above the tap of code 0 gives no offset resistor")
-    taps = agcfit.fit_taps(*curves(), low_db=-10.0, range_db=21.0)
-    with pytest.raises(agcfit.FitError, match="base"):
-        agcfit.string(taps, base_v=0.41, current=20e-6)
-
-
-def test_string_current():
-    print("0.1 V across 5 kohm is 20 uA")
-    current = agcfit.string_current(0.39, 0.49, 590.0, [70.0] * 63)
-    assert current == pytest.approx(20e-6)
+def test_taps_add_up():
+    print("600 ohm and 100 ohm segments put tap 63 at 6900 ohm")
+    resistance = agcfit.taps(600.0, [100.0] * 63)
+    assert resistance[0] == 600.0 and resistance[1] == 700.0 and resistance[-1] == 6900.0
     with pytest.raises(agcfit.FitError):
-        agcfit.string_current(0.49, 0.39, 590.0, [70.0] * 63)
+        agcfit.taps(600.0, [100.0] * 62)
 
 
-def test_curves_are_read_per_stage(tmp_path):
-    print("curve lines of two stages among other log lines")
-    read = agcfit.read_curves(write_curves(tmp_path / "run.log", 100.0, 90.0))
-    control, gain = read["vga2"]
-    assert control.size == CONTROL.size
-    assert gain[-1] - gain[0] == pytest.approx(90.0 * 0.30, abs=1e-4)
+def test_law_on_the_line_keeps_the_string():
+    print("a measured law already on the line changes no resistor")
+    offset, segments = geometric()
+    new_offset, new_segments = agcfit.refit(offset, segments, agcfit.target(-10.0, 21.0),
+                                            -10.0, 21.0)
+    assert new_offset == pytest.approx(offset, abs=0.05)
+    assert new_segments == pytest.approx(segments, abs=0.051)
 
 
-@pytest.mark.parametrize("change", [
-    lambda text: text.replace("curve vga2", "skip"),
-    lambda text: text.replace("curve vga1 0.3050", "curve vga1 0.2950"),
-    lambda text: text.replace("curve vga1 0.3500 -10.000000", "curve vga1 0.3500 -4.0"),
-    lambda text: text.replace("curve vga1 0.3500 -10.000000", "curve vga1 0.3500 nan"),
-    lambda text: text.replace("curve vga1 0.3500 -10.000000", "curve vga1 0.3500 x"),
-    lambda text: text.replace("curve vga1 0.3500 -10.000000", "curve vga3 0.3500 -10.0"),
-    lambda text: "",
-])
-def test_garbled_curves_fail(tmp_path, change):
-    print("a missing stage, a falling control, a falling gain or a garbled line")
-    path = write_curves(tmp_path / "run.log")
-    path.write_text(change(path.read_text()))
+@pytest.mark.parametrize("error_db, factor", [(6.0206, 0.5), (-6.0206, 2.0)])
+def test_law_off_by_a_factor_of_two(error_db, factor):
+    print(f"a law {error_db:+.2f} dB above the line scales every tap by {factor}")
+    offset, segments = 1000.0, np.full(63, 100.0)
+    gains = agcfit.target(-10.0, 21.0) + error_db
+    new_offset, new_segments = agcfit.refit(offset, segments, gains, -10.0, 21.0)
+    assert new_offset == pytest.approx(offset * factor, abs=0.1)
+    assert new_segments == pytest.approx(segments * factor, abs=0.1)
+
+
+@pytest.mark.parametrize("code", [10, 50])
+def test_one_code_high_moves_its_tap_alone(code):
+    print(f"code {code} 0.1 dB high shortens its own tap and no other")
+    offset, segments = geometric()
+    gains = agcfit.target(-10.0, 21.0)
+    gains[code] += 0.1
+    before = agcfit.taps(offset, segments)
+    after = agcfit.taps(*agcfit.refit(offset, segments, gains, -10.0, 21.0))
+    assert after[code] == pytest.approx(before[code] * 10 ** (-0.1 / 20), abs=0.5)
+    others = np.delete(np.arange(64), code)
+    assert after[others] == pytest.approx(before[others], abs=0.5)
+
+
+def test_steeper_law_is_flattened():
+    print("a law of 0.4 dB a code is pulled back to a third")
+    offset, segments = geometric()
+    gains = -10.0 + CODES * 0.4
+    after = agcfit.taps(*agcfit.refit(offset, segments, gains, -10.0, 21.0))
+    ratio = 20 * np.log10(after / agcfit.taps(offset, segments))
+    assert ratio[0] == pytest.approx(0.0, abs=0.01)
+    assert ratio[63] == pytest.approx(-63 * (0.4 - 1 / 3), abs=0.01)
+
+
+def test_string_that_would_not_fall_fails():
+    print("a code 3 dB below its neighbours would need a tap above the one before it")
+    offset, segments = geometric()
+    gains = agcfit.target(-10.0, 21.0)
+    gains[20] -= 3.0
+    with pytest.raises(agcfit.FitError, match="tap 21"):
+        agcfit.refit(offset, segments, gains, -10.0, 21.0)
+
+
+@pytest.mark.parametrize("gains", [np.zeros(63), np.full(64, np.nan)])
+def test_short_or_unfinished_law_fails(gains):
+    print("a law with a code missing or a gain that is not a number")
+    offset, segments = geometric()
     with pytest.raises(agcfit.FitError):
-        agcfit.read_curves(path)
+        agcfit.refit(offset, segments, gains, -10.0, 21.0)
 
 
-def test_missing_curves_fail(tmp_path):
-    print("no log at all")
-    with pytest.raises(agcfit.FitError):
-        agcfit.read_curves(tmp_path / "absent.log")
+def test_figures_of_a_law():
+    print("a law 0.1 dB above the line everywhere is straight but 0.1 dB off")
+    results = agcfit.figures(agcfit.target(-10.0, 21.0) + 0.1, -10.0, 21.0)
+    assert results["agcfit_range_db"] == pytest.approx(21.0)
+    assert results["agcfit_max_step_db"] == pytest.approx(1 / 3)
+    assert results["agcfit_linearity_db"] == pytest.approx(0.0, abs=1e-9)
+    assert results["agcfit_error_db"] == pytest.approx(0.1)
 
 
 def test_string_file_round_trip(tmp_path):
@@ -145,36 +132,37 @@ def test_garbled_string_file_fails(tmp_path, change):
 
 
 def test_fit_command_writes_the_string(tmp_path, capsys):
-    print("the command fits logged curves to a string that draws 20 uA")
-    string_log = tmp_path / "string.log"
-    string_log.write_text("string_base_v = 0.39\nstring_top_v = 0.49\n")
+    print("a measured law 0.5 dB low everywhere lengthens every tap by 6 percent")
+    old = write_old_string(tmp_path / "old.txt")
+    table = write_table(tmp_path / "law.txt", agcfit.target(-10.0, 21.0) - 0.5)
     out = tmp_path / "new.txt"
-    status = agcfit.main(["fit", "--curves", str(write_curves(tmp_path / "run.log")),
-                          "--string", str(string_log),
-                          "--old", str(write_old_string(tmp_path / "old.txt")),
-                          "--out", str(out), "--low-db", "-10", "--range-db", "21",
-                          "--hold", "0.44", "--command", "make agcfit"])
+    status = agcfit.main(["fit", "--table", str(table), "--old", str(old), "--out", str(out),
+                          "--low-db", "-10", "--range-db", "21", "--command", "make agcfit"])
     assert status == 0
     text = out.read_text()
     assert text.startswith("# AGC string in ohms at rscale 1, written by make agcfit")
     offset, segments = agcfit.agc_dac().read_string(out)
-    assert offset == pytest.approx(500.0)
-    assert segments[0] == pytest.approx(166.7) and segments[40] == pytest.approx(16.7)
+    assert offset == pytest.approx(600.0 * 10 ** (0.5 / 20), abs=0.1)
+    assert segments[40] == pytest.approx(100.0 * 10 ** (0.5 / 20), abs=0.1)
     printed = capsys.readouterr().out
-    assert "agcfit_current_ua = 20" in printed
+    assert "agcfit_error_db = 0.5" in printed
     assert "agcfit_range_db = 21" in printed
+    assert "agcfit_change_pct = 5.9" in printed
 
 
-def test_fit_command_fails_on_a_missing_figure(tmp_path):
-    print("a string log without the top of the string")
-    string_log = tmp_path / "string.log"
-    string_log.write_text("string_base_v = 0.39\n")
-    status = agcfit.main(["fit", "--curves", str(write_curves(tmp_path / "run.log")),
-                          "--string", str(string_log),
-                          "--old", str(write_old_string(tmp_path / "old.txt")),
-                          "--out", str(tmp_path / "new.txt"), "--hold", "0.44"])
+@pytest.mark.parametrize("table", [
+    lambda path: path,
+    lambda path: write_table(path, agcfit.target(-10.0, 21.0)[:63]),
+    lambda path: path.write_text("0 -10.0\n1 x\n") and path,
+])
+def test_fit_command_fails_on_a_missing_or_garbled_law(tmp_path, table):
+    print("no law, a law without code 63, or a gain that is not a number")
+    law = table(tmp_path / "law.txt")
+    out = tmp_path / "new.txt"
+    status = agcfit.main(["fit", "--table", str(law), "--old",
+                          str(write_old_string(tmp_path / "old.txt")), "--out", str(out)])
     assert status == 1
-    assert not (tmp_path / "new.txt").exists()
+    assert not out.exists()
 
 
 def test_header_of_a_corner(tmp_path, capsys):

@@ -95,3 +95,27 @@ circuits stay as they are, with the refitted string, and this stays open. The fl
 needs a string span that follows the subthreshold slope over temperature, the same change that
 "AGC range at the slow corner" asks for, and should be tried again with it. Its base diode of
 several thousand fins would also need a better reference one threshold below the present one.
+
+With a law that follows the stages
+----------------------------------
+
+Since the DAC sets each code's gain through replicas of the stages ("AGC range at the slow
+corner"), a linear floor no longer bends the law at ss and ff, because the replicas carry the
+floor too. A resistor floor with vga1 held on it below code 32 gave +2.10, +0.83 and +3.07 dB
+at code 0 at tt, ss and ff, but its step from code 31 to 32 at ss was 0.434 dB. The circuits
+now have floors 0.7 to 1.6 dB below each stage's gain at code 0, with both servos engaged at
+every code, and give the following after the string's fit.
+
+========  ===============  =================  =================  =================
+Corner    560 mVppd,       560 mVppd          280 mVppd          88 mVppd
+          code 0
+========  ===============  =================  =================  =================
+tt        +3.87 dB         +4.91 dB, code 4   +1.68 dB, code 22  +0.06 dB, code 52
+ss        +2.22 dB         +2.29 dB, code 3   +0.49 dB, code 21  -0.20 dB, code 51
+ff        +7.14 dB         +8.39 dB, code 4   +3.51 dB, code 22  +0.29 dB, code 53
+========  ===============  =================  =================  =================
+
+The triode devices still carry the last 0.7 dB of each stage's gain at code 0 and more above
+it, so the excess is smaller but not gone, and the loop still rests at its floor at 630 mVppd
+launch. Floors closer to code 0 would leave the servos almost no control at code 0 at ff,
+where the floors sit highest.

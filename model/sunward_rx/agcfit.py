@@ -1,4 +1,4 @@
-"""AGC string fit: the tap voltages of a law straight in dB, and the string that gives them."""
+"""AGC string fit: the target string that makes the measured law a straight line in dB."""
 
 import argparse
 import importlib.util
@@ -7,13 +7,11 @@ import sys
 import tomllib
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
-from scipy.optimize import brentq
+
+from sunward_rx import gainlaw
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CODES = 64
-HALF = CODES // 2
-STAGES = ("vga1", "vga2")
 MODELS = "/opt/pdk/asap7/models/ngspice"
 
 
@@ -30,147 +28,51 @@ def agc_dac():
     return module
 
 
-def read_curves(path):
-    """Stage gains from 'curve STAGE VC GAIN' lines, as {stage: (vc, gain)}."""
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error}") from error
-    points = {stage: [] for stage in STAGES}
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0] != "curve":
-            continue
-        if len(words) != 4 or words[1] not in points:
-            raise FitError(f"{path}:{number}: expected 'curve vga1|vga2 VC GAIN'")
-        try:
-            control, gain = float(words[2]), float(words[3])
-        except ValueError as error:
-            raise FitError(f"{path}:{number}: {error}") from error
-        if not (np.isfinite(control) and np.isfinite(gain)):
-            raise FitError(f"{path}:{number}: value is not finite")
-        points[words[1]].append((control, gain))
-    curves = {}
-    for stage, rows in points.items():
-        if len(rows) < 4:
-            raise FitError(f"{path}: {stage} has {len(rows)} points, at least 4 are needed")
-        control, gain = np.array(rows).T
-        if np.any(np.diff(control) <= 0):
-            raise FitError(f"{path}: {stage} control voltages must rise")
-        if np.any(np.diff(gain) <= 0):
-            bad = control[1:][np.diff(gain) <= 0][0]
-            raise FitError(f"{path}: {stage} gain does not rise with its control at {bad:.4f} V")
-        curves[stage] = (control, gain)
-    return curves
-
-
-def read_figures(path, names):
-    """The named 'name = number' figures of a log."""
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error}") from error
-    figures = {}
-    for line in lines:
-        words = line.split("=")
-        if len(words) == 2 and words[0].strip() in names:
-            try:
-                figures[words[0].strip()] = float(words[1])
-            except ValueError as error:
-                raise FitError(f"{path}: {line.strip()!r}: {error}") from error
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise FitError(f"{path}: no {', '.join(missing)}")
-    return figures
-
-
-class Curve:
-    """A stage's gain in dB against its control voltage, monotone between the points."""
-
-    def __init__(self, name, control, gain):
-        self.name = name
-        self.control_points = np.asarray(control, dtype=float)
-        self.gain_points = np.asarray(gain, dtype=float)
-        self.shape = PchipInterpolator(self.control_points, self.gain_points, extrapolate=False)
-
-    def gain(self, control):
-        if not self.control_points[0] <= control <= self.control_points[-1]:
-            raise FitError(f"{self.name}: {control:.4f} V is outside the measured "
-                           f"{self.control_points[0]:.3f} to {self.control_points[-1]:.3f} V")
-        return float(self.shape(control))
-
-    def control(self, gain):
-        low, high = self.gain_points[0], self.gain_points[-1]
-        if not low <= gain <= high:
-            raise FitError(f"{self.name}: {gain:.3f} dB is outside the measured "
-                           f"{low:.3f} to {high:.3f} dB")
-        return brentq(lambda control: self.shape(control) - gain,
-                      self.control_points[0], self.control_points[-1], xtol=1e-9)
-
-
-def fit_taps(first, second, low_db, range_db):
-    """Tap voltages for gains of low_db + code * range_db / 63.
-
-    Below code 32 vc2 sits on tap 0 and vc1 on tap k. From code 32 on vc2
-    takes tap k - 32, and tap k trims vga1 for the difference between the
-    two stages' laws.
-    """
+def target(low_db, range_db):
+    """Gain of each code in dB on the straight law."""
     if range_db <= 0:
         raise FitError("the range must be positive")
-    step = range_db / (CODES - 1)
-    start = max(first.control_points[0], second.control_points[0])
-    stop = min(first.control_points[-1], second.control_points[-1])
-
-    # Find the common control voltage of code 0
-    def excess(control):
-        return first.gain(control) + second.gain(control) - low_db
-    if not excess(start) <= 0 <= excess(stop):
-        raise FitError(f"code 0 at {low_db:.2f} dB is outside the measured sum of the stages")
-    taps = [brentq(excess, start, stop, xtol=1e-9)]
-
-    # Step vga1 alone, then vga2 with vga1's trim
-    for code in range(1, CODES):
-        held = taps[0] if code < HALF else taps[code - HALF]
-        taps.append(first.control(low_db + code * step - second.gain(held)))
-        if taps[code] <= taps[code - 1]:
-            raise FitError(f"tap {code} at {taps[code]:.5f} V is not above tap {code - 1} "
-                           f"at {taps[code - 1]:.5f} V")
-    return np.array(taps)
+    return low_db + np.arange(CODES) * range_db / (CODES - 1)
 
 
-def law(first, second, taps):
-    """Cascade gain at each code for these tap voltages."""
-    taps = np.asarray(taps, dtype=float)
-    return np.array([first.gain(taps[code]) +
-                     second.gain(taps[0] if code < HALF else taps[code - HALF])
-                     for code in range(CODES)])
+def taps(offset, segments):
+    """Resistance from vcm down to each tap, in ohms."""
+    segments = np.asarray(segments, dtype=float)
+    if segments.shape != (CODES - 1,):
+        raise FitError(f"a string has {CODES - 1} segments, not {segments.size}")
+    return offset + np.concatenate([[0.0], np.cumsum(segments)])
 
 
-def string_current(base_v, top_v, offset, segments):
-    """Current of the string from the drop across its known resistors."""
-    total = offset + float(np.sum(segments))
-    if top_v <= base_v or total <= 0:
-        raise FitError(f"no drop across the string ({base_v:.4f} to {top_v:.4f} V)")
-    return (top_v - base_v) / total
+def refit(offset, segments, gains, low_db, range_db, resolution=0.1):
+    """Offset and segments that move each code's gain onto the straight law.
+
+    The servo holds the cascade's gain at the drop from vcm to the code's tap over
+    the replica's input, so a tap's resistance scales the code's gain directly.
+    """
+    gains = np.asarray(gains, dtype=float)
+    if gains.shape != (CODES,) or not np.all(np.isfinite(gains)):
+        raise FitError(f"a law has {CODES} finite gains")
+    resistance = taps(offset, segments) * 10 ** ((target(low_db, range_db) - gains) / 20)
+    new_offset = round(resistance[0] / resolution) * resolution
+    new_segments = np.round(np.diff(resistance) / resolution) * resolution
+    if new_offset < resolution:
+        raise FitError("the refitted string has no offset above tap 0")
+    if np.any(new_segments < resolution):
+        tap = int(np.argmax(new_segments < resolution)) + 1
+        raise FitError(f"the refitted string does not fall at tap {tap}")
+    return new_offset, new_segments
 
 
-def string(taps, base_v, current, resolution=0.1):
-    """Offset and segments in ohms, rounded, for a string current and base voltage."""
-    if current <= 0:
-        raise FitError("the string current must be positive")
-    offset = (taps[0] - base_v) / current
-    if offset < resolution:
-        raise FitError(f"code 0 needs {taps[0]:.4f} V, not above the string's base at {base_v:.4f} V")
-    segments = np.round(np.diff(taps) / current / resolution) * resolution
-    if np.any(segments < resolution):
-        code = int(np.argmax(segments < resolution)) + 1
-        raise FitError(f"segment {code} rounds to less than {resolution} ohm")
-    return round(offset / resolution) * resolution, segments
-
-
-def taps_of(offset, segments, base_v, current):
-    """Tap voltages that a string gives."""
-    return base_v + current * (offset + np.concatenate([[0.0], np.cumsum(segments)]))
+def figures(gains, low_db, range_db):
+    """Range, largest step, straightness and largest error from the target of a law."""
+    law, _ = gainlaw.statistics(gains)
+    error = np.abs(np.asarray(gains) - target(low_db, range_db)).max()
+    return {
+        "agcfit_range_db": law["vga_gain_range_db"],
+        "agcfit_max_step_db": law["vga_max_step_db"],
+        "agcfit_linearity_db": law["vga_linearity_db"],
+        "agcfit_error_db": float(error),
+    }
 
 
 def write_string(path, offset, segments, comments):
@@ -213,51 +115,33 @@ def header(values, name):
 
 
 def fit(args):
-    """Fit the string to measured curves and write it."""
-    # Read the curves, the string's base and its present current
-    curves = read_curves(args.curves)
-    writer = agc_dac()
-    first, second = (Curve(stage, *curves[stage]) for stage in STAGES)
-    measured = read_figures(args.string, ("string_base_v", "string_top_v"))
+    """Refit the string of a measured law and write it."""
+    # Read the measured law and the string it was measured with
     try:
-        old_offset, old_segments = writer.read_string(args.old)
+        gains = gainlaw.read_table(args.table, CODES)
+    except gainlaw.GainLawError as error:
+        raise FitError(str(error)) from error
+    writer = agc_dac()
+    try:
+        offset, segments = writer.read_string(args.old)
     except writer.StringError as error:
         raise FitError(str(error)) from error
-    base_v = measured["string_base_v"]
-    current = string_current(base_v, measured["string_top_v"], old_offset, old_segments)
 
-    # Fit the taps and predict the law of the rounded string
-    taps = fit_taps(first, second, args.low_db, args.range_db)
-    offset, segments = string(taps, base_v, current)
-    written = taps_of(offset, segments, base_v, current)
-    gains = law(first, second, written)
-    codes = np.arange(CODES)
-    straight = np.polyval(np.polyfit(codes, gains, 1), codes)
-    change = np.abs(written - taps_of(old_offset, old_segments, base_v, current)).max()
-
-    # Write the string and its figures
+    # Scale each tap and write the new string
+    new_offset, new_segments = refit(offset, segments, gains, args.low_db, args.range_db)
     comments = [
         f"AGC string in ohms at rscale 1, written by {args.command}",
-        "It fits each VGA stage's gain at 100 MHz against its own control voltage, measured",
-        "at tt from the pads to vga2 with the ctle and pdet loads and the constant-gm bias,",
-        f"the other stage held at {args.hold:.3f} V (deck benches/decks/vga_fit.sp), to a law of",
-        f"{args.low_db:.2f} dB at code 0 and {args.range_db:.2f} dB over the 63 steps.",
-        f"String current {current * 1e6:.3f} uA, base {base_v:.4f} V, taps {taps[0]:.4f} "
-        f"to {taps[-1]:.4f} V.",
+        "Each tap's drop below vcm is the cascade's target gain over the replica's input.",
+        "The string is scaled tap by tap from the 64-code law measured at tt from the pads",
+        f"to vga2 (deck benches/decks/vga_gain.sp), to {args.low_db:.2f} dB at code 0 and",
+        f"{args.range_db:.2f} dB over the 63 steps.",
         "",
     ]
-    write_string(args.out, offset, segments, comments)
-    figures = {
-        "agcfit_current_ua": current * 1e6,
-        "agcfit_base_v": base_v,
-        "agcfit_tap0_v": taps[0],
-        "agcfit_tap63_v": taps[-1],
-        "agcfit_range_db": gains.max() - gains.min(),
-        "agcfit_max_step_db": np.diff(gains).max(),
-        "agcfit_linearity_db": np.abs(gains - straight).max(),
-        "agcfit_change_uv": change * 1e6,
-    }
-    for name, value in figures.items():
+    write_string(args.out, new_offset, new_segments, comments)
+    change = np.abs(taps(new_offset, new_segments) / taps(offset, segments) - 1).max()
+    results = figures(gains, args.low_db, args.range_db)
+    results["agcfit_change_pct"] = float(change * 100)
+    for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
 
@@ -268,14 +152,12 @@ def main(argv=None):
     make_header.add_argument("--limits", default=str(ROOT / "signoff" / "lane.limits.toml"))
     make_header.add_argument("--corner", default="tt")
     make_header.add_argument("--out", required=True, help="header file to write")
-    make_fit = commands.add_parser("fit", help="fit the string to measured stage curves")
-    make_fit.add_argument("--curves", required=True, help="log with 'curve STAGE VC GAIN' lines")
-    make_fit.add_argument("--string", required=True, help="log with the string's base and top")
+    make_fit = commands.add_parser("fit", help="refit the string to a measured law")
+    make_fit.add_argument("--table", required=True, help="file of code and gain (dB) rows")
     make_fit.add_argument("--old", required=True, help="string file of the DAC that was measured")
     make_fit.add_argument("--out", required=True, help="string file to write")
     make_fit.add_argument("--low-db", type=float, default=-10.1)
-    make_fit.add_argument("--range-db", type=float, default=21.0)
-    make_fit.add_argument("--hold", type=float, required=True, help="the other stage's vc, V")
+    make_fit.add_argument("--range-db", type=float, default=20.8)
     make_fit.add_argument("--command", default="python3 -m sunward_rx.agcfit fit")
     args = parser.parse_args(argv)
     try:
