@@ -57,7 +57,9 @@ Findings of the first review
      - Serious
      - Slicer input pairs of 192 fins a device, the summer's gain held at 2 by
        the constant-gm bias, a budget of 8.9 mV at 3 sigma.
-     - Not yet run: the mismatch bench ``offset`` is not built.
+     - ``offset`` bench, 100 samples a corner, through ``signoff sim`` on
+       commit 6cc99ea: 8.35, 8.63 and 8.21 mV mean plus three sigma at tt, ss
+       and ff, with the summer's gain of 2.24, 2.03 and 2.38 beside it.
    * - R5
      - The divided clocks follow ``ck0``, as do the even and error decisions, so
        the first demux stage and the error sample captured inside the window in
@@ -174,10 +176,15 @@ run`` of the first lane, with short runs of the project's own decks.
        transistors show.
      - ``blocks`` step ``pdet``: ``pdet_ripple_mv``, ``pdet_ripple_codes`` and
        ``pdet_settle_ns`` at every corner. The strobe bench
-       (``benches/blocks/strobe.tcl``), which strobes the transistor front
-       end every 32 ns over 16 decisions around the trained code, did not yet
-       converge (timestep too small at tt), so the row ``agc_flip`` and the
-       sweep over three codes either side stand in the pending list.
+       (``benches/blocks/strobe.tcl``) now converges: it precharges the
+       detector, then takes three decisions at evenly spread pattern phases
+       one code either side of the trained code. Through its own driver on
+       the circuits of commit d512fc1, before the replica-servo DAC, the
+       majority flipped within one code of the trained code at tt (49) and
+       ss (62) and two codes above it at ff (45). The lane bench does not call
+       it yet, since it was not run on the present DAC, so the row
+       ``agc_flip`` and the sweep over three codes either side stand in the
+       pending list.
    * - L2
      - The level DAC topped out at 105.6 to 125.6 mV over the corners, below
        the main cursor at the summer (106 to 114 mV at 100 mVppd, 124 to

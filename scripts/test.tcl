@@ -7,7 +7,7 @@ set ::env(PYTHONPATH) [file join $root model]
 foreach {suite title} {
     tests/spice.test "Tcl bench library" tests/clocked.test "Tcl clocked benches"
     tests/settle.test "Tcl settled start" tests/model.test "Tcl model steps"
-    tests/offset.test "Tcl offset bench"
+    tests/offset.test "Tcl offset bench" tests/strobe.test "Tcl strobe bench"
 } {
     puts "test: $title"
     if {[catch {exec tclsh $suite >@ stdout 2>@ stderr}]} {

@@ -52,6 +52,23 @@ def test_level_step_lands_on_its_bit(tmp_path):
     assert "rp srcp outp 50" in text
 
 
+def test_transmitter_from_common_starts_at_rest(tmp_path):
+    print("PRBS7 at 0.1 Vppd from the common level, against the same from its first bit")
+    rested, plain = tmp_path / "rested.sp", tmp_path / "plain.sp"
+    pdet_measure.write_level_transmitters(rested, {"tx": [(0, 0.1)]}, 254, from_common=True)
+    pdet_measure.write_level_transmitters(plain, {"tx": [(0, 0.1)]}, 254)
+    centres = (np.arange(254) + 0.5) * 80e-12
+    for side in ("p", "n"):
+        first = read_pwl(rested.read_text(), "tx", side)
+        second = read_pwl(plain.read_text(), "tx", side)
+        assert first[0, 0] == 0 and first[0, 1] == pytest.approx(0.5)
+        assert first[1, 0] == pytest.approx(20e-12)
+        assert np.allclose(np.interp(centres, first[:, 0], first[:, 1]),
+                           np.interp(centres, second[:, 0], second[:, 1]))
+    halfway = 0.5 + 0.025 * (1 if measure.prbs7(1)[0] else -1)
+    assert np.interp(10e-12, *read_pwl(rested.read_text(), "tx", "p").T) == pytest.approx(halfway)
+
+
 @pytest.mark.parametrize("steps", [[], [(1, 0.2)], [(0, 0.2), (0, 0.3)], [(0, 0.2), (300, 0.3)],
                                    [(0, 0.0)], [(0, 0.2), (50, 2.5)]])
 def test_level_transmitter_refuses_bad_steps(tmp_path, steps):
@@ -240,6 +257,33 @@ def test_strobe_summary_refuses_garbled_counts(codes, large, counts):
         pdet_measure.strobe_summary(codes, large, counts)
 
 
+@pytest.mark.parametrize("codes, large, center, distance", [
+    ([48, 50], [False, True], 49, 1), ([48, 49, 50], [False, True, True], 49, 0),
+    ([48, 49, 50], [False, False, True], 49, 1), ([46, 49], [False, True], 48, 1),
+    ([44, 49], [False, True], 48, 3), ([47, 52], [False, True], 48, 4)])
+def test_flip_distance_known_answer(codes, large, center, distance):
+    assert pdet_measure.flip_distance(codes, large, center) == {"flip_distance": distance,
+                                                                "monotonic": 1}
+
+
+@pytest.mark.parametrize("large, monotonic", [([False, False], 1), ([True, True], 1),
+                                              ([True, False], 0)])
+def test_flip_distance_outside_the_codes_run(large, monotonic):
+    print("a flip that the two runs around code 49 do not hold")
+    assert pdet_measure.flip_distance([48, 50], large, 49) == {"flip_distance": 2,
+                                                               "monotonic": monotonic}
+    assert pdet_measure.flip_distance([48, 49, 50], [*large[:1], True, *large[1:]],
+                                      49)["flip_distance"] == 2
+
+
+def test_strobe_summary_needs_a_strict_majority():
+    tie = pdet_measure.strobe_summary([48, 50], [2, 3], [4, 5], center=49)
+    assert tie["flip_distance"] == 1 and tie["flip_code"] == 50
+    above = pdet_measure.strobe_summary([48, 50], [3, 3], [5, 5], center=49)
+    assert above["flip_distance"] == 2 and above["flip_code"] == -1
+    assert "flip_distance" not in pdet_measure.strobe_summary([48, 50], [0, 5], [5, 5])
+
+
 # command line
 
 def test_step_command_prints_figures(tmp_path, capsys):
@@ -292,6 +336,29 @@ def test_decisions_command(tmp_path, capsys):
                               "--minimum", "20", *runs]) == 1
     assert pdet_measure.main(["decisions", "--vdd", "0.7", "--after", "0", "--clock", "v(ckdet)",
                               "46=missing.txt:v(dec)"]) == 1
+
+
+def test_decisions_command_margin_and_distance(tmp_path, capsys):
+    print("code 48 at 2 mV under the threshold says too small, code 50 at 3 mV over says too large")
+    time = np.arange(0, 140e-9, 10e-12)
+    clock = strobe_clock(time, first=24e-9)
+    for code, offset in ((48, -2e-3), (50, 3e-3)):
+        kick = np.where(np.mod(time - 24e-9, PERIOD) < 3e-9, -8e-3, 0.0) * (time > 24e-9)
+        write_table(tmp_path / f"c{code}.txt", time,
+                    {"v(ckdet)": clock, "v(vdet)": 0.44 + offset + kick,
+                     "v(dec)": VDD * (offset > 0) * (time > 24.1e-9)})
+    runs = [f"{code}={tmp_path / f'c{code}.txt'}:v(dec)" for code in (50, 48)]
+    base = ["decisions", "--vdd", "0.7", "--after", "20e-9", "--clock", "v(ckdet)",
+            "--minimum", "3", "--center", "49"]
+    assert pdet_measure.main([*base, "--wave", "v(vdet)", "--vref", "0.44", *runs]) == 0
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.M))
+    assert float(printed["margin_mv_c48"]) == pytest.approx(-2.0, abs=1e-6)
+    assert float(printed["margin_mv_c50"]) == pytest.approx(3.0, abs=1e-6)
+    assert printed["count_c48"] == "4" and printed["too_large_c50"] == "4"
+    assert printed["flip_distance"] == "1" and printed["monotonic"] == "1"
+    assert pdet_measure.main([*base, "--wave", "v(vdet)", *runs]) == 1
+    assert pdet_measure.main([*base, "--wave", "v(none)", "--vref", "0.44", *runs]) == 1
+    assert pdet_measure.main([*base, f"x48={tmp_path / 'c48.txt'}:v(dec)"]) == 1
 
 
 def rippled_step(tau=5e-9, ripple=20e-3):

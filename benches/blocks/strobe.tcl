@@ -2,149 +2,170 @@
 
 namespace eval strobe {
     variable ui 80e-12
-    variable period 32e-9
-    variable first_edge 8e-9
-    variable settle 70e-9
-    variable count 16
-    variable parallel 4
-    variable minutes 240
-    variable max_step 8p
+    variable pattern [expr {127 * $ui}]
+    # first strobe after the precharged start, in units of the pdet step's settling
+    variable settle_factor 1.3
+    variable count 3
+    # time points after each strobe edge while the comparator resolves
+    variable fine_step 4e-12
+    variable fine_span 200e-12
+    variable precharge_stop 70e-9
+    # 1 adds a run at the center code itself
+    variable with_center 0
 }
 
-# Write a deck in its own folder and start ngspice on it in the background
-proc strobe::start {name body subs minutes} {
-    set dir [file join [spice::get dir] $name]
-    file mkdir $dir
-    foreach file {run.log status cpu.txt} {
-        file delete [file join $dir $file]
-    }
-    set map {}
-    dict for {key value} [dict merge $spice::ctx $subs] {
-        lappend map "{{$key}}" $value
-    }
-    set out [open [file join $dir deck.sp] w]
-    puts $out "* $name"
-    puts $out ".include \"[spice::get header]\""
-    puts $out ".include \"[spice::get netlist]\""
-    puts $out [string map $map $body]
-    puts $out ".end"
-    close $out
-    set init [open [file join $dir .spiceinit] w]
-    puts $init "set num_threads=1"
-    puts $init "osdi $spice::osdi"
-    close $init
-    puts stderr "spice: $name ([spice::get corner]), in the background"
-    exec sh -c "cd '$dir' && timeout [expr {$minutes * 60}] ngspice -b deck.sp > run.log 2>&1;\
-        code=\$?; times > cpu.txt; echo \$code > status" &
-    return $dir
+# Strobe interval that spreads count decisions evenly over the PRBS7 pattern
+# The logic strobes every 32 ns, 3.15 pattern periods, so over many strobes
+# its decisions see every phase of the pattern. Three decisions 32 ns apart
+# would fall within 0.3 of a period, so the bench strobes every 3 + 1/count
+# periods instead (33.9 ns for three decisions).
+proc strobe::interval {count} {
+    variable pattern
+    return [expr {$pattern * (3 + 1.0 / $count)}]
 }
 
-# Wait for a background run and check its log
-proc strobe::finish {name dir} {
-    set status [file join $dir status]
-    while {![file exists $status] || [file size $status] == 0} {
-        after 2000
+# Logic strobe as a PWL source from the first edge
+# Colinear points every fine_step after each edge hold the time step there.
+# With only the 8 ps limit, Newton failed at the rising strobe in 5 of 16
+# reduced ff decks and the step then fell to 1e-23 s.
+proc strobe::clock {first_edge count} {
+    variable fine_step
+    variable fine_span
+    set vdd [spice::get vdd]
+    set edge 50e-12
+    set high 15.95e-9
+    set points [list "0 0"]
+    for {set k 0} {$k < $count} {incr k} {
+        set rise [expr {$first_edge + $k * [strobe::interval $count]}]
+        set fall [expr {$rise + $edge + $high}]
+        foreach {start from to} [list $rise 0.0 $vdd $fall $vdd 0.0] {
+            set times [list [expr {$start + $edge}]]
+            for {set i 0} {$i * $fine_step <= $fine_span} {incr i} {
+                lappend times [expr {$start + $i * $fine_step}]
+            }
+            set written {}
+            foreach time [lsort -real $times] {
+                set ramp [expr {min(($time - $start) / $edge, 1.0)}]
+                set point [format "%.6e %.6g" $time [expr {$from + ($to - $from) * $ramp}]]
+                if {[lindex $point 0] ni $written} {
+                    lappend written [lindex $point 0]
+                    lappend points $point
+                }
+            }
+        }
     }
-    set code [string trim [spice::slurp $status]]
-    set log [file join $dir run.log]
-    set text [spice::slurp $log]
-    if {$code ne "0"} {
-        error "ngspice failed on $name with status $code (see $log)"
-    }
-    spice::check_log $name $text $log
-
-    # the second line of the shell's times holds its children's user and system time
-    set times [split [string trim [spice::slurp [file join $dir cpu.txt]]] \n]
-    if {![regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [lindex $times 1] -> um us sm ss]} {
-        error "cannot read the CPU time of $name from [file join $dir cpu.txt]"
-    }
-    return [dict merge [spice::figures $text] [dict create cpu_s [expr {60 * $um + $us + 60 * $sm + $ss}]]]
+    return "vckdet ckdet_src 0 pwl(\n+ [join $points "\n+ "]\n+ )"
 }
 
-# Too-large decisions at the codes center-span .. center+span, launch in Vppd
+# Start cards for the detector's filter, from the detector alone at 200 mVppd
+proc strobe::precharge {name txfile} {
+    variable pattern
+    variable precharge_stop
+    set from [expr {$precharge_stop - 2 * $pattern}]
+    set figures [spice::run $name [spice::deck strobe_precharge.sp] [dict create txfile $txfile \
+        from [frontend::ns $from] stop [frontend::ns $precharge_stop]]]
+    set cards {}
+    foreach {key node} {precharge_vdet vdet precharge_sq xdet.sq precharge_mid xdet.mid
+                        precharge_pm xdet.pm} {
+        set value [lindex [spice::need $figures $key] 0]
+        if {$value <= 0 || $value >= [spice::get vdd]} {
+            error "precharge of $node at $value V lies outside the supply"
+        }
+        lappend cards ".ic v($node)=$value"
+    }
+    return [join $cards \n]
+}
+
+# Too-large decisions one span below and above the center code, launch in Vppd
 proc strobe::decisions {launch_vppd center_code span} {
     variable ui
-    variable period
-    variable first_edge
-    variable settle
+    variable settle_factor
     variable count
-    variable parallel
-    variable minutes
-    variable max_step
+    variable precharge_stop
+    variable with_center
 
-    set suffix [format %.0f [expr {$launch_vppd * 1e3}]]
-    set dir [file join [spice::get dir] strobe_$suffix]
-    file mkdir $dir
-
-    # transmitter long enough for the last decision
-    set first [expr {int(ceil(($settle - $first_edge) / $period))}]
-    set stop [expr {$first_edge + $period * ($first + $count - 1) + 2.5e-9}]
-    set txfile [file join $dir tx.sp]
-    file delete $txfile
-    spice::python -m sunward_rx.pdet_measure tx --out $txfile \
-        --bits [expr {int(ceil($stop / $ui)) + 8}] tx=0:$launch_vppd
-    frontend::need_file $txfile
-
-    # one run a code, at most $parallel at once
+    if {![string is integer -strict $span] || $span < 1} {
+        error "span $span is not a whole number of codes"
+    }
     set codes {}
-    for {set offset -$span} {$offset <= $span} {incr offset} {
+    foreach offset [expr {$with_center ? [list -$span 0 $span] : [list -$span $span]}] {
         set code [expr {$center_code + $offset}]
         if {$code < 0 || $code > 63} {
             error "code $code lies outside the DAC, so the center code $center_code is too near an end"
         }
         lappend codes $code
     }
+    set suffix [format %.0f [expr {$launch_vppd * 1e3}]]
+    set dir [file join [spice::get dir] strobe_$suffix]
+    file mkdir $dir
+
+    # The precharged detector loses level while the first bits cross the
+    # channel, and rings back through its complex pole pair. At tt it read 4 to
+    # 5 mV low at 16 ns and was within 0.2 mV at 24 ns, 1.24 times the pdet
+    # step's settling after 3 dB.
+    set first_edge [expr {ceil($settle_factor * [bench::measured pdet pdet_settle_ns]) * 1e-9}]
+
+    # transmitters from their common level, at the launch and at the precharge's level
+    set stop [expr {$first_edge + [strobe::interval $count] * ($count - 1) + 2.5e-9}]
+    set txfile [file join $dir tx.sp]
+    file delete $txfile
+    set target [expr {[bench::measured pdet pdet_launch_200_mvppd] * 1e-3}]
+    spice::python -m sunward_rx.pdet_measure tx --out $txfile --from-common \
+        --bits [expr {int(ceil(max($stop, $precharge_stop) / $ui)) + 8}] \
+        tx=0:$launch_vppd tx_target=0:$target
+    frontend::need_file $txfile
+    set precharge [strobe::precharge strobe_precharge_$suffix $txfile]
+
+    # one run a code, side by side
+    set clock [strobe::clock $first_edge $count]
     set vref [bench::measured pdet pdet_vref_v]
     set body [spice::deck strobe_frontend.sp]
-    set pending $codes
-    set running {}
+    set started {}
+    set tables {}
+    foreach code $codes {
+        set name strobe_${suffix}_c$code
+        set table [file join [spice::get dir] $name waves.txt]
+        file delete $table
+        lappend started [spice::start $name $body [dict create txfile $txfile vref $vref \
+            precharge $precharge codes [lane::code_lines agc 6 $code] clock $clock \
+            stop [frontend::ns $stop] out $table]]
+        lappend tables $table
+    }
     set runs {}
-    set cpu 0.0
-    while {[llength $pending] || [llength $running]} {
-        while {[llength $pending] && [llength $running] < $parallel} {
-            set code [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-            set name strobe_${suffix}_c$code
-            set table [file join [spice::get dir] $name waves.txt]
-            set run_dir [strobe::start $name $body [dict create txfile $txfile vref $vref \
-                codes [lane::code_lines agc 6 $code] stop [frontend::ns $stop] max_step $max_step \
-                out $table] $minutes]
-            lappend running [list $code $name $run_dir $table]
-        }
-        set next [lindex $running 0]
-        set running [lrange $running 1 end]
-        lassign $next code name run_dir table
-        set figures [strobe::finish $name $run_dir]
-        set cpu [expr {$cpu + [dict get $figures cpu_s]}]
+    foreach run $started code $codes table $tables {
+        spice::finish $run
         frontend::need_file $table
         lappend runs $code=$table:v(agcdec)
     }
 
-    # decisions after the detector settled
+    # count every strobe from the first
     set figures [spice::figures [spice::python -m sunward_rx.pdet_measure decisions \
-        --vdd [spice::get vdd] --after $settle --minimum $count --clock v(ckdet) {*}$runs]]
-    set result [dict create codes $codes center_code $center_code cpu_s $cpu]
-    set fractions {}
-    set large {}
-    set totals {}
+        --vdd [spice::get vdd] --after [expr {$first_edge - 1e-9}] --minimum $count \
+        --clock v(ckdet) --center $center_code --wave v(vdet) --vref $vref {*}$runs]]
+    set result [dict create codes $codes center_code $center_code]
+    foreach key {p_too_large too_large counts margins_mv} {
+        dict set result $key {}
+    }
     foreach code $codes {
         set offset [expr {$code - $center_code}]
         set label [expr {$offset < 0 ? "m[expr {-$offset}]" : ($offset > 0 ? "p$offset" : "0")}]
-        lassign [spice::need $figures p_too_large_c$code too_large_c$code count_c$code] fraction n total
-        lappend fractions $fraction
-        lappend large $n
-        lappend totals $total
+        lassign [spice::need $figures p_too_large_c$code too_large_c$code count_c$code \
+            margin_mv_c$code] fraction large total margin
+        dict lappend result p_too_large $fraction
+        dict lappend result too_large $large
+        dict lappend result counts $total
+        dict lappend result margins_mv $margin
         spice::report strobe_p_c${label}_$suffix $fraction
-        spice::report strobe_large_c${label}_$suffix $n
+        spice::report strobe_large_c${label}_$suffix $large
         spice::report strobe_count_c${label}_$suffix $total
+        spice::report strobe_margin_mv_c${label}_$suffix $margin
     }
-    set flip [lindex [spice::need $figures flip_code] 0]
-    dict set result p_too_large $fractions
-    dict set result too_large $large
-    dict set result counts $totals
+    lassign [spice::need $figures flip_code flip_distance monotonic] flip distance monotonic
     dict set result flip_code $flip
+    dict set result flip_distance $distance
+    dict set result monotonic $monotonic
     spice::report strobe_flip_code_$suffix $flip
-    spice::report strobe_flip_offset_$suffix [expr {$flip - $center_code}]
-    spice::report strobe_cpu_s_$suffix $cpu
+    spice::report strobe_flip_distance_$suffix $distance
+    spice::report strobe_monotonic_$suffix $monotonic
     return $result
 }

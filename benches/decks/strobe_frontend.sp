@@ -9,11 +9,17 @@ vcm vcm 0 0.5
 xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdd 0 bias_cgm
 rib7 ib7 0 10k
 
-* logic strobe every 32 ns and the threshold, as in the lane deck
-vckdet ckdet_src 0 pulse(0 {vdd} 8n 50p 50p 15.95n 32n)
+* strobe from the first decision on, and the threshold
+{{clock}}
 rckdet ckdet_src ckdet 200
 vref vref_src 0 {{vref}}
 rref vref_src vref 1k
+
+* Decouple the threshold like the detector's output (Cout), so the comparator's
+* kick moves both inputs alike. Behind 1 kohm alone vref fell by 94 mV at each
+* rising strobe against 12 mV on vdet, and the comparator said "too large"
+* with vdet 4 mV below the threshold at tt.
+cvref vref 0 {0.3p*cscale}
 
 * AGC code
 {{codes}}
@@ -55,12 +61,17 @@ cw_sumen sumen 0 {cwire}
 cw_sumop sumop 0 {cwire}
 cw_sumon sumon 0 {cwire}
 
+* Start the detector's filter nodes at their level for 200 mVppd, from the
+* precharge run. From its rest level vdet took about 32 ns to settle at tt,
+* and from this start about 24 ns.
+{{precharge}}
+
 .control
-* The agc_dac's devices take about nine tenths of the CPU time. At tt the run
-* takes 5.4 s of CPU a nanosecond at an 8 ps step limit. At 16 ps it took
-* 3.9 s, but the step collapsed at a strobe edge in the bias generator.
+* The agc_dac's 649 devices take about six sevenths of the CPU time, at about
+* 2.8 Newton iterations a time point. Keep the step limit at 8 ps, the pdet
+* step's own. At 16 ps vdet read 0.3 mV high at tt.
 option method=gear
-tran 2p {{stop}} 0 {{max_step}}
+tran 2p {{stop}} 0 8p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

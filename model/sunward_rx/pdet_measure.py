@@ -8,19 +8,23 @@ import numpy as np
 from .measure import MeasureError, crossings, prbs7, read_table
 
 
-def level_pwl(bits, launches, ui, edge, common, sign, start=0.0):
+def level_pwl(bits, launches, ui, edge, common, sign, start=0.0, from_common=False):
     """PWL points of one side of an NRZ source whose swing changes by bit.
 
     launches holds one swing in Vppd for each bit, as a matched line sees
     it.  A change of level or of bit value takes one linear edge at the bit
-    boundary.
+    boundary.  With from_common the source rests at the common level until
+    the first bit, which it reaches in one edge.
     """
     if edge <= 0 or edge >= ui:
         raise MeasureError("edge must lie between 0 and one UI")
     if len(launches) != len(bits):
         raise MeasureError("one launch swing is needed for each bit")
     level = [common + sign * launch / 2 * (1 if bit else -1) for bit, launch in zip(bits, launches)]
-    points = [(0.0, level[0])]
+    if from_common:
+        points = [(0.0, common), (start + edge, level[0])]
+    else:
+        points = [(0.0, level[0])]
     for index in range(1, len(bits)):
         if level[index] != level[index - 1]:
             change = start + index * ui
@@ -30,12 +34,14 @@ def level_pwl(bits, launches, ui, edge, common, sign, start=0.0):
     return points
 
 
-def write_level_transmitters(path, transmitters, bits, ui=80e-12, edge=20e-12, common=0.5):
+def write_level_transmitters(path, transmitters, bits, ui=80e-12, edge=20e-12, common=0.5,
+                             from_common=False):
     """Bench transmitters of PRBS7 whose launch steps at given bits.
 
     transmitters maps a subcircuit name to a list of (first bit, launch in
     Vppd) pairs in rising order of bit, the first at bit 0.  Each side is a
-    PWL source behind 50 ohm, as in the lane's own transmitter.
+    PWL source behind 50 ohm, as in the lane's own transmitter.  from_common
+    starts each side at the common level (see level_pwl).
     """
     if not transmitters:
         raise MeasureError("no transmitter given")
@@ -57,7 +63,8 @@ def write_level_transmitters(path, transmitters, bits, ui=80e-12, edge=20e-12, c
         for side, sign in (("p", 1), ("n", -1)):
             lines.append(f"v{side} src{side} 0 pwl(")
             lines.extend(f"+ {when:.6e} {value:.6e}"
-                         for when, value in level_pwl(pattern, launches, ui, edge, common, sign))
+                         for when, value in level_pwl(pattern, launches, ui, edge, common, sign,
+                                                      from_common=from_common))
             lines.append("+ )")
             lines.append(f"r{side} src{side} out{side} 50")
         lines.append(f".ends {name}")
@@ -148,12 +155,19 @@ def decisions(time, clock, decision, vdd, after, hold=2e-9):
     return (values > vdd / 2).astype(np.int8)
 
 
-def strobe_summary(codes, too_large, counts):
+def strobe_summary(codes, too_large, counts, center=None):
     """Fraction of "too large" decisions at each code and the lowest majority code.
 
     The flip code is the lowest code where more than half the decisions are
     "too large".  It is 64 when no code reaches that and -1 when the lowest
     code already does, since then the flip lies below the codes run.
+
+    Given the center code, flip_distance bounds the distance from it to the
+    flip.  Between two codes run apart the flip may lie at any code above the
+    lower one up to the upper one, and the farthest of those counts.  When
+    every code agrees, or the majority falls again at a higher code, the flip
+    is not between the codes run and the distance is one more than the
+    farthest code's.
     """
     codes = [int(code) for code in codes]
     if not codes or codes != sorted(set(codes)):
@@ -172,8 +186,24 @@ def strobe_summary(codes, too_large, counts):
         flip = -1
     else:
         flip = majority[0]
-    return {"codes": codes, "p_too_large": fractions, "flip_code": flip,
-            "too_large": [int(value) for value in too_large], "counts": [int(value) for value in counts]}
+    summary = {"codes": codes, "p_too_large": fractions, "flip_code": flip,
+               "too_large": [int(value) for value in too_large],
+               "counts": [int(value) for value in counts]}
+    if center is not None:
+        summary.update(flip_distance(codes, [fraction > 0.5 for fraction in fractions], int(center)))
+    return summary
+
+
+def flip_distance(codes, large, center):
+    """Distance in codes from center to the flip of a majority, and whether it rises once."""
+    outside = max(abs(code - center) for code in codes) + 1
+    rises = sum(1 for lower, upper in zip(large, large[1:]) if upper and not lower)
+    falls = sum(1 for lower, upper in zip(large, large[1:]) if lower and not upper)
+    if falls or rises != 1:
+        return {"flip_distance": outside, "monotonic": int(not falls)}
+    upper = large.index(True)
+    between = range(codes[upper - 1] + 1, codes[upper] + 1)
+    return {"flip_distance": max(abs(code - center) for code in between), "monotonic": 1}
 
 
 def window_mean(time, wave, start, stop, points=2001):
@@ -304,6 +334,8 @@ def main(argv=None):
     tx.add_argument("--out", required=True)
     tx.add_argument("--bits", type=int, required=True)
     tx.add_argument("--common", type=float, default=0.5)
+    tx.add_argument("--from-common", action="store_true",
+                    help="start each side at the common level rather than at the first bit")
     tx.add_argument("transmitters", nargs="+", help="name=bit:launch,bit:launch in Vppd")
     step = sub.add_parser("step", help="figures of the pdet step from its three runs")
     step.add_argument("--levels", required=True, help="table of the constant levels")
@@ -328,13 +360,16 @@ def main(argv=None):
     decide.add_argument("--after", type=float, required=True)
     decide.add_argument("--minimum", type=int, default=16)
     decide.add_argument("--clock", required=True)
+    decide.add_argument("--center", type=int, help="code from which to count the flip's distance")
+    decide.add_argument("--wave", help="detector output column, for its margin over --vref")
+    decide.add_argument("--vref", type=float, help="threshold for the margin, in V")
     decide.add_argument("runs", nargs="+", help="code=table:column")
     args = parser.parse_args(argv)
     try:
         if args.command == "tx":
             print(f"writing {args.out}", file=sys.stderr)
             write_level_transmitters(args.out, parse_levels(args.transmitters), args.bits,
-                                     common=args.common)
+                                     common=args.common, from_common=args.from_common)
         elif args.command == "step":
             columns = {}
             for pair in args.level:
@@ -357,31 +392,47 @@ def main(argv=None):
                 args.mean_step_db, period=args.period)
             print_figures(figures)
         else:
-            codes, large, counts = [], [], []
+            if (args.wave is None) != (args.vref is None):
+                raise MeasureError("--wave and --vref go together")
+            codes, large, counts, margins = [], [], [], []
             for run in args.runs:
                 code, sep, rest = run.partition("=")
                 path, sep2, column = rest.rpartition(":")
                 if not sep or not sep2 or not path:
                     raise MeasureError(f"expected code=table:column, got {run!r}")
-                table = read_run(path, [args.clock, column])
+                try:
+                    code = int(code)
+                except ValueError as error:
+                    raise MeasureError(f"code {code!r} is not a number") from error
+                names = [args.clock, column] + ([args.wave] if args.wave else [])
+                table = read_run(path, names)
                 values = decisions(table["time"], table[args.clock], table[column], args.vdd,
                                    args.after)
                 if values.size < args.minimum:
                     raise MeasureError(f"code {code}: {values.size} decisions, "
                                        f"at least {args.minimum} are needed")
-                codes.append(int(code))
+                if args.wave:
+                    _, levels = strobe_values(table["time"], table[args.wave], table[args.clock],
+                                              args.vdd, args.after, args.minimum)
+                    margins.append(1e3 * (levels[:values.size].mean() - args.vref))
+                codes.append(code)
                 large.append(int(values.sum()))
                 counts.append(int(values.size))
                 print(f"code {code}: {large[-1]} of {counts[-1]} too large", file=sys.stderr)
             order = np.argsort(codes)
             summary = strobe_summary([codes[i] for i in order], [large[i] for i in order],
-                                     [counts[i] for i in order])
+                                     [counts[i] for i in order], center=args.center)
             for code, large_count, count, fraction in zip(summary["codes"], summary["too_large"],
                                                           summary["counts"], summary["p_too_large"]):
                 print(f"too_large_c{code} = {large_count}")
                 print(f"count_c{code} = {count}")
                 print(f"p_too_large_c{code} = {fraction:.6g}")
+            for index in order if margins else []:
+                print(f"margin_mv_c{codes[index]} = {margins[index]:.6g}")
             print(f"flip_code = {summary['flip_code']}")
+            if args.center is not None:
+                print(f"flip_distance = {summary['flip_distance']}")
+                print(f"monotonic = {summary['monotonic']}")
     except (MeasureError, OSError, ValueError) as error:
         print(f"pdet_measure: {error}", file=sys.stderr)
         return 1
