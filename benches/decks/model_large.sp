@@ -4,6 +4,9 @@
 .include "{{root}}/benches/sub/channel.sp"
 .include "{{txfile}}"
 
+* The gain decks use the same shunt for the AGC DAC's operating point at ff.
+.option rshunt=1e10
+
 vsupply vdd 0 {vdd}
 vcm vcm 0 0.5
 
