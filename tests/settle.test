@@ -154,12 +154,12 @@ proc fake_lane_runs {logs} {
 
 set klu_body ".control\noption klu\ntran 1p 1n\n.endc"
 
-test run-1 {a KLU deck without an operating point runs again with the sparse solver} -setup {
+test run-1 {a KLU deck without an operating point runs again with a shunt} -setup {
     fake_lane_runs [list "Error: Transient op failed, timestep too small" ""]
 } -body {
     list [settle::run chain $klu_body {}] [llength $::fake_bodies] \
-        [string match "*option sparse*" [lindex $::fake_bodies 1]] \
-        [string match "*option klu*" [lindex $::fake_bodies 1]]
+        [regexp -line {^option klu rshunt=1e10$} [lindex $::fake_bodies 1]] \
+        [regexp -line {^option klu$} [lindex $::fake_bodies 1]]
 } -cleanup unstub -result {{gain 2.0} 2 1 0}
 
 test run-2 {any other failure is not run again} -setup {
@@ -211,6 +211,19 @@ test op-2 {any other failure of the operating point fails} -setup {
 } -body {
     settle::operating_point chain_op $deck {}
 } -cleanup unstub -returnCodes error -result {ngspice failed on chain_op}
+
+test next-1 {the first deck to end is found whatever its place} -setup {
+    set dir [makeDirectory settle_next]
+    foreach name {early late} {
+        file mkdir [file join $dir $name]
+    }
+    set out [open [file join $dir late status] w]
+    puts $out 0
+    close $out
+} -body {
+    settle::next [list [list [list early [file join $dir early]] body {}] \
+        [list [list late [file join $dir late]] body {}]]
+} -result 1
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -113,8 +113,12 @@ proc lane::chain {} {
         lappend bits $suffix [lane::lone_bit chain$suffix $launch $agc]
     }
 
-    # the lone bits run side by side
-    foreach {suffix bit} $bits {
+    # the lone bits run side by side, each finished as it ends so that a rerun starts at once
+    while {[dict size $bits]} {
+        set suffix [lindex [dict keys $bits] [settle::next [lmap bit [dict values $bits] {
+            dict get $bit started}]]]
+        set bit [dict get $bits $suffix]
+        dict unset bits $suffix
         settle::finish [dict get $bit started]
         dict set result pulse_file$suffix [dict get $bit file]
         dict set result bit_start$suffix [dict get $bit start]
@@ -220,8 +224,12 @@ proc lane::prbs {} {
     foreach run $runs {
         lappend started [lane::prbs_start {*}$run]
     }
+    # finish each run as it ends, so that a rerun starts at once
     set result {}
-    foreach run $started {
+    while {[llength $started]} {
+        set index [settle::next [lmap run $started {dict get $run started}]]
+        set run [lindex $started $index]
+        set started [lreplace $started $index $index]
         dict set result [dict get $run name] [lane::prbs_finish $run]
     }
     return $result

@@ -177,10 +177,24 @@ proc settle::start {name body subs} {
     return [list [spice::start $name $body $subs] $body $subs]
 }
 
+# Index of the first of several started lane decks to end
+proc settle::next {starteds} {
+    while 1 {
+        set index 0
+        foreach started $starteds {
+            if {[spice::done [lindex $started 0]]} {
+                return $index
+            }
+            incr index
+        }
+        after 1000
+    }
+}
+
 # Wait for a lane deck
-# KLU finds no operating point for some codes at ff (the lone bit at code 0
-# failed in gmin and source stepping), while the default sparse solver does.
-# Such a deck runs once more without KLU, at about twice the CPU time.
+# KLU finds no operating point for the lone bit and the PRBS7 run at code 0
+# at ff (gmin and source stepping fail), but does with every node shunted by
+# 10 Gohm, as in the gain decks. Such a deck runs once more with that shunt.
 proc settle::finish {started} {
     lassign $started run body subs
     lassign $run name dir
@@ -192,7 +206,7 @@ proc settle::finish {started} {
     if {![regexp -line {^option klu$} $body] || ![string match "*Transient op failed*" $text]} {
         return -options $options $figures
     }
-    puts stderr "settle: KLU found no operating point for $name, so it runs with the sparse solver"
-    regsub -line {^option klu$} $body {option sparse} body
+    puts stderr "settle: KLU found no operating point for $name, so it runs again with a 10 Gohm shunt"
+    regsub -line {^option klu$} $body {option klu rshunt=1e10} body
     return [spice::run $name $body $subs]
 }

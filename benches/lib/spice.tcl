@@ -71,11 +71,17 @@ proc spice::start {name body {subs {}}} {
     return [list $name $dir]
 }
 
+# Whether a started run has ended
+proc spice::done {run} {
+    set status [file join [lindex $run 1] status]
+    return [expr {[file exists $status] && [file size $status] > 0}]
+}
+
 # Wait for a started run, check its log and return its figures
 proc spice::finish {run} {
     lassign $run name dir
     set status [file join $dir status]
-    while {![file exists $status] || [file size $status] == 0} {
+    while {![spice::done $run]} {
         after 1000
     }
     set code [string trim [spice::slurp $status]]
