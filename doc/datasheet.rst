@@ -300,6 +300,23 @@ vga2 loaded by the CTLE and the detector. The decks of the gain law give
 every node a 10 Gohm shunt, because at ff some codes find no operating point
 without it; at tt it moves the gain by about 0.02 dB.
 
+The AGC DAC sets gain rather than voltage. A replica of vga1 at 1/36 of its
+size drives a replica of vga2 at 1/30, with 20 mV at their input, and two
+two-stage amplifiers hold the replicas' outputs at the taps of a string that
+the code selects. One drives ``vc2`` until the cascade of replicas sits at
+tap k, the other drives ``vc1`` until the vga1 replica sits at tap k + 14
+below code 32 and at tap 46 above. The string's ratios therefore set the law
+at every corner, and ``make agcfit`` scales them tap by tap from the law
+measured at tt. A resistor across the sources of each stage (1.25 kohm in
+vga1, 1.4 kohm in vga2) sets a linear floor just below code 0, so the triode
+devices carry less of the degeneration at the low codes where large signals
+arrive. The design note "AGC range at the slow corner" gives the three
+attempts behind this. A voltage string could not hold the range, because each
+stage's gain tends to A0 / (1 + gm / (2G + gt)) and A0 itself falls by 2.6 dB
+at ss. The replicas and servos are small, and no bench draws mismatch for
+them: a 10 mV threshold shift on the vga2 replica's 6-fin degeneration device
+moves code 0 by -0.19 dB and code 63 by -0.78 dB at tt.
+
 Energy
 ------
 
@@ -315,7 +332,7 @@ benches give the split below at tt.
    * - vga1, vga2
      - 2.39 mA, 1.99 mA
    * - agc_dac
-     - 0.08 mA
+     - 0.20 mA, with its replicas and servos
    * - ctle
      - 1.98 mA
    * - two summers
@@ -675,6 +692,60 @@ and clock together, at the sampling phase of the pulse's peak.
 The AGC settling at ss misses its 2 µs by one decision: the gain law at ss
 spans 17.54 dB over 63 codes, so the step from 630 to 100 mVppd needs about
 58 codes at one code a decision. It closes with the gain range at ss.
+
+Input offset
+------------
+
+The ``offset`` bench draws 100 mismatch samples at each corner. Every
+transistor of the even summer, its slicer and the error slicer that loads it
+gets ``delvtrand`` of 25 mV/sqrt(nfin) times a normal draw from a fixed seed,
+and each sample's threshold at the summer input is found by a coarse and then
+a fine staircase of 0.2 mV with the slicer clocked at 6.25 GHz. The tap is at
+code 0. The bench also checks at each corner that a 10 mV ``delvtrand`` moves
+a diode by about 10 mV. In these BSIM-CMG cards a positive value lowers the
+threshold's magnitude, which leaves the statistics unchanged. The figures come
+from ``signoff sim signoff/lane.toml offset`` at each corner on commit 6cc99ea
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Mean plus three sigma, mV
+     - 8.35
+     - 8.63
+     - 8.21
+     - at most 10
+   * - Sigma, mV
+     - 2.65
+     - 2.77
+     - 2.59
+     -
+   * - Mean, mV
+     - 0.40
+     - 0.33
+     - 0.42
+     -
+   * - Offset with no mismatch, mV
+     - -0.09
+     - -0.17
+     - -0.08
+     -
+   * - Summer gain
+     - 2.24
+     - 2.03
+     - 2.38
+     -
+
+At tt, mismatch on the summer alone gives 2.12 mV sigma and on the two
+slicers alone 1.51 mV, so the summer's pair dominates. With every wire load
+doubled the figure at tt is 8.36 mV (the bench through its own driver), so
+the offset margin does not move with the wire loads. The eye's half of that
+study is not run yet.
 
 Not yet measured
 ----------------

@@ -45,6 +45,20 @@ def comparator_wave(path, state, offsets, inverted=False, period=T):
                header=header, comments="")
 
 
+def one_sample_signals(tmp_path, offset, **shape):
+    """A fresh one-sample search and the signals of its first run."""
+    state = om.new_state({"m000": ("_m000", 1)}, VDD)
+    wave = tmp_path / "wave.txt"
+    comparator_wave(wave, state, {"m000": offset}, **shape)
+    return state, signals_of(wave, state)
+
+
+def signals_of(wave, state):
+    signals = om.clocked_measure.load(str(wave), om.wave_names(state))
+    signals["clk"] = signals[om.wave_names(state)[0]]
+    return signals
+
+
 def search(tmp_path, offsets, directions=None, runs=4):
     directions = directions or {name: 1 for name in offsets}
     samples = {name: (f"_{name}", directions[name]) for name in offsets}
@@ -52,8 +66,7 @@ def search(tmp_path, offsets, directions=None, runs=4):
     for run in range(runs):
         wave = tmp_path / f"wave{run}.txt"
         comparator_wave(wave, state, offsets)
-        signals = om.clocked_measure.load(str(wave), om.wave_names(state))
-        signals["clk"] = signals[om.wave_names(state)[0]]
+        signals = signals_of(wave, state)
         if om.update(state, signals) == 0:
             return state, run + 1
     raise AssertionError("search did not end")
@@ -137,31 +150,19 @@ def test_fine_miss_falls_back_to_the_bracket(tmp_path):
 
 def test_inverted_comparator_fails(tmp_path):
     print("comparator whose output is inverted")
-    state = om.new_state({"m000": ("_m000", 1)}, VDD)
-    wave = tmp_path / "wave.txt"
-    comparator_wave(wave, state, {"m000": 0.002}, inverted=True)
-    signals = om.clocked_measure.load(str(wave), om.wave_names(state))
-    signals["clk"] = signals[om.wave_names(state)[0]]
+    state, signals = one_sample_signals(tmp_path, 0.002, inverted=True)
     with pytest.raises(MeasureError, match="m000"):
         om.update(state, signals)
 
 
 def test_clock_at_the_wrong_rate_fails(tmp_path):
-    state = om.new_state({"m000": ("_m000", 1)}, VDD)
-    wave = tmp_path / "wave.txt"
-    comparator_wave(wave, state, {"m000": 0.002}, period=T / 2)
-    signals = om.clocked_measure.load(str(wave), om.wave_names(state))
-    signals["clk"] = signals[om.wave_names(state)[0]]
+    state, signals = one_sample_signals(tmp_path, 0.002, period=T / 2)
     with pytest.raises(MeasureError, match="clock edges"):
         om.update(state, signals)
 
 
 def test_readout_interpolates_between_the_levels(tmp_path):
-    state = om.new_state({"m000": ("_m000", 1)}, VDD)
-    wave = tmp_path / "wave.txt"
-    comparator_wave(wave, state, {"m000": 0.0033})
-    signals = om.clocked_measure.load(str(wave), om.wave_names(state))
-    signals["clk"] = signals[om.wave_names(state)[0]]
+    state, signals = one_sample_signals(tmp_path, 0.0033)
     levels = om.levels_of(state["samples"]["m000"]["window"])
     edges = om.edges_of(signals, VDD, T, state["first"], len(levels))
     taken = om.decisions(signals, "q_m000", VDD, edges, T)

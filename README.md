@@ -51,7 +51,7 @@ The run time of `make lane` was not measured as one whole run on this tree. Its 
 
 A whole `make test` runs the three corners of each bench side by side and is not yet within the 30-minute aim on 8 cores: the lane bench at ff, with its two PRBS7 runs of about 22 CPU minutes each, is the longest path, so expect 60 to 75 minutes. On 2 cores expect about three times as long.
 
-Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the two VGA stages at tt, refits the AGC string and rewrites its netlist, and `make plots` redraws the datasheet's plots from the run folders of the last whole `make test`.
+Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt, scales the AGC DAC's string tap by tap and rewrites its netlist, and `make plots` redraws the datasheet's plots from the run folders of the last whole `make test`.
 
 ## Layout
 
@@ -59,7 +59,7 @@ Other targets: `make blocks` runs the block benches at tt, `make channel` refits
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a leaf block, the lane top `rx_lane`, and the writers of the two DAC strings |
 | `rtl/` | the lane's logic in SystemVerilog, one module a file, top `rx_logic` |
-| `benches/` | the command benches (`rxbench.tcl blocks` and `rxbench.tcl lane`), their decks, the bench's own subcircuits (the constant-gm bias generator and the generated channel ladder), the AGC string's fit, and the logic's cocotb bench in `benches/logic/` |
+| `benches/` | the command benches (`rxbench.tcl blocks`, `rxbench.tcl lane` and `rxbench.tcl offset`), their decks, the bench's own subcircuits (the constant-gm bias generator and the generated channel ladder), the AGC string's fit, and the logic's cocotb bench in `benches/logic/` |
 | `model/sunward_rx/` | the lane model (channel, pulse responses, PRBS7 and statistical eyes, the corner model file, the AGC loop), the waveform measurements of the benches, and the code planner that is kept as a cross-check |
 | `signoff/` | the configuration, the locked rows and the pending list |
 | `tests/` | unit tests of every measurement the project writes, of the circuits' form and of the generated files; test inputs in `tests/cases/`, planted faults in `tests/faults/` |
@@ -85,6 +85,6 @@ Other targets: `make blocks` runs the block benches at tt, `make channel` refits
 
 ## What is not built yet
 
-The mismatch bench `offset`, the logic's flow, the second circuit fault and the layout fault, and the study with every wire load doubled are not built yet. Each stands as a row of `signoff/pending` with its reason. The AGC law misses its range at ss and its step at ff, the VGA's gain expands at large signals so that the loop rests at its floor at 630 mVppd, and the AGC settling at ss misses by one decision; these are listed with their causes too.
+The logic's flow, the second circuit fault and the layout fault, and the eye's half of the study with every wire load doubled are not built yet. Each stands as a row of `signoff/pending` with its reason. The strobe bench that checks the detector's decision on transistors one code either side of the trained code converges now, but the lane bench does not call it yet: it ran only on the circuits before the replica-servo DAC, where the decision flipped two codes above the trained code at ff. The VGA's gain still expands at large signals, so that the loop rests at its floor at 630 mVppd. These are listed with their causes too.
 
 The channel is the project's own model of a host trace and edge connector. No compliance with any standard is claimed.
