@@ -58,7 +58,8 @@ def read_table(path):
     return table
 
 
-PAIRING_CHANGES = 8
+# as many changes as clock_to_output needs to time the error slicer
+PAIRING_CHANGES = 4
 
 
 def crossings(time, wave, level, rising=True):
