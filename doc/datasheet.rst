@@ -153,6 +153,10 @@ Lane figures
 Block figures
 -------------
 
+The VGA rows come from the ``blocks`` bench of the clean-clone CI run of
+commit 114b55b, with the replica-servo DAC. The other rows come from the first
+lane's whole run, commit 37fdd6c, and were not remade.
+
 .. list-table::
    :header-rows: 1
 
@@ -162,24 +166,24 @@ Block figures
      - ff
      - Limit
    * - VGA gain range, dB
-     - 21.01
-     - **17.55**
-     - 22.95
+     - 20.80
+     - 20.96
+     - 20.69
      - at least 20
    * - Gain at codes 0 and 63, dB
-     - -10.12, +10.90
-     - -11.52, +6.03
-     - -9.76, +13.19
+     - -10.10, +10.70
+     - -9.96, +11.00
+     - -10.20, +10.49
      - 
    * - Largest step, dB
-     - 0.338
-     - 0.340
-     - **0.403**
+     - 0.336
+     - 0.337
+     - 0.337
      - at most 0.35
    * - Gain error from a straight line in dB, dB
-     - 0.011
-     - 0.371
-     - 0.351
+     - 0.007
+     - 0.037
+     - 0.071
      - at most 1.5
    * - Gain monotonic
      - yes
@@ -187,19 +191,19 @@ Block figures
      - yes
      - 
    * - Gain at 560 mVppd less small-signal gain, code 0, dB
-     - +7.1
      - +3.9
-     - +9.7
+     - +2.2
+     - +7.1
      - 
    * - Wiper glitch, code 31 to 32 and back, mV
-     - 1.13
-     - 1.04
-     - 1.19
+     - 0.08
+     - 0.21
+     - 0.27
      - 
    * - vga1 bandwidth at code 32, GHz
-     - 30.1
-     - 32.8
-     - 34.1
+     - 29.9
+     - 30.4
+     - 34.6
      - 
    * - Pad capacitance a side, fF
      - 150.0
@@ -689,9 +693,11 @@ and clock together, at the sampling phase of the pulse's peak.
      - 1.520
      - model, with the logic's rules
 
-The AGC settling at ss misses its 2 µs by one decision: the gain law at ss
-spans 17.54 dB over 63 codes, so the step from 630 to 100 mVppd needs about
-58 codes at one code a decision. It closes with the gain range at ss.
+With the replica-servo DAC the gain law spans 20.80, 20.96 and 20.69 dB at
+tt, ss and ff, and the model's AGC settling for the worst launch step is
+1.648, 1.552 and 1.776 µs (the clean-clone CI run of commit 114b55b). The
+table above keeps the figures of commit 851758b, whose law at ss spanned
+17.54 dB, for the detector and level rows that did not change.
 
 Input offset
 ------------
@@ -750,10 +756,11 @@ study is not run yet.
 Not yet measured
 ----------------
 
-The mismatch bench for the input offset, the logic's flow, the second circuit
-fault and the layout fault, the study of the eye and the offset margin with
-every wire load doubled, and the strobe bench's check of the transistor
-detector around the trained code (its decks do not yet converge) are not built
-or run yet. Each stands in the pending
-list. A whole ``signoff run`` of this tree has not yet been made, so the
-transistor lane on the trained codes at ss and ff is not yet reported here.
+The logic's flow, the second circuit fault and the layout fault, the eye
+with every wire load doubled, and the sweep of the strobe bench over three
+codes either side of the trained code are not built or run yet. The strobe
+bench converges, but the lane bench does not call it until it has run on the
+replica-servo DAC. Each stands in the pending list. The README's results
+table gives the figures of the latest whole ``signoff run``; the lane and
+block tables above keep the first lane's whole run where they were not
+remade.

@@ -14,27 +14,43 @@ The gain control follows I.-H. Wang and S.-I. Liu, "A 0.18-µm CMOS 1.25-Gbps Au
 
 ## Results
 
-The lane trains itself: at each corner the `lane` bench measures the blocks, builds the model from their figures, runs the real logic (`rtl/`) in Icarus around that model until training ends, and then runs the transistor lane on exactly the codes that the logic found. Each figure below names its run and whether it comes from the model, the schematic or the logic's bench. The figures of this tree were not all made by one whole `signoff run`: the runs named here are the ones that were made, and the first lane's whole run (commit 37fdd6c) is kept in the datasheet only where nothing newer exists.
+The lane trains itself: at each corner the `lane` bench measures the blocks, builds the model from their figures, runs the real logic (`rtl/`) in Icarus around that model until training ends, and then runs the transistor lane on exactly the codes that the logic found. Every figure below comes from one whole `signoff run signoff/lane.toml`, made by `.ci/run` on a clean clone of commit 114b55b with an empty HOME. In that run the `lane` bench at ss stopped after both of its PRBS7 runs, in the error pairing of the 100 mVppd run, which asked for 8 changes of the error slicer where it made 4; commit 170d433 lowers that to the 4 that the pairing's timing needs. The ss figures of the lane are those the bench printed before it stopped, and the model's eye at ss was compared with the transistors' afterwards, on that run's model file and waveforms, as was the pairing (23 samples checked, none disagreeing). The whole run of commit 170d433 was not made in this session. A figure says whether it comes from the model, the schematic or the logic on the model. Figures of the `blocks` rows come from the `blocks` bench, the trained codes and the transistor lane from the `lane` bench, and the offset from the `offset` bench.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| VGA gain range, dB | 21.00 | **17.54** | 22.93 | at least 20 | schematic, `blocks`, commit 851758b |
-| Largest gain step, dB | 0.334 | 0.339 | **0.405** | at most 0.35 | schematic, `blocks`, commit 851758b |
-| Detector ripple at the strobe instants, codes | 0.32 | 0.09 | 1.27 | | schematic, `blocks` step `pdet`, commit 851758b |
-| Detector settling after a 3 dB step, ns | 19.4 | 31.3 | 12.8 | under 32 | schematic, `blocks` step `pdet`, commit 851758b |
-| Error level DAC top, mV | 217.0 | 202.0 | 241.8 | at least 1.25 h0 | schematic, `blocks` step `slicer`, commit 851758b |
-| AGC settling, worst launch step between 100 and 630 mVppd, µs | 1.616 | **2.032** | 1.520 | at most 2 | model (AGC loop with the logic's rules), `blocks`, commit 851758b |
-| Statistical eye height at 1e-12, mV | 109.3 | 96.0 | 100.7 | at least 40 (the project's row) | model, `blocks`, commit 851758b |
-| Timing margin at 1e-12, UI | 0.232 | 0.217 | 0.228 | at least 0.15 (stretch) | model, `blocks`, commit 851758b |
-| Noise at the summer output, mV rms | 4.37 | 4.17 | 4.05 | | schematic `.noise`, `blocks`, commit 851758b |
+| VGA gain range, dB | 20.80 | 20.96 | 20.69 | at least 20 | schematic |
+| Largest gain step, dB | 0.336 | 0.337 | 0.337 | at most 0.35 | schematic |
+| Detector ripple at the strobe instants, codes | 0.32 | 0.07 | 1.41 |  | schematic |
+| Detector settling after a 3 dB step, ns | 19.5 | 30.3 | 13.0 | under 32 | schematic |
+| Error level DAC top, mV | 217.0 | 202.0 | 241.8 | at least 1.25 h0 | schematic |
+| VGA excess in mean power on PRBS7 at 560 mVppd, dB | 2.36 | 1.16 | 4.32 |  | schematic |
+| AGC settling, worst launch step between 100 and 630 mVppd, µs | 1.648 | 1.552 | 1.776 | at most 2 | model (AGC loop with the logic's rules) |
+| Statistical eye height at 1e-12, mV | 111.6 | 105.9 | 100.5 | at least 40 (the project's row) | model |
+| Timing margin at 1e-12, UI | 0.233 | 0.229 | 0.225 | at least 0.15 (stretch) | model |
+| Noise at the summer output, mV rms | 4.46 | 3.82 | 4.28 |  | schematic `.noise` |
+| Input offset, mean plus 3 sigma over 100 samples, mV | 8.35 | 8.63 | 8.21 | at most 10 | schematic, `offset` bench |
+| Trained AGC code, 100 mVppd | 50 | 47 | 53 |  | logic on the model |
+| Trained AGC code at 630 mVppd | 0 | 0 | 0 |  | logic on the model |
+| Trained tap code, 100 mVppd | 5 | 6 | 7 |  | logic on the model |
+| Trained level code, 100 mVppd | 16 | 17 | 13 |  | logic on the model |
+| Training time, 100 mVppd, µs | 2.99 | 2.81 | 3.00 |  | logic on the model |
+| Bit errors, 100 mVppd, 254 bits | 0 | 0 | 0 | 0 | schematic |
+| Bit errors, 630 mVppd, 127 bits | 0 | 0 | 0 | 0 | schematic |
+| Eye height, worse summer, 100 mVppd, mV | 188.9 | 174.2 | 175.6 | at least 40 | schematic |
+| Eye width, worse summer, 100 mVppd, UI | 0.927 | 0.890 | 0.931 | at least 0.4 | schematic |
+| Model eye against transistors, 100 mVppd, % | 4.9 | 2.2 (after the run) | 4.5 | at most 20 | model and schematic |
+| Model eye against transistors, 630 mVppd, % | 18.3 | 4.6 | 40.8 |  | model and schematic |
+| Energy, pJ/bit | 0.572 | 0.511 | 0.656 | at most 1.3 | schematic |
+| Level DAC top over h0, 100 mVppd | 2.21 | 2.12 | 2.65 | at least 1.25 | schematic |
+| Level DAC top over h0, 630 mVppd | 1.89 | 1.76 | 2.25 | at least 1.25 | schematic |
 
-At tt the `blocks` figures come from `signoff sim signoff/lane.toml blocks --corner tt` on the tree of commit 394123f, whose blocks are those of 851758b; at ss and ff from the blocks benches of a clean-clone `signoff run` of 851758b that was stopped after them. The model's statistical eye assumes the noise above, 1.0 ps rms of random jitter and 0.10 UI peak to peak of deterministic jitter for the transmitter and clock together, at the sampling phase of the pulse's peak.
+The model's statistical eye assumes the noise above, 1.0 ps rms of random jitter and 0.10 UI peak to peak of deterministic jitter for the transmitter and clock together, at the sampling phase of the pulse's peak. The transistor lane compares 254 PRBS7 bits at 100 mVppd (about 370 simulated) and 127 at 630 mVppd (about 240 simulated), started from its front end's operating point. ngspice's devices are silent in transient, and a run of a few hundred bits proves no low error rate.
 
-The logic's self-checking bench (`logic`, cocotb on Icarus around the model of the tt corner in `tests/cases/lane_model_tt.json`) ran 9 cases with 0 failures and 0 unknown outputs after reset. It trained to done at 100 mVppd in 2.90 µs (AGC code 49, tap 4, level 15) and at 630 mVppd in 2.51 µs at the gain floor, settled after launch steps up and down in 1.57 and 1.64 µs, failed as it must at 10 mVppd (step AGC) and with the data stuck at 0 (step PRBS), and followed its Python mirror decision by decision.
+At 630 mVppd the loop rests at its floor, code 0, at every corner, because the VGA's gain still expands at large signals (listed as `vga_large_signal`). At that launch the error level that the logic trains on the model can lie above every transistor sample of the summer, so the lane bench counts the error slicer's changes and pairs its errors only at 100 mVppd, where the rows `err_pairing` and `err_checked` hold.
 
-On the tt corner of the `lane` bench (the lane stage of commit 567bc47, run on the blocks figures of the 851758b clean-clone run at tt), the logic trained to AGC code 49, tap 5 and level 16 at 100 mVppd (the model's balance code 48.8), and to code 0 at the gain floor, tap 4 and level 30 at 630 mVppd. The transistor lane on those codes at 100 mVppd (launch 99.8 mVppd), started from its front end's operating point, compared 254 PRBS7 bits (about 370 simulated) with 0 errors. The worse summer's eye was 185.8 mV and 0.93 UI, the model's PRBS7 eye on the same codes 194.5 mV (4.7% apart, limit 20%), 0.565 pJ/bit, the error level DAC's top 2.24 times the lone bit's main cursor of 96.9 mV, and 20 error samples checked with none disagreeing. The same stage at ss (on the blocks figures of that stopped run at ss) trained to AGC code 62, tap 9 and level 17, and the transistor lane compared 254 bits with 0 errors, an eye of 175.5 mV against the model's 187.8 mV (7.0% apart). The 630 mVppd run and the ff corner of the trained lane were not run on this tree.
+The logic's self-checking bench (`logic`, cocotb on Icarus around the committed tt corner model in `tests/cases/lane_model_tt.json`) runs 9 cases with 0 failures and 0 unknown outputs after reset, including a launch of 10 mVppd that must fail at the AGC step and data stuck at 0 that must fail at the PRBS step.
 
-Figures in bold miss their limit and stand in `signoff/pending` with their causes. ngspice's devices are silent in transient and a run of a few hundred bits proves no low error rate; the datasheet gives the bits simulated of each transistor run. More figures, the registers, the training sequence and the plots are in the datasheet in `doc/`.
+Items that are not met or not built stand in `signoff/pending` with their causes. The datasheet in `doc/` gives the registers, the training sequence, the block figures and the plots.
 
 ## Running it
 
@@ -47,9 +63,9 @@ Two commands do all the set-up on a fresh machine (each first installs the Pytho
 | `make lane` | runs the `lane` bench at the typical corner through `signoff sim`, shows each step as it starts and each figure as it comes, and ends in success when the lane ran to its end, listing any row that the run did not measure |
 | `make test` | runs the unit tests, then the whole `signoff run signoff/lane.toml` |
 
-The run time of `make lane` was not measured as one whole run on this tree. Its steps were timed at tt on an 8-core machine with two other corners running beside them: the blocks that the model needs took 19 minutes of wall time, the training in Icarus about 3 seconds a launch, the lone bits and their settled starts about 4 minutes, and each PRBS7 run about 13 minutes of CPU (753 s at 100 mVppd). Expect about 45 minutes. At ff each PRBS7 run costs about twice that, because the AGC DAC's leakage-held nodes start at their true rest level and need more Newton iterations.
+The lane bench at tt ran for 33 minutes of wall time in the clean-clone CI run of commit 114b55b, on an 8-core machine with the other corners and benches running beside it: its blocks and model took about 22 minutes, the training in Icarus about 3 seconds a launch, the lone bits about 4 minutes, and the two PRBS7 runs, side by side, about 11 minutes. Expect `make lane` to take about 35 minutes.
 
-A whole `make test` runs the three corners of each bench side by side and is not yet within the 30-minute aim on 8 cores: the lane bench at ff, with its two PRBS7 runs of about 22 CPU minutes each, is the longest path, so expect 60 to 75 minutes. On 2 cores expect about three times as long.
+In that run the spec stage of `make test` took 35 minutes on 8 cores, with the lane bench at ff as the longest path (about 35 minutes: at ff the lone bit and the PRBS7 run at 630 mVppd lose their operating point under KLU and run once more with a 10 Gohm shunt). The faults stage then reruns the blocks bench at every corner for the planted CTLE fault, which adds about 20 minutes (an estimate from the blocks bench's own run time). This misses the 30-minute aim; on 2 cores expect about three times as long.
 
 Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt, scales the AGC DAC's string tap by tap and rewrites its netlist, and `make plots` redraws the datasheet's plots from the run folders of the last whole `make test`.
 
