@@ -65,7 +65,7 @@ Two commands do all the set-up on a fresh machine (each first installs the Pytho
 
 The lane bench at tt ran for 33 minutes of wall time in the clean-clone CI run of commit 114b55b, on an 8-core machine with the other corners and benches running beside it: its blocks and model took about 22 minutes, the training in Icarus about 3 seconds a launch, the lone bits about 4 minutes, and the two PRBS7 runs, side by side, about 11 minutes. Expect `make lane` to take about 35 minutes.
 
-In that run the spec stage of `make test` took 35 minutes on 8 cores, with the lane bench at ff as the longest path (about 35 minutes: at ff the lone bit and the PRBS7 run at 630 mVppd lose their operating point under KLU and run once more with a 10 Gohm shunt). The faults stage then reruns the blocks bench at every corner for the planted CTLE fault, which adds about 20 minutes (an estimate from the blocks bench's own run time). This misses the 30-minute aim; on 2 cores expect about three times as long.
+In that run the spec stage of `make test` took 35 minutes on 8 cores, with the lane bench at ff as the longest path (about 35 minutes: at ff the lone bit and the PRBS7 run at 630 mVppd lose their operating point under KLU and run once more with a 10 Gohm shunt). The faults stage then reruns the blocks bench at every corner for the planted CTLE fault and the logic bench for the planted logic fault; both were caught, in 25 minutes. The whole `.ci/run` took 66 minutes. This misses the 30-minute aim; on 2 cores expect about three times as long.
 
 Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt, scales the AGC DAC's string tap by tap and rewrites its netlist, and `make plots` redraws the datasheet's plots from the run folders of the last whole `make test`.
 
