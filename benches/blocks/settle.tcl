@@ -116,6 +116,12 @@ proc settle::node_names {log} {
     return $nodes
 }
 
+# ngspice's log of a run in the corner's folder, empty when it wrote none
+proc settle::log_text {name} {
+    set log [file join [spice::get dir] $name run.log]
+    return [expr {[file exists $log] ? [spice::slurp $log] : ""}]
+}
+
 # The front's operating point
 # At ff the sparse solver found none for the lone bit at code 46, in gmin and
 # source stepping, while KLU does. Such a deck runs once more with KLU.
@@ -123,9 +129,7 @@ proc settle::operating_point {name body subs} {
     if {![catch {spice::run $name [settle::op_deck $body] $subs} analog options]} {
         return $analog
     }
-    set log [file join [spice::get dir] $name run.log]
-    set text [expr {[file exists $log] ? [spice::slurp $log] : ""}]
-    if {![string match "*operating point could not be simulated*" $text]} {
+    if {![string match "*operating point could not be simulated*" [settle::log_text $name]]} {
         return -options $options $analog
     }
     puts stderr "settle: the sparse solver found no operating point for $name, so it runs with KLU"
@@ -197,13 +201,12 @@ proc settle::next {starteds} {
 # 10 Gohm, as in the gain decks. Such a deck runs once more with that shunt.
 proc settle::finish {started} {
     lassign $started run body subs
-    lassign $run name dir
+    set name [lindex $run 0]
     if {![catch {spice::finish $run} figures options]} {
         return $figures
     }
-    set log [file join $dir run.log]
-    set text [expr {[file exists $log] ? [spice::slurp $log] : ""}]
-    if {![regexp -line {^option klu$} $body] || ![string match "*Transient op failed*" $text]} {
+    if {![regexp -line {^option klu$} $body]
+        || ![string match "*Transient op failed*" [settle::log_text $name]]} {
         return -options $options $figures
     }
     puts stderr "settle: KLU found no operating point for $name, so it runs again with a 10 Gohm shunt"

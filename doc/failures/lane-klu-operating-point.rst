@@ -1,0 +1,24 @@
+Lane runs without an operating point at ff
+==========================================
+
+At ff the lone bit and the PRBS7 run at 630 mVppd (AGC code 0) found no
+operating point under KLU: gmin and source stepping failed, with "trouble with
+node xch.pt", and the lane bench stopped in the CI run of e0bf1c5. The front's
+own operating-point deck for the lone bit at code 46 failed the same way under
+the sparse solver after about six minutes, while KLU found it.
+
+Cause
+-----
+
+Not found. Leakage-held nodes of the AGC DAC and the channel's lossless line
+leave the matrix close to singular at these codes, and the two solvers fail on
+different decks.
+
+Fix
+---
+
+A lane deck that loses its operating point under KLU runs once more at once
+with every node shunted by 10 Gohm, as the gain decks already are; at ff that
+found it in 13 s. The front's deck retries with KLU where the sparse solver
+fails. Both reruns print a line in the bench's log. In the clean-clone CI run
+of 114b55b both reruns happened at ff only, and the lane at ff met its rows.
