@@ -11,6 +11,9 @@ namespace eval lane {
         {0.63 127 _630}
     }
     variable seed 7
+    # the detector's strobe check around the trained code, launch in Vppd and span in codes
+    variable strobe_launch 0.1
+    variable strobe_span 1
 }
 
 # Code sources, CMOS levels through 1 kohm
@@ -217,13 +220,37 @@ proc lane::prbs_finish {run} {
     return $figures
 }
 
-# PRBS7 runs at every launch, side by side
+# Start the detector's strobe check around the code trained at its launch
+proc lane::flip_start {} {
+    variable runs
+    variable strobe_launch
+    variable strobe_span
+    set run [lsearch -inline -exact -real -index 0 $runs $strobe_launch]
+    if {![llength $run]} {
+        error "no PRBS7 run trains at the strobe check's launch of $strobe_launch Vppd"
+    }
+    set agc [bench::measured train agc_code[lindex $run 2]]
+    puts stderr "lane: strobe check at [expr {$strobe_launch * 1e3}] mVppd around agc $agc"
+    return [strobe::start $strobe_launch $agc [strobe::offsets $strobe_span]]
+}
+
+# Measure the strobe check and report how far its flip lies from the trained code
+proc lane::flip_finish {strobe} {
+    set figures [strobe::finish $strobe]
+    set distance [dict get $figures flip_distance]
+    spice::report agc_flip_codes $distance
+    return [dict set figures agc_flip_codes $distance]
+}
+
+# PRBS7 runs at every launch and the strobe check, side by side
 proc lane::prbs {} {
     variable runs
     set started {}
     foreach run $runs {
         lappend started [lane::prbs_start {*}$run]
     }
+    set strobe [lane::flip_start]
+
     # finish each run as it ends, so that a rerun starts at once
     set result {}
     while {[llength $started]} {
@@ -232,6 +259,7 @@ proc lane::prbs {} {
         set started [lreplace $started $index $index]
         dict set result [dict get $run name] [lane::prbs_finish $run]
     }
+    dict set result strobe [lane::flip_finish $strobe]
     return $result
 }
 

@@ -28,15 +28,18 @@ proc strobe::interval {count} {
 # Colinear points every fine_step after each edge hold the time step there.
 # With only the 8 ps limit, Newton failed at the rising strobe in 5 of 16
 # reduced ff decks and the step then fell to 1e-23 s.
-proc strobe::clock {first_edge count} {
+proc strobe::clock {first_edge count {interval {}}} {
     variable fine_step
     variable fine_span
+    if {$interval eq ""} {
+        set interval [strobe::interval $count]
+    }
     set vdd [spice::get vdd]
     set edge 50e-12
     set high 15.95e-9
     set points [list "0 0"]
     for {set k 0} {$k < $count} {incr k} {
-        set rise [expr {$first_edge + $k * [strobe::interval $count]}]
+        set rise [expr {$first_edge + $k * $interval}]
         set fall [expr {$rise + $edge + $high}]
         foreach {start from to} [list $rise 0.0 $vdd $fall $vdd 0.0] {
             set times [list [expr {$start + $edge}]]
@@ -76,27 +79,54 @@ proc strobe::precharge {name txfile} {
     return [join $cards \n]
 }
 
-# Too-large decisions one span below and above the center code, launch in Vppd
-proc strobe::decisions {launch_vppd center_code span} {
-    variable ui
-    variable settle_factor
-    variable count
-    variable precharge_stop
+# Code offsets one span below and above the center code
+proc strobe::offsets {span} {
     variable with_center
-
     if {![string is integer -strict $span] || $span < 1} {
         error "span $span is not a whole number of codes"
     }
+    return [expr {$with_center ? [list -$span 0 $span] : [list -$span $span]}]
+}
+
+# Too-large decisions one span below and above the center code, launch in Vppd
+proc strobe::decisions {launch_vppd center_code span} {
+    return [strobe::finish [strobe::start $launch_vppd $center_code [strobe::offsets $span]]]
+}
+
+# Start one run a code at the center code's offsets, at most limit at once
+# An empty interval spreads the decisions over the pattern. Runs past the
+# limit start in strobe::finish as earlier ones end.
+proc strobe::start {launch_vppd center_code offsets {prefix strobe} {count {}} {interval {}}
+                    {limit 2}} {
+    variable ui
+    variable settle_factor
+    variable precharge_stop
+
+    if {$count eq ""} {
+        set count $::strobe::count
+    }
+    if {$interval eq ""} {
+        set interval [strobe::interval $count]
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "$count is not a number of decisions"
+    }
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "$limit is not a number of runs"
+    }
     set codes {}
-    foreach offset [expr {$with_center ? [list -$span 0 $span] : [list -$span $span]}] {
+    foreach offset $offsets {
         set code [expr {$center_code + $offset}]
         if {$code < 0 || $code > 63} {
             error "code $code lies outside the DAC, so the center code $center_code is too near an end"
         }
         lappend codes $code
     }
+    if {$codes ne [lsort -integer -unique $codes]} {
+        error "offsets $offsets are not distinct and rising"
+    }
     set suffix [format %.0f [expr {$launch_vppd * 1e3}]]
-    set dir [file join [spice::get dir] strobe_$suffix]
+    set dir [file join [spice::get dir] ${prefix}_$suffix]
     file mkdir $dir
 
     # The precharged detector loses level while the first bits cross the
@@ -106,7 +136,7 @@ proc strobe::decisions {launch_vppd center_code span} {
     set first_edge [expr {ceil($settle_factor * [bench::measured pdet pdet_settle_ns]) * 1e-9}]
 
     # transmitters from their common level, at the launch and at the precharge's level
-    set stop [expr {$first_edge + [strobe::interval $count] * ($count - 1) + 2.5e-9}]
+    set stop [expr {$first_edge + $interval * ($count - 1) + 2.5e-9}]
     set txfile [file join $dir tx.sp]
     file delete $txfile
     set target [expr {[bench::measured pdet pdet_launch_200_mvppd] * 1e-3}]
@@ -114,28 +144,46 @@ proc strobe::decisions {launch_vppd center_code span} {
         --bits [expr {int(ceil(max($stop, $precharge_stop) / $ui)) + 8}] \
         tx=0:$launch_vppd tx_target=0:$target
     frontend::need_file $txfile
-    set precharge [strobe::precharge strobe_precharge_$suffix $txfile]
+    set precharge [strobe::precharge ${prefix}_precharge_$suffix $txfile]
 
     # one run a code, side by side
-    set clock [strobe::clock $first_edge $count]
+    set clock [strobe::clock $first_edge $count $interval]
     set vref [bench::measured pdet pdet_vref_v]
-    set body [spice::deck strobe_frontend.sp]
-    set started {}
+    set jobs {}
     set tables {}
     foreach code $codes {
-        set name strobe_${suffix}_c$code
+        set name ${prefix}_${suffix}_c$code
         set table [file join [spice::get dir] $name waves.txt]
         file delete $table
-        lappend started [spice::start $name $body [dict create txfile $txfile vref $vref \
-            precharge $precharge codes [lane::code_lines agc 6 $code] clock $clock \
-            stop [frontend::ns $stop] out $table]]
+        lappend jobs [list $name [dict create txfile $txfile vref $vref precharge $precharge \
+            codes [lane::code_lines agc 6 $code] clock $clock stop [frontend::ns $stop] out $table]]
         lappend tables $table
     }
+    set body [spice::deck strobe_frontend.sp]
+    set started {}
+    foreach job [lrange $jobs 0 [expr {$limit - 1}]] {
+        lappend started [spice::start {*}[linsert $job 1 $body]]
+    }
+    return [dict create codes $codes center_code $center_code suffix $suffix prefix $prefix \
+        count $count first_edge $first_edge vref $vref body $body jobs $jobs started $started \
+        tables $tables]
+}
+
+# Wait for the runs of strobe::start and measure their decisions
+proc strobe::finish {strobe} {
+    dict with strobe {}
+    set limit [llength $started]
     set runs {}
-    foreach run $started code $codes table $tables {
-        spice::finish $run
+    set index 0
+    foreach code $codes table $tables {
+        spice::finish [lindex $started $index]
+        set next [lindex $jobs [expr {$index + $limit}]]
+        if {[llength $next]} {
+            lappend started [spice::start {*}[linsert $next 1 $body]]
+        }
         frontend::need_file $table
         lappend runs $code=$table:v(agcdec)
+        incr index
     }
 
     # count every strobe from the first
@@ -155,17 +203,17 @@ proc strobe::decisions {launch_vppd center_code span} {
         dict lappend result too_large $large
         dict lappend result counts $total
         dict lappend result margins_mv $margin
-        spice::report strobe_p_c${label}_$suffix $fraction
-        spice::report strobe_large_c${label}_$suffix $large
-        spice::report strobe_count_c${label}_$suffix $total
-        spice::report strobe_margin_mv_c${label}_$suffix $margin
+        spice::report ${prefix}_p_c${label}_$suffix $fraction
+        spice::report ${prefix}_large_c${label}_$suffix $large
+        spice::report ${prefix}_count_c${label}_$suffix $total
+        spice::report ${prefix}_margin_mv_c${label}_$suffix $margin
     }
     lassign [spice::need $figures flip_code flip_distance monotonic] flip distance monotonic
     dict set result flip_code $flip
     dict set result flip_distance $distance
     dict set result monotonic $monotonic
-    spice::report strobe_flip_code_$suffix $flip
-    spice::report strobe_flip_distance_$suffix $distance
-    spice::report strobe_monotonic_$suffix $monotonic
+    spice::report ${prefix}_flip_code_$suffix $flip
+    spice::report ${prefix}_flip_distance_$suffix $distance
+    spice::report ${prefix}_monotonic_$suffix $monotonic
     return $result
 }
