@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: setup lane blocks test pytest signoff channel agcfit plots
+.PHONY: setup lane blocks test pytest signoff channel agcfit plots strobe_sweep
 
 setup:
 	$(TCLSH) scripts/setup.tcl
@@ -30,3 +30,6 @@ agcfit: setup
 
 plots:
 	$(TCLSH) scripts/plots.tcl
+
+strobe_sweep: setup
+	$(TCLSH) scripts/strobe_sweep.tcl

@@ -12,6 +12,11 @@ namespace eval strobe {
     variable precharge_stop 70e-9
     # 1 adds a run at the center code itself
     variable with_center 0
+    # the sweep of make strobe_sweep, in codes from the trained one and runs at once
+    variable sweep_offsets {-3 -2 -1 0 1 2 3}
+    variable sweep_count 16
+    variable sweep_interval 32e-9
+    variable sweep_limit 4
 }
 
 # Strobe interval that spreads count decisions evenly over the PRBS7 pattern
@@ -217,3 +222,24 @@ proc strobe::finish {strobe} {
     spice::report ${prefix}_monotonic_$suffix $monotonic
     return $result
 }
+
+# Sweep of the trained code and three codes either side, strobed as the logic strobes
+# It runs only when SUNWARD_STROBE_SWEEP is 1 (make strobe_sweep), because it
+# costs about 12 CPU hours over the three corners.
+proc strobe::sweep {} {
+    variable sweep_offsets
+    variable sweep_count
+    variable sweep_interval
+    variable sweep_limit
+    if {![info exists ::env(SUNWARD_STROBE_SWEEP)] || $::env(SUNWARD_STROBE_SWEEP) ne "1"} {
+        return {}
+    }
+    set agc [bench::measured train agc_code]
+    puts stderr "strobe: sweep around agc $agc, $sweep_count decisions every\
+        [expr {$sweep_interval * 1e9}] ns"
+    spice::report sweep_center_code_100 $agc
+    return [strobe::finish [strobe::start 0.1 $agc $sweep_offsets sweep $sweep_count \
+        $sweep_interval $sweep_limit]]
+}
+
+bench::register lane 8 strobe_sweep strobe::sweep
