@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: setup lane blocks test pytest signoff channel agcfit plots strobe_sweep
+.PHONY: setup lane blocks test pytest signoff channel agcfit plots strobe_sweep wireload
 
 setup:
 	$(TCLSH) scripts/setup.tcl
@@ -30,6 +30,9 @@ agcfit: setup
 
 plots:
 	$(TCLSH) scripts/plots.tcl
+
+wireload: setup
+	$(TCLSH) scripts/wireload.tcl --jobs $(or $(JOBS),3)
 
 strobe_sweep: setup
 	$(TCLSH) scripts/strobe_sweep.tcl

@@ -85,6 +85,29 @@ test steps-1 {a stage runs only the steps named, in order} -setup {
     set ::order
 } -result {early late}
 
+# write a run folder with a cpu file of the given text
+proc cpu_run {text} {
+    set dir [makeDirectory cpu_run]
+    if {$text ne ""} {
+        set out [open [file join $dir cpu] w]
+        puts -nonewline $out $text
+        close $out
+    }
+    return [list deck $dir]
+}
+
+test cpu-1 {a run's CPU time is the children's user and system time} -body {
+    spice::cpu_seconds [cpu_run "0m0.004000s 0m0.002000s\n1m2.500000s 0m0.500000s\n"]
+} -cleanup {removeDirectory cpu_run} -result 63.0
+
+test cpu-2 {a run without its times fails} -body {
+    spice::cpu_seconds [cpu_run ""]
+} -cleanup {removeDirectory cpu_run} -returnCodes error -match glob -result {deck has no CPU time*}
+
+test cpu-3 {garbled times fail} -body {
+    spice::cpu_seconds [cpu_run "0m0.004000s 0m0.002000s\n62.5 0.5\n"]
+} -cleanup {removeDirectory cpu_run} -returnCodes error -match glob -result {deck: unreadable CPU time*}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

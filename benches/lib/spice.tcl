@@ -47,7 +47,7 @@ proc spice::start {name body {subs {}}} {
     variable osdi
     set dir [file join [dict get $ctx dir] $name]
     file mkdir $dir
-    foreach file {run.log status} {
+    foreach file {run.log status cpu} {
         file delete [file join $dir $file]
     }
     set map {}
@@ -67,7 +67,7 @@ proc spice::start {name body {subs {}}} {
     puts $init "osdi $osdi"
     close $init
     puts stderr "spice: $name ([dict get $ctx corner])"
-    exec sh -c "cd '$dir' && ngspice -b deck.sp > run.log 2>&1; echo \$? > status" &
+    exec sh -c "cd '$dir' && ngspice -b deck.sp > run.log 2>&1; code=\$?; times > cpu; echo \$code > status" &
     return [list $name $dir]
 }
 
@@ -92,6 +92,20 @@ proc spice::finish {run} {
     }
     spice::check_log $name $text $log
     return [spice::figures $text]
+}
+
+# CPU seconds of an ended run, user and system, from the shell's times
+proc spice::cpu_seconds {run} {
+    set path [file join [lindex $run 1] cpu]
+    if {![file exists $path]} {
+        error "[lindex $run 0] has no CPU time (no $path)"
+    }
+    set lines [split [string trim [spice::slurp $path]] \n]
+    if {[llength $lines] != 2
+            || ![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [lindex $lines 1] -> um us sm ss]} {
+        error "[lindex $run 0]: unreadable CPU time in $path"
+    }
+    return [expr {60 * ($um + $sm) + $us + $ss}]
 }
 
 proc spice::slurp {path} {
