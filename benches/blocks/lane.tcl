@@ -182,6 +182,7 @@ proc lane::prbs_start {launch compared suffix} {
         clock_delay [format %.4gp $clock_delay] codes [lane::codes $agc $tap $elev] \
         stop [format %.6gn [expr {$stop * 1e9}]] run $name]
     return [dict create name $name dir $dir launch $launch suffix $suffix agc $agc tap $tap \
+        simulated_bits [expr {$stop / $ui}] \
         started [settle::start $name [spice::deck lane_prbs.sp] $subs]]
 }
 
@@ -189,6 +190,8 @@ proc lane::prbs_start {launch compared suffix} {
 proc lane::prbs_finish {run} {
     dict with run {}
     settle::finish $started
+    spice::report lane_cpu_s_per_bit$suffix \
+        [expr {[spice::cpu_seconds [lindex $started 0]] / $simulated_bits}]
     set figures [lane::python_figures -m sunward_rx.measure lane \
         [file join $dir waves.txt] [file join $dir meta.json]]
     set names {bit_errors bits_compared latency_ui eye_height_mv eye_width_ui
