@@ -30,7 +30,7 @@ set figures {
           eye_width_odd_ui bit_errors bits_compared eye_height_mv_630 eye_width_ui_630
           bit_errors_630 bits_compared_630 lane_agc_code lane_tap_code lane_elev_code
           lane_agc_code_630 model_eye_error_pct stat_eye_height_mv timing_margin_ui
-          energy_pj_per_bit agc_flip_codes}
+          energy_pj_per_bit agc_flip_codes lane_cpu_s_per_bit}
     offset {offset_3sigma_mv samples offset_mean_mv offset_sigma_mv offset_nominal_mv}
 }
 
