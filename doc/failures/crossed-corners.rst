@@ -1,0 +1,180 @@
+Crossed corners
+===============
+
+The three locked corners pair slow process with 105 C and resistors and
+capacitors 20% and 10% high, and fast process with -40 C and both low. The
+specification's ranges also allow process, temperature and passives to cross.
+Five such crossings were run once with the ``blocks`` bench on the schematic,
+outside CI, and the two temperature crossings also with the ``offset`` bench.
+Three of them miss rows, and at two the ``blocks`` bench stops in its detector
+step, before the model is built.
+
+Runs
+----
+
+Every run was made with ``signoff sim`` from a clean clone of commit 901e4f1,
+each bench in its own output folder, three benches side by side with at most
+three ngspice processes at once, on a machine shared with other runs. Wire
+loads stay at 0.15 fF.
+
+==================  =======  ======  =====  ======  ======  ======  ==========  ===================
+Crossing            Process  vdd, V  T, C   rscale  cscale  Bench   Wall, min   End
+==================  =======  ======  =====  ======  ======  ======  ==========  ===================
+ss cold             ss       0.665   -40    1.2     1.1     blocks  29.7        all steps
+ss cold             ss       0.665   -40    1.2     1.1     offset  13.7        all steps
+ff hot              ff       0.665   105    0.8     0.9     blocks  26.5        all steps
+ff hot              ff       0.665   105    0.8     0.9     offset  14.0        all steps
+ff hot, 0.735 V     ff       0.735   105    0.8     0.9     blocks  9.6         stopped in ``pdet``
+ss, low passives    ss       0.665   105    0.8     0.9     blocks  22.0        all steps
+ff, high passives   ff       0.735   -40    1.2     1.1     blocks  19.6        stopped in ``pdet``
+==================  =======  ======  =====  ======  ======  ======  ==========  ===================
+
+The commands, in the order of the table::
+
+   signoff sim signoff/lane.toml blocks --corner ss --at temp=-40 --out build/crossed/ss_cold
+   signoff sim signoff/lane.toml offset --corner ss --at temp=-40 --out build/crossed/off_ss_cold
+   signoff sim signoff/lane.toml blocks --corner ff --at temp=105 --at vdd=0.665 --out build/crossed/ff_hot
+   signoff sim signoff/lane.toml offset --corner ff --at temp=105 --at vdd=0.665 --out build/crossed/off_ff_hot
+   signoff sim signoff/lane.toml blocks --corner ff --at temp=105 --out build/crossed/ff_hot_hv
+   signoff sim signoff/lane.toml blocks --corner ss --at rscale=0.8 --at cscale=0.9 --out build/crossed/ss_rc
+   signoff sim signoff/lane.toml blocks --corner ff --at rscale=1.2 --at cscale=1.1 --out build/crossed/ff_rc
+
+Each ``--at`` sets one parameter, and the run's folder is named after them
+(``build/crossed/ss_rc/spec/blocks/ss_cscale_0.9_rscale_0.8``, for example).
+
+Seen
+----
+
+The table holds every row that misses (in bold) or comes within 10% of its
+limit at a crossing. The locked corners' figures come from the clean-clone CI
+run of commit 114b55b, which differs from 901e4f1 only in the lane bench. The
+VGA figures come from the ``vga`` step on the schematic. The eye, the timing
+margin and the AGC settling come from the model that the ``model`` step builds
+from the schematic's block figures, with 1.0 ps rms of random jitter and
+0.10 UI of deterministic jitter. The eye is statistical, from the pulse response, so no bits are
+simulated for it.
+
+==================  =======  ===================  =========  =========  ============  =========  ============
+Row                 Limit    tt, ss, ff           ss cold    ff hot     ff hot,       ss, low    ff, high
+                                                                        0.735 V       passives   passives
+==================  =======  ===================  =========  =========  ============  =========  ============
+vga_gain_range, dB  >= 20    20.80, 20.96, 20.69  21.34      20.70      **19.08**     **19.21**  20.69
+agc_step, dB        <= 0.35  0.336, 0.337, 0.337  **0.355**  0.332      0.337         **0.359**  0.336
+stat_eye, mV        >= 40    111.6, 105.9, 100.5  105.8      59.2       not measured  **32.2**   not measured
+timing_margin, UI   >= 0.15  0.233, 0.229, 0.225  0.223      0.172      not measured  **0.131**  not measured
+==================  =======  ===================  =========  =========  ============  =========  ============
+
+``timing_margin`` is a stretch row. The steps above 0.35 dB lie at codes 0 to 3
+at ss cold (0.355, 0.352 and 0.350 dB) and at codes 18 to 20 with low passives
+(0.359 and 0.353 dB). The channel rows print 14.25 dB of loss (window 14.0 to
+14.5 dB) and 0.18% of pulse error at every crossing, as at the locked corners.
+Every other row that the crossings measured holds with more than 10% to spare:
+the straight-line error at most 0.59 dB, the DFE loop at most 46.6 ps, the AGC
+settling at most 1.744 µs, and monotonic gain everywhere. The offset bench gives
+8.45 mV at ss cold and 8.72 mV at ff hot (limit 10 mV, 100 samples each).
+
+The capture rows are measured at tt alone, because the ``capture`` step returns
+nothing at any other corner, so no crossing prints them.
+
+Cause
+-----
+
+Gain range and step with low resistors at 105 C
+   Run again with the servo nodes printed, the ``vga_gain`` decks of the low
+   passives run show that the vga2 replica stands 0.7 to 2 mV above its target
+   from code 0 to 33, with ``vc2`` at 0.12 to 0.21 V, where the triode device
+   is off. The same decks with the ss corner's passives hold the replica within
+   0.1 mV of its target at the codes checked (0, 1, 19, 32 and 33), with
+   ``vc2`` near 0.31 V.
+
+   ====  ==============  ==============  ======================  ======================
+   Code  vc1, V          vc2, V          vga2 replica less       Gain, dB
+         low / ss        low / ss        target, mV, low / ss    low / ss
+   ====  ==============  ==============  ======================  ======================
+   0     0.227 / 0.318   0.157 / 0.306   +1.27 / +0.01           -8.43 / -9.96
+   19    0.408 / 0.409   0.153 / 0.311   +1.37 / -0.02           -2.74 / -3.68
+   33    0.573 / 0.490   0.205 / 0.318   +0.68 / -0.09           1.42 / 0.96
+   63    0.574 / 0.490   0.590 / 0.488   -7.34 / -4.22           10.77 / 11.00
+   ====  ==============  ==============  ======================  ======================
+
+   The resistor floors set the cascade's lowest gain. With every resistor a
+   third below its ss value, the constant-gm reference does not hold gm·R. In
+   the CTLE, which takes its current from the same reference, the current
+   rises by only 32% (1.83 to 2.42 mA), and the gain at 6.25 GHz falls by
+   2.5 dB where the smaller loads alone take 3.5 dB, so gm rises by about 12%
+   and gm·R falls by about a quarter. The VGA stages take their current from
+   the same reference, so their floors degenerate less too, and with the
+   triode devices off the cascade reaches only -8.43 dB at code 0, against
+   -9.96 dB at ss. The cascade servo then rests below threshold, and below
+   code 33 the gain follows vga1's own targets at taps 14 to 46, whose step
+   from tap 32 to 33 is wider than the rest. At the top, ``vc2`` reaches
+   0.59 V and the replica stays 7.3 mV short, so code 63 gives 10.77 dB.
+
+   At ff, 105 C and 0.735 V the ``vga_gain`` decks show the same case. At code
+   0 both replicas stand above their targets (by 1.9 mV for vga1 and 1.9 mV for
+   the cascade) with ``vc1`` and ``vc2`` at 0.16 V, and code 0 gives -8.59 dB.
+   At 0.665 V the same process and temperature give -9.74 dB at code 0 and
+   meet the row.
+
+Step at ss and -40 C
+   Both servos stay in range (``vc1`` and ``vc2`` at 0.38 V at code 0),
+   but the cascade replica sits 0.35 to 0.36 mV below its target at codes 0 to
+   3. The string's voltages follow the constant-gm reference current, which
+   falls with temperature, so the target at code 0 is 4.87 mV at -40 C
+   against 7.59 mV at 105 C. A fixed error of 0.35 mV is -0.65 dB at code 0
+   and -0.59 dB at code 3, so each of the lowest steps gains about 0.02 dB over
+   the law's 0.33 dB. At ss and 105 C the same replica is within 0.01 mV of
+   its target. Why the servo's error grows at -40 C was not traced.
+
+Eye with low passives
+   The model's pulse at the summer has a main cursor of 72.9 mV and 39.0 mV of
+   post-cursors beyond h1, which the single DFE tap does not cancel (h2 alone
+   is 8.4 mV). The CTLE's peaking at 6.25 GHz over DC falls to 4.01 dB. The
+   run's CTLE deck, run again with one kind of passive moved at a time, gives
+   7.34 dB with the ss corner's passives, 4.55 dB with resistors alone at 0.8,
+   and 6.88 dB with capacitors alone at 0.9. Most of the loss comes from
+   gm·Rdegen falling, as for the VGA floors, and the rest from the degeneration
+   zero moving up. The timing margin is the right edge of the same eye. Why
+   the CTLE's current rises by only 32% when the reference's resistor falls by
+   a third was not traced.
+
+Blocks bench stopped in the detector step
+   With high passives, the ``pdet`` step's strobe deck stopped at the first
+   rising strobe (8.03 ns), and at ff, 105 C and 0.735 V its deck of five
+   constant levels stopped at 89 ps. Both stops are "Timestep too small" on
+   ``xbias.vbn``, and each stopped the bench after the steps before it had
+   printed. Copies of the two decks at a 4 ps step limit in place of 8 ps ran
+   to their ends in 275 s and 244 s. This is the numerical stop of the design
+   note "Strobe bench stopped at a strobe edge and cost 50 CPU minutes a code",
+   which the ``pdet`` step does not retry. The clock, slicer and model steps
+   did not run, so ``stat_eye``, ``timing_margin`` and ``agc_settle`` are not
+   measured at these two crossings.
+
+Fix
+---
+
+None is made here. The mends below were not tried.
+
+- VGA floors: lower both floors by about 2 dB (larger floor resistors in the
+  stages and their replicas), so that ``vc2`` stays above threshold at code 0
+  with resistors 20% low at 105 C, and fit the string again with
+  ``make agcfit``. This gives back part of the large-signal excess that the
+  floors took.
+- CTLE peaking: hold gm·Rdegen over the resistor spread, with a reference whose
+  current follows its resistor closely enough, or with a peaking trim, or add
+  a second DFE tap for h2.
+- Servo error at -40 C: a larger replica input than 20 mV (with the string's
+  current scaled to match), so that the same error is a smaller share of the
+  lowest targets, or more gain in the cascade servo.
+- Detector decks: rerun a ``pdet`` deck once at half its step limit after
+  "Timestep too small", as the offset bench's search decks do (design note
+  "Offset run stopped on the bias generator").
+
+Not run
+-------
+
+The ``lane`` bench, whose transient is not required at the crossings, was run
+at none of them. The ``offset`` bench was not run at the two passive crossings
+or at ff, 105 C and 0.735 V. The strobe check of the detector, the AGC settling
+on transistors, and the wire-load study were not combined with any crossing.
+Supplies other than those in the table were not run.
