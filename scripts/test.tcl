@@ -8,6 +8,7 @@ foreach {suite title} {
     tests/spice.test "Tcl bench library" tests/clocked.test "Tcl clocked benches"
     tests/settle.test "Tcl settled start" tests/model.test "Tcl model steps"
     tests/offset.test "Tcl offset bench" tests/strobe.test "Tcl strobe bench"
+    tests/frontend.test "Tcl front-end bench"
 } {
     puts "test: $title"
     if {[catch {exec tclsh $suite >@ stdout 2>@ stderr}]} {

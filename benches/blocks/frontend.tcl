@@ -87,6 +87,27 @@ proc frontend::summer {} {
     return $result
 }
 
+# Run a detector deck, once more at half its step limit after a time-step stop
+# At ff with high passives the strobe deck stopped at the first strobe, and at
+# ff, 105 C and 0.735 V the level deck stopped at 89 ps. Copies of both ran to
+# their ends at a 4 ps limit.
+proc frontend::pdet_run {name body {subs {}}} {
+    set pattern {^(tran \S+ \S+ 0 )(\d+)p$}
+    if {![catch {spice::run $name $body $subs} figures options]} {
+        return $figures
+    }
+    set log [file join [spice::get dir] $name run.log]
+    set text [expr {[file exists $log] ? [spice::slurp $log] : ""}]
+    if {![string match "*Timestep too small*" $text]
+            || ![regexp -line $pattern $body -> head limit] || $limit < 2} {
+        return -options $options $figures
+    }
+    set half [expr {$limit / 2}]
+    puts stderr "pdet: $name stopped on its time step, so it runs again at a ${half} ps limit"
+    regsub -line $pattern $body "\\1${half}p" body
+    return [spice::run $name $body $subs]
+}
+
 # Set the detector threshold at the strobe instants the AGC loop will see
 proc frontend::pdet {} {
     variable ui
@@ -128,7 +149,7 @@ proc frontend::pdet {} {
     # constant levels over eight periods, comparators held in reset
     set levels [file join $dir levels.txt]
     file delete $levels
-    set figures [spice::run pdet [spice::deck frontend_pdet.sp] [dict create txfile $txfile \
+    set figures [frontend::pdet_run pdet [spice::deck frontend_pdet.sp] [dict create txfile $txfile \
         vref [expr {[spice::get vdd] / 2.0}] out $levels \
         from [frontend::ns [expr {6 * $period}]] stop [frontend::ns [expr {8 * $period}]]]]
     frontend::need_file $levels
@@ -137,14 +158,14 @@ proc frontend::pdet {} {
     # the step over twenty periods
     set stepped [file join $dir step.txt]
     file delete $stepped
-    spice::run pdet_step [spice::deck frontend_pdet_step.sp] [dict create txfile $txfile \
+    frontend::pdet_run pdet_step [spice::deck frontend_pdet_step.sp] [dict create txfile $txfile \
         vref $vdet_200 out $stepped stop [frontend::ns [expr {20 * $period}]]]
     frontend::need_file $stepped
 
     # 200 mVppd strobed every 32 ns against its own mean
     set strobed [file join $dir strobe.txt]
     file delete $strobed
-    set supply [spice::run pdet_strobe [spice::deck frontend_pdet_strobe.sp] [dict create \
+    set supply [frontend::pdet_run pdet_strobe [spice::deck frontend_pdet_strobe.sp] [dict create \
         txfile $txfile vref $vdet_200 out $strobed \
         after [frontend::ns $strobe_after] stop [frontend::ns $stop]]]
     frontend::need_file $strobed
