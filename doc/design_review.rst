@@ -175,16 +175,16 @@ run`` of the first lane, with short runs of the project's own decks.
        loop draws each decision from the chance of "too large" that the
        transistors show.
      - ``blocks`` step ``pdet``: ``pdet_ripple_mv``, ``pdet_ripple_codes`` and
-       ``pdet_settle_ns`` at every corner. The strobe bench
-       (``benches/blocks/strobe.tcl``) now converges: it precharges the
-       detector, then takes three decisions at evenly spread pattern phases
-       one code either side of the trained code. Through its own driver on
-       the circuits of commit d512fc1, before the replica-servo DAC, the
-       majority flipped within one code of the trained code at tt (49) and
-       ss (62) and two codes above it at ff (45). The lane bench does not call
-       it yet, since it was not run on the present DAC, so the row
-       ``agc_flip`` and the sweep over three codes either side stand in the
-       pending list.
+       ``pdet_settle_ns`` at every corner. The ``lane`` step ``prbs`` runs the
+       strobe check beside its PRBS7 runs: it precharges the detector, then
+       takes three decisions at evenly spread pattern phases one code either
+       side of the trained code, and prints ``agc_flip_codes`` (row
+       ``agc_flip``). On commit 5aaf2ba the majority flipped one code above
+       the trained code at tt (50), ss (47) and ff (53): ``signoff sim`` of
+       the ``lane`` bench at ff, and at tt and ss a driver that ran the same
+       steps through ``signoff sim``. The review's sweep over three codes
+       either side, 16 decisions a code, is ``make strobe_sweep``, which was
+       not run (about 12 to 18 CPU hours) and stands in the pending list.
    * - L2
      - The level DAC topped out at 105.6 to 125.6 mV over the corners, below
        the main cursor at the summer (106 to 114 mV at 100 mVppd, 124 to

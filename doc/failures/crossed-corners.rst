@@ -6,14 +6,16 @@ capacitors 20% and 10% high, and fast process with -40 C and both low. The
 specification's ranges also allow process, temperature and passives to cross.
 Five such crossings were run once with the ``blocks`` bench on the schematic,
 outside CI, and the two temperature crossings also with the ``offset`` bench.
-Three of them miss rows, and at two the ``blocks`` bench stops in its detector
-step, before the model is built.
+Three of them miss rows. At two of them the ``blocks`` bench first stopped in
+its detector step, which now reruns a stopped deck at half its step limit, and
+both were run again to their ends.
 
 Runs
 ----
 
-Every run was made with ``signoff sim`` from a clean clone of commit 901e4f1,
-each bench in its own output folder, three benches side by side with at most
+Every run was made with ``signoff sim`` from a clean clone of commit 901e4f1
+(the last two rows from a clean worktree of commit 525dae5, whose detector step
+reruns a stopped deck), each bench in its own output folder, three benches side by side with at most
 three ngspice processes at once, on a machine shared with other runs. Wire
 loads stay at 0.15 fF.
 
@@ -27,6 +29,8 @@ ff hot              ff       0.665   105    0.8     0.9     offset  14.0        
 ff hot, 0.735 V     ff       0.735   105    0.8     0.9     blocks  9.6         stopped in ``pdet``
 ss, low passives    ss       0.665   105    0.8     0.9     blocks  22.0        all steps
 ff, high passives   ff       0.735   -40    1.2     1.1     blocks  19.6        stopped in ``pdet``
+ff hot, 0.735 V     ff       0.735   105    0.8     0.9     blocks  27          all steps
+ff, high passives   ff       0.735   -40    1.2     1.1     blocks  29          all steps
 ==================  =======  ======  =====  ======  ======  ======  ==========  ===================
 
 The commands, in the order of the table::
@@ -60,8 +64,8 @@ Row                 Limit    tt, ss, ff           ss cold    ff hot     ff hot, 
 ==================  =======  ===================  =========  =========  ============  =========  ============
 vga_gain_range, dB  >= 20    20.80, 20.96, 20.69  21.34      20.70      **19.08**     **19.21**  20.69
 agc_step, dB        <= 0.35  0.336, 0.337, 0.337  **0.355**  0.332      0.337         **0.359**  0.336
-stat_eye, mV        >= 40    111.6, 105.9, 100.5  105.8      59.2       not measured  **32.2**   not measured
-timing_margin, UI   >= 0.15  0.233, 0.229, 0.225  0.223      0.172      not measured  **0.131**  not measured
+stat_eye, mV        >= 40    111.6, 105.9, 100.5  105.8      59.2       58.6          **32.2**   127.7
+timing_margin, UI   >= 0.15  0.233, 0.229, 0.225  0.223      0.172      0.159         **0.131**  0.218
 ==================  =======  ===================  =========  =========  ============  =========  ============
 
 ``timing_margin`` is a stretch row. The steps above 0.35 dB lie at codes 0 to 3
@@ -138,7 +142,7 @@ Eye with low passives
    the CTLE's current rises by only 32% when the reference's resistor falls by
    a third was not traced.
 
-Blocks bench stopped in the detector step
+Blocks bench stopped in the detector step (mended)
    With high passives, the ``pdet`` step's strobe deck stopped at the first
    rising strobe (8.03 ns), and at ff, 105 C and 0.735 V its deck of five
    constant levels stopped at 89 ps. Both stops are "Timestep too small" on
@@ -146,14 +150,24 @@ Blocks bench stopped in the detector step
    printed. Copies of the two decks at a 4 ps step limit in place of 8 ps ran
    to their ends in 275 s and 244 s. This is the numerical stop of the design
    note "Strobe bench stopped at a strobe edge and cost 50 CPU minutes a code",
-   which the ``pdet`` step does not retry. The clock, slicer and model steps
-   did not run, so ``stat_eye``, ``timing_margin`` and ``agc_settle`` are not
-   measured at these two crossings.
+   which the ``pdet`` step did not retry. The clock, slicer and model steps
+   did not run.
+
+   Since commit 525dae5 the ``pdet`` step runs such a deck once more at half
+   its step limit. Both crossings were run again with the ``blocks`` bench on
+   that commit (``--out build/crossed/ff_rc`` and ``build/crossed/ff_hot_hv``
+   in a clean worktree). Each printed that its deck stopped and ran again at
+   4 ps (the strobe deck with high passives, the level deck at 105 C and
+   0.735 V), and both benches ran to their ends. With high passives every row
+   is met (gain range 20.69 dB, largest step 0.336 dB, eye 127.7 mV, timing
+   margin 0.218 UI, AGC settling 1.552 µs). At 105 C and 0.735 V the gain
+   range still misses with 19.08 dB, and the eye (58.6 mV), the timing margin
+   (0.159 UI) and the AGC settling (1.776 µs) hold.
 
 Fix
 ---
 
-None is made here. The mends below were not tried.
+The detector decks are mended as above. The other mends below were not tried.
 
 - VGA floors: lower both floors by about 2 dB (larger floor resistors in the
   stages and their replicas), so that ``vc2`` stays above threshold at code 0
@@ -166,9 +180,6 @@ None is made here. The mends below were not tried.
 - Servo error at -40 C: a larger replica input than 20 mV (with the string's
   current scaled to match), so that the same error is a smaller share of the
   lowest targets, or more gain in the cascade servo.
-- Detector decks: rerun a ``pdet`` deck once at half its step limit after
-  "Timestep too small", as the offset bench's search decks do (design note
-  "Offset run stopped on the bias generator").
 
 Not run
 -------
