@@ -162,6 +162,13 @@ test run-1 {a KLU deck without an operating point runs again with a shunt} -setu
         [regexp -line {^option klu$} [lindex $::fake_bodies 1]]
 } -cleanup unstub -result {{gain 2.0} 2 1 0}
 
+test run-5 {a KLU deck that stops on its time step runs again with a shunt} -setup {
+    fake_lane_runs [list "doAnalyses: TRAN:  Timestep too small; time = 5.071e-12, timestep = 5e-24: trouble with node \"xch.pt\"" ""]
+} -body {
+    list [settle::run lane $klu_body {}] [llength $::fake_bodies] \
+        [regexp -line {^option klu rshunt=1e10$} [lindex $::fake_bodies 1]]
+} -cleanup unstub -result {{gain 2.0} 2 1}
+
 test run-2 {any other failure is not run again} -setup {
     fake_lane_runs [list "Error: no such vector even" ""]
 } -body {

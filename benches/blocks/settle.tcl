@@ -198,18 +198,22 @@ proc settle::next {starteds} {
 # Wait for a lane deck
 # KLU finds no operating point for the lone bit and the PRBS7 run at code 0
 # at ff (gmin and source stepping fail), but does with every node shunted by
-# 10 Gohm, as in the gain decks. Such a deck runs once more with that shunt.
+# 10 Gohm, as in the gain decks. With every wire load doubled, the PRBS7 run
+# at ff stopped on its time step at 5 ps after a singular matrix instead.
+# Such a deck runs once more with that shunt.
 proc settle::finish {started} {
     lassign $started run body subs
     set name [lindex $run 0]
     if {![catch {spice::finish $run} figures options]} {
         return $figures
     }
+    set log [settle::log_text $name]
     if {![regexp -line {^option klu$} $body]
-        || ![string match "*Transient op failed*" [settle::log_text $name]]} {
+        || !([string match "*Transient op failed*" $log]
+             || [string match "*TRAN:  Timestep too small*" $log])} {
         return -options $options $figures
     }
-    puts stderr "settle: KLU found no operating point for $name, so it runs again with a 10 Gohm shunt"
+    puts stderr "settle: $name stopped under KLU, so it runs again with a 10 Gohm shunt"
     regsub -line {^option klu$} $body {option klu rshunt=1e10} body
     return [spice::run $name $body $subs]
 }

@@ -22,3 +22,10 @@ with every node shunted by 10 Gohm, as the gain decks already are; at ff that
 found it in 13 s. The front's deck retries with KLU where the sparse solver
 fails. Both reruns print a line in the bench's log. In the clean-clone CI run
 of 114b55b both reruns happened at ff only, and the lane at ff met its rows.
+
+With every wire load doubled (``make wireload`` on commit 1dc1a24), the
+PRBS7 run at 100 mVppd at ff found its operating point under KLU but stopped
+at 5 ps with "Timestep too small", trouble with node ``xch.pt``, after a
+singular-matrix warning at a switch of the AGC DAC. Since then a lane deck
+that stops on its time step under KLU also runs once more with the 10 Gohm
+shunt.
