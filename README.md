@@ -67,7 +67,7 @@ The lane bench at tt ran for 33 minutes of wall time in the clean-clone CI run o
 
 In that run the spec stage of `make test` took 35 minutes on 8 cores, with the lane bench at ff as the longest path (about 35 minutes: at ff the lone bit and the PRBS7 run at 630 mVppd lose their operating point under KLU and run once more with a 10 Gohm shunt). The faults stage then reruns the blocks bench at every corner for the planted CTLE fault and the logic bench for the planted logic fault; both were caught, in 25 minutes. The whole `.ci/run` took 66 minutes. This misses the 30-minute aim; on 2 cores expect about three times as long.
 
-Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt, scales the AGC DAC's string tap by tap and rewrites its netlist, and `make plots` redraws the datasheet's plots from the run folders of the last whole `make test`.
+Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt, scales the AGC DAC's string tap by tap and rewrites its netlist, `make plots` redraws the datasheet's plots from the run folders of the last whole `make test`, `make wireload` runs the lane and offset benches at every corner with every wire load doubled (`JOBS=6` runs all six at once), and `make strobe_sweep` runs the lane bench with the detector's 16-decision sweep over seven codes at every corner (about 12 to 18 CPU hours).
 
 ## Layout
 
@@ -101,6 +101,6 @@ Other targets: `make blocks` runs the block benches at tt, `make channel` refits
 
 ## What is not built yet
 
-The logic's flow, the second circuit fault and the layout fault, and the eye's half of the study with every wire load doubled are not built yet. Each stands as a row of `signoff/pending` with its reason. The strobe bench that checks the detector's decision on transistors one code either side of the trained code converges now, but the lane bench does not call it yet: it ran only on the circuits before the replica-servo DAC, where the decision flipped two codes above the trained code at ff. The VGA's gain still expands at large signals, so that the loop rests at its floor at 630 mVppd. These are listed with their causes too.
+The logic's flow and the layout fault are not built yet, and stand as rows of `signoff/pending`. The lane bench runs the detector's strobe check one code either side of the trained code beside its PRBS7 runs (row `agc_flip`); the review's longer sweep, 16 decisions at each of three codes either side, is `make strobe_sweep`, which was not run. `make wireload` runs the lane and offset benches at every corner with every wire load doubled and writes `doc/results/wire_load.txt`, whose figures the datasheet compares with the nominal loads. The crossings of process, temperature and passives that the locked corners do not hold were run once outside CI with the `blocks` bench. Three of them miss gain-law or eye rows, which stand in the pending list, and the datasheet's operating conditions list them. The VGA's gain still expands at large signals, so that the loop rests at its floor at 630 mVppd. These are listed with their causes too.
 
 The channel is the project's own model of a host trace and edge connector. No compliance with any standard is claimed.
