@@ -63,6 +63,34 @@ junction parameters of their own, so the model's defaults turn these
 geometries into junction capacitance: a 10-fin drain at 0.35 V gains about
 0.28 fF, mostly from the perimeter.
 
+The three corners above are the ones that CI checks. Process, temperature
+and passives can also cross within the specified ranges, and the ``blocks``
+bench was run once at each such crossing outside CI (design note "Crossed
+corners", schematic, commits 901e4f1 and 525dae5). You should expect these
+limits outside the three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Result
+   * - slow process at -40 °C
+     - every row met except the largest gain step, 0.355 dB at codes 0 to 1
+       (at most 0.35 dB)
+   * - fast process at 105 °C, 0.665 V
+     - every row met, eye 59.2 mV at 1e-12 (model)
+   * - fast process at 105 °C, 0.735 V
+     - gain range 19.08 dB (at least 20 dB), the rest met
+   * - slow process, resistors -20%, capacitors -10%
+     - gain range 19.21 dB, largest step 0.359 dB, statistical eye 32.2 mV
+       (at least 40 mV) and timing margin 0.131 UI, because gm·R of the VGA
+       floors and the CTLE falls by about a quarter
+   * - fast process, resistors +20%, capacitors +10%
+     - every row met, eye 127.7 mV at 1e-12 (model)
+
+The offset bench gives 8.45 mV at slow process and -40 °C and 8.72 mV at
+fast process, 105 °C and 0.665 V (100 samples each, limit 10 mV).
+
 Lane figures
 ------------
 
@@ -699,6 +727,17 @@ tt, ss and ff, and the model's AGC settling for the worst launch step is
 table above keeps the figures of commit 851758b, whose law at ss spanned
 17.54 dB, for the detector and level rows that did not change.
 
+The ``lane`` bench checks the detector's decision on transistors around the
+code that the logic trained on the model. The transistor front end (channel,
+pads, both VGAs with the AGC DAC, the CTLE and summers as load, the detector
+and its comparator) runs at 100 mVppd launch one code below and one code above
+the trained code, with three strobes a code at evenly spread phases of the
+PRBS7 pattern. In the clean-clone CI run of commit a6e924f the majority said
+"too small" below and "too large" above at every corner, so the decision flips
+within one code of the trained codes 50, 47 and 53 at tt, ss and ff (row
+``agc_flip``). At ff the code above said "too large" at two phases of three,
+because the ripple there is 1.41 codes.
+
 Input offset
 ------------
 
@@ -748,19 +787,98 @@ from ``signoff sim signoff/lane.toml offset`` at each corner on commit 6cc99ea
      -
 
 At tt, mismatch on the summer alone gives 2.12 mV sigma and on the two
-slicers alone 1.51 mV, so the summer's pair dominates. With every wire load
-doubled the figure at tt is 8.36 mV (the bench through its own driver), so
-the offset margin does not move with the wire loads. The eye's half of that
-study is not run yet.
+slicers alone 1.51 mV, so the summer's pair dominates.
+
+Wire loads
+----------
+
+Nothing analog is drawn on this kit, so every local net carries an estimated
+0.15 fF of wire load. ``make wireload`` runs the ``lane`` and ``offset``
+benches at each corner with every wire load doubled to 0.3 fF and writes
+``doc/results/wire_load.txt``, failures too. The table compares those runs
+(commit 1dc1a24, and for the lane at ff commit 3b5d68c, written to
+``doc/results/wire_load_lane_ff.txt``) with the clean-clone CI run of commit
+a6e924f, which differs from them only in documents and in a rerun that a
+stopped deck takes. Eyes are those of the worse summer on transistors at
+100 mVppd launch, from 254 compared bits of PRBS7 (about 370 simulated).
+The offset is the mean plus three sigma over 100 mismatch samples on
+transistors. The statistical eye comes from the model built from each run's
+own block figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, nominal
+     - tt, doubled
+     - ss, nominal
+     - ss, doubled
+     - ff, nominal
+     - ff, doubled
+   * - Eye height at the summer, mV
+     - 188.9
+     - 188.4
+     - 174.2
+     - 173.8
+     - 175.6
+     - 175.7
+   * - Eye width at the summer, UI
+     - 0.927
+     - 0.925
+     - 0.890
+     - 0.867
+     - 0.931
+     - 0.930
+   * - Bit errors, 100 and 630 mVppd
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, run stopped
+   * - Input offset, mV
+     - 8.35
+     - 8.35
+     - 8.63
+     - 8.64
+     - 8.21
+     - 8.21
+   * - Statistical eye at 1e-12, mV (model)
+     - 111.6
+     - 111.2
+     - 105.9
+     - 102.8
+     - 100.5
+     - 101.0
+   * - Trained AGC, tap and level codes
+     - 50, 5, 16
+     - 50, 5, 17
+     - 47, 6, 17
+     - 47, 8, 17
+     - 53, 7, 13
+     - 53, 7, 13
+
+The extra load closes the eye at the summer by less than 1 mV and by at most
+0.023 UI, and leaves the offset margin where it was (within 0.01 mV), so the
+eye and the offset margin are not sensitive to the wire-load estimate. The
+trained error level is. At tt the doubled loads
+raised the trained level code from 16 to 17, and the error slicer then never
+changed, so the lane bench stopped in its error pairing after it had printed
+the eyes (design note "Error slicer never changed at tt with every wire load
+doubled"). At ff the first run of the study
+(commit 1dc1a24) stopped when the 100 mVppd PRBS7 run lost its time step under
+KLU at 5 ps. Such a deck now runs once more with every node shunted by
+10 Gohm, and the ff figures come from that rerun (commit 3b5d68c, design
+note "Lane runs without an operating point at ff"). In that rerun the
+630 mVppd run stopped on its time step at 11.7 ns even with the shunt, so it
+gives no bits, and the strobe check at ff with doubled loads did not finish.
 
 Not yet measured
 ----------------
 
-The logic's flow, the second circuit fault and the layout fault, the eye
-with every wire load doubled, and the sweep of the strobe bench over three
-codes either side of the trained code are not built or run yet. The strobe
-bench converges, but the lane bench does not call it until it has run on the
-replica-servo DAC. Each stands in the pending list. The README's results
-table gives the figures of the latest whole ``signoff run``; the lane and
-block tables above keep the first lane's whole run where they were not
-remade.
+The logic's flow and the layout fault are not built yet. The sweep of the
+strobe bench over three codes either side of the trained code, 16 decisions
+a code, is ``make strobe_sweep`` and was not run, because it costs about 12
+to 18 CPU hours. Each stands in the pending list. The README's results table
+gives the figures of the latest whole ``signoff run``; the lane and block
+tables above keep the first lane's whole run where they were not remade.

@@ -29,3 +29,9 @@ at 5 ps with "Timestep too small", trouble with node ``xch.pt``, after a
 singular-matrix warning at a switch of the AGC DAC. Since then a lane deck
 that stops on its time step under KLU also runs once more with the 10 Gohm
 shunt.
+
+In the rerun of that study at ff (commit 3b5d68c) the 100 mVppd run carried
+its bits with the shunt, but the 630 mVppd run stopped on its time step at
+11.7 ns with the shunt too, again with trouble at ``xch.pt`` after
+singular-matrix warnings at switches of the AGC DAC. No fix is made yet; it
+stands in the pending list as ``wire_load_ff_630``.

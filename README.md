@@ -14,7 +14,7 @@ The gain control follows I.-H. Wang and S.-I. Liu, "A 0.18-µm CMOS 1.25-Gbps Au
 
 ## Results
 
-The lane trains itself: at each corner the `lane` bench measures the blocks, builds the model from their figures, runs the real logic (`rtl/`) in Icarus around that model until training ends, and then runs the transistor lane on exactly the codes that the logic found. Every figure below comes from one whole `signoff run signoff/lane.toml`, made by `.ci/run` on a clean clone of commit 114b55b with an empty HOME. In that run the `lane` bench at ss stopped after both of its PRBS7 runs, in the error pairing of the 100 mVppd run, which asked for 8 changes of the error slicer where it made 4; commit 170d433 lowers that to the 4 that the pairing's timing needs. The ss figures of the lane are those the bench printed before it stopped, and the model's eye at ss was compared with the transistors' afterwards, on that run's model file and waveforms, as was the pairing (23 samples checked, none disagreeing). The whole run of commit 170d433 was not made in this session. A figure says whether it comes from the model, the schematic or the logic on the model. Figures of the `blocks` rows come from the `blocks` bench, the trained codes and the transistor lane from the `lane` bench, and the offset from the `offset` bench.
+The lane trains itself: at each corner the `lane` bench measures the blocks, builds the model from their figures, runs the real logic (`rtl/`) in Icarus around that model until training ends, and then runs the transistor lane on exactly the codes that the logic found. Every figure below comes from one whole `signoff run signoff/lane.toml`, made by `.ci/run` on a clean clone of commit ac0f874 with an empty HOME. A figure says whether it comes from the model, the schematic or the logic on the model. Figures of the `blocks` rows come from the `blocks` bench, the trained codes and the transistor lane from the `lane` bench, and the offset from the `offset` bench.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -30,6 +30,7 @@ The lane trains itself: at each corner the `lane` bench measures the blocks, bui
 | Noise at the summer output, mV rms | 4.46 | 3.82 | 4.28 |  | schematic `.noise` |
 | Input offset, mean plus 3 sigma over 100 samples, mV | 8.35 | 8.63 | 8.21 | at most 10 | schematic, `offset` bench |
 | Trained AGC code, 100 mVppd | 50 | 47 | 53 |  | logic on the model |
+| Detector decision flips within, codes of the trained code | 1 | 1 | 1 | at most 1 | schematic, three strobes a code at 100 mVppd |
 | Trained AGC code at 630 mVppd | 0 | 0 | 0 |  | logic on the model |
 | Trained tap code, 100 mVppd | 5 | 6 | 7 |  | logic on the model |
 | Trained level code, 100 mVppd | 16 | 17 | 13 |  | logic on the model |
@@ -38,9 +39,10 @@ The lane trains itself: at each corner the `lane` bench measures the blocks, bui
 | Bit errors, 630 mVppd, 127 bits | 0 | 0 | 0 | 0 | schematic |
 | Eye height, worse summer, 100 mVppd, mV | 188.9 | 174.2 | 175.6 | at least 40 | schematic |
 | Eye width, worse summer, 100 mVppd, UI | 0.927 | 0.890 | 0.931 | at least 0.4 | schematic |
-| Model eye against transistors, 100 mVppd, % | 4.9 | 2.2 (after the run) | 4.5 | at most 20 | model and schematic |
+| Model eye against transistors, 100 mVppd, % | 4.9 | 2.2 | 4.5 | at most 20 | model and schematic |
 | Model eye against transistors, 630 mVppd, % | 18.3 | 4.6 | 40.8 |  | model and schematic |
 | Energy, pJ/bit | 0.572 | 0.511 | 0.656 | at most 1.3 | schematic |
+| CPU time of the transistor lane, 100 mVppd run, s a simulated bit | 2.21 | 2.19 | 2.28 |  | ngspice, one thread |
 | Level DAC top over h0, 100 mVppd | 2.21 | 2.12 | 2.65 | at least 1.25 | schematic |
 | Level DAC top over h0, 630 mVppd | 1.89 | 1.76 | 2.25 | at least 1.25 | schematic |
 
