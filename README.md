@@ -42,7 +42,7 @@ The lane trains itself: at each corner the `lane` bench measures the blocks, bui
 | Model eye against transistors, 100 mVppd, % | 4.9 | 2.2 | 4.5 | at most 20 | model and schematic |
 | Model eye against transistors, 630 mVppd, % | 18.3 | 4.6 | 40.8 |  | model and schematic |
 | Energy, pJ/bit | 0.572 | 0.511 | 0.656 | at most 1.3 | schematic |
-| CPU time of the transistor lane, 100 mVppd run, s a simulated bit | 2.21 | 2.19 | 2.28 |  | ngspice, one thread |
+| CPU time of the transistor lane, 100 mVppd run, s a simulated bit | 1.84 | 1.97 | 1.81 |  | ngspice, one thread |
 | Level DAC top over h0, 100 mVppd | 2.21 | 2.12 | 2.65 | at least 1.25 | schematic |
 | Level DAC top over h0, 630 mVppd | 1.89 | 1.76 | 2.25 | at least 1.25 | schematic |
 
@@ -65,9 +65,9 @@ Two commands do all the set-up on a fresh machine (each first installs the Pytho
 | `make lane` | runs the `lane` bench at the typical corner through `signoff sim`, shows each step as it starts and each figure as it comes, and ends in success when the lane ran to its end, listing any row that the run did not measure |
 | `make test` | runs the unit tests, then the whole `signoff run signoff/lane.toml` |
 
-The lane bench at tt ran for 33 minutes of wall time in the clean-clone CI run of commit 114b55b, on an 8-core machine with the other corners and benches running beside it: its blocks and model took about 22 minutes, the training in Icarus about 3 seconds a launch, the lone bits about 4 minutes, and the two PRBS7 runs, side by side, about 11 minutes. Expect `make lane` to take about 35 minutes.
+The lane bench at tt ran for 45 minutes of wall time in the clean-clone CI run of commit ac0f874, on an 8-core machine with the other corners and benches running beside it: its blocks and model took about 25 minutes, the training in Icarus about 3 seconds a launch, the lone bits about 3 minutes, and the two PRBS7 runs and the detector's strobe check, side by side, about 15 minutes. Expect `make lane` to take 35 to 45 minutes.
 
-In that run the spec stage of `make test` took 35 minutes on 8 cores, with the lane bench at ff as the longest path (about 35 minutes: at ff the lone bit and the PRBS7 run at 630 mVppd lose their operating point under KLU and run once more with a 10 Gohm shunt). The faults stage then reruns the blocks bench at every corner for the planted CTLE fault and the logic bench for the planted logic fault; both were caught, in 25 minutes. The whole `.ci/run` took 66 minutes. This misses the 30-minute aim; on 2 cores expect about three times as long.
+In that run the spec stage of `make test` took 48 minutes on 8 cores, with the lane bench at ff as the longest path (47 minutes: at ff the lone bit and the PRBS7 run at 630 mVppd lose their operating point under KLU and run once more with a 10 Gohm shunt). The faults stage then reruns the `blocks` bench at every corner for the planted CTLE fault, the `offset` bench at every corner for the planted summer fault, and the logic bench for the planted logic fault. The summer fault writes one device of the summer's main pair (`Ninp`) with 128 fins instead of 256. Each side of the pair has its own tail, so the narrow device carries the same current at twice the current density and the summer decides at a systematic input offset, 46.8 mV at tt against the row's 10 mV. All three were caught: the summer fault gave 46.8, 54.1 and 40.0 mV at tt, ss and ff, and the CTLE fault closed the model's eye to -9.7, -10.0 and -3.7 mV. The faults stage took 31 minutes and the whole `.ci/run` 81 minutes (it ended in SIGNOFF OPEN, the six flow rows being the open items). This misses the 30-minute aim. Each lane bench must measure again the blocks that its model is built from before its transistor runs, because benches share no results, and a simulated bit of the transistor lane costs about 1.8 to 2.0 CPU seconds in one ngspice thread. The planted CTLE fault reruns the whole blocks bench at every corner. On 2 cores expect about three times as long.
 
 Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt, scales the AGC DAC's string tap by tap and rewrites its netlist, `make plots` redraws the datasheet's plots from the run folders of the last whole `make test`, `make wireload` runs the lane and offset benches at every corner with every wire load doubled (`JOBS=6` runs all six at once), and `make strobe_sweep` runs the lane bench with the detector's 16-decision sweep over seven codes at every corner (about 12 to 18 CPU hours).
 
