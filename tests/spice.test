@@ -108,6 +108,17 @@ test cpu-3 {garbled times fail} -body {
     spice::cpu_seconds [cpu_run "0m0.004000s 0m0.002000s\n62.5 0.5\n"]
 } -cleanup {removeDirectory cpu_run} -returnCodes error -match glob -result {deck: unreadable CPU time*}
 
+test log-text-1 {a run's log is read by its name, and a run without one reads empty} -setup {
+    set dir [makeDirectory log_text]
+    dict set spice::ctx dir $dir
+    file mkdir [file join $dir deck]
+    set out [open [file join $dir deck run.log] w]
+    puts -nonewline $out "Timestep too small"
+    close $out
+} -body {
+    list [spice::log_text deck] [spice::log_text other]
+} -cleanup {removeDirectory log_text} -result {{Timestep too small} {}}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

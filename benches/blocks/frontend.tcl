@@ -96,9 +96,7 @@ proc frontend::pdet_run {name body {subs {}}} {
     if {![catch {spice::run $name $body $subs} figures options]} {
         return $figures
     }
-    set log [file join [spice::get dir] $name run.log]
-    set text [expr {[file exists $log] ? [spice::slurp $log] : ""}]
-    if {![string match "*Timestep too small*" $text]
+    if {![string match "*Timestep too small*" [spice::log_text $name]]
             || ![regexp -line $pattern $body -> head limit] || $limit < 2} {
         return -options $options $figures
     }

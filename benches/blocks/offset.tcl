@@ -58,11 +58,11 @@ proc offset::simulate {name subs} {
     if {![catch {spice::run $name $deck $subs} figures options]} {
         return $figures
     }
-    set log [file join [spice::get dir] $name run.log]
-    if {![file exists $log] || ![regexp -nocase {timestep too small} [spice::slurp $log]]} {
+    if {![regexp -nocase {timestep too small} [spice::log_text $name]]} {
         return -options $options $figures
     }
-    file copy -force $log [file join [spice::get dir] $name run_first.log]
+    file copy -force [file join [spice::get dir] $name run.log] \
+        [file join [spice::get dir] $name run_first.log]
     puts stderr "offset: $name stopped on a timestep too small, so it runs again at half the step"
     dict set subs step [format %.4e [expr {$step / 2}]]
     return [spice::run $name $deck $subs]

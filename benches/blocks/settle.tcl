@@ -116,12 +116,6 @@ proc settle::node_names {log} {
     return $nodes
 }
 
-# ngspice's log of a run in the corner's folder, empty when it wrote none
-proc settle::log_text {name} {
-    set log [file join [spice::get dir] $name run.log]
-    return [expr {[file exists $log] ? [spice::slurp $log] : ""}]
-}
-
 # The front's operating point
 # At ff the sparse solver found none for the lone bit at code 46, in gmin and
 # source stepping, while KLU does. Such a deck runs once more with KLU.
@@ -129,7 +123,7 @@ proc settle::operating_point {name body subs} {
     if {![catch {spice::run $name [settle::op_deck $body] $subs} analog options]} {
         return $analog
     }
-    if {![string match "*operating point could not be simulated*" [settle::log_text $name]]} {
+    if {![string match "*operating point could not be simulated*" [spice::log_text $name]]} {
         return -options $options $analog
     }
     puts stderr "settle: the sparse solver found no operating point for $name, so it runs with KLU"
@@ -207,7 +201,7 @@ proc settle::finish {started} {
     if {![catch {spice::finish $run} figures options]} {
         return $figures
     }
-    set log [settle::log_text $name]
+    set log [spice::log_text $name]
     if {![regexp -line {^option klu$} $body]
         || !([string match "*Transient op failed*" $log]
              || [string match "*TRAN:  Timestep too small*" $log])} {

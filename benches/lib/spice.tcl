@@ -108,6 +108,12 @@ proc spice::cpu_seconds {run} {
     return [expr {60 * ($um + $sm) + $us + $ss}]
 }
 
+# Text of a named run's log in the bench's folder, empty when it wrote none
+proc spice::log_text {name} {
+    set log [file join [spice::get dir] $name run.log]
+    return [expr {[file exists $log] ? [spice::slurp $log] : ""}]
+}
+
 proc spice::slurp {path} {
     set in [open $path r]
     set text [read $in]
