@@ -96,8 +96,8 @@ proc frontend::pdet_run {name body {subs {}}} {
     if {![catch {spice::run $name $body $subs} figures options]} {
         return $figures
     }
-    if {![string match "*Timestep too small*" [spice::log_text $name]]
-            || ![regexp -line $pattern $body -> head limit] || $limit < 2} {
+    spice::stopped_on $name $figures $options "*Timestep too small*"
+    if {![regexp -line $pattern $body -> head limit] || $limit < 2} {
         return -options $options $figures
     }
     set half [expr {$limit / 2}]

@@ -58,9 +58,7 @@ proc offset::simulate {name subs} {
     if {![catch {spice::run $name $deck $subs} figures options]} {
         return $figures
     }
-    if {![regexp -nocase {timestep too small} [spice::log_text $name]]} {
-        return -options $options $figures
-    }
+    spice::stopped_on $name $figures $options "*timestep too small*"
     file copy -force [file join [spice::get dir] $name run.log] \
         [file join [spice::get dir] $name run_first.log]
     puts stderr "offset: $name stopped on a timestep too small, so it runs again at half the step"

@@ -123,9 +123,8 @@ proc settle::operating_point {name body subs} {
     if {![catch {spice::run $name [settle::op_deck $body] $subs} analog options]} {
         return $analog
     }
-    if {![string match "*operating point could not be simulated*" [spice::log_text $name]]} {
-        return -options $options $analog
-    }
+    spice::stopped_on $name $analog $options \
+        "*operating point could not be simulated*"
     puts stderr "settle: the sparse solver found no operating point for $name, so it runs with KLU"
     return [spice::run $name [settle::op_deck $body klu] $subs]
 }
@@ -201,12 +200,11 @@ proc settle::finish {started} {
     if {![catch {spice::finish $run} figures options]} {
         return $figures
     }
-    set log [spice::log_text $name]
-    if {![regexp -line {^option klu$} $body]
-        || !([string match "*Transient op failed*" $log]
-             || [string match "*TRAN:  Timestep too small*" $log])} {
+    if {![regexp -line {^option klu$} $body]} {
         return -options $options $figures
     }
+    spice::stopped_on $name $figures $options \
+        "*Transient op failed*" "*TRAN:  Timestep too small*"
     puts stderr "settle: $name stopped under KLU, so it runs again with a 10 Gohm shunt"
     regsub -line {^option klu$} $body {option klu rshunt=1e10} body
     return [spice::run $name $body $subs]

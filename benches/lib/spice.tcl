@@ -114,6 +114,18 @@ proc spice::log_text {name} {
     return [expr {[file exists $log] ? [spice::slurp $log] : ""}]
 }
 
+# Rethrow a failed run unless its log shows one of the given stops (any case)
+# Each bench decides what it changes for its one rerun.
+proc spice::stopped_on {name message options args} {
+    set log [spice::log_text $name]
+    foreach pattern $args {
+        if {[string match -nocase $pattern $log]} {
+            return
+        }
+    }
+    return -options $options $message
+}
+
 proc spice::slurp {path} {
     set in [open $path r]
     set text [read $in]
