@@ -29,7 +29,7 @@ agcfit: setup
 	$(TCLSH) scripts/agcfit.tcl
 
 plots:
-	$(TCLSH) scripts/plots.tcl
+	$(TCLSH) scripts/plots.tcl $(if $(RUN),--run $(RUN)) $(if $(NAME),--name "$(NAME)")
 
 wireload: setup
 	$(TCLSH) scripts/wireload.tcl --jobs $(or $(JOBS),3)

@@ -1,36 +1,74 @@
-# Datasheet plots from the last whole sign-off run
+# Datasheet plots from one whole sign-off run
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set ::env(PYTHONPATH) [file join $root model]
-set runs [lindex [concat $argv build/signoff/lane/spec] 0]
+
+# Read the run folder and the name that every plot carries
+set runs build/signoff/lane/spec
+set name ""
+foreach {option value} $argv {
+    switch -- $option {
+        --run { set runs $value }
+        --name { set name $value }
+        default {
+            puts stderr "usage: tclsh scripts/plots.tcl ?--run SPEC_FOLDER? ?--name RUN_NAME?"
+            exit 1
+        }
+    }
+}
+if {$name eq ""} {
+    set name "signoff run in [file normalize $runs]"
+}
+puts "plots: run folder $runs, named \"$name\""
 
 proc plot {args} {
-    puts "plots: $args"
-    if {[catch {exec python3 {*}$args >@ stdout 2>@ stderr}]} {
+    puts "plots: python3 -m sunward_rx.plots [lindex $args 0] [lindex $args 1]"
+    if {[catch {exec python3 -m sunward_rx.plots {*}$args --run $::name >@ stdout 2>@ stderr}]} {
         puts stderr "plots: failed"
         exit 1
     }
 }
 
-# channel loss from the model
-plot -m sunward_rx.channel plot doc/plots/channel_loss.png
-
-# gain law at each corner
-set tables {}
-foreach corner {tt ss ff} {
-    set table [file join $runs blocks $corner vga_gain_table.txt]
-    if {![file readable $table]} {
-        puts stderr "plots: no gain table at $corner in $runs"
+proc input {args} {
+    set path [file join $::runs {*}$args]
+    if {![file readable $path]} {
+        puts stderr "plots: $path is missing"
         exit 1
     }
-    lappend tables $corner=$table
+    return $path
 }
-plot -m sunward_rx.plots gain doc/plots/gain_law.png {*}$tables
 
-# summer eyes of the 100 mVppd PRBS7 run
-foreach corner {tt ss} {
-    set dir [file join $runs lane $corner lane]
-    plot -m sunward_rx.plots eye [file join $dir waves.txt] [file join $dir meta.json] \
-        doc/plots/eye_$corner.png --title "summer outputs, PRBS7 at 100 mVppd, $corner, 254 bits"
+# Channel loss of the model, checked against the run's printed row
+plot channel doc/plots/channel_loss.png [input blocks tt command.log]
+
+# Gain law at each corner
+set tables {}
+foreach corner {tt ss ff} {
+    lappend tables $corner=[input blocks $corner vga_gain_table.txt]
 }
+plot gain doc/plots/gain_law.png {*}$tables
+
+# Summer eyes of the 100 mVppd PRBS7 run
+foreach corner {tt ss ff} {
+    plot eye doc/plots/eye_$corner.png [input lane $corner lane waves.txt] \
+        [input lane $corner lane meta.json] --corner $corner
+}
+
+# Bathtub of each corner model that the blocks bench built
+set models {}
+foreach corner {tt ss ff} {
+    set model [input blocks $corner model model.json]
+    lappend models $corner=$model,[input blocks $corner command.log]
+}
+plot bathtub doc/plots/bathtub.png {*}$models
+
+# Training of the logic on the model at 100 mVppd
+set traces {}
+foreach corner {tt ss ff} {
+    set dir [list lane $corner train launch100]
+    lappend traces $corner=[input {*}$dir train_trace.csv],[input {*}$dir train.json]
+}
+plot training doc/plots/training.png {*}$traces --launch 100
+
+puts "plots: done"
