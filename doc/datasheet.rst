@@ -2,72 +2,98 @@ sunward-rx datasheet
 ====================
 
 sunward-rx receives 12.5 Gb/s NRZ data over a host channel of 14 dB loss at
-6.25 GHz and delivers it as bytes at 1.5625 GHz. It sets its gain with a
-two-stage AGC amplifier whose gain is linear in dB over a 6-bit code, shapes
-the channel with a fixed CTLE, and decides on both phases of a 6.25 GHz clock
-with one direct DFE tap. This is a pre-layout design: every figure below comes
-from the schematic, simulated in ngspice on the ASAP7 models, or from the
-model. Nothing is drawn.
+6.25 GHz and delivers it as bytes at 1.5625 GHz. It is the receive lane on
+the host-facing electrical side of an optical module's retimer, designed at
+transistor level on the ASAP7 predictive low-threshold FinFET models
+(``nmos_lvt``, ``pmos_lvt``) with one 0.7 V supply. Its own logic trains it
+and then watches it.
 
-The lane trains itself. At each corner the ``lane`` bench measures the blocks,
-builds the model from their figures, runs the logic in Icarus around the model
-until training ends, and runs the transistor lane on the codes that the logic
-found, from the operating point of its analog front end.
+This is a pre-layout design. Every figure in this datasheet comes from the
+schematic simulated in ngspice, from the lane model built on the schematic's
+block figures, or from the logic simulated in Icarus around that model. No
+analog layout is drawn.
 
-The lane and block tables below come from the whole ``signoff run
-signoff/lane.toml`` that ``.ci/run`` made on a clean clone of commit 37fdd6c,
-the first lane, whose codes came from a planner and whose detector, error
-level DAC and start-up have since changed. They are kept until a whole run of
-this tree replaces them. The sections on the detector, the error level, the
-model and the logic name their own, newer runs. Figures of the ``lane`` bench
-come from the transistor lane with its PRBS7 run of 254 compared bits (about
-370 simulated bits) at 100 mVppd launch, and 127 compared bits (about 240
-simulated) at 630 mVppd. A short run like these proves no low error rate, and
-ngspice's devices are silent in transient, so no noise enters these eyes.
+Design
+------
+
+::
+
+   bench TX -- channel -- pad_term -- vga1 -- vga2 --+-- ctle --+-- summer (even) -- slicer (even) -- dff on ck180 --+-- demux 1:2 x2 -- demux 1:2 x4 -- d[7:0]
+   100-630 mVppd  14 dB at           ^       ^       |          |       ^ tap            |  error_slicer -- dff -- dff on ck1g5 -- err
+                  6.25 GHz           vc1     vc2     |          +-- summer (odd) --- slicer (odd) ---------------------+
+                                     |       |       +-- pdet -- slicer as comparator on ckdet -- agcdec
+                                     +-- agc_dac (6-bit string, two rising wipers) <-- agc[5:0]
+
+The signal enters at a 50 Ω termination behind a 150 fF pad with ESD clamps.
+Two VGA stages set the gain, a fixed source-degenerated CTLE shapes the
+channel, and two half-rate summers, each with one direct DFE tap fed by the
+other phase's decision, drive StrongARM slicers on both phases of the
+6.25 GHz clock. An error slicer on the even phase compares the even summer's
+output with a level from a 5-bit DAC. The even and error decisions are
+retimed on ``ck180`` so that every capture edge sits about 80 ps from a data
+change. Two stages of 1:2 demultiplexers deliver 8 bits on the falling edge
+of ``ck1g5``, and the retimed error goes out once a byte on ``err``.
+
+The gain control follows I.-H. Wang and S.-I. Liu, "A 0.18-µm CMOS
+1.25-Gbps Automatic-Gain-Control Amplifier" (Sections II and III). Each VGA
+is a source-degenerated pair whose degeneration is an NMOS triode device, and
+the two stages' gains combine into a pseudo-exponential law in the control
+voltage. The gain is therefore linear in dB, and the loop settles in the same
+time at every input level. The paper closes its loop with an OTA integrator
+and an off-chip 10 µF capacitor, neither of which can sit on a FinFET die.
+Here the logic's digital integrator takes one decision of the power detector
+every 32 ns and steps a 6-bit code by one, and a resistor-string DAC turns
+the code into the two control voltages ``vc1`` and ``vc2``.
+
+The AGC DAC sets gain rather than voltage. A replica of vga1 at 1/36 of its
+size drives a replica of vga2 at 1/30, with 20 mV at their input. Two
+two-stage amplifiers hold the replicas' outputs at the taps of a string that
+the code selects. One drives ``vc2`` until the cascade of replicas sits at
+tap k, and the other drives ``vc1`` until the vga1 replica sits at tap k + 14
+below code 32 and at tap 46 above. The string's ratios therefore set the law
+at every corner, and ``make agcfit`` scales them tap by tap from the law
+measured at tt. A resistor across the sources of each stage (1.25 kΩ in
+vga1, 1.4 kΩ in vga2) sets a linear floor just below code 0, so that the
+triode devices carry less of the degeneration at the low codes where large
+signals arrive. The design note "AGC range at the slow corner" gives the
+attempts behind this.
+
+The squaring detector after vga2 is filtered so that the ripple locked to the
+pattern stays small at the strobe instants. A slicer clocked by ``ckdet`` at
+31.25 MHz compares its output with ``vref``. The bench sets ``vref`` at each
+corner to the detector's output for 200 mVppd at vga2, measured by the block
+benches of the same run, so the loop's target does not move with the
+detector's gain.
+
+The reference currents come from a constant-gm generator on the bench (a beta
+multiplier on a resistor that follows the corner's resistor spread), which
+holds gm·R of every CML stage over corners.
 
 Operating conditions
 --------------------
 
-.. list-table::
-   :header-rows: 1
+The lane is checked at the three corners below. Resistors and capacitors are
+ideal elements scaled by the corner.
 
-   * - Corner
-     - Process
-     - Supply
-     - Temperature
-     - Resistors
-     - Capacitors
-   * - tt
-     - typical
-     - 0.700 V
-     - 25 °C
-     - nominal
-     - nominal
-   * - ss
-     - slow
-     - 0.665 V
-     - 105 °C
-     - +20%
-     - +10%
-   * - ff
-     - fast
-     - 0.735 V
-     - -40 °C
-     - -20%
-     - -10%
+======  =======  =======  ===========  =========  ==========
+Corner  Process  Supply   Temperature  Resistors  Capacitors
+======  =======  =======  ===========  =========  ==========
+tt      typical  0.700 V  25 °C        nominal    nominal
+ss      slow     0.665 V  105 °C       +20%       +10%
+ff      fast     0.735 V  -40 °C       -20%       -10%
+======  =======  =======  ===========  =========  ==========
 
-Every local net carries 0.15 fF of wire load. Each transistor carries the
-junction areas and perimeters of its fins (27 nm fin pitch, 34 nm source and
-drain length). The ASAP7 cards are BSIM-CMG with ``BULKMOD = 1`` and set no
-junction parameters of their own, so the model's defaults turn these
-geometries into junction capacitance: a 10-fin drain at 0.35 V gains about
-0.28 fF, mostly from the perimeter.
+Every local net carries 0.15 fF of estimated wire load. Each transistor
+carries the junction areas and perimeters of its fins (27 nm fin pitch,
+34 nm source and drain length). The ASAP7 cards set no junction parameters
+of their own, so the model's defaults turn these geometries into junction
+capacitance (about 0.28 fF on a 10-fin drain at 0.35 V).
 
-The three corners above are the ones that CI checks. Process, temperature
-and passives can also cross within the specified ranges, and the ``blocks``
-bench was run once at each such crossing outside CI (design note "Crossed
-corners", schematic, commits 901e4f1 and 525dae5). You should expect these
-limits outside the three corners:
+Process, temperature and passives can also cross within the specified
+ranges. The ``blocks`` bench was run once at five such crossings outside CI,
+on the schematic, on commits 901e4f1 and 525dae5 (design note "Crossed
+corners"). You should expect these results there. The three crossings that
+miss a row stand as open items.
 
 .. list-table::
    :header-rows: 1
@@ -75,318 +101,83 @@ limits outside the three corners:
    * - Crossing
      - Result
    * - slow process at -40 °C
-     - every row met except the largest gain step, 0.355 dB at codes 0 to 1
-       (at most 0.35 dB)
+     - largest gain step 0.355 dB from code 0 to 1 (limit 0.35 dB), every
+       other row met
    * - fast process at 105 °C, 0.665 V
-     - every row met, eye 59.2 mV at 1e-12 (model)
+     - every row met, statistical eye 59.2 mV at 1e-12 (model)
    * - fast process at 105 °C, 0.735 V
-     - gain range 19.08 dB (at least 20 dB), the rest met
+     - gain range 19.08 dB (limit 20 dB), every other row met
    * - slow process, resistors -20%, capacitors -10%
      - gain range 19.21 dB, largest step 0.359 dB, statistical eye 32.2 mV
-       (at least 40 mV) and timing margin 0.131 UI, because gm·R of the VGA
+       (limit 40 mV) and timing margin 0.131 UI, because gm·R of the VGA
        floors and the CTLE falls by about a quarter
    * - fast process, resistors +20%, capacitors +10%
-     - every row met, eye 127.7 mV at 1e-12 (model)
+     - every row met, statistical eye 127.7 mV at 1e-12 (model)
 
-The offset bench gives 8.45 mV at slow process and -40 °C and 8.72 mV at
+The ``offset`` bench gives 8.45 mV at slow process and -40 °C and 8.72 mV at
 fast process, 105 °C and 0.665 V (100 samples each, limit 10 mV).
 
-Lane figures
-------------
+Lane ports
+----------
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - Bit errors, 100 mVppd, 254 bits
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Bit errors, 630 mVppd, 127 bits
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Launch swing, 100 mVppd run, mVppd
-     - 99.8
-     - 98.9
-     - 100.8
-     - at most 101
-   * - Launch swing, 630 mVppd run, mVppd
-     - 626.1
-     - 616.4
-     - 637.9
-     - 
-   * - Eye height, worse summer, mV
-     - 208.5
-     - 179.8
-     - 197.8
-     - at least 40 at ss
-   * - Eye width, worse summer, UI
-     - 0.93
-     - 0.85
-     - 0.93
-     - at least 0.4 at ss
-   * - Eye height at 630 mVppd, mV
-     - 319.0
-     - 264.6
-     - 285.8
-     - 
-   * - Energy, pJ/bit
-     - 0.573
-     - 0.512
-     - 0.654
-     - at most 1.3 at tt
-   * - Latency, launch to the word clock, UI
-     - 35.4
-     - 35.7
-     - 35.2
-     - 
-   * - AGC code chosen, 100 / 630 mVppd
-     - 49 / 1
-     - 61 / 4
-     - 47 / 3
-     - 
-   * - Tap code, 100 mVppd
-     - 10
-     - 14
-     - 10
-     - 
-   * - Main cursor h0 at the summer, mV
-     - 114.3
-     - 114.4
-     - 106.0
-     - 
-   * - First post-cursor h1, mV
-     - 19.6
-     - 25.7
-     - 17.4
-     - 
-   * - Error samples checked / disagreeing
-     - 25 / 0
-     - 25 / 0
-     - 25 / 0
-     - none disagreeing
-   * - Error slicer aperture after ck0's midpoint, ps
-     - 5
-     - 7
-     - 2
-     - 
-
-Block figures
--------------
-
-The VGA rows come from the ``blocks`` bench of the clean-clone CI run of
-commit 114b55b, with the replica-servo DAC. The other rows come from the first
-lane's whole run, commit 37fdd6c, and were not remade.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - VGA gain range, dB
-     - 20.80
-     - 20.96
-     - 20.69
-     - at least 20
-   * - Gain at codes 0 and 63, dB
-     - -10.10, +10.70
-     - -9.96, +11.00
-     - -10.20, +10.49
-     - 
-   * - Largest step, dB
-     - 0.336
-     - 0.337
-     - 0.337
-     - at most 0.35
-   * - Gain error from a straight line in dB, dB
-     - 0.007
-     - 0.037
-     - 0.071
-     - at most 1.5
-   * - Gain monotonic
-     - yes
-     - yes
-     - yes
-     - 
-   * - Gain at 560 mVppd less small-signal gain, code 0, dB
-     - +3.9
-     - +2.2
-     - +7.1
-     - 
-   * - Wiper glitch, code 31 to 32 and back, mV
-     - 0.08
-     - 0.21
-     - 0.27
-     - 
-   * - vga1 bandwidth at code 32, GHz
-     - 29.9
-     - 30.4
-     - 34.6
-     - 
-   * - Pad capacitance a side, fF
-     - 150.0
-     - 161.7
-     - 138.2
-     - 
-   * - CTLE peaking at 6.25 GHz over DC, dB
-     - 8.52
-     - 7.42
-     - 8.21
-     - 
-   * - CTLE DC gain, dB
-     - -2.82
-     - -2.01
-     - -3.17
-     - 
-   * - Summer gain
-     - 2.24
-     - 2.03
-     - 2.38
-     - 
-   * - Summer output time constant, ps
-     - 7.45
-     - 7.86
-     - 7.16
-     - 
-   * - Tap step, mV a code
-     - 1.92
-     - 1.85
-     - 1.74
-     - 
-   * - DFE loop, clock edge to 90% of the tap step, ps
-     - 37.4
-     - 49.4
-     - 29.1
-     - at most 75
-   * - Slicer clock to output at 20 mV, ps
-     - 28.4
-     - 38.2
-     - 21.3
-     - 
-   * - Error level step, mV a code
-     - 3.62
-     - 3.41
-     - 4.05
-     - 
-   * - Detector threshold vref, V
-     - 0.436
-     - 0.405
-     - 0.465
-     - 
-   * - Clock duty cycle, %
-     - 50.3
-     - 50.5
-     - 50.3
-     - 
-   * - Channel loss at 6.25 GHz, dB (model)
-     - 14.25
-     - 14.25
-     - 14.25
-     - 14.0 to 14.5
-   * - Ladder pulse error, % of peak
-     - 0.18
-     - 0.18
-     - 0.18
-     - at most 5
-
-Capture margins of the back end at tt, from the ``capture`` step (setup and
-hold in ps, after each flop's own setup and hold time):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Capture
-     - Setup
-     - Hold
-   * - even decision retimed on ck180
-     - 35.4
-     - 107.5
-   * - error decision retimed on ck180
-     - 35.1
-     - 107.2
-   * - first demux stage, even
-     - 73.4
-     - 70.2
-   * - first demux stage, odd
-     - 67.4
-     - 77.9
-   * - second demux stage, worst of four
-     - 146.4
-     - 156.9
-   * - err on ck1g5
-     - 93.5
-     - 47.3
-
-The gain law is measured at 100 MHz from the pads to the output of vga2, with
-vga2 loaded by the CTLE and the detector. The decks of the gain law give
-every node a 10 Gohm shunt, because at ff some codes find no operating point
-without it; at tt it moves the gain by about 0.02 dB.
-
-The AGC DAC sets gain rather than voltage. A replica of vga1 at 1/36 of its
-size drives a replica of vga2 at 1/30, with 20 mV at their input, and two
-two-stage amplifiers hold the replicas' outputs at the taps of a string that
-the code selects. One drives ``vc2`` until the cascade of replicas sits at
-tap k, the other drives ``vc1`` until the vga1 replica sits at tap k + 14
-below code 32 and at tap 46 above. The string's ratios therefore set the law
-at every corner, and ``make agcfit`` scales them tap by tap from the law
-measured at tt. A resistor across the sources of each stage (1.25 kohm in
-vga1, 1.4 kohm in vga2) sets a linear floor just below code 0, so the triode
-devices carry less of the degeneration at the low codes where large signals
-arrive. The design note "AGC range at the slow corner" gives the three
-attempts behind this. A voltage string could not hold the range, because each
-stage's gain tends to A0 / (1 + gm / (2G + gt)) and A0 itself falls by 2.6 dB
-at ss. The replicas and servos are small, and no bench draws mismatch for
-them: a 10 mV threshold shift on the vga2 replica's 6-fin degeneration device
-moves code 0 by -0.19 dB and code 63 by -0.78 dB at tt.
-
-Energy
-------
-
-The lane draws 10.2 mA from its supply at tt during the PRBS7 run, the
-bias generator included, which is 0.573 pJ/bit at 12.5 Gb/s. The blocks' own
-benches give the split below at tt.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Current at tt
-   * - vga1, vga2
-     - 2.39 mA, 1.99 mA
-   * - agc_dac
-     - 0.20 mA, with its replicas and servos
-   * - ctle
-     - 1.98 mA
-   * - two summers
-     - 2 x 1.07 mA at tap code 0
-   * - slicers (four, with the detector's comparator)
-     - 4 x 0.18 mA
-   * - clkbuf, clkdiv with the demux
-     - 0.17 mA, 0.05 mA
-   * - pdet
-     - 0.14 mA
-   * - bias generator
-     - 0.21 mA
+   * - Port
+     - Direction
+     - Meaning
+   * - ``rxp``, ``rxn``
+     - in
+     - pads, from the channel
+   * - ``vcm``
+     - in
+     - termination common mode, 0.5 V
+   * - ``ckp``, ``ckn``
+     - in
+     - 6.25 GHz clock, full swing through 50 Ω, its phase set from the model's
+       pulse
+   * - ``ckdet``
+     - in
+     - detector comparator strobe, 31.25 MHz, from the logic
+   * - ``vref``
+     - in
+     - detector threshold
+   * - ``ib0`` to ``ib6``
+     - in
+     - 20 µA reference currents from the constant-gm generator (vga1, vga2,
+       agc_dac, ctle, even summer, odd summer, pdet)
+   * - ``agc0`` to ``agc5``
+     - in
+     - VGA control code, ``agc0`` the least significant bit
+   * - ``tap0`` to ``tap5``
+     - in
+     - DFE tap in sign and magnitude, ``tap5`` the sign
+   * - ``elev0`` to ``elev4``
+     - in
+     - error slicer level
+   * - ``d0`` to ``d7``, ``ck1g5``
+     - out
+     - data at 1.5625 GHz and its clock. Sample ``d`` on the falling edge of
+       ``ck1g5``. ``d0`` is the earliest bit of each byte.
+   * - ``err``
+     - out
+     - retimed error sample, the error slicer's decision on the even bit that
+       arrives as ``d0`` of the next byte
+   * - ``agcdec``
+     - out
+     - detector comparator decision, 1 when the signal is too large
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.7 V ±5%
 
 Logic
 -----
 
-The logic in ``rtl/`` trains the lane and then watches it. It takes the
-lane's bytes and error samples on ``ck1g5``, divides that clock by two into
-the 781.25 MHz word clock ``ckw``, on which everything but the first capture
-runs, and drives the AGC, tap and level codes and the detector's strobe
-``ckdet``. Every flop that holds state has the active-low asynchronous reset
-``rst_n``.
+The logic in ``rtl/`` takes the lane's bytes and error samples on ``ck1g5``
+and divides that clock by two into the 781.25 MHz word clock ``ckw``, on
+which everything but the first capture runs. It drives the AGC, tap and level
+codes and the detector strobe ``ckdet``. Every flop that holds state has the
+active-low asynchronous reset ``rst_n``.
 
 .. list-table::
    :header-rows: 1
@@ -403,13 +194,15 @@ runs, and drives the AGC, tap and level codes and the detector's strobe
        ``ck1g5``
    * - ``agcdec``
      - in
-     - detector comparator decision, 1 when the signal is too large,
-       synchronised by two flops and taken 8 word clocks after the rising
-       edge of ``ckdet``
-   * - ``reg_addr[4:0]``, ``reg_wdata[15:0]``, ``reg_write``, ``reg_rdata[15:0]``
-     - in, out
-     - register port on ``ckw``; a write takes effect on the rising edge with
-       ``reg_write`` high, and read data is valid one clock after the address
+     - detector decision, synchronised by two flops and taken 8 word clocks
+       after the rising edge of ``ckdet``
+   * - ``reg_addr[4:0]``, ``reg_wdata[15:0]``, ``reg_write``
+     - in
+     - register port on ``ckw``. A write takes effect on the rising edge with
+       ``reg_write`` high.
+   * - ``reg_rdata[15:0]``
+     - out
+     - read data, valid one clock after the address
    * - ``ckw``
      - out
      - word clock, 781.25 MHz
@@ -418,31 +211,29 @@ runs, and drives the AGC, tap and level codes and the detector's strobe
      - detector strobe, 25 word clocks a period (32 ns), 12 high
    * - ``agc[5:0]``, ``tap[5:0]``, ``elev[4:0]``
      - out
-     - codes to the lane; ``tap[5]`` is the sign
+     - codes to the lane, ``tap[5]`` the sign
    * - ``done``, ``fail``
      - out
-     - training state
+     - training outcome
 
-The modules are ``rx_deser`` (8:16 and the error pairing), ``agc_integrator``,
-``lms_tap`` (sign-sign LMS of the tap and the error level), ``prbs7_check``
-(self-synchronising, with a count of ones so that a lane stuck at 0 or 1
-fails), ``train_seq``, ``rx_regs`` and the top ``rx_logic``.
+The modules are ``rx_deser`` (8:16 stage and the error pairing),
+``agc_integrator``, ``lms_tap`` (sign-sign LMS of the tap and the error
+level), ``prbs7_check``, ``train_seq``, ``rx_regs`` and the top ``rx_logic``.
 
 AGC integrator
 ~~~~~~~~~~~~~~
 
-The integrator takes one decision every 32 ns. While it acquires, the code
-steps down one on "too large" and up one otherwise, saturating at 0 and 63.
-When the last 16 codes lie within ``LOCK_BAND`` of each other, it takes 16
-more decisions the same way and locks on their rounded mean. Training then
-holds that code. After training, with ``agc_track`` set, the integrator
-tracks from the locked code with a vote counter that steps the code at +2 or
--2, and it steps on every decision after 4 steps in a row in one direction
-until a decision turns back. It is railed at the top when it sits at 63 after
-16 decisions of "too small", and at its floor when it sits at 0 after 16 of
-"too large". The Python model of the loop, ``sunward_rx.agcloop``, follows
-these rules exactly, and the logic bench compares the two decision by
-decision.
+While it acquires, the integrator steps the code down by one on "too large"
+and up by one otherwise, saturating at 0 and 63. When the last 16 codes lie
+within ``LOCK_BAND`` of each other, it takes 16 more decisions the same way
+and locks on their rounded mean, which training then holds. After training,
+with ``agc_track`` set, it tracks from the locked code with a vote counter
+that steps the code at +2 or -2. After 4 steps in a row in one direction it
+steps on every decision until a decision turns back. It counts as railed at
+the top when it sits at 63 after 16 decisions of "too small", and as resting
+at its floor when it sits at 0 after 16 of "too large". The Python model of
+the loop, ``sunward_rx.agcloop``, follows these rules, and the logic bench
+compares the two decision by decision.
 
 Error level and tap
 ~~~~~~~~~~~~~~~~~~~
@@ -454,11 +245,14 @@ bit, and steps at +4 or -4. The tap is a signed value of -31 to +31, sent in
 sign and magnitude. A loop counts as settled after 4 reversals of its step,
 or after 4 blocked steps at a rail, which the status flags.
 
-Registers
-~~~~~~~~~
+The PRBS7 checker synchronises itself on the data and counts prediction
+errors. It also counts ones, because a lane stuck at 0 or 1 satisfies the
+PRBS7 rule.
 
-Unlisted addresses read 0. Write ``start`` to begin training; it restarts
-training from any state.
+Registers
+---------
+
+Unlisted addresses read 0.
 
 .. list-table::
    :header-rows: 1
@@ -513,7 +307,7 @@ training from any state.
      - PRBS_WORDS
      - [11:0]
      - 1024
-     - checker window in words (16384 bits, 1.31 µs); 0 acts as 1
+     - checker window in words (16384 bits, 1.31 µs), 0 acts as 1
    * - 0x09
      - ERR_LIMIT
      - [15:0]
@@ -528,8 +322,8 @@ training from any state.
      - ERR_COUNT
      - read only, saturating
      - 0
-     - prediction errors since the window opened or since count_clear; one
-       line error counts 3, and counting goes on in DONE
+     - prediction errors since the window opened or since count_clear. One
+       line error counts 3, and counting goes on in DONE.
    * - 0x12
      - ONES_COUNT
      - read only
@@ -556,42 +350,27 @@ training from any state.
      - 0x1000
      -
 
-.. list-table:: STATUS
-   :header-rows: 1
+.. table:: STATUS
 
-   * - Bits
-     - Name
-     - Values
-   * - [2:0]
-     - state
-     - 0 IDLE, 1 RESET, 2 AGC, 3 TAP, 4 PRBS, 5 DONE, 6 FAIL
-   * - [3], [4]
-     - done, fail
-     -
-   * - [6:5]
-     - fail_step
-     - 1 AGC, 2 TAP, 3 PRBS
-   * - [9:7]
-     - fail_reason
-     - 1 time-out, 2 railed, 3 errors, 4 ones
-   * - [10]
-     - agc_locked
-     -
-   * - [11]
-     - agc_floor
-     - the loop rests at code 0 with the signal still too large
-   * - [12]
-     - lms_settled
-     -
-   * - [13], [14]
-     - tap_pinned, elev_pinned
-     - the loop settled against a rail
-   * - [15]
-     - prbs_seeded
-     -
+   ==========  =======================  ========================================================
+   Bits        Name                     Values
+   ==========  =======================  ========================================================
+   [2:0]       state                    0 IDLE, 1 RESET, 2 AGC, 3 TAP, 4 PRBS, 5 DONE, 6 FAIL
+   [3], [4]    done, fail
+   [6:5]       fail_step                1 AGC, 2 TAP, 3 PRBS
+   [9:7]       fail_reason              1 time-out, 2 railed, 3 errors, 4 ones
+   [10]        agc_locked
+   [11]        agc_floor                the loop rests at code 0 with the signal still too large
+   [12]        lms_settled
+   [13], [14]  tap_pinned, elev_pinned  the loop settled against a rail
+   [15]        prbs_seeded
+   ==========  =======================  ========================================================
 
-Training sequence
-~~~~~~~~~~~~~~~~~
+Training
+--------
+
+Training runs four steps in order. Each step has its own time-out, and a
+write of ``start`` restarts training from any state.
 
 .. list-table::
    :header-rows: 1
@@ -609,8 +388,8 @@ Training sequence
      -
    * - AGC
      - the integrator, one decision each 32 ns
-     - it locks and holds the locked code, or rests at its floor (flagged),
-       or agc_override skips the step
+     - it locks, or rests at its floor (flagged), or agc_override skips the
+       step
      - top rail (1, railed), time-out (1, time-out)
      - 256 decisions
    * - TAP
@@ -624,8 +403,8 @@ Training sequence
      - errors (3, errors), ones (3, ones), time-out (3, time-out)
      - 2048 words
    * - DONE
-     - the AGC tracks if agc_track is set, otherwise holds; the LMS holds;
-       errors keep counting
+     - the AGC tracks if agc_track is set, otherwise it holds. The LMS holds
+       and errors keep counting.
      - start
      -
      -
@@ -635,159 +414,306 @@ Training sequence
      -
      -
 
-Plots
------
+To train the lane:
 
-.. image:: plots/channel_loss.png
-.. image:: plots/gain_law.png
-.. image:: plots/eye_tt.png
-.. image:: plots/eye_ss.png
+1. Hold ``rst_n`` low for a few cycles of ``ck1g5`` and release it. The codes
+   take their reset values (AGC 32, tap 0, level 16).
+2. Send PRBS7 on the channel. The TAP step needs the error samples of real
+   data, and the PRBS step checks the pattern.
+3. Change the start codes, ``LOCK_BAND``, the time-outs or the checker window
+   if you need to. The ``lane`` bench trains from the reset values at both
+   ends of the launch range.
+4. Write 0x0003 to CTRL (``start`` with ``agc_track``).
+5. Poll STATUS until ``done`` or ``fail`` is set. On the model, training took
+   2.8 to 3.0 µs at 100 mVppd and 2.4 to 2.5 µs at 630 mVppd (see the results
+   below).
+6. After ``done``, read the trained codes in AGC_STATUS and LMS_STATUS. To
+   watch the link, write 0x0022 to CTRL (``count_clear`` with ``agc_track``
+   kept set) and read ERR_COUNT and WORD_COUNT later.
 
-The eyes are the differential outputs of the two summers during the compared
-bits of the 100 mVppd run, cut one UI either side of each slicer's clock edge.
+If training fails, ``fail_step`` and ``fail_reason`` say where and why. A
+launch far below the range rails the integrator at code 63 (AGC, railed),
+and data stuck at 0 fails the PRBS step on its count of ones. At 630 mVppd
+the loop rests at code 0 with ``agc_floor`` set and training goes on, because
+the VGA's gain still expands at large signals (see "Open items").
 
-Detector, error level and model
--------------------------------
+To run the lane on fixed codes, write AGC_CODE, TAP_CODE and ELEV_CODE and
+set ``agc_override``, ``tap_override`` and ``elev_override`` in CTRL. The
+codes are driven while the bits stay set.
 
-These figures come from the ``blocks`` bench of commit 851758b: at tt from
-``signoff sim signoff/lane.toml blocks --corner tt`` on the tree of commit
-394123f, whose blocks are the same, and at ss and ff from a clean-clone
-``signoff run`` of 851758b that was stopped after its blocks benches. Model
-figures are estimates that assume the noise shown, 1.0 ps rms of random
-jitter and 0.10 UI peak to peak of deterministic jitter for the transmitter
-and clock together, at the sampling phase of the pulse's peak.
+Results
+-------
 
-.. list-table::
-   :header-rows: 1
+Every figure in this section comes from one whole ``signoff run
+signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit ac0f874
+with an empty HOME (the clean-clone CI run of ac0f874). The commits after it
+change documents, plots and the benches' reading of logs, and no circuit,
+model or logic. The run ended in SIGNOFF OPEN, with the six rows of the
+logic's flow as its open rows (see "Open items").
 
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Source
-   * - Detector ripple at the strobe instants, mV
-     - 1.31
-     - 0.17
-     - 8.49
-     - schematic
-   * - Detector ripple, AGC codes
-     - 0.32
-     - 0.09
-     - 1.27
-     - schematic
-   * - Detector slope, mV/dB
-     - 12.3
-     - 7.07
-     - 18.3
-     - schematic
-   * - Detector settling after a 3 dB step, ns
-     - 19.4
-     - 31.3
-     - 12.8
-     - schematic
-   * - Error level DAC top, mV
-     - 217.0
-     - 202.0
-     - 241.8
-     - schematic
-   * - Error level step, mV a code
-     - 7.00
-     - 6.52
-     - 7.80
-     - schematic
-   * - Summer output limit, mV
-     - 283.8
-     - 310.5
-     - 252.4
-     - schematic, pulses through the CTLE and summer
-   * - Noise at the summer output, mV rms
-     - 4.37
-     - 4.17
-     - 4.05
-     - schematic ``.noise``
-   * - Statistical eye height at 1e-12, mV
-     - 109.3
-     - 96.0
-     - 100.7
-     - model
-   * - Timing margin at 1e-12, UI
-     - 0.232
-     - 0.217
-     - 0.228
-     - model
-   * - AGC settling, worst step between 100 and 630 mVppd, µs
-     - 1.616
-     - **2.032**
-     - 1.520
-     - model, with the logic's rules
+Each bench measures its own figures at each corner, because benches share no
+results. The ``blocks`` bench measures every block on the schematic and
+builds the corner's model from those figures. The ``lane`` bench repeats
+that, runs the logic in Icarus around the model until training ends, and
+then runs the whole transistor lane on the codes that the logic found,
+started from its front end's operating point. The ``offset`` bench draws
+mismatch on the schematic, and the ``logic`` bench closes the logic's loops
+around the committed tt model.
 
-With the replica-servo DAC the gain law spans 20.80, 20.96 and 20.69 dB at
-tt, ss and ff, and the model's AGC settling for the worst launch step is
-1.648, 1.552 and 1.776 µs (the clean-clone CI run of commit 114b55b). The
-table above keeps the figures of commit 851758b, whose law at ss spanned
-17.54 dB, for the detector and level rows that did not change.
+Transistor lane
+~~~~~~~~~~~~~~~
 
-The ``lane`` bench checks the detector's decision on transistors around the
-code that the logic trained on the model. The transistor front end (channel,
-pads, both VGAs with the AGC DAC, the CTLE and summers as load, the detector
-and its comparator) runs at 100 mVppd launch one code below and one code above
-the trained code, with three strobes a code at evenly spread phases of the
-PRBS7 pattern. In the clean-clone CI run of commit a6e924f the majority said
-"too small" below and "too large" above at every corner, so the decision flips
-within one code of the trained codes 50, 47 and 53 at tt, ss and ff (row
-``agc_flip``). At ff the code above said "too large" at two phases of three,
-because the ripple there is 1.41 codes.
+The PRBS7 run at 100 mVppd simulates 31.9 ns (398 bit times, 361 of them
+with data) and compares 254 bits with those sent. The run at 630 mVppd
+simulates 21.7 ns (271 bit times) and compares 127 bits. Eyes are those of
+the worse of the two summers, over the compared bits.
+
+==================================================================  =====  =====  =====  =============================  ============================================
+Figure                                                              tt     ss     ff     Limit                          Source
+==================================================================  =====  =====  =====  =============================  ============================================
+Bit errors, 100 mVppd                                               0      0      0      0                              schematic, 254 bits
+Launch swing of that run, mVppd                                     99.8   98.8   100.9  at most 101                    schematic
+Eye height at the summer, 100 mVppd, mV                             188.9  174.2  175.6  at least 40 at ss              schematic, 254 bits
+Eye width at the summer, 100 mVppd, UI                              0.927  0.890  0.931  at least 0.4 at ss             schematic, 254 bits
+Bit errors, 630 mVppd                                               0      0      0      0                              schematic, 127 bits
+Launch swing of that run, mVppd                                     625.8  615.2  638.6                                 schematic
+Eye height at the summer, 630 mVppd, mV                             213.4  221.1  178.9                                 schematic, 127 bits
+Eye width at the summer, 630 mVppd, UI                              0.907  0.882  0.922                                 schematic, 127 bits
+Energy, 100 mVppd run, pJ/bit                                       0.572  0.511  0.656  at most 1.3 at tt              schematic, 254 bits
+Latency, launch of a bit to the ``ck1g5`` edge that samples it, UI  33.4   33.7   33.2                                  schematic
+Main cursor h0 at the summer, lone bit, mV                          98.1   95.4   91.4                                  schematic
+First post-cursor h1, lone bit, mV                                  11.8   17.4   10.1                                  schematic
+Level DAC top over h0, 100 mVppd                                    2.21   2.12   2.65   at least 1.25                  schematic
+Level DAC top over h0, 630 mVppd                                    1.89   1.76   2.25   at least 1.25                  schematic
+Error samples checked against the summer, disagreeing               20, 0  23, 0  19, 0  at least 10, none disagreeing  schematic, 254 bits
+Error slicer changes, 100 mVppd                                     8      4      24                                    schematic, 254 bits
+Detector decision flips within, codes of the trained code           1      1      1      at most 1                      schematic, three strobes a code at 100 mVppd
+CPU time of the 100 mVppd run, s a simulated bit                    1.84   1.97   1.81                                  ngspice, one thread
+==================================================================  =====  =====  =====  =============================  ============================================
+
+The detector check runs the transistor front end (channel, pads, both VGAs
+with the AGC DAC, the CTLE and summers as load, the detector and its
+comparator) one code below and one code above the trained code, with three
+strobes a code at evenly spread phases of the pattern. The majority said "too
+small" below and "too large" above at every corner. At ff the code above said
+"too large" at two phases of three, because the detector's ripple there is
+1.41 codes.
+
+Training on the model
+~~~~~~~~~~~~~~~~~~~~~
+
+The ``lane`` bench runs ``rx_logic`` in Icarus around the corner's model at
+each launch, from the reset values with CTRL = 0x0003. The balance code is
+the fractional code whose gain in the model meets the loop's target at that
+launch. Tap codes are in sign and magnitude.
+
+===========================================  ========  ========  ========  =================================
+Figure                                       tt        ss        ff        Source
+===========================================  ========  ========  ========  =================================
+Trained AGC code, 100 mVppd                  50        47        53        logic on the model
+Model's balance code, 100 mVppd              49.51     46.83     52.98     model
+Trained tap code, 100 mVppd                  5         6         7         logic on the model
+Trained level code, 100 mVppd                16        17        13        logic on the model
+Training time, 100 mVppd, µs                 2.99      2.81      3.00      logic on the model
+Trained AGC, tap and level codes, 630 mVppd  0, 4, 21  0, 8, 20  0, 3, 17  logic on the model, floor flagged
+Training time, 630 mVppd, µs                 2.50      2.54      2.43      logic on the model
+===========================================  ========  ========  ========  =================================
+
+Every training ended in DONE with no error in its checker window of 16384
+bits. These bits are the model's, not the transistor lane's.
+
+Model
+~~~~~
+
+The ``blocks`` bench builds each corner's model from the block figures of
+the same run. The statistical eye and the timing margin at 1e-12 are
+estimates. They take the noise at the summer output from a ``.noise``
+analysis of the schematic, 1.0 ps rms of random jitter and 0.10 UI peak to
+peak of dual-Dirac jitter for the transmitter and clock together, at the
+sampling phase of the pulse's peak, at the AGC and tap codes listed. No bits
+are simulated for them.
+
+=============================================================  ==========  ===========  ==========  ===========================  ======================================
+Figure                                                         tt          ss           ff          Limit                        Source
+=============================================================  ==========  ===========  ==========  ===========================  ======================================
+Statistical eye height at 1e-12, mV                            111.6       105.9        100.5       at least 40 (project's row)  model
+Timing margin at 1e-12, UI                                     0.233       0.229        0.225       at least 0.15 (stretch)      model
+Noise at the summer output, mV rms                             4.46        3.82         4.28                                     schematic ``.noise``
+AGC and tap codes of the statistical eye                       50, 5       47, 8        53, 5                                    model
+Main cursor h0 and first post-cursor h1 at the summer, mV      117.8, 9.4  110.9, 15.7  111.5, 8.9                               model
+AGC settling, worst launch step between 100 and 630 mVppd, µs  1.648       1.552        1.776       at most 2                    model, AGC loop with the logic's rules
+Model's PRBS7 eye at the lane's codes, 100 mVppd, mV           198.1       177.9        183.5                                    model, no noise
+Model eye against the transistor eye, 100 mVppd, %             4.9         2.2          4.5         at most 20                   model and schematic, 254 bits
+Model eye against the transistor eye, 630 mVppd, %             18.3        4.6          40.8                                     model and schematic, 127 bits
+=============================================================  ==========  ===========  ==========  ===========================  ======================================
+
+At 630 mVppd the model's eye misses the transistors' by 40.8% at ff, because
+the model takes the VGA's large-signal excess as one figure in mean power.
+No row holds the model at that launch.
+
+Blocks
+~~~~~~
+
+The ``blocks`` bench measures these on the schematic at each corner. The gain
+law is measured at 100 MHz from the pads to the output of vga2, with vga2
+loaded by the CTLE and the detector. Its decks give every node a 10 GΩ
+shunt, because at ff some codes find no operating point without it. At tt
+the shunt moves the gain by about 0.02 dB.
+
+=======================================================================  ==============  =============  ==============  ============
+Figure                                                                   tt              ss             ff              Limit
+=======================================================================  ==============  =============  ==============  ============
+VGA gain range, dB                                                       20.80           20.96          20.69           at least 20
+Gain at codes 0 and 63, dB                                               -10.10, +10.70  -9.96, +11.00  -10.20, +10.49
+Largest step between adjacent codes, dB                                  0.336           0.337          0.337           at most 0.35
+Gain error from a straight line in dB, dB                                0.007           0.037          0.071           at most 1.5
+Gain monotonic in the code                                               yes             yes            yes             yes
+Gain at code 0 with a 560 mVppd sine at the pads, over small signal, dB  +3.9            +2.2           +7.1
+VGA excess in mean power on PRBS7 near 560 mVppd at the pads, dB         2.36            1.16           4.32
+Wiper glitch, code 31 to 32 and back, mV                                 0.08            0.21           0.27
+vga1 bandwidth at code 32, GHz                                           29.9            30.4           34.6
+Pad capacitance a side, fF                                               150.0           161.7          138.2
+CTLE peaking at 6.25 GHz over DC, dB                                     8.53            7.48           8.21
+CTLE DC gain, dB                                                         -2.83           -2.07          -3.17
+Summer gain                                                              2.24            2.03           2.38
+Summer output time constant, ps                                          7.59            7.99           7.32
+Summer output limit, mV                                                  283.9           309.6          254.9
+Tap step, mV a code                                                      1.92            1.85           1.74
+DFE loop, clock edge to 90% of the tap step at 20 mV, ps                 37.3            49.2           28.9            at most 75
+Slicer clock to output at 20 mV, ps                                      28.4            38.2           21.3
+Error level step, mV a code                                              7.00            6.52           7.80
+Error level DAC top, mV                                                  217.0           202.0          241.8
+Detector slope, mV/dB                                                    12.3            7.07           18.3
+Detector ripple at the strobe instants, mV                               1.31            0.17           8.49
+Detector ripple at the strobe instants, AGC codes                        0.32            0.07           1.41
+Detector settling after a 3 dB step, ns                                  19.5            30.3           13.0
+Detector threshold ``vref``, V                                           0.442           0.370          0.490
+Clock duty cycle, %                                                      50.3            50.5           50.3
+Channel loss at 6.25 GHz, dB (model)                                     14.25           14.25          14.25           14.0 to 14.5
+SPICE channel pulse against the FFT of its S21, % of peak                0.18            0.18           0.18            at most 5
+=======================================================================  ==============  =============  ==============  ============
+
+The capture margins of the back end come from the ``capture`` step at tt,
+the only corner at which that step returns figures. Setup and hold are in
+ps, after each flop's own setup and hold time.
+
+=================================  =====  =====
+Capture                            Setup  Hold
+=================================  =====  =====
+even decision retimed on ck180     35.4   107.5
+error decision retimed on ck180    34.4   107.9
+first demux stage, even            73.4   70.2
+first demux stage, odd             67.4   77.9
+second demux stage, worst of four  146.4  156.9
+``err`` on ck1g5                   93.5   47.3
+=================================  =====  =====
 
 Input offset
-------------
+~~~~~~~~~~~~
 
 The ``offset`` bench draws 100 mismatch samples at each corner. Every
 transistor of the even summer, its slicer and the error slicer that loads it
-gets ``delvtrand`` of 25 mV/sqrt(nfin) times a normal draw from a fixed seed,
-and each sample's threshold at the summer input is found by a coarse and then
-a fine staircase of 0.2 mV with the slicer clocked at 6.25 GHz. The tap is at
-code 0. The bench also checks at each corner that a 10 mV ``delvtrand`` moves
-a diode by about 10 mV. In these BSIM-CMG cards a positive value lowers the
-threshold's magnitude, which leaves the statistics unchanged. The figures come
-from ``signoff sim signoff/lane.toml offset`` at each corner on commit 6cc99ea
-(schematic).
+gets ``delvtrand`` of 25 mV/sqrt(nfin) times a normal draw from a fixed seed.
+Each sample's threshold at the summer input is found by a coarse and then a
+fine staircase of 0.2 mV with the slicer clocked at 6.25 GHz and the tap at
+code 0. The bench also checks at each corner that 10 mV of ``delvtrand``
+moves a diode by about 10 mV.
+
+===========================  =====  =====  =====  ==========
+Figure                       tt     ss     ff     Limit
+===========================  =====  =====  =====  ==========
+Mean plus three sigma, mV    8.35   8.63   8.21   at most 10
+Sigma, mV                    2.65   2.77   2.59
+Mean, mV                     0.40   0.33   0.42
+Offset with no mismatch, mV  -0.09  -0.17  -0.08
+===========================  =====  =====  =====  ==========
+
+All figures are from the schematic, 100 samples a corner.
+
+Logic bench
+~~~~~~~~~~~
+
+The ``logic`` bench (cocotb on Icarus) runs the logic around the committed tt
+model in ``tests/cases/lane_model_tt.json`` with fixed seeds. It ran 9 cases
+with 0 failures, and no output was unknown after reset. The cases are a reset
+test, training at 100 mVppd followed by launch steps up and down with
+tracking, training at 630 mVppd, a reset during training, the integrator
+against its Python model decision by decision, and two cases that must fail.
+A launch of 10 mVppd failed at the AGC step with the integrator railed, and
+data stuck at 0 failed the PRBS step on its count of ones. Training at
+100 mVppd took 2.90 µs and the tracking loop settled within 1.566 µs after
+the step up and 1.638 µs after the step down.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+The same run applied three planted faults, each to a copy of the project, and
+reran the rows they touch. Each was caught.
+
+================================================================  =============================================  ======================
+Fault                                                             Caught by                                      tt, ss, ff
+================================================================  =============================================  ======================
+one device of the summer's main pair at 128 fins in place of 256  input offset, limit 10 mV (schematic)          46.8, 54.1, 40.0 mV
+CTLE degeneration capacitor written 28 fF in place of 280 fF      statistical eye at 1e-12, limit 40 mV (model)  -9.7, -10.0, -3.7 mV
+sign of the LMS tap vote reversed                                 logic bench failures, limit 0                  3 failures (no corner)
+================================================================  =============================================  ======================
+
+Stretch rows
+------------
+
+Neither stretch row gates a release. Both are met in the clean-clone CI run
+of ac0f874.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Row
      - tt
      - ss
      - ff
      - Limit
-   * - Mean plus three sigma, mV
-     - 8.35
-     - 8.63
-     - 8.21
-     - at most 10
-   * - Sigma, mV
-     - 2.65
-     - 2.77
-     - 2.59
-     -
-   * - Mean, mV
-     - 0.40
-     - 0.33
-     - 0.42
-     -
-   * - Offset with no mismatch, mV
-     - -0.09
-     - -0.17
-     - -0.08
-     -
-   * - Summer gain
-     - 2.24
-     - 2.03
-     - 2.38
-     -
+     - Source and assumptions
+   * - Timing margin at a BER of 1e-12, UI
+     - 0.233
+     - 0.229
+     - 0.225
+     - at least 0.15
+     - model estimate with the noise at the summer output of 4.46, 3.82 and
+       4.28 mV rms (schematic ``.noise``), 1.0 ps rms random jitter and
+       0.10 UI peak to peak dual-Dirac jitter, at 100 mVppd launch
+   * - Energy, pJ/bit
+     - 0.572
+     - 0.511
+     - 0.656
+     - at most 0.9 at tt
+     - schematic, the 100 mVppd PRBS7 run, 254 bits compared
 
-At tt, mismatch on the summer alone gives 2.12 mV sigma and on the two
-slicers alone 1.51 mV, so the summer's pair dominates.
+The margin is the smaller of the two distances from the pulse's peak to the
+walls of the bathtub at 1e-12. The bathtub plot below shows both walls at
+each corner.
+
+Energy
+------
+
+The lane drew 10.2 mA from its supply at tt during the 100 mVppd PRBS7 run,
+the bias generator included, which is 0.572 pJ/bit at 12.5 Gb/s. The
+blocks' own benches in the same run give the split below at tt. Their sum is
+10.05 mA, with both summers at tap code 0.
+
+=============================================================  =================
+Block                                                          Current at tt, mA
+=============================================================  =================
+vga1, vga2                                                     2.39, 1.99
+agc_dac, with its replicas and servos                          0.20
+ctle                                                           1.98
+two summers at tap code 0                                      2 x 1.07
+four slicers (even, odd, error and the detector's comparator)  4 x 0.19
+clkbuf, clkdiv with the demux                                  0.17, 0.05
+pdet                                                           0.16
+bias generator                                                 0.21
+=============================================================  =================
+
+With the full tap code each summer draws 1.35 mA at tt.
 
 Wire loads
 ----------
@@ -795,90 +721,161 @@ Wire loads
 Nothing analog is drawn on this kit, so every local net carries an estimated
 0.15 fF of wire load. ``make wireload`` runs the ``lane`` and ``offset``
 benches at each corner with every wire load doubled to 0.3 fF and writes
-``doc/results/wire_load.txt``, failures too. The table compares those runs
-(commit 1dc1a24, and for the lane at ff commit 3b5d68c, written to
-``doc/results/wire_load_lane_ff.txt``) with the clean-clone CI run of commit
-a6e924f, which differs from them only in documents and in a rerun that a
-stopped deck takes. Eyes are those of the worse summer on transistors at
-100 mVppd launch, from 254 compared bits of PRBS7 (about 370 simulated).
-The offset is the mean plus three sigma over 100 mismatch samples on
-transistors. The statistical eye comes from the model built from each run's
-own block figures.
+``doc/results/wire_load.txt``, failures included. The doubled columns come
+from that study on commit 1dc1a24, and for the lane at ff from its rerun on
+commit 3b5d68c (``doc/results/wire_load_lane_ff.txt``). The nominal columns
+come from the clean-clone CI run of ac0f874, whose circuits are the same. Eyes
+are those of the worse summer on the schematic at 100 mVppd, 254 compared
+bits of PRBS7. The offset is the mean plus three sigma over 100 mismatch
+samples on the schematic. The statistical eye comes from the model built from
+each run's own block figures.
+
+====================================  ===========  ===========  ===========  ===========  ===========  ==============
+Figure                                tt, nominal  tt, doubled  ss, nominal  ss, doubled  ff, nominal  ff, doubled
+====================================  ===========  ===========  ===========  ===========  ===========  ==============
+Eye height at the summer, mV          188.9        188.4        174.2        173.8        175.6        175.7
+Eye width at the summer, UI           0.927        0.925        0.890        0.867        0.931        0.930
+Bit errors, 100 and 630 mVppd         0, 0         0, 0         0, 0         0, 0         0, 0         0, run stopped
+Input offset, mV                      8.35         8.35         8.63         8.64         8.21         8.21
+Statistical eye at 1e-12, mV (model)  111.6        111.2        105.9        102.8        100.5        101.0
+Trained AGC, tap and level codes      50, 5, 16    50, 5, 17    47, 6, 17    47, 8, 17    53, 7, 13    53, 7, 13
+====================================  ===========  ===========  ===========  ===========  ===========  ==============
+
+The extra load closes the eye at the summer by less than 1 mV and by at most
+0.023 UI, and moves the offset by at most 0.01 mV. The eye and the offset
+margin are therefore not sensitive to the wire-load estimate. The trained
+error level is. At tt the doubled loads raised the trained level code from 16
+to 17, the error slicer then never changed, and the lane bench stopped in its
+error pairing after it had printed the eyes (design note "Error slicer never
+changed at tt with every wire load doubled"). At ff the 630 mVppd run with
+doubled loads stopped on its time step at 11.7 ns, even with every node
+shunted by 10 GΩ, so it gives no bits, and the detector check there did not
+finish (design note "Lane runs without an operating point at ff").
+
+Plots
+-----
+
+``make plots RUN=<spec folder> NAME="<run name>"`` draws every plot below
+from the run folders of one whole ``signoff run`` and writes the run's name
+into each image. The plots here come from the clean-clone CI run of ac0f874.
+The generator checks each model figure that it draws against the figure that
+the run printed and fails if they differ.
+
+.. figure:: plots/channel_loss.png
+
+   Insertion loss of the host channel (model). The run's ``blocks`` bench
+   printed the same 14.25 dB at 6.25 GHz.
+
+.. figure:: plots/gain_law.png
+
+   VGA gain against the AGC code at each corner, from the pads to vga2 at
+   100 MHz (schematic, ``blocks`` bench).
+
+.. figure:: plots/eye_tt.png
+
+   Differential outputs of the two summers at tt during the 254 compared bits
+   of the 100 mVppd PRBS7 run, cut one UI either side of each slicer's clock
+   edge (schematic, ``lane`` bench, no noise).
+
+.. figure:: plots/eye_ss.png
+
+   The same at ss (schematic, 254 bits).
+
+.. figure:: plots/eye_ff.png
+
+   The same at ff (schematic, 254 bits).
+
+.. figure:: plots/bathtub.png
+
+   Bit error rate against the sampling phase at each corner, from the model
+   that the ``blocks`` bench built, at the AGC and tap codes and with the
+   noise listed, 1.0 ps rms random jitter and 0.10 UI peak to peak dual-Dirac
+   jitter. The dots are the walls at 1e-12, and the margins agree with the
+   timing margin row. These are estimates, and no bits are simulated.
+
+.. figure:: plots/training.png
+
+   AGC code, signed tap, error level code and sequencer state against time
+   while ``rx_logic`` trains in Icarus around each corner's model at
+   100 mVppd (logic on the model, ``lane`` bench). The trace holds a point
+   each time a code or the state changes, and ends at DONE.
+
+Logic layout
+------------
+
+This section describes the routed logic.
+
+Limits of the work
+------------------
+
+- Nothing analog is drawn on this kit. Every analog figure is pre-layout,
+  with estimated wire loads of 0.15 fF a net, and no figure comes from an
+  extracted netlist.
+- ngspice's devices are silent in transient, so no noise enters the
+  transistor lane's eyes or its bit errors. Noise enters only the model,
+  through the ``.noise`` figure at the summer output.
+- A transistor run of 254 or 127 bits proves no low error rate. It shows
+  that the lane carries those bits on the trained codes.
+- Error rates and margins at 1e-12 come from the model. They are estimates
+  that hold only for the noise and jitter stated with them.
+- Mismatch is drawn in the ``offset`` bench alone, on the even summer and its
+  slicers. The replicas and servos of the AGC DAC get none. A 10 mV threshold
+  shift on the vga2 replica's 6-fin degeneration device moves the gain at
+  code 0 by -0.19 dB and at code 63 by -0.78 dB at tt.
+- The reference currents, the clock and ``vref`` come from the bench, and
+  the bias generator is a bench subcircuit of kit devices.
+- The channel is the project's own RLGC model of a host trace and edge
+  connector. No compliance with any standard is claimed.
+- The lane runs at the three corners above. The crossings were run with the
+  ``blocks`` bench only, outside CI, and the lane bench was run at none of
+  them.
+
+Open items
+----------
+
+These stand in ``signoff/pending`` and are not met or not built.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt, nominal
-     - tt, doubled
-     - ss, nominal
-     - ss, doubled
-     - ff, nominal
-     - ff, doubled
-   * - Eye height at the summer, mV
-     - 188.9
-     - 188.4
-     - 174.2
-     - 173.8
-     - 175.6
-     - 175.7
-   * - Eye width at the summer, UI
-     - 0.927
-     - 0.925
-     - 0.890
-     - 0.867
-     - 0.931
-     - 0.930
-   * - Bit errors, 100 and 630 mVppd
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, run stopped
-   * - Input offset, mV
-     - 8.35
-     - 8.35
-     - 8.63
-     - 8.64
-     - 8.21
-     - 8.21
-   * - Statistical eye at 1e-12, mV (model)
-     - 111.6
-     - 111.2
-     - 105.9
-     - 102.8
-     - 100.5
-     - 101.0
-   * - Trained AGC, tap and level codes
-     - 50, 5, 16
-     - 50, 5, 17
-     - 47, 6, 17
-     - 47, 8, 17
-     - 53, 7, 13
-     - 53, 7, 13
+   * - Item
+     - State
+   * - Logic flow (``flow_routed``, ``flow_setup_slow``, ``flow_setup_fast``,
+       ``flow_hold_slow``, ``flow_hold_fast``, ``flow_derate``, ``flow``)
+     - The flow script of the logic is not built yet, so no routed logic,
+       slack or derate is measured.
+   * - Layout fault (``fault_layout``)
+     - The planted layout fault is not written yet. It waits for the logic's
+       layout.
+   * - Error level on transistors (``wire_load_error_level``)
+     - The level that the logic trains on the model lies high against the
+       transistor samples. The error slicer changed only 8, 4 and 24 times at
+       tt, ss and ff with nominal loads, and never at tt with doubled loads.
+   * - Doubled loads at ff, 630 mVppd (``wire_load_ff_630``)
+     - The run stopped on its time step, so that launch gives no bits there.
+   * - Detector strobe sweep (``strobe_sweep``)
+     - ``make strobe_sweep``, 16 decisions at the trained code and at ±1, ±2
+       and ±3 codes, was not run. It costs about 12 to 18 CPU hours.
+   * - Detector ripple at ff (``pdet_ripple_ff``)
+     - 1.41 codes in this run, above the one code aimed at, because the
+       detector's mirror poles follow the diodes' gm.
+   * - VGA large-signal expansion (``vga_large_signal``)
+     - The gain at code 0 rises by 3.9, 2.2 and 7.1 dB with a 560 mVppd sine,
+       so the loop rests at its floor at 630 mVppd.
+   * - Common-mode window (``common_mode_window``)
+     - CML outputs are budgeted between 0.45 and 0.55 V. The summer's output
+       sits at 0.596 V at ff and the CTLE's at 0.443 V at ss and 0.564 V at
+       ff. The slicers resolve at these levels.
+   * - Summer budget (``summer_budget``)
+     - Each summer draws 1.35 mA at tt with the full tap code against its
+       budget of 1.2 mA, and its gain spreads from 2.03 to 2.38 against a
+       budget of 2.
+   * - AGC DAC budget (``agc_dac_budget``)
+     - The DAC with its replica servo draws 0.20 mA at tt against its budget
+       of 0.15 mA. The energy row is met.
+   * - Crossed corners (``crossed_corner_ff_hot``,
+       ``crossed_corner_ss_cold``, ``crossed_corner_ss_passives``)
+     - The three crossings that miss rows, as listed under "Operating
+       conditions".
 
-The extra load closes the eye at the summer by less than 1 mV and by at most
-0.023 UI, and leaves the offset margin where it was (within 0.01 mV), so the
-eye and the offset margin are not sensitive to the wire-load estimate. The
-trained error level is. At tt the doubled loads
-raised the trained level code from 16 to 17, and the error slicer then never
-changed, so the lane bench stopped in its error pairing after it had printed
-the eyes (design note "Error slicer never changed at tt with every wire load
-doubled"). At ff the first run of the study
-(commit 1dc1a24) stopped when the 100 mVppd PRBS7 run lost its time step under
-KLU at 5 ps. Such a deck now runs once more with every node shunted by
-10 Gohm, and the ff figures come from that rerun (commit 3b5d68c, design
-note "Lane runs without an operating point at ff"). In that rerun the
-630 mVppd run stopped on its time step at 11.7 ns even with the shunt, so it
-gives no bits, and the strobe check at ff with doubled loads did not finish.
-
-Not yet measured
-----------------
-
-The logic's flow and the layout fault are not built yet. The sweep of the
-strobe bench over three codes either side of the trained code, 16 decisions
-a code, is ``make strobe_sweep`` and was not run, because it costs about 12
-to 18 CPU hours. Each stands in the pending list. The README's results table
-gives the figures of the latest whole ``signoff run``; the lane and block
-tables above keep the first lane's whole run where they were not remade.
+A second DFE tap and a slicer offset loop are later work.
