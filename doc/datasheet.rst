@@ -446,9 +446,8 @@ Results
 
 Every figure in this section comes from one whole ``signoff run
 signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit ac0f874
-with an empty HOME (the clean-clone CI run of ac0f874). The commits after it
-change documents, plots and the benches' reading of logs, and no circuit,
-model or logic. The run ended in SIGNOFF OPEN, with the six rows of the
+with an empty HOME (the clean-clone CI run of ac0f874). The figures hold for
+the circuits, model and logic of that commit. The run ended in SIGNOFF OPEN, with the six rows of the
 logic's flow as its open rows (see "Open items").
 
 Each bench measures its own figures at each corner, because benches share no
