@@ -689,7 +689,9 @@ of ac0f874.
 
 The margin is the smaller of the two distances from the pulse's peak to the
 walls of the bathtub at 1e-12. The bathtub plot below shows both walls at
-each corner.
+each corner. The ``blocks`` bench takes the AGC and tap codes that the model
+plans from its own pulse (tap 5, 8 and 5 at tt, ss and ff), which are not
+always the codes that the logic trains in the ``lane`` bench (tap 5, 6 and 7).
 
 Energy
 ------
