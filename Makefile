@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: setup lane blocks test pytest signoff channel agcfit plots strobe_sweep wireload
+.PHONY: setup lane blocks test pytest signoff channel agcfit plots strobe_sweep wireload flow
 
 setup:
 	$(TCLSH) scripts/setup.tcl
@@ -36,3 +36,6 @@ wireload: setup
 
 strobe_sweep: setup
 	$(TCLSH) scripts/strobe_sweep.tcl
+
+flow:
+	$(TCLSH) flow/flow.tcl $(or $(RUN),build/flow)

@@ -1,0 +1,35 @@
+#!/usr/bin/env tclsh
+# rx_logic through the stock OpenROAD flow
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set run [file normalize [file join $root build flow]]
+if {[llength $argv] > 0} {
+    set run [file normalize [lindex $argv 0]]
+}
+
+# Keep every output out of the kit and out of the sources
+if {![info exists ::env(FLOW_HOME)]} {
+    puts stderr "flow: FLOW_HOME is not set"
+    exit 1
+}
+set flow_home [file normalize $::env(FLOW_HOME)]
+foreach {folder what} [list $flow_home "the flow's own tree" \
+        [file join $root rtl] "rtl" [file join $root flow] "flow"] {
+    if {$run eq $folder || [string first $folder/ $run/] == 0} {
+        puts stderr "flow: refusing run folder $run inside $what"
+        exit 1
+    }
+}
+file mkdir $run
+
+# Run every stage up to the routed, filled and streamed layout
+# The flow stops at finish. Its make lvs fails as installed, so it is not run.
+set command [list make -C $flow_home DESIGN_CONFIG=[file join $root flow config.mk] \
+    WORK_HOME=$run NUM_CORES=2 finish]
+puts "flow: [join $command]"
+flush stdout
+if {[catch {exec {*}$command >@ stdout 2>@ stderr} message]} {
+    puts stderr "flow: make stopped: $message"
+    exit 1
+}
+puts "flow: results in [file join $run results asap7 rx_logic base]"
