@@ -13,12 +13,16 @@ if {![info exists ::env(FLOW_HOME)]} {
     exit 1
 }
 set flow_home [file normalize $::env(FLOW_HOME)]
-foreach {folder what} [list $flow_home "the flow's own tree" \
-        [file join $root rtl] "rtl" [file join $root flow] "flow"] {
-    if {$run eq $folder || [string first $folder/ $run/] == 0} {
-        puts stderr "flow: refusing run folder $run inside $what"
-        exit 1
-    }
+proc inside {path folder} {
+    return [expr {[string first $folder/ $path/] == 0}]
+}
+if {[inside $run $flow_home]} {
+    puts stderr "flow: refusing run folder $run inside FLOW_HOME"
+    exit 1
+}
+if {[inside $run $root] && ![inside $run [file join $root build]]} {
+    puts stderr "flow: refusing run folder $run among the sources; use one under build"
+    exit 1
 }
 file mkdir $run
 

@@ -21,21 +21,19 @@ def main(argv=None):
     parser.add_argument("layout", help="6_final.gds of a flow run")
     parser.add_argument("--name", required=True, help="the run that made the layout")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "logic_layout.png"))
-    parser.add_argument("--pixels", type=int, default=900)
+    parser.add_argument("--pixels", type=int, default=800)
     args = parser.parse_args(argv)
-    for name in ("PYTHON_EXE", "FLOW_HOME"):
-        if not os.environ.get(name):
-            parser.error(f"{name} is not set")
+    if not os.environ.get("PYTHON_EXE"):
+        parser.error("PYTHON_EXE is not set")
     layout = pathlib.Path(args.layout).resolve()
     if not layout.is_file():
         parser.error(f"{layout} is missing")
-    properties = pathlib.Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
 
     with tempfile.TemporaryDirectory() as scratch:
         # Render in KLayout
         raw = pathlib.Path(scratch) / "layout.png"
         command = [os.environ["PYTHON_EXE"], str(ROOT / "flow" / "layout_render.py"),
-                   str(layout), str(properties), str(raw), str(args.pixels)]
+                   str(layout), str(raw), str(args.pixels)]
         print(f"layout_plot: {' '.join(command)}", flush=True)
         subprocess.run(command, check=True)
 
@@ -44,8 +42,10 @@ def main(argv=None):
         axes.imshow(Image.open(raw).convert("RGB"))
         axes.set_axis_off()
         axes.set_title("rx_logic routed on ASAP7 (6_final.gds)", fontsize=11)
-        figure.text(0.5, 0.02, args.name, ha="center", fontsize=8, wrap=True)
-        figure.tight_layout(rect=(0, 0.05, 1, 1))
+        figure.text(0.5, 0.045, "M2 green, M3 amber, M4 red, M5 violet, M6 cyan, M7 pink",
+                    ha="center", fontsize=8)
+        figure.text(0.5, 0.015, args.name, ha="center", fontsize=8, wrap=True)
+        figure.tight_layout(rect=(0, 0.07, 1, 1))
         full = pathlib.Path(scratch) / "full.png"
         figure.savefig(full)
         plt.close(figure)
@@ -53,7 +53,7 @@ def main(argv=None):
         # Keep the file small with a palette
         out = pathlib.Path(args.out)
         out.parent.mkdir(parents=True, exist_ok=True)
-        Image.open(full).convert("RGB").quantize(colors=64).save(out, optimize=True)
+        Image.open(full).convert("RGB").quantize(colors=32).save(out, optimize=True)
     print(f"layout_plot: wrote {out} ({out.stat().st_size // 1024} kB)")
     return 0
 

@@ -20,7 +20,7 @@ LAYOUT_FIGURES = (
     ("finish__design__instance__area__stdcell", "cell_area_um2", "{:.1f}"),
     ("finish__design__core__area", "core_area_um2", "{:.1f}"),
     ("finish__design__die__area", "die_area_um2", "{:.1f}"),
-    ("finish__design__instance__utilization", "utilisation_pct", "{:.1f}"),
+    ("finish__design__instance__utilization", "utilisation", "{:.1%}"),
 )
 
 

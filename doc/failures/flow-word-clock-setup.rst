@@ -17,5 +17,7 @@ Cause
 
 Fix
    The flow uses the kit's super-low-threshold cells (``ASAP7_USE_VT =
-   SLVT``), which matches the low-threshold devices of the analog blocks. The
-   RTL was not changed.
+   SLVT``). Timing repair then found no setup violation after the tree, and
+   the flow bench (``signoff sim signoff/lane.toml flow``, commit b3ef88f)
+   read a worst setup slack of 0.091 ns at the slow corner and 0.173 ns at the
+   fast one, with the 5% derate. The RTL was not changed.
