@@ -804,7 +804,67 @@ the run printed and fails if they differ.
 Logic layout
 ------------
 
-This section describes the routed logic.
+``rx_logic`` is laid out by the stock OpenROAD flow of the ASAP7 platform.
+You run it with ``make flow``, which calls ``flow/flow.tcl`` with
+``flow/config.mk`` and ``flow/constraint.sdc`` and writes every output under
+the run folder that you give it (``build/flow`` by default). The flow stops at
+its finish stage. Its ``make lvs`` target fails as installed, so it is not run
+and no LVS of the logic is claimed.
+
+The byte clock ``ck1g5`` enters at 1.5625 GHz (640 ps). The word clock
+``ckw`` at 781.25 MHz is a generated clock on the inverter behind the divider
+flop in ``rx_deser``, because the clock tree builder crashes on a clock
+defined at the flop's own output. The port budgets are below. Times are in ps,
+as the ASAP7 constraints are.
+
+=================================  =========  ================  ===============================
+Ports                              Clock      Delay, max / min  Reason
+=================================  =========  ================  ===============================
+``d[7:0]``, ``err``                ``ck1g5``  150 / 20          launched on the rising edge by the
+                                                                analog demux, captured on the
+                                                                falling edge
+``rst_n``                          ``ck1g5``  320 / 0           released through two flops
+``agcdec``                         ``ckw``    640 / 0           passes two flops before use
+``reg_addr``, ``reg_wdata``,       ``ckw``    512 / 0           host bus on the forwarded ``ckw``
+``reg_write``, ``reg_rdata``
+``agc``, ``tap``, ``elev``,        ``ckw``    512 / 0           DACs and status settle over many
+``ckdet``, ``done``, ``fail``                                   word clocks
+=================================  =========  ================  ===============================
+
+Synthesis runs at the slow corner. Setup and hold are repaired at the slow
+and fast corners with a 15 ps hold margin, and a 5% on-chip-variation derate,
+early and late on cells and nets, is set in the constraints. The flow uses the
+kit's super-low-threshold cells, because with the regular cells the AGC
+integrator's lock check took 1.70 ns at the slow corner against the word
+clock's 1.28 ns. The ``flow`` bench reads the derate back from the routed
+timing rather than from the constraint file.
+
+The ``flow`` bench (``signoff sim signoff/lane.toml flow``, commit b3ef88f)
+timed the routed layout with its extracted parasitics, one corner loaded at a
+time.
+
+============================  ===========  ==============
+Figure                        Value        Limit
+============================  ===========  ==============
+Route violations              0            0
+Setup slack, slow / fast      91 / 173 ps  at least 0
+Hold slack, slow / fast       33 / 17 ps   at least 0
+Derate read back              5.0%         at least 5%
+Cells                         5,827
+Core area                     1,299 um2
+Die                           38.2 um sq.
+Utilisation                   50.4%
+============================  ===========  ==============
+
+The cell count includes 333 tap cells, one tie cell for each flop's
+asynchronous set pin and 319 hold buffers. The planted layout fault, which
+leaves the net delays without the derate, reads a derate of 0 and so fails
+the derate row.
+
+.. figure:: plots/logic_layout.png
+
+   ``rx_logic`` routed on ASAP7, from the ``flow`` bench's run on commit
+   b3ef88f (metal 2 to metal 7).
 
 Limits of the work
 ------------------

@@ -27,11 +27,11 @@ Two commands do all the set-up on a fresh machine (each first installs the Pytho
 
 Expect `make lane` to take 35 to 45 minutes. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane costs about 1.8 to 2.0 CPU seconds in one ngspice thread. In the clean-clone CI run of ac0f874 the whole `.ci/run` took 81 minutes on 8 cores (48 for the spec stage, 31 for the planted faults), which misses the 30-minute aim. On 2 cores expect about three times as long.
 
-Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt and refits the AGC DAC's string, `make wireload` runs the lane and offset benches at every corner with every wire load doubled, `make strobe_sweep` runs the detector's 16-decision sweep over seven codes at every corner (about 12 to 18 CPU hours), and `make plots RUN=<spec folder> NAME="<run name>"` redraws the plots below from one whole run.
+Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt and refits the AGC DAC's string, `make wireload` runs the lane and offset benches at every corner with every wire load doubled, `make flow` runs `rx_logic` through the stock OpenROAD flow into `build/flow` (about 20 minutes), `make strobe_sweep` runs the detector's 16-decision sweep over seven codes at every corner (about 12 to 18 CPU hours), and `make plots RUN=<spec folder> NAME="<run name>"` redraws the plots below from one whole run.
 
 ## Status and plots
 
-The clean-clone CI run of ac0f874 (`.ci/run` on a clean clone with an empty HOME) ended in SIGNOFF OPEN. Every row of the specification that it measured was met on the schematic or the model, and the six rows of the logic's flow, which is not built yet, were the open rows. At 100 mVppd the transistor lane carried 254 PRBS7 bits without error at tt, ss and ff on the codes that the logic trained on the model, with eyes of 188.9, 174.2 and 175.6 mV at the summer. These short runs prove no low error rate, and ngspice's devices are silent in transient. The model's timing margin at 1e-12 is 0.233, 0.229 and 0.225 UI, an estimate with its stated noise and jitter. Every other open item stands in `signoff/pending` and in the datasheet's "Open items".
+The clean-clone CI run of ac0f874 (`.ci/run` on a clean clone with an empty HOME) ended in SIGNOFF OPEN. Every row of the specification that it measured was met on the schematic or the model, and the six rows of the logic's flow, which was not built yet, were the open rows. The flow has since been built: its bench (commit b3ef88f) routed the logic with no violation, with setup slack of 91 and 173 ps and hold slack of 33 and 17 ps at the slow and fast corners under a 5% derate. The release check, `signoff run signoff/lane.toml --release` on commit 346a024 (before the flow), ended in SIGNOFF FAIL with the same six flow rows as its only failures (spec 43 of 49, faults 3 of 3). At 100 mVppd the transistor lane carried 254 PRBS7 bits without error at tt, ss and ff on the codes that the logic trained on the model, with eyes of 188.9, 174.2 and 175.6 mV at the summer. These short runs prove no low error rate, and ngspice's devices are silent in transient. The model's timing margin at 1e-12 is 0.233, 0.229 and 0.225 UI, an estimate with its stated noise and jitter. Every other open item stands in `signoff/pending` and in the datasheet's "Open items".
 
 Every plot names the run that made it. All of these come from the clean-clone CI run of ac0f874.
 
@@ -42,6 +42,7 @@ Every plot names the run that made it. All of these come from the clean-clone CI
 | [Training trace](doc/plots/training.png) | logic in Icarus on each corner's model, 100 mVppd |
 | [Gain law](doc/plots/gain_law.png) | schematic, blocks bench |
 | [Channel loss](doc/plots/channel_loss.png) | model |
+| [Routed logic](doc/plots/logic_layout.png) | `flow` bench on commit b3ef88f, routed layout of `rx_logic` |
 
 ![Summer eyes at ss](doc/plots/eye_ss.png)
 
@@ -51,7 +52,8 @@ Every plot names the run that made it. All of these come from the clean-clone CI
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a leaf block, the lane top `rx_lane`, and the writers of the two DAC strings |
 | `rtl/` | the lane's logic in SystemVerilog, one module a file, top `rx_logic` |
-| `benches/` | the command benches (`rxbench.tcl blocks`, `rxbench.tcl lane` and `rxbench.tcl offset`), their decks and subcircuits, and the logic's cocotb bench in `benches/logic/` |
+| `flow/` | the logic's stock OpenROAD flow script, its `config.mk` and constraints |
+| `benches/` | the command benches (`rxbench.tcl blocks`, `rxbench.tcl lane` and `rxbench.tcl offset`), their decks and subcircuits, the logic's cocotb bench in `benches/logic/`, and the flow bench in `benches/flow/` |
 | `model/sunward_rx/` | the lane model (channel, pulse responses, PRBS7 and statistical eyes, the corner model file, the AGC loop), the waveform measurements of the benches, and the plots |
 | `signoff/` | the configuration, the locked rows and the pending list |
 | `tests/` | unit tests of every measurement the project writes, of the circuits' form and of the generated files, with test inputs in `tests/cases/` and planted faults in `tests/faults/` |
