@@ -894,20 +894,15 @@ Limits of the work
 Open items
 ----------
 
-These stand in ``signoff/pending`` and are not met or not built.
+These stand in ``signoff/pending``. None of them is a row of the
+specification. They are figures of the plan's budgets and reviews, corners
+beyond the three locked ones, and study runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - State
-   * - Logic flow (``flow_routed``, ``flow_setup_slow``, ``flow_setup_fast``,
-       ``flow_hold_slow``, ``flow_hold_fast``, ``flow_derate``, ``flow``)
-     - The flow script of the logic is not built yet, so no routed logic,
-       slack or derate is measured.
-   * - Layout fault (``fault_layout``)
-     - The planted layout fault is not written yet. It waits for the logic's
-       layout.
    * - Error level on transistors (``wire_load_error_level``)
      - The level that the logic trains on the model lies high against the
        transistor samples. The error slicer changed only 8, 4 and 24 times at
@@ -938,5 +933,11 @@ These stand in ``signoff/pending`` and are not met or not built.
        ``crossed_corner_ss_cold``, ``crossed_corner_ss_passives``)
      - The three crossings that miss rows, as listed under "Operating
        conditions".
+
+The release check, ``signoff run signoff/lane.toml --release`` on a clean
+clone of commit 346a024, ran before the logic's flow was built. It ended in
+SIGNOFF FAIL, with the spec stage at 43 of 49 items (the six flow rows, then
+without a bench, were the failures) and the faults stage at 3 of 3, in 75
+minutes on 8 cores.
 
 A second DFE tap and a slicer offset loop are later work.
