@@ -448,7 +448,8 @@ Every figure in this section comes from one whole ``signoff run
 signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit ac0f874
 with an empty HOME (the clean-clone CI run of ac0f874). The figures hold for
 the circuits, model and logic of that commit. The run ended in SIGNOFF OPEN, with the six rows of the
-logic's flow as its open rows (see "Open items").
+logic's flow, not built at that commit, as its open rows. The flow's figures
+are under "Logic layout".
 
 Each bench measures its own figures at each corner, because benches share no
 results. The ``blocks`` bench measures every block on the schematic and
