@@ -895,9 +895,11 @@ Limits of the work
 Open items
 ----------
 
-These stand in ``signoff/pending``. None of them is a row of the
-specification. They are figures of the plan's budgets and reviews, corners
-beyond the three locked ones, and study runs.
+These stand in ``signoff/pending``. Every row of the specification is met
+at the three locked corners. The open items are figures of the plan's budgets
+and reviews, study runs, and crossed corners beyond the locked ones, where
+three crossings miss the rows ``vga_gain_range``, ``agc_step``,
+``stat_eye`` and ``timing_margin``.
 
 .. list-table::
    :header-rows: 1

@@ -39,8 +39,11 @@ Findings of the first review
        source node plus one triode threshold with a fixed I·R span, 21 dB at tt.
      - ``blocks`` step ``vga``: ``vga_gain_range_db``, ``vga_max_step_db`` and
        ``vga_linearity_db`` at tt, ss and ff (rows ``vga_gain_range``,
-       ``agc_step``, ``vga_db_linearity``). The fix does not hold at 0.7 V:
-       17.55 dB at ss and a largest step of 0.403 dB at ff, both pending.
+       ``agc_step``, ``vga_db_linearity``). The first fix did not hold at
+       0.7 V (17.55 dB at ss, a largest step of 0.403 dB at ff). The DAC now
+       sets gain through replica servos (design note "AGC range at the slow
+       corner"), and both rows are met at tt, ss and ff in the clean-clone CI
+       run of ac0f874.
    * - R3
      - With the top of the range lower at ss, a 100 mVppd launch needed more gain
        than the VGAs had, the code ran to 63 and training timed out. A fixed
@@ -168,8 +171,8 @@ run`` of the first lane, with short runs of the project's own decks.
      - Serious
      - The detector filters its squarer current in three mirror nodes in a
        loop and an output pole, which leaves 1.3, 0.2 and 8.5 mV of ripple at
-       the strobe instants at tt, ss and ff (0.32, 0.09 and 1.27 codes, so ff
-       is still above one code). The threshold is the mean of ``vdet`` just
+       the strobe instants at tt, ss and ff (0.32, 0.07 and 1.41 codes in the
+       clean-clone CI run of ac0f874, so ff is still above one code). The threshold is the mean of ``vdet`` just
        before each strobe every 32 ns. The integrator locks on the mean of 16
        decisions taken after its codes settle within a band, and the model's
        loop draws each decision from the chance of "too large" that the
@@ -205,10 +208,13 @@ run`` of the first lane, with short runs of the project's own decks.
        -40 °C and 17.36 dB at ff and 105 °C, so temperature alone moves the
        range by 5 dB.
      - Serious
-     - Open: a span that follows the devices that make the gain. It belongs to
-       the work that closes the corners.
-     - Not yet run. Rows ``vga_gain_range`` and ``agc_step`` stand in the
-       pending list.
+     - The replica-servo DAC of R2, whose span follows the stages that make
+       the gain.
+     - The ``blocks`` bench at crossed corners (design note "Crossed
+       corners"): ss at -40 °C misses ``agc_step`` with 0.355 dB, and ff at
+       105 °C and 0.735 V misses ``vga_gain_range`` with 19.08 dB. Both stand
+       in the pending list as crossed corners. The rows are met at the three
+       locked corners.
    * - L4
      - Python packages without versions regenerated the channel ladder with
        another last digit on another machine, and a clean-clone test failed.
