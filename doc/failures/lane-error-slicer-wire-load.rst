@@ -20,8 +20,8 @@ Cause
    the transistors would have settled near the middle of that spread. The
    level that the logic trains on the model lies high against the transistor
    lane's samples: with the nominal loads the error slicer changed only 8, 4
-   and 24 times at 100 mVppd at tt, ss and ff (clean-clone CI run of commit
-   a6e924f). Where the difference comes from was not traced; the model
+   and 24 times at 100 mVppd at tt, ss and ff (clean-clone CI runs of commits
+   a6e924f and ac0f874 alike). Where the difference comes from was not traced; the model
    samples the summer at the peak of its pulse and the transistor lane at the
    phase that its clock delay gives. The extra load moved the trained code up
    by one, and the 7 mV step of the level DAC then left no sample above it.
