@@ -449,7 +449,9 @@ signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit ac0f874
 with an empty HOME (the clean-clone CI run of ac0f874). The figures hold for
 the circuits, model and logic of that commit. The run ended in SIGNOFF OPEN, with the six rows of the
 logic's flow, not built at that commit, as its open rows. The flow's figures
-are under "Logic layout".
+are under "Logic layout". The clean-clone CI run of 2e75de1, which added the
+flow, ended in SIGNOFF PASS and printed the same figure for every row of the
+lane.
 
 Each bench measures its own figures at each corner, because benches share no
 results. The ``blocks`` bench measures every block on the schematic and
@@ -648,7 +650,9 @@ Planted faults
 ~~~~~~~~~~~~~~
 
 The same run applied three planted faults, each to a copy of the project, and
-reran the rows they touch. Each was caught.
+reran the rows they touch. Each was caught. The fourth, in the logic's layout,
+was added with the flow. In the clean-clone CI run of 2e75de1 all four were
+caught, the first three with the same figures as below.
 
 ================================================================  =============================================  ======================
 Fault                                                             Caught by                                      tt, ss, ff
@@ -656,6 +660,7 @@ Fault                                                             Caught by     
 one device of the summer's main pair at 128 fins in place of 256  input offset, limit 10 mV (schematic)          46.8, 54.1, 40.0 mV
 CTLE degeneration capacitor written 28 fF in place of 280 fF      statistical eye at 1e-12, limit 40 mV (model)  -9.7, -10.0, -3.7 mV
 sign of the LMS tap vote reversed                                 logic bench failures, limit 0                  3 failures (no corner)
+OCV derate set on cell delays only, nets left without it          derate read back, at least 5% (routed logic)   0% (no corner)
 ================================================================  =============================================  ======================
 
 Stretch rows
@@ -842,7 +847,7 @@ timing rather than from the constraint file.
 
 The ``flow`` bench (``signoff sim signoff/lane.toml flow``, commit b3ef88f)
 timed the routed layout with its extracted parasitics, one corner loaded at a
-time.
+time. The clean-clone CI run of 2e75de1 printed the same figures.
 
 ============================  ===========  ==============
 Figure                        Value        Limit

@@ -25,13 +25,13 @@ Two commands do all the set-up on a fresh machine (each first installs the Pytho
 | `make lane` | runs the `lane` bench at the typical corner through `signoff sim`, shows each step as it starts and each figure as it comes, and ends in success when the lane ran to its end, listing any row that the run did not measure |
 | `make test` | runs the unit tests, then the whole `signoff run signoff/lane.toml` |
 
-Expect `make lane` to take 35 to 45 minutes. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane costs about 1.8 to 2.0 CPU seconds in one ngspice thread. In the clean-clone CI run of ac0f874 the whole `.ci/run` took 81 minutes on 8 cores (48 for the spec stage, 31 for the planted faults), which misses the 30-minute aim. On 2 cores expect about three times as long.
+Expect `make lane` to take 35 to 45 minutes. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane costs about 1.8 to 2.0 CPU seconds in one ngspice thread. In the clean-clone CI run of 2e75de1 the whole `.ci/run` took 75 minutes on 8 cores (40 for the spec stage, 34 for the four planted faults), which misses the 30-minute aim. The transistor lane at each corner is the long pole, and the logic's flow, about 20 minutes alone on 2 threads and 43 beside the other benches, runs in its shadow; its planted fault runs the flow once more beside the three other faults. On 2 cores expect about three times as long.
 
 Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt and refits the AGC DAC's string, `make wireload` runs the lane and offset benches at every corner with every wire load doubled, `make flow` runs `rx_logic` through the stock OpenROAD flow into `build/flow` (about 20 minutes), `make strobe_sweep` runs the detector's 16-decision sweep over seven codes at every corner (about 12 to 18 CPU hours), and `make plots RUN=<spec folder> NAME="<run name>"` redraws the plots below from one whole run.
 
 ## Status and plots
 
-The clean-clone CI run of ac0f874 (`.ci/run` on a clean clone with an empty HOME) ended in SIGNOFF OPEN. Every row of the specification that it measured was met on the schematic or the model, and the six rows of the logic's flow, which was not built yet, were the open rows. The flow has since been built: its bench (commit b3ef88f) routed the logic with no violation, with setup slack of 91 and 173 ps and hold slack of 33 and 17 ps at the slow and fast corners under a 5% derate. The release check, `signoff run signoff/lane.toml --release` on commit 346a024 (before the flow), ended in SIGNOFF FAIL with the same six flow rows as its only failures (spec 43 of 49, faults 3 of 3). At 100 mVppd the transistor lane carried 254 PRBS7 bits without error at tt, ss and ff on the codes that the logic trained on the model, with eyes of 188.9, 174.2 and 175.6 mV at the summer. These short runs prove no low error rate, and ngspice's devices are silent in transient. The model's timing margin at 1e-12 is 0.233, 0.229 and 0.225 UI, an estimate with its stated noise and jitter. Every other open item stands in `signoff/pending` and in the datasheet's "Open items".
+The clean-clone CI run of 2e75de1 (`.ci/run` on a clean clone with an empty HOME) ended in SIGNOFF PASS, with the spec stage at 49 of 49 items and all four planted faults caught. Its figures of the lane are the same, digit for digit, as those of the clean-clone CI run of ac0f874, which the datasheet and the plots quote, because no circuit, model or logic changed between the two. The logic's flow routed with no violation, with setup slack of 91 and 173 ps and hold slack of 33 and 17 ps at the slow and fast corners under a 5% derate. At 100 mVppd the transistor lane carried 254 PRBS7 bits without error at tt, ss and ff on the codes that the logic trained on the model, with eyes of 188.9, 174.2 and 175.6 mV at the summer. These short runs prove no low error rate, and ngspice's devices are silent in transient. The model's timing margin at 1e-12 is 0.233, 0.229 and 0.225 UI, an estimate with its stated noise and jitter. The items that stay open are not rows of the specification at the locked corners. They stand in `signoff/pending` and in the datasheet's "Open items".
 
 Every plot names the run that made it. All of these come from the clean-clone CI run of ac0f874.
 
