@@ -942,10 +942,13 @@ three crossings miss the rows ``vga_gain_range``, ``agc_step``,
      - The three crossings that miss rows, as listed under "Operating
        conditions".
 
-The release check, ``signoff run signoff/lane.toml --release`` on a clean
-clone of commit 346a024, ran before the logic's flow was built. It ended in
-SIGNOFF FAIL, with the spec stage at 43 of 49 items (the six flow rows, then
-without a bench, were the failures) and the faults stage at 3 of 3, in 75
-minutes on 8 cores.
+The release check, ``signoff run signoff/lane.toml --release``, ran twice on
+clean clones. On commit 346a024, before the logic's flow was built, it ended
+in SIGNOFF FAIL, with the spec stage at 43 of 49 items (the six flow rows,
+then without a bench, were the failures) and the faults stage at 3 of 3, in
+75 minutes on 8 cores. On commit 4cce8d7, with the flow, it ended in SIGNOFF
+PASS, with the spec stage at 49 of 49 items and the faults stage at 4 of 4, in
+91 minutes. Note that signoff judges only the rows, so the open items above
+did not stop the release check.
 
 A second DFE tap and a slicer offset loop are later work.
