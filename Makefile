@@ -19,16 +19,16 @@ test: setup
 pytest: setup
 	$(TCLSH) scripts/test.tcl --only-units
 
-signoff:
+signoff: setup
 	$(TCLSH) scripts/signoff.tcl
 
-channel:
+channel: setup
 	$(TCLSH) scripts/channel.tcl
 
 agcfit: setup
 	$(TCLSH) scripts/agcfit.tcl
 
-plots:
+plots: setup
 	$(TCLSH) scripts/plots.tcl $(if $(RUN),--run $(RUN)) $(if $(NAME),--name "$(NAME)")
 
 wireload: setup

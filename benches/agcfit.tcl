@@ -29,14 +29,14 @@ proc write_netlist {path string} {
     foreach cell {pad_term vga1 vga2 ctle pdet} {
         puts $out [spice::slurp [file join $root circuits $cell.sp]]
     }
-    puts $out [exec python3 [file join $root circuits agc_dac.py] $string 2>@ stderr]
+    puts $out [exec [spice::interpreter] [file join $root circuits agc_dac.py] $string 2>@ stderr]
     close $out
 }
 
 # Run a module of the model package before the corner is set
 proc python {args} {
-    if {[catch {exec python3 {*}$args 2>@ stderr} output]} {
-        error "python3 $args failed: $output"
+    if {[catch {exec [spice::interpreter] {*}$args 2>@ stderr} output]} {
+        error "python $args failed: $output"
     }
     return $output
 }

@@ -2,10 +2,12 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root scripts python.tcl]
+need_python
 set ::env(PYTHONPATH) [file join $root model]
 set target benches/sub/channel.sp
 puts "channel: fitting the ladder"
-if {[catch {exec python3 -m sunward_rx.ladder > $target.new 2>@ stderr}]} {
+if {[catch {exec $::python -m sunward_rx.ladder > $target.new 2>@ stderr}]} {
     file delete -force $target.new
     puts stderr "channel: the generator failed, $target is unchanged"
     exit 1

@@ -2,6 +2,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root scripts python.tcl]
+need_python
 set ::env(PYTHONPATH) [file join $root model]
 
 # Read the run folder and the name that every plot carries
@@ -23,8 +25,8 @@ if {$name eq ""} {
 puts "plots: run folder $runs, named \"$name\""
 
 proc plot {args} {
-    puts "plots: python3 -m sunward_rx.plots [lindex $args 0] [lindex $args 1]"
-    if {[catch {exec python3 -m sunward_rx.plots {*}$args --run $::name >@ stdout 2>@ stderr}]} {
+    puts "plots: python -m sunward_rx.plots [lindex $args 0] [lindex $args 1]"
+    if {[catch {exec $::python -m sunward_rx.plots {*}$args --run $::name >@ stdout 2>@ stderr}]} {
         puts stderr "plots: failed"
         exit 1
     }

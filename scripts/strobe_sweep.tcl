@@ -2,6 +2,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root scripts python.tcl]
+need_python
 set corners [expr {[llength $argv] ? $argv : {tt ss ff}}]
 set out build/strobe_sweep
 set results doc/strobe_sweep.txt
@@ -21,7 +23,7 @@ proc elapsed {} {
 # that the copy cannot drift from it unnoticed.
 file mkdir $out
 set config [file join $out lane.toml]
-if {[catch {exec python3 -c {
+if {[catch {exec $::python -c {
 import json, sys, tomllib
 with open("signoff/lane.toml", "rb") as handle:
     config = tomllib.load(handle)

@@ -2,6 +2,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root scripts python.tcl]
+need_python
 set ::env(PYTHONPATH) [file join $root model]
 
 foreach {suite title} {
@@ -18,7 +20,7 @@ foreach {suite title} {
 }
 
 puts "test: pytest"
-if {[catch {exec python3 -m pytest -q tests >@ stdout 2>@ stderr}]} {
+if {[catch {exec $::python -m pytest -q tests >@ stdout 2>@ stderr}]} {
     puts stderr "test: pytest failed"
     exit 1
 }

@@ -187,11 +187,22 @@ proc spice::deck {name} {
     return [spice::slurp [file join [spice::get root] benches decks $name]]
 }
 
+# The virtual environment's interpreter, which make setup makes under build/
+proc spice::interpreter {} {
+    variable root
+    set python [file join $root build venv bin python3]
+    if {![file executable $python]} {
+        error "no virtual environment at $python: run make setup first"
+    }
+    return $python
+}
+
 # Run a module of the model package and return what it printed
 proc spice::python {args} {
     set ::env(PYTHONPATH) [file join [spice::get root] model]
-    if {[catch {exec python3 {*}$args 2>@ stderr} output]} {
-        error "python3 $args failed: $output"
+    set python [spice::interpreter]
+    if {[catch {exec $python {*}$args 2>@ stderr} output]} {
+        error "python $args failed: $output"
     }
     return $output
 }
