@@ -6,7 +6,7 @@ set root [file dirname $here]
 source [file join $here lib spice.tcl]
 source [file join $here lib bench.tcl]
 source [file join $here blocks agc.tcl]
-set ::env(PYTHONPATH) [file join $root model]
+set ::env(PYTHONPATH) [spice::pythonpath $root]
 
 set options [dict create --out [file join $root build agcfit] --low-db -10.1 --range-db 20.8 \
     --string [file join $root circuits agc_string.txt]]
@@ -33,7 +33,7 @@ proc write_netlist {path string} {
     close $out
 }
 
-# Run a module of the model package before the corner is set
+# Run a module of the model or of the bench measurements before the corner is set
 proc python {args} {
     if {[catch {exec [spice::interpreter] {*}$args 2>@ stderr} output]} {
         error "python $args failed: $output"
@@ -45,7 +45,7 @@ if {[catch {
     file mkdir $out
     puts "agcfit: tt header in $out"
     set header [file join $out header.spice]
-    set values [spice::figures [python -m sunward_rx.agcfit header --corner tt --out $header]]
+    set values [spice::figures [python -m rxmeasure.agcfit header --corner tt --out $header]]
     set string [file join $out string_0.txt]
     file copy -force $target $string
 
@@ -68,7 +68,7 @@ if {[catch {
         puts "agcfit: pass $pass, the 64-code law"
         agc::gain_table
         set next [file join $out string_$pass.txt]
-        set figures [spice::figures [python -m sunward_rx.agcfit fit \
+        set figures [spice::figures [python -m rxmeasure.agcfit fit \
             --table [file join $dir vga_gain_table.txt] --old $string --out $next \
             --low-db [dict get $options --low-db] --range-db [dict get $options --range-db] \
             --command "tclsh benches/agcfit.tcl (make agcfit)"]]

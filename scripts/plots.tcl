@@ -4,7 +4,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root scripts python.tcl]
 need_python
-set ::env(PYTHONPATH) [file join $root model]
+# The lane model (model) and the bench measurements and plots (benches/python)
+set ::env(PYTHONPATH) [join [list [file join $root model] [file join $root benches python]] :]
 
 # Read the run folder and the name that every plot carries
 set runs build/signoff/lane/spec
@@ -25,8 +26,8 @@ if {$name eq ""} {
 puts "plots: run folder $runs, named \"$name\""
 
 proc plot {args} {
-    puts "plots: python -m sunward_rx.plots [lindex $args 0] [lindex $args 1]"
-    if {[catch {exec $::python -m sunward_rx.plots {*}$args --run $::name >@ stdout 2>@ stderr}]} {
+    puts "plots: python -m rxmeasure.plots [lindex $args 0] [lindex $args 1]"
+    if {[catch {exec $::python -m rxmeasure.plots {*}$args --run $::name >@ stdout 2>@ stderr}]} {
         puts stderr "plots: failed"
         exit 1
     }

@@ -4,7 +4,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root scripts python.tcl]
 need_python
-set ::env(PYTHONPATH) [file join $root model]
+# The lane model (model) and the bench measurements and plots (benches/python)
+set ::env(PYTHONPATH) [join [list [file join $root model] [file join $root benches python]] :]
 
 foreach {suite title} {
     tests/spice.test "Tcl bench library" tests/clocked.test "Tcl clocked benches"

@@ -2,4 +2,5 @@ import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
+# The lane model (sunward_rx) and the bench measurements (rxmeasure)
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches" / "python")]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sunward_rx import agcfit
+from rxmeasure import agcfit
 
 CODES = np.arange(64)
 

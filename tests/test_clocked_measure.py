@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from sunward_rx import clocked_measure as cm
-from sunward_rx import measure
+from rxmeasure import clocked_measure as cm
+from rxmeasure import measure
 
 VDD = 0.7
 T = 160e-12

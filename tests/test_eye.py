@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 from scipy import special
 
-from sunward_rx import eye, measure, pulse
+from rxmeasure import measure
+from sunward_rx import eye, pulse
 from sunward_rx.eye import EyeError
 
 UI = pulse.UI

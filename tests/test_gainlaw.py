@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sunward_rx import gainlaw
+from rxmeasure import gainlaw
 
 
 def write(path, gains, order=None):

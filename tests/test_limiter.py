@@ -8,7 +8,8 @@ import sys
 import numpy as np
 import pytest
 
-from sunward_rx import eye, frontend_model, limiter, measure, modelbuild, pulse
+from rxmeasure import measure
+from sunward_rx import eye, frontend_model, limiter, modelbuild, pulse
 from sunward_rx.lanemodel import LaneModel, ModelError, limited
 from sunward_rx.limiter import LimitError
 

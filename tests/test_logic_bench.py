@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from sunward_rx import measure
+from sunward_rx import prbs
 from sunward_rx.lanemodel import LaneModel
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -43,7 +43,7 @@ def bytes_from(plant, count, codes=(51, 20, 0)):
 
 def test_plant_sends_prbs7_earliest_bit_first():
     bits, _ = bytes_from(LanePlant(quiet_model(), 100.0, 1), 40)
-    assert np.array_equal(bits, measure.prbs7(320))
+    assert np.array_equal(bits, prbs.prbs7(320))
 
 
 def test_plant_err_belongs_to_the_next_bytes_first_bit():

@@ -3,8 +3,8 @@ import json
 import numpy as np
 import pytest
 
-from sunward_rx import measure
-from sunward_rx.measure import MeasureError
+from rxmeasure import measure
+from rxmeasure.measure import MeasureError
 
 
 UI = 80e-12

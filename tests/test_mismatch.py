@@ -4,8 +4,8 @@ import re
 import numpy as np
 import pytest
 
-from sunward_rx import mismatch
-from sunward_rx.mismatch import MismatchError
+from rxmeasure import mismatch
+from rxmeasure.mismatch import MismatchError
 
 CELL = """\
 * pair with a tail

@@ -3,8 +3,8 @@ import json
 import numpy as np
 import pytest
 
-from sunward_rx import offset_measure as om
-from sunward_rx.measure import MeasureError
+from rxmeasure import offset_measure as om
+from rxmeasure.measure import MeasureError
 
 VDD = 0.7
 T = om.PERIOD

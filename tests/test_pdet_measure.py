@@ -3,8 +3,8 @@ import re
 import numpy as np
 import pytest
 
-from sunward_rx import measure, pdet_measure
-from sunward_rx.measure import MeasureError
+from rxmeasure import measure, pdet_measure
+from rxmeasure.measure import MeasureError
 
 VDD = 0.7
 PERIOD = 32e-9

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from sunward_rx import plan
-from sunward_rx.plan import PlanError
+from rxmeasure import plan
+from rxmeasure.plan import PlanError
 
 
 UI = 80e-12

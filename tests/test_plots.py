@@ -8,8 +8,9 @@ import pathlib
 import numpy as np
 import pytest
 
-from sunward_rx import channel, eye, plots
-from sunward_rx.plots import PlotError
+from rxmeasure import plots
+from sunward_rx import channel, eye
+from rxmeasure.plots import PlotError
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 TRACE = CASES / "train_trace_example.csv"

@@ -91,7 +91,7 @@ proc agc::gain_table {} {
     }
     close $out
 
-    set law [spice::figures [spice::python -m sunward_rx.gainlaw $table]]
+    set law [spice::figures [spice::python -m rxmeasure.gainlaw $table]]
     foreach name {vga_gain_range_db vga_linearity_db vga_max_step_db vga_mean_step_db
                   vga_monotonic vga_min_gain_db vga_max_gain_db} {
         set value [lindex [spice::need $law $name] 0]
@@ -157,7 +157,7 @@ proc agc::compression {} {
     foreach level $large_levels {
         set tag [format p%.0f $level]
         set need [expr {20 * log10($target_mvppd / $level)}]
-        set code [lindex [spice::need [spice::figures [spice::python -m sunward_rx.plan agc \
+        set code [lindex [spice::need [spice::figures [spice::python -m rxmeasure.plan agc \
             --gain-table $table --need-db $need]] agc_code] 0]
         if {$code == $compression_code && $level == $large_mvppd} {
             lassign [list [dict get $result vga_large_pad_mvppd] $excess] pad level_excess

@@ -5,7 +5,7 @@ namespace eval clocked {
 }
 
 proc clocked::measure {args} {
-    return [spice::figures [spice::python -m sunward_rx.clocked_measure {*}$args]]
+    return [spice::figures [spice::python -m rxmeasure.clocked_measure {*}$args]]
 }
 
 proc clocked::clock {} {
@@ -307,7 +307,7 @@ proc clocked::prbs_points {bits first ui sign} {
 
 # The pattern comes from the model, which also decodes the captured words
 proc clocked::prbs7 {count} {
-    return [spice::python -m sunward_rx.measure prbs7 $count]
+    return [spice::python -m rxmeasure.measure prbs7 $count]
 }
 
 proc clocked::capture {} {

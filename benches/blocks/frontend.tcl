@@ -49,7 +49,7 @@ proc frontend::summer {} {
     foreach name $cases value [spice::need $figures {*}$cases] {
         lappend pairs $name=$value
     }
-    set tap [spice::figures [spice::python -m sunward_rx.frontend_measure tap {*}$pairs]]
+    set tap [spice::figures [spice::python -m rxmeasure.frontend_measure tap {*}$pairs]]
 
     set result [dict create ac_file $acfile]
     foreach name {summer_gain summer_tau_ps summer_load_ohm summer_in_cm_v summer_out_cm_v
@@ -140,7 +140,7 @@ proc frontend::pdet {} {
     file delete $txfile
     set first [expr {int(ceil(($strobe_after - 8e-9) / 32e-9))}]
     set stop [expr {8e-9 + 32e-9 * ($first + $strobe_count - 1) + 1e-9}]
-    spice::python -m sunward_rx.pdet_measure tx --out $txfile \
+    spice::python -m rxmeasure.pdet_measure tx --out $txfile \
         --bits [expr {int(ceil($stop / $ui)) + 8}] {*}$transmitters
     frontend::need_file $txfile
 
@@ -173,7 +173,7 @@ proc frontend::pdet {} {
     foreach name {100 178 200 224 400} {
         lappend columns v(vdet$name)=$mvppd($name)
     }
-    set step [spice::figures [spice::python -m sunward_rx.pdet_measure step \
+    set step [spice::figures [spice::python -m rxmeasure.pdet_measure step \
         --levels $levels --level {*}$columns \
         --window [expr {6 * $period}] [expr {8 * $period}] \
         --step $stepped --step-wave v(vdet) --step-levels $mvppd(200) $high \

@@ -107,7 +107,7 @@ proc lane::chain {} {
         lassign $run launch - suffix
         set pad_mvppd [expr {2e3 * $launch * $pad_lf}]
         set need [expr {20 * log10(200.0 / $pad_mvppd)}]
-        set planned [lindex [spice::need [lane::python_figures -m sunward_rx.plan agc \
+        set planned [lindex [spice::need [lane::python_figures -m rxmeasure.plan agc \
             --gain-table $table --need-db $need] agc_code] 0]
         set agc [bench::measured train agc_code$suffix]
         spice::report lane_pad_lf_mvppd$suffix $pad_mvppd
@@ -148,7 +148,7 @@ proc lane::prbs_start {launch compared suffix} {
     set level_lsb [bench::measured slicer level_dac_lsb_mv]
     set level_zero [bench::measured slicer level_dac_zero_mv]
     set level_top [bench::measured slicer level_dac_max_mv]
-    set plan [lane::python_figures -m sunward_rx.plan codes \
+    set plan [lane::python_figures -m rxmeasure.plan codes \
         --lone-bit [bench::measured chain pulse_file$suffix] \
         --bit-start [bench::measured chain bit_start$suffix] \
         --tap-lsb-mv [bench::measured summer summer_tap_mv_lsb] --level-lsb-mv $level_lsb \
@@ -172,7 +172,7 @@ proc lane::prbs_start {launch compared suffix} {
     # transmitter and run description
     set bits [expr {$preamble + $compared + $max_latency + 8}]
     set flight_s [expr {$flight * 1e-12}]
-    spice::python -m sunward_rx.measure tx --bits $bits --first $preamble --count $compared \
+    spice::python -m rxmeasure.measure tx --bits $bits --first $preamble --count $compared \
         --max-latency $max_latency --launch $launch --common 0.5 --start $start \
         --flight $flight_s --vdd [spice::get vdd] --dir $dir \
         --error-level [expr {($level_zero + $elev * $level_lsb) * 1e-3}]
@@ -192,7 +192,7 @@ proc lane::prbs_finish {run} {
     settle::finish $started
     spice::report lane_cpu_s_per_bit$suffix \
         [expr {[spice::cpu_seconds [lindex $started 0]] / $simulated_bits}]
-    set figures [lane::python_figures -m sunward_rx.measure lane \
+    set figures [lane::python_figures -m rxmeasure.measure lane \
         [file join $dir waves.txt] [file join $dir meta.json]]
     set names {bit_errors bits_compared latency_ui eye_height_mv eye_width_ui
                eye_height_even_mv eye_height_odd_mv eye_width_even_ui eye_width_odd_ui

@@ -83,7 +83,7 @@ proc model::noise {} {
     # code from the small-signal law, tap from the model's pulse at that code
     set pad_lf [bench::measured model_ac model_pad_lf]
     set need [expr {20 * log10([model::target_mvppd] / ($pad_lf * $pulse_launch))}]
-    set agc [lindex [spice::need [spice::figures [spice::python -m sunward_rx.plan agc \
+    set agc [lindex [spice::need [spice::figures [spice::python -m rxmeasure.plan agc \
         --gain-table $table --need-db $need]] agc_code] 0]
     set shape [spice::figures [spice::python -m sunward_rx.frontend_model cursors \
         {*}[model::frontend_args] --agc $agc --launch $pulse_launch \
@@ -192,7 +192,7 @@ proc model::large {} {
         set launch [expr {$pad * 1e-3 / $pad_lf}]
         set txfile [file join $dir tx_$tag.sp]
         file delete $txfile
-        spice::python -m sunward_rx.pdet_measure tx --out $txfile \
+        spice::python -m rxmeasure.pdet_measure tx --out $txfile \
             --bits [expr {int(ceil($stop / $ui)) + 8}] tx_big=0:$launch \
             tx_small=0:[expr {$launch / $large_small_ratio}]
         model::need_file $txfile

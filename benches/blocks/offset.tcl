@@ -44,7 +44,7 @@ proc offset::draw {path first count} {
     if {[llength $only]} {
         lappend args --only [join $only ,]
     }
-    spice::python -m sunward_rx.mismatch [spice::get netlist] $path {*}$args
+    spice::python -m rxmeasure.mismatch [spice::get netlist] $path {*}$args
 }
 
 # Run one search deck
@@ -84,7 +84,7 @@ proc offset::search {index state common} {
         if {$max_step ne ""} {
             set options [list --max-step $max_step]
         }
-        set output [spice::python -m sunward_rx.offset_measure stairs $state $samples \
+        set output [spice::python -m rxmeasure.offset_measure stairs $state $samples \
             --common $common --source-ohm $ohm {*}$options]
         if {![regexp -line {^vectors: (.+)$} $output -> vectors]} {
             error "offset_measure wrote no vectors for $name"
@@ -96,7 +96,7 @@ proc offset::search {index state common} {
             error "$name wrote no waveforms"
         }
         set pending [lindex [spice::need [spice::figures [spice::python -m \
-            sunward_rx.offset_measure update $state $wave]] offset_pending] 0]
+            rxmeasure.offset_measure update $state $wave]] offset_pending] 0]
         puts stderr "offset: group $index run $run, [expr {int($pending)}] samples left"
         if {$pending == 0} {
             return
@@ -127,13 +127,13 @@ proc offset::run {} {
             lappend specs --sample $name=_$name,1
         }
         set state [file join $dir offset_state_$index.json]
-        spice::python -m sunward_rx.offset_measure start $state --vdd [spice::get vdd] {*}$specs
+        spice::python -m rxmeasure.offset_measure start $state --vdd [spice::get vdd] {*}$specs
         offset::search $index $state [dict get $point common]
         lappend states $state
     }
 
     # summarise and print
-    set figures [spice::figures [spice::python -m sunward_rx.offset_measure summary {*}$states]]
+    set figures [spice::figures [spice::python -m rxmeasure.offset_measure summary {*}$states]]
     set result [dict create]
     foreach name {offset_3sigma_mv samples offset_mean_mv offset_sigma_mv offset_nominal_mv
                   offset_memory_mv offset_worst_mv} {

@@ -145,7 +145,7 @@ proc strobe::start {launch_vppd center_code offsets {prefix strobe} {count {}} {
     set txfile [file join $dir tx.sp]
     file delete $txfile
     set target [expr {[bench::measured pdet pdet_launch_200_mvppd] * 1e-3}]
-    spice::python -m sunward_rx.pdet_measure tx --out $txfile --from-common \
+    spice::python -m rxmeasure.pdet_measure tx --out $txfile --from-common \
         --bits [expr {int(ceil(max($stop, $precharge_stop) / $ui)) + 8}] \
         tx=0:$launch_vppd tx_target=0:$target
     frontend::need_file $txfile
@@ -192,7 +192,7 @@ proc strobe::finish {strobe} {
     }
 
     # count every strobe from the first
-    set figures [spice::figures [spice::python -m sunward_rx.pdet_measure decisions \
+    set figures [spice::figures [spice::python -m rxmeasure.pdet_measure decisions \
         --vdd [spice::get vdd] --after [expr {$first_edge - 1e-9}] --minimum $count \
         --clock v(ckdet) --center $center_code --wave v(vdet) --vref $vref {*}$runs]]
     set result [dict create codes $codes center_code $center_code]

@@ -197,9 +197,15 @@ proc spice::interpreter {} {
     return $python
 }
 
-# Run a module of the model package and return what it printed
+# PYTHONPATH for the lane model (model, package sunward_rx) and the bench
+# measurements (benches/python, package rxmeasure)
+proc spice::pythonpath {root} {
+    return [join [list [file join $root model] [file join $root benches python]] :]
+}
+
+# Run a module of the model or of the bench measurements and return what it printed
 proc spice::python {args} {
-    set ::env(PYTHONPATH) [file join [spice::get root] model]
+    set ::env(PYTHONPATH) [spice::pythonpath [spice::get root]]
     set python [spice::interpreter]
     if {[catch {exec $python {*}$args 2>@ stderr} output]} {
         error "python $args failed: $output"

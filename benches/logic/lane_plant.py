@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from sunward_rx.measure import prbs7
+from sunward_rx.prbs import prbs7
 
 CHUNK_BITS = 64
 PERIOD = 127

@@ -12,7 +12,7 @@ from cocotb.utils import get_sim_time
 
 from lane_plant import LanePlant
 from sunward_rx.lanemodel import LaneModel
-from sunward_rx.measure import prbs7
+from sunward_rx.prbs import prbs7
 
 BYTE_PS = 640
 OUTPUTS = ("reg_rdata", "ckw", "ckdet", "agc", "tap", "elev", "done", "fail")

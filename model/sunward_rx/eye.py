@@ -6,7 +6,7 @@ import sys
 import numpy as np
 from scipy import special
 
-from sunward_rx import frontend_model, lanemodel, measure, plan, pulse
+from sunward_rx import frontend_model, lanemodel, lonebit, prbs, pulse
 
 PERIOD_BITS = 127
 TARGET_BER = 1e-12
@@ -89,7 +89,7 @@ def model_pattern_eye(front, code, launch_mvppd, tap_mv, scale=1.0, limit=None):
     response = front.response(code)
     time, value = pulse.through(response, amplitude=launch_mvppd * 1e-3)
     delay = pulse.cursors(time, value)["peak_ps"] * 1e-12
-    bits = measure.prbs7(PERIOD_BITS)
+    bits = prbs.prbs7(PERIOD_BITS)
     wave_time, wave = pattern_waveform(response, bits, launch_mvppd)
     return pattern_eye(wave_time, scale * wave, bits, delay, tap_mv, limit=limit)
 
@@ -308,7 +308,7 @@ def main(argv=None):
         time, value = front.pulse(code, launch)
         value = value * 10 ** (model.excess_db(launch) / 20)
         found = pulse.cursors(time, value)
-        tap = plan.tap_code(1e3 * found["h1"], model.tap_lsb_mv) if args.tap is None else args.tap
+        tap = lonebit.tap_code(1e3 * found["h1"], model.tap_lsb_mv) if args.tap is None else args.tap
         delay = found["peak_ps"] if args.sample_ps is None else args.sample_ps
         sample = pulse.LAUNCH + delay * 1e-12
         noise = model.noise_mv if args.noise_mv is None else args.noise_mv
@@ -320,7 +320,7 @@ def main(argv=None):
                 "stat_sample_ps": (sample - pulse.LAUNCH) * 1e12,
                 "stat_eye_height_mv": eye["height_mv"], "stat_left_ui": eye["left_ui"],
                 "stat_right_ui": eye["right_ui"], "timing_margin_ui": eye["margin_ui"]})
-    except (EyeError, lanemodel.ModelError, frontend_model.FrontEndError, plan.PlanError,
+    except (EyeError, lanemodel.ModelError, frontend_model.FrontEndError, lonebit.LoneBitError,
             ValueError, OSError) as error:
         print(f"eye: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from sunward_rx import channel, lanemodel, plan, pulse
+from sunward_rx import channel, lanemodel, lonebit, pulse
 
 SOURCE_OHM = 50.0
 PRE_CURSORS = 2
@@ -297,20 +297,20 @@ def main(argv=None):
                 report(chain_pulse_error(front, args.agc, pulse.read_ac(args.chain), args.launch))
                 return 0
             figures = pulse_figures(*front.pulse(args.agc, args.launch))
-            figures["tap_code"] = plan.tap_code(figures["h1_mv"], args.tap_lsb_mv)
+            figures["tap_code"] = lonebit.tap_code(figures["h1_mv"], args.tap_lsb_mv)
             report(figures)
             return 0
         model = lanemodel.LaneModel.load(args.model)
         front = FrontEnd(model.data.get("frontend"))
         time, value = lone_bit(model, front, args.agc, args.launch)
         figures = {f"model_{name}": number for name, number in pulse_figures(time, value).items()}
-        found = plan.lone_bit_cursors(args.lone_bit, args.bit_start, pulse.UI)
+        found = lonebit.lone_bit_cursors(args.lone_bit, args.bit_start, pulse.UI)
         figures.update({"lone_h0_mv": 1e3 * found["h0"], "lone_h1_mv": 1e3 * found["h1"],
                         "lone_h2_mv": 1e3 * found["h2"], "lone_hm1_mv": 1e3 * found["hm1"],
                         "lone_flight_ps": 1e12 * found["flight"]})
         figures["pulse_h0_error_pct"] = 100 * (figures["model_h0_mv"] / figures["lone_h0_mv"] - 1)
         report(figures)
-    except (FrontEndError, lanemodel.ModelError, plan.PlanError, ValueError, OSError) as error:
+    except (FrontEndError, lanemodel.ModelError, lonebit.LoneBitError, ValueError, OSError) as error:
         print(f"frontend_model: {error}", file=sys.stderr)
         return 1
     return 0

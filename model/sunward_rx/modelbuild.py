@@ -6,8 +6,40 @@ import sys
 
 import numpy as np
 
-from sunward_rx import frontend_model, gainlaw, pulse
+from sunward_rx import frontend_model, pulse
 from sunward_rx.lanemodel import LaneModel, ModelError
+
+
+class GainTableError(Exception):
+    pass
+
+
+def read_gain_table(path, codes=64):
+    """Read code/gain rows, one a line, and return the gains in code order."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise GainTableError(f"cannot read {path}: {error}") from error
+    table = {}
+    for number, words in enumerate(lines, 1):
+        if len(words) != 2:
+            raise GainTableError(f"{path}:{number}: expected a code and a gain")
+        try:
+            code = int(words[0])
+            gain = float(words[1])
+        except ValueError as error:
+            raise GainTableError(f"{path}:{number}: {error}") from error
+        if not np.isfinite(gain):
+            raise GainTableError(f"{path}:{number}: gain is not finite")
+        if code in table:
+            raise GainTableError(f"{path}:{number}: code {code} given twice")
+        table[code] = gain
+    if sorted(table) != list(range(codes)):
+        missing = sorted(set(range(codes)) - set(table))
+        extra = sorted(set(table) - set(range(codes)))
+        raise GainTableError(f"{path}: codes must be 0 to {codes - 1} (missing {missing}, extra {extra})")
+    return np.array([table[code] for code in range(codes)])
 
 
 def decision_table(slope_mv_per_db, ripple_mv, step_db, spacing=0.5):
@@ -188,7 +220,7 @@ def main(argv=None):
             write(args.out or args.model, data)
             return 0
         print(f"modelbuild: writing {args.out}", file=sys.stderr)
-        gain_db = gainlaw.read_table(args.gain_table)
+        gain_db = read_gain_table(args.gain_table)
         front = frontend_model.FrontEnd.from_files(frontend_model.code_files(args.pads),
                                                    frontend_model.code_files(args.vga),
                                                    args.ctle, args.summer)
@@ -213,7 +245,7 @@ def main(argv=None):
         for launch in launches:
             figures[f"model_balance_code_{launch:g}"] = model.balance_code(launch)
         report(figures)
-    except (ModelError, frontend_model.FrontEndError, gainlaw.GainLawError, ValueError,
+    except (ModelError, frontend_model.FrontEndError, GainTableError, ValueError,
             OSError) as error:
         print(f"modelbuild: {error}", file=sys.stderr)
         return 1

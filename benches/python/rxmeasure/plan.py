@@ -5,11 +5,9 @@ import sys
 
 import numpy as np
 
-from sunward_rx import pulse
-
-
-class PlanError(Exception):
-    pass
+# The model reads a lone bit's cursors and picks the tap code the same way
+from sunward_rx.lonebit import LoneBitError as PlanError
+from sunward_rx.lonebit import lone_bit_cursors, tap_code
 
 
 def read_gain_table(path):
@@ -28,42 +26,6 @@ def agc_code(gains_db, need_db):
     return int(np.argmin(np.abs(np.asarray(gains_db) - need_db)))
 
 
-def lone_bit_cursors(path, bit_start, ui, baseline=500e-12):
-    """Cursors at the summer from a transistor run of one lone bit.
-
-    The run holds the source at zero difference, then sends a single bit
-    whose source steps by twice the launch at `bit_start`.  Half the
-    summer's change from its settled level before the bit is the response
-    to a +-launch symbol.  The settled level is the mean over the
-    `baseline` before the bit leaves the transmitter.
-    """
-    try:
-        data = pulse.read_columns(path)
-    except ValueError as error:
-        raise PlanError(str(error)) from error
-    if data.shape[1] != 2 or data.shape[0] < 100:
-        raise PlanError(f"{path}: expected columns of time and summer output")
-    time, wave = data[:, 0], data[:, 1]
-    before = (time > bit_start - baseline) & (time <= bit_start)
-    if np.count_nonzero(before) < 10:
-        raise PlanError(f"{path}: no settled level before the bit")
-    response = (wave - wave[before].mean()) / 2
-    try:
-        found = pulse.cursors(time, response, ui=ui, launch=bit_start)
-    except ValueError as error:
-        raise PlanError(f"{path}: {error}") from error
-    return {"flight": found["peak_ps"] * 1e-12, "h0": found["h0"], "h1": found["h1"],
-            "h2": found["h2"], "hm1": found["hm1"]}
-
-
-def tap_code(h1_mv, lsb_mv):
-    """Sign-and-magnitude tap code; bit 5 set for a negative post-cursor."""
-    if lsb_mv <= 0:
-        raise PlanError("the tap step must be positive")
-    magnitude = min(31, int(round(abs(h1_mv) / lsb_mv)))
-    return magnitude | (32 if h1_mv < 0 and magnitude else 0)
-
-
 def level_code(h0_mv, lsb_mv):
     if lsb_mv <= 0:
         raise PlanError("the level step must be positive")
@@ -76,7 +38,7 @@ def clock_delay(flight, start, clkbuf_delay, rise, period):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="sunward_rx.plan")
+    parser = argparse.ArgumentParser(prog="rxmeasure.plan")
     sub = parser.add_subparsers(dest="command", required=True)
     agc = sub.add_parser("agc", help="AGC code for a launch")
     agc.add_argument("--gain-table", required=True)

@@ -8,8 +8,8 @@ import sys
 
 import numpy as np
 
-from sunward_rx import clocked_measure
-from sunward_rx.measure import MeasureError
+from rxmeasure import clocked_measure
+from rxmeasure.measure import MeasureError
 
 PERIOD = 160e-12
 FIRST_EDGE = 267.5e-12
@@ -103,7 +103,7 @@ def deck_lines(state, common, source_ohm):
     pending = [name for name, sample in state["samples"].items() if sample["stage"] != "done"]
     if not pending:
         raise MeasureError("no sample is left to search")
-    lines = ["* offset samples, written by sunward_rx.offset_measure"]
+    lines = ["* offset samples, written by rxmeasure.offset_measure"]
     lines += bias_lines([f"ib_{name}" for name in pending])
     vectors = [f"v(ck_{pending[0]})"]
     longest = 0

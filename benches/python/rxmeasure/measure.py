@@ -6,21 +6,22 @@ import sys
 
 import numpy as np
 
+from sunward_rx import prbs
+
 
 class MeasureError(Exception):
     pass
 
 
 def prbs7(count, state=0x7F):
-    """PRBS7, x^7 + x^6 + 1, as a Fibonacci register; returns count bits."""
-    if not 1 <= state <= 0x7F:
-        raise MeasureError("PRBS7 state must be 1 to 127")
-    bits = np.empty(count, dtype=np.int8)
-    for index in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits[index] = new
-    return bits
+    """PRBS7, x^7 + x^6 + 1, as a Fibonacci register; returns count bits.
+
+    The model's generator (sunward_rx.prbs); a bad state is a MeasureError here.
+    """
+    try:
+        return prbs.prbs7(count, state)
+    except prbs.PrbsError as error:
+        raise MeasureError(str(error)) from error
 
 
 def nrz_pwl(bits, ui, edge, low, high, start=0.0):
@@ -366,14 +367,14 @@ def transmitter_lines(name, bits, ui, edge, launch, common, start=0.0):
 
 
 def write_transmitter(path, bits, ui, edge, launch, common, start):
-    lines = ["* bench transmitter, written by sunward_rx.measure"]
+    lines = ["* bench transmitter, written by rxmeasure.measure"]
     lines += transmitter_lines("tx", bits, ui, edge, launch, common, start)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="sunward_rx.measure")
+    parser = argparse.ArgumentParser(prog="rxmeasure.measure")
     sub = parser.add_subparsers(dest="command", required=True)
     lane = sub.add_parser("lane", help="figures of a transistor lane run")
     lane.add_argument("table")

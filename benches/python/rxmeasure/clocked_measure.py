@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from sunward_rx import measure
-from sunward_rx.measure import MeasureError
+from rxmeasure import measure
+from rxmeasure.measure import MeasureError
 
 
 def load(path, names):

@@ -5,37 +5,9 @@ import sys
 
 import numpy as np
 
-
-class GainLawError(Exception):
-    pass
-
-
-def read_table(path, codes=64):
-    """Read code/gain rows, one a line, and return the gains in code order."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise GainLawError(f"cannot read {path}: {error}") from error
-    table = {}
-    for number, words in enumerate(lines, 1):
-        if len(words) != 2:
-            raise GainLawError(f"{path}:{number}: expected a code and a gain")
-        try:
-            code = int(words[0])
-            gain = float(words[1])
-        except ValueError as error:
-            raise GainLawError(f"{path}:{number}: {error}") from error
-        if not np.isfinite(gain):
-            raise GainLawError(f"{path}:{number}: gain is not finite")
-        if code in table:
-            raise GainLawError(f"{path}:{number}: code {code} given twice")
-        table[code] = gain
-    if sorted(table) != list(range(codes)):
-        missing = sorted(set(range(codes)) - set(table))
-        extra = sorted(set(table) - set(range(codes)))
-        raise GainLawError(f"{path}: codes must be 0 to {codes - 1} (missing {missing}, extra {extra})")
-    return np.array([table[code] for code in range(codes)])
+# The model builder reads the same measured table
+from sunward_rx.modelbuild import GainTableError as GainLawError
+from sunward_rx.modelbuild import read_gain_table as read_table
 
 
 def statistics(gains):

@@ -8,9 +8,9 @@ import tomllib
 
 import numpy as np
 
-from sunward_rx import gainlaw
+from rxmeasure import gainlaw
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
+ROOT = pathlib.Path(__file__).resolve().parents[3]
 CODES = 64
 MODELS = "/opt/pdk/asap7/models/ngspice"
 
@@ -158,7 +158,7 @@ def main(argv=None):
     make_fit.add_argument("--out", required=True, help="string file to write")
     make_fit.add_argument("--low-db", type=float, default=-10.1)
     make_fit.add_argument("--range-db", type=float, default=20.8)
-    make_fit.add_argument("--command", default="python3 -m sunward_rx.agcfit fit")
+    make_fit.add_argument("--command", default="python3 -m rxmeasure.agcfit fit")
     args = parser.parse_args(argv)
     try:
         if args.action == "header":

@@ -46,7 +46,7 @@ def write_level_transmitters(path, transmitters, bits, ui=80e-12, edge=20e-12, c
     if not transmitters:
         raise MeasureError("no transmitter given")
     pattern = prbs7(bits)
-    lines = ["* detector bench transmitters, written by sunward_rx.pdet_measure"]
+    lines = ["* detector bench transmitters, written by rxmeasure.pdet_measure"]
     for name, steps in transmitters.items():
         if not steps or steps[0][0] != 0:
             raise MeasureError(f"{name}: the first level must start at bit 0")
@@ -328,7 +328,7 @@ def print_figures(figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="sunward_rx.pdet_measure")
+    parser = argparse.ArgumentParser(prog="rxmeasure.pdet_measure")
     sub = parser.add_subparsers(dest="command", required=True)
     tx = sub.add_parser("tx", help="PRBS7 transmitters with launch steps")
     tx.add_argument("--out", required=True)

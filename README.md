@@ -54,7 +54,8 @@ Every plot names the run that made it. All of these come from the clean-clone CI
 | `rtl/` | the lane's logic in SystemVerilog, one module a file, top `rx_logic` |
 | `flow/` | the logic's stock OpenROAD flow script, its `config.mk` and constraints |
 | `benches/` | the command benches (`rxbench.tcl blocks`, `rxbench.tcl lane` and `rxbench.tcl offset`), their decks and subcircuits, the logic's cocotb bench in `benches/logic/`, and the flow bench in `benches/flow/` |
-| `model/sunward_rx/` | the lane model (channel, pulse responses, PRBS7 and statistical eyes, the corner model file, the AGC loop), the waveform measurements of the benches, and the plots |
+| `benches/python/rxmeasure/` | the benches' waveform measurements, their plans and fits (the offset bench's mismatch samples, the AGC law and string fit), and the datasheet plots |
+| `model/sunward_rx/` | the lane model (channel and its ladder, pulse responses, PRBS7 and statistical eyes, the front end and its limiter, the corner model file and its builder, the AGC loop) |
 | `signoff/` | the configuration, the locked rows and the pending list |
 | `tests/` | unit tests of every measurement the project writes, of the circuits' form and of the generated files, with test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review, notes on each design failure, study results and plots |
