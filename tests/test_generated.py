@@ -21,5 +21,6 @@ def test_level_dac_netlist_is_its_writers_output():
 def test_channel_ladder_is_its_generators_output():
     written = subprocess.run([sys.executable, "-m", "sunward_rx.ladder"], capture_output=True,
                              text=True, check=True, cwd=ROOT,
-                             env={"PYTHONPATH": str(ROOT / "model"), "PATH": "/usr/bin:/bin"}).stdout
+                             env={"PYTHONPATH": str(ROOT / "model"), "PATH": "/usr/bin:/bin",
+                                  "OPENBLAS_CORETYPE": "Haswell", "OPENBLAS_NUM_THREADS": "1"}).stdout
     assert written == (ROOT / "benches" / "sub" / "channel.sp").read_text()
