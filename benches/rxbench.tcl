@@ -9,8 +9,8 @@ foreach file [lsort [glob -nocomplain [file join $here blocks *.tcl]]] {
 }
 
 set mode [lindex $argv 0]
-if {$mode ni {blocks lane offset}} {
-    puts stderr "usage: rxbench.tcl blocks|lane|offset"
+if {$mode ni {blocks lane offset law}} {
+    puts stderr "usage: rxbench.tcl blocks|lane|offset|law"
     exit 2
 }
 
@@ -18,8 +18,8 @@ if {[catch {
     spice::context
     if {$mode eq "blocks"} {
         bench::run_steps blocks
-    } elseif {$mode eq "offset"} {
-        bench::run_steps offset
+    } elseif {$mode in {offset law}} {
+        bench::run_steps $mode
     } else {
         # the lane measures again only the blocks that its model is built from
         bench::run_steps blocks {channel vga ctle summer slicer pdet model_ac model_noise model_limit model_large model}

@@ -202,3 +202,4 @@ proc agc::glitch {} {
 
 bench::register blocks 20 vga agc::vga
 bench::register blocks 21 agc_glitch agc::glitch
+bench::register law 10 law agc::gain_table
