@@ -143,22 +143,35 @@ proc agc::large_signal {name code mvppd} {
     return [list [expr {$pad * 1e3}] $excess]
 }
 
+# Pad levels of the large-signal runs, as tag and mVppd
+proc agc::large_tags {} {
+    variable large_levels
+    set tags {}
+    foreach level $large_levels {
+        lappend tags [format p%.0f $level] $level
+    }
+    return $tags
+}
+
+# Code whose small-signal gain brings a pad level to the detector's nominal target
+proc agc::level_code {level} {
+    variable target_mvppd
+    set table [file join [spice::get dir] vga_gain_table.txt]
+    set need [expr {20 * log10($target_mvppd / $level)}]
+    return [lindex [spice::need [spice::figures [spice::python -m rxmeasure.plan agc \
+        --gain-table $table --need-db $need]] agc_code] 0]
+}
+
 # Large-signal excess at the lowest code, and at the code that brings each pad level to the target
 proc agc::compression {} {
     variable compression_code
     variable large_mvppd
-    variable large_levels
-    variable target_mvppd
-    set table [file join [spice::get dir] vga_gain_table.txt]
 
     lassign [agc::large_signal vga_large $compression_code $large_mvppd] pad excess
     set result [dict create vga_large_pad_mvppd $pad vga_compression_db [expr {-$excess}]]
 
-    foreach level $large_levels {
-        set tag [format p%.0f $level]
-        set need [expr {20 * log10($target_mvppd / $level)}]
-        set code [lindex [spice::need [spice::figures [spice::python -m rxmeasure.plan agc \
-            --gain-table $table --need-db $need]] agc_code] 0]
+    foreach {tag level} [agc::large_tags] {
+        set code [agc::level_code $level]
         if {$code == $compression_code && $level == $large_mvppd} {
             lassign [list [dict get $result vga_large_pad_mvppd] $excess] pad level_excess
         } else {
@@ -175,9 +188,7 @@ proc agc::compression {} {
 }
 
 proc agc::vga {} {
-    set result [agc::gain_table]
-    set result [dict merge $result [agc::stages]]
-    return [dict merge $result [agc::compression]]
+    return [dict merge [agc::gain_table] [agc::stages]]
 }
 
 # Largest wiper excursion beyond its settled values, 31 to 32 at 1 ns and back at 3.5 ns
@@ -202,4 +213,5 @@ proc agc::glitch {} {
 
 bench::register blocks 20 vga agc::vga
 bench::register blocks 21 agc_glitch agc::glitch
+bench::register blocks 22 vga_large agc::compression
 bench::register law 10 law agc::gain_table

@@ -60,9 +60,18 @@ proc frontend::summer {} {
         dict set result $name [lindex [spice::need $tap $name] 0]
     }
 
-    # time the DFE loop with 20 mV at the odd slicer
-    set incm [dict get $result summer_in_cm_v]
-    set input [expr {0.02 / [dict get $result summer_gain]}]
+    dict for {name value} $result {
+        if {$name ne "ac_file"} {
+            spice::report $name $value
+        }
+    }
+    return $result
+}
+
+# Time the DFE loop with 20 mV at the odd slicer
+proc frontend::summer_loop {} {
+    set incm [bench::measured summer summer_in_cm_v]
+    set input [expr {0.02 / [bench::measured summer summer_gain]}]
     set loop [spice::run summer_dfe [spice::deck frontend_dfe.sp] [dict create \
         vgacm [bench::measured vga vga_out_cm_v] \
         low [expr {$incm - $input / 2}] high [expr {$incm + $input / 2}] \
@@ -76,13 +85,9 @@ proc frontend::summer {} {
         error "the DFE loop had not settled from start-up ([format %.2f $step_a] and\
             [format %.2f $step_c] mV)"
     }
-    dict set result summer_loop_ps [expr {max($rise, $fall)}]
-    dict set result summer_loop_input_mv $input_mv
-
+    set result [dict create summer_loop_ps [expr {max($rise, $fall)}] summer_loop_input_mv $input_mv]
     dict for {name value} $result {
-        if {$name ne "ac_file"} {
-            spice::report $name $value
-        }
+        spice::report $name $value
     }
     return $result
 }
@@ -212,4 +217,5 @@ proc frontend::need_file {path} {
 bench::register blocks 15 pad frontend::pad
 bench::register blocks 30 ctle frontend::ctle
 bench::register blocks 40 summer frontend::summer
+bench::register blocks 41 summer_loop frontend::summer_loop
 bench::register blocks 50 pdet frontend::pdet

@@ -186,9 +186,8 @@ proc model::large {} {
     set from $large_settle
     set stop [expr {$from + $large_periods * 127 * $ui}]
     set started {}
-    foreach tag {p88 p280 p560} {
-        set pad [bench::measured vga vga_large_pad_mvppd_$tag]
-        set code [bench::measured vga vga_large_code_$tag]
+    foreach {tag pad} [agc::large_tags] {
+        set code [agc::level_code $pad]
         set launch [expr {$pad * 1e-3 / $pad_lf}]
         set txfile [file join $dir tx_$tag.sp]
         file delete $txfile
@@ -225,9 +224,8 @@ proc model::large {} {
 # Large-signal rows for the model, pad mVppd against dB above small signal
 proc model::large_signal {} {
     set rows {}
-    foreach tag {p88 p280 p560} {
-        lappend rows [bench::measured vga vga_large_pad_mvppd_$tag]=[bench::measured model_large \
-            model_large_excess_db_$tag]
+    foreach {tag pad} [agc::large_tags] {
+        lappend rows $pad=[bench::measured model_large model_large_excess_db_$tag]
     }
     return $rows
 }
