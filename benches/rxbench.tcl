@@ -25,6 +25,10 @@ if {[catch {
         bench::run_steps blocks {channel vga ctle summer slicer pdet model_ac model_noise model_limit model_large model}
         bench::run_steps lane
     }
+
+    # report what the bench cost, its ngspice runs included
+    exec true
+    spice::report bench_cpu_s [spice::process_cpu_seconds]
 } message options]} {
     puts stderr "rxbench $mode: $message"
     puts stderr [dict get $options -errorinfo]

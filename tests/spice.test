@@ -119,6 +119,22 @@ test log-text-1 {a run's log is read by its name, and a run without one reads em
     list [spice::log_text deck] [spice::log_text other]
 } -cleanup {removeDirectory log_text} -result {{Timestep too small} {}}
 
+test cpu-1 {process CPU sums own and reaped children's user and system ticks} -setup {
+    set path [makeFile "4242 (tcl sh) S 1 2 3 4 5 6 7 8 9 10 250 30 1200 20 20 0 1" stat_known]
+} -body {
+    spice::process_cpu_seconds $path
+} -cleanup {removeFile stat_known} -result 15.0
+
+test cpu-2 {a garbled process status fails} -setup {
+    set path [makeFile "4242 tclsh S 1 2 3" stat_garbled]
+} -body {
+    spice::process_cpu_seconds $path
+} -cleanup {removeFile stat_garbled} -returnCodes error -match glob -result {unreadable process status*}
+
+test cpu-3 {this process reads a plausible figure} -body {
+    expr {[spice::process_cpu_seconds] >= 0}
+} -result 1
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

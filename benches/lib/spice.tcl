@@ -182,6 +182,30 @@ proc spice::report {name value} {
     flush stdout
 }
 
+# CPU seconds of this process and of every child it has reaped, from /proc
+# Detached ngspice runs are reaped at the next exec, so call exec first. The
+# kernel reports these times in ticks of 1/100 s on every Linux host.
+proc spice::process_cpu_seconds {{stat /proc/self/stat} {ticks 100}} {
+    set text [string trim [spice::slurp $stat]]
+    set close [string last ")" $text]
+    if {$close < 0} {
+        error "unreadable process status in $stat"
+    }
+    set fields [split [string trim [string range $text [expr {$close + 1}] end]]]
+    set times [lrange $fields 11 14]
+    if {[llength $times] != 4} {
+        error "unreadable process status in $stat"
+    }
+    set total 0
+    foreach value $times {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "unreadable process status in $stat"
+        }
+        incr total $value
+    }
+    return [expr {double($total) / $ticks}]
+}
+
 # Read a deck body from benches/decks
 proc spice::deck {name} {
     return [spice::slurp [file join [spice::get root] benches decks $name]]
