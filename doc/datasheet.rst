@@ -360,7 +360,8 @@ Unlisted addresses read 0.
    [6:5]       fail_step                1 AGC, 2 TAP, 3 PRBS
    [9:7]       fail_reason              1 time-out, 2 railed, 3 errors, 4 ones
    [10]        agc_locked
-   [11]        agc_floor                the loop rests at code 0 with the signal still too large
+   [11]        agc_floor                the integrator rests at code 0 with its last 16
+                                        decisions "too large", in training or tracking
    [12]        lms_settled
    [13], [14]  tap_pinned, elev_pinned  the loop settled against a rail
    [15]        prbs_seeded
@@ -636,15 +637,22 @@ Logic bench
 ~~~~~~~~~~~
 
 The ``logic`` bench (cocotb on Icarus) runs the logic around the committed tt
-model in ``tests/cases/lane_model_tt.json`` with fixed seeds. It ran 9 cases
-with 0 failures, and no output was unknown after reset. The cases are a reset
-test, training at 100 mVppd followed by launch steps up and down with
-tracking, training at 630 mVppd, a reset during training, the integrator
-against its Python model decision by decision, and two cases that must fail.
-A launch of 10 mVppd failed at the AGC step with the integrator railed, and
-data stuck at 0 failed the PRBS step on its count of ones. Training at
-100 mVppd took 2.90 µs and the tracking loop settled within 1.566 µs after
-the step up and 1.638 µs after the step down.
+model in ``tests/cases/lane_model_tt.json`` with fixed seeds. The cases are a
+reset test, training at 100 mVppd followed by launch steps up and down with
+tracking and a step beyond the floor and back, training at 630 mVppd, a reset
+during training, the integrator against its Python model decision by
+decision, and two cases that must fail. The bench then repeats both trainings
+and their steps at the committed tt, ss and ff models with seeds 1 to 10. A
+repeated case that misses a check is printed with its corner, seed and check
+and counted in ``train_seed_misses``, not in the failures. A repeat that
+gives no result counts as a failure.
+
+The CI run of ac0f874 had neither the floor case nor the repeats. It ran 9
+cases with 0 failures, and no output was unknown after reset. A launch of
+10 mVppd failed at the AGC step with the integrator railed, and data stuck
+at 0 failed the PRBS step on its count of ones. Training at 100 mVppd took
+2.90 µs and the tracking loop settled within 1.566 µs after the step up and
+1.638 µs after the step down.
 
 Planted faults
 ~~~~~~~~~~~~~~

@@ -61,6 +61,11 @@ module train_seq (
     assign agc_load_locked = state == AGC && !agc_force && agc_checked
                           && !agc_railed_high && !agc_railed_low && agc_locked;
 
+    // Follow the integrator's floor
+    // The flag drops in RESET, the clock before the integrator clears its
+    // rail, so that it drops with the start as the other flags do.
+    assign agc_floor = agc_railed_low && !agc_force && state != RESET;
+
     // Step through training
     // The AGC step judges its flags only on the clock after a decision, when
     // the lock, rail and count all describe the same decision.
@@ -69,13 +74,11 @@ module train_seq (
             state       <= IDLE;
             fail_step   <= '0;
             fail_reason <= '0;
-            agc_floor   <= 1'b0;
             elapsed     <= '0;
         end else if (start) begin
             state       <= RESET;
             fail_step   <= '0;
             fail_reason <= '0;
-            agc_floor   <= 1'b0;
             elapsed     <= '0;
         end else begin
             case (state)
@@ -90,8 +93,7 @@ module train_seq (
                             fail_step   <= STEP_AGC;
                             fail_reason <= RAILED;
                         end else if (agc_railed_low) begin
-                            state     <= TAP;
-                            agc_floor <= 1'b1;
+                            state <= TAP;
                         end else if (agc_locked) begin
                             state <= TAP;
                         end else if (agc_decisions >= agc_timeout) begin

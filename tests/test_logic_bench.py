@@ -98,7 +98,7 @@ def test_summary_counts_failed_checks_and_unknown_bits(tmp_path):
     write_case(tmp_path, "a_train_100", passed=(True, False, False), unknown=2)
     summary = harness.summarise(tmp_path)
     assert summary["failures"] == 2
-    assert summary["cases"] == 9
+    assert summary["cases"] == 10
     assert summary["reset_unknown_outputs"] == 2
 
 
@@ -110,7 +110,7 @@ def test_summary_counts_a_missing_or_garbled_case(tmp_path):
     (tmp_path / "case_b_train_630.json").write_text(
         (tmp_path / "case_b_train_630.json").read_text().replace("b_train_630", "a_train_100"))
     summary = harness.summarise(tmp_path)
-    assert summary["failures"] == 3 and summary["cases"] == 6
+    assert summary["failures"] == 3 and summary["cases"] == 7
     assert sorted(summary["missing"]) == ["b_train_630", "f_launch_10", "g_stuck_zero"]
     (tmp_path / "case_reset.json").unlink()
     assert harness.summarise(tmp_path)["reset_unknown_outputs"] == harness.OUTPUT_BITS
@@ -118,7 +118,62 @@ def test_summary_counts_a_missing_or_garbled_case(tmp_path):
 
 def test_summary_of_an_empty_folder_fails_every_case(tmp_path):
     summary = harness.summarise(tmp_path)
-    assert summary["cases"] == 0 and summary["failures"] == 9
+    assert summary["cases"] == 0 and summary["failures"] == 10
+
+
+def every_seed(directory, corners, seeds):
+    for corner in corners:
+        for seed in seeds:
+            folder = harness.seed_folder(directory, corner, seed)
+            folder.mkdir(parents=True)
+            for _, names in harness.SEED_TESTS:
+                for name in names:
+                    write_case(folder, name)
+
+
+def test_seed_summary_lists_misses_apart_from_failures(tmp_path):
+    corners, seeds = ("tt", "ff"), (1, 2, 3)
+    every_seed(tmp_path, corners, seeds)
+    write_case(harness.seed_folder(tmp_path, "ff", 2), "a_train_100", passed=(True, False))
+    summary = harness.summarise_seeds(tmp_path, corners, seeds)
+    per_run = sum(len(names) for _, names in harness.SEED_TESTS)
+    assert summary["cases"] == len(corners) * len(seeds) * per_run
+    assert summary["failures"] == 0
+    assert [(miss["corner"], miss["seed"], miss["case"]) for miss in summary["misses"]] == \
+        [("ff", 2, "a_train_100")]
+    assert [check["name"] for check in summary["misses"][0]["checks"]] == ["check 1"]
+
+
+def test_seed_summary_fails_a_missing_or_garbled_case(tmp_path):
+    corners, seeds = ("tt", "ss"), (1, 2)
+    every_seed(tmp_path, corners, seeds)
+    (harness.seed_folder(tmp_path, "ss", 1) / "case_b_train_630.json").unlink()
+    (harness.seed_folder(tmp_path, "tt", 2) / "case_c_step_up.json").write_text("{not json")
+    summary = harness.summarise_seeds(tmp_path, corners, seeds)
+    assert summary["failures"] == 2 and not summary["misses"]
+    assert sorted(summary["missing"]) == [("ss", 1, "b_train_630"), ("tt", 2, "c_step_up")]
+    empty = harness.summarise_seeds(tmp_path / "absent", corners, seeds)
+    assert empty["cases"] == 0 and empty["failures"] == summary["cases"] + 2
+
+
+def test_read_model_refuses_a_missing_garbled_or_other_corners_model(tmp_path):
+    assert harness.read_model(EXAMPLE, "tt").corner == "tt"
+    with pytest.raises(harness.HarnessError):
+        harness.read_model(EXAMPLE, "ff")
+    with pytest.raises(harness.HarnessError):
+        harness.read_model(tmp_path / "absent.json", "tt")
+    data = json.loads(EXAMPLE.read_text())
+    del data["gain_db"]
+    (tmp_path / "garbled.json").write_text(json.dumps(data))
+    with pytest.raises(harness.HarnessError):
+        harness.read_model(tmp_path / "garbled.json")
+
+
+@pytest.mark.parametrize("corner", harness.CORNERS)
+def test_corner_models_come_from_a_blocks_run(corner):
+    model = harness.read_model(harness.corner_model(corner), corner)
+    assert f"blocks --corner {corner}" in model.source
+    assert re.search(r"\bcommit [0-9a-f]{7,40}\b", model.source), model.source
 
 
 def test_training_figures_must_be_complete(tmp_path):

@@ -14,6 +14,8 @@ from logic_tb import (CTRL_AGC_OVERRIDE, CTRL_AGC_TRACK, CTRL_COUNT_CLEAR, CTRL_
 TRAIN_LIMIT_US = 40.0
 SETTLE_LIMIT_US = 2.0
 SETTLE_WINDOW_US = 3.0
+FLOOR_WINDOW_US = 4.0
+FLOOR_LAUNCHES = (630.0, 1000.0, 1600.0)
 STATE_AGC = 2
 STATE_DONE = 5
 STEP_AGC, STEP_PRBS = 1, 3
@@ -66,30 +68,77 @@ def judge_training(result, bench, info):
     result.figure("agc_floor", status["agc_floor"])
 
 
-async def launch_step(bench, result, launch_mvppd):
-    """Step the launch of a trained lane and time the gain into 1 dB of the new balance gain."""
+async def launch_step(bench, result, launch_mvppd, label="", key=""):
+    """Step the launch of a trained lane and time the gain into 1 dB of the new balance gain.
+
+    label goes before the names of the checks and key before the names of
+    the figures, for a case that steps more than once.
+    """
     dut = bench.dut
-    result.check("trained before the step", dut.done.value == 1)
+    result.check(f"{label}trained before the step", dut.done.value == 1)
     start = bench.now_us()
     mark = len(bench.strobes)
     bench.plant.launch = float(launch_mvppd)
     await Timer(int(SETTLE_WINDOW_US * 1e6), unit="ps")
     strobes = bench.strobes[mark:]
     if len(strobes) < 2:
-        result.check("strobes after the step", False, f"{len(strobes)} strobes")
+        result.check(f"{label}strobes after the step", False, f"{len(strobes)} strobes")
         return
     times = [start] + [time for time, _ in strobes[1:]] + [bench.now_us()]
     gains = bench.model.gain_db[[code for _, code in strobes]]
     reference = bench.balance_gain_db(launch_mvppd)
     settled, _ = agcloop.settle_time(times, gains, start, reference=reference)
-    result.check("gain within 1 dB of the balance gain within 2 us",
+    result.check(f"{label}gain within 1 dB of the balance gain within 2 us",
                  settled is not None and settled <= SETTLE_LIMIT_US,
                  f"settled after {settled} us, balance gain {reference:.2f} dB, "
                  f"last code {strobes[-1][1]}")
     if settled is not None:
-        result.figure("settle_us", settled)
-    result.figure("agc", strobes[-1][1])
-    result.figure("balance_code", bench.model.balance_code(launch_mvppd))
+        result.figure(f"{key}settle_us", settled)
+    result.figure(f"{key}agc", strobes[-1][1])
+    result.figure(f"{key}balance_code", bench.model.balance_code(launch_mvppd))
+
+
+def floor_launch(model):
+    """The first launch from the top of the range up at which code 0 is surely too large."""
+    for launch in FLOOR_LAUNCHES:
+        if model.p_too_large(0, launch) == 1.0:
+            return launch
+    return None
+
+
+async def floor_track(bench, result):
+    """Step a tracking lane to a launch beyond its floor and back, and follow agc_floor."""
+    status = await bench.status()
+    result.check("agc_floor clear while tracking in range",
+                 status["agc_floor"] == 0 and status["state"] == STATE_DONE,
+                 f"floor {status['agc_floor']} state {status['state']} agc {bench.codes()[0]}")
+    launch = floor_launch(bench.model)
+    if not result.check("the model has a launch at which code 0 is too large", launch is not None,
+                        f"{launch} of {FLOOR_LAUNCHES} mVppd"):
+        return
+    result.figure("floor_launch", launch)
+
+    # Step beyond the floor and let the integrator rest there
+    bench.plant.launch = launch
+    mark = len(bench.strobes)
+    await Timer(int(FLOOR_WINDOW_US * 1e6), unit="ps")
+    status = await bench.status()
+    codes = [code for _, code in bench.strobes[mark:]]
+    result.check("agc_floor set at code 0 while tracking",
+                 status["agc_floor"] == 1 and codes[-1:] == [0] and status["state"] == STATE_DONE,
+                 f"{launch:g} mVppd, floor {status['agc_floor']} state {status['state']} "
+                 f"last code {codes[-1:]}")
+    result.check("the floor is not a failure",
+                 (status["fail_step"], status["fail_reason"]) == (0, 0)
+                 and bench.dut.done.value == 1,
+                 f"step {status['fail_step']} reason {status['fail_reason']}")
+
+    # Step back into range and regulate again
+    await launch_step(bench, result, 100.0, "back at 100 mVppd: ", "back_")
+    status = await bench.status()
+    result.check("agc_floor cleared back in range",
+                 status["agc_floor"] == 0 and status["state"] == STATE_DONE,
+                 f"floor {status['agc_floor']} state {status['state']} agc {bench.codes()[0]}")
 
 
 @cocotb.test()
@@ -131,7 +180,7 @@ async def reset(dut):
 
 @cocotb.test()
 async def train_and_steps(dut):
-    """(a) training at 100 mVppd, then (c) a step up and (d) a step down with tracking."""
+    """(a) training at 100 mVppd, (c) a step up, (d) a step down and (i) the floor with tracking."""
     directory, model, seed = settings()
     trained = Result("a_train_100", dut._log)
     bench = LogicBench(dut, model, 100.0, seed)
@@ -154,6 +203,10 @@ async def train_and_steps(dut):
     down = Result("d_step_down", dut._log)
     await launch_step(bench, down, 100.0)
     down.write(directory)
+
+    floor = Result("i_floor_track", dut._log)
+    await floor_track(bench, floor)
+    floor.write(directory)
 
 
 @cocotb.test()

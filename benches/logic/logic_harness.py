@@ -10,20 +10,26 @@ import xml.etree.ElementTree as ElementTree
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "logic"
 MODEL = ROOT / "model"
-DEFAULT_MODEL = ROOT / "tests" / "cases" / "lane_model_tt.json"
+CASES = ROOT / "tests" / "cases"
+DEFAULT_MODEL = CASES / "lane_model_tt.json"
 TOP = "rx_logic"
 OUTPUT_BITS = 16 + 1 + 1 + 6 + 6 + 5 + 1 + 1
+CORNERS = ("tt", "ss", "ff")
+SEEDS = tuple(range(1, 11))
 
 # Cocotb tests and the cases that each writes
 TESTS = (
     ("reset", ("reset",)),
-    ("train_and_steps", ("a_train_100", "c_step_up", "d_step_down")),
+    ("train_and_steps", ("a_train_100", "c_step_up", "d_step_down", "i_floor_track")),
     ("train_630", ("b_train_630",)),
     ("reset_in_training", ("e_reset_retrain",)),
     ("launch_below_range", ("f_launch_10",)),
     ("data_stuck_at_zero", ("g_stuck_zero",)),
     ("agc_mirror", ("h_agc_mirror",)),
 )
+
+# Cocotb tests that run again at every corner's model and seed
+SEED_TESTS = tuple(entry for entry in TESTS if entry[0] in ("train_and_steps", "train_630"))
 
 
 class HarnessError(Exception):
@@ -60,9 +66,33 @@ def build(directory):
         raise HarnessError(f"Icarus build failed ({error}), see {log}") from error
 
 
-def simulate(directory, test, model, seed, extra=None):
-    """Run one cocotb test in a fresh simulator, so that every case starts unknown."""
+def corner_model(corner):
+    return CASES / f"lane_model_{corner}.json"
+
+
+def read_model(path, corner=None):
+    """The lane model in path; a missing or garbled model, or another corner's, raises HarnessError."""
+    from sunward_rx.lanemodel import LaneModel, ModelError
+    try:
+        model = LaneModel.load(path)
+    except ModelError as error:
+        raise HarnessError(str(error)) from error
+    if corner is not None and model.corner != corner:
+        raise HarnessError(f"{path} is the model of corner {model.corner}, not {corner}")
+    return model
+
+
+def seed_folder(directory, corner, seed):
+    return pathlib.Path(directory) / "seeds" / f"{corner}_{seed:02d}"
+
+
+def simulate(directory, test, model, seed, extra=None, build_dir=None):
+    """Run one cocotb test in a fresh simulator, so that every case starts unknown.
+
+    build_dir holds the compiled RTL when it is not the run folder's own.
+    """
     directory = pathlib.Path(directory)
+    build_dir = pathlib.Path(build_dir) if build_dir else directory / "sim_build"
     results = directory / f"results_{test}.xml"
     log = directory / f"logic_{test}.log"
     environment = {"LOGIC_DIR": str(directory), "LOGIC_MODEL": str(pathlib.Path(model).resolve()),
@@ -72,7 +102,7 @@ def simulate(directory, test, model, seed, extra=None):
         results.unlink()
     try:
         runner().test(test_module="logic_cases", hdl_toplevel=TOP, testcase=test,
-                      build_dir=directory / "sim_build", test_dir=directory,
+                      build_dir=build_dir, test_dir=directory,
                       results_xml=str(results), extra_env=environment, log_file=log)
     except (Exception, SystemExit) as error:
         raise HarnessError(f"simulation of {test} failed ({error}), see {log}") from error
@@ -123,6 +153,33 @@ def summarise(directory, tests=TESTS):
             summary["failures"] += sum(not check["passed"] for check in data["checks"])
             summary["reset_unknown_outputs"] += data["unknown_outputs"]
             summary["results"][name] = data
+    return summary
+
+
+def summarise_seeds(directory, corners=CORNERS, seeds=SEEDS, tests=SEED_TESTS):
+    """Cases run and missed over every corner and seed.
+
+    A case that ran and failed a check is a miss, listed with its failed
+    checks. A case without a readable result is a failure, since the run
+    itself broke.
+    """
+    summary = {"cases": 0, "misses": [], "failures": 0, "missing": []}
+    for corner in corners:
+        for seed in seeds:
+            folder = seed_folder(directory, corner, seed)
+            for _, names in tests:
+                for name in names:
+                    try:
+                        data = read_case(folder / f"case_{name}.json", name)
+                    except HarnessError:
+                        summary["failures"] += 1
+                        summary["missing"].append((corner, seed, name))
+                        continue
+                    summary["cases"] += 1
+                    failed = [check for check in data["checks"] if not check["passed"]]
+                    if failed:
+                        summary["misses"].append({"corner": corner, "seed": seed, "case": name,
+                                                  "checks": failed})
     return summary
 
 
