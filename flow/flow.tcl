@@ -6,6 +6,14 @@ set run [file normalize [file join $root build flow]]
 if {[llength $argv] > 0} {
     set run [file normalize [lindex $argv 0]]
 }
+set target finish
+if {[llength $argv] > 1} {
+    set target [lindex $argv 1]
+}
+if {$target ni {synth floorplan place cts route finish}} {
+    puts stderr "flow: unknown target $target; give one of synth floorplan place cts route finish"
+    exit 1
+}
 
 # Keep every output out of the kit and out of the sources
 if {![info exists ::env(FLOW_HOME)]} {
@@ -26,10 +34,11 @@ if {[inside $run $root] && ![inside $run [file join $root build]]} {
 }
 file mkdir $run
 
-# Run every stage up to the routed, filled and streamed layout
-# The flow stops at finish. Its make lvs fails as installed, so it is not run.
+# Run every stage up to the target, by default the routed and streamed layout
+# The flow stops at finish at the latest. Its make lvs fails as installed, so
+# it is not run.
 set command [list make -C $flow_home DESIGN_CONFIG=[file join $root flow config.mk] \
-    WORK_HOME=$run NUM_CORES=2 finish]
+    WORK_HOME=$run NUM_CORES=2 $target]
 puts "flow: [join $command]"
 flush stdout
 if {[catch {exec {*}$command >@ stdout 2>@ stderr} message]} {

@@ -80,3 +80,28 @@ def test_derate_the_wrong_way():
 def test_derate_garbled(text):
     with pytest.raises(reports.ReportError):
         reports.derate_pct(text)
+
+
+PLACED = (CASES / "place_timing_slow.log").read_text()
+
+
+def test_placed_session_known_answer():
+    assert reports.worst_slack_ns(PLACED, "max") == pytest.approx(0.1009675)
+    assert reports.worst_slack_ns(PLACED, "min") == pytest.approx(-0.0030412)
+    assert reports.derate_pct(PLACED) == pytest.approx(5.0)
+
+
+def test_placed_session_nets_without_derate():
+    text = PLACED.replace("derate late net 272.906291 259.90996", "derate late net 259.90996 259.90996")
+    text = text.replace("derate early net 157.098132 165.366558", "derate early net 165.366558 165.366558")
+    assert reports.derate_pct(text) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("text", [
+    without(PLACED, "derate late net"),
+    PLACED.replace("derate early net 157.098132 165.366558", "derate early net 157.098132"),
+    PLACED.split("derate late cell")[0],
+])
+def test_placed_session_garbled(text):
+    with pytest.raises(reports.ReportError):
+        reports.derate_pct(text)

@@ -1,25 +1,38 @@
-# Routed rx_logic timed at one corner
+# rx_logic timed at one corner
 
-foreach name {FLOW_CORNER FLOW_LIBS FLOW_ODB FLOW_SPEF FLOW_SDC} {
+foreach name {FLOW_CORNER FLOW_LIBS FLOW_ODB FLOW_SPEF FLOW_RC FLOW_SDC} {
     if {![info exists ::env($name)]} {
         puts stderr "corner: $name is not set"
         exit 1
     }
 }
 set corner $::env(FLOW_CORNER)
+set spef $::env(FLOW_SPEF)
+set layer_rc $::env(FLOW_RC)
+if {($spef eq "") == ($layer_rc eq "")} {
+    puts stderr "corner: give FLOW_SPEF for a routed layout or FLOW_RC for a placed one, not both"
+    exit 1
+}
 
 # Load the corner's cells, the layout and its parasitics
 foreach lib $::env(FLOW_LIBS) {
     read_liberty $lib
 }
 read_db $::env(FLOW_ODB)
-if {$::env(FLOW_SPEF) ne ""} {
-    read_spef $::env(FLOW_SPEF)
+if {$spef ne ""} {
+    read_spef $spef
 }
 
-# Read the constraints with the tree built
-set ::clock_tree_built 1
+# Read the constraints, with propagated clocks once the tree is built
+set ::clock_tree_built [expr {$spef ne ""}]
 source $::env(FLOW_SDC)
+
+# Estimate the placed wires with the platform's layer RC
+# The estimate follows the constraints, which mark the clock nets.
+if {$layer_rc ne ""} {
+    source $layer_rc
+    estimate_parasitics -placement
+}
 
 puts "corner $corner"
 report_units
