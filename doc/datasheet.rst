@@ -652,7 +652,10 @@ Planted faults
 The same run applied three planted faults, each to a copy of the project, and
 reran the rows they touch. Each was caught. The fourth, in the logic's layout,
 was added with the flow. In the clean-clone CI run of 2e75de1 all four were
-caught, the first three with the same figures as below.
+caught, the first three with the same figures as below. The layout fault is
+now caught by the ``place`` bench, which runs the flow only to placement. Its
+figure below comes from that bench alone on a patched copy of commit 16d4b1c
+(``signoff sim signoff/lane.toml place --corner tt``), not from a whole run.
 
 ================================================================  =============================================  ======================
 Fault                                                             Caught by                                      tt, ss, ff
@@ -660,7 +663,7 @@ Fault                                                             Caught by     
 one device of the summer's main pair at 128 fins in place of 256  input offset, limit 10 mV (schematic)          46.8, 54.1, 40.0 mV
 CTLE degeneration capacitor written 28 fF in place of 280 fF      statistical eye at 1e-12, limit 40 mV (model)  -9.7, -10.0, -3.7 mV
 sign of the LMS tap vote reversed                                 logic bench failures, limit 0                  3 failures (no corner)
-OCV derate set on cell delays only, nets left without it          derate read back, at least 5% (routed logic)   0% (no corner)
+OCV derate set on cell delays only, nets left without it          derate read back, at least 5% (placed logic)   0% (no corner)
 ================================================================  =============================================  ======================
 
 Stretch rows
@@ -863,9 +866,29 @@ Utilisation                   50.4%
 ============================  ===========  ==============
 
 The cell count includes 333 tap cells, one tie cell for each flop's
-asynchronous set pin and 319 hold buffers. The planted layout fault, which
-leaves the net delays without the derate, reads a derate of 0 and so fails
-the derate row.
+asynchronous set pin and 319 hold buffers.
+
+The ``place`` bench runs the same flow only as far as placement, in about
+2 CPU minutes against 20 to 30 for the whole flow, so it carries the planted
+layout fault. It times the placed design at the slow and the fast corner with
+ideal clocks and with wires estimated from placement with the platform's
+layer RC, and reads the derate back as the ``flow`` bench does. Hold is
+printed but has no row, because the flow repairs hold only after the clock
+tree is built. Before that, the reset synchroniser's removal check misses by
+3 ps at the slow corner. The figures below come from ``signoff sim
+signoff/lane.toml place --corner tt`` on commit 16d4b1c.
+
+============================  ============  ==============
+Figure                        Value         Limit
+============================  ============  ==============
+Setup slack, slow / fast      101 / 137 ps  at least 0
+Hold slack, slow / fast       -3 / 1.5 ps   no row
+Derate read back              5.0%          at least 5%
+============================  ============  ==============
+
+The planted layout fault, which leaves the net delays without the derate,
+reads a derate of 0 at placement and so fails the ``place`` bench's derate
+row.
 
 .. figure:: plots/logic_layout.png
 

@@ -25,7 +25,7 @@ Two commands do all the set-up on a fresh machine (each first installs the Pytho
 | `make lane` | runs the `lane` bench at the typical corner through `signoff sim`, shows each step as it starts and each figure as it comes, and ends in success when the lane ran to its end, listing any row that the run did not measure |
 | `make test` | runs the unit tests, then the whole `signoff run signoff/lane.toml` |
 
-Expect `make lane` to take 35 to 45 minutes. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane costs about 1.8 to 2.0 CPU seconds in one ngspice thread. In the clean-clone CI run of 2e75de1 the whole `.ci/run` took 75 minutes on 8 cores (40 for the spec stage, 34 for the four planted faults), which misses the 30-minute aim. The transistor lane at each corner is the long pole, and the logic's flow, about 20 minutes alone on 2 threads and 43 beside the other benches, runs in its shadow; its planted fault runs the flow once more beside the three other faults. On 2 cores expect about three times as long.
+Expect `make lane` to take 35 to 45 minutes. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane costs about 1.8 to 2.0 CPU seconds in one ngspice thread. In the clean-clone CI run of 2e75de1 the whole `.ci/run` took 75 minutes on 8 cores (40 for the spec stage, 34 for the four planted faults), which misses the 30-minute aim. The transistor lane at each corner is the long pole, and the logic's flow, about 20 minutes alone on 2 threads and 43 beside the other benches, runs in its shadow. Its planted fault reruns only the `place` bench, which takes the flow as far as placement in about 2 CPU minutes. On 2 cores expect about three times as long.
 
 Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt and refits the AGC DAC's string, `make wireload` runs the lane and offset benches at every corner with every wire load doubled, `make flow` runs `rx_logic` through the stock OpenROAD flow into `build/flow` (about 20 minutes), `make strobe_sweep` runs the detector's 16-decision sweep over seven codes at every corner (about 12 to 18 CPU hours), and `make plots RUN=<spec folder> NAME="<run name>"` redraws the plots below from one whole run.
 
@@ -53,7 +53,7 @@ Every plot names the run that made it. All of these come from the clean-clone CI
 | `circuits/` | one hand-written SPICE subcircuit a leaf block, the lane top `rx_lane`, and the writers of the two DAC strings |
 | `rtl/` | the lane's logic in SystemVerilog, one module a file, top `rx_logic` |
 | `flow/` | the logic's stock OpenROAD flow script, its `config.mk` and constraints |
-| `benches/` | the command benches (`rxbench.tcl blocks`, `rxbench.tcl lane` and `rxbench.tcl offset`), their decks and subcircuits, the logic's cocotb bench in `benches/logic/`, and the flow bench in `benches/flow/` |
+| `benches/` | the command benches (`rxbench.tcl blocks`, `rxbench.tcl lane` and `rxbench.tcl offset`), their decks and subcircuits, the logic's cocotb bench in `benches/logic/`, and the `flow` and `place` benches of the logic's layout in `benches/flow/` |
 | `benches/python/rxmeasure/` | the benches' waveform measurements, their plans and fits (the offset bench's mismatch samples, the AGC law and string fit), and the datasheet plots |
 | `model/sunward_rx/` | the lane model (channel and its ladder, pulse responses, PRBS7 and statistical eyes, the front end and its limiter, the corner model file and its builder, the AGC loop) |
 | `signoff/` | the configuration, the locked rows and the pending list |
