@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -167,6 +168,13 @@ def main(argv=None):
         if name in figures and name not in failed:
             value = figures[name]
             print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+
+    # Report what the bench cost, the flow's tools included
+    spent = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        spent += usage.ru_utime + usage.ru_stime
+    print(f"bench_cpu_s = {spent:.1f}")
     return 1 if broken else 0
 
 
