@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: setup lane blocks test pytest signoff channel agcfit plots strobe_sweep wireload flow
+.PHONY: setup lane blocks test pytest signoff channel agcfit plots strobe_sweep wireload flow cputable
 
 setup:
 	$(TCLSH) scripts/setup.tcl
@@ -39,3 +39,6 @@ strobe_sweep: setup
 
 flow:
 	$(TCLSH) flow/flow.tcl $(or $(RUN),build/flow)
+
+cputable: setup
+	$(TCLSH) scripts/cputable.tcl $(or $(RUN),build/signoff/lane)
