@@ -11,7 +11,7 @@ foreach {suite title} {
     tests/spice.test "Tcl bench library" tests/clocked.test "Tcl clocked benches"
     tests/settle.test "Tcl settled start" tests/model.test "Tcl model steps"
     tests/offset.test "Tcl offset bench" tests/strobe.test "Tcl strobe bench"
-    tests/frontend.test "Tcl front-end bench"
+    tests/frontend.test "Tcl front-end bench" tests/eye.test "Tcl eye bench"
 } {
     puts "test: $title"
     if {[catch {exec tclsh $suite >@ stdout 2>@ stderr}]} {

@@ -1,13 +1,19 @@
 # Pattern eye and statistical eye tests
 
+import pathlib
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 from scipy import special
 
 from rxmeasure import measure
-from sunward_rx import eye, pulse
+from sunward_rx import eye, frontend_model, pulse
 from sunward_rx.eye import EyeError
+from sunward_rx.frontend_model import FrontEndError
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 UI = pulse.UI
 BITS = measure.prbs7(127)
 
@@ -182,3 +188,97 @@ def test_statistical_eye_rejects_bad_input():
         eye.statistical_eye(time, value, 2e-9, noise_mv=-1.0)
     with pytest.raises(EyeError):
         eye.statistical_eye(time, value, 3.95e-9, noise_mv=1.0)
+
+
+def inverse_chain(folder, code=12, vga_gain=2.0, echo=0.25, delay=1e-9):
+    """AC files whose cascade undoes the channel: vga_gain (1 + echo one UI late), delayed.
+
+    The pads are 50 ohm a side and the CTLE file holds the delay over the
+    channel into them. The grid holds every frequency of the pulse's FFT up
+    to 400 GHz, and 1 kHz for its DC bin.
+    """
+    freq = np.concatenate([[1e3], np.arange(1, 8001) * 50e6])
+
+    def write(name, gain):
+        path = folder / name
+        gain = np.broadcast_to(np.asarray(gain, dtype=complex), freq.shape)
+        np.savetxt(path, np.column_stack([freq, gain.real, gain.imag]), fmt="%.10e",
+                   header="frequency gain gain", comments=" ")
+        return str(path)
+
+    turn = -2j * np.pi * freq
+    return {"pads": {code: write("pads.txt", 0.5)}, "vga": {code: write("vga.txt", vga_gain)},
+            "ctle": write("ctle.txt",
+                          np.exp(turn * delay) / frontend_model.channel_into(freq, 50.0)),
+            "summer": write("summer.txt", 1 + echo * np.exp(turn * UI))}
+
+
+def front_of(files):
+    return frontend_model.FrontEnd.from_files(files["pads"], files["vga"], files["ctle"],
+                                              files["summer"])
+
+
+def test_summer_eye_of_an_inverted_channel(tmp_path):
+    print("flat cascade of 2 with an echo of 0.25: h0 200 mV, h1 50 mV at 100 mVppd")
+    front = front_of(inverse_chain(tmp_path))
+    q = q_inverse(1e-12)
+    # sample in the middle of the pulse's flat top, 1 ns of delay after launch
+    options = dict(noise_mv=2.0, rj_ps=0.0, dj_ui=0.0, sample_ps=1050.0)
+    right = eye.summer_eye(front, 12, 100.0, 2.5, **options)
+    assert right["stat_tap_code"] == 20
+    assert right["stat_eye_height_mv"] == pytest.approx(2 * (200.0 - q * 2.0), abs=0.5)
+    plain = eye.summer_eye(front, 12, 100.0, 2.5, tap=0, **options)
+    assert plain["stat_eye_height_mv"] == pytest.approx(2 * (150.0 - q * 2.0), abs=0.5)
+    wrong = eye.summer_eye(front, 12, 100.0, 2.5, tap=20 | 32, **options)
+    assert wrong["stat_eye_height_mv"] == pytest.approx(2 * (100.0 - q * 2.0), abs=0.5)
+
+    # the jitter stays on the flat top, and the pulse's own peak takes the same tap
+    jittered = eye.summer_eye(front, 12, 100.0, 2.5, noise_mv=2.0, sample_ps=1050.0)
+    assert jittered["stat_eye_height_mv"] == pytest.approx(right["stat_eye_height_mv"], abs=0.5)
+    peak = eye.summer_eye(front, 12, 100.0, 2.5, noise_mv=2.0)
+    assert peak["stat_tap_code"] == 20
+    assert 1020.0 <= peak["stat_sample_ps"] <= 1080.0
+
+
+def test_summer_eye_rejects_bad_input(tmp_path):
+    front = front_of(inverse_chain(tmp_path))
+    with pytest.raises(EyeError):
+        eye.summer_eye(front, 12, 100.0, 0.0, noise_mv=2.0)
+    with pytest.raises(EyeError):
+        eye.summer_eye(front, 12, 100.0, 2.5, noise_mv=-1.0)
+    with pytest.raises(FrontEndError):
+        eye.summer_eye(front, 30, 100.0, 2.5, noise_mv=2.0)
+
+
+def run_stat_ac(files, *extra):
+    environment = {"PYTHONPATH": str(ROOT / "model"), "PATH": "/usr/bin:/bin"}
+    words = [sys.executable, "-m", "sunward_rx.eye", "stat-ac",
+             "--pads", *[f"{code}={path}" for code, path in files["pads"].items()],
+             "--vga", *[f"{code}={path}" for code, path in files["vga"].items()],
+             "--ctle", files["ctle"], "--summer", files["summer"], "--agc", "12",
+             "--launch", "100", "--tap-lsb-mv", "2.5", "--noise-mv", "2.0", *extra]
+    print("running python3 -m sunward_rx.eye stat-ac")
+    return subprocess.run(words, capture_output=True, text=True, env=environment)
+
+
+def test_stat_ac_command_prints_the_eye(tmp_path):
+    files = inverse_chain(tmp_path)
+    done = run_stat_ac(files, "--sample-ps", "1050", "--rj-ps", "0", "--dj-ui", "0")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert int(figures["stat_tap_code"]) == 20
+    expected = 2 * (200.0 - q_inverse(1e-12) * 2.0)
+    assert float(figures["stat_eye_height_mv"]) == pytest.approx(expected, abs=0.5)
+
+
+def test_stat_ac_command_fails_on_garbled_or_missing_files(tmp_path):
+    files = inverse_chain(tmp_path)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" frequency gain gain\n1e6 garbage 0\n1e11 1 0\n")
+    missing = str(tmp_path / "missing.txt")
+    for name, path in (("ctle", str(garbled)), ("summer", missing)):
+        broken = dict(files, **{name: path})
+        done = run_stat_ac(broken)
+        assert done.returncode != 0 and "stat_eye_height_mv" not in done.stdout
+    done = run_stat_ac(dict(files, vga={30: files["vga"][12]}))
+    assert done.returncode != 0 and "stat_eye_height_mv" not in done.stdout

@@ -29,30 +29,38 @@ proc model::need_file {path} {
     }
 }
 
-# Arguments naming the CTLE, summer and per-code responses
-proc model::frontend_args {} {
-    return [list --pads {*}[bench::measured model_ac pads_files] \
-        --vga {*}[bench::measured model_ac vga_files] \
+# Arguments naming the CTLE, summer and per-code responses, by default the model_ac step's
+proc model::frontend_args {{pads_files {}} {vga_files {}}} {
+    if {![llength $pads_files]} {
+        set pads_files [bench::measured model_ac pads_files]
+        set vga_files [bench::measured model_ac vga_files]
+    }
+    return [list --pads {*}$pads_files --vga {*}$vga_files \
         --ctle [bench::measured ctle ac_file] --summer [bench::measured summer ac_file]]
+}
+
+# Run the pads and VGAs at one code, returning the gain at 100 MHz and the two response files
+proc model::ac_run {name code} {
+    set body [spice::deck vga_chain.sp]\n[spice::deck model_ac.sp]
+    set dir [file join [spice::get dir] $name]
+    set padsfile [file join $dir pads_ac.txt]
+    set vgafile [file join $dir vga_ac.txt]
+    file delete $padsfile $vgafile
+    set subs [dict merge [agc::chain_subs [agc::ac_source] [agc::code_subs $code]] \
+        [dict create padsfile $padsfile vgafile $vgafile]]
+    set gain [lindex [spice::need [spice::run $name $body $subs] model_ac_gain_db] 0]
+    model::need_file $padsfile
+    model::need_file $vgafile
+    return [list $gain $padsfile $vgafile]
 }
 
 # Measure the pads and the VGAs at a spread of codes
 proc model::ac {} {
     variable codes
     variable gain_tolerance_db
-    set body [spice::deck vga_chain.sp]\n[spice::deck model_ac.sp]
     set result [dict create pads_files {} vga_files {}]
     foreach code $codes {
-        set name [format model_ac_c%02d $code]
-        set dir [file join [spice::get dir] $name]
-        set padsfile [file join $dir pads_ac.txt]
-        set vgafile [file join $dir vga_ac.txt]
-        file delete $padsfile $vgafile
-        set subs [dict merge [agc::chain_subs [agc::ac_source] [agc::code_subs $code]] \
-            [dict create padsfile $padsfile vgafile $vgafile]]
-        set gain [lindex [spice::need [spice::run $name $body $subs] model_ac_gain_db] 0]
-        model::need_file $padsfile
-        model::need_file $vgafile
+        lassign [model::ac_run [format model_ac_c%02d $code] $code] gain padsfile vgafile
 
         # check the run against the gain table of the same deck
         set table [bench::measured vga [format vga_gain_db_c%02d $code]]
@@ -75,8 +83,6 @@ proc model::ac {} {
 # Integrate the noise at the even summer near the balance code of the lowest launch
 proc model::noise {} {
     variable pulse_launch
-    variable noise_lowest
-    variable chain_tolerance_pct
     set table [file join [spice::get dir] vga_gain_table.txt]
     model::need_file $table
 
@@ -90,29 +96,37 @@ proc model::noise {} {
         --tap-lsb-mv [bench::measured summer summer_tap_mv_lsb]]]
     set tap [lindex [spice::need $shape tap_code] 0]
 
-    set chainfile [file join [spice::get dir] model_noise chain_ac.txt]
+    set result [dict create noise_agc_code $agc noise_tap_code $tap]
+    set result [dict merge $result [model::noise_at model_noise $agc $tap \
+        [bench::measured pdet pdet_vref_v] [model::frontend_args]]]
+    dict for {name value} $result {
+        spice::report $name $value
+    }
+    return $result
+}
+
+# Integrate the noise at the even summer at one AGC and tap code, and check the cascade
+proc model::noise_at {name agc tap vref frontend} {
+    variable pulse_launch
+    variable noise_lowest
+    variable chain_tolerance_pct
+    set chainfile [file join [spice::get dir] $name chain_ac.txt]
     file delete $chainfile
-    set subs [dict create codes [lane::codes $agc $tap 0] vref [bench::measured pdet pdet_vref_v] \
+    set subs [dict create codes [lane::codes $agc $tap 0] vref $vref \
         chainfile $chainfile lowest $noise_lowest]
-    set noise [lindex [spice::need [spice::run model_noise [spice::deck model_noise.sp] $subs] \
+    set noise [lindex [spice::need [spice::run $name [spice::deck model_noise.sp] $subs] \
         noise_summer_mv_rms] 0]
     model::need_file $chainfile
 
     # the model's cascade against the whole chain at the same codes
     set check [spice::figures [spice::python -m sunward_rx.frontend_model chain \
-        {*}[model::frontend_args] --agc $agc --launch $pulse_launch --chain $chainfile]]
+        {*}$frontend --agc $agc --launch $pulse_launch --chain $chainfile]]
     lassign [spice::need $check model_chain_pulse_error_pct] chain_error
     if {$chain_error > $chain_tolerance_pct} {
         error "the model's cascade misses the whole chain's pulse by\
             [format %.2f $chain_error]% of its peak"
     }
-
-    set result [dict create noise_agc_code $agc noise_tap_code $tap noise_summer_mv_rms $noise \
-        model_chain_pulse_error_pct $chain_error]
-    dict for {name value} $result {
-        spice::report $name $value
-    }
-    return $result
+    return [dict create noise_summer_mv_rms $noise model_chain_pulse_error_pct $chain_error]
 }
 
 # Drive the CTLE and the even summer with pulses past the summer's limit, and fit the limiter

@@ -258,6 +258,32 @@ def statistical_eye(time, value, sample, tap_mv=0.0, noise_mv=0.0, rj_rms=RJ_RMS
             "phases_ui": phases / ui, "ber": rate, "cursors_used": int(indices.size)}
 
 
+def summer_eye(front, code, launch_mvppd, tap_lsb_mv, tap=None, noise_mv=0.0,
+               rj_ps=RJ_RMS_PS, dj_ui=DJ_PP_UI, sample_ps=None, scale=1.0, limit=None):
+    """Statistical eye figures of the front end's pulse at one AGC code.
+
+    The pulse is multiplied by `scale` and sampled at its peak unless
+    `sample_ps` (after the bit's launch) is given. Without `tap` the tap
+    code nearest the first post-cursor is taken.
+    """
+    if not tap_lsb_mv > 0:
+        raise EyeError("the tap step must be positive")
+    time, value = front.pulse(code, launch_mvppd)
+    value = value * scale
+    found = pulse.cursors(time, value)
+    if tap is None:
+        tap = lonebit.tap_code(1e3 * found["h1"], tap_lsb_mv)
+    delay = found["peak_ps"] if sample_ps is None else sample_ps
+    sample = pulse.LAUNCH + delay * 1e-12
+    eye = statistical_eye(time, 1e3 * value, sample, lanemodel.tap_weight_mv(tap, tap_lsb_mv),
+                          noise_mv, rj_ps * 1e-12, dj_ui * pulse.UI, limit=limit)
+    return {"stat_agc_code": code, "stat_tap_code": tap, "stat_launch_mvppd": launch_mvppd,
+            "stat_noise_mv_rms": noise_mv, "stat_rj_rms_ps": rj_ps, "stat_dj_pp_ui": dj_ui,
+            "stat_ber": TARGET_BER, "stat_sample_ps": (sample - pulse.LAUNCH) * 1e12,
+            "stat_eye_height_mv": eye["height_mv"], "stat_left_ui": eye["left_ui"],
+            "stat_right_ui": eye["right_ui"], "timing_margin_ui": eye["margin_ui"]}
+
+
 def load(path):
     model = lanemodel.LaneModel.load(path)
     if "frontend" not in model.data:
@@ -284,14 +310,34 @@ def main(argv=None):
         command.add_argument("--tap", type=int, required=True, help="sign-and-magnitude code")
     compare.add_argument("--transistor-eye-mv", type=float, required=True)
     stat.add_argument("--agc", type=int, help="default the model pulse's code")
-    stat.add_argument("--tap", type=int, help="default the code nearest the first post-cursor")
-    stat.add_argument("--rj-ps", type=float, default=RJ_RMS_PS, help="random jitter, rms")
-    stat.add_argument("--dj-ui", type=float, default=DJ_PP_UI, help="dual-Dirac jitter, pp")
     stat.add_argument("--noise-mv", type=float, help="default the model's noise_mv_rms")
-    stat.add_argument("--sample-ps", type=float, help="sampling instant after the bit's "
-                      "launch, default the pulse's peak as the lane bench places its clock")
+    responses = commands.add_parser("stat-ac", help="statistical eye at 1e-12 from the blocks' "
+                                    "AC files, summer linear")
+    responses.add_argument("--pads", nargs="+", required=True, help="code=file of Vpad/Voc")
+    responses.add_argument("--vga", nargs="+", required=True,
+                           help="code=file of vga2 over the pads")
+    responses.add_argument("--ctle", required=True, help="wrdata file of the CTLE")
+    responses.add_argument("--summer", required=True, help="wrdata file of the summer")
+    responses.add_argument("--agc", type=int, required=True)
+    responses.add_argument("--launch", type=float, required=True, help="mVppd")
+    responses.add_argument("--tap-lsb-mv", type=float, required=True)
+    responses.add_argument("--noise-mv", type=float, required=True, help="at the summer, rms")
+    for command in (stat, responses):
+        command.add_argument("--tap", type=int,
+                             help="default the code nearest the first post-cursor")
+        command.add_argument("--rj-ps", type=float, default=RJ_RMS_PS, help="random jitter, rms")
+        command.add_argument("--dj-ui", type=float, default=DJ_PP_UI, help="dual-Dirac jitter, pp")
+        command.add_argument("--sample-ps", type=float, help="sampling instant after the bit's "
+                             "launch, default the pulse's peak as the lane bench places its clock")
     args = parser.parse_args(argv)
     try:
+        if args.command == "stat-ac":
+            front = frontend_model.FrontEnd.from_files(frontend_model.code_files(args.pads),
+                                                       frontend_model.code_files(args.vga),
+                                                       args.ctle, args.summer)
+            report(summer_eye(front, args.agc, args.launch, args.tap_lsb_mv, args.tap,
+                              args.noise_mv, args.rj_ps, args.dj_ui, args.sample_ps))
+            return 0
         model, front = load(args.model)
         launch = model.pulse_launch if args.launch is None else args.launch
         if args.command in ("compare", "pattern"):
@@ -305,21 +351,10 @@ def main(argv=None):
             report(figures)
             return 0
         code = model.pulse_code if args.agc is None else args.agc
-        time, value = front.pulse(code, launch)
-        value = value * 10 ** (model.excess_db(launch) / 20)
-        found = pulse.cursors(time, value)
-        tap = lonebit.tap_code(1e3 * found["h1"], model.tap_lsb_mv) if args.tap is None else args.tap
-        delay = found["peak_ps"] if args.sample_ps is None else args.sample_ps
-        sample = pulse.LAUNCH + delay * 1e-12
         noise = model.noise_mv if args.noise_mv is None else args.noise_mv
-        eye = statistical_eye(time, 1e3 * value, sample, model.tap_mv(tap), noise,
-                              args.rj_ps * 1e-12, args.dj_ui * pulse.UI, limit=model.summer)
-        report({"stat_agc_code": code, "stat_tap_code": tap, "stat_launch_mvppd": launch,
-                "stat_noise_mv_rms": noise, "stat_rj_rms_ps": args.rj_ps,
-                "stat_dj_pp_ui": args.dj_ui, "stat_ber": TARGET_BER,
-                "stat_sample_ps": (sample - pulse.LAUNCH) * 1e12,
-                "stat_eye_height_mv": eye["height_mv"], "stat_left_ui": eye["left_ui"],
-                "stat_right_ui": eye["right_ui"], "timing_margin_ui": eye["margin_ui"]})
+        report(summer_eye(front, code, launch, model.tap_lsb_mv, args.tap, noise, args.rj_ps,
+                          args.dj_ui, args.sample_ps, 10 ** (model.excess_db(launch) / 20),
+                          model.summer))
     except (EyeError, lanemodel.ModelError, frontend_model.FrontEndError, lonebit.LoneBitError,
             ValueError, OSError) as error:
         print(f"eye: {error}", file=sys.stderr)

@@ -21,6 +21,12 @@ def limited(linear, level, sharpness):
     return linear * np.exp(-np.logaddexp(0.0, sharpness * ratio) / sharpness)
 
 
+def tap_weight_mv(tap_code, lsb_mv):
+    """Tap weight subtracted at the summer, signed; bit 5 is the sign."""
+    magnitude = int(tap_code) & 31
+    return -magnitude * lsb_mv if int(tap_code) & 32 else magnitude * lsb_mv
+
+
 class LaneModel:
     """A corner's model, read from the JSON that the blocks bench writes.
 
@@ -179,9 +185,7 @@ class LaneModel:
         return limited(linear_mv, self.limit_mv, self.limit_sharpness)
 
     def tap_mv(self, tap_code):
-        """Tap weight subtracted at the summer, signed; bit 5 is the sign."""
-        magnitude = int(tap_code) & 31
-        return -magnitude * self.tap_lsb_mv if int(tap_code) & 32 else magnitude * self.tap_lsb_mv
+        return tap_weight_mv(tap_code, self.tap_lsb_mv)
 
     def level_mv(self, level_code):
         return self.level_zero_mv + int(level_code) * self.level_lsb_mv
