@@ -62,10 +62,11 @@ proc eye::gain_db {code} {
 
 # Measure the statistical eye at the code that brings the lowest launch to the detector's target
 # This eye leaves out three parts of the blocks bench's model. The summer stays
-# linear (no limiter, which took 2 to 3 mV off the model's eye at each corner),
-# the code comes from the small-signal law without the VGAs' large-signal excess,
-# and the noise deck's detector comparator is referred to half the supply rather
-# than to the detector's measured threshold, which has no path to the summer.
+# linear, without the limiter that took about 2 to 3 mV off the model's eye at
+# each corner. The code comes from the small-signal law, without the VGAs'
+# large-signal excess. The detector's comparator in the noise deck is referred to
+# half the supply in place of the detector's measured threshold, which moved the
+# summer's noise at tt by under 0.01%.
 proc eye::measure {} {
     set launch $model::pulse_launch
 
@@ -111,5 +112,5 @@ proc eye::measure {} {
 
 bench::register eye 10 vga agc::stages
 bench::register eye 20 ctle frontend::ctle
-bench::register eye 30 summer frontend::summer_response
+bench::register eye 30 summer frontend::summer
 bench::register eye 40 eye eye::measure

@@ -34,8 +34,8 @@ proc frontend::ctle {} {
     return $result
 }
 
-# Measure the even summer's response and tap behind the CTLE
-proc frontend::summer_response {} {
+# Measure the even summer behind the CTLE
+proc frontend::summer {} {
     set acfile [file join [spice::get dir] summer summer_ac.txt]
     file delete $acfile
     set subs [dict create acfile $acfile vgacm [bench::measured vga vga_out_cm_v] \
@@ -59,17 +59,8 @@ proc frontend::summer_response {} {
     foreach name {summer_tap_mv_lsb summer_tap_max_mv summer_tap_spread_mv summer_tap_sign_ok} {
         dict set result $name [lindex [spice::need $tap $name] 0]
     }
-    dict for {name value} $result {
-        if {$name ne "ac_file"} {
-            spice::report $name $value
-        }
-    }
-    return $result
-}
 
-# Measure the even summer, then time its DFE loop with 20 mV at the odd slicer
-proc frontend::summer {} {
-    set result [frontend::summer_response]
+    # time the DFE loop with 20 mV at the odd slicer
     set incm [dict get $result summer_in_cm_v]
     set input [expr {0.02 / [dict get $result summer_gain]}]
     set loop [spice::run summer_dfe [spice::deck frontend_dfe.sp] [dict create \
@@ -87,8 +78,12 @@ proc frontend::summer {} {
     }
     dict set result summer_loop_ps [expr {max($rise, $fall)}]
     dict set result summer_loop_input_mv $input_mv
-    spice::report summer_loop_ps [dict get $result summer_loop_ps]
-    spice::report summer_loop_input_mv $input_mv
+
+    dict for {name value} $result {
+        if {$name ne "ac_file"} {
+            spice::report $name $value
+        }
+    }
     return $result
 }
 
