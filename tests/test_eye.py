@@ -9,7 +9,7 @@ import pytest
 from scipy import special
 
 from rxmeasure import measure
-from sunward_rx import eye, frontend_model, pulse
+from sunward_rx import eye, frontend_model, lanemodel, pulse
 from sunward_rx.eye import EyeError
 from sunward_rx.frontend_model import FrontEndError
 
@@ -188,6 +188,16 @@ def test_statistical_eye_rejects_bad_input():
         eye.statistical_eye(time, value, 2e-9, noise_mv=-1.0)
     with pytest.raises(EyeError):
         eye.statistical_eye(time, value, 3.95e-9, noise_mv=1.0)
+
+
+def test_tap_weight_in_sign_and_magnitude():
+    print("tap code 20 of 2.5 mV is +50 mV, and -50 mV with bit 5 set")
+    assert lanemodel.tap_weight_mv(20, 2.5) == pytest.approx(50.0)
+    assert lanemodel.tap_weight_mv(20 | 32, 2.5) == pytest.approx(-50.0)
+    assert lanemodel.tap_weight_mv(31, 1.0) == pytest.approx(31.0)
+    assert lanemodel.tap_weight_mv(32, 1.0) == 0.0
+    with pytest.raises(ValueError):
+        lanemodel.tap_weight_mv("garbled", 1.0)
 
 
 def inverse_chain(folder, code=12, vga_gain=2.0, echo=0.25, delay=1e-9):
