@@ -12,6 +12,7 @@ STRING = pathlib.Path(__file__).resolve().parent / "agc_string.txt"
 SEGMENT_COUNT = 63
 HALF = 32
 FIRST_STAGE_TAP = 14
+FOLD_BIT = 3
 
 
 class StringError(Exception):
@@ -134,6 +135,12 @@ def servo(add, tag, measured, target, output):
     return [f"{tag}{net}" for net in ("ta", "tb", "x", "y", "z")]
 
 
+def low_line(code):
+    """Low predecoder line of a code, counting down in the odd groups of eight."""
+    low = code % 8
+    return 7 - low if (code >> FOLD_BIT) & 1 else low
+
+
 def netlist(offset, segments):
     lines = []
     add = lines.append
@@ -175,16 +182,42 @@ def netlist(offset, segments):
     nets += ["r1p", "r1n", "r2p", "r2n", "wipe1", "wipe2"]
     add("")
     add("* code inputs")
+    add("* agcb is one inverter from the pin and agcd two, so the two edges of a bit cross "
+        "together and")
+    add("* the charge that complementary lines couple into the switch trees cancels.")
     for bit in range(6):
         add(device(f"Ninvbp{bit}", f"agcb{bit}", f"agc{bit}", "vdd", "pmos_lvt", 1,
-                   "minimum inverter"))
+                   "as slow as the two-stage path"))
         add(device(f"Ninvbn{bit}", f"agcb{bit}", f"agc{bit}", "vss", "nmos_lvt", 1,
+                   "as slow as the two-stage path"))
+        add(device(f"Ninvip{bit}", f"agci{bit}", f"agc{bit}", "vdd", "pmos_lvt", 1,
                    "minimum inverter"))
-        add(device(f"Ninvdp{bit}", f"agcd{bit}", f"agcb{bit}", "vdd", "pmos_lvt", 2,
-                   "drives eight predecoder gates"))
-        add(device(f"Ninvdn{bit}", f"agcd{bit}", f"agcb{bit}", "vss", "nmos_lvt", 2,
-                   "drives eight predecoder gates"))
+        add(device(f"Ninvin{bit}", f"agci{bit}", f"agc{bit}", "vss", "nmos_lvt", 1,
+                   "minimum inverter"))
+        add(device(f"Ninvdp{bit}", f"agcd{bit}", f"agci{bit}", "vdd", "pmos_lvt", 2,
+                   "drives the predecoder gates"))
+        add(device(f"Ninvdn{bit}", f"agcd{bit}", f"agci{bit}", "vss", "nmos_lvt", 2,
+                   "drives the predecoder gates"))
     add("")
+    add(f"* low bits folded on bit {FOLD_BIT}")
+    add("* The low lines count down in odd groups of eight, so at a carry the low lines "
+        "stay put and")
+    add("* the group node that is switched in already sits on the next tap.")
+    for bit in range(3):
+        for name, even, odd in ((f"fold{bit}", f"agcd{bit}", f"agcb{bit}"),
+                                (f"foldb{bit}", f"agcb{bit}", f"agcd{bit}")):
+            add(device(f"N{name}n0", even, f"agcb{FOLD_BIT}", name, "nmos_lvt", 1,
+                       "passes in even groups"))
+            add(device(f"N{name}p0", even, f"agcd{FOLD_BIT}", name, "pmos_lvt", 1,
+                       "passes in even groups"))
+            add(device(f"N{name}n1", odd, f"agcd{FOLD_BIT}", name, "nmos_lvt", 1,
+                       "passes in odd groups"))
+            add(device(f"N{name}p1", odd, f"agcb{FOLD_BIT}", name, "pmos_lvt", 1,
+                       "passes in odd groups"))
+    add("")
+    true = {bit: f"agcd{bit}" for bit in range(6)} | {bit: f"fold{bit}" for bit in range(3)}
+    complement = ({bit: f"agcb{bit}" for bit in range(6)}
+                  | {bit: f"foldb{bit}" for bit in range(3)})
     for group, name, bits in (("low", "lowb", (0, 1, 2)), ("high", "highb", (3, 4, 5))):
         add(f"* {group} predecoder, active low")
         if group == "low":
@@ -192,73 +225,52 @@ def netlist(offset, segments):
                 "Without them the")
             add("* operating point at ff fails on some codes, because the OSDI devices add no gmin.")
         for line in range(8):
-            inputs = [f"agcd{bit}" if (line >> k) & 1 else f"agcb{bit}"
+            inputs = [true[bit] if (line >> k) & 1 else complement[bit]
                       for k, bit in enumerate(bits)]
             out = f"{name}{line}"
             for k in range(3):
                 add(device(f"N{out}p{k}", out, inputs[k], "vdd", "pmos_lvt", 1,
                            "minimum NAND3 pull-up"))
-            add(device(f"N{out}n0", out, inputs[0], f"{out}m0", "nmos_lvt", 2,
-                       "series stack of three"))
-            add(device(f"N{out}n1", f"{out}m0", inputs[1], f"{out}m1", "nmos_lvt", 2,
-                       "series stack of three"))
-            add(device(f"N{out}n2", f"{out}m1", inputs[2], "vss", "nmos_lvt", 2,
-                       "series stack of three"))
+            add(device(f"N{out}n0", out, inputs[0], f"{out}m0", "nmos_lvt", 3,
+                       "stack of three as strong as the pull-up"))
+            add(device(f"N{out}n1", f"{out}m0", inputs[1], f"{out}m1", "nmos_lvt", 3,
+                       "stack of three as strong as the pull-up"))
+            add(device(f"N{out}n2", f"{out}m1", inputs[2], "vss", "nmos_lvt", 3,
+                       "stack of three as strong as the pull-up"))
             add(f"Rleak{out}m0 {out}m0 vss {{10meg*rscale}}")
             add(f"Rleak{out}m1 {out}m1 vss {{10meg*rscale}}")
         add("")
-    add("* one-hot select lines")
-    add("* Each select line rises through two weak PMOS in series and falls through a strong "
-        "pull-down,")
-    add("* so the old switch opens before the new one closes (break-before-make across a carry). "
-        "The")
-    add("* upper PMOS is shared by the eight lines of a group, so no stack node is ever left "
-        "floating,")
-    add("* which stops the operating point from converging at ff.")
-    for group in range(8):
-        add(device(f"Ngroup{group}", f"group{group}", f"highb{group}", "vdd", "pmos_lvt", 1,
-                   "shared weak pull-up, one line at a time"))
-    for code in range(64):
-        low, high = f"lowb{code % 8}", f"highb{code // 8}"
-        add(device(f"Nsel{code}p", f"sel{code}", low, f"group{code // 8}", "pmos_lvt", 1,
-                   "weak pull-up, slow make"))
-        add(device(f"Nsel{code}n0", f"sel{code}", low, "vss", "nmos_lvt", 2,
-                   "strong pull-down, fast break"))
-        add(device(f"Nsel{code}n1", f"sel{code}", high, "vss", "nmos_lvt", 2,
-                   "strong pull-down, fast break"))
-        add(device(f"Nselb{code}p", f"selb{code}", f"sel{code}", "vdd", "pmos_lvt", 1,
-                   "minimum inverter"))
-        add(device(f"Nselb{code}n", f"selb{code}", f"sel{code}", "vss", "nmos_lvt", 1,
-                   "minimum inverter"))
-    add("")
     add("* cascade target, tap k on code k")
+    add("* Each tap joins its group node on a low line and each group node joins the wiper on "
+        "a high line.")
+    add("* One low line is low at every code, so no group node is ever left floating.")
     for code in range(64):
-        add(device(f"Nsw2n{code}", f"tap{code}", f"sel{code}", "wipe2", "nmos_lvt", 2,
-                   "pairs the PMOS"))
-        add(device(f"Nsw2p{code}", f"tap{code}", f"selb{code}", "wipe2", "pmos_lvt", 2,
-                   "carries the tap at 0.42 to 0.5 V"))
+        add(device(f"Nsw2a{code}", f"tap{code}", f"lowb{low_line(code)}", f"group2_{code // 8}",
+                   "pmos_lvt", 1, "gate at 0 V passes 0.42 to 0.5 V"))
+    for group in range(8):
+        add(device(f"Nsw2b{group}", f"group2_{group}", f"highb{group}", "wipe2", "pmos_lvt", 1,
+                   "gate at 0 V passes 0.42 to 0.5 V"))
     add("")
     add(f"* vga1 target, tap k + {FIRST_STAGE_TAP} below code {HALF}, "
         f"held on tap {HALF + FIRST_STAGE_TAP} above")
     for code in range(HALF):
-        tap = code + FIRST_STAGE_TAP
-        add(device(f"Nsw1n{code}", f"tap{tap}", f"sel{code}", "wipe1", "nmos_lvt", 2,
-                   "pairs the PMOS"))
-        add(device(f"Nsw1p{code}", f"tap{tap}", f"selb{code}", "wipe1", "pmos_lvt", 2,
-                   "carries the tap at 0.42 to 0.5 V"))
+        add(device(f"Nsw1a{code}", f"tap{code + FIRST_STAGE_TAP}", f"lowb{low_line(code)}",
+                   f"group1_{code // 8}", "pmos_lvt", 1, "gate at 0 V passes 0.42 to 0.5 V"))
+    for group in range(HALF // 8):
+        add(device(f"Nsw1b{group}", f"group1_{group}", f"highb{group}", "wipe1", "pmos_lvt", 1,
+                   "gate at 0 V passes 0.42 to 0.5 V"))
     top = HALF + FIRST_STAGE_TAP
-    add(device("Nsw1nhigh", f"tap{top}", "agcd5", "wipe1", "nmos_lvt", 2, "pairs the PMOS"))
-    add(device("Nsw1phigh", f"tap{top}", "agcb5", "wipe1", "pmos_lvt", 2,
-               "carries the tap at 0.45 V"))
+    add(device("Nsw1high", f"tap{top}", "agcb5", "wipe1", "pmos_lvt", 1,
+               "on from code 32"))
     add("")
     add("* wire load")
-    nets += [f"agcb{bit}" for bit in range(6)] + [f"agcd{bit}" for bit in range(6)]
+    nets += [f"agc{kind}{bit}" for kind in "bid" for bit in range(6)]
+    nets += [f"{name}{bit}" for name in ("fold", "foldb") for bit in range(3)]
     for name in ("lowb", "highb"):
         for line in range(8):
             nets += [f"{name}{line}", f"{name}{line}m0", f"{name}{line}m1"]
-    for code in range(64):
-        nets += [f"sel{code}", f"selb{code}"]
-    nets += [f"group{group}" for group in range(8)]
+    nets += [f"group2_{group}" for group in range(8)]
+    nets += [f"group1_{group}" for group in range(HALF // 8)]
     for net in nets:
         add(f"Cw_{net} {net} vss {{cwire}}")
     add(".ends agc_dac")

@@ -99,7 +99,9 @@ Findings of the first review
      - A limit cycle across codes 31 and 32 switched every bit of both switch
        trees while data flowed.
      - Minor
-     - One-hot switch trees with break-before-make.
+     - Two-level PMOS switch trees whose low lines count down in odd groups of
+       eight, so the step from 31 to 32 moves one switch pair on each wiper,
+       with complementary gate lines that cross together.
      - ``blocks`` step ``agc_glitch``: ``agc_glitch_mv`` for 31 to 32 and back.
 
 Cases of the second review
