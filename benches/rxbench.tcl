@@ -9,8 +9,8 @@ foreach file [lsort [glob -nocomplain [file join $here blocks *.tcl]]] {
 }
 
 set mode [lindex $argv 0]
-if {$mode ni {blocks lane offset law eye}} {
-    puts stderr "usage: rxbench.tcl blocks|lane|offset|law|eye"
+if {$mode ni {blocks lane offset systematic law eye}} {
+    puts stderr "usage: rxbench.tcl blocks|lane|offset|systematic|law|eye"
     exit 2
 }
 
@@ -18,7 +18,7 @@ if {[catch {
     spice::context
     if {$mode eq "blocks"} {
         bench::run_steps blocks
-    } elseif {$mode in {offset law eye}} {
+    } elseif {$mode in {offset systematic law eye}} {
         bench::run_steps $mode
     } else {
         # the lane measures again only the blocks that its model is built from

@@ -242,6 +242,24 @@ def test_summary_of_an_unfinished_search_fails():
         om.summary([state])
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_systematic_known_answer_either_sign(sign):
+    print("offset with no mismatch, its magnitude and the rising-falling difference")
+    figures = om.systematic([finished({"nominal": sign * 0.0421, "nominal_fall": sign * 0.0415})])
+    assert figures["offset_nominal_mv"] == pytest.approx(sign * 42.1)
+    assert figures["offset_systematic_mv"] == pytest.approx(42.1)
+    assert figures["offset_memory_mv"] == pytest.approx(sign * 0.6)
+
+
+def test_systematic_needs_both_directions():
+    with pytest.raises(MeasureError, match="nominal_fall"):
+        om.systematic([finished({"nominal": 0.0001})])
+    state = finished({"nominal": 0.0, "nominal_fall": 0.0})
+    state["samples"]["nominal"] = {"stage": "coarse", "window": [0.0, 0.002, 12]}
+    with pytest.raises(MeasureError, match="nominal has no offset"):
+        om.systematic([state])
+
+
 def test_command_fails_on_missing_or_garbled_input(tmp_path):
     print("missing wave, garbled wave, garbled state")
     state = tmp_path / "state.json"
@@ -254,6 +272,7 @@ def test_command_fails_on_missing_or_garbled_input(tmp_path):
     assert om.main(["summary", str(tmp_path / "bad.json")]) == 1
     (tmp_path / "cut.json").write_text('{"vdd": 0.7, "samples"')
     assert om.main(["summary", str(tmp_path / "cut.json")]) == 1
+    assert om.main(["nominal", str(tmp_path / "cut.json")]) == 1
 
 
 def test_command_start_rejects_a_bad_direction(tmp_path):

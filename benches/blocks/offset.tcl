@@ -149,4 +149,29 @@ proc offset::run {} {
     return $result
 }
 
+# Offset with no mismatch, rising and falling
+proc offset::systematic {} {
+    set point [offset::operating]
+    set dir [spice::get dir]
+    set cells [open [file join $dir offset_cells_nominal.sp] w]
+    puts $cells "* no mismatched copies: the nominal cells alone"
+    close $cells
+    set state [file join $dir offset_state_nominal.json]
+    spice::python -m rxmeasure.offset_measure start $state --vdd [spice::get vdd] \
+        --sample nominal=,1 --sample nominal_fall=,-1
+    offset::search nominal $state [dict get $point common]
+
+    set figures [spice::figures [spice::python -m rxmeasure.offset_measure nominal $state]]
+    set result [dict create]
+    foreach name {offset_nominal_mv offset_systematic_mv offset_memory_mv} {
+        dict set result $name [lindex [spice::need $figures $name] 0]
+    }
+    dict set result offset_summer_gain [dict get $point gain]
+    dict for {name value} $result {
+        spice::report $name $value
+    }
+    return $result
+}
+
 bench::register offset 10 offset offset::run
+bench::register systematic 10 systematic offset::systematic

@@ -302,8 +302,8 @@ def wave_names(state):
 
 # figures over the samples
 
-def summary(states, nominal="nominal", falling="nominal_fall"):
-    """Mean, sigma and |mean| + 3 sigma of the mismatch samples, in mV."""
+def offsets_of(states):
+    """Offset of every finished sample of the states, by name, in V."""
     offsets = {}
     for state in states:
         for name, sample in state["samples"].items():
@@ -315,9 +315,26 @@ def summary(states, nominal="nominal", falling="nominal_fall"):
             if name in offsets:
                 raise MeasureError(f"sample {name} appears twice")
             offsets[name] = value
+    return offsets
+
+
+def systematic(states, nominal="nominal", falling="nominal_fall"):
+    """Offset with no mismatch, its magnitude and the rising-falling difference, in mV."""
+    offsets = offsets_of(states)
     for name in (nominal, falling):
         if name not in offsets:
             raise MeasureError(f"no offset for the sample {name}")
+    return {
+        "offset_nominal_mv": offsets[nominal] * 1e3,
+        "offset_systematic_mv": abs(offsets[nominal]) * 1e3,
+        "offset_memory_mv": (offsets[nominal] - offsets[falling]) * 1e3,
+    }
+
+
+def summary(states, nominal="nominal", falling="nominal_fall"):
+    """Mean, sigma and |mean| + 3 sigma of the mismatch samples, in mV."""
+    offsets = offsets_of(states)
+    figures = systematic(states, nominal, falling)
     values = np.array([value for name, value in offsets.items()
                        if name not in (nominal, falling)]) * 1e3
     if values.size < 2:
@@ -330,8 +347,8 @@ def summary(states, nominal="nominal", falling="nominal_fall"):
         "offset_mean_mv": mean,
         "offset_sigma_mv": sigma,
         "offset_worst_mv": float(values[np.argmax(np.abs(values))]),
-        "offset_nominal_mv": offsets[nominal] * 1e3,
-        "offset_memory_mv": (offsets[nominal] - offsets[falling]) * 1e3,
+        "offset_nominal_mv": figures["offset_nominal_mv"],
+        "offset_memory_mv": figures["offset_memory_mv"],
     }
 
 
@@ -358,6 +375,8 @@ def main(argv=None):
 
     total = sub.add_parser("summary", help="figures over the samples")
     total.add_argument("state", nargs="+")
+    nominal = sub.add_parser("nominal", help="figures of the samples with no mismatch")
+    nominal.add_argument("state", nargs="+")
     args = parser.parse_args(argv)
 
     try:
@@ -387,6 +406,8 @@ def main(argv=None):
             signals["clk"] = signals[wave_names(state)[0]]
             figures["offset_pending"] = update(state, signals)
             save_state(args.state, state)
+        elif args.command == "nominal":
+            figures = systematic([load_state(path) for path in args.state])
         else:
             figures = summary([load_state(path) for path in args.state])
     except (MeasureError, ValueError, KeyError, TypeError) as error:
