@@ -225,3 +225,127 @@ run`` of the first lane, with short runs of the project's own decks.
        and the ladder was regenerated under those versions.
      - ``.ci/run`` on a clean clone, with the test that the committed ladder
        equals its generator's output.
+       The ladder later differed by up to 2% on a host whose OpenBLAS took its
+       AVX2 kernels (design note "Channel ladder depends on the BLAS kernel"),
+       so the generator and the test now pin the kernel.
+
+Findings of the review of the trained lane
+------------------------------------------
+
+Found by reading the netlists, the logic and the documents and the waveforms
+of a clean-clone sign-off run of 9794da2, with short runs of the model and the
+logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L5
+     - The crossings that the specification's ranges allow miss binding rows:
+       the gain range at ff, 105 °C and 0.735 V and at ss with low passives,
+       the largest step at ss and -40 °C and at ss with low passives, and the
+       statistical eye at ss with low passives.
+     - Serious
+     - A ``law`` bench that measures the 64-code law alone, with locked rows at
+       every pairing of -40 and 105 °C with 0.665 and 0.735 V and at
+       resistors of 0.8 and 1.2, at each corner. The law that holds there is
+       the next work.
+     - ``law`` at its 18 crossings: RUN_L5
+   * - L6
+     - At 630 mVppd the loop rests at code 0 at every corner, because the
+       cascade's large-signal gain stands well above its law. The floor flag
+       was set only in the AGC step of training, so it read 0 while tracking
+       rested at code 0.
+     - Serious
+     - The floor flag follows the integrator's ``railed_low`` in training and
+       tracking. The large-signal gain and the loop regulating at 630 mVppd
+       are the next work.
+     - ``logic`` case ``i_floor_track``: a step to the floor while tracking
+       and back. RUN_L6
+   * - L7
+     - At 630 mVppd the logic trained a tap and a level that the transistors
+       contradict, and the error slicer changed too seldom at both launches.
+     - Serious
+     - The model's large-signal path and the error slicer's threshold as the
+       transistors show them.
+     - Not yet run. It is the next work, with the rows on the error slicer's
+       changes and on the model's eye at 630 mVppd.
+   * - L8
+     - A whole clean-clone ``.ci/run`` took 75 minutes on 8 cores, about three
+       times as long on the 2 cores that CI may get, past its 120 minutes.
+     - Serious
+     - AGC DAC switch trees of a third of the devices (design note "AGC DAC
+       switch trees cost most of the gain law's CPU"), a lane bench that runs
+       only the block steps its model reads, and faults aimed at short benches
+       (``eye`` for the CTLE, ``systematic`` for the summer, ``place`` for the
+       layout). The README keeps a table of CPU by bench and fault.
+     - RUN_L8
+   * - L9
+     - With Debian's own Python first on PATH the set-up stopped, because pip
+       could not uninstall a package that Debian had installed.
+     - Minor
+     - The set-up makes a virtual environment under ``build/venv`` and every
+       script and bench runs its interpreter.
+     - ``.ci/run`` puts Debian's Python first on PATH. RUN_L9
+   * - L10
+     - The model's package held the benches' waveform measurements beside the
+       model.
+     - Minor
+     - The measurements, bench plans, fits and plots moved to
+       ``benches/python/rxmeasure``. The model package holds the channel,
+       pulses, eyes, front end, AGC loop and the corner model.
+     - The unit tests, with the model importing nothing from the benches.
+
+Findings of the review of the plan's new part
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Label
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Offset calibration with PRBS7 at the input ends at an arbitrary trim
+       code, unflagged.
+     - Serious
+     - The first training step takes 16 detector decisions at code 63 and
+       fails with ACTIVE on any "too large". A WAIT step holds for the signal
+       before AGC.
+     - Not yet run. The slicer offset loop is not built.
+   * - P2
+     - The new rows fail on recorded runs: the crossings, code 0 at ff, 105 °C
+       and 0.735 V, and the error slicer's changes at 100 mVppd.
+     - Serious
+     - Code 0 at or below -10.8 dB and code 63 at or above +9.2 dB at every
+       corner and crossing, and the level's threshold taken from the error
+       slicer.
+     - The locked rows stand in the pending list until met. RUN_P2
+   * - P3
+     - 75 minutes on 8 cores is about 225 on 2, and the DAC decoders alone
+       save about 16.
+     - Serious
+     - A CPU table of at most 200 minutes, a short model bench for the CTLE
+       fault, a layout fault caught at placement, and a lane bench that runs
+       only the steps its model reads.
+     - RUN_L8
+   * - P4
+     - A live tap during calibration gives two self-consistent states.
+     - Serious
+     - The offset step forces both tap magnitudes to 0.
+     - Not yet run. The slicer offset loop is not built.
+   * - P5
+     - The trim range is short at ff, and a railed search failed working
+       lanes.
+     - Serious
+     - The trim step is sized at ff, and RAILED is a status that keeps ±31 and
+       lets training go on.
+     - Not yet run. The slicer offset loop is not built.
