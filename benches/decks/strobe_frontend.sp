@@ -67,9 +67,8 @@ cw_sumon sumon 0 {cwire}
 {{precharge}}
 
 .control
-* The agc_dac's 649 devices take about six sevenths of the CPU time, at about
-* 2.8 Newton iterations a time point. Keep the step limit at 8 ps, the pdet
-* step's own. At 16 ps vdet read 0.3 mV high at tt.
+* Keep the step limit at 8 ps, the pdet step's own. At 16 ps vdet read 0.3 mV
+* high at tt.
 option method=gear
 tran 2p {{stop}} 0 8p
 set wr_singlescale
