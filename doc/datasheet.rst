@@ -50,13 +50,16 @@ size drives a replica of vga2 at 1/30, with 20 mV at their input. Two
 two-stage amplifiers hold the replicas' outputs at the taps of a string that
 the code selects. One drives ``vc2`` until the cascade of replicas sits at
 tap k, and the other drives ``vc1`` until the vga1 replica sits at tap k + 14
-below code 32 and at tap 46 above. The string's ratios therefore set the law
-at every corner, and ``make agcfit`` scales them tap by tap from the law
-measured at tt. A resistor across the sources of each stage (1.25 kΩ in
-vga1, 1.4 kΩ in vga2) sets a linear floor just below code 0, so that the
-triode devices carry less of the degeneration at the low codes where large
-signals arrive. The design note "AGC range at the slow corner" gives the
-attempts behind this.
+below code 32 and at tap 46 above. Each wiper reaches its tap through two
+levels of PMOS switches, decoded from the code's three low bits and its three
+high bits, and a step of one code switches one level only (design note "AGC
+DAC switch trees cost most of the gain law's CPU"). The string's ratios
+therefore set the law at every corner, and ``make agcfit`` scales them tap by
+tap from the law measured at tt. A resistor across the sources of each stage
+(1.25 kΩ in vga1, 1.4 kΩ in vga2) sets a linear floor just below code 0, so
+that the triode devices carry less of the degeneration at the low codes where
+large signals arrive. The design note "AGC range at the slow corner" gives
+the attempts behind this.
 
 The squaring detector after vga2 is filtered so that the ripple locked to the
 pattern stays small at the strobe instants. A slicer clocked by ``ckdet`` at
@@ -90,10 +93,12 @@ of their own, so the model's defaults turn these geometries into junction
 capacitance (about 0.28 fF on a 10-fin drain at 0.35 V).
 
 Process, temperature and passives can also cross within the specified
-ranges. The ``blocks`` bench was run once at five such crossings outside CI,
-on the schematic, on commits 901e4f1 and 525dae5 (design note "Crossed
-corners"). You should expect these results there. The three crossings that
-miss a row stand as open items.
+ranges. Every sign-off run measures the gain law at 18 such crossings with the
+``law`` bench (see "Gain law at the crossings"). The other rows were checked
+at five crossings only, with the ``blocks`` bench run once outside CI, on the
+schematic, on commits 901e4f1 and 525dae5, before the AGC DAC's switch trees
+(design note "Crossed corners"). The table below gives those runs' results.
+For the gain law at these crossings, use the ``law`` bench's figures.
 
 .. list-table::
    :header-rows: 1
@@ -114,8 +119,9 @@ miss a row stand as open items.
    * - fast process, resistors +20%, capacitors +10%
      - every row met, statistical eye 127.7 mV at 1e-12 (model)
 
-The ``offset`` bench gives 8.45 mV at slow process and -40 °C and 8.72 mV at
-fast process, 105 °C and 0.665 V (100 samples each, limit 10 mV).
+The ``offset`` bench gave 8.45 mV at slow process and -40 °C and 8.72 mV at
+fast process, 105 °C and 0.665 V in the same runs (100 samples each, limit
+10 mV).
 
 Lane ports
 ----------
@@ -446,22 +452,25 @@ Results
 -------
 
 Every figure in this section comes from one whole ``signoff run
-signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit ac0f874
-with an empty HOME (the clean-clone CI run of ac0f874). The figures hold for
-the circuits, model and logic of that commit. The run ended in SIGNOFF OPEN, with the six rows of the
-logic's flow, not built at that commit, as its open rows. The flow's figures
-are under "Logic layout". The clean-clone CI run of 2e75de1, which added the
-flow, ended in SIGNOFF PASS and printed the same figure for every row of the
-lane.
+signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit 54aafa2
+with an empty HOME (the clean-clone CI run of 54aafa2), unless its section
+names another run. The figures hold for the circuits, model and logic of that
+commit. The run ended in SIGNOFF OPEN, with the spec stage at 56 of 63 items
+and the faults stage at 4 of 4. The seven rows that failed all stand in the
+pending list (see "Open items").
 
 Each bench measures its own figures at each corner, because benches share no
 results. The ``blocks`` bench measures every block on the schematic and
 builds the corner's model from those figures. The ``lane`` bench repeats
 that, runs the logic in Icarus around the model until training ends, and
 then runs the whole transistor lane on the codes that the logic found,
-started from its front end's operating point. The ``offset`` bench draws
-mismatch on the schematic, and the ``logic`` bench closes the logic's loops
-around the committed tt model.
+started from its front end's operating point. The ``law`` bench measures the
+gain law alone at the crossings of temperature, supply and resistors. The
+``eye`` bench builds a statistical eye from the transistor responses of the
+front end. The ``offset`` bench draws mismatch on the schematic, and the
+``systematic`` bench runs the same search on the cells with no mismatch. The
+``logic`` bench closes the logic's loops around the committed models, and the
+``flow`` and ``place`` benches lay out the logic (see "Logic layout").
 
 Transistor lane
 ~~~~~~~~~~~~~~~
@@ -476,22 +485,22 @@ Figure                                                              tt     ss   
 ==================================================================  =====  =====  =====  =============================  ============================================
 Bit errors, 100 mVppd                                               0      0      0      0                              schematic, 254 bits
 Launch swing of that run, mVppd                                     99.8   98.8   100.9  at most 101                    schematic
-Eye height at the summer, 100 mVppd, mV                             188.9  174.2  175.6  at least 40 at ss              schematic, 254 bits
+Eye height at the summer, 100 mVppd, mV                             188.8  174.2  175.6  at least 40 at ss              schematic, 254 bits
 Eye width at the summer, 100 mVppd, UI                              0.927  0.890  0.931  at least 0.4 at ss             schematic, 254 bits
 Bit errors, 630 mVppd                                               0      0      0      0                              schematic, 127 bits
 Launch swing of that run, mVppd                                     625.8  615.2  638.6                                 schematic
-Eye height at the summer, 630 mVppd, mV                             213.4  221.1  178.9                                 schematic, 127 bits
-Eye width at the summer, 630 mVppd, UI                              0.907  0.882  0.922                                 schematic, 127 bits
+Eye height at the summer, 630 mVppd, mV                             204.7  221.0  176.0                                 schematic, 127 bits
+Eye width at the summer, 630 mVppd, UI                              0.908  0.882  0.922                                 schematic, 127 bits
 Energy, 100 mVppd run, pJ/bit                                       0.572  0.511  0.656  at most 1.3 at tt              schematic, 254 bits
 Latency, launch of a bit to the ``ck1g5`` edge that samples it, UI  33.4   33.7   33.2                                  schematic
 Main cursor h0 at the summer, lone bit, mV                          98.1   95.4   91.4                                  schematic
 First post-cursor h1, lone bit, mV                                  11.8   17.4   10.1                                  schematic
 Level DAC top over h0, 100 mVppd                                    2.21   2.12   2.65   at least 1.25                  schematic
-Level DAC top over h0, 630 mVppd                                    1.89   1.76   2.25   at least 1.25                  schematic
+Level DAC top over h0, 630 mVppd                                    1.89   1.76   2.26   at least 1.25                  schematic
 Error samples checked against the summer, disagreeing               20, 0  23, 0  19, 0  at least 10, none disagreeing  schematic, 254 bits
 Error slicer changes, 100 mVppd                                     8      4      24                                    schematic, 254 bits
 Detector decision flips within, codes of the trained code           1      1      1      at most 1                      schematic, three strobes a code at 100 mVppd
-CPU time of the 100 mVppd run, s a simulated bit                    1.84   1.97   1.81                                  ngspice, one thread
+CPU time of the 100 mVppd run, s a simulated bit                    0.83   0.82   0.84                                  ngspice, one thread
 ==================================================================  =====  =====  =====  =============================  ============================================
 
 The detector check runs the transistor front end (channel, pads, both VGAs
@@ -514,16 +523,18 @@ launch. Tap codes are in sign and magnitude.
 Figure                                       tt        ss        ff        Source
 ===========================================  ========  ========  ========  =================================
 Trained AGC code, 100 mVppd                  50        47        53        logic on the model
-Model's balance code, 100 mVppd              49.51     46.83     52.98     model
+Model's balance code, 100 mVppd              49.54     46.87     53.01     model
 Trained tap code, 100 mVppd                  5         6         7         logic on the model
 Trained level code, 100 mVppd                16        17        13        logic on the model
 Training time, 100 mVppd, µs                 2.99      2.81      3.00      logic on the model
-Trained AGC, tap and level codes, 630 mVppd  0, 4, 21  0, 8, 20  0, 3, 17  logic on the model, floor flagged
-Training time, 630 mVppd, µs                 2.50      2.54      2.43      logic on the model
+Trained AGC, tap and level codes, 630 mVppd  0, 2, 21  0, 8, 20  0, 5, 17  logic on the model, floor flagged
+Training time, 630 mVppd, µs                 2.48      2.52      2.44      logic on the model
 ===========================================  ========  ========  ========  =================================
 
 Every training ended in DONE with no error in its checker window of 16384
-bits. These bits are the model's, not the transistor lane's.
+bits. These bits are the model's, not the transistor lane's. At 630 mVppd
+every training ended at code 0 with ``agc_floor`` set, which misses the row
+``agc_regulates_630`` (see "Open items").
 
 Model
 ~~~~~
@@ -536,23 +547,35 @@ peak of dual-Dirac jitter for the transmitter and clock together, at the
 sampling phase of the pulse's peak, at the AGC and tap codes listed. No bits
 are simulated for them.
 
-=============================================================  ==========  ===========  ==========  ===========================  ======================================
-Figure                                                         tt          ss           ff          Limit                        Source
-=============================================================  ==========  ===========  ==========  ===========================  ======================================
-Statistical eye height at 1e-12, mV                            111.6       105.9        100.5       at least 40 (project's row)  model
-Timing margin at 1e-12, UI                                     0.233       0.229        0.225       at least 0.15 (stretch)      model
-Noise at the summer output, mV rms                             4.46        3.82         4.28                                     schematic ``.noise``
-AGC and tap codes of the statistical eye                       50, 5       47, 8        53, 5                                    model
-Main cursor h0 and first post-cursor h1 at the summer, mV      117.8, 9.4  110.9, 15.7  111.5, 8.9                               model
-AGC settling, worst launch step between 100 and 630 mVppd, µs  1.648       1.552        1.776       at most 2                    model, AGC loop with the logic's rules
-Model's PRBS7 eye at the lane's codes, 100 mVppd, mV           198.1       177.9        183.5                                    model, no noise
-Model eye against the transistor eye, 100 mVppd, %             4.9         2.2          4.5         at most 20                   model and schematic, 254 bits
-Model eye against the transistor eye, 630 mVppd, %             18.3        4.6          40.8                                     model and schematic, 127 bits
-=============================================================  ==========  ===========  ==========  ===========================  ======================================
+==================================================================  ==========  ===========  ==========  ===========================  =========================================
+Figure                                                              tt          ss           ff          Limit                        Source
+==================================================================  ==========  ===========  ==========  ===========================  =========================================
+Statistical eye height at 1e-12, mV                                 111.4       105.7        100.4       at least 40 (project's row)  model
+Timing margin at 1e-12, UI                                          0.233       0.229        0.225       at least 0.15 (stretch)      model
+Noise at the summer output, mV rms                                  4.46        3.82         4.28                                     schematic ``.noise``
+AGC and tap codes of the statistical eye                            50, 5       47, 8        53, 5                                    model
+Main cursor h0 and first post-cursor h1 at the summer, mV           117.7, 9.4  110.7, 15.7  111.4, 8.9                               model
+AGC settling, worst launch step between 100 and 630 mVppd, µs       1.648       1.552        1.776       at most 2                    model, AGC loop with the logic's rules
+Model's PRBS7 eye at the lane's codes, 100 mVppd, mV                197.9       177.8        183.4                                    model, no noise
+Model eye against the transistor eye, 100 mVppd, %                  4.8         2.1          4.4         at most 20                   model and schematic, 254 bits
+Model eye against the transistor eye, 630 mVppd, %                  21.6        4.3          42.2                                     model and schematic, 127 bits
+Statistical eye height at 1e-12, front end's responses, mV          113.2       104.1        104.2       at least 40                  model from schematic responses, ``eye``
+Timing margin at 1e-12, front end's responses, UI                   0.230       0.223        0.226                                    model from schematic responses, ``eye``
+AGC and tap codes of that eye                                       50, 5       47, 9        53, 5                                    ``eye`` bench
+==================================================================  ==========  ===========  ==========  ===========================  =========================================
 
-At 630 mVppd the model's eye misses the transistors' by 40.8% at ff, because
-the model takes the VGA's large-signal excess as one figure in mean power.
-No row holds the model at that launch.
+At 630 mVppd the model's eye misses the transistors' by 42.2% at ff and
+21.6% at tt, because the model takes the VGA's large-signal excess as one
+figure in mean power. No row holds the model at that launch.
+
+The ``eye`` bench gives the last three rows, which carry the row
+``stat_eye_ctle``. It finds by bisection the code whose small-signal gain
+brings 100 mVppd at the launch to the detector's 200 mVppd target, takes the
+pulse of the pads, VGAs, CTLE and summer at that code from their AC responses
+on the schematic, and computes the eye with its own ``.noise`` figure and the
+jitter above. Its summer stays linear, with no limiter and no large-signal
+excess, so its eye differs from the model's by up to 4 mV. It costs 18 to 40
+CPU seconds a corner, which lets the planted CTLE fault run at every corner.
 
 Blocks
 ~~~~~~
@@ -566,14 +589,14 @@ the shunt moves the gain by about 0.02 dB.
 =======================================================================  ==============  =============  ==============  ============
 Figure                                                                   tt              ss             ff              Limit
 =======================================================================  ==============  =============  ==============  ============
-VGA gain range, dB                                                       20.80           20.96          20.69           at least 20
-Gain at codes 0 and 63, dB                                               -10.10, +10.70  -9.96, +11.00  -10.20, +10.49
+VGA gain range, dB                                                       20.82           20.98          20.71           at least 20
+Gain at codes 0 and 63, dB                                               -10.13, +10.69  -9.99, +10.99  -10.22, +10.49
 Largest step between adjacent codes, dB                                  0.336           0.337          0.337           at most 0.35
-Gain error from a straight line in dB, dB                                0.007           0.037          0.071           at most 1.5
+Gain error from a straight line in dB, dB                                0.007           0.034          0.072           at most 1.5
 Gain monotonic in the code                                               yes             yes            yes             yes
-Gain at code 0 with a 560 mVppd sine at the pads, over small signal, dB  +3.9            +2.2           +7.1
+Gain at code 0 with a 560 mVppd sine at the pads, over small signal, dB  +3.85           +2.22          +7.11
 VGA excess in mean power on PRBS7 near 560 mVppd at the pads, dB         2.36            1.16           4.32
-Wiper glitch, code 31 to 32 and back, mV                                 0.08            0.21           0.27
+Wiper glitch, code 31 to 32 and back, mV                                 0.07            0.19           0.37
 vga1 bandwidth at code 32, GHz                                           29.9            30.4           34.6
 Pad capacitance a side, fF                                               150.0           161.7          138.2
 CTLE peaking at 6.25 GHz over DC, dB                                     8.53            7.48           8.21
@@ -587,9 +610,9 @@ Slicer clock to output at 20 mV, ps                                      28.4   
 Error level step, mV a code                                              7.00            6.52           7.80
 Error level DAC top, mV                                                  217.0           202.0          241.8
 Detector slope, mV/dB                                                    12.3            7.07           18.3
-Detector ripple at the strobe instants, mV                               1.31            0.17           8.49
+Detector ripple at the strobe instants, mV                               1.31            0.17           8.50
 Detector ripple at the strobe instants, AGC codes                        0.32            0.07           1.41
-Detector settling after a 3 dB step, ns                                  19.5            30.3           13.0
+Detector settling after a 3 dB step, ns                                  19.4            30.3           13.0
 Detector threshold ``vref``, V                                           0.442           0.370          0.490
 Clock duty cycle, %                                                      50.3            50.5           50.3
 Channel loss at 6.25 GHz, dB (model)                                     14.25           14.25          14.25           14.0 to 14.5
@@ -611,6 +634,52 @@ second demux stage, worst of four  146.4  156.9
 ``err`` on ck1g5                   93.5   47.3
 =================================  =====  =====
 
+Gain law at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``law`` bench measures the 64-code gain law as the ``blocks`` bench does,
+on the schematic at 100 MHz, and nothing else. It runs at each process corner
+with temperature and supply crossed (-40 and 105 °C, 0.665 and 0.735 V) and
+with the resistors 20% low and 20% high. A resistor crossing keeps the
+process corner's own supply, temperature and capacitors. Four of the 18 runs
+fall on a locked corner (ss at 105 °C and 0.665 V, ss with resistors 20%
+high, ff at -40 °C and 0.735 V, ff with resistors 20% low) and repeat the
+``blocks`` bench's figures there. Figures in bold miss their rows, which
+stand in the pending list (see "Open items").
+
+======================  ===========  ================  =======================  ==========================
+Crossing                Range, dB    Largest step, dB  Straight-line error, dB  Gain at codes 0 and 63, dB
+======================  ===========  ================  =======================  ==========================
+Limit                   at least 20  at most 0.35      at most 1.5
+tt, -40 °C, 0.665 V     21.39        **0.3571**        0.121                    -10.45, +10.94
+tt, -40 °C, 0.735 V     20.82        0.3387            0.055                    -10.29, +10.53
+tt, 105 °C, 0.665 V     20.89        0.3353            0.039                    -9.91, +10.97
+tt, 105 °C, 0.735 V     **19.14**    0.3427            0.654                    -8.65, +10.49
+ss, -40 °C, 0.665 V     21.38        **0.3565**        0.108                    -10.42, +10.95
+ss, -40 °C, 0.735 V     20.88        0.3397            0.045                    -10.32, +10.57
+ss, 105 °C, 0.665 V     20.98        0.3369            0.034                    -9.99, +10.99
+ss, 105 °C, 0.735 V     **18.40**    **0.3563**        0.940                    -7.89, +10.51
+ff, -40 °C, 0.665 V     21.38        **0.3567**        0.131                    -10.45, +10.93
+ff, -40 °C, 0.735 V     20.71        0.3371            0.072                    -10.22, +10.49
+ff, 105 °C, 0.665 V     20.72        0.3324            0.061                    -9.76, +10.96
+ff, 105 °C, 0.735 V     **19.07**    0.3377            0.591                    -8.59, +10.48
+tt, resistors 20% low   20.37        0.3373            0.221                    -9.65, +10.72
+tt, resistors 20% high  20.85        0.3368            0.013                    -10.19, +10.66
+ss, resistors 20% low   **19.21**    **0.3591**        0.285                    -8.44, +10.77
+ss, resistors 20% high  20.98        0.3369            0.034                    -9.99, +10.99
+ff, resistors 20% low   20.71        0.3371            0.072                    -10.22, +10.49
+ff, resistors 20% high  20.71        0.3363            0.038                    -10.27, +10.43
+======================  ===========  ================  =======================  ==========================
+
+The gain is monotonic in the code at every crossing. The range misses at
+105 °C and 0.735 V at every process corner and at ss with resistors 20% low.
+The design note "Crossed corners" traces the misses at ff, 105 °C and
+0.735 V and at ss with low resistors to the VGA floors, which hold code 0
+above its target while the servos rest below threshold. The misses at tt and
+ss, 105 °C and 0.735 V were not traced. The step misses from code 0 to 1 at
+-40 °C and 0.665 V at every process corner, and from code 18 to 19 at ss with
+105 °C and 0.735 V and with low resistors. Its cause is not traced.
+
 Input offset
 ~~~~~~~~~~~~
 
@@ -622,16 +691,21 @@ fine staircase of 0.2 mV with the slicer clocked at 6.25 GHz and the tap at
 code 0. The bench also checks at each corner that 10 mV of ``delvtrand``
 moves a diode by about 10 mV.
 
-===========================  =====  =====  =====  ==========
-Figure                       tt     ss     ff     Limit
-===========================  =====  =====  =====  ==========
-Mean plus three sigma, mV    8.35   8.63   8.21   at most 10
-Sigma, mV                    2.65   2.77   2.59
-Mean, mV                     0.40   0.33   0.42
-Offset with no mismatch, mV  -0.09  -0.17  -0.08
-===========================  =====  =====  =====  ==========
+The ``systematic`` bench runs the same search once on the cells with no
+mismatch, in 4 to 7 CPU seconds a corner, and carries the row
+``offset_systematic``, which bounds the magnitude of that offset at 1 mV.
 
-All figures are from the schematic, 100 samples a corner.
+===========================  =====  =====  =====  ===================  =======================
+Figure                       tt     ss     ff     Limit                Bench
+===========================  =====  =====  =====  ===================  =======================
+Mean plus three sigma, mV    8.35   8.63   8.21   at most 10           ``offset``, 100 samples
+Sigma, mV                    2.65   2.77   2.59                        ``offset``, 100 samples
+Mean, mV                     0.40   0.33   0.42                        ``offset``, 100 samples
+Offset with no mismatch, mV  -0.09  -0.17  -0.08                       ``offset``
+Offset with no mismatch, mV  -0.09  -0.17  -0.08  magnitude at most 1  ``systematic``
+===========================  =====  =====  =====  ===================  =======================
+
+All figures are from the schematic.
 
 Logic bench
 ~~~~~~~~~~~
@@ -645,40 +719,53 @@ decision, and two cases that must fail. The bench then repeats both trainings
 and their steps at the committed tt, ss and ff models with seeds 1 to 10. A
 repeated case that misses a check is printed with its corner, seed and check
 and counted in ``train_seed_misses``, not in the failures. A repeat that
-gives no result counts as a failure.
+gives no result counts as a failure. Every figure below is from the logic on
+the committed models, not from the transistor lane.
 
-The CI run of ac0f874 had neither the floor case nor the repeats. It ran 9
-cases with 0 failures, and no output was unknown after reset. A launch of
-10 mVppd failed at the AGC step with the integrator railed, and data stuck
-at 0 failed the PRBS step on its count of ones. Training at 100 mVppd took
-2.90 µs and the tracking loop settled within 1.566 µs after the step up and
-1.638 µs after the step down.
+==========================================================  ============  ================
+Figure                                                      Value         Limit
+==========================================================  ============  ================
+Cases run, failed                                           10, 0         at least 4, none
+Outputs unknown after reset                                 0             0
+Training time at 100 mVppd, µs                              2.98
+Tracking settled after the launch step up and down, µs      1.616, 1.688
+Training time at 630 mVppd, µs                              2.549
+Repeated cases at tt, ss and ff over seeds 1 to 10, missed  150, 1
+==========================================================  ============  ================
+
+A launch of 10 mVppd failed at the AGC step with the integrator railed, and
+data stuck at 0 failed the PRBS step on its count of ones, as those two cases
+require. The one repeated case that missed is the 100 mVppd training at the
+ff model with seed 7, which ended with tap 7 against an h1 of 4.37 tap steps,
+outside the bench's own check of two codes. It stands in the pending list.
 
 Planted faults
 ~~~~~~~~~~~~~~
 
-The same run applied three planted faults, each to a copy of the project, and
-reran the rows they touch. Each was caught. The fourth, in the logic's layout,
-was added with the flow. In the clean-clone CI run of 2e75de1 all four were
-caught, the first three with the same figures as below. The layout fault is
-now caught by the ``place`` bench, which runs the flow only to placement. Its
-figure below comes from that bench alone on a patched copy of commit 16d4b1c
-(``signoff sim signoff/lane.toml place --corner tt``), not from a whole run.
+The same run applied four planted faults, each to a copy of the project, and
+reran only the row that each must fail. Each was caught.
 
-================================================================  =============================================  ======================
-Fault                                                             Caught by                                      tt, ss, ff
-================================================================  =============================================  ======================
-one device of the summer's main pair at 128 fins in place of 256  input offset, limit 10 mV (schematic)          46.8, 54.1, 40.0 mV
-CTLE degeneration capacitor written 28 fF in place of 280 fF      statistical eye at 1e-12, limit 40 mV (model)  -9.7, -10.0, -3.7 mV
-sign of the LMS tap vote reversed                                 logic bench failures, limit 0                  3 failures (no corner)
-OCV derate set on cell delays only, nets left without it          derate read back, at least 5% (placed logic)   0% (no corner)
-================================================================  =============================================  ======================
+================================================================  ==========================================================  ======================
+Fault                                                             Caught by                                                   tt, ss, ff
+================================================================  ==========================================================  ======================
+one device of the summer's main pair at 128 fins in place of 256  offset with no mismatch, at most 1 mV (schematic,           33.2, 41.4, 26.0 mV
+                                                                  ``systematic`` bench)
+CTLE degeneration capacitor written 28 fF in place of 280 fF      statistical eye from the front end's responses, at least    -9.6, -10.0, -3.3 mV
+                                                                  40 mV (model from schematic responses, ``eye`` bench)
+sign of the LMS tap vote reversed                                 logic bench failures, none (logic on the models)            3 failures (no corner)
+OCV derate set on cell delays only, nets left without it          derate read back, at least 5% (placed logic, ``place``      0% (no corner)
+                                                                  bench)
+================================================================  ==========================================================  ======================
+
+With the tap vote reversed, 60 of the 150 repeated cases also missed, each
+with the tap at -31. With the CTLE capacitor at 28 fF the CTLE peaks by only
+0.19 to 0.39 dB at 6.25 GHz.
 
 Stretch rows
 ------------
 
 Neither stretch row gates a release. Both are met in the clean-clone CI run
-of ac0f874.
+of 54aafa2.
 
 .. list-table::
    :header-rows: 1
@@ -713,10 +800,11 @@ always the codes that the logic trains in the ``lane`` bench (tap 5, 6 and 7).
 Energy
 ------
 
-The lane drew 10.2 mA from its supply at tt during the 100 mVppd PRBS7 run,
+In the clean-clone CI run of 54aafa2 the lane drew 10.2 mA from its supply
+at tt during the 100 mVppd PRBS7 run on the schematic (254 bits compared),
 the bias generator included, which is 0.572 pJ/bit at 12.5 Gb/s. The
-blocks' own benches in the same run give the split below at tt. Their sum is
-10.05 mA, with both summers at tap code 0.
+``blocks`` bench of the same run gives the split below at tt, on the
+schematic. Their sum is 10.05 mA, with both summers at tap code 0.
 
 =============================================================  =================
 Block                                                          Current at tt, mA
@@ -742,11 +830,12 @@ benches at each corner with every wire load doubled to 0.3 fF and writes
 ``doc/results/wire_load.txt``, failures included. The doubled columns come
 from that study on commit 1dc1a24, and for the lane at ff from its rerun on
 commit 3b5d68c (``doc/results/wire_load_lane_ff.txt``). The nominal columns
-come from the clean-clone CI run of ac0f874, whose circuits are the same. Eyes
-are those of the worse summer on the schematic at 100 mVppd, 254 compared
-bits of PRBS7. The offset is the mean plus three sigma over 100 mismatch
-samples on the schematic. The statistical eye comes from the model built from
-each run's own block figures.
+come from the clean-clone CI run of ac0f874, whose circuits are those of
+1dc1a24. All of these commits predate the AGC DAC's switch trees, and the
+study was not run again on 54aafa2. Eyes are those of the worse summer on the
+schematic at 100 mVppd, 254 compared bits of PRBS7. The offset is the mean
+plus three sigma over 100 mismatch samples on the schematic. The statistical
+eye comes from the model built from each run's own block figures.
 
 ====================================  ===========  ===========  ===========  ===========  ===========  ==============
 Figure                                tt, nominal  tt, doubled  ss, nominal  ss, doubled  ff, nominal  ff, doubled
@@ -775,7 +864,8 @@ Plots
 
 ``make plots RUN=<spec folder> NAME="<run name>"`` draws every plot below
 from the run folders of one whole ``signoff run`` and writes the run's name
-into each image. The plots here come from the clean-clone CI run of ac0f874.
+into each image. The plots here come from the clean-clone CI run of 54aafa2.
+The routed logic under "Logic layout" comes from another run, named there.
 The generator checks each model figure that it draws against the figure that
 the run printed and fails if they differ.
 
@@ -856,43 +946,42 @@ integrator's lock check took 1.70 ns at the slow corner against the word
 clock's 1.28 ns. The ``flow`` bench reads the derate back from the routed
 timing rather than from the constraint file.
 
-The ``flow`` bench (``signoff sim signoff/lane.toml flow``, commit b3ef88f)
-timed the routed layout with its extracted parasitics, one corner loaded at a
-time. The clean-clone CI run of 2e75de1 printed the same figures.
+In the clean-clone CI run of 54aafa2 the ``flow`` bench timed the routed
+layout with its extracted parasitics, one corner loaded at a time.
 
 ============================  ===========  ==============
 Figure                        Value        Limit
 ============================  ===========  ==============
 Route violations              0            0
-Setup slack, slow / fast      91 / 173 ps  at least 0
-Hold slack, slow / fast       33 / 17 ps   at least 0
+Setup slack, slow / fast      82 / 173 ps  at least 0
+Hold slack, slow / fast       33 / 16 ps   at least 0
 Derate read back              5.0%         at least 5%
-Cells                         5,827
-Core area                     1,299 um2
-Die                           38.2 um sq.
-Utilisation                   50.4%
+Cells                         5,832
+Core area                     1,295 um2
+Die                           38.1 um sq.
+Utilisation                   50.3%
 ============================  ===========  ==============
 
 The cell count includes 333 tap cells, one tie cell for each flop's
-asynchronous set pin and 319 hold buffers.
+asynchronous set pin and 323 hold buffers.
 
-The ``place`` bench runs the same flow only as far as placement, in about
-2 CPU minutes against 20 to 30 for the whole flow, so it carries the planted
-layout fault. It times the placed design at the slow and the fast corner with
-ideal clocks and with wires estimated from placement with the platform's
-layer RC, and reads the derate back as the ``flow`` bench does. Hold is
-printed but has no row, because the flow repairs hold only after the clock
-tree is built. Before that, the reset synchroniser's removal check misses by
-3 ps at the slow corner. The figures below come from ``signoff sim
-signoff/lane.toml place --corner tt`` on commit 16d4b1c.
+The ``place`` bench runs the same flow only as far as placement, so it
+carries the planted layout fault. In the same run it took 146 CPU seconds
+against 1,362 for the ``flow`` bench. It times the placed design at the slow
+and the fast corner with ideal clocks and with wires estimated from placement
+with the platform's layer RC, and reads the derate back as the ``flow`` bench
+does. Hold is printed but has no row, because the flow repairs hold only after
+the clock tree is built. Before that, hold at the slow corner misses by about
+3 ps, on the reset synchroniser's removal check. The figures below come from
+the clean-clone CI run of 54aafa2.
 
-============================  ============  ==============
-Figure                        Value         Limit
-============================  ============  ==============
-Setup slack, slow / fast      101 / 137 ps  at least 0
-Hold slack, slow / fast       -3 / 1.5 ps   no row
-Derate read back              5.0%          at least 5%
-============================  ============  ==============
+============================  ================  ==============
+Figure                        Value             Limit
+============================  ================  ==============
+Setup slack, slow / fast      121.4 / 137.5 ps  at least 0
+Hold slack, slow / fast       -2.9 / 1.4 ps     no row
+Derate read back              5.0%              at least 5%
+============================  ================  ==============
 
 The planted layout fault, which leaves the net delays without the derate,
 reads a derate of 0 at placement and so fails the ``place`` bench's derate
@@ -901,7 +990,8 @@ row.
 .. figure:: plots/logic_layout.png
 
    ``rx_logic`` routed on ASAP7, from the ``flow`` bench's run on commit
-   b3ef88f (metal 2 to metal 7).
+   b3ef88f (metal 2 to metal 7). ``make plots`` does not draw this plot, and
+   the layout of the clean-clone CI run of 54aafa2 is not drawn.
 
 Limits of the work
 ------------------
@@ -924,43 +1014,75 @@ Limits of the work
   the bias generator is a bench subcircuit of kit devices.
 - The channel is the project's own RLGC model of a host trace and edge
   connector. No compliance with any standard is claimed.
-- The lane runs at the three corners above. The crossings were run with the
-  ``blocks`` bench only, outside CI, and the lane bench was run at none of
-  them.
+- Every transistor bench but ``law`` runs at the three locked corners only,
+  so at the crossings a sign-off run measures the gain law alone. The other
+  block figures were measured at five crossings, and the offset at two, once
+  outside CI on commits 901e4f1 and 525dae5. The lane bench was run at no
+  crossing.
 
 Open items
 ----------
 
-These stand in ``signoff/pending``. Every row of the specification is met
-at the three locked corners. The open items are figures of the plan's budgets
-and reviews, study runs, and crossed corners beyond the locked ones, where
-three crossings miss the rows ``vga_gain_range``, ``agc_step``,
-``stat_eye`` and ``timing_margin``.
+These stand in ``signoff/pending``. Seven rows of the specification fail in
+the clean-clone CI run of 54aafa2, which therefore ended in SIGNOFF OPEN:
+``agc_regulates_630`` at the three locked corners, four rows of the gain law
+at the crossings, and the two rows of the trimmed offset, which nothing
+measures yet. Every other row is met. The other items are figures of the
+plan's budgets and reviews, study runs, one crossing beyond the locked rows,
+and one repeated case of the logic bench.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - State
+   * - AGC at the top of the launch range (``agc_regulates_630``)
+     - Training at 630 mVppd ends at code 0 with ``agc_floor`` set at tt, ss
+       and ff, because the cascade's gain with 560 mVppd at the pads is
+       4.9 dB above its small-signal law at the code that the law gives. The
+       loop cannot regulate there until the VGAs' large-signal gain is
+       bounded.
+   * - Gain law at the crossings (``vga_gain_range_crossed``,
+       ``agc_step_crossed``, ``vga_gain_range_passives``,
+       ``agc_step_passives``)
+     - The range misses at 105 °C and 0.735 V at every process corner and at
+       ss with resistors 20% low. The step misses at -40 °C and 0.665 V at
+       every process corner, at ss with 105 °C and 0.735 V, and at ss with
+       resistors 20% low. The figures are under "Gain law at the crossings".
+   * - Trimmed offset (``offset_trimmed``, ``offset_trimmed_samples``)
+     - Not built. The summers have no trim DAC, the logic has no offset
+       calibration, and the ``offset`` bench has no trimmed run.
+   * - Repeated training at ff, seed 7 (``logic_seed_ff_7``)
+     - The logic bench's 100 mVppd training at the ff model with seed 7 ends
+       with tap 7 against an h1 of 4.37 tap steps, outside the bench's check
+       of two codes. The tap counts as settled after four reversals of its
+       step, so its last code is wherever its dither stands at the fourth
+       reversal. The stopping rule is unchanged.
    * - Error level on transistors (``wire_load_error_level``)
      - The level that the logic trains on the model lies high against the
-       transistor samples. The error slicer changed only 8, 4 and 24 times at
-       tt, ss and ff with nominal loads, and never at tt with doubled loads.
+       transistor samples. With nominal loads the error slicer changed only
+       8, 4 and 24 times at tt, ss and ff in the clean-clone CI runs of
+       ac0f874 and 54aafa2. With doubled loads (commit 1dc1a24) it never
+       changed at tt.
    * - Doubled loads at ff, 630 mVppd (``wire_load_ff_630``)
-     - The run stopped on its time step, so that launch gives no bits there.
+     - The run on commit 3b5d68c stopped on its time step, so that launch
+       gives no bits there.
    * - Detector strobe sweep (``strobe_sweep``)
      - ``make strobe_sweep``, 16 decisions at the trained code and at ±1, ±2
        and ±3 codes, was not run. It costs about 12 to 18 CPU hours.
    * - Detector ripple at ff (``pdet_ripple_ff``)
-     - 1.41 codes in this run, above the one code aimed at, because the
-       detector's mirror poles follow the diodes' gm.
+     - 1.41 codes (8.50 mV) in the clean-clone CI run of 54aafa2, above the
+       one code aimed at, because the detector's mirror poles follow the
+       diodes' gm.
    * - VGA large-signal expansion (``vga_large_signal``)
-     - The gain at code 0 rises by 3.9, 2.2 and 7.1 dB with a 560 mVppd sine,
-       so the loop rests at its floor at 630 mVppd.
+     - The gain at code 0 rises by 3.85, 2.22 and 7.11 dB at tt, ss and ff
+       with a 560 mVppd sine at the pads, so the loop rests at its floor at
+       630 mVppd.
    * - Common-mode window (``common_mode_window``)
      - CML outputs are budgeted between 0.45 and 0.55 V. The summer's output
-       sits at 0.596 V at ff and the CTLE's at 0.443 V at ss and 0.564 V at
-       ff. The slicers resolve at these levels.
+       sits at 0.596 V at ff, the CTLE's at 0.443 V at ss and 0.564 V at ff,
+       and the level DAC's at 0.570 V at ff. The slicers resolve at these
+       levels.
    * - Summer budget (``summer_budget``)
      - Each summer draws 1.35 mA at tt with the full tap code against its
        budget of 1.2 mA, and its gain spreads from 2.03 to 2.38 against a
@@ -968,18 +1090,16 @@ three crossings miss the rows ``vga_gain_range``, ``agc_step``,
    * - AGC DAC budget (``agc_dac_budget``)
      - The DAC with its replica servo draws 0.20 mA at tt against its budget
        of 0.15 mA. The energy row is met.
-   * - Crossed corners (``crossed_corner_ff_hot``,
-       ``crossed_corner_ss_cold``, ``crossed_corner_ss_passives``)
-     - The three crossings that miss rows, as listed under "Operating
-       conditions".
+   * - Slow process with low passives (``crossed_corner_ss_passives``)
+     - With resistors 20% and capacitors 10% low, the ``blocks`` run on
+       commit 901e4f1 missed the statistical eye (32.2 mV) and the stretch
+       timing margin (0.131 UI), besides the gain rows above, as listed
+       under "Operating conditions".
 
-The release check, ``signoff run signoff/lane.toml --release``, ran twice on
-clean clones. On commit 346a024, before the logic's flow was built, it ended
-in SIGNOFF FAIL, with the spec stage at 43 of 49 items (the six flow rows,
-then without a bench, were the failures) and the faults stage at 3 of 3, in
-75 minutes on 8 cores. On commit 4cce8d7, with the flow, it ended in SIGNOFF
-PASS, with the spec stage at 49 of 49 items and the faults stage at 4 of 4, in
-91 minutes. Note that signoff judges only the rows, so the open items above
-did not stop the release check.
+The release check, ``signoff run signoff/lane.toml --release``, ended in
+SIGNOFF PASS on a clean clone of commit 4cce8d7, with the spec stage at 49 of
+49 items and the faults stage at 4 of 4. That commit had none of the rows of
+the crossings, the trimmed offset or the AGC at 630 mVppd. No release check
+of 54aafa2 is quoted here.
 
 A second DFE tap and a slicer offset loop are later work.

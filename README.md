@@ -33,7 +33,7 @@ Other targets: `make blocks` runs the block benches at tt, `make channel` refits
 
 The clean-clone CI run of 2e75de1 (`.ci/run` on a clean clone with an empty HOME) ended in SIGNOFF PASS, with the spec stage at 49 of 49 items and all four planted faults caught. Its figures of the lane are the same, digit for digit, as those of the clean-clone CI run of ac0f874, which the datasheet and the plots quote, because no circuit, model or logic changed between the two. The logic's flow routed with no violation, with setup slack of 91 and 173 ps and hold slack of 33 and 17 ps at the slow and fast corners under a 5% derate. At 100 mVppd the transistor lane carried 254 PRBS7 bits without error at tt, ss and ff on the codes that the logic trained on the model, with eyes of 188.9, 174.2 and 175.6 mV at the summer. These short runs prove no low error rate, and ngspice's devices are silent in transient. The model's timing margin at 1e-12 is 0.233, 0.229 and 0.225 UI, an estimate with its stated noise and jitter. The release check, `signoff run signoff/lane.toml --release` on a clean clone of 4cce8d7, ended in SIGNOFF PASS too (spec 49 of 49, faults 4 of 4, 91 minutes). The items that stay open are not rows of the specification at the locked corners. They stand in `signoff/pending` and in the datasheet's "Open items".
 
-Every plot names the run that made it. All of these come from the clean-clone CI run of ac0f874.
+Every plot names the run that made it. All but the routed logic come from the clean-clone CI run of 54aafa2.
 
 | Plot | Source |
 |---|---|
