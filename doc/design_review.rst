@@ -255,7 +255,11 @@ logic.
        every pairing of -40 and 105 °C with 0.665 and 0.735 V and at
        resistors of 0.8 and 1.2, at each corner. The law that holds there is
        the next work.
-     - ``law`` at its 18 crossings: RUN_L5
+     - ``law`` at its 18 crossings. In the clean-clone CI run of 54aafa2 the
+       range misses at 105 °C and 0.735 V at every process corner (18.40 dB at ss) and at ss with
+       resistors 20% low (19.21 dB), and the largest step misses at -40 °C and
+       0.665 V at every corner (0.357 dB at tt), at ss, 105 °C and 0.735 V, and
+       at ss with low resistors (0.359 dB). Each stands in the pending list.
    * - L6
      - At 630 mVppd the loop rests at code 0 at every corner, because the
        cascade's large-signal gain stands well above its law. The floor flag
@@ -266,7 +270,9 @@ logic.
        tracking. The large-signal gain and the loop regulating at 630 mVppd
        are the next work.
      - ``logic`` case ``i_floor_track``: a step to the floor while tracking
-       and back. RUN_L6
+       and back, passed in the clean-clone CI run of 54aafa2. Training at
+       630 mVppd still ends at code 0 at every corner (row ``agc_regulates_630``,
+       pending).
    * - L7
      - At 630 mVppd the logic trained a tap and a level that the transistors
        contradict, and the error slicer changed too seldom at both launches.
@@ -279,19 +285,21 @@ logic.
      - A whole clean-clone ``.ci/run`` took 75 minutes on 8 cores, about three
        times as long on the 2 cores that CI may get, past its 120 minutes.
      - Serious
-     - AGC DAC switch trees of a third of the devices (design note "AGC DAC
+     - AGC DAC switch trees of less than half the devices (design note "AGC DAC
        switch trees cost most of the gain law's CPU"), a lane bench that runs
        only the block steps its model reads, and faults aimed at short benches
        (``eye`` for the CTLE, ``systematic`` for the summer, ``place`` for the
        layout). The README keeps a table of CPU by bench and fault.
-     - RUN_L8
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of 54aafa2 with an
+       empty HOME: 99.4 minutes and 181.5 CPU minutes, green.
    * - L9
      - With Debian's own Python first on PATH the set-up stopped, because pip
        could not uninstall a package that Debian had installed.
      - Minor
      - The set-up makes a virtual environment under ``build/venv`` and every
        script and bench runs its interpreter.
-     - ``.ci/run`` puts Debian's Python first on PATH. RUN_L9
+     - ``.ci/run`` puts Debian's Python first on PATH. The two-core run of
+       54aafa2 used Debian's Python 3.13.
    * - L10
      - The model's package held the benches' waveform measurements beside the
        model.
@@ -328,7 +336,10 @@ Findings of the review of the plan's new part
      - Code 0 at or below -10.8 dB and code 63 at or above +9.2 dB at every
        corner and crossing, and the level's threshold taken from the error
        slicer.
-     - The locked rows stand in the pending list until met. RUN_P2
+     - The locked rows stand in the pending list until met. For the
+       crossings in the clean-clone CI run of 54aafa2 see L5, and
+       ``agc_regulates_630`` reads 1 at every corner. The rows on code 0, code
+       63 and the error slicer's changes are not yet written.
    * - P3
      - 75 minutes on 8 cores is about 225 on 2, and the DAC decoders alone
        save about 16.
@@ -336,7 +347,8 @@ Findings of the review of the plan's new part
      - A CPU table of at most 200 minutes, a short model bench for the CTLE
        fault, a layout fault caught at placement, and a lane bench that runs
        only the steps its model reads.
-     - RUN_L8
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of 54aafa2 with an
+       empty HOME: 99.4 minutes and 181.5 CPU minutes, green.
    * - P4
      - A live tap during calibration gives two self-consistent states.
      - Serious

@@ -18,20 +18,37 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide: ports,
 
 The project needs `signoff`, the sign-off command installed on these machines. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
 
-Two commands do all the set-up on a fresh machine (each first installs the Python packages of `requirements.txt`):
+Two commands do all the set-up on a fresh machine. Each first makes a virtual environment in `build/venv` from the `python3` first on PATH and installs the pinned packages of `requirements.txt` into it, and every script and bench then runs that interpreter. On Debian the set-up needs the `python3-venv` package, which `.ci/run` installs.
 
 | Command | What it does |
 |---|---|
 | `make lane` | runs the `lane` bench at the typical corner through `signoff sim`, shows each step as it starts and each figure as it comes, and ends in success when the lane ran to its end, listing any row that the run did not measure |
 | `make test` | runs the unit tests, then the whole `signoff run signoff/lane.toml` |
 
-Expect `make lane` to take 35 to 45 minutes. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane costs about 1.8 to 2.0 CPU seconds in one ngspice thread. In the clean-clone CI run of 2e75de1 the whole `.ci/run` took 75 minutes on 8 cores (40 for the spec stage, 34 for the four planted faults), which misses the 30-minute aim. The transistor lane at each corner is the long pole, and the logic's flow, about 20 minutes alone on 2 threads and 43 beside the other benches, runs in its shadow. Its planted fault reruns only the `place` bench, which takes the flow as far as placement in about 2 CPU minutes. On 2 cores expect about three times as long.
+Expect `make lane` to take about 15 minutes on an idle machine. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane costs about 0.8 CPU seconds in one ngspice thread. The whole `.ci/run` on a clean clone of 54aafa2 with an empty HOME took 99.4 minutes pinned to two cores (`taskset -c 0,1`) and 38.0 minutes on six cores, and used 181.5 CPU minutes (GNU time, user and system). The two-core run shared the machine with the six-core run for its first 36 minutes. The table gives that two-core run's CPU minutes by bench, corner and fault, from each bench's own `bench_cpu_s` figure (`make cputable`). The three lane runs are the long pole, and the 18 gain-law runs at the corner crossings come next. Each planted fault reruns a short bench: `eye` for the CTLE, `systematic` for the summer, `logic` for the logic and `place` for the layout.
 
-Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt and refits the AGC DAC's string, `make wireload` runs the lane and offset benches at every corner with every wire load doubled, `make flow` runs `rx_logic` through the stock OpenROAD flow into `build/flow` (about 20 minutes), `make strobe_sweep` runs the detector's 16-decision sweep over seven codes at every corner (about 12 to 18 CPU hours), and `make plots RUN=<spec folder> NAME="<run name>"` redraws the plots below from one whole run.
+| Bench or fault | tt | ss | ff | CPU minutes |
+|---|---|---|---|---|
+| `lane` | 26.3 | 24.5 | 24.1 | 74.9 |
+| `law`, 18 crossings of 1.0 to 2.3 each | | | | 28.8 |
+| `blocks` | 11.7 | 6.6 | 7.6 | 25.9 |
+| `flow` (no corner) | | | | 20.7 |
+| `offset` | 4.6 | 4.5 | 5.0 | 14.2 |
+| `logic` (no corner) | | | | 3.0 |
+| `place` (no corner) | | | | 2.3 |
+| `eye` | 0.6 | 0.3 | 0.4 | 1.3 |
+| `systematic` | 0.1 | 0.1 | 0.1 | 0.2 |
+| fault `ctle_degeneration_cap` on `eye` | 0.6 | 0.4 | 0.5 | 1.5 |
+| fault `summer_input_fins` on `systematic` | 0.1 | 0.1 | 0.2 | 0.5 |
+| fault `logic_tap_vote_sign` on `logic` | | | | 3.8 |
+| fault `layout_net_derate` on `place` | | | | 2.6 |
+| benches and faults | | | | 179.6 |
+
+Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt and refits the AGC DAC's string, `make wireload` runs the lane and offset benches at every corner with every wire load doubled, `make flow` runs `rx_logic` through the stock OpenROAD flow into `build/flow` (about 20 minutes), `make strobe_sweep` runs the detector's 16-decision sweep over seven codes at every corner (about 12 to 18 CPU hours), `make plots RUN=<spec folder> NAME="<run name>"` redraws the plots below from one whole run, and `make cputable RUN=<run folder>` prints the CPU minutes of a whole run by bench, corner and fault from each bench's own `bench_cpu_s` figure.
 
 ## Status and plots
 
-The clean-clone CI run of 2e75de1 (`.ci/run` on a clean clone with an empty HOME) ended in SIGNOFF PASS, with the spec stage at 49 of 49 items and all four planted faults caught. Its figures of the lane are the same, digit for digit, as those of the clean-clone CI run of ac0f874, which the datasheet and the plots quote, because no circuit, model or logic changed between the two. The logic's flow routed with no violation, with setup slack of 91 and 173 ps and hold slack of 33 and 17 ps at the slow and fast corners under a 5% derate. At 100 mVppd the transistor lane carried 254 PRBS7 bits without error at tt, ss and ff on the codes that the logic trained on the model, with eyes of 188.9, 174.2 and 175.6 mV at the summer. These short runs prove no low error rate, and ngspice's devices are silent in transient. The model's timing margin at 1e-12 is 0.233, 0.229 and 0.225 UI, an estimate with its stated noise and jitter. The release check, `signoff run signoff/lane.toml --release` on a clean clone of 4cce8d7, ended in SIGNOFF PASS too (spec 49 of 49, faults 4 of 4, 91 minutes). The items that stay open are not rows of the specification at the locked corners. They stand in `signoff/pending` and in the datasheet's "Open items".
+The clean-clone CI run of 54aafa2 (`.ci/run` with an empty HOME and Debian's own Python first on PATH, pinned to two cores) ended in SIGNOFF OPEN, with the spec stage at 56 of 63 items and all four planted faults caught. The seven items that failed are rows added to the lock for the gain law at the crossings of temperature, supply and resistors, the AGC regulating at 630 mVppd, and the trimmed offset, which is not built yet. They stand in `signoff/pending`, and every other row is met at tt, ss and ff. The same commit on six cores printed the same figure for every row. The logic's flow routed with no violation, with setup slack of 82 and 173 ps and hold slack of 33 and 16 ps at the slow and fast corners under a 5% derate. At 100 mVppd the transistor lane carried 254 PRBS7 bits without error at tt, ss and ff on the codes that the logic trained on the model, with eyes of 188.8, 174.2 and 175.6 mV at the summer (schematic). These short runs prove no low error rate, and ngspice's devices are silent in transient. The model's timing margin at 1e-12 is 0.233, 0.229 and 0.225 UI, an estimate with its stated noise and jitter. The datasheet's "Open items" lists what stays open.
 
 Every plot names the run that made it. All but the routed logic come from the clean-clone CI run of 54aafa2.
 
@@ -53,7 +70,7 @@ Every plot names the run that made it. All but the routed logic come from the cl
 | `circuits/` | one hand-written SPICE subcircuit a leaf block, the lane top `rx_lane`, and the writers of the two DAC strings |
 | `rtl/` | the lane's logic in SystemVerilog, one module a file, top `rx_logic` |
 | `flow/` | the logic's stock OpenROAD flow script, its `config.mk` and constraints |
-| `benches/` | the command benches (`rxbench.tcl blocks`, `rxbench.tcl lane` and `rxbench.tcl offset`), their decks and subcircuits, the logic's cocotb bench in `benches/logic/`, and the `flow` and `place` benches of the logic's layout in `benches/flow/` |
+| `benches/` | the command benches of `rxbench.tcl` (`blocks`, `lane`, `law`, `eye`, `offset` and `systematic`), their decks and subcircuits, the logic's cocotb bench in `benches/logic/`, and the `flow` and `place` benches of the logic's layout in `benches/flow/` |
 | `benches/python/rxmeasure/` | the benches' waveform measurements, their plans and fits (the offset bench's mismatch samples, the AGC law and string fit), and the datasheet plots |
 | `model/sunward_rx/` | the lane model (channel and its ladder, pulse responses, PRBS7 and statistical eyes, the front end and its limiter, the corner model file and its builder, the AGC loop) |
 | `signoff/` | the configuration, the locked rows and the pending list |
