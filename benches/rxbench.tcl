@@ -16,14 +16,12 @@ if {$mode ni {blocks lane offset systematic law eye}} {
 
 if {[catch {
     spice::context
-    if {$mode eq "blocks"} {
-        bench::run_steps blocks
-    } elseif {$mode in {offset systematic law eye}} {
-        bench::run_steps $mode
-    } else {
+    if {$mode eq "lane"} {
         # the lane measures again only the blocks that its model is built from
         bench::run_steps blocks {channel vga ctle summer slicer pdet model_ac model_noise model_limit model_large model}
         bench::run_steps lane
+    } else {
+        bench::run_steps $mode
     }
 
     # report what the bench cost, its ngspice runs included

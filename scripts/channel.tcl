@@ -4,7 +4,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root scripts python.tcl]
 need_python
-set ::env(PYTHONPATH) [file join $root model]
 
 # Pin OpenBLAS to one kernel and one thread
 # The vector fit is ill-conditioned enough that the AVX-512 kernels move its

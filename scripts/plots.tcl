@@ -5,7 +5,6 @@ cd $root
 source [file join $root scripts python.tcl]
 need_python
 # The lane model (model) and the bench measurements and plots (benches/python)
-set ::env(PYTHONPATH) [join [list [file join $root model] [file join $root benches python]] :]
 
 # Read the run folder and the name that every plot carries
 set runs build/signoff/lane/spec

@@ -3,6 +3,9 @@
 
 set python [file join $root build venv bin python3]
 
+# Model and bench measurements on the interpreter's path
+set ::env(PYTHONPATH) [join [list [file join $root model] [file join $root benches python]] :]
+
 proc read_text {path} {
     set in [open $path r]
     set text [read $in]

@@ -5,7 +5,6 @@ cd $root
 source [file join $root scripts python.tcl]
 need_python
 # The lane model (model) and the bench measurements and plots (benches/python)
-set ::env(PYTHONPATH) [join [list [file join $root model] [file join $root benches python]] :]
 
 foreach {suite title} {
     tests/spice.test "Tcl bench library" tests/clocked.test "Tcl clocked benches"
