@@ -131,28 +131,34 @@ def read_case(path, name):
     return data
 
 
+def case_results(folder, tests):
+    """Each case's name and result in a folder, with None for a case without a readable result."""
+    for _, names in tests:
+        for name in names:
+            try:
+                yield name, read_case(pathlib.Path(folder) / f"case_{name}.json", name)
+            except HarnessError:
+                yield name, None
+
+
 def summarise(directory, tests=TESTS):
     """Failed checks, cases run and unknown output bits over every case.
 
     A case without a readable result counts as one failure, and a missing
     reset case counts every output bit as unknown.
     """
-    directory = pathlib.Path(directory)
     summary = {"failures": 0, "cases": 0, "reset_unknown_outputs": 0, "results": {}, "missing": []}
-    for _, names in tests:
-        for name in names:
-            try:
-                data = read_case(directory / f"case_{name}.json", name)
-            except HarnessError:
-                summary["failures"] += 1
-                summary["missing"].append(name)
-                if name == "reset":
-                    summary["reset_unknown_outputs"] += OUTPUT_BITS
-                continue
-            summary["cases"] += 1
-            summary["failures"] += sum(not check["passed"] for check in data["checks"])
-            summary["reset_unknown_outputs"] += data["unknown_outputs"]
-            summary["results"][name] = data
+    for name, data in case_results(directory, tests):
+        if data is None:
+            summary["failures"] += 1
+            summary["missing"].append(name)
+            if name == "reset":
+                summary["reset_unknown_outputs"] += OUTPUT_BITS
+            continue
+        summary["cases"] += 1
+        summary["failures"] += sum(not check["passed"] for check in data["checks"])
+        summary["reset_unknown_outputs"] += data["unknown_outputs"]
+        summary["results"][name] = data
     return summary
 
 
@@ -166,20 +172,16 @@ def summarise_seeds(directory, corners=CORNERS, seeds=SEEDS, tests=SEED_TESTS):
     summary = {"cases": 0, "misses": [], "failures": 0, "missing": []}
     for corner in corners:
         for seed in seeds:
-            folder = seed_folder(directory, corner, seed)
-            for _, names in tests:
-                for name in names:
-                    try:
-                        data = read_case(folder / f"case_{name}.json", name)
-                    except HarnessError:
-                        summary["failures"] += 1
-                        summary["missing"].append((corner, seed, name))
-                        continue
-                    summary["cases"] += 1
-                    failed = [check for check in data["checks"] if not check["passed"]]
-                    if failed:
-                        summary["misses"].append({"corner": corner, "seed": seed, "case": name,
-                                                  "checks": failed})
+            for name, data in case_results(seed_folder(directory, corner, seed), tests):
+                if data is None:
+                    summary["failures"] += 1
+                    summary["missing"].append((corner, seed, name))
+                    continue
+                summary["cases"] += 1
+                failed = [check for check in data["checks"] if not check["passed"]]
+                if failed:
+                    summary["misses"].append({"corner": corner, "seed": seed, "case": name,
+                                              "checks": failed})
     return summary
 
 
