@@ -25,7 +25,7 @@ Two commands do all the set-up on a fresh machine. Each first makes a virtual en
 | `make lane` | runs the `lane` bench at the typical corner through `signoff sim`, shows each step as it starts and each figure as it comes, and ends in success when the lane ran to its end, listing any row that the run did not measure |
 | `make test` | runs the unit tests, then the whole `signoff run signoff/lane.toml` |
 
-Expect `make lane` to take about 15 minutes on an idle machine. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane costs about 0.8 CPU seconds in one ngspice thread. The whole `.ci/run` on a clean clone of 54aafa2 with an empty HOME took 99.4 minutes pinned to two cores (`taskset -c 0,1`) and 38.0 minutes on six cores, and used 181.5 CPU minutes (GNU time, user and system). The two-core run shared the machine with the six-core run for its first 36 minutes. The table gives that two-core run's CPU minutes by bench, corner and fault, from each bench's own `bench_cpu_s` figure (`make cputable`). The three lane runs are the long pole, and the 18 gain-law runs at the corner crossings come next. Each planted fault reruns a short bench: `eye` for the CTLE, `systematic` for the summer, `logic` for the logic and `place` for the layout.
+Expect `make lane` to take about 15 minutes (13.4 minutes of wall time for the `lane` bench at tt through `signoff sim` on commit d382e50, with other runs beside it). The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane cost 0.82 to 0.84 CPU seconds in one ngspice thread in the clean-clone CI run of 54aafa2. The whole `.ci/run` on a clean clone of 54aafa2 with an empty HOME took 99.4 minutes pinned to two cores (`taskset -c 0,1`) and 38.0 minutes on six cores, and used 181.5 CPU minutes (GNU time, user and system). The two-core run shared the machine with the six-core run for its first 36 minutes. The table gives that two-core run's CPU minutes by bench, corner and fault, from each bench's own `bench_cpu_s` figure (`make cputable`). The three lane runs are the long pole, and the 18 gain-law runs at the corner crossings come next. Each planted fault reruns a short bench: `eye` for the CTLE, `systematic` for the summer, `logic` for the logic and `place` for the layout.
 
 | Bench or fault | tt | ss | ff | CPU minutes |
 |---|---|---|---|---|
