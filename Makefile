@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: setup lane blocks test pytest signoff channel agcfit plots strobe_sweep wireload flow cputable
+.PHONY: setup lane blocks test pytest signoff channel agcfit plots strobe_sweep wireload crossed flow cputable
 
 setup:
 	$(TCLSH) scripts/setup.tcl
@@ -33,6 +33,10 @@ plots: setup
 
 wireload: setup
 	$(TCLSH) scripts/wireload.tcl --jobs $(or $(JOBS),3)
+
+crossed: setup
+	$(TCLSH) scripts/crossed.tcl --jobs $(or $(JOBS),2) $(if $(CROSSINGS),--crossings $(CROSSINGS)) \
+		$(if $(BENCHES),--benches $(BENCHES)) $(if $(RESULTS),--results $(RESULTS))
 
 strobe_sweep: setup
 	$(TCLSH) scripts/strobe_sweep.tcl
