@@ -127,6 +127,15 @@ proc printed {bench name} {
     return $values
 }
 
+# Shorten a row's verdict that names no figure to the row and the crossing
+proc verdict {line} {
+    set line [string trim $line]
+    if {[regexp {^(row \S+, not measured): .*? at (.+?), no line} $line -> head where]} {
+        return "$head at $where"
+    }
+    return $line
+}
+
 file mkdir build/crossed
 set running {}
 set done {}
@@ -174,6 +183,8 @@ puts $out "# Written by scripts/crossed.tcl (make crossed) at commit $commit$dir
 puts $out "# The blocks figures come from the model that the blocks bench builds from the"
 puts $out "# schematic's block figures, the lane's from its PRBS7 runs on transistors at"
 puts $out "# 100 and 630 mVppd, at the crossing with the smallest statistical eye."
+puts $out "# The capture rows are held at tt alone, so signoff counts them as not"
+puts $out "# measured at every crossing."
 set failed 0
 set failures {}
 foreach name $names {
@@ -209,9 +220,9 @@ foreach name $names {
         close $in
         foreach line [split $report \n] {
             if {[regexp {^row } $line]} {
-                puts $out "signoff: [string trim $line]"
+                puts $out "signoff: [verdict $line]"
                 if {![string match "*, met *" $line]} {
-                    lappend failures "$bench $name: [string trim $line]"
+                    lappend failures "$bench $name: [verdict $line]"
                 }
             }
         }
