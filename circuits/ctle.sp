@@ -19,9 +19,8 @@ Rloadp loadtop outp {130*rscale}
 Rloadn loadtop outn {130*rscale}
 
 * degeneration, zero near 1.2 GHz
-* Rdegen is about three times 2/gm, so the gain at DC is close to the ratio
-* 2*Rload/Rdegen at every corner, and the large capacitor keeps the
-* degeneration pole below 6.25 GHz with passives 20% low.
+* Rdegen is about three times 2/gm, so the gain at DC stays close to the
+* ratio 2*Rload/Rdegen at every corner and crossing.
 Rdegen srcp srcn {275*rscale}
 Cdegen srcp srcn {500f*cscale}
 

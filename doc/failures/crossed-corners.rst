@@ -138,9 +138,10 @@ Eye with low passives
    7.34 dB with the ss corner's passives, 4.55 dB with resistors alone at 0.8,
    and 6.88 dB with capacitors alone at 0.9. Most of the loss comes from
    gm·Rdegen falling, as for the VGA floors, and the rest from the degeneration
-   zero moving up. The timing margin is the right edge of the same eye. Why
-   the CTLE's current rises by only 32% when the reference's resistor falls by
-   a third was not traced.
+   zero moving up. The timing margin is the right edge of the same eye. The
+   section "CTLE peaking over the passive spread" traces the CTLE's current,
+   which rose by only 32% when the reference's resistor fell by a third, to
+   its tails.
 
 Blocks bench stopped in the detector step (mended)
    With high passives, the ``pdet`` step's strobe deck stopped at the first
@@ -167,19 +168,199 @@ Blocks bench stopped in the detector step (mended)
 Fix
 ---
 
-The detector decks are mended as above. The other mends below were not tried.
+The detector decks are mended as above, and the CTLE as in the next section.
+The other mends below were not tried.
 
 - VGA floors: lower both floors by about 2 dB (larger floor resistors in the
   stages and their replicas), so that ``vc2`` stays above threshold at code 0
   with resistors 20% low at 105 C, and fit the string again with
   ``make agcfit``. This gives back part of the large-signal excess that the
   floors took.
-- CTLE peaking: hold gm·Rdegen over the resistor spread, with a reference whose
-  current follows its resistor closely enough, or with a peaking trim, or add
-  a second DFE tap for h2.
 - Servo error at -40 C: a larger replica input than 20 mV (with the string's
   current scaled to match), so that the same error is a smaller share of the
   lowest targets, or more gain in the cascade servo.
+
+CTLE peaking over the passive spread
+------------------------------------
+
+The CTLE now sets its gain at DC by a ratio of resistors, so that the passive
+spread moves only its gain at 6.25 GHz. Its tails stay saturated and follow
+the reference, and Rdegen is 2.5 to 3.5 times 2/gm at the eight points run,
+so the gain at DC stays close to 2·Rload/Rdegen. With passives low at ss the
+statistical eye is now 69.9 mV on the ``blocks`` bench, against 32.2 mV before.
+
+==================  ===================  =============================
+Part                Before               Now
+==================  ===================  =============================
+Reference diode     4 fins               8 fins
+Tails               216 fins             400 fins, 2.5 µA a fin
+Input pair          200 fins             600 fins, 1.7 µA a fin
+Loads               200 ohm              130 ohm below a shared 35 ohm
+Degeneration        500 ohm, 280 fF      275 ohm, 500 fF
+==================  ===================  =============================
+
+Cause
+~~~~~
+
+The loss with low passives came from the tails, not from the reference. The
+CTLE deck, run alone with vga2's common mode at 0.48 V, shows that at ss the
+old tails stood at 0.140 V, and at 0.116 V with passives low, below
+saturation. Their output conductance of 2.0 and 5.1 mS a side lay across
+Rdegen/2 (300 and 200 ohm), so with passives low it took half of the
+degeneration at DC. In the same runs the reference rose by 50% (19.9 to
+29.8 µA), as it should, but the tails gave only 32% more current, and the
+pair's gm rose by 13% (10.5 to 11.9 mS).
+
+The wider pair lowers vgs, so the tails keep 0.18 to 0.22 V at every point,
+and at 2.5 µA a fin their output conductance is 0.43 to 1.43 mS a side, the
+highest with passives low. The current rises by 49% where the reference
+rises by 54%, and gm·Rdegen falls by 15% where it fell by about a quarter.
+The gain at DC is -2.46 to -2.97 dB at all eight points of the ``eye`` bench,
+and the peaking with passives low is 7.23 dB against 9.29 dB at ss. The gain
+at 6.25 GHz still follows gm·Rload, which falls with the resistors, and that
+is the 2 dB that remains. The shared load resistor keeps the output common
+mode of the 200 ohm loads while the differential loads hold the gain at
+6.25 GHz near its old value, and the 500 fF capacitor keeps the zero near
+1.2 GHz, where 280 fF with 500 ohm put it.
+
+Attempts
+~~~~~~~~
+
+The first table gives the peaking at 6.25 GHz from the CTLE deck run alone
+(schematic, ngspice on each corner's models, vga2's common mode at 0.48 V),
+at ss, at ss with passives low, and the lowest and highest of the eight
+points of the figures below. The drafts were uncommitted edits of
+``circuits/ctle.sp`` on commit 9523965.
+
+=====  ============================================================  =====  =====  ======  =======
+Draft  Change                                                        ss     Low    Lowest  Highest
+=====  ============================================================  =====  =====  ======  =======
+A      none, the old CTLE                                            7.34   3.94   3.9     10.7
+B      A with tails as ideal sources of 50 times the reference       10.43  8.21   8.2     11.6
+C      A with the pair at 400 fins                                   9.88   6.36   6.4     11.8
+D      pair 600 fins, tails 400 on an 8-fin reference, 450 ohm       10.38  7.35   7.3     11.3
+E      D with a 16-fin triode NMOS for Rdegen, gate at vdd           11.53  10.23  7.3     11.5
+F      D with a 48-fin triode NMOS, gate at the input common mode    12.13  9.67   9.0     13.8
+G      D with 300 ohm and 560 fF                                     9.61   7.76   7.8     10.7
+H      D with 300 ohm and 800 fF                                     10.03  8.58   8.6     11.2
+I      D with 130 ohm loads below a shared 40 ohm, 300 ohm, 400 fF   9.39   6.87   6.9     10.4
+J      I with a shared 35 ohm, 275 ohm and 500 fF, kept              9.27   7.21   7.2     10.3
+=====  ============================================================  =====  =====  ======  =======
+
+Four drafts also ran through the ``eye`` bench at tt and with passives low.
+The main cursor h0 at tt comes from the model's pulse at the bench's code.
+
+=====  ==========  ===========  ================
+Draft  Eye at tt   h0 at tt     Eye, low
+       mV          mV           passives, mV
+=====  ==========  ===========  ================
+A      113.2       117.7        32.8
+D      143.0       141.9        74.5
+G      175.0       196.2        121.5
+H      151.7       221.2        136.3
+I      114.0       116.8        57.3
+J      124.3       128.8        69.1
+=====  ==========  ===========  ================
+
+Ideal tails show the most that holding the current can give. The triode
+degeneration holds gm·R against the resistors but moves the spread to process
+and supply, lowest at ff. Drafts D, G and H raise h0 at tt by 20 to 88%,
+which would cut the level DAC's margin over h0, and D leaves h1 at 0.8 mV at
+tt. The kept draft holds the gain at 6.25 GHz near its old value instead.
+
+A lighter variant with the pair at 400 fins, 432-fin tails, 140 ohm loads,
+300 ohm and 560 fF ran through the ``eye`` bench on a copy of commit 6f722c6.
+It gave 69.9 mV with passives low, 129.5 mV at ff with high passives and
+127.7 mV at tt, with vga2's bandwidth at 30.5, 18.1 and 26.1 GHz. Its
+current at tt is 2.13 mA, over the plan's 2.0 mA, so it was not taken, and no
+other bench ran it.
+
+Figures
+~~~~~~~
+
+The kept CTLE on commit d8e5c3a through the ``eye`` bench, schematic blocks
+with the statistical eye from the model:
+
+==================  =======  =======  ======  =======  ==========  ======  ==========
+Point               Peaking  DC gain  CTLE    CTLE     vga2 band-  Eye     Timing
+                    dB       dB       mA      out, V   width, GHz  mV      margin, UI
+==================  =======  =======  ======  =======  ==========  ======  ==========
+tt                  9.29     -2.66    2.00    0.500    15.7        124.3   0.231
+ss                  9.29     -2.84    1.97    0.429    15.8        106.7   0.216
+ff                  8.54     -2.57    2.11    0.566    17.5        126.2   0.239
+ss cold             9.77     -2.85    1.21    0.520    14.5        114.0   0.209
+ff hot              7.87     -2.87    3.09    0.418    20.4        91.3    0.222
+ff hot, 0.735 V     8.06     -2.53    3.48    0.456    17.9        100.0   0.219
+ss, low passives    7.23     -2.97    2.92    0.432    21.4        69.1    0.214
+ff, high passives   10.33    -2.46    1.29    0.581    11.4        129.5   0.195
+==================  =======  =======  ======  =======  ==========  ======  ==========
+
+The old CTLE through the same bench on a copy of commit 9523965 gave 113.2,
+104.1 and 104.2 mV at tt, ss and ff (peaking 8.53, 7.48 and 8.21 dB, h0
+117.7, 110.7 and 111.7 mV), 143.9 mV at ff with high passives and 32.8 mV
+with passives low. Its vga2 bandwidth was 108.4, 86.5, 121.6 and 101.1 GHz at
+tt, ss, ff and ff with high passives, because the old pair loaded vga2 with a
+third of the new pair's capacitance. The new figures stay above the plan's
+10 GHz a stage, and the eye takes the slower vga2 in, since the ``eye`` and
+``blocks`` benches measure vga2 with the CTLE as its load.
+
+The ``blocks`` and ``lane`` benches on commit 6625009, whose circuits are
+those of d8e5c3a:
+
+=========================  ==========  ==========  ========
+Run                        Stat eye    Timing      AGC
+                           mV          margin, UI  settling
+=========================  ==========  ==========  ========
+blocks, tt                 121.7       0.230       1.648 µs
+blocks, ss                 104.3       0.215       1.552 µs
+blocks, ff                 123.1       0.238       1.776 µs
+blocks, ss, low passives   69.9        0.218       1.744 µs
+blocks, ff hot, 0.735 V    98.4        0.218       1.776 µs
+lane, tt                   121.7       0.230
+=========================  ==========  ==========  ========
+
+Every row of the ``blocks`` bench is met at tt, and at ss and ff every row
+but the capture rows, which only tt measures. Against the clean-clone CI run
+of commit 54aafa2 the statistical eye moved from 111.6, 105.9 and 100.5 mV to
+121.7, 104.3 and 123.1 mV, and the timing margin from 0.233, 0.229 and
+0.225 UI to 0.230, 0.215 and 0.238 UI. With passives low the VGA rows
+still miss as before (gain range 19.21 dB, step 0.359 dB), and at ff, 105 C
+and 0.735 V the gain range (19.07 dB). The ``lane`` bench at tt meets every
+row but ``agc_regulates_630``, as before: 0.572 pJ/bit, 254 and 127 bits
+without error, the model's eye within 5.3%, and the level DAC's margins over
+h0 at 2.12 and 1.86.
+
+The planted fault ``ctle_degeneration_cap``, now 500 fF written as 50 fF, still
+fails ``stat_eye_ctle`` in the ``eye`` bench: at ss the peaking fell to
+1.32 dB and the eye to -3.1 mV.
+
+Runs
+~~~~
+
+Each ``signoff sim`` ran in its own output folder, at most two benches at
+once, on a machine shared with other runs::
+
+   signoff sim signoff/lane.toml eye --corner tt --out build/eye/tt
+   signoff sim signoff/lane.toml eye --corner ss --out build/eye/ss
+   signoff sim signoff/lane.toml eye --corner ff --out build/eye/ff
+   signoff sim signoff/lane.toml eye --corner ss --at temp=-40 --at rscale=1.2 --at cscale=1.1 --out build/eye/ss_cold
+   signoff sim signoff/lane.toml eye --corner ff --at temp=105 --at vdd=0.665 --at rscale=0.8 --at cscale=0.9 --out build/eye/ff_hot
+   signoff sim signoff/lane.toml eye --corner ff --at temp=105 --at vdd=0.735 --at rscale=0.8 --at cscale=0.9 --out build/eye/ff_hot_hv
+   signoff sim signoff/lane.toml eye --corner ss --at temp=105 --at vdd=0.665 --at rscale=0.8 --at cscale=0.9 --out build/eye/ss_rc
+   signoff sim signoff/lane.toml eye --corner ff --at temp=-40 --at vdd=0.735 --at rscale=1.2 --at cscale=1.1 --out build/eye/ff_rc
+   make crossed JOBS=2 CROSSINGS=ss_passives,ff_hot_hv BENCHES=blocks RESULTS=build/crossed_test.txt
+   signoff sim signoff/lane.toml lane --corner tt --out build/locked/lane_tt
+   signoff sim signoff/lane.toml blocks --corner ss --out build/locked/blocks_ss
+   signoff sim signoff/lane.toml blocks --corner ff --out build/locked/blocks_ff
+   signoff sim signoff/lane.toml blocks --corner tt --out build/locked/blocks_tt
+
+The eight ``eye`` runs are on commit d8e5c3a, the ``make crossed`` run on
+6625009, and the ``lane`` and ``blocks`` runs at tt, ss and ff on 6625009.
+Later commits change only comments in the CTLE.
+The fault ran as ``signoff sim signoff/lane.toml eye --corner ss`` in a copy of
+commit d8e5c3a with the fault's patch applied. The old CTLE's eyes come from
+the same ``eye`` commands at tt, ss, ff and ff with high passives in a copy of
+commit 9523965, and with passives low in a worktree at 9523965.
 
 Not run
 -------
