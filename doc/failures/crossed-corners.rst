@@ -332,7 +332,8 @@ h0 at 2.12 and 1.86.
 
 The planted fault ``ctle_degeneration_cap``, now 500 fF written as 50 fF, still
 fails ``stat_eye_ctle`` in the ``eye`` bench: at ss the peaking fell to
-1.32 dB and the eye to -3.1 mV.
+1.32 dB and the eye to -3.1 mV, and with the patch of commit d349e9a at tt to
+0.84 dB and -5.5 mV.
 
 Runs
 ~~~~
@@ -356,7 +357,8 @@ once, on a machine shared with other runs::
 
 The eight ``eye`` runs are on commit d8e5c3a, the ``make crossed`` run on
 6625009, and the ``lane`` and ``blocks`` runs at tt, ss and ff on 6625009.
-Later commits change only comments in the CTLE.
+Later commits change only comments in the CTLE, and the ``eye`` bench at ss
+on commit d349e9a gave the same 106.7 mV.
 The fault ran as ``signoff sim signoff/lane.toml eye --corner ss`` in a copy of
 commit d8e5c3a with the fault's patch applied. The old CTLE's eyes come from
 the same ``eye`` commands at tt, ss, ff and ff with high passives in a copy of
