@@ -6,6 +6,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches lib spice.tcl]
 source [file join $here .. benches lib bench.tcl]
 source [file join $here .. benches blocks clocked.tcl]
+source [file join $here .. benches blocks lane.tcl]
 set root [file dirname $here]
 
 # replace a bench procedure for one test, keeping the original
@@ -40,7 +41,7 @@ puts "clocked.test: level figures from a known string and thresholds"
 
 test level-1 {gain, step, top and zero from the two thresholds} -setup {
     stub clocked::level {} {return [list [straight 7.0] 0.54]}
-    stub clocked::thresholds {top} {return [dict create 0 0.002 31 0.219]}
+    stub clocked::thresholds {probe level} {return [dict create 0 0.002 16 0.114]}
 } -body {
     set result [clocked::error_level]
     list [format %.4f [dict get $result error_slicer_ref_gain]] \
@@ -52,41 +53,41 @@ test level-1 {gain, step, top and zero from the two thresholds} -setup {
 
 test level-2 {a level pair of half the gain shows as k of 0.5} -setup {
     stub clocked::level {} {return [list [straight 7.0] 0.54]}
-    stub clocked::thresholds {top} {return [dict create 0 0.0 31 0.1085]}
+    stub clocked::thresholds {probe level} {return [dict create 0 0.0 16 0.056]}
 } -body {
     set result [clocked::error_level]
     list [format %.3f [dict get $result error_slicer_ref_gain]] \
         [format %.3f [dict get $result level_dac_lsb_mv]]
 } -cleanup unstub -result {0.500 3.500}
 
-test level-3 {the threshold search starts from the DAC's top level in volts} -setup {
+test level-3 {the threshold search starts from the middle code's level in volts} -setup {
     stub clocked::level {} {return [list [straight 7.0] 0.54]}
-    stub clocked::thresholds {top} {
-        set ::seen $top
-        return [dict create 0 0.0 31 0.217]
+    stub clocked::thresholds {probe level} {
+        set ::seen [list $probe [format %.4f $level]]
+        return [dict create 0 0.0 16 0.112]
     }
 } -body {
     clocked::error_level
-    format %.4f $::seen
-} -cleanup unstub -result 0.2170
+    set ::seen
+} -cleanup unstub -result {16 0.1120}
 
 test level-4 {a code below its neighbour is not monotonic} -setup {
     stub clocked::level {} {return [list [lreplace [straight 7.0] 12 12 76.0] 0.54]}
-    stub clocked::thresholds {top} {return [dict create 0 0.0 31 0.217]}
+    stub clocked::thresholds {probe level} {return [dict create 0 0.0 16 0.112]}
 } -body {
     dict get [clocked::error_level] level_dac_monotonic
 } -cleanup unstub -result 0
 
 test level-5 {a falling string fails} -setup {
     stub clocked::level {} {return [list [lreverse [straight 7.0]] 0.54]}
-    stub clocked::thresholds {top} {return [dict create 0 0.0 31 0.217]}
+    stub clocked::thresholds {probe level} {return [dict create 0 0.0 16 0.112]}
 } -body {
     clocked::error_level
 } -cleanup unstub -returnCodes error -match glob -result {level DAC span is not positive*}
 
 test level-6 {a threshold that falls as the level rises is not monotonic} -setup {
     stub clocked::level {} {return [list [straight 7.0] 0.54]}
-    stub clocked::thresholds {top} {return [dict create 0 0.01 31 -0.2]}
+    stub clocked::thresholds {probe level} {return [dict create 0 0.01 16 -0.1]}
 } -body {
     dict get [clocked::error_level] level_dac_monotonic
 } -cleanup unstub -result 0
@@ -107,23 +108,24 @@ test level-7 {a code missing from the DC run fails} -setup {
     clocked::level
 } -cleanup unstub -returnCodes error -result {figure level_c5 was not measured}
 
-puts "clocked.test: the first pass spans half to one and a half times the top"
+puts "clocked.test: the first pass spans half to one and a half times the level at the summer"
 
-test thresholds-1 {first-pass staircase at code 31 from the top level} -setup {
-    set bench::measured [dict create summer [dict create summer_out_cm_v 0.54]]
+test thresholds-1 {first-pass staircase at the middle code from its level over the summer's gain} -setup {
+    set bench::measured [dict create summer [dict create summer_in_cm_v 0.5 summer_gain 2.0]]
     set ::specs {}
     stub spice::run {name body {subs {}}} {return {}}
     stub spice::get {key} {expr {$key eq "root" ? $::root : "/nonexistent"}}
     stub clocked::measure {args} {
-        lappend ::specs [lsearch -all -inline -glob $args threshold_c31=*]
-        return [dict create threshold_c0 0.0 threshold_c31 0.22]
+        lappend ::specs [lsearch -all -inline -glob $args threshold_c16=*]
+        return [dict create threshold_c0 0.0 threshold_c16 0.056 threshold_c0_seen 0.001 \
+            threshold_c16_seen 0.121]
     }
 } -body {
-    set found [clocked::thresholds 0.22]
-    lassign [split [lindex $::specs 0 0] ,] - low step count
-    list [format %.4f $low] [format %.4f [expr {$low + ($count - 1) * $step}]] \
-        [format %.4f [dict get $found 31]]
-} -cleanup unstub -result {0.1100 0.3300 0.2200}
+    set found [clocked::thresholds 16 0.112]
+    lassign [split [lindex $::specs 0 0] ,] - low step count carried
+    list [format %.4f $low] [format %.4f [expr {$low + ($count - 1) * $step}]] $carried \
+        [format %.4f [dict get $found 16]] [format %.4f [dict get $found 0]]
+} -cleanup unstub -result {0.0280 0.0840 sum1 0.1210 0.0010}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

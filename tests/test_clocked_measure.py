@@ -150,6 +150,14 @@ def test_staircase_single_flip_averages():
     assert value == pytest.approx(0.025)
 
 
+def test_carried_threshold_reads_the_input_at_each_edge():
+    print("carried threshold from the input level at the clock midpoints")
+    signals = stair_set([0, 0, 0, 1, 1])
+    carried = 0.1 * np.floor((signals["t"] - 100e-12 + T / 2) / T)
+    value = cm.carried_threshold(signals, VDD, T, 50e-12, 5, carried)
+    assert value == pytest.approx(0.25)
+
+
 def test_staircase_faults():
     print("noisy and out-of-range staircases fail")
     levels = [0.0, 0.01, 0.02, 0.03, 0.04, 0.05]

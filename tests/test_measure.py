@@ -38,6 +38,12 @@ def test_nrz_edges_land_on_bit_boundaries():
     assert (1e-9 + 3 * UI + 20e-12, -1.0) in points
 
 
+def test_nrz_rests_until_the_first_bit():
+    points = measure.nrz_pwl([1, 0], UI, 20e-12, -1.0, 1.0, start=1e-9, rest=0.0)
+    assert points[:3] == [(0.0, 0.0), (1e-9, 0.0), (1e-9 + 20e-12, 1.0)]
+    assert (1e-9 + UI + 20e-12, -1.0) in points
+
+
 def test_crossings_direction():
     time = np.linspace(0, 4, 401)
     wave = np.sin(np.pi * time + 0.1)
@@ -226,8 +232,9 @@ def test_transmitter_levels(tmp_path):
     measure.write_transmitter(path, [0, 0, 0, 1, 1, 1], UI, 20e-12, 0.1, 0.5, 1e-9)
     text = path.read_text()
     assert ".subckt tx outp outn" in text
-    assert "+ 0.000000e+00 4.500000e-01" in text
-    assert "+ 0.000000e+00 5.500000e-01" in text
+    assert text.count("+ 0.000000e+00 5.000000e-01") == 2
+    assert "+ 1.020000e-09 4.500000e-01" in text
+    assert "+ 1.020000e-09 5.500000e-01" in text
 
 
 def test_cli_fails_on_missing_meta(tmp_path, capsys):

@@ -2,6 +2,8 @@
 
 namespace eval clocked {
     variable period 160e-12
+    # level code whose threshold, with code 0's, gives the level step
+    variable level_probe 16
 }
 
 proc clocked::measure {args} {
@@ -50,19 +52,27 @@ proc clocked::stair {common sign levels first} {
     return [join $points " "]
 }
 
-# Thresholds of the error slicer at codes 0 and 31, narrowed in two passes,
-# with the main inputs at the summer's measured output common mode
-# The first pass at code 31 spans half to one and a half times the DAC's own
-# level, so a level gain far from 1 fails rather than clamps.
-proc clocked::thresholds {top} {
+# Thresholds of the error slicer at level code 0 and a middle code, narrowed in two
+# passes, each error slicer on an even summer with its data slicer as in the lane
+# The staircases drive the summers' inputs, and each threshold is read as the
+# summer's differential output at the rising ck0 midpoint, where the lane's
+# samples are read. The summer's own load and the data slicer's kickback set a
+# threshold about 10% above that of a staircase through a resistor.
+# The first pass at the middle code spans half to one and a half times the
+# DAC's own level, so a level gain far from 1 fails rather than clamps.
+proc clocked::thresholds {probe level} {
     variable period
     set count 12
-    set first 285e-12
-    set common [bench::measured summer summer_out_cm_v]
-    set ranges [dict create 0 {-0.03 0.03} 31 [list [expr {0.5 * $top}] [expr {1.5 * $top}]]]
+    set first 290e-12
+    set common [bench::measured summer summer_in_cm_v]
+    set gain [bench::measured summer summer_gain]
+    set ranges [dict create 0 [list [expr {-0.03 / $gain}] [expr {0.03 / $gain}]] \
+        $probe [list [expr {0.5 * $level / $gain}] [expr {1.5 * $level / $gain}]]]
+    set codes [join [list [lane::code_lines lc0 5 0] [lane::code_lines lc1 5 $probe]] \n]
     for {set pass 1} {$pass <= 2} {incr pass} {
-        set subs [dict create stop [expr {$first + ($count + 0.2) * $period}]]
+        set subs [dict create stop [expr {$first + ($count + 0.2) * $period}] codes $codes]
         set specs {}
+        set index 0
         dict for {code range} $ranges {
             lassign $range low high
             set step [expr {($high - $low) / ($count - 1)}]
@@ -70,27 +80,26 @@ proc clocked::thresholds {top} {
             for {set k 0} {$k < $count} {incr k} {
                 lappend levels [expr {$low + $k * $step}]
             }
-            dict set subs stair_p$code [clocked::stair $common 1 $levels $first]
-            dict set subs stair_n$code [clocked::stair $common -1 $levels $first]
-            lappend specs --level threshold_c$code=q$code,$low,$step,$count
+            dict set subs stair_p$index [clocked::stair $common 1 $levels $first]
+            dict set subs stair_n$index [clocked::stair $common -1 $levels $first]
+            lappend specs --level threshold_c$code=q$index,$low,$step,$count,sum$index
+            incr index
         }
         set name clocked_threshold_$pass
         spice::run $name [spice::deck clocked_threshold.sp] $subs
         set found [clocked::measure staircase [file join [spice::get dir] $name stair.txt] \
-            --vdd [spice::get vdd] --period $period --start [expr {$first - 20e-12}] {*}$specs]
+            --vdd [spice::get vdd] --period $period --clock ck0 \
+            --start [expr {$first - 20e-12}] {*}$specs]
+        set seen {}
         dict for {code range} $ranges {
             lassign $range low high
             set step [expr {($high - $low) / ($count - 1)}]
             set middle [lindex [spice::need $found threshold_c$code] 0]
+            dict set seen $code [lindex [spice::need $found threshold_c${code}_seen] 0]
             dict set ranges $code [list [expr {$middle - 0.6 * $step}] [expr {$middle + 0.6 * $step}]]
         }
     }
-    set result {}
-    dict for {code range} $ranges {
-        lassign $range low high
-        dict set result $code [expr {($low + $high) / 2}]
-    }
-    return $result
+    return $seen
 }
 
 proc clocked::level {} {
@@ -122,7 +131,11 @@ proc clocked::slicer {} {
 }
 
 # Level DAC and the error slicer's threshold against it
+# The summer's output cannot reach the top code's threshold at every corner,
+# so the top is drawn through the thresholds at code 0 and the middle code on
+# the DAC's own levels.
 proc clocked::error_level {} {
+    variable level_probe
     set result [dict create]
     lassign [clocked::level] levels common
     set monotonic 1
@@ -132,20 +145,24 @@ proc clocked::error_level {} {
         }
     }
     set span [expr {([lindex $levels 31] - [lindex $levels 0]) * 1e-3}]
-    if {$span <= 0 || [lindex $levels 31] <= 0} {
+    set probe_span [expr {([lindex $levels $level_probe] - [lindex $levels 0]) * 1e-3}]
+    if {$span <= 0 || $probe_span <= 0 || [lindex $levels 31] <= 0} {
         error "level DAC span is not positive: $span V"
     }
-    set thresholds [clocked::thresholds [expr {[lindex $levels 31] * 1e-3}]]
+    set thresholds [clocked::thresholds $level_probe \
+        [expr {[lindex $levels $level_probe] * 1e-3}]]
     set zero [expr {round([dict get $thresholds 0] * 1e6) * 1e-6}]
-    set top [expr {round([dict get $thresholds 31] * 1e6) * 1e-6}]
-    set gain [expr {($top - $zero) / $span}]
+    set probe [expr {round([dict get $thresholds $level_probe] * 1e6) * 1e-6}]
+    set gain [expr {($probe - $zero) / $probe_span}]
     if {$gain <= 0} {
         set monotonic 0
     }
+    set top [expr {$zero + $gain * $span}]
     dict set result error_slicer_ref_gain $gain
     dict set result level_dac_zero_mv [expr {$zero * 1e3}]
     dict set result level_dac_lsb_mv [expr {($top - $zero) * 1e3 / 31}]
     dict set result level_dac_max_mv [expr {$top * 1e3}]
+    dict set result level_dac_probe_mv [expr {$probe * 1e3}]
     dict set result level_dac_monotonic $monotonic
     dict set result level_dac_cm_v $common
     return $result

@@ -192,14 +192,14 @@ def slicer_figures(signals, vdd, period, start):
 
 # threshold from a rising staircase
 
-def staircase_threshold(signals, vdd, period, start, levels):
-    """Input level where the decisions turn from 0 to 1 on a rising staircase."""
+def staircase_zeros(signals, vdd, period, start, count):
+    """Clock edges of a rising staircase of `count` levels, and the decisions of 0 on it."""
     t = signals["t"]
     clock = in_window(crossings(t, signals["clk"], vdd / 2, 1), start, t[-1] - 0.6 * period)
-    if clock.size < len(levels):
+    if clock.size < count:
         raise MeasureError("fewer clock edges than staircase levels")
-    decisions = [value_at(t, signals["q"], edge + 0.6 * period) > vdd / 2
-                 for edge in clock[:len(levels)]]
+    clock = clock[:count]
+    decisions = [value_at(t, signals["q"], edge + 0.6 * period) > vdd / 2 for edge in clock]
     if decisions[0] or not decisions[-1]:
         raise MeasureError("the threshold lies outside the staircase")
 
@@ -207,9 +207,23 @@ def staircase_threshold(signals, vdd, period, start, levels):
     switches = sum(1 for before, after in zip(decisions, decisions[1:]) if before != after)
     if switches > 3:
         raise MeasureError("decisions on the staircase are not monotonic")
-    zeros = decisions.count(False)
+    return clock, decisions.count(False)
+
+
+def staircase_threshold(signals, vdd, period, start, levels):
+    """Input level where the decisions turn from 0 to 1 on a rising staircase."""
+    _, zeros = staircase_zeros(signals, vdd, period, start, len(levels))
     step = levels[1] - levels[0]
     return levels[0] + (zeros - 0.5) * step
+
+
+def carried_threshold(signals, vdd, period, start, count, carried):
+    """The same threshold on the level that the slicer's input carries at each clock midpoint."""
+    clock, zeros = staircase_zeros(signals, vdd, period, start, count)
+    seen = value_at(signals["t"], carried, clock)
+    if np.any(np.diff(seen) <= 0):
+        raise MeasureError("the carried level does not rise with the staircase")
+    return float((seen[zeros - 1] + seen[zeros]) / 2)
 
 
 # captures in the back end
@@ -433,7 +447,7 @@ def main(argv=None):
     stair.add_argument("--start", type=float, required=True)
     stair.add_argument("--clock", default="clk")
     stair.add_argument("--level", action="append", required=True,
-                       help="name=output,low,step,count")
+                       help="name=output,low,step,count[,carried level]")
 
     flop = sub.add_parser("flop")
     flop.add_argument("file")
@@ -466,12 +480,20 @@ def main(argv=None):
             figures = {}
             for spec in args.level:
                 name, rest = spec.split("=")
-                output, low, step, count = rest.split(",")
-                signals = load(args.file, [args.clock, output])
+                fields = rest.split(",")
+                if len(fields) not in (4, 5):
+                    raise ValueError(f"bad level {spec}")
+                output, low, step, count = fields[:4]
+                names = [args.clock, output] + fields[4:]
+                signals = load(args.file, names)
                 signals["clk"], signals["q"] = signals[args.clock], signals[output]
                 levels = [float(low) + k * float(step) for k in range(int(count))]
                 figures[name] = staircase_threshold(signals, args.vdd, args.period,
                                                     args.start, levels)
+                if len(fields) == 5:
+                    figures[f"{name}_seen"] = carried_threshold(
+                        signals, args.vdd, args.period, args.start, len(levels),
+                        signals[fields[4]])
         elif args.command == "flop":
             cases, delays = {}, {}
             for spec in args.case:

@@ -24,12 +24,19 @@ def prbs7(count, state=0x7F):
         raise MeasureError(str(error)) from error
 
 
-def nrz_pwl(bits, ui, edge, low, high, start=0.0):
-    """PWL points of an NRZ waveform with linear edges of the given 0-100% time."""
+def nrz_pwl(bits, ui, edge, low, high, start=0.0, rest=None):
+    """PWL points of an NRZ waveform with linear edges of the given 0-100% time.
+
+    With `rest` the waveform holds that level until `start` and reaches the
+    first bit in one edge.
+    """
     if edge <= 0 or edge >= ui:
         raise MeasureError("edge must lie between 0 and one UI")
     level = [high if bit else low for bit in bits]
-    points = [(0.0, level[0])]
+    if rest is None:
+        points = [(0.0, level[0])]
+    else:
+        points = [(0.0, rest), (start, rest), (start + edge, level[0])]
     for index in range(1, len(bits)):
         if level[index] != level[index - 1]:
             change = start + index * ui
@@ -347,17 +354,17 @@ def lane_figures(table, meta):
     return figures
 
 
-def transmitter_lines(name, bits, ui, edge, launch, common, start=0.0):
+def transmitter_lines(name, bits, ui, edge, launch, common, start=0.0, rest=False):
     """Bench transmitter subcircuit: a PWL source a side behind 50 ohm.
 
     Each side steps by launch / 2 about the common mode, so the open-circuit
     differential source swings +-launch and a matched 100 ohm line sees
-    `launch` Vppd.
+    `launch` Vppd. With `rest` both sides hold the common mode until `start`.
     """
     lines = [f".subckt {name} outp outn"]
     for side, sign in (("p", 1), ("n", -1)):
         points = nrz_pwl(bits, ui, edge, common - sign * launch / 2, common + sign * launch / 2,
-                         start)
+                         start, common if rest else None)
         lines.append(f"v{side} src{side} 0 pwl(")
         lines.extend(f"+ {when:.6e} {value:.6e}" for when, value in points)
         lines.append("+ )")
@@ -367,8 +374,13 @@ def transmitter_lines(name, bits, ui, edge, launch, common, start=0.0):
 
 
 def write_transmitter(path, bits, ui, edge, launch, common, start):
+    """The lane's transmitter, at zero difference until its first bit.
+
+    A source that started at the first bit's level would leave the channel's
+    low-frequency shelves charged by that run of zeros for tens of nanoseconds.
+    """
     lines = ["* bench transmitter, written by rxmeasure.measure"]
-    lines += transmitter_lines("tx", bits, ui, edge, launch, common, start)
+    lines += transmitter_lines("tx", bits, ui, edge, launch, common, start, rest=True)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
