@@ -180,3 +180,64 @@ def test_code_pulses_must_fit_the_model(tmp_path):
             LaneModel(broken)
     example = LaneModel.load(ROOT / "tests" / "cases" / "lane_model_example.json")
     assert example.cursors_mv(51, 100.0) == pytest.approx(example.cursors)
+
+
+def with_expansion(tmp_path, kernels, code=5):
+    pads, vga, unity = front_files(tmp_path)
+    front = frontend_model.FrontEnd.from_files(pads, vga, unity, unity)
+    detector = {"slope_mv_per_db": 10.0, "ripple_mv": 20.0}
+    expansion = {"code": code, "step_ps": 5.0, "lead": 2, "kernels_mv": kernels}
+    return modelbuild.build("tt", GAINS, front, 200.0, {56.0: 0.0, 500.0: 4.0}, detector,
+                           [100.0, 630.0], 100.0, 2.0, 4.0, 0.0, 1.5, 44,
+                           expansion=expansion)
+
+
+def test_expansion_adds_its_branch_ahead_of_the_limit(tmp_path):
+    print("a cubic branch on the pads' level adds launch cubed, the cursors stay linear")
+    data = with_expansion(tmp_path, {"3": [0.0, 0.0, 1000.0, 0.0]})
+    model = LaneModel(data)
+    assert np.allclose(model.cursors_mv(5, 630.0), model.code_cursors[5] * 6.3)
+    assert model.excess_db(630.0) == 0.0
+    assert model.balance_code(630.0) < LaneModel(built(tmp_path)).balance_code(630.0)
+    pads = np.asarray(data["expansion"]["pads_v"])
+    symbols = np.ones(200)
+    level = pads[:, 2].sum() * 630.0
+    assert model.expanded_mv(symbols, 630.0)[100] == pytest.approx(1000.0 * level ** 3)
+    assert model.expanded_mv(symbols, 315.0)[100] == pytest.approx(1000.0 * level ** 3 / 8)
+
+
+def test_expansion_pads_follow_the_pulse_at_its_code(tmp_path):
+    data = with_expansion(tmp_path, {"3": [0.0] * 4})
+    front = frontend_model.FrontEnd(data["frontend"])
+    time, value = front.pulse(5, 1.0)
+    from sunward_rx import pulse
+    pads_time, pads = pulse.through(front.pads_from_source(5), amplitude=1e-3)
+    sample = pulse.LAUNCH + data["pulse_codes"]["sample_ps"][5] * 1e-12
+    row = np.asarray(data["expansion"]["pads_v"])[model_main(data)]
+    assert row[2] == pytest.approx(np.interp(sample, pads_time, pads))
+    assert row[0] == pytest.approx(np.interp(sample + 10e-12, pads_time, pads))
+
+
+def model_main(data):
+    return int(data["pulse"]["main"])
+
+
+def test_expansion_pattern_eye_takes_the_tap(tmp_path):
+    model = LaneModel(with_expansion(tmp_path, {"3": [0.0] * 4}))
+    bits = np.array([1, 0, 0, 1, 1, 1, 0, 1, 0, 0])
+    plain = model.pattern_eye_mv(bits, 30, 100.0, 0)
+    h1 = model.cursors_mv(30, 100.0)[model.main + 1]
+    tap = int(round(h1 / model.tap_lsb_mv))
+    assert model.pattern_eye_mv(bits, 30, 100.0, tap) > plain
+
+
+def test_garbled_expansion_fails(tmp_path):
+    data = with_expansion(tmp_path, {"3": [0.0] * 4})
+    entry = data["expansion"]
+    for bad in (dict(entry, code=64), dict(entry, kernels_mv={}), dict(entry, kernels_mv={"1": [0.0] * 4}),
+                dict(entry, kernels_mv={"3": [0.0] * 3}), dict(entry, pads_v=[[0.0] * 4])):
+        with pytest.raises(ModelError):
+            LaneModel(dict(data, expansion=bad))
+    with pytest.raises(ModelError):
+        LaneModel(dict({key: value for key, value in data.items() if key != "pulse_codes"},
+                       expansion=entry))

@@ -188,7 +188,8 @@ proc model::power_excess_db {big_rms big_avg small_rms small_avg ratio} {
 # Each level runs at the code whose small-signal gain brings it to the detector's
 # target, where the loop sits at that level. The detector follows mean power, and
 # the vga step's sine of the same level overstates it: a PRBS after the channel
-# reaches its full swing only on long runs.
+# reaches its full swing only on long runs. The top level's pads and vga2 give
+# the VGAs' expansion, which the model carries to the summer.
 proc model::large {} {
     variable large_small_ratio
     variable large_settle
@@ -199,25 +200,26 @@ proc model::large {} {
     set pad_lf [bench::measured model_ac model_pad_lf]
     set from $large_settle
     set stop [expr {$from + $large_periods * 127 * $ui}]
+    set bits [expr {int(ceil($stop / $ui)) + 8}]
     set started {}
     foreach {tag pad} [agc::large_tags] {
         set code [agc::level_code $pad]
         set launch [expr {$pad * 1e-3 / $pad_lf}]
         set txfile [file join $dir tx_$tag.sp]
-        file delete $txfile
-        spice::python -m rxmeasure.pdet_measure tx --out $txfile \
-            --bits [expr {int(ceil($stop / $ui)) + 8}] tx_big=0:$launch \
-            tx_small=0:[expr {$launch / $large_small_ratio}]
+        set wavefile [file join $dir chain_$tag.txt]
+        file delete $txfile $wavefile
+        spice::python -m rxmeasure.pdet_measure tx --out $txfile --bits $bits \
+            tx_big=0:$launch tx_small=0:[expr {$launch / $large_small_ratio}]
         model::need_file $txfile
-        lappend started $tag $code $launch [spice::start model_large_$tag \
-            [spice::deck model_large.sp] [dict create txfile $txfile \
+        lappend started $tag $code $launch $wavefile [spice::start model_large_$tag \
+            [spice::deck model_large.sp] [dict create txfile $txfile wavefile $wavefile \
             codes [lane::code_lines agc 6 $code] from [format %.6gn [expr {$from * 1e9}]] \
             stop [format %.6gn [expr {$stop * 1e9}]]]]
     }
 
     # the three levels run side by side
     set result {}
-    foreach {tag code launch run} $started {
+    foreach {tag code launch wavefile run} $started {
         set figures [spice::finish $run]
         lassign [spice::need $figures big_rms big_avg small_rms small_avg] big_rms big_avg \
             small_rms small_avg
@@ -228,9 +230,31 @@ proc model::large {} {
         dict set result model_large_launch_mvppd_$tag [expr {$launch * 1e3}]
         dict set result model_large_code_$tag $code
         dict set result model_large_excess_db_$tag $excess
+        dict set result wave_file_$tag $wavefile
     }
-    dict for {name value} $result {
-        spice::report $name $value
+
+    # the VGAs' expansion from the top level, where it is largest
+    set top 0
+    foreach {name pad} [agc::large_tags] {
+        if {$pad > $top} {
+            lassign [list $name $pad] tag top
+        }
+    }
+    set file [file join $dir expansion.json]
+    file delete $file
+    model::need_file [dict get $result wave_file_$tag]
+    set fit [spice::figures [spice::python -m rxmeasure.expansion \
+        {*}[model::frontend_args] --wave [dict get $result wave_file_$tag] \
+        --code [dict get $result model_large_code_$tag] --from $from --stop $stop --out $file]]
+    model::need_file $file
+    dict set result expansion_file $file
+    foreach name {expansion_vga_residual_mv expansion_vga_linear_gain} {
+        dict set result $name [lindex [spice::need $fit $name] 0]
+    }
+    foreach name [dict keys $result] {
+        if {[string match model_large_* $name] || [string match expansion_vga_* $name]} {
+            spice::report $name [dict get $result $name]
+        }
     }
     return $result
 }
@@ -258,6 +282,7 @@ proc model::build {} {
         --gain-table [file join [spice::get dir] vga_gain_table.txt] \
         {*}[model::frontend_args] \
         --target-mvppd [model::target_mvppd] --large-signal {*}[model::large_signal] \
+        --expansion [bench::measured model_large expansion_file] \
         --pdet-slope-mv-per-db [bench::measured pdet pdet_slope_mv_per_db] \
         --pdet-ripple-mv [bench::measured pdet pdet_ripple_mv] \
         --launch {*}$launches --pulse-launch $pulse_launch \

@@ -67,4 +67,10 @@ meas tran big_avg avg big from={{from}} to={{stop}}
 meas tran small_rms rms small from={{from}} to={{stop}}
 meas tran small_avg avg small from={{from}} to={{stop}}
 print big_rms big_avg small_rms small_avg
+let vgao = v(v2pb) - v(v2nb)
+let padso = v(padpb) - v(padnb)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata {{wavefile}} vgao padso
 .endc

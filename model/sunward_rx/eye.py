@@ -340,9 +340,15 @@ def main(argv=None):
             return 0
         model, front = load(args.model)
         launch = model.pulse_launch if args.launch is None else args.launch
-        if args.command in ("compare", "pattern"):
+        if args.command in ("compare", "pattern") and model.expansion is not None:
+            # the expansion is known at the sampling instants only
+            eye = {"height_mv": model.pattern_eye_mv(prbs.prbs7(PERIOD_BITS), args.agc, launch,
+                                                     args.tap),
+                   "phase_ps": 0.0}
+        elif args.command in ("compare", "pattern"):
             eye = model_pattern_eye(front, args.agc, launch, model.tap_mv(args.tap),
                                     10 ** (model.excess_db(launch) / 20), model.summer)
+        if args.command in ("compare", "pattern"):
             figures = {"model_eye_height_mv": eye["height_mv"],
                        "model_eye_phase_ps": eye["phase_ps"]}
             if args.command == "compare":

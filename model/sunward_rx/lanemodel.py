@@ -3,6 +3,7 @@
 import json
 
 import numpy as np
+from scipy import signal
 
 
 class ModelError(Exception):
@@ -83,6 +84,8 @@ class LaneModel:
                     not np.all(np.isfinite(self.code_cursors)):
                 raise ModelError("pulse_codes needs a row of cursors for each of the 64 codes")
 
+        self.expansion = self.read_expansion(data.get("expansion"))
+
         if self.gain_db.shape != (64,) or not np.all(np.isfinite(self.gain_db)):
             raise ModelError("gain_db needs 64 finite gains")
         if np.any(np.diff(self.gain_db) <= 0):
@@ -106,6 +109,52 @@ class LaneModel:
         if min(self.tap_lsb_mv, self.level_lsb_mv) <= 0 or self.noise_mv < 0:
             raise ModelError("tap and level steps must be positive and the noise not negative")
         self.mean_step_db = (self.gain_db[-1] - self.gain_db[0]) / 63
+
+    def read_expansion(self, entry):
+        """The VGAs' expansion as branches on powers of the pads' waveform, or None.
+
+        `pads_v` holds the pads' differential level per mVppd of launch at
+        instants j `step_ps` before each cursor's sampling instant, one row a
+        cursor. Each branch maps the pads' level to that power through its
+        own kernel in mV at the summer, ahead of the summer's limit.
+        """
+        if entry is None:
+            return None
+        if self.code_cursors is None:
+            raise ModelError("the expansion needs the pulse_codes table")
+        try:
+            pads = np.asarray(entry["pads_v"], dtype=float)
+            kernels = {int(order): np.asarray(kernel, dtype=float)
+                       for order, kernel in entry["kernels_mv"].items()}
+            code = int(entry["code"])
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise ModelError(f"expansion is missing or garbles {error}") from error
+        if pads.ndim != 2 or pads.shape[0] != self.cursors.size or not kernels or \
+                not np.all(np.isfinite(pads)) or not 0 <= code < 64:
+            raise ModelError("expansion needs the pads' level for each cursor and a code")
+        for order, kernel in kernels.items():
+            if order < 2 or kernel.shape != (pads.shape[1],) or not np.all(np.isfinite(kernel)):
+                raise ModelError("expansion kernels need an order of 2 or more and one weight "
+                                 "an instant")
+        return {"pads": pads, "kernels": kernels, "code": code}
+
+    def expanded_mv(self, symbols, launch_mvppd):
+        """The expansion's part of each sample, in mV at the summer ahead of its limit."""
+        if self.expansion is None:
+            return np.zeros(len(symbols))
+        # convolve by FFT, because a product of matrices this size starts BLAS threads
+        pads = self.expansion["pads"]
+        symbols = np.asarray(symbols, dtype=float)
+        level = signal.fftconvolve(symbols[:, None], pads, axes=0)
+        level = level[self.main:self.main + symbols.size] * launch_mvppd
+        total = np.zeros(len(symbols))
+        power, reached = np.ones_like(level), 0
+        for order, kernel in sorted(self.expansion["kernels"].items()):
+            # powers by products, because a float power is slow
+            while reached < order:
+                power, reached = power * level, reached + 1
+            total += np.sum(power * kernel, axis=1)
+        return total
 
     @classmethod
     def load(cls, path):
@@ -163,8 +212,11 @@ class LaneModel:
 
         With pulse_codes each code has its own measured shape, because the
         VGAs' bandwidth moves with the code; otherwise the one pulse is
-        scaled by the gain law.
+        scaled by the gain law. With the expansion the cursors stay linear,
+        because the expansion's own branches carry the large-signal gain.
         """
+        if self.expansion is not None:
+            return self.code_cursors[int(code)] * (launch_mvppd / self.pulse_launch)
         if self.code_cursors is not None:
             scale_db = self.excess_db(launch_mvppd)
             shape = self.code_cursors[int(code)]
@@ -176,6 +228,8 @@ class LaneModel:
 
     def excess_db(self, launch_mvppd):
         """Large-signal gain at this launch over that of the small-signal pulses' launch."""
+        if self.expansion is not None:
+            return 0.0
         return self.large_signal_db(launch_mvppd) - self.large_signal_db(self.pulse_launch)
 
     def summer(self, linear_mv):
@@ -190,6 +244,12 @@ class LaneModel:
     def level_mv(self, level_code):
         return self.level_zero_mv + int(level_code) * self.level_lsb_mv
 
+    def pattern_eye_mv(self, bits, code, launch_mvppd, tap_code):
+        """Noise-free opening of a repeating pattern at the model's sampling instant."""
+        bits = np.asarray(bits)
+        samples = self.summer_samples(np.tile(bits, 3), code, launch_mvppd, tap_code)[-bits.size:]
+        return float(samples[bits == 1].min() - samples[bits == 0].max())
+
     def summer_samples(self, bits, code, launch_mvppd, tap_code, rng=None):
         """Summer output at each bit's sampling instant, in mV, with the DFE tap applied.
 
@@ -202,6 +262,7 @@ class LaneModel:
         cursors = self.cursors_mv(code, launch_mvppd)
         # ISI: sample n sees symbol n - k through cursor main + k
         linear = np.convolve(symbols, cursors)[self.main:self.main + symbols.size]
+        linear = linear + self.expanded_mv(symbols, launch_mvppd)
         previous = np.concatenate([[0.0], symbols[:-1]])
         samples = self.summer(linear) - self.tap_mv(tap_code) * previous
         if rng is not None and self.noise_mv > 0:

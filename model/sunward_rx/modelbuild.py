@@ -77,11 +77,12 @@ def read_pairs(pairs):
 
 def build(corner, gain_db, front, target_mvppd, large_signal, detector, launches,
           pulse_launch, tap_lsb_mv, level_lsb_mv, level_zero_mv, noise_mv_rms, noise_code,
-          limit=None):
+          limit=None, expansion=None):
     """The corner model as a dict, its pulse taken at the balance code of `pulse_launch`.
 
     `limit` holds the summer's level_mv and sharpness; without it the summer
-    stays linear.
+    stays linear. `expansion` holds the VGAs' expansion kernels fitted on
+    transistors (code, step_ps and kernels_mv by order).
     """
     step_db = (gain_db[-1] - gain_db[0]) / 63
     errors, chances = decision_table(detector["slope_mv_per_db"], detector["ripple_mv"], step_db)
@@ -129,8 +130,40 @@ def build(corner, gain_db, front, target_mvppd, large_signal, detector, launches
                      "sample_ps": samples[balance]}
     data["pulse_codes"] = {"launch_mvppd": float(pulse_launch), "main": frontend_model.PRE_CURSORS,
                            "sample_ps": samples, "cursors_mv": rows}
+    if expansion is not None:
+        data["expansion"] = expansion_entry(front, expansion, samples)
     LaneModel(data)
     return data
+
+
+def expansion_entry(front, expansion, samples):
+    """The expansion with the pads' level per mVppd around each cursor's sampling instant.
+
+    The pads' pulse is taken at the expansion's own code, and each cursor
+    row holds it at `step_ps` steps back from `lead` steps after that code's
+    sampling instant.
+    """
+    try:
+        code = int(expansion["code"])
+        lead = int(expansion.get("lead", 0))
+        step = float(expansion["step_ps"]) * 1e-12
+        kernels = {str(int(order)): [float(value) for value in kernel]
+                   for order, kernel in expansion["kernels_mv"].items()}
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise ModelError(f"expansion is missing or garbles {error}") from error
+    count = len(next(iter(kernels.values()), []))
+    if not 0 <= code < 64 or step <= 0 or count == 0:
+        raise ModelError("the expansion needs a code, a positive step and kernels")
+    time, value = pulse.through(front.pads_from_source(code), amplitude=1e-3)
+    sample = pulse.LAUNCH + samples[code] * 1e-12
+    offsets = np.arange(-frontend_model.PRE_CURSORS, frontend_model.POST_CURSORS + 1)
+    instants = sample + offsets[:, None] * pulse.UI - (np.arange(count)[None, :] - lead) * step
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise ModelError("the expansion's instants reach beyond the pads' pulse")
+    pads = np.interp(instants, time, value)
+    return {"code": code, "step_ps": step * 1e12, "lead": lead, "kernels_mv": kernels,
+            "pads_v": [[float(level) for level in row] for row in pads],
+            "source": str(expansion.get("source", ""))}
 
 
 def replace_decision(data, launch_mvppd, codes, chances):
@@ -197,6 +230,7 @@ def main(argv=None):
     make.add_argument("--noise-code", type=int, required=True)
     make.add_argument("--limit-mv", type=float, help="summer's output limit, default none")
     make.add_argument("--limit-sharpness", type=float, help="sharpness of that limit")
+    make.add_argument("--expansion", help="JSON of the VGAs' expansion fitted on transistors")
     measured = commands.add_parser("decision", help="replace one launch's decision table")
     measured.add_argument("--model", required=True)
     measured.add_argument("--launch", type=float, required=True, help="mVppd")
@@ -231,10 +265,14 @@ def main(argv=None):
             raise ModelError("give the limit and its sharpness together")
         limit = None if args.limit_mv is None else \
             {"level_mv": args.limit_mv, "sharpness": args.limit_sharpness}
+        expansion = None
+        if args.expansion:
+            with open(args.expansion) as handle:
+                expansion = json.load(handle)
         data = build(args.corner, gain_db, front, args.target_mvppd,
                      read_pairs(args.large_signal), detector, launches, args.pulse_launch,
                      args.tap_lsb_mv, args.level_lsb_mv, args.level_zero_mv,
-                     args.noise_mv_rms, args.noise_code, limit)
+                     args.noise_mv_rms, args.noise_code, limit, expansion)
         write(args.out, data)
         model = LaneModel(data)
         cursors = model.cursors
