@@ -56,8 +56,8 @@ proc clocked::stair {common sign levels first} {
 # passes, each error slicer on an even summer with its data slicer as in the lane
 # The staircases drive the summers' inputs, and each threshold is read as the
 # summer's differential output at the rising ck0 midpoint, where the lane's
-# samples are read. The summer's own load and the data slicer's kickback set a
-# threshold about 10% above that of a staircase through a resistor.
+# samples are read. The data slicer's kickback on the summer's own load puts
+# the threshold well above that of a staircase through a resistor.
 # The first pass at the middle code spans half to one and a half times the
 # DAC's own level, so a level gain far from 1 fails rather than clamps.
 proc clocked::thresholds {probe level} {
@@ -88,7 +88,7 @@ proc clocked::thresholds {probe level} {
         set name clocked_threshold_$pass
         spice::run $name [spice::deck clocked_threshold.sp] $subs
         set found [clocked::measure staircase [file join [spice::get dir] $name stair.txt] \
-            --vdd [spice::get vdd] --period $period --clock ck0 \
+            --vdd [spice::get vdd] --period $period --clock ck0_0 \
             --start [expr {$first - 20e-12}] {*}$specs]
         set seen {}
         dict for {code range} $ranges {
