@@ -27,10 +27,29 @@ Cause
    by one, and the 7 mV step of the level DAC then left no sample above it.
 
 Fix
-   None yet. The model's data level should come from the summer's samples at
-   the lane's own clock phase, or the level's training should be checked on
-   the transistor samples. The case stands in the wire-load study's results
-   and in the pending list.
+   The slicer step now takes each level code's threshold from an error
+   slicer driven by an even summer, with the data slicer on the same nodes
+   and each code on its own clock buffer, divider and flops as in the lane,
+   at the summer's own output common mode. It measures codes 0 and 16, and
+   reads the threshold as the summer's output at the rising ``ck0``
+   midpoint. The lane bench's PRBS7 source rests at zero difference until
+   its first bit. The design note "Error level step and the model's path at
+   the top launch" gives what was tried.
+
+   At tt the step gives a level step of 8.95 mV and a zero of 0.04 mV (7.00
+   and 0 mV before). The ``lane`` bench on commit 494940e at tt
+   (``signoff sim signoff/lane.toml lane --corner tt``, transistors) trained
+   the level to code 12 (107.4 mV) at 100 mVppd and 16 (143.2 mV) at
+   630 mVppd. The error slicer changed 74 and 25 times (8 and 0 on commit
+   9523965), the lane's decisions put its threshold at ``ck0`` between 109.4
+   and 116.5 mV and between 135.8 and 138.8 mV, and the lane ones' median
+   was 113.5 and 127.8 mV. At 100 mVppd the level lies within one step of
+   the median, and the threshold within about 5% of the trained level. At
+   630 mVppd the level lies 15 mV (1.7 steps) above the median and the
+   threshold 4% below the trained level. The even samples fitted on the bits
+   give an offset of -0.1 mV at 100 mVppd, where the start from a run of
+   zeros left -5.1 mV on commit 9523965. The ss and ff corners and the
+   doubled wire loads were not rerun for this note.
 
 Trace
    The trace reads the 100 mVppd PRBS7 runs of the clean-clone CI run of
