@@ -26,7 +26,7 @@ channel: setup
 	$(TCLSH) scripts/channel.tcl
 
 agcfit: setup
-	$(TCLSH) scripts/agcfit.tcl
+	$(TCLSH) scripts/agcfit.tcl $(if $(LOW_DB),--low-db $(LOW_DB)) $(if $(RANGE_DB),--range-db $(RANGE_DB))
 
 plots: setup
 	$(TCLSH) scripts/plots.tcl $(if $(RUN),--run $(RUN)) $(if $(NAME),--name "$(NAME)")

@@ -8,7 +8,7 @@ source [file join $here lib bench.tcl]
 source [file join $here blocks agc.tcl]
 set ::env(PYTHONPATH) [spice::pythonpath $root]
 
-set options [dict create --out [file join $root build agcfit] --low-db -10.1 --range-db 20.8 \
+set options [dict create --out [file join $root build agcfit] --low-db -11.2 --range-db 20.8 \
     --string [file join $root circuits agc_string.txt]]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {

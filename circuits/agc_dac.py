@@ -74,10 +74,11 @@ def replica(add, tag, stage, scale, inputs, outputs, control, sizes, resistors):
     load, sense, floor = resistors
     share = f"1/{scale} of {stage}"
     add(f"* {tag} pair, tails and degeneration")
-    add(device(f"N{tag}tailp", f"{tag}srcp", "ibias", "vss", "nmos_lvt", tail,
-               f"{share}, same density"))
-    add(device(f"N{tag}tailn", f"{tag}srcn", "ibias", "vss", "nmos_lvt", tail,
-               f"{share}, same density"))
+    for side in "pn":
+        add(device(f"N{tag}tail{side}", f"{tag}tmid{side}", "ibias", "vss", "nmos_lvt", tail,
+                   f"{share}, same density"))
+        add(device(f"N{tag}tailc{side}", f"{tag}src{side}", "ibias", f"{tag}tmid{side}", "nmos_lvt",
+                   tail, f"{share}, same density"))
     add(device(f"N{tag}inp", outn, inp, f"{tag}srcp", "nmos_lvt", pair, f"{share}"))
     add(device(f"N{tag}inn", outp, inn, f"{tag}srcn", "nmos_lvt", pair, f"{share}"))
     add(device(f"N{tag}degen", f"{tag}srcp", control, f"{tag}srcn", "nmos_lvt", degen,
@@ -102,8 +103,8 @@ def replica(add, tag, stage, scale, inputs, outputs, control, sizes, resistors):
                "half the stage's loop at its density"))
     add(device(f"N{tag}injp", outp, f"{tag}cmgate", "vdd", "pmos_lvt", inject, f"{share}"))
     add(device(f"N{tag}injn", outn, f"{tag}cmgate", "vdd", "pmos_lvt", inject, f"{share}"))
-    return [f"{tag}{net}" for net in ("srcp", "srcn", "cmin", "cmout", "cmsrc", "cmdiode",
-                                      "cmgate")]
+    return [f"{tag}{net}" for net in ("srcp", "srcn", "tmidp", "tmidn", "cmin", "cmout", "cmsrc",
+                                      "cmdiode", "cmgate")]
 
 
 def servo(add, tag, measured, target, output):
@@ -167,12 +168,12 @@ def netlist(offset, segments):
     add("")
     nets = ["pgate", "rip", "rin"] + [f"tap{index}" for index in range(64)]
     add("* vga1 replica, 1/36 of the stage")
-    nets += replica(add, "r1", "vga1", 36, ("rip", "rin"), ("r1p", "r1n"), "vc1", (10, 7, 6, 5),
-                    ("9288", "720k", "45k"))
+    nets += replica(add, "r1", "vga1", 36, ("rip", "rin"), ("r1p", "r1n"), "vc1", (20, 14, 6, 5),
+                    ("9288", "720k", "52.2k"))
     add("")
     add("* vga2 replica, 1/30 of the stage, driven by the vga1 replica as vga2 is by vga1")
-    nets += replica(add, "r2", "vga2", 30, ("r1p", "r1n"), ("r2p", "r2n"), "vc2", (10, 7, 6, 5),
-                    ("9300", "600k", "42k"))
+    nets += replica(add, "r2", "vga2", 30, ("r1p", "r1n"), ("r2p", "r2n"), "vc2", (20, 14, 6, 5),
+                    ("9300", "600k", "36.9k"))
     add("")
     add("* vc1 servo, vga1 replica against its target")
     nets += servo(add, "s1", ("r1p", "r1n"), ("vcm", "wipe1"), "vc1")

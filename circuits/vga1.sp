@@ -4,12 +4,14 @@
 
 * bias mirror
 Nbias ibias ibias vss vss nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={2*(4*pf+ps)} pdej={2*(4*pf+ps)} $ 20 uA reference at 5 uA a fin
-Ntailp srcp ibias vss vss nmos_lvt l=20n nfin=252 asej={252*aj} adej={252*aj} psej={2*(252*pf+ps)} pdej={2*(252*pf+ps)} $ 1.19 mA at 0.18 V drain, below the diode's
-Ntailn srcn ibias vss vss nmos_lvt l=20n nfin=252 asej={252*aj} adej={252*aj} psej={2*(252*pf+ps)} pdej={2*(252*pf+ps)} $ 1.19 mA at 0.18 V drain, below the diode's
+Ntailp tmidp ibias vss vss nmos_lvt l=20n nfin=504 asej={504*aj} adej={504*aj} psej={2*(504*pf+ps)} pdej={2*(504*pf+ps)} $ 1.19 mA with its stacked partner, twice the fins for the same current
+Ntailcp srcp ibias tmidp vss nmos_lvt l=20n nfin=504 asej={504*aj} adej={504*aj} psej={2*(504*pf+ps)} pdej={2*(504*pf+ps)} $ stacked, so the tail's output conductance stays out of the floor
+Ntailn tmidn ibias vss vss nmos_lvt l=20n nfin=504 asej={504*aj} adej={504*aj} psej={2*(504*pf+ps)} pdej={2*(504*pf+ps)} $ 1.19 mA with its stacked partner, twice the fins for the same current
+Ntailcn srcn ibias tmidn vss nmos_lvt l=20n nfin=504 asej={504*aj} adej={504*aj} psej={2*(504*pf+ps)} pdej={2*(504*pf+ps)} $ stacked, so the tail's output conductance stays out of the floor
 
 * input pair
-Ninp outn inp srcp vss nmos_lvt l=20n nfin=360 asej={360*aj} adej={360*aj} psej={2*(360*pf+ps)} pdej={2*(360*pf+ps)} $ 3.3 uA a fin for gm/Id near 14
-Ninn outp inn srcn vss nmos_lvt l=20n nfin=360 asej={360*aj} adej={360*aj} psej={2*(360*pf+ps)} pdej={2*(360*pf+ps)} $ 3.3 uA a fin for gm/Id near 14
+Ninp outn inp srcp vss nmos_lvt l=20n nfin=720 asej={720*aj} adej={720*aj} psej={2*(720*pf+ps)} pdej={2*(720*pf+ps)} $ 1.6 uA a fin, so the sources sit high enough for the stacked tails
+Ninn outp inn srcn vss nmos_lvt l=20n nfin=720 asej={720*aj} adej={720*aj} psej={2*(720*pf+ps)} pdej={2*(720*pf+ps)} $ 1.6 uA a fin, so the sources sit high enough for the stacked tails
 
 * triode degeneration
 Ndegen srcp vc srcn vss nmos_lvt l=20n nfin=216 asej={216*aj} adej={216*aj} psej={2*(216*pf+ps)} pdej={2*(216*pf+ps)} $ wide, so the top gain at ss needs less than 0.5 V
@@ -17,7 +19,7 @@ Ndegen srcp vc srcn vss nmos_lvt l=20n nfin=216 asej={216*aj} adej={216*aj} psej
 * linear floor
 * The resistor sets most of the degeneration at the lowest codes, 0.7 to 1.6 dB below their gain,
 * so a large signal there meets a linear element instead of a subthreshold device.
-Rfloor srcp srcn {1250*rscale}
+Rfloor srcp srcn {1450*rscale}
 
 * loads
 Rloadp vdd outp {258*rscale}
@@ -40,6 +42,8 @@ Ninjn outn cmgate vdd vdd pmos_lvt l=20n nfin=180 asej={180*aj} adej={180*aj} ps
 
 Cw_srcp srcp vss {cwire}
 Cw_srcn srcn vss {cwire}
+Cw_tmidp tmidp vss {cwire}
+Cw_tmidn tmidn vss {cwire}
 Cw_cmin cmin vss {cwire}
 Cw_cmout cmout vss {cwire}
 Cw_cmsrc cmsrc vss {cwire}

@@ -4,12 +4,14 @@
 
 * bias mirror
 Nbias ibias ibias vss vss nmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj} psej={2*(4*pf+ps)} pdej={2*(4*pf+ps)} $ 20 uA reference at 5 uA a fin
-Ntailp srcp ibias vss vss nmos_lvt l=20n nfin=210 asej={210*aj} adej={210*aj} psej={2*(210*pf+ps)} pdej={2*(210*pf+ps)} $ 0.99 mA, five sixths of vga1
-Ntailn srcn ibias vss vss nmos_lvt l=20n nfin=210 asej={210*aj} adej={210*aj} psej={2*(210*pf+ps)} pdej={2*(210*pf+ps)} $ 0.99 mA, five sixths of vga1
+Ntailp tmidp ibias vss vss nmos_lvt l=20n nfin=420 asej={420*aj} adej={420*aj} psej={2*(420*pf+ps)} pdej={2*(420*pf+ps)} $ 0.99 mA with its stacked partner, twice the fins for the same current
+Ntailcp srcp ibias tmidp vss nmos_lvt l=20n nfin=420 asej={420*aj} adej={420*aj} psej={2*(420*pf+ps)} pdej={2*(420*pf+ps)} $ stacked, so the tail's output conductance stays out of the floor
+Ntailn tmidn ibias vss vss nmos_lvt l=20n nfin=420 asej={420*aj} adej={420*aj} psej={2*(420*pf+ps)} pdej={2*(420*pf+ps)} $ 0.99 mA with its stacked partner, twice the fins for the same current
+Ntailcn srcn ibias tmidn vss nmos_lvt l=20n nfin=420 asej={420*aj} adej={420*aj} psej={2*(420*pf+ps)} pdej={2*(420*pf+ps)} $ stacked, so the tail's output conductance stays out of the floor
 
 * input pair
-Ninp outn inp srcp vss nmos_lvt l=20n nfin=300 asej={300*aj} adej={300*aj} psej={2*(300*pf+ps)} pdej={2*(300*pf+ps)} $ density of vga1, so the same source node
-Ninn outp inn srcn vss nmos_lvt l=20n nfin=300 asej={300*aj} adej={300*aj} psej={2*(300*pf+ps)} pdej={2*(300*pf+ps)} $ density of vga1, so the same source node
+Ninp outn inp srcp vss nmos_lvt l=20n nfin=600 asej={600*aj} adej={600*aj} psej={2*(600*pf+ps)} pdej={2*(600*pf+ps)} $ 1.6 uA a fin, so the sources sit high enough for the stacked tails
+Ninn outp inn srcn vss nmos_lvt l=20n nfin=600 asej={600*aj} adej={600*aj} psej={2*(600*pf+ps)} pdej={2*(600*pf+ps)} $ 1.6 uA a fin, so the sources sit high enough for the stacked tails
 
 * triode degeneration
 Ndegen srcp vc srcn vss nmos_lvt l=20n nfin=180 asej={180*aj} adej={180*aj} psej={2*(180*pf+ps)} pdej={2*(180*pf+ps)} $ wide, so the top gain at ss needs less than 0.5 V
@@ -17,7 +19,7 @@ Ndegen srcp vc srcn vss nmos_lvt l=20n nfin=180 asej={180*aj} adej={180*aj} psej
 * linear floor
 * The resistor sets most of the degeneration at the lowest codes, 0.7 to 1.6 dB below their gain,
 * so a large signal there meets a linear element instead of a subthreshold device.
-Rfloor srcp srcn {1400*rscale}
+Rfloor srcp srcn {1230*rscale}
 
 * loads
 Rloadp vdd outp {310*rscale}
@@ -40,6 +42,8 @@ Ninjn outn cmgate vdd vdd pmos_lvt l=20n nfin=150 asej={150*aj} adej={150*aj} ps
 
 Cw_srcp srcp vss {cwire}
 Cw_srcn srcn vss {cwire}
+Cw_tmidp tmidp vss {cwire}
+Cw_tmidn tmidn vss {cwire}
 Cw_cmin cmin vss {cwire}
 Cw_cmout cmout vss {cwire}
 Cw_cmsrc cmsrc vss {cwire}

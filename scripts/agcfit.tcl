@@ -5,7 +5,7 @@ cd $root
 source [file join $root scripts python.tcl]
 need_python
 puts "agcfit: measuring the 64-code law at tt and scaling the string tap by tap"
-if {[catch {exec tclsh benches/agcfit.tcl >@ stdout 2>@ stderr}]} {
+if {[catch {exec tclsh benches/agcfit.tcl {*}$argv >@ stdout 2>@ stderr}]} {
     puts stderr "agcfit: the fit failed, circuits/agc_string.txt may be partial"
     exit 1
 }
