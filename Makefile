@@ -26,7 +26,8 @@ channel: setup
 	$(TCLSH) scripts/channel.tcl
 
 agcfit: setup
-	$(TCLSH) scripts/agcfit.tcl $(if $(LOW_DB),--low-db $(LOW_DB)) $(if $(RANGE_DB),--range-db $(RANGE_DB))
+	$(TCLSH) scripts/agcfit.tcl $(if $(LOW_DB),--low-db $(LOW_DB)) $(if $(RANGE_DB),--range-db $(RANGE_DB)) \
+		$(if $(TAPER_DB),--taper-db $(TAPER_DB)) $(if $(TAPER_CODES),--taper-codes $(TAPER_CODES))
 
 plots: setup
 	$(TCLSH) scripts/plots.tcl $(if $(RUN),--run $(RUN)) $(if $(NAME),--name "$(NAME)")

@@ -8,11 +8,12 @@ source [file join $here lib bench.tcl]
 source [file join $here blocks agc.tcl]
 set ::env(PYTHONPATH) [spice::pythonpath $root]
 
-set options [dict create --out [file join $root build agcfit] --low-db -11.2 --range-db 20.8 \
-    --string [file join $root circuits agc_string.txt]]
+set options [dict create --out [file join $root build agcfit] --low-db -11.35 --range-db 20.9 \
+    --taper-db 0.02 --taper-codes 26 --string [file join $root circuits agc_string.txt]]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
-        puts stderr "usage: agcfit.tcl ?--out DIR? ?--low-db DB? ?--range-db DB? ?--string FILE?"
+        puts stderr "usage: agcfit.tcl ?--out DIR? ?--low-db DB? ?--range-db DB? ?--taper-db DB?\
+            ?--taper-codes N? ?--string FILE?"
         exit 2
     }
     dict set options $key $value
@@ -71,6 +72,8 @@ if {[catch {
         set figures [spice::figures [python -m rxmeasure.agcfit fit \
             --table [file join $dir vga_gain_table.txt] --old $string --out $next \
             --low-db [dict get $options --low-db] --range-db [dict get $options --range-db] \
+            --taper-db [dict get $options --taper-db] \
+            --taper-codes [dict get $options --taper-codes] \
             --command "tclsh benches/agcfit.tcl (make agcfit)"]]
         dict for {key value} $figures {
             puts [format "%s = %.6g" $key $value]

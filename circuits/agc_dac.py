@@ -168,12 +168,12 @@ def netlist(offset, segments):
     add("")
     nets = ["pgate", "rip", "rin"] + [f"tap{index}" for index in range(64)]
     add("* vga1 replica, 1/36 of the stage")
-    nets += replica(add, "r1", "vga1", 36, ("rip", "rin"), ("r1p", "r1n"), "vc1", (20, 14, 6, 5),
-                    ("9288", "720k", "52.2k"))
+    nets += replica(add, "r1", "vga1", 36, ("rip", "rin"), ("r1p", "r1n"), "vc1", (20, 14, 4, 5),
+                    ("9288", "720k", "50.4k"))
     add("")
     add("* vga2 replica, 1/30 of the stage, driven by the vga1 replica as vga2 is by vga1")
-    nets += replica(add, "r2", "vga2", 30, ("r1p", "r1n"), ("r2p", "r2n"), "vc2", (20, 14, 6, 5),
-                    ("9300", "600k", "36.9k"))
+    nets += replica(add, "r2", "vga2", 30, ("r1p", "r1n"), ("r2p", "r2n"), "vc2", (20, 14, 4, 5),
+                    ("9300", "600k", "35.4k"))
     add("")
     add("* vc1 servo, vga1 replica against its target")
     nets += servo(add, "s1", ("r1p", "r1n"), ("vcm", "wipe1"), "vc1")

@@ -14,12 +14,14 @@ Ninp outn inp srcp vss nmos_lvt l=20n nfin=600 asej={600*aj} adej={600*aj} psej=
 Ninn outp inn srcn vss nmos_lvt l=20n nfin=600 asej={600*aj} adej={600*aj} psej={2*(600*pf+ps)} pdej={2*(600*pf+ps)} $ 1.6 uA a fin, so the sources sit high enough for the stacked tails
 
 * triode degeneration
-Ndegen srcp vc srcn vss nmos_lvt l=20n nfin=180 asej={180*aj} adej={180*aj} psej={2*(180*pf+ps)} pdej={2*(180*pf+ps)} $ wide, so the top gain at ss needs less than 0.5 V
+Ndegen srcp vc srcn vss nmos_lvt l=20n nfin=120 asej={120*aj} adej={120*aj} psej={2*(120*pf+ps)} pdej={2*(120*pf+ps)} $ narrow for overdrive at the low codes, still reaches code 63 at ss with low resistors
 
 * linear floor
-* The resistor sets most of the degeneration at the lowest codes, 0.7 to 1.6 dB below their gain,
-* so a large signal there meets a linear element instead of a subthreshold device.
-Rfloor srcp srcn {1230*rscale}
+* The resistor and the tails set the lowest gain, about 0.4 dB below the stage's share of code 0
+* where it sits highest (105 C and 0.735 V, or resistors 20% low), so the servo keeps control
+* at every corner and crossing while a large signal at the lowest codes meets mostly linear
+* elements.
+Rfloor srcp srcn {1180*rscale}
 
 * loads
 Rloadp vdd outp {310*rscale}

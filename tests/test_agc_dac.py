@@ -123,9 +123,9 @@ def test_each_step_moves_one_level(states):
 
 
 def test_transistor_count(netlist):
-    print("the DAC holds 315 transistors, 265 of them in the decoder and switch trees")
+    print("the DAC holds 319 transistors, 265 of them in the decoder and switch trees")
     found = devices(netlist)
-    assert len(found) == 315
+    assert len(found) == 319
     core = [name for name in found if re.match(r"N(bias|psink|pdiode|delta|string|r[12]|s[12])",
                                                name)]
     assert len(found) - len(core) == 265

@@ -29,6 +29,19 @@ def test_target_law():
         agcfit.target(-10.0, -21.0)
 
 
+def test_tapered_target_law():
+    print("a 0.02 dB taper over 26 codes shortens the lowest step and keeps the range")
+    law = agcfit.target(-11.35, 20.9, 0.02, 26)
+    steps = np.diff(law)
+    assert law[0] == -11.35 and law[-1] == pytest.approx(-11.35 + 20.9)
+    assert steps[1:] - steps[:-1] == pytest.approx(0.02 * np.diff(-np.exp(-np.arange(63) / 26)))
+    assert steps[-1] - steps[0] == pytest.approx(0.02 * (1 - np.exp(-62 / 26)))
+    assert agcfit.target(-11.35, 20.9, 0.0, 26) == pytest.approx(agcfit.target(-11.35, 20.9))
+    for taper_db, taper_codes in ((-0.02, 26), (0.02, 0), (30.0, 26)):
+        with pytest.raises(agcfit.FitError):
+            agcfit.target(-11.35, 20.9, taper_db, taper_codes)
+
+
 def test_taps_add_up():
     print("600 ohm and 100 ohm segments put tap 63 at 6900 ohm")
     resistance = agcfit.taps(600.0, [100.0] * 63)

@@ -28,11 +28,21 @@ def agc_dac():
     return module
 
 
-def target(low_db, range_db):
-    """Gain of each code in dB on the straight law."""
+def target(low_db, range_db, taper_db=0.0, taper_codes=1.0):
+    """Gain of each code in dB on the law, straight unless its lowest steps are tapered.
+
+    Step k falls short of the others by taper_db * exp(-k / taper_codes), and the steps
+    still add up to the range.
+    """
     if range_db <= 0:
         raise FitError("the range must be positive")
-    return low_db + np.arange(CODES) * range_db / (CODES - 1)
+    if taper_db < 0 or taper_codes <= 0:
+        raise FitError("the taper must not be negative and its length must be positive")
+    shortfall = taper_db * np.exp(-np.arange(CODES - 1) / taper_codes)
+    steps = (range_db + shortfall.sum()) / (CODES - 1) - shortfall
+    if np.any(steps <= 0):
+        raise FitError("the tapered law must rise at every code")
+    return low_db + np.concatenate([[0.0], np.cumsum(steps)])
 
 
 def taps(offset, segments):
@@ -43,7 +53,8 @@ def taps(offset, segments):
     return offset + np.concatenate([[0.0], np.cumsum(segments)])
 
 
-def refit(offset, segments, gains, low_db, range_db, resolution=0.1):
+def refit(offset, segments, gains, low_db, range_db, resolution=0.1, taper_db=0.0,
+          taper_codes=1.0):
     """Offset and segments that move each code's gain onto the straight law.
 
     The servo holds the cascade's gain at the drop from vcm to the code's tap over
@@ -52,7 +63,8 @@ def refit(offset, segments, gains, low_db, range_db, resolution=0.1):
     gains = np.asarray(gains, dtype=float)
     if gains.shape != (CODES,) or not np.all(np.isfinite(gains)):
         raise FitError(f"a law has {CODES} finite gains")
-    resistance = taps(offset, segments) * 10 ** ((target(low_db, range_db) - gains) / 20)
+    law = target(low_db, range_db, taper_db, taper_codes)
+    resistance = taps(offset, segments) * 10 ** ((law - gains) / 20)
     new_offset = round(resistance[0] / resolution) * resolution
     new_segments = np.round(np.diff(resistance) / resolution) * resolution
     if new_offset < resolution:
@@ -63,10 +75,10 @@ def refit(offset, segments, gains, low_db, range_db, resolution=0.1):
     return new_offset, new_segments
 
 
-def figures(gains, low_db, range_db):
+def figures(gains, low_db, range_db, taper_db=0.0, taper_codes=1.0):
     """Range, largest step, straightness and largest error from the target of a law."""
     law, _ = gainlaw.statistics(gains)
-    error = np.abs(np.asarray(gains) - target(low_db, range_db)).max()
+    error = np.abs(np.asarray(gains) - target(low_db, range_db, taper_db, taper_codes)).max()
     return {
         "agcfit_range_db": law["vga_gain_range_db"],
         "agcfit_max_step_db": law["vga_max_step_db"],
@@ -128,18 +140,22 @@ def fit(args):
         raise FitError(str(error)) from error
 
     # Scale each tap and write the new string
-    new_offset, new_segments = refit(offset, segments, gains, args.low_db, args.range_db)
+    new_offset, new_segments = refit(offset, segments, gains, args.low_db, args.range_db,
+                                     taper_db=args.taper_db, taper_codes=args.taper_codes)
     comments = [
         f"AGC string in ohms at rscale 1, written by {args.command}",
         "Each tap's drop below vcm is the cascade's target gain over the replica's input.",
         "The string is scaled tap by tap from the 64-code law measured at tt from the pads",
         f"to vga2 (deck benches/decks/vga_gain.sp), to {args.low_db:.2f} dB at code 0 and",
         f"{args.range_db:.2f} dB over the 63 steps.",
-        "",
     ]
+    if args.taper_db:
+        comments.append(f"Step k falls {args.taper_db:.3f} dB * exp(-k / {args.taper_codes:g}) short "
+                        "of the others.")
+    comments.append("")
     write_string(args.out, new_offset, new_segments, comments)
     change = np.abs(taps(new_offset, new_segments) / taps(offset, segments) - 1).max()
-    results = figures(gains, args.low_db, args.range_db)
+    results = figures(gains, args.low_db, args.range_db, args.taper_db, args.taper_codes)
     results["agcfit_change_pct"] = float(change * 100)
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
@@ -158,6 +174,10 @@ def main(argv=None):
     make_fit.add_argument("--out", required=True, help="string file to write")
     make_fit.add_argument("--low-db", type=float, default=-10.1)
     make_fit.add_argument("--range-db", type=float, default=20.8)
+    make_fit.add_argument("--taper-db", type=float, default=0.0,
+                          help="how far the lowest step falls short of the others")
+    make_fit.add_argument("--taper-codes", type=float, default=1.0,
+                          help="codes over which that shortfall falls by a factor e")
     make_fit.add_argument("--command", default="python3 -m rxmeasure.agcfit fit")
     args = parser.parse_args(argv)
     try:
