@@ -3,7 +3,9 @@
 * reset, left codes without an operating point at ff that converge in a fresh deck. Every node
 * also gets a 10 Gohm shunt (rshunt): at ff some codes find no operating point with 1 Tohm, and
 * at tt the shunt moves the gain by about 0.02 dB.
-.option rshunt=1e10
+* The operating point runs at reltol 1e-5. At the default, one code at -40 C and 0.665 V landed
+* 0.013 dB off, which made a step of 0.353 dB, at no extra cost in CPU.
+.option rshunt=1e10 reltol=1e-5
 
 .control
 ac lin 1 100meg 100meg
