@@ -189,3 +189,124 @@ at none of them. The ``offset`` bench was not run at the two passive crossings
 or at ff, 105 C and 0.735 V. The strobe check of the detector, the AGC settling
 on transistors, and the wire-load study were not combined with any crossing.
 Supplies other than those in the table were not run.
+
+Gain law at every crossing
+--------------------------
+
+The law now holds at every crossing of the ``law`` bench and keeps both ends
+inside the loop's margins: code 0 at or below -10.8 dB and code 63 at or above
++9.2 dB small-signal. The string is fitted at tt to -11.35 dB at code 0 over
+20.9 dB, and both servos stay off their rails at code 0 and code 63 everywhere.
+
+Floors that follow the law
+   The floors (each stage with its triode device off) moved by 5.3 dB over the
+   crossings, from -7.9 dB at ss, 105 C and 0.735 V to -13.2 dB, so they held
+   code 0 above its target where they sat highest. Most of that came from the
+   tails. Each tail's output conductance adds to the floor resistor's, and at
+   0.18 V of drain it spread from 0.5 to 3.1 mS against the floor's 1.6 mS,
+   highest where the bias current rises (105 C, resistors 20% low) and the
+   sources fall. The injection devices add the rest, because at 0.665 V they
+   have only 0.165 V across them and shunt the loads. The input pairs are now
+   twice as wide (720 and 600 fins), which lifts the sources by about 35 mV,
+   and each tail is two devices in series at twice the width, for the same
+   current at a lower output conductance. The floors then spread from -12.4 to
+   -17.0 dB. The floor resistors (1.4 and 1.18 kohm) put each stage's floor
+   0.38 dB (vga1, ss at 105 C and 0.735 V) and 0.41 dB (vga2, ss with
+   resistors 20% low) below its share of code 0 where it sits highest.
+
+Narrower triode devices
+   The triode devices are cut to 144 and 120 fins (4 fins in each replica), so
+   that they work nearer threshold at the low codes. The top of the range is
+   hardest at ss with resistors 20% low, where ``vc1`` and ``vc2`` reach 0.56
+   and 0.59 V at code 63. At 108 and 90 fins they ran to the servo's rail
+   there and code 63 gave 9.3 dB.
+
+Steps at -40 C and 0.665 V
+   The servos' error is about 0.2 mV more negative at -40 C and 0.665 V than at
+   tt, which widens the lowest steps by up to 0.02 dB, and less so as the
+   targets grow. ``make agcfit`` now takes a taper (``--taper-db``,
+   ``--taper-codes``): step k is shorter than the rest by 0.02 dB ×
+   exp(-k/26), and the steps still add up to the range. At 105 C and 0.735 V
+   the lowest steps are then 0.30 dB.
+
+Two other mends were tried and dropped. A 40 mV replica input (20 mV either
+side of vcm, the string's resistors doubled) halved the servos' error at the
+low codes, but the targets of the top codes, up to 120 mV, pushed the servos'
+input pairs out of their range, and code 63 fell to 7.9 dB at tt. Stacked
+mirror and output devices in both servos cut the spread of code 0 over the tt
+crossings from 0.61 to 0.41 dB, but were not needed once the string was
+tapered.
+
+Every crossing was run on commit 7257a2e, one crossing a run, four side by side, for
+example ``signoff sim signoff/lane.toml law --corner ff --at temp=105 --at vdd=0.735
+--at rscale=0.8 --out build/law/ff_t105_v0.735`` (each process corner's own rscale,
+temperature or supply given so that a run holds one crossing). All figures are in dB,
+on the schematic, and every crossing is monotonic.
+
+=====================  =====  ==============  ======  ======  ======
+Crossing               Range  Largest step    Line    Code 0  Code 63
+=====================  =====  ==============  ======  ======  ======
+ff_r0.8                20.75  0.334 (47-48 )  0.106   -11.37  9.39
+ff_r1.2                20.71  0.334 (54-55 )  0.110   -11.40  9.31
+ff_t-40_v0.665         21.45  0.344 (10-11 )  0.032   -11.69  9.76
+ff_t-40_v0.735         20.75  0.334 (47-48 )  0.106   -11.37  9.39
+ff_t105_v0.665         20.97  0.340 (32-33 )  0.109   -11.28  9.69
+ff_t105_v0.735         20.25  0.333 (49-50 )  0.229   -10.91  9.34
+ss_r0.8                20.60  0.338 (42-43 )  0.148   -10.95  9.64
+ss_r1.2                21.14  0.345 (32-33 )  0.100   -11.39  9.75
+ss_t-40_v0.665         21.33  0.344 (62-63 )  0.042   -11.54  9.80
+ss_t-40_v0.735         20.84  0.336 (54-55 )  0.116   -11.38  9.47
+ss_t105_v0.665         21.14  0.345 (32-33 )  0.100   -11.39  9.75
+ss_t105_v0.735         20.45  0.335 (56-57 )  0.209   -11.06  9.39
+tt_r0.8                20.89  0.337 (46-47 )  0.122   -11.30  9.59
+tt_r1.2                20.87  0.340 (62-63 )  0.119   -11.35  9.52
+tt_t-40_v0.665         21.40  0.342 (62-63 )  0.017   -11.62  9.78
+tt_t-40_v0.735         20.81  0.335 (49-50 )  0.111   -11.38  9.43
+tt_t105_v0.665         21.07  0.343 (32-33 )  0.105   -11.35  9.72
+tt_t105_v0.735         20.38  0.334 (54-55 )  0.215   -11.01  9.37
+=====================  =====  ==============  ======  ======  ======
+
+Large-signal gain
+   The large-signal gain is still well above the law at the lowest codes. The
+   ``vga_large`` step's figures at the corners are given with the attempts
+   below. The floors must now sit below code 0 at every crossing, so at tt and
+   ff the triode devices carry 1.3 to 2 dB of each stage's gain at code 0, below
+   threshold, and code 0 sits 1.25 dB lower than before. Held off
+   altogether (``vc1`` at 0 V, a test deck only), vga1's triode device still
+   leaves 1.2 dB at tt and 0.9 dB at ff at 560 mVppd, from the tails, whose
+   drains fall to about 0.1 V on the low side of that swing. With ``vc2`` set
+   for the gains of codes 0 to 7 the cascade then gives +1.2 to +1.75 dB at tt
+   and +0.9 to +2.1 dB at ff. So neither the floor's share nor the triode
+   devices' size can bring the excess within 1 dB with these stages. That needs
+   tails that stay saturated over the swing and a gain element that is linear
+   at the lowest codes, for example floor resistors switched by the code's
+   upper bits.
+
+Attempts at the large-signal row, with the ``vga_large`` step's figures taken from test
+decks built from ``vga_chain.sp`` and ``vga_compression.sp`` (same sine and measure) at the
+code the law gives for each level. The law of attempts 1 and 2 holds the ranges and steps
+above (attempt 1 on ten codes a crossing only). Attempt 1's excess was measured with a trial
+DAC of 40 mV replica input, whose law lay within 0.1 dB of attempt 1's at those codes.
+
+==========  ======  =============  =============  =============  =============
+Attempt     Corner  560, code 0    560, code 7    280, code 25   88, code 56
+==========  ======  =============  =============  =============  =============
+1           tt      +6.54          +6.83          +2.42          +0.07
+1           ss      +3.78          +3.44          +0.91          -0.22
+1           ff      +10.32         +10.25         +4.49          +0.37
+2 (final)   tt      +5.53          +5.85          +1.75          -0.07
+2 (final)   ss      +3.25          +2.85          +0.59          -0.27
+2 (final)   ff      +8.63          +8.98          +3.24          +0.10
+3           tt      +1.75          +1.62          not run        not run
+3           ff      +2.06          +1.94          not run        not run
+==========  ======  =============  =============  =============  =============
+
+Attempt 1 (commit 17f3bfd) keeps the 216 and 180 fin triode devices with floors of 1.45
+and 1.23 kohm and a straight string to -11.2 dB. Its code 0 missed -10.8 dB at ff, 105 C
+and 0.735 V (-10.75 dB), and its lowest steps at -40 C and 0.665 V reached 0.36 dB.
+Attempt 2 is the present circuit. Attempt 3 holds vga1's triode device off (``vc1`` at
+0 V) and sets ``vc2`` by hand, a test deck only. A vga1 device of 108 fins on attempt 2
+gave about 0.4 dB less, but left code 63 at ss with resistors 20% low at 9.5 dB with
+the servos near their rail. Attempt 2's excess figures come from its string before the
+last taper, whose law lies within 0.02 dB of the final one. The ``blocks`` bench was not
+run on the final commit, so its ``vga_large`` figures are not yet measured there.
