@@ -2,6 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root scripts batch.tcl]
 set jobs 2
 set benches {blocks lane}
 set results doc/results/crossed.txt
@@ -29,10 +30,7 @@ foreach {option value} $argv {
         }
     }
 }
-if {![string is integer -strict $jobs] || $jobs < 1} {
-    puts stderr "crossed: --jobs $jobs is not a positive whole number"
-    exit 2
-}
+batch::setup crossed $jobs
 foreach name $names {
     if {![dict exists $crossings $name]} {
         puts stderr "crossed: no crossing is named $name"
@@ -53,12 +51,6 @@ set figures {
           timing_margin_ui}
 }
 
-set started [clock seconds]
-proc elapsed {} {
-    set seconds [expr {[clock seconds] - $::started}]
-    return [format "%3d:%02d" [expr {$seconds / 60}] [expr {$seconds % 60}]]
-}
-
 proc command {bench name} {
     lassign [dict get $::crossings $name] corner settings
     set line [list signoff sim signoff/lane.toml $bench --corner $corner]
@@ -68,68 +60,34 @@ proc command {bench name} {
     return [concat $line [list --out build/crossed/$bench-$name]]
 }
 
-proc launch {bench name} {
-    global running
-    set report [open build/crossed/$bench-$name.report w]
-    set pipe [open |[concat [command $bench $name] [list 2>@1]] r]
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list ended $pipe $report $bench $name]
-    dict set running $pipe [list $bench $name [clock seconds]]
-    puts "crossed [elapsed]: $bench at $name started"
-    flush stdout
+proc entry {bench name} {
+    return [list [list $bench $name] [command $bench $name] build/crossed/$bench-$name.report]
 }
 
-proc ended {pipe report bench name} {
-    global running done finished
-    puts -nonewline $report [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    close $report
-    fconfigure $pipe -blocking 1
-    set code [expr {[catch {close $pipe}] ? 1 : 0}]
-    set took [expr {[clock seconds] - [lindex [dict get $running $pipe] 2]}]
-    dict unset running $pipe
-    lappend done [list $bench $name $code $took]
-    puts "crossed [elapsed]: $bench at $name ended with exit $code after [expr {$took / 60}] minutes"
-    flush stdout
-    set finished 1
-}
-
-# Run a queue of bench and crossing pairs, jobs at once
-proc run_queue {queue} {
-    global running jobs
-    while {[llength $queue] || [dict size $running]} {
-        while {[llength $queue] && [dict size $running] < $jobs} {
-            launch {*}[lindex $queue 0]
-            set queue [lrange $queue 1 end]
-        }
-        vwait finished
-    }
-}
-
-# Read a bench's printed figures from its command log
-proc printed {bench name} {
-    set logs [glob -nocomplain build/crossed/$bench-$name/spec/$bench/*/command.log]
-    if {[llength $logs] != 1} {
-        return {}
-    }
-    set in [open [lindex $logs 0] r]
-    set text [read $in]
-    close $in
-    set values {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$} $line -> figure value]
-                && [string is double -strict $value]} {
-            dict set values $figure $value
+# Rows held at tt alone, which a crossing can't measure
+proc typical_rows {} {
+    set rows {}
+    foreach path {signoff/lane.toml signoff/lane.limits.toml} {
+        set in [open $path r]
+        set text [read $in]
+        close $in
+        foreach block [regexp -all -inline -indices {\[\[spec\]\]} $text] {
+            set rest [string range $text [lindex $block 1] end]
+            set next [string first {[[} $rest 2]
+            if {$next > 0} {
+                set rest [string range $rest 0 $next-1]
+            }
+            if {[regexp -line {^name\s*=\s*"([^"]+)"} $rest -> row]
+                    && [regexp -line {^corners\s*=\s*\[\s*"tt"\s*\]} $rest]} {
+                lappend rows $row
+            }
         }
     }
-    return $values
+    return $rows
 }
 
 # Shorten a row's verdict that names no figure to the row and the crossing
 proc verdict {line} {
-    set line [string trim $line]
     if {[regexp {^(row \S+, not measured): .*? at (.+?), no line} $line -> head where]} {
         return "$head at $where"
     }
@@ -137,16 +95,14 @@ proc verdict {line} {
 }
 
 file mkdir build/crossed
-set running {}
-set done {}
 
 # Run the model's bench at every crossing
 if {"blocks" in $benches} {
     set queue {}
     foreach name $names {
-        lappend queue [list blocks $name]
+        lappend queue [entry blocks $name]
     }
-    run_queue $queue
+    batch::run $queue
 }
 
 # Run the lane once at the crossing with the smallest statistical eye
@@ -155,7 +111,7 @@ set lane_note {}
 if {"lane" in $benches} {
     set smallest {}
     foreach name $names {
-        set values [printed blocks $name]
+        set values [batch::printed build/crossed/blocks-$name blocks]
         if {[dict exists $values stat_eye_height_mv]} {
             set eye [dict get $values stat_eye_height_mv]
             if {$smallest eq "" || $eye < $smallest} {
@@ -166,65 +122,51 @@ if {"lane" in $benches} {
     }
     if {$worst eq ""} {
         set lane_note "not run, because no crossing printed a statistical eye"
-        puts "crossed [elapsed]: lane $lane_note"
+        batch::say "lane $lane_note"
     } else {
-        puts "crossed [elapsed]: the smallest statistical eye is [format %.1f $smallest] mV at $worst"
-        run_queue [list [list lane $worst]]
+        batch::say "the smallest statistical eye is [format %.1f $smallest] mV at $worst"
+        batch::run [list [entry lane $worst]]
     }
 }
 
 # Write the results, failures too
-set commit [string trim [exec git rev-parse HEAD]]
-set dirty [expr {[string length [string trim [exec git status --porcelain --untracked-files=no]]] ? " (with uncommitted changes)" : ""}]
 file mkdir [file dirname $results]
 set out [open $results w]
 puts $out "# Crossed corners, schematic transistors"
-puts $out "# Written by scripts/crossed.tcl (make crossed) at commit $commit$dirty."
+puts $out "# Written by scripts/crossed.tcl (make crossed) at commit [batch::commit]."
 puts $out "# The blocks figures come from the model that the blocks bench builds from the"
 puts $out "# schematic's block figures, the lane's from its PRBS7 runs on transistors at"
 puts $out "# 100 and 630 mVppd, at the crossing with the smallest statistical eye."
-puts $out "# The capture rows are held at tt alone, so signoff counts them as not"
-puts $out "# measured at every crossing."
+puts $out "# Rows that signoff/lane.toml holds at tt alone are listed as not measured"
+puts $out "# at each crossing, apart from the failed rows."
+set typical [typical_rows]
 set failed 0
 set failures {}
 foreach name $names {
     foreach bench {blocks lane} {
-        set entry [lsearch -inline -exact -index 1 [lsearch -all -inline -exact -index 0 $done $bench] $name]
-        if {![llength $entry]} {
+        set key [list $bench $name]
+        if {![llength [batch::outcome $key]]} {
             continue
         }
-        lassign $entry - - code took
         lassign [dict get $crossings $name] corner settings
-        set values [printed $bench $name]
-        puts $out ""
-        puts $out "\[$bench $name\]"
-        puts $out "crossing = $corner [join $settings { }]"
-        puts $out "command = [command $bench $name]"
-        puts $out "exit = $code"
-        puts $out "minutes = [format %.1f [expr {$took / 60.0}]]"
-        foreach figure [dict get $figures $bench] {
-            if {[dict exists $values $figure]} {
-                puts $out "$figure = [dict get $values $figure]"
-            } else {
-                puts $out "$figure = not printed"
-                set failed 1
-            }
-        }
-        if {$code != 0} {
+        if {[batch::section $out "$bench $name" [command $bench $name] $key \
+                build/crossed/$bench-$name $bench [dict get $figures $bench]]} {
             set failed 1
         }
+        puts $out "crossing = $corner [join $settings { }]"
 
-        # signoff's verdict on each row, the failed ones kept for the summary
-        set in [open build/crossed/$bench-$name.report r]
-        set report [read $in]
-        close $in
-        foreach line [split $report \n] {
-            if {[regexp {^row } $line]} {
-                puts $out "signoff: [verdict $line]"
-                if {![string match "*, met *" $line]} {
-                    lappend failures "$bench $name: [verdict $line]"
-                }
+        # Keep each row that missed for the summary
+        foreach line [batch::rows build/crossed/$bench-$name.report] {
+            set line [verdict $line]
+            puts $out "signoff: $line"
+            regexp {^row (\S+),} $line -> row
+            if {[string match "*, met *" $line]} {
+                continue
             }
+            if {$row in $typical && [string match "*, not measured*" $line]} {
+                continue
+            }
+            lappend failures "$bench $name: $line"
         }
     }
 }
@@ -235,7 +177,7 @@ if {"lane" in $benches && $worst eq ""} {
     set failed 1
 }
 
-# list every row that failed at any crossing
+# List every row that failed at any crossing
 puts $out ""
 puts $out "\[failed rows\]"
 if {[llength $failures]} {
@@ -247,5 +189,5 @@ if {[llength $failures]} {
     puts $out "none"
 }
 close $out
-puts "crossed [elapsed]: wrote $results"
+batch::say "wrote $results"
 exit $failed

@@ -3,7 +3,6 @@
 import json
 
 import numpy as np
-from scipy import signal
 
 
 class ModelError(Exception):
@@ -142,10 +141,14 @@ class LaneModel:
         """The expansion's part of each sample, in mV at the summer ahead of its limit."""
         if self.expansion is None:
             return np.zeros(len(symbols))
-        # convolve by FFT, because a product of matrices this size starts BLAS threads
+        # Convolve by FFT, because a product of matrices this size starts BLAS threads.
+        # numpy's FFT serves, since scipy.signal takes seconds to import in each logic case.
         pads = self.expansion["pads"]
         symbols = np.asarray(symbols, dtype=float)
-        level = signal.fftconvolve(symbols[:, None], pads, axes=0)
+        size = symbols.size + pads.shape[0] - 1
+        length = 1 << max(size - 1, 1).bit_length()
+        level = np.fft.irfft(np.fft.rfft(symbols, length)[:, None]
+                             * np.fft.rfft(pads, length, axis=0), length, axis=0)[:size]
         level = level[self.main:self.main + symbols.size] * launch_mvppd
         total = np.zeros(len(symbols))
         power, reached = np.ones_like(level), 0
