@@ -95,7 +95,7 @@ def test_source_carries_the_schedule_in_both_arms(tmp_path):
     assert lines[1].startswith("vpulsen srcn cm pwl(")
     starts, amplitudes = limiter.schedule()
     assert stop == pytest.approx(starts[-1] + limiter.SPACING)
-    assert amplitudes[0] == pytest.approx(0.01) and amplitudes[1] == pytest.approx(-0.04)
+    assert amplitudes[0] == pytest.approx(0.005) and amplitudes[1] == pytest.approx(-0.01)
     arms = []
     for line in lines:
         words = line[line.index("(") + 1:line.index(")")].split()

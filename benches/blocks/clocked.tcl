@@ -69,6 +69,7 @@ proc clocked::thresholds {probe level} {
     set ranges [dict create 0 [list [expr {-0.03 / $gain}] [expr {0.03 / $gain}]] \
         $probe [list [expr {0.5 * $level / $gain}] [expr {1.5 * $level / $gain}]]]
     set codes [join [list [lane::code_lines lc0 5 0] [lane::code_lines lc1 5 $probe]] \n]
+    set widened 0
     for {set pass 1} {$pass <= 2} {incr pass} {
         set subs [dict create stop [expr {$first + ($count + 0.2) * $period}] codes $codes]
         set specs {}
@@ -85,11 +86,28 @@ proc clocked::thresholds {probe level} {
             lappend specs --level threshold_c$code=q$index,$low,$step,$count,sum$index
             incr index
         }
-        set name clocked_threshold_$pass
+        set name clocked_threshold_$pass[expr {$widened ? "_wide$widened" : ""}]
         spice::run $name [spice::deck clocked_threshold.sp] $subs
-        set found [clocked::measure staircase [file join [spice::get dir] $name stair.txt] \
-            --vdd [spice::get vdd] --period $period --clock ck0_0 \
-            --start [expr {$first - 20e-12}] {*}$specs]
+        if {[catch {clocked::measure staircase [file join [spice::get dir] $name stair.txt] \
+                --vdd [spice::get vdd] --period $period --clock ck0_0 \
+                --start [expr {$first - 20e-12}] {*}$specs} found]} {
+            # Widen a first staircase that missed a threshold, at most twice
+            if {$pass > 1 || $widened >= 2} {
+                error $found
+            }
+            incr widened
+            puts "clocked: threshold staircase widened, try $widened"
+            set wider {}
+            dict for {code range} $ranges {
+                lassign $range low high
+                set middle [expr {($low + $high) / 2}]
+                set span [expr {$high - $low}]
+                dict set wider $code [list [expr {$middle - $span}] [expr {$middle + $span}]]
+            }
+            set ranges $wider
+            incr pass -1
+            continue
+        }
         set seen {}
         dict for {code range} $ranges {
             lassign $range low high

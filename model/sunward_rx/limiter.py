@@ -13,8 +13,10 @@ from sunward_rx.lanemodel import limited
 # sweep would not do: during an edge the summer's source nodes add their
 # capacitive current to the tails', so its peak passes the static limit by
 # about 10%. The largest pulses reach twice the limit even when the cascade's
-# pulse gain falls to half of the 3.0 it has at tt.
-AMPLITUDES_MV = (10.0, 40.0, 70.0, 100.0, 130.0, 160.0, 200.0, 300.0, 400.0, 500.0)
+# pulse gain falls to half of the 3.0 it has at tt, and the 5 mV pulse stays
+# under a fifth of the limit where that gain reaches 4.4 (ff, -40 C, 0.735 V,
+# resistors 20% high).
+AMPLITUDES_MV = (5.0, 10.0, 40.0, 70.0, 100.0, 130.0, 160.0, 200.0, 300.0, 400.0, 500.0)
 FIRST = 0.4e-9
 SPACING = 0.6e-9
 RISE = 60e-12
