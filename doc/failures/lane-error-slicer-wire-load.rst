@@ -155,3 +155,20 @@ Trace
    1, the trained level within one step of the lane ones' median, and the
    error slicer should change on the order of 30 times or more in the
    254 bits.
+
+Rerun with the threshold step
+   ``tclsh scripts/wireload.tcl --benches lane --corners tt`` on commit
+   14ae28f (schematic, ``cwire`` 0.3 fF, the uncommitted changes being
+   documents only) trained to AGC code 54, tap 5 and level 15 at 100 mVppd
+   and to AGC code 0, tap 11 and level 17 at 630 mVppd. The slicer step gave
+   a level step of 8.89 mV and a level gain of 1.27. Both PRBS7 runs carried
+   their bits without error (254 and 127 bits). The error slicer changed 46
+   times at 100 mVppd and 25 times at 630 mVppd, and the error pairing
+   matched all 28 checked samples at 100 mVppd (1 mismatch in 15 at
+   630 mVppd, where no row pairs them). The bench cost 1375 CPU seconds.
+
+   Two rows missed. ``agc_regulates_630`` missed as it does with the nominal
+   loads (the training ends at code 0). ``agc_flip`` gave 2 codes against
+   at most 1, because the detector's majority did not flip within the checked
+   codes 53 to 55 around the trained 54: at code 53 two of three strobes
+   still called the level too large, with 12.8 mV of margin.

@@ -33,5 +33,62 @@ shunt.
 In the rerun of that study at ff (commit 3b5d68c) the 100 mVppd run carried
 its bits with the shunt, but the 630 mVppd run stopped on its time step at
 11.7 ns with the shunt too, again with trouble at ``xch.pt`` after
-singular-matrix warnings at switches of the AGC DAC. No fix is made yet; it
-stands in the pending list as ``wire_load_ff_630``.
+singular-matrix warnings at switches of the AGC DAC and at ``cmsrc`` of
+vga2's common-mode loop.
+
+Time step stops with every wire load doubled
+--------------------------------------------
+
+These stops are tied to the channel's lossless line, not to a node of the
+lane that loses its path. At the last accepted point before the 100 mVppd
+stop every node of the deck lies between -0.15 and 0.9 V, and the next step
+fails at every size
+that ngspice tries, down to 5e-24 s, with singular-matrix warnings. The node
+that the warnings name changes with unrelated edits of the deck, while the
+time of the stop moves only with the line (table below). How the line leads
+ngspice into the singular solve was not traced in its sources.
+
+The lane bench on commit 14ae28f no longer reaches its PRBS7 runs at ff
+(design note "Error level step outside its span at ff"), so the runs below
+use decks that the bench's own procedures wrote (``settle::start`` on
+``lane_prbs.sp``, with the netlist and header of ``signoff sim
+signoff/lane.toml lane --corner ff --at cwire=0.3e-15``) on assumed codes.
+The 630 mVppd deck is at AGC code 0, tap 7 and level 16. The 100 mVppd deck
+is at AGC code 60, tap 7 and level 13. Both decks take a clock delay of
+40 ps and a flight of 1.9 ns. Every run is on the schematic at ff with
+``cwire`` 0.3 fF.
+
+==============================================  ==============================
+Deck                                             Result
+==============================================  ==============================
+630 mVppd, stop 20 ns                            reached its stop
+630 mVppd, stop 21.78 ns (127 bits)              stopped at 20.709 ns
+100 mVppd, stop 31.94 ns (254 bits)              stopped at 11.185 ns
+Both, 10 Mohm on the divider's keeper nodes      stopped at 20.709 and 11.185 ns
+100 mVppd, line delay 1.6967 ns                  stopped at 10.309 ns
+100 mVppd, line with ``abs=1e20``                stopped at 11.185 ns
+Both, each line replaced by 1 milliohm           reached 21.78 and 31.94 ns
+==============================================  ==============================
+
+Every stop had a step of 5e-24 s with trouble at ``xch.pt``. The warnings
+before them named the error slicer's input device, the level DAC's pass
+devices, the AGC DAC's ``foldb2`` and a keeper of the clock divider. Leaks on
+the divider's keeper stacks, whose two devices can both be off, moved neither
+stop by a digit, while a change of 0.033 ps in the line's delay moved the
+stop by 0.9 ns. Raising the line's ``abs`` to 1e20, which in the ngspice
+sources turns off the line's own breakpoints and step limit, left the stop
+where it was. With the line taken out, both decks
+ran to their ends, but without the flight time their bits were not compared.
+No run here carried bits on the lane with its channel.
+
+The common-mode loop of vga2 keeps its path over the swing. In the 630 mVppd
+deck at code 0, ``cmsrc`` stayed between 0.173 and 0.176 V with ``cmin`` at
+0.500 to 0.505 V and ``cmout`` at 0.504 to 0.509 V, so both sense devices
+kept about 0.33 V of gate drive. A DC sweep of vga2 alone at ff with
+``cwire`` 0.3 fF and its input at 0.5 V common mode, from -0.6 to +0.6 V
+differential, held ``cmout`` between 0.505 and 0.511 V and ``cmsrc`` between
+0.177 and 0.180 V.
+
+No circuit was changed. The stop is left open in the pending list as
+``wire_load_ff_630``, because its remedy lies in the testbench's channel
+(the delay element) or in ngspice, outside the lane's circuits.
