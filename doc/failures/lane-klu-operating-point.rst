@@ -39,13 +39,12 @@ vga2's common-mode loop.
 Time step stops with every wire load doubled
 --------------------------------------------
 
-These stops are tied to the channel's lossless line, not to a node of the
+Every stop points to the channel's lossless line, and none to a node of the
 lane that loses its path. At the last accepted point before the 100 mVppd
 stop every node of the deck lies between -0.15 and 0.9 V, and the next step
-fails at every size
-that ngspice tries, down to 5e-24 s, with singular-matrix warnings. The node
-that the warnings name changes with unrelated edits of the deck, while the
-time of the stop moves only with the line (table below). How the line leads
+fails at every size that ngspice tries, down to 5e-24 s, with singular-matrix
+warnings. The node that the warnings name changes from deck to deck, while
+the trouble is always at ``xch.pt``, the line's far end. How the line leads
 ngspice into the singular solve was not traced in its sources.
 
 The lane bench on commit 14ae28f no longer reaches its PRBS7 runs at ff
@@ -64,22 +63,24 @@ Deck                                             Result
 630 mVppd, stop 20 ns                            reached its stop
 630 mVppd, stop 21.78 ns (127 bits)              stopped at 20.709 ns
 100 mVppd, stop 31.94 ns (254 bits)              stopped at 11.185 ns
-Both, 10 Mohm on the divider's keeper nodes      stopped at 20.709 and 11.185 ns
+100 mVppd, clock 0.5 ps later                    stopped at 14.149 ns
+100 mVppd, ``cwire`` 0.31 fF                     stopped at 13.748 ns
 100 mVppd, line delay 1.6967 ns                  stopped at 10.309 ns
 100 mVppd, line with ``abs=1e20``                stopped at 11.185 ns
+Both, 10 Mohm on the divider's keeper nodes      stopped at 20.709 and 11.185 ns
 Both, each line replaced by 1 milliohm           reached 21.78 and 31.94 ns
 ==============================================  ==============================
 
 Every stop had a step of 5e-24 s with trouble at ``xch.pt``. The warnings
 before them named the error slicer's input device, the level DAC's pass
-devices, the AGC DAC's ``foldb2`` and a keeper of the clock divider. Leaks on
-the divider's keeper stacks, whose two devices can both be off, moved neither
-stop by a digit, while a change of 0.033 ps in the line's delay moved the
-stop by 0.9 ns. Raising the line's ``abs`` to 1e20, which in the ngspice
-sources turns off the line's own breakpoints and step limit, left the stop
-where it was. With the line taken out, both decks
-ran to their ends, but without the flight time their bits were not compared.
-No run here carried bits on the lane with its channel.
+devices, the AGC DAC's ``foldb2`` and a keeper of the clock divider. Any
+change that moves the time points moves the stop, so the stop does not mark
+a state of the lane. Raising the line's ``abs`` to 1e20, which in the
+ngspice sources turns off the line's own breakpoints and step limit, and the
+leaks on the divider's keeper stacks (whose two devices can both be off) did
+not change a single time point. With the line taken out, both decks ran to
+their ends, but without the flight time their bits were not compared. No run
+here carried bits on the lane with its channel.
 
 The common-mode loop of vga2 keeps its path over the swing. In the 630 mVppd
 deck at code 0, ``cmsrc`` stayed between 0.173 and 0.176 V with ``cmin`` at
