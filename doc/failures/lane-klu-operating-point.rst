@@ -42,9 +42,9 @@ Time step stops with every wire load doubled
 Every stop points to the channel's lossless line, and none to a node of the
 lane that loses its path. At the last accepted point before the 100 mVppd
 stop every node of the deck lies between -0.15 and 0.9 V, and the next step
-fails at every size that ngspice tries, down to 5e-24 s, with singular-matrix
-warnings. The node that the warnings name changes from deck to deck, while
-the trouble is always at ``xch.pt``, the line's far end. How the line leads
+fails at every size that ngspice tries, down to 5e-24 s. The singular-matrix
+warnings at a stop, where there are any, name a different node in each deck,
+while the trouble is always at ``xch.pt``, the line's far end. How the line leads
 ngspice into the singular solve was not traced in its sources.
 
 The lane bench on commit 14ae28f no longer reaches its PRBS7 runs at ff
@@ -72,8 +72,9 @@ Both, each line replaced by 1 milliohm           reached 21.78 and 31.94 ns
 ==============================================  ==============================
 
 Every stop had a step of 5e-24 s with trouble at ``xch.pt``. The warnings
-before them named the error slicer's input device, the level DAC's pass
-devices, the AGC DAC's ``foldb2`` and a keeper of the clock divider. Any
+before them named the level DAC's pass devices, a keeper of the clock
+divider, the error slicer's tail, the AGC DAC's ``foldb2`` and a node of the
+level DAC's tree, and the clock and ``cwire`` decks stopped without one. Any
 change that moves the time points moves the stop, so the stop does not mark
 a state of the lane. Raising the line's ``abs`` to 1e20, which in the
 ngspice sources turns off the line's own breakpoints and step limit, and the
