@@ -94,3 +94,13 @@ differential, held ``cmout`` between 0.505 and 0.511 V and ``cmsrc`` between
 No circuit was changed. The stop is left open in the pending list as
 ``wire_load_ff_630``, because its remedy lies in the testbench's channel
 (the delay element) or in ngspice, outside the lane's circuits.
+
+The line was then moved to the channel's near end, between the
+transmitter and the first bridged-T section, which leaves the channel's
+transfer unchanged because both the line and the sections are matched to
+50 ohm. The same two decks, with only the channel changed, stopped at
+21.189 ns (100 mVppd) and 20.709 ns (630 mVppd), again on a step of 5e-24 s,
+now with trouble at the line's new far end. That change was not kept. A
+flight time carried by the transmitter's own waveform, with no line in the
+channel, is the remedy left to try; it touches every deck that drives the
+channel and the channel bench's pulse check, so it was not made here.
