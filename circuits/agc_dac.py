@@ -10,12 +10,9 @@ import sys
 
 STRING = pathlib.Path(__file__).resolve().parent / "agc_string.txt"
 SEGMENT_COUNT = 63
+HALF = 32
+FIRST_STAGE_TAP = 14
 FOLD_BIT = 3
-GROUP_BITS = (3, 4, 5)
-
-# vga1's degeneration legs at rscale 1, as total ohms and switch fins, one for each group
-VGA1_FLOOR = 2103
-VGA1_LEGS = ((3627, 36), (2559, 36), (1787, 36), (1218, 72), (804, 108), (504, 180), (293, 288))
 
 
 class StringError(Exception):
@@ -69,12 +66,8 @@ def device(name, drain, gate, source, model, fins, reason):
             f"{geometry(fins)} $ {reason}")
 
 
-def replica(add, tag, stage, scale, inputs, outputs, control, sizes, resistors, legs=()):
-    """A copy of a VGA stage at 1/scale with its common-mode loop, devices named with tag.
-
-    control is the triode device's gate, or None for a stage without one. legs are
-    (ohms, fins, gate) of the stage's switched degeneration legs, already scaled.
-    """
+def replica(add, tag, stage, scale, inputs, outputs, control, sizes, resistors):
+    """A copy of a VGA stage at 1/scale with its common-mode loop, devices named with tag."""
     inp, inn = inputs
     outp, outn = outputs
     pair, tail, degen, inject = sizes
@@ -88,17 +81,8 @@ def replica(add, tag, stage, scale, inputs, outputs, control, sizes, resistors, 
                    tail, f"{share}, same density"))
     add(device(f"N{tag}inp", outn, inp, f"{tag}srcp", "nmos_lvt", pair, f"{share}"))
     add(device(f"N{tag}inn", outp, inn, f"{tag}srcn", "nmos_lvt", pair, f"{share}"))
-    if control is not None:
-        add(device(f"N{tag}degen", f"{tag}srcp", control, f"{tag}srcn", "nmos_lvt", degen,
-                   f"{share}, on the stage's own control"))
-    nets = []
-    for number, (ohms, fins, gate) in enumerate(legs, 1):
-        half = f"{ohms / 2000:g}k"
-        add(f"R{tag}lega{number} {tag}srcp {tag}lega{number} {{{half}*rscale}}")
-        add(device(f"N{tag}leg{number}", f"{tag}lega{number}", gate, f"{tag}legb{number}",
-                   "nmos_lvt", fins, f"{share}"))
-        add(f"R{tag}legb{number} {tag}legb{number} {tag}srcn {{{half}*rscale}}")
-        nets += [f"{tag}lega{number}", f"{tag}legb{number}"]
+    add(device(f"N{tag}degen", f"{tag}srcp", control, f"{tag}srcn", "nmos_lvt", degen,
+               f"{share}, on the stage's own control"))
     add(f"* {tag} floor, loads and common-mode loop")
     add(f"R{tag}floor {tag}srcp {tag}srcn {{{floor}*rscale}}")
     add(f"R{tag}loadp vdd {outp} {{{load}*rscale}}")
@@ -119,84 +103,37 @@ def replica(add, tag, stage, scale, inputs, outputs, control, sizes, resistors, 
                "half the stage's loop at its density"))
     add(device(f"N{tag}injp", outp, f"{tag}cmgate", "vdd", "pmos_lvt", inject, f"{share}"))
     add(device(f"N{tag}injn", outn, f"{tag}cmgate", "vdd", "pmos_lvt", inject, f"{share}"))
-    return nets + [f"{tag}{net}" for net in ("srcp", "srcn", "tmidp", "tmidn", "cmin", "cmout",
-                                             "cmsrc", "cmdiode", "cmgate")]
-
-
-def thermometer(add):
-    """Group thermometer from the code's upper bits, step k high from group k, as in vga1."""
-    a, b, c = (f"agc{bit}" for bit in GROUP_BITS)
-    gates = {
-        1: ("NOR3", [("p", "step1m0", a, "vdd"), ("p", "step1m1", b, "step1m0"),
-                     ("p", "stepb1", c, "step1m1"), ("n", "stepb1", a, "vss"),
-                     ("n", "stepb1", b, "vss"), ("n", "stepb1", c, "vss")]),
-        2: ("NOR2", [("p", "step2m0", b, "vdd"), ("p", "stepb2", c, "step2m0"),
-                     ("n", "stepb2", b, "vss"), ("n", "stepb2", c, "vss")]),
-        3: ("AOI21", [("p", "step3m0", c, "vdd"), ("p", "stepb3", a, "step3m0"),
-                      ("p", "stepb3", b, "step3m0"), ("n", "stepb3", c, "vss"),
-                      ("n", "stepb3", a, "step3m1"), ("n", "step3m1", b, "vss")]),
-        4: ("inverter", [("p", "stepb4", c, "vdd"), ("n", "stepb4", c, "vss")]),
-        5: ("OAI21", [("p", "stepb5", c, "vdd"), ("p", "step5m0", a, "vdd"),
-                      ("p", "stepb5", b, "step5m0"), ("n", "stepb5", c, "step5m1"),
-                      ("n", "step5m1", a, "vss"), ("n", "step5m1", b, "vss")]),
-        6: ("NAND2", [("p", "stepb6", b, "vdd"), ("p", "stepb6", c, "vdd"),
-                      ("n", "stepb6", b, "step6m0"), ("n", "step6m0", c, "vss")]),
-        7: ("NAND3", [("p", "stepb7", a, "vdd"), ("p", "stepb7", b, "vdd"),
-                      ("p", "stepb7", c, "vdd"), ("n", "stepb7", a, "step7m0"),
-                      ("n", "step7m0", b, "step7m1"), ("n", "step7m1", c, "vss")]),
-    }
-    leaks = {"step1m0": "vdd", "step1m1": "vdd", "step2m0": "vdd", "step3m0": "vdd",
-             "step3m1": "vss", "step5m0": "vdd", "step5m1": "vss", "step6m0": "vss",
-             "step7m0": "vss", "step7m1": "vss"}
-    for step, (kind, devices) in gates.items():
-        add(f"* step {step}, {kind} of " + (c if kind == "inverter" else "the group bits"))
-        for number, (polarity, drain, gate, source) in enumerate(devices):
-            model = "pmos_lvt" if polarity == "p" else "nmos_lvt"
-            add(device(f"Nstep{step}{polarity}{number}", drain, gate, source, model, 1,
-                       "minimum gate"))
-        add(device(f"Ndrive{step}p", f"step{step}", f"stepb{step}", "vdd", "pmos_lvt", 1,
-                   "drives the replica's switch alone"))
-        add(device(f"Ndrive{step}n", f"step{step}", f"stepb{step}", "vss", "nmos_lvt", 1,
-                   "drives the replica's switch alone"))
-    for node, rail in leaks.items():
-        add(f"Rleak{node} {node} {rail} {{10meg*rscale}}")
-    return ([f"step{step}" for step in gates] + [f"stepb{step}" for step in gates]
-            + list(leaks))
+    return [f"{tag}{net}" for net in ("srcp", "srcn", "tmidp", "tmidn", "cmin", "cmout", "cmsrc",
+                                      "cmdiode", "cmgate")]
 
 
 def servo(add, tag, measured, target, output):
     """Two-stage amplifier that drives output until the measured difference equals the target."""
     measuredp, measuredn = measured
     targetp, targetn = target
-    stacks = []
-
-    def stack(name, drain, gate, source, model, fins, count, reason):
-        nodes = [drain] + [f"{tag}{name}{k}" for k in range(1, count)] + [source]
-        for k in range(count):
-            suffix = "" if k == count - 1 else "abc"[k]
-            add(device(f"N{tag}{name}{suffix}", nodes[k], gate, nodes[k + 1], model, fins, reason))
-        stacks.extend(nodes[1:-1])
-
     add(f"* {tag} input pairs, measured against target")
     add(device(f"N{tag}taila", f"{tag}ta", "ibias", "vss", "nmos_lvt", 1, "5 uA"))
     add(device(f"N{tag}tailb", f"{tag}tb", "ibias", "vss", "nmos_lvt", 1, "5 uA"))
-    for name, drain, gate, tail in (("ap", "x", measuredp, "ta"), ("an", "y", measuredn, "ta"),
-                                    ("bp", "y", targetp, "tb"), ("bn", "x", targetn, "tb")):
-        stack(name, f"{tag}{drain}", gate, f"{tag}{tail}", "nmos_lvt", 48, 3,
-              "weak inversion for gain, stacked for output resistance")
+    add(device(f"N{tag}ap", f"{tag}x", measuredp, f"{tag}ta", "nmos_lvt", 16,
+               "weak inversion for gain"))
+    add(device(f"N{tag}an", f"{tag}y", measuredn, f"{tag}ta", "nmos_lvt", 16,
+               "weak inversion for gain"))
+    add(device(f"N{tag}bp", f"{tag}y", targetp, f"{tag}tb", "nmos_lvt", 16,
+               "weak inversion for gain"))
+    add(device(f"N{tag}bn", f"{tag}x", targetn, f"{tag}tb", "nmos_lvt", 16,
+               "weak inversion for gain"))
     add(f"* {tag} mirror and output stage")
-    add("* Every device is stacked for gain. vc2 falls back at each group of eight codes, and with")
-    add("* single devices the servo's error moved with vc2 by 0.2 dB at tt and 0.36 dB at 105 C and")
-    add("* 0.665 V at the group's first code.")
-    stack("px", f"{tag}x", f"{tag}x", "vdd", "pmos_lvt", 48, 3, "sets the output stage's current")
-    stack("py", f"{tag}y", f"{tag}x", "vdd", "pmos_lvt", 48, 3, "sets the output stage's current")
-    stack("out", output, f"{tag}y", "vdd", "pmos_lvt", 56, 4,
-          "an eighth below the mirror, so the error is zero near the lowest codes")
-    stack("sink", output, "ibias", "vss", "nmos_lvt", 4, 4, "5 uA")
+    add(device(f"N{tag}px", f"{tag}x", f"{tag}x", "vdd", "pmos_lvt", 16,
+               "sets the output stage's current"))
+    add(device(f"N{tag}py", f"{tag}y", f"{tag}x", "vdd", "pmos_lvt", 16,
+               "sets the output stage's current"))
+    add(device(f"N{tag}out", output, f"{tag}y", "vdd", "pmos_lvt", 14,
+               "an eighth below the mirror, so the error is zero near the lowest codes"))
+    add(device(f"N{tag}sink", output, "ibias", "vss", "nmos_lvt", 1, "5 uA"))
     add(f"* {tag} Miller compensation")
     add(f"C{tag}miller {output} {tag}z {{20f*cscale}}")
     add(f"R{tag}zero {tag}z {tag}y {{10k*rscale}}")
-    return [f"{tag}{net}" for net in ("ta", "tb", "x", "y", "z")] + stacks
+    return [f"{tag}{net}" for net in ("ta", "tb", "x", "y", "z")]
 
 
 def low_line(code):
@@ -209,7 +146,7 @@ def netlist(offset, segments):
     lines = []
     add = lines.append
     add("* AGC control DAC, written by circuits/agc_dac.py")
-    add(".subckt agc_dac agc0 agc1 agc2 agc3 agc4 agc5 vcm ibias vc2 vdd vss")
+    add(".subckt agc_dac agc0 agc1 agc2 agc3 agc4 agc5 vcm ibias vc1 vc2 vdd vss")
     add(".param aj=9.18e-16 pf=27n ps=34n")
     add("")
     add("* bias mirror")
@@ -230,24 +167,20 @@ def netlist(offset, segments):
     add(device("Nstring", "tap63", "ibias", "vss", "nmos_lvt", 2, "10 uA, as the replica input"))
     add("")
     nets = ["pgate", "rip", "rin"] + [f"tap{index}" for index in range(64)]
-    add("* vga1 replica, 1/36 of the stage, its legs switched by the code's group as in vga1")
-    legs = [(ohms * 36, fins // 36, f"step{number}")
-            for number, (ohms, fins) in enumerate(VGA1_LEGS, 1)]
-    nets += replica(add, "r1", "vga1", 36, ("rip", "rin"), ("r1p", "r1n"), None, (40, 14, None, 5),
-                    ("9288", "720k", f"{VGA1_FLOOR * 36 / 1000:g}k"), legs)
+    add("* vga1 replica, 1/36 of the stage")
+    nets += replica(add, "r1", "vga1", 36, ("rip", "rin"), ("r1p", "r1n"), "vc1", (20, 14, 4, 5),
+                    ("9288", "720k", "50.4k"))
     add("")
     add("* vga2 replica, 1/30 of the stage, driven by the vga1 replica as vga2 is by vga1")
-    nets += replica(add, "r2", "vga2", 30, ("r1p", "r1n"), ("r2p", "r2n"), "vc2", (10, 14, 3, 5),
-                    ("9300", "600k", "21.6k"))
+    nets += replica(add, "r2", "vga2", 30, ("r1p", "r1n"), ("r2p", "r2n"), "vc2", (20, 14, 4, 5),
+                    ("9300", "600k", "35.4k"))
     add("")
-    add("* group thermometer for the vga1 replica")
-    add("* The 10 Mohm leaks hold stack nodes whose devices are all off, because the OSDI devices")
-    add("* add no gmin.")
-    nets += thermometer(add)
+    add("* vc1 servo, vga1 replica against its target")
+    nets += servo(add, "s1", ("r1p", "r1n"), ("vcm", "wipe1"), "vc1")
     add("")
     add("* vc2 servo, cascade of replicas against the code's target")
     nets += servo(add, "s2", ("r2p", "r2n"), ("vcm", "wipe2"), "vc2")
-    nets += ["r1p", "r1n", "r2p", "r2n", "wipe2"]
+    nets += ["r1p", "r1n", "r2p", "r2n", "wipe1", "wipe2"]
     add("")
     add("* code inputs")
     add("* agcb is one inverter from the pin and agcd two, so the two edges of a bit cross "
@@ -319,6 +252,18 @@ def netlist(offset, segments):
         add(device(f"Nsw2b{group}", f"group2_{group}", f"highb{group}", "wipe2", "pmos_lvt", 1,
                    "gate at 0 V passes 0.42 to 0.5 V"))
     add("")
+    add(f"* vga1 target, tap k + {FIRST_STAGE_TAP} below code {HALF}, "
+        f"held on tap {HALF + FIRST_STAGE_TAP} above")
+    for code in range(HALF):
+        add(device(f"Nsw1a{code}", f"tap{code + FIRST_STAGE_TAP}", f"lowb{low_line(code)}",
+                   f"group1_{code // 8}", "pmos_lvt", 1, "gate at 0 V passes 0.42 to 0.5 V"))
+    for group in range(HALF // 8):
+        add(device(f"Nsw1b{group}", f"group1_{group}", f"highb{group}", "wipe1", "pmos_lvt", 1,
+                   "gate at 0 V passes 0.42 to 0.5 V"))
+    top = HALF + FIRST_STAGE_TAP
+    add(device("Nsw1high", f"tap{top}", "agcb5", "wipe1", "pmos_lvt", 1,
+               "on from code 32"))
+    add("")
     add("* wire load")
     nets += [f"agc{kind}{bit}" for kind in "bid" for bit in range(6)]
     nets += [f"{name}{bit}" for name in ("fold", "foldb") for bit in range(3)]
@@ -326,6 +271,7 @@ def netlist(offset, segments):
         for line in range(8):
             nets += [f"{name}{line}", f"{name}{line}m0", f"{name}{line}m1"]
     nets += [f"group2_{group}" for group in range(8)]
+    nets += [f"group1_{group}" for group in range(HALF // 8)]
     for net in nets:
         add(f"Cw_{net} {net} vss {{cwire}}")
     add(".ends agc_dac")

@@ -6,9 +6,9 @@
 
 * pads and gain control
 xpad rxp rxn vcm vdd vss pad_term
-xvga1 rxp rxn v1p v1n agc3 agc4 agc5 ib0 vdd vss vga1
+xvga1 rxp rxn v1p v1n vc1 ib0 vdd vss vga1
 xvga2 v1p v1n v2p v2n vc2 ib1 vdd vss vga2
-xdac agc0 agc1 agc2 agc3 agc4 agc5 vcm ib2 vc2 vdd vss agc_dac
+xdac agc0 agc1 agc2 agc3 agc4 agc5 vcm ib2 vc1 vc2 vdd vss agc_dac
 xdet v2p v2n vdet ib6 vdd vss pdet
 xcmp vdet vref ckdet agcdec agcdecb vdd vss slicer
 
@@ -47,6 +47,7 @@ Cw_v1p v1p vss {cwire}
 Cw_v1n v1n vss {cwire}
 Cw_v2p v2p vss {cwire}
 Cw_v2n v2n vss {cwire}
+Cw_vc1 vc1 vss {cwire}
 Cw_vc2 vc2 vss {cwire}
 Cw_vdet vdet vss {cwire}
 Cw_agcdecb agcdecb vss {cwire}

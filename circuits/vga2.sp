@@ -10,19 +10,18 @@ Ntailn tmidn ibias vss vss nmos_lvt l=20n nfin=420 asej={420*aj} adej={420*aj} p
 Ntailcn srcn ibias tmidn vss nmos_lvt l=20n nfin=420 asej={420*aj} adej={420*aj} psej={2*(420*pf+ps)} pdej={2*(420*pf+ps)} $ stacked, so the tail's output conductance stays out of the floor
 
 * input pair
-Ninp outn inp srcp vss nmos_lvt l=20n nfin=300 asej={300*aj} adej={300*aj} psej={2*(300*pf+ps)} pdej={2*(300*pf+ps)} $ 3.3 uA a fin, so the sources sit low and the triode device has overdrive
-Ninn outp inn srcn vss nmos_lvt l=20n nfin=300 asej={300*aj} adej={300*aj} psej={2*(300*pf+ps)} pdej={2*(300*pf+ps)} $ 3.3 uA a fin, so the sources sit low and the triode device has overdrive
+Ninp outn inp srcp vss nmos_lvt l=20n nfin=600 asej={600*aj} adej={600*aj} psej={2*(600*pf+ps)} pdej={2*(600*pf+ps)} $ 1.6 uA a fin, so the sources sit high enough for the stacked tails
+Ninn outp inn srcn vss nmos_lvt l=20n nfin=600 asej={600*aj} adej={600*aj} psej={2*(600*pf+ps)} pdej={2*(600*pf+ps)} $ 1.6 uA a fin, so the sources sit high enough for the stacked tails
 
 * triode degeneration
-* vga2 makes every step inside a group of eight codes and takes up vga1's spread over the
-* corners, so vc2 stays between about 0.40 and 0.51 V at tt, ss and ff. A narrow device
-* needs more overdrive for the same conductance, so it stays closer to linear at the bottom.
-Ndegen srcp vc srcn vss nmos_lvt l=20n nfin=90 asej={90*aj} adej={90*aj} psej={2*(90*pf+ps)} pdej={2*(90*pf+ps)}
+Ndegen srcp vc srcn vss nmos_lvt l=20n nfin=120 asej={120*aj} adej={120*aj} psej={2*(120*pf+ps)} pdej={2*(120*pf+ps)} $ narrow for overdrive at the low codes, still reaches code 63 at ss with low resistors
 
 * linear floor
-* The floor carries most of the degeneration at the bottom of each group at ff, where vc2
-* sits lowest, so little of it is left to a device below threshold.
-Rfloor srcp srcn {720*rscale}
+* The resistor and the tails set the lowest gain, about 0.4 dB below the stage's share of code 0
+* where it sits highest (105 C and 0.735 V, or resistors 20% low), so the servo keeps control
+* at every corner and crossing while a large signal at the lowest codes meets mostly linear
+* elements.
+Rfloor srcp srcn {1180*rscale}
 
 * loads
 Rloadp vdd outp {310*rscale}

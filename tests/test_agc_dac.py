@@ -86,12 +86,10 @@ def test_cascade_target_is_tap_of_the_code(states):
         assert states[code][0]["wipe2"] == {f"tap{code}"}, code
 
 
-def test_vga1_replica_legs_follow_the_group(states):
-    print("group g of eight codes turns on legs 1 to g of the vga1 replica and no other")
+def test_first_stage_target_rises_then_holds(states):
+    print("codes 0 to 31 put taps 14 to 45 alone on the vga1 target, codes from 32 tap 46")
     for code in range(64):
-        conducting = states[code][1]
-        legs = {number for number in range(1, 8) if f"Nr1leg{number}" in conducting}
-        assert legs == set(range(1, code // 8 + 1)), code
+        assert states[code][0]["wipe1"] == {f"tap{min(code, 32) + 14}"}, code
 
 
 def test_no_switch_node_floats_or_joins_two_taps(netlist, states):
@@ -99,7 +97,7 @@ def test_no_switch_node_floats_or_joins_two_taps(netlist, states):
     found = devices(netlist)
     nodes = {net for name, (drain, _, source, _, _) in found.items() if name.startswith("Nsw")
              for net in (drain, source) if not net.startswith("tap")}
-    assert {"wipe2", "group2_0", "group2_7"} <= nodes
+    assert {"wipe1", "wipe2", "group2_0", "group1_3"} <= nodes
     for code in range(64):
         ends = states[code][0]
         for node in sorted(nodes):
@@ -111,7 +109,7 @@ def test_switches_are_pmos(netlist):
     print("every switch is a PMOS, whose gate at 0 V passes the taps at 0.42 to 0.5 V")
     switches = {name: device for name, device in devices(netlist).items()
                 if name.startswith("Nsw")}
-    assert len(switches) == 64 + 8
+    assert len(switches) == 64 + 8 + 32 + 4 + 1
     assert all(model == "pmos_lvt" for *_, model in switches.values())
 
 
@@ -125,12 +123,12 @@ def test_each_step_moves_one_level(states):
 
 
 def test_transistor_count(netlist):
-    print("the DAC holds 344 transistors, 276 of them in the decoders and switch trees")
+    print("the DAC holds 319 transistors, 265 of them in the decoder and switch trees")
     found = devices(netlist)
-    assert len(found) == 344
+    assert len(found) == 319
     core = [name for name in found if re.match(r"N(bias|psink|pdiode|delta|string|r[12]|s[12])",
                                                name)]
-    assert len(found) - len(core) == 276
+    assert len(found) - len(core) == 265
 
 
 def test_string_hangs_below_vcm(netlist):
@@ -141,22 +139,16 @@ def test_string_hangs_below_vcm(netlist):
     assert devices(netlist)["Nstring"][:3] == ("tap63", "ibias", "vss")
 
 
-VGA1_LEGS = [f"leg{number}" for number in range(1, 8)]
-
-
-@pytest.mark.parametrize("tag, stage, scale, transistors, resistors", [
-    ("r1", "vga1", 36, ["tailp", "inp", "injp"] + VGA1_LEGS,
-     ["loadp", "floor"] + [f"lega{number}" for number in range(1, 8)]),
-    ("r2", "vga2", 30, ["tailp", "inp", "degen", "injp"], ["loadp", "floor"])])
-def test_replica_is_its_stage_scaled(netlist, tag, stage, scale, transistors, resistors):
+@pytest.mark.parametrize("tag, stage, scale", [("r1", "vga1", 36), ("r2", "vga2", 30)])
+def test_replica_is_its_stage_scaled(netlist, tag, stage, scale):
     print(f"{tag} is {stage} divided by {scale}, device by device")
     found = devices(netlist)
     path = ROOT / "circuits" / f"{stage}.sp"
-    for name in transistors:
+    for name in ("tailp", "inp", "degen", "injp"):
         assert found[f"N{tag}{name}"][3] * scale == fins(path, f"N{name}"), name
     text = path.read_text()
-    for name in resistors:
-        value = float(re.search(rf"^R{name} \S+ \S+ {{([\d.]+)\*rscale}}", text, re.M).group(1))
+    for name in ("loadp", "floor"):
+        value = float(re.search(rf"^R{name} \S+ \S+ {{(\d+)\*rscale}}", text, re.M).group(1))
         replica = re.search(rf"^R{tag}{name} \S+ \S+ {{([\d.]+)(k?)\*rscale}}", netlist, re.M)
         ohms = float(replica.group(1)) * (1000 if replica.group(2) else 1)
         assert ohms == pytest.approx(value * scale, rel=1e-3), name
@@ -170,13 +162,13 @@ def test_vga2_replica_follows_the_vga1_replica(netlist):
 
 
 @pytest.mark.parametrize("servo, measured, target, output", [
-    ("s2", ("r2p", "r2n"), "wipe2", "vc2")])
+    ("s1", ("r1p", "r1n"), "wipe1", "vc1"), ("s2", ("r2p", "r2n"), "wipe2", "vc2")])
 def test_servo_sign(netlist, servo, measured, target, output):
     print(f"{servo}: a larger replica output pulls {output} down, a larger target pulls it up")
     found = devices(netlist)
-    assert found[f"N{servo}apa"][:2] == (f"{servo}x", measured[0])
-    assert found[f"N{servo}ana"][:2] == (f"{servo}y", measured[1])
-    assert found[f"N{servo}bpa"][:2] == (f"{servo}y", "vcm")
-    assert found[f"N{servo}bna"][:2] == (f"{servo}x", target)
-    assert found[f"N{servo}pxa"][:2] == (f"{servo}x", f"{servo}x")
-    assert found[f"N{servo}outa"][:2] == (output, f"{servo}y")
+    assert found[f"N{servo}ap"][:2] == (f"{servo}x", measured[0])
+    assert found[f"N{servo}an"][:2] == (f"{servo}y", measured[1])
+    assert found[f"N{servo}bp"][:2] == (f"{servo}y", "vcm")
+    assert found[f"N{servo}bn"][:2] == (f"{servo}x", target)
+    assert found[f"N{servo}px"][:2] == (f"{servo}x", f"{servo}x")
+    assert found[f"N{servo}out"][:2] == (output, f"{servo}y")

@@ -197,7 +197,7 @@ proc agc::glitch {} {
     set figures [spice::run agc_glitch $body \
         [agc::chain_subs [agc::ac_source] [agc::code_steps {31 32 31} {1e-9 3.5e-9}]]]
     set worst 0.0
-    foreach wiper {vc2} {
+    foreach wiper {vc1 vc2} {
         lassign [spice::need $figures ${wiper}_at31 ${wiper}_at32 ${wiper}_back] before after back
         foreach {edge from to} [list up $before $after down $after $back] {
             lassign [spice::need $figures ${wiper}_${edge}_max ${wiper}_${edge}_min] high low

@@ -3,6 +3,7 @@ cw_v1p v1p 0 {cwire}
 cw_v1n v1n 0 {cwire}
 cw_v2p v2p 0 {cwire}
 cw_v2n v2n 0 {cwire}
+cw_vc1 vc1 0 {cwire}
 cw_vc2 vc2 0 {cwire}
 cw_vdet vdet 0 {cwire}
 cw_eqp eqp 0 {cwire}

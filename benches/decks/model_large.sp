@@ -18,9 +18,9 @@ xbias_big ibb0 ibb1 ibb2 ibb3 ibb4 ibb5 ibb6 ibb7 vdd 0 bias_cgm
 xtx_big txpb txnb tx_big
 xch_big txpb txnb padpb padnb channel
 xpad_big padpb padnb vcm vdd 0 pad_term
-xvga1_big padpb padnb v1pb v1nb agc3 agc4 agc5 ibb0 vdd 0 vga1
+xvga1_big padpb padnb v1pb v1nb vc1b ibb0 vdd 0 vga1
 xvga2_big v1pb v1nb v2pb v2nb vc2b ibb1 vdd 0 vga2
-xdac_big agc0 agc1 agc2 agc3 agc4 agc5 vcm ibb2 vc2b vdd 0 agc_dac
+xdac_big agc0 agc1 agc2 agc3 agc4 agc5 vcm ibb2 vc1b vc2b vdd 0 agc_dac
 xctle_big v2pb v2nb eqpb eqnb ibb3 vdd 0 ctle
 xdet_big v2pb v2nb vdetb ibb4 vdd 0 pdet
 
@@ -29,9 +29,9 @@ xbias_small ibs0 ibs1 ibs2 ibs3 ibs4 ibs5 ibs6 ibs7 vdd 0 bias_cgm
 xtx_small txps txns tx_small
 xch_small txps txns padps padns channel
 xpad_small padps padns vcm vdd 0 pad_term
-xvga1_small padps padns v1ps v1ns agc3 agc4 agc5 ibs0 vdd 0 vga1
+xvga1_small padps padns v1ps v1ns vc1s ibs0 vdd 0 vga1
 xvga2_small v1ps v1ns v2ps v2ns vc2s ibs1 vdd 0 vga2
-xdac_small agc0 agc1 agc2 agc3 agc4 agc5 vcm ibs2 vc2s vdd 0 agc_dac
+xdac_small agc0 agc1 agc2 agc3 agc4 agc5 vcm ibs2 vc1s vc2s vdd 0 agc_dac
 xctle_small v2ps v2ns eqps eqns ibs3 vdd 0 ctle
 xdet_small v2ps v2ns vdets ibs4 vdd 0 pdet
 

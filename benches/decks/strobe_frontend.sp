@@ -28,9 +28,9 @@ cvref vref 0 {0.3p*cscale}
 xtx txp txn tx
 xch txp txn rxp rxn channel
 xpad rxp rxn vcm vdd 0 pad_term
-xvga1 rxp rxn v1p v1n agc3 agc4 agc5 ib0 vdd 0 vga1
+xvga1 rxp rxn v1p v1n vc1 ib0 vdd 0 vga1
 xvga2 v1p v1n v2p v2n vc2 ib1 vdd 0 vga2
-xdac agc0 agc1 agc2 agc3 agc4 agc5 vcm ib2 vc2 vdd 0 agc_dac
+xdac agc0 agc1 agc2 agc3 agc4 agc5 vcm ib2 vc1 vc2 vdd 0 agc_dac
 
 * detector and its comparator
 xdet v2p v2n vdet ib6 vdd 0 pdet
@@ -50,6 +50,7 @@ cw_v1p v1p 0 {cwire}
 cw_v1n v1n 0 {cwire}
 cw_v2p v2p 0 {cwire}
 cw_v2n v2n 0 {cwire}
+cw_vc1 vc1 0 {cwire}
 cw_vc2 vc2 0 {cwire}
 cw_vdet vdet 0 {cwire}
 cw_agcdecb agcdecb 0 {cwire}

@@ -9,6 +9,7 @@ let vga1_ma = -i(vsupply_vga1) * 1e3
 let vga2_ma = -i(vsupply_vga2) * 1e3
 let dac_ua = -i(vsupply_dac) * 1e6
 let bias_ua = -i(vsupply_bias) * 1e6
+let vc1_v = v(vc1)
 let vc2_v = v(vc2)
 echo "vga1_cm = $&vga1_cm"
 echo "vga2_cm = $&vga2_cm"
@@ -16,6 +17,7 @@ echo "vga1_ma = $&vga1_ma"
 echo "vga2_ma = $&vga2_ma"
 echo "dac_ua = $&dac_ua"
 echo "bias_ua = $&bias_ua"
+echo "vc1_v = $&vc1_v"
 echo "vc2_v = $&vc2_v"
 
 * each stage against its own input, so the pads' pole stays out
