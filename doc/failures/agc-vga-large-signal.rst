@@ -119,3 +119,15 @@ The triode devices still carry the last 0.7 dB of each stage's gain at code 0 an
 it, so the excess is smaller but not gone, and the loop still rests at its floor at 630 mVppd
 launch. Floors closer to code 0 would leave the servos almost no control at code 0 at ff,
 where the floors sit highest.
+
+Resistor groups in vga1
+-----------------------
+
+Attempt 4 of the design note "Crossed corners" (section "Gain law at every crossing")
+takes the triode device out of vga1 and sets vga1's gain by resistor legs switched by the
+code's upper three bits, with a wider pair for the tails' headroom, while vga2 makes the
+steps inside each group. It brings the excess within 1 dB at every level and corner on test
+decks (at most +0.85 dB, ff, code 0), and to +0.75, +0.51, +0.17 and +0.22 dB on the
+``blocks`` bench at tt. Its law misses the step row at crossings of every corner, because
+the ``vc2`` servo's error moves as ``vc2`` falls back at every group, so the circuits stay
+as above.

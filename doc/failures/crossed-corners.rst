@@ -482,6 +482,9 @@ Attempt     Corner  560, code 0    560, code 7    280, code 25   88, code 56
 2 (final)   ff      +8.63          +8.98          +3.24          +0.10
 3           tt      +1.75          +1.62          not run        not run
 3           ff      +2.06          +1.94          not run        not run
+4           tt      +0.73          +0.49          +0.22          +0.24
+4           ss      +0.39          +0.33          -0.22          -0.25
+4           ff      +0.85          +0.60          +0.58          +0.57
 ==========  ======  =============  =============  =============  =============
 
 Attempt 1 (commit 17f3bfd) keeps the 216 and 180 fin triode devices with floors of 1.45
@@ -493,3 +496,110 @@ gave about 0.4 dB less, but left code 63 at ss with resistors 20% low at 9.5 dB 
 the servos near their rail. Attempt 2's excess figures come from its string before the
 last taper, whose law lies within 0.02 dB of the final one. The ``blocks`` bench was not
 run on the final commit, so its ``vga_large`` figures are not yet measured there.
+
+Attempt 4 splits the two stages' roles. vga1 has no triode device. Its degeneration is a
+2.1 kohm floor and seven legs, each two resistors with an NMOS switch at their middle, and
+a thermometer of the code's three upper bits, decoded inside vga1, switches in one more leg
+for each group of eight codes, 2.67 dB a group. A large signal therefore meets only
+resistors and fully-on switches in vga1. vga2 makes every step inside a group and takes up
+vga1's spread over the corners, so its servo targets the cascade's tap as before. vga1's
+pair grows from 720 to 1440 fins, so that its sources sit at 0.25 V and fall to 0.12 V at
+the low peak of 560 mVppd, where they fell to 0.10 V. vga2's pair shrinks from 600 to 300
+fins, so that its sources sit 30 mV lower and its 90-fin triode device has more overdrive,
+over a 720 ohm floor. The tails, loads and common-mode loops are unchanged. The DAC's vga1
+replica carries the same legs and decoder at 1/36, and the vc1 servo and its switch tree
+are gone.
+
+The attempt 4 rows come from test decks that hold the chain of ``vga_chain.sp`` (pads,
+bias generator, CTLE and detector as loads) and the sine and measure of
+``vga_compression.sp``, with the committed ``vga1.sp`` and ``vga2.sp`` of commit ad7d534
+and without the DAC. The code's upper bits drive vga1 as CMOS levels through 1 kohm, and a
+voltage source holds ``vc2``, set by bisection until the small-signal gain at 100 MHz
+equals the law of the DAC of commit 14ae28f at that code and corner. Four more levels at
+the first code of a group, where vga2 sits lowest (400 mVppd at code 16, 217 at 32, 160 at
+40) and 67 mVppd at code 63, give at most +0.33, -0.17 and +0.67 dB at tt, ss and ff.
+
+==============================  =========  =========  =========
+Part of the excess, 560 mVppd   tt         ss         ff
+==============================  =========  =========  =========
+vga1, code 0 and code 7         +0.83      +0.87      +0.67
+vga2, code 0                    -0.10      -0.48      +0.18
+vga2, code 7                    -0.34      -0.54      -0.07
+``vc2`` at codes 0 to 63, V     0.40-0.43  0.42-0.51  0.40-0.44
+==============================  =========  =========  =========
+
+vga1's part comes from its tails, which still see 0.12 V at the low peak. In the same decks
+with one leg for each group in place of the thermometer, a 2880-fin pair brought it to
++0.07 dB at tt, but vga1's bandwidth in group 7 fell to 6.1 GHz. At 1440 fins it is
+11.1 GHz in group 7, and 42 GHz at code 32, where the ``blocks`` bench measures it and the
+source capacitance still peaks the response. vga2's part is largest at ff, where ``vc2`` stays
+near threshold. The currents are unchanged (2.44 and 1.99 mA at tt).
+
+With the DAC and the string refitted by ``make agcfit``, ``signoff sim signoff/lane.toml
+law --corner tt`` on commit ad7d534 misses at the temperature and supply crossings. The
+steps at the first code of a group reach 0.408 dB at 105 C and 0.665 V (0.375 and
+0.363 dB at two other group boundaries), and code 28 at -40 C and 0.735 V finds no
+operating point, so that crossing gives no law and the five rows of these crossings are
+not measured. The passive crossings at tt meet every row (range 20.84 and 20.98 dB,
+largest step 0.345 dB). An uncommitted first draft, whose servo had only its mirror and
+output devices stacked in pairs, gave steps of 0.429, 0.367 and 0.363 dB at 105 C and
+0.665 V, -40 C and 0.735 V, and 105 C and 0.735 V, and met the other rows.
+
+At ss (``--corner ss``, same commit) the steps are worse. The largest is 0.665 dB at code
+55 to 56 with resistors 20% low, and 0.404 dB at 105 C and 0.665 V with resistors 20% high,
+which are the ss corner's own conditions, so the ``agc_step`` row of the ``blocks`` bench
+at ss, which was not run, measures the same law. Code 52 at -40 C and 0.665 V finds no
+operating point.
+
+At ff (``--corner ff``) every crossing finds its operating point and meets range,
+straight line and both ends, but the step reaches 0.414 dB at 105 C and 0.665 V and with
+resistors 20% high, and 0.356 dB at code 55 to 56 at the ff corner's own conditions.
+
+The step misses have two causes, found with the test decks by splitting each code's error
+between the replicas and the servo.
+
+- ``vc2`` now falls back by 35 to 55 mV at every group boundary, and the servo's error
+  moves with ``vc2`` because its loop gain is only about 200 with single devices and 550
+  with the mirror and output stacked in pairs. Against the replica's targets of 6 to 8 mV
+  at the low codes, that made jumps of 0.20 and 0.08 dB at tt and 0.37 and 0.19 dB at
+  105 C and 0.665 V at each boundary. The fit at tt takes out the jump at tt but not its
+  growth. A test-only servo with a gain of 3000 left 0.02 dB. The committed servo, with
+  every device stacked (inputs and mirror in threes, output and sink in fours), cut the
+  growth to about 0.04 dB.
+- The vga2 replica's input is the vga1 replica's output, up to 48 mV in group 7. There the
+  replica's own triode device, near threshold at tt, expands, so the chain sits 0.06 dB
+  further below its target at code 56 than at code 55 at tt, and not at 105 C. The fit
+  takes that into the string, and the step 55 to 56 grows by that amount where the
+  expansion is absent.
+
+The ``blocks`` bench at tt (``signoff sim signoff/lane.toml blocks --corner tt`` on commit
+ad7d534, schematic, the statistical eye from the model with no bits simulated) meets every
+row. Its ``vga_large`` step gives the following on the DAC and the fitted string.
+
+=========================  ==============
+Figure at tt               Value
+=========================  ==============
+Excess, 560 mVppd, code 0  +0.75 dB
+Excess, 560 mVppd, code 7  +0.51 dB
+Excess, 280 mVppd, code 26 +0.17 dB
+Excess, 88 mVppd, code 56  +0.22 dB
+Gain range, largest step   20.90 dB, 0.338 dB
+vga1, vga2 bandwidth       42.3, 13.3 GHz
+vga1, vga2 current         2.44, 1.99 mA
+DAC current                187 µA
+Statistical eye            106.9 mV
+AGC settling               1.648 µs
+Wiper glitch, 31 to 32     10.3 mV
+=========================  ==============
+
+The wiper glitch was 0.07 mV. vga1's gain now steps by 2.67 dB at once at every group
+boundary while the ``vc2`` servo takes some nanoseconds to follow, so a code step across a
+boundary passes a gain transient to the data. Its size in dB was not measured.
+
+Because the law misses ``agc_step`` at every corner and loses two crossings to their
+operating points, attempt 4's circuits are taken back out (commit 95ab74f), and the
+circuits are those of attempt 2. The excess itself reaches the row. A next try needs a
+``vc2`` servo whose error does not move with ``vc2`` (a loop gain of about 3000 at 0.665
+V), or sixteen groups of 1.33 dB from the four upper bits to halve the fall-back, a vga2
+replica that sees no more than the stage's own small signal, and a check of the gain
+transient at a group boundary.
