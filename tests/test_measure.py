@@ -232,7 +232,7 @@ def test_transmitter_levels(tmp_path):
     measure.write_transmitter(path, [0, 0, 0, 1, 1, 1], UI, 20e-12, 0.1, 0.5, 1e-9)
     text = path.read_text()
     assert ".subckt tx outp outn" in text
-    assert text.count("+ 0.000000e+00 5.000000e-01") == 2
+    assert "+ 0.000000e+00 4.995000e-01" in text and "+ 0.000000e+00 5.005000e-01" in text
     assert "+ 1.020000e-09 4.500000e-01" in text
     assert "+ 1.020000e-09 5.500000e-01" in text
 

@@ -24,6 +24,12 @@ def prbs7(count, state=0x7F):
         raise MeasureError(str(error)) from error
 
 
+# Difference of the transmitter at rest. With exactly none, every slicer of
+# the lane meets a perfect tie at the first clock edges, and at ff the
+# transient stopped there on its time step. 1 mV is 1% of the lowest launch.
+IDLE_V = 1e-3
+
+
 def nrz_pwl(bits, ui, edge, low, high, start=0.0, rest=None):
     """PWL points of an NRZ waveform with linear edges of the given 0-100% time.
 
@@ -359,12 +365,14 @@ def transmitter_lines(name, bits, ui, edge, launch, common, start=0.0, rest=Fals
 
     Each side steps by launch / 2 about the common mode, so the open-circuit
     differential source swings +-launch and a matched 100 ohm line sees
-    `launch` Vppd. With `rest` both sides hold the common mode until `start`.
+    `launch` Vppd. With `rest` both sides hold IDLE_V of difference, on the
+    side of a zero, until `start`.
     """
     lines = [f".subckt {name} outp outn"]
     for side, sign in (("p", 1), ("n", -1)):
+        idle = common - sign * IDLE_V / 2 if rest else None
         points = nrz_pwl(bits, ui, edge, common - sign * launch / 2, common + sign * launch / 2,
-                         start, common if rest else None)
+                         start, idle)
         lines.append(f"v{side} src{side} 0 pwl(")
         lines.extend(f"+ {when:.6e} {value:.6e}" for when, value in points)
         lines.append("+ )")
@@ -374,7 +382,7 @@ def transmitter_lines(name, bits, ui, edge, launch, common, start=0.0, rest=Fals
 
 
 def write_transmitter(path, bits, ui, edge, launch, common, start):
-    """The lane's transmitter, at zero difference until its first bit.
+    """The lane's transmitter, at rest until its first bit.
 
     A source that started at the first bit's level would leave the channel's
     low-frequency shelves charged by that run of zeros for tens of nanoseconds.
