@@ -268,6 +268,15 @@ proc model::large_signal {} {
     return $rows
 }
 
+# Code of each large-signal row, pad mVppd against the code it ran at
+proc model::large_signal_codes {} {
+    set rows {}
+    foreach {tag pad} [agc::large_tags] {
+        lappend rows $pad=[bench::measured model_large model_large_code_$tag]
+    }
+    return $rows
+}
+
 # Write the corner's model file, then its statistical eye and AGC settling
 proc model::build {} {
     variable launches
@@ -283,6 +292,7 @@ proc model::build {} {
         {*}[model::frontend_args] \
         --target-mvppd [model::target_mvppd] --large-signal {*}[model::large_signal] \
         --expansion [bench::measured model_large expansion_file] \
+        --large-signal-codes {*}[model::large_signal_codes] \
         --pdet-slope-mv-per-db [bench::measured pdet pdet_slope_mv_per_db] \
         --pdet-ripple-mv [bench::measured pdet pdet_ripple_mv] \
         --launch {*}$launches --pulse-launch $pulse_launch \

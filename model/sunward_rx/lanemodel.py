@@ -4,6 +4,8 @@ import json
 
 import numpy as np
 
+from sunward_rx import prbs
+
 
 class ModelError(Exception):
     pass
@@ -83,8 +85,6 @@ class LaneModel:
                     not np.all(np.isfinite(self.code_cursors)):
                 raise ModelError("pulse_codes needs a row of cursors for each of the 64 codes")
 
-        self.expansion = self.read_expansion(data.get("expansion"))
-
         if self.gain_db.shape != (64,) or not np.all(np.isfinite(self.gain_db)):
             raise ModelError("gain_db needs 64 finite gains")
         if np.any(np.diff(self.gain_db) <= 0):
@@ -108,6 +108,7 @@ class LaneModel:
         if min(self.tap_lsb_mv, self.level_lsb_mv) <= 0 or self.noise_mv < 0:
             raise ModelError("tap and level steps must be positive and the noise not negative")
         self.mean_step_db = (self.gain_db[-1] - self.gain_db[0]) / 63
+        self.expansion = self.read_expansion(data.get("expansion"))
 
     def read_expansion(self, entry):
         """The VGAs' expansion as branches on powers of the pads' waveform, or None.
@@ -135,7 +136,50 @@ class LaneModel:
             if order < 2 or kernel.shape != (pads.shape[1],) or not np.all(np.isfinite(kernel)):
                 raise ModelError("expansion kernels need an order of 2 or more and one weight "
                                  "an instant")
-        return {"pads": pads, "kernels": kernels, "code": code}
+        expansion = {"pads": pads, "kernels": kernels, "code": code, "shortfall": None}
+        if "level_codes" in entry:
+            expansion["shortfall"] = self.expansion_shortfall(entry["level_codes"], expansion)
+        return expansion
+
+    def expansion_shortfall(self, level_codes, expansion):
+        """Rows of pad level and the dB of mean power that the branches miss there.
+
+        Each large-signal row was measured at its own code, so the branches'
+        excess is taken at that code and launch over one PRBS7 period, at the
+        summer. At tt the VGAs' gain follows the signal's mean power over
+        nanoseconds, longer than the kernels' memory, and the branches give
+        almost none of the 1.6 dB that the step measures at the lowest level.
+        """
+        try:
+            codes = {float(pad): int(code) for pad, code in level_codes}
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"level_codes garbles {error}") from error
+        if not self.large.size or sorted(codes) != [float(pad) for pad in self.large[:, 0]] or \
+                not all(0 <= code < 64 for code in codes.values()):
+            raise ModelError("level_codes needs a code in 0..63 for each large_signal row")
+        self.expansion = expansion
+        bits = prbs.prbs7(127)
+        symbols = 2.0 * np.tile(bits, 3) - 1.0
+        rows = []
+        for pad, measured_db in self.large:
+            launch = pad / self.pad_lf
+            cursors = self.code_cursors[codes[pad]] * (launch / self.pulse_launch)
+            linear = np.convolve(symbols, cursors)[self.main:self.main + symbols.size]
+            expanded = linear + self.expanded_mv(symbols, launch)
+
+            # one settled period, less its mean
+            linear, expanded = linear[-bits.size:], expanded[-bits.size:]
+            own_db = 20 * np.log10(np.std(expanded) / np.std(linear))
+            rows.append([pad, measured_db - own_db])
+        return np.array(rows)
+
+    def shortfall_db(self, launch_mvppd):
+        """Mean-power gain at this launch's pad level that the expansion's branches miss."""
+        if self.expansion is None or self.expansion["shortfall"] is None:
+            return 0.0
+        rows = self.expansion["shortfall"]
+        pad = np.log(launch_mvppd * self.pad_lf)
+        return float(np.interp(pad, np.log(rows[:, 0]), rows[:, 1]))
 
     def expanded_mv(self, symbols, launch_mvppd):
         """The expansion's part of each sample, in mV at the summer ahead of its limit."""
@@ -215,11 +259,13 @@ class LaneModel:
 
         With pulse_codes each code has its own measured shape, because the
         VGAs' bandwidth moves with the code; otherwise the one pulse is
-        scaled by the gain law. With the expansion the cursors stay linear,
-        because the expansion's own branches carry the large-signal gain.
+        scaled by the gain law. With the expansion the branches carry the
+        large-signal gain, and the cursors take only the mean-power gain that
+        the branches miss at this launch.
         """
         if self.expansion is not None:
-            return self.code_cursors[int(code)] * (launch_mvppd / self.pulse_launch)
+            return self.code_cursors[int(code)] * (launch_mvppd / self.pulse_launch) * \
+                10 ** (self.shortfall_db(launch_mvppd) / 20)
         if self.code_cursors is not None:
             scale_db = self.excess_db(launch_mvppd)
             shape = self.code_cursors[int(code)]

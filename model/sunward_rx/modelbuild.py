@@ -77,12 +77,13 @@ def read_pairs(pairs):
 
 def build(corner, gain_db, front, target_mvppd, large_signal, detector, launches,
           pulse_launch, tap_lsb_mv, level_lsb_mv, level_zero_mv, noise_mv_rms, noise_code,
-          limit=None, expansion=None):
+          limit=None, expansion=None, level_codes=None):
     """The corner model as a dict, its pulse taken at the balance code of `pulse_launch`.
 
     `limit` holds the summer's level_mv and sharpness; without it the summer
     stays linear. `expansion` holds the VGAs' expansion kernels fitted on
-    transistors (code, step_ps and kernels_mv by order).
+    transistors (code, step_ps and kernels_mv by order), and `level_codes`
+    the AGC code at which each large_signal row was measured.
     """
     step_db = (gain_db[-1] - gain_db[0]) / 63
     errors, chances = decision_table(detector["slope_mv_per_db"], detector["ripple_mv"], step_db)
@@ -132,6 +133,9 @@ def build(corner, gain_db, front, target_mvppd, large_signal, detector, launches
                            "sample_ps": samples, "cursors_mv": rows}
     if expansion is not None:
         data["expansion"] = expansion_entry(front, expansion, samples)
+        if level_codes is not None:
+            data["expansion"]["level_codes"] = [[float(pad), int(code)]
+                                                for pad, code in sorted(level_codes.items())]
     LaneModel(data)
     return data
 
@@ -231,6 +235,8 @@ def main(argv=None):
     make.add_argument("--limit-mv", type=float, help="summer's output limit, default none")
     make.add_argument("--limit-sharpness", type=float, help="sharpness of that limit")
     make.add_argument("--expansion", help="JSON of the VGAs' expansion fitted on transistors")
+    make.add_argument("--large-signal-codes", nargs="+",
+                      help="pad_mvppd=code of each large-signal row, with --expansion")
     measured = commands.add_parser("decision", help="replace one launch's decision table")
     measured.add_argument("--model", required=True)
     measured.add_argument("--launch", type=float, required=True, help="mVppd")
@@ -269,10 +275,15 @@ def main(argv=None):
         if args.expansion:
             with open(args.expansion) as handle:
                 expansion = json.load(handle)
+        level_codes = None
+        if args.large_signal_codes:
+            if expansion is None:
+                raise ModelError("the large-signal codes serve only the expansion")
+            level_codes = read_pairs(args.large_signal_codes)
         data = build(args.corner, gain_db, front, args.target_mvppd,
                      read_pairs(args.large_signal), detector, launches, args.pulse_launch,
                      args.tap_lsb_mv, args.level_lsb_mv, args.level_zero_mv,
-                     args.noise_mv_rms, args.noise_code, limit, expansion)
+                     args.noise_mv_rms, args.noise_code, limit, expansion, level_codes)
         write(args.out, data)
         model = LaneModel(data)
         cursors = model.cursors
