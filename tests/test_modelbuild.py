@@ -241,3 +241,26 @@ def test_garbled_expansion_fails(tmp_path):
     with pytest.raises(ModelError):
         LaneModel(dict({key: value for key, value in data.items() if key != "pulse_codes"},
                        expansion=entry))
+
+
+def test_expansion_shortfall_goes_on_the_cursors(tmp_path):
+    print("with no branch, the cursors take each row's whole excess, interpolated on the pads")
+    data = with_expansion(tmp_path, {"3": [0.0] * 4})
+    plain = LaneModel(data)
+    data["expansion"]["level_codes"] = [[56.0, 40], [500.0, 10]]
+    model = LaneModel(data)
+    assert model.expansion["shortfall"][:, 1] == pytest.approx([0.0, 4.0])
+    launch = 500.0 / model.pad_lf
+    assert np.allclose(model.cursors_mv(5, launch), plain.cursors_mv(5, launch) * 10 ** 0.2)
+    assert model.shortfall_db(56.0 / model.pad_lf) == pytest.approx(0.0)
+
+
+def test_expansion_shortfall_less_the_branches_own_excess(tmp_path):
+    print("a cubic branch takes its own share of the row's excess")
+    data = with_expansion(tmp_path, {"3": [0.0, 0.0, 1000.0, 0.0]})
+    data["expansion"]["level_codes"] = [[56.0, 40], [500.0, 10]]
+    model = LaneModel(data)
+    assert model.expansion["shortfall"][1, 1] < 4.0
+    for bad in ([[56.0, 40]], [[56.0, 40], [400.0, 10]], [[56.0, 40], [500.0, 64]]):
+        with pytest.raises(ModelError):
+            LaneModel(dict(data, expansion=dict(data["expansion"], level_codes=bad)))

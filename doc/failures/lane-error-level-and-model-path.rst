@@ -95,3 +95,103 @@ Taking the model's own lone bit through the expansion and the limit to place its
 instant did not work. The limit flattens the lone bit's top, and its peak lay 14.75 ps after
 the small-signal peak, or 1.75 ps with the pads' level clipped at 0.2 V, the edge of the fitted
 range. That change was not committed.
+
+Model's eye low at tt after the VGA change
+------------------------------------------
+
+On the merged design (CI run of commit 0878bb1, schematic, 254 bits at 100 mVppd and 127 bits
+at 630 mVppd) the model's eye at tt was 162.5 mV against the transistors' 192.5 mV at
+100 mVppd, and 185.1 mV against 236.1 mV at 630 mVppd, errors of 15.6 and 21.6%. At ss the
+same run gave 1.9 and 1.1%.
+
+The even and odd summer samples of that run's PRBS7 waves were taken at the rising ``ck0`` and
+``ck180`` crossings and fitted on the symbols by least squares. The model's own samples at the
+trained codes were fitted the same way. At 100 mVppd:
+
+======  =====================  ==============================  ==================
+Corner  Source                 h-1, h0, h1 in mV               Residual, mV rms
+======  =====================  ==============================  ==================
+tt      transistors, even      8.2, 137.0, 4.2 (tap in)        10.4
+tt      model, linear          8.1, 103.4, 9.5                 2.2
+ss      transistors, even      11.0, 109.3, -7.4 (tap in)      1.9
+ss      model, linear          10.5, 115.6, 15.1               2.3
+======  =====================  ==============================  ==================
+
+The pre-cursor and the sampling phase agree at both corners, and the summer's limit hardly
+acts at 100 mVppd. At tt the transistors' main cursor is 1.32 times the model's, while their
+lone bit gives 88.7 mV. Taken 32 bits at a time, the even summer's mean level at tt runs
+111.6, 136.6, 141.0 and 141.2 mV and then stays there, so the lane's gain rises once the data
+arrive. At 630 mVppd it keeps rising through the run, from 142 to 160 mV on the even summer and
+from 131 to 168 mV on the odd one. At ss and 100 mVppd it moves by at most 6%, without a trend.
+
+The ``model_large`` chains at tt show the same. The rms of vga2 over the pads, over 2 ns windows
+from 2 ns on, runs from 2.25 to 3.17 at 88 mVppd, from 0.76 to 1.05 at 280 mVppd and from 0.49
+to 0.70 at 560 mVppd, while at ss it stays within 4% at every level. That step gives a
+mean-power excess of 1.56 dB at 88 mVppd (code 56) at tt against -0.11 dB at ss, and the
+expansion fit leaves 5.3 mV rms at vga2 at tt against 0.23 mV at ss. The expansion's branches
+act on powers of the pads' level through 600 ps kernels, so they cannot carry a gain that
+follows the signal over nanoseconds. At 100 mVppd they add 0.02 dB, and the model's eye missed
+the whole excess.
+
+Cause
+-----
+
+At tt the merged VGAs' gain rises with the signal over several nanoseconds. The AGC used the
+measured excess through its large-signal table, but the model's samples took only the
+expansion's branches, which give almost none of it at the lower levels.
+
+Fix
+---
+
+The model now takes, at each large-signal row, the branches' own excess in rms at the summer
+over one PRBS7 period, at the row's own code and launch, and puts the rest of the measured
+excess on the cursors as a gain. The gain is interpolated on the pads' level as the table is.
+The ``model`` step passes each row's code to ``sunward_rx.modelbuild`` (``--large-signal-codes``).
+At tt the rows give 1.55, 1.29 and 0.57 dB at 88, 280 and 560 mVppd, and at ss -0.11, 0.02 and
+0.08 dB.
+
+The model's eyes below were recomputed offline with ``python -m sunward_rx.eye compare`` on the
+model files of the same CI run, with the codes of its ``model_large`` rows added, at the codes
+the logic trained in that run.
+
+======  ======  ==============  ================  ================
+Corner  Launch  Transistors,    Model before, mV  Model after, mV
+        mVppd   mV
+======  ======  ==============  ================  ================
+tt      100     192.5           162.5 (15.6%)     190.0 (1.3%)
+tt      630     236.1           185.1 (21.6%)     198.5 (15.9%)
+ss      100     171.7           168.4 (1.9%)      166.7 (2.9%)
+ss      630     203.6           205.8 (1.1%)      207.3 (1.8%)
+======  ======  ==============  ================  ================
+
+The gain also reaches the logic's training, which runs around the model, so the trained tap and
+error level at tt move with it. The lane bench at tt on commit 770c5b9
+(``signoff sim signoff/lane.toml lane --corner tt -j 2``, schematic, 254 and 127 bits) trained
+AGC code 49, tap 5 and error level 14 at 100 mVppd (4 and 12 before) and the same codes as
+before at 630 mVppd (0, 8 and 19). Its figures:
+
+======  ==============  ========  ==============  ===============
+Launch  Transistors,    Model,    Error           Error slicer
+mVppd   mV              mV                        changes
+======  ==============  ========  ==============  ===============
+100     193.4           193.8     0.16%           80
+630     236.1           198.4     15.95%          21
+======  ==============  ========  ==============  ===============
+
+Both PRBS7 runs were free of errors, so ``model_agreement`` and ``model_agreement_630`` are met
+at tt. The ss and ff corners were not run on this commit.
+
+What is left
+------------
+
+At 630 mVppd the model stays 16% low at tt. Its samples there spread further below their mean
+than the transistors' (the lowest one 72 mV under the ones' mean against 34 to 37 mV), and
+the spread comes from the expansion's branches, which were fitted at code 8 and are applied in
+mV at the summer at the trained code 0. With the branches scaled by the gain law from code 8 to
+code 0 the offline eyes came out 11.5% low at tt and 3.2% high at ss at 630 mVppd, but no
+transistor run at code 0 supports that scaling, so it was not committed. The transistor eye
+at 630 mVppd also comes from a run whose gain is still rising at its end.
+
+The rising gain itself belongs to the VGAs at tt and was not traced to a node here. A lane run
+that also writes the VGAs' common mode and ``vc1`` and ``vc2`` would show whether it is a bias
+that follows the signal.
