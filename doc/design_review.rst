@@ -253,13 +253,17 @@ logic.
      - Serious
      - A ``law`` bench that measures the 64-code law alone, with locked rows at
        every pairing of -40 and 105 °C with 0.665 and 0.735 V and at
-       resistors of 0.8 and 1.2, at each corner. The law that holds there is
-       the next work.
-     - ``law`` at its 18 crossings. In the clean-clone CI run of 54aafa2 the
-       range misses at 105 °C and 0.735 V at every process corner (18.40 dB at ss) and at ss with
-       resistors 20% low (19.21 dB), and the largest step misses at -40 °C and
-       0.665 V at every corner (0.357 dB at tt), at ss, 105 °C and 0.735 V, and
-       at ss with low resistors (0.359 dB). Each stands in the pending list.
+       resistors of 0.8 and 1.2, at each corner. The law moved to hold there:
+       wider VGA input pairs over stacked tails, floors below code 0 at every
+       crossing, and a string refitted with a small taper at the lowest codes.
+       The CTLE holds its peaking over the passive spread with saturated tails
+       and a shared load (design note "Crossed corners").
+     - ``law`` at its 18 crossings in the two-core CI run of 0878bb1: every row
+       met, range 20.25 to 21.45 dB, largest step 0.345 dB, code 0 at most
+       -10.91 dB and code 63 at least +9.31 dB. ``make crossed`` (results in
+       ``doc/results/crossed.txt``) runs the ``blocks`` bench at the five
+       crossings of the design note and the ``lane`` bench at the one with the
+       smallest statistical eye.
    * - L6
      - At 630 mVppd the loop rests at code 0 at every corner, because the
        cascade's large-signal gain stands well above its law. The floor flag

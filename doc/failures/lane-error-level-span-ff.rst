@@ -23,8 +23,16 @@ The doubled wire loads move the staircase's output by less than 0.4 mV.
 Fix
 ---
 
-None yet. The step fails here by design, so that a level gain far from 1 is
-not clamped. The error slicer's threshold at ff must come closer to the DAC's
-level.
+A first staircase that misses a threshold now runs again at twice its span
+about the same centre, at most twice (commit 3b18882, design note "Blocks
+bench stopped at two crossings"). The step still measures the threshold,
+so a level gain far from 1 is carried into the model rather than clamped.
+On commit fd72805 the lane bench at ff widened the staircase once and ran to
+its end with nominal and with doubled wire loads, and found a threshold of
+1.38 times the DAC's level at the summer's output (``error_slicer_ref_gain``
+in the ``blocks`` bench at ff on commit 181e37e). The error slicer changed
+68 and 19 times at 100 and 630 mVppd with nominal loads.
+
 Runs: ``signoff sim signoff/lane.toml lane --corner ff`` and the same with
-``--at cwire=0.3e-15``, schematic, commit 14ae28f.
+``--at cwire=0.3e-15``, schematic, commit 14ae28f (stopped), and the same on
+commit fd72805 (ran to the end).

@@ -104,3 +104,39 @@ now with trouble at the line's new far end. That change was not kept. A
 flight time carried by the transmitter's own waveform, with no line in the
 channel, is the remedy left to try; it touches every deck that drives the
 channel and the channel bench's pulse check, so it was not made here.
+
+Cause found
+-----------
+
+The nominal lane at ff then stopped the same way, at 34.3 ps of its
+100 mVppd run, under KLU and again with the 10 Gohm shunt (commit fd72805,
+before the fix below). A copy of that deck ran 0.3 ns with the channel's
+line in place, with it moved to the near end, with its ``rel`` removed and
+with 1 fF at its far end: every one stopped at 34.289 ps, and with the line
+replaced by 1 milliohm it stopped there too, now with trouble at ``txp``.
+So the line was never the cause. 34.3 ps is 10 ps after the first clock
+edge. The bench transmitter rested at exactly zero difference until its
+first bit, so every slicer met an exact tie at its first decisions, and the
+singular-matrix warnings named the slicers' internal nodes. With 1 mV of
+difference at rest the same deck ran on.
+
+Fix
+~~~
+
+The bench transmitter rests 1 mV on the side of a zero until its first bit
+(``rxmeasure.measure``, ``IDLE_V``), 1% of the lowest launch. With it, on
+commit fd72805:
+
+=========================================  ==========  ==========  =============
+Run, ff, schematic                          100 mVppd   630 mVppd   Errors
+=========================================  ==========  ==========  =============
+Nominal wire loads                          254 bits    127 bits    0 and 0
+Every wire load doubled                     254 bits    127 bits    0 and 0
+=========================================  ==========  ==========  =============
+
+The commands were ``signoff sim signoff/lane.toml lane --corner ff --out
+build/lane_ff`` and the same with ``--at cwire=0.3e-15 --out
+build/wireload_ff``. With doubled loads the eyes at the summer were
+191.2 mV and 0.928 UI at 100 mVppd and 143.2 mV and 0.856 UI at 630 mVppd.
+Both runs miss only ``agc_regulates_630`` and ``model_agreement_630``, which
+stand in the pending list with their own causes.
