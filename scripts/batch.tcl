@@ -128,11 +128,11 @@ proc batch::commit {} {
 }
 
 # Write one run's section: command, exit, minutes and the listed figures
-# Returns 1 when the run failed or left a figure out.
+# Returns 1 when the run left a figure out; the caller judges the exit code.
 proc batch::section {out title command key folder bench figures} {
     lassign [outcome $key] code took
     set values [printed $folder $bench]
-    set failed [expr {$code ne "0"}]
+    set failed 0
     puts $out ""
     puts $out "\[$title\]"
     puts $out "command = $command"

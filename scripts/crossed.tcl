@@ -156,6 +156,9 @@ foreach name $names {
         puts $out "crossing = $corner [join $settings { }]"
 
         # Keep each row that missed for the summary
+        # signoff sim exits 1 for the rows held at tt alone, so a run's exit
+        # code fails the study only when no row tells why.
+        set missed [llength $failures]
         foreach line [batch::rows build/crossed/$bench-$name.report] {
             set line [verdict $line]
             puts $out "signoff: $line"
@@ -167,6 +170,10 @@ foreach name $names {
                 continue
             }
             lappend failures "$bench $name: $line"
+        }
+        if {[lindex [batch::outcome $key] 0] != 0 && [llength $failures] == $missed
+                && ![llength [batch::rows build/crossed/$bench-$name.report]]} {
+            lappend failures "$bench $name: exit [lindex [batch::outcome $key] 0] with no row printed"
         }
     }
 }

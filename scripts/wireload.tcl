@@ -64,7 +64,8 @@ foreach bench $benches {
     foreach corner $corners {
         set key [list $bench $corner]
         if {[batch::section $out "$bench $corner" [command $bench $corner] $key \
-                build/wireload/$bench-$corner $bench [dict get $figures $bench]]} {
+                build/wireload/$bench-$corner $bench [dict get $figures $bench]]
+                || [lindex [batch::outcome $key] 0] != 0} {
             set failed 1
         }
         foreach line [batch::rows build/wireload/$bench-$corner.report] {
