@@ -55,11 +55,18 @@ levels of PMOS switches, decoded from the code's three low bits and its three
 high bits, and a step of one code switches one level only (design note "AGC
 DAC switch trees cost most of the gain law's CPU"). The string's ratios
 therefore set the law at every corner, and ``make agcfit`` scales them tap by
-tap from the law measured at tt. A resistor across the sources of each stage
-(1.25 kΩ in vga1, 1.4 kΩ in vga2) sets a linear floor just below code 0, so
-that the triode devices carry less of the degeneration at the low codes where
-large signals arrive. The design note "AGC range at the slow corner" gives
-the attempts behind this.
+tap from the law measured at tt, with a taper of 0.02 dB on the lowest
+steps. A resistor across the sources of each stage (1.4 kΩ in vga1,
+1.18 kΩ in vga2) sets a linear floor below code 0 at every corner and
+crossing, so that the servos keep control there. The tails are stacked, and
+the input pairs (720 and 600 fins) are wide so that the sources sit high
+enough for them. The design notes "AGC range at the slow corner" and
+"Crossed corners" give the attempts behind this.
+
+The triode devices still work below threshold at the lowest codes, where a
+large signal makes them conduct more than their small-signal share. The
+cascade's gain therefore rises with the signal at those codes (see "Large
+signals"), and at 630 mVppd the loop rests at code 0.
 
 The squaring detector after vga2 is filtered so that the ripple locked to the
 pattern stays small at the strobe instants. A slicer clocked by ``ckdet`` at
@@ -94,34 +101,37 @@ capacitance (about 0.28 fF on a 10-fin drain at 0.35 V).
 
 Process, temperature and passives can also cross within the specified
 ranges. Every sign-off run measures the gain law at 18 such crossings with the
-``law`` bench (see "Gain law at the crossings"). The other rows were checked
-at five crossings only, with the ``blocks`` bench run once outside CI, on the
-schematic, on commits 901e4f1 and 525dae5, before the AGC DAC's switch trees
-(design note "Crossed corners"). The table below gives those runs' results.
-For the gain law at these crossings, use the ``law`` bench's figures.
+``law`` bench (see "Gain law at the crossings"). ``make crossed`` runs the
+``blocks`` bench at five more crossings that pair each process corner with
+the other end of temperature, supply or passives, and the ``lane`` bench at
+the crossing with the smallest statistical eye. Its results file,
+``doc/results/crossed.txt``, was written on commit 1683300, whose circuits,
+benches and model are those of the release's sign-off run. The eye and
+timing margin come from the model built on the schematic's block figures
+(no bits simulated). Every row that the ``blocks`` bench measures is met at
+all five.
 
-.. list-table::
-   :header-rows: 1
+=====================================================  ==========  =========  ==============  ========  ==================
+Crossing                                               Range, dB   Step, dB   Codes 0, 63     Eye, mV   Timing margin, UI
+=====================================================  ==========  =========  ==============  ========  ==================
+ss, -40 °C, 0.665 V, resistors +20%, capacitors +10%   21.33       0.344      -11.53, +9.80   87.4      0.188
+ff, 105 °C, 0.665 V, resistors -20%, capacitors -10%   20.97       0.340      -11.28, +9.69   83.7      0.215
+ff, 105 °C, 0.735 V, resistors -20%, capacitors -10%   20.25       0.333      -10.91, +9.34   87.6      0.201
+ss, 105 °C, 0.665 V, resistors -20%, capacitors -10%   20.60       0.338      -10.95, +9.64   62.7      0.203
+ff, -40 °C, 0.735 V, resistors +20%, capacitors +10%   20.71       0.334      -11.40, +9.31   100.9     0.176
+=====================================================  ==========  =========  ==============  ========  ==================
 
-   * - Crossing
-     - Result
-   * - slow process at -40 °C
-     - largest gain step 0.355 dB from code 0 to 1 (limit 0.35 dB), every
-       other row met
-   * - fast process at 105 °C, 0.665 V
-     - every row met, statistical eye 59.2 mV at 1e-12 (model)
-   * - fast process at 105 °C, 0.735 V
-     - gain range 19.08 dB (limit 20 dB), every other row met
-   * - slow process, resistors -20%, capacitors -10%
-     - gain range 19.21 dB, largest step 0.359 dB, statistical eye 32.2 mV
-       (limit 40 mV) and timing margin 0.131 UI, because gm·R of the VGA
-       floors and the CTLE falls by about a quarter
-   * - fast process, resistors +20%, capacitors +10%
-     - every row met, statistical eye 127.7 mV at 1e-12 (model)
+The smallest eye is at ss with 105 °C, 0.665 V and passives low, where the
+``lane`` bench carried 254 bits of PRBS7 at 100 mVppd and 127 bits at
+630 mVppd without error on the schematic. Its eyes at the summer were
+117.7 and 122.9 mV, the error slicer changed 84 and 25 times, and the
+model's eye missed the transistors' by 4.1 and 1.4%. At 630 mVppd training
+there ended at AGC code 5, off the floor.
 
-The ``offset`` bench gave 8.45 mV at slow process and -40 °C and 8.72 mV at
-fast process, 105 °C and 0.665 V in the same runs (100 samples each, limit
-10 mV).
+The ``offset`` bench was run at two crossings once, on commit 901e4f1, and
+gave 8.45 mV at slow process and -40 °C
+and 8.72 mV at fast process, 105 °C and 0.665 V (3 sigma over 100 samples
+each, limit 10 mV). It was not run at the other crossings.
 
 Lane ports
 ----------
@@ -452,12 +462,12 @@ Results
 -------
 
 Every figure in this section comes from one whole ``signoff run
-signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit 54aafa2
-with an empty HOME (the clean-clone CI run of 54aafa2), unless its section
-names another run. The figures hold for the circuits, model and logic of that
-commit. The run ended in SIGNOFF OPEN, with the spec stage at 56 of 63 items
-and the faults stage at 4 of 4. The seven rows that failed all stand in the
-pending list (see "Open items").
+signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit 8b1d2aa
+with an empty HOME and pinned to two cores (the two-core CI run of 8b1d2aa),
+unless its section names another run. The figures hold for the circuits,
+model and logic of that commit. The run ended in SIGNOFF OPEN, with the spec
+stage at 67 of 72 items and the faults stage at 4 of 4. The five rows that
+failed all stand in the pending list (see "Open items").
 
 Each bench measures its own figures at each corner, because benches share no
 results. The ``blocks`` bench measures every block on the schematic and
@@ -478,38 +488,46 @@ Transistor lane
 The PRBS7 run at 100 mVppd simulates 31.9 ns (398 bit times, 361 of them
 with data) and compares 254 bits with those sent. The run at 630 mVppd
 simulates 21.7 ns (271 bit times) and compares 127 bits. Eyes are those of
-the worse of the two summers, over the compared bits.
+the worse of the two summers, over the compared bits. Every figure comes
+from the two-core CI run of commit 8b1d2aa, on the schematic, at the codes
+that the logic trained on the model of the same run.
 
 ==================================================================  =====  =====  =====  =============================  ============================================
 Figure                                                              tt     ss     ff     Limit                          Source
 ==================================================================  =====  =====  =====  =============================  ============================================
 Bit errors, 100 mVppd                                               0      0      0      0                              schematic, 254 bits
-Launch swing of that run, mVppd                                     99.8   98.8   100.9  at most 101                    schematic
-Eye height at the summer, 100 mVppd, mV                             188.8  174.2  175.6  at least 40 at ss              schematic, 254 bits
-Eye width at the summer, 100 mVppd, UI                              0.927  0.890  0.931  at least 0.4 at ss             schematic, 254 bits
+Launch swing of that run, mVppd                                     100.0  99.6   100.4  at most 101                    schematic
+Eye height at the summer, 100 mVppd, mV                             193.4  171.7  193.8  at least 40 at ss              schematic, 254 bits
+Eye width at the summer, 100 mVppd, UI                              0.895  0.827  0.929  at least 0.4 at ss             schematic, 254 bits
 Bit errors, 630 mVppd                                               0      0      0      0                              schematic, 127 bits
-Launch swing of that run, mVppd                                     625.8  615.2  638.6                                 schematic
-Eye height at the summer, 630 mVppd, mV                             204.7  221.0  176.0                                 schematic, 127 bits
-Eye width at the summer, 630 mVppd, UI                              0.908  0.882  0.922                                 schematic, 127 bits
-Energy, 100 mVppd run, pJ/bit                                       0.572  0.511  0.656  at most 1.3 at tt              schematic, 254 bits
-Latency, launch of a bit to the ``ck1g5`` edge that samples it, UI  33.4   33.7   33.2                                  schematic
-Main cursor h0 at the summer, lone bit, mV                          98.1   95.4   91.4                                  schematic
-First post-cursor h1, lone bit, mV                                  11.8   17.4   10.1                                  schematic
-Level DAC top over h0, 100 mVppd                                    2.21   2.12   2.65   at least 1.25                  schematic
-Level DAC top over h0, 630 mVppd                                    1.89   1.76   2.26   at least 1.25                  schematic
-Error samples checked against the summer, disagreeing               20, 0  23, 0  19, 0  at least 10, none disagreeing  schematic, 254 bits
-Error slicer changes, 100 mVppd                                     8      4      24                                    schematic, 254 bits
-Detector decision flips within, codes of the trained code           1      1      1      at most 1                      schematic, three strobes a code at 100 mVppd
-CPU time of the 100 mVppd run, s a simulated bit                    0.83   0.82   0.84                                  ngspice, one thread
+Launch swing of that run, mVppd                                     628.3  624.6  632.8                                 schematic
+Eye height at the summer, 630 mVppd, mV                             236.1  210.7  143.8                                 schematic, 127 bits
+Eye width at the summer, 630 mVppd, UI                              0.856  0.795  0.868                                 schematic, 127 bits
+Energy, 100 mVppd run, pJ/bit                                       0.576  0.527  0.648  at most 1.3 at tt              schematic, 254 bits
+Latency, launch of a bit to the ``ck1g5`` edge that samples it, UI  33.5   33.8   33.3                                  schematic
+Main cursor h0 at the summer, lone bit, mV                          88.7   96.3   93.7                                  schematic
+First post-cursor h1, lone bit, mV                                  12.2   17.3   14.4                                  schematic
+Level DAC top over h0, 100 mVppd                                    3.13   2.61   3.37   at least 1.25                  schematic
+Level DAC top over h0, 630 mVppd                                    2.40   2.28   2.96   at least 1.25                  schematic
+Error samples checked against the summer, disagreeing               24, 0  27, 0  20, 0  at least 10, none disagreeing  schematic, 254 bits
+Error slicer changes, 100 mVppd                                     80     64     68     at least 16                    schematic, 254 bits
+Error slicer changes, 630 mVppd                                     21     23     19     at least 8                     schematic, 127 bits
+Detector decision flips within, codes of the trained code           2      1      1      at most 1                      schematic, three strobes a code at 100 mVppd
+CPU time of the 100 mVppd run, s a simulated bit                    0.74   0.74   0.70                                  ngspice, one thread
 ==================================================================  =====  =====  =====  =============================  ============================================
 
 The detector check runs the transistor front end (channel, pads, both VGAs
 with the AGC DAC, the CTLE and summers as load, the detector and its
 comparator) one code below and one code above the trained code, with three
-strobes a code at evenly spread phases of the pattern. The majority said "too
-small" below and "too large" above at every corner. At ff the code above said
-"too large" at two phases of three, because the detector's ripple there is
-1.41 codes.
+strobes a code at evenly spread phases of the pattern. At ss and ff the
+majority said "too small" below and "too large" above. At tt it said "too
+large" at both, so the flip lies two codes from the trained code, which
+misses the row ``agc_flip`` (see "Open items").
+
+The bench transmitter rests 1 mV on the side of a zero until its first bit.
+With exactly no difference every slicer met a tie at its first decisions,
+and at ff the transient stopped there (design note "Lane runs without an
+operating point at ff").
 
 Training on the model
 ~~~~~~~~~~~~~~~~~~~~~
@@ -517,19 +535,20 @@ Training on the model
 The ``lane`` bench runs ``rx_logic`` in Icarus around the corner's model at
 each launch, from the reset values with CTRL = 0x0003. The balance code is
 the fractional code whose gain in the model meets the loop's target at that
-launch. Tap codes are in sign and magnitude.
+launch. Tap codes are in sign and magnitude. The figures come from the same
+CI run.
 
-===========================================  ========  ========  ========  =================================
-Figure                                       tt        ss        ff        Source
-===========================================  ========  ========  ========  =================================
-Trained AGC code, 100 mVppd                  50        47        53        logic on the model
-Model's balance code, 100 mVppd              49.54     46.87     53.01     model
-Trained tap code, 100 mVppd                  5         6         7         logic on the model
-Trained level code, 100 mVppd                16        17        13        logic on the model
-Training time, 100 mVppd, µs                 2.99      2.81      3.00      logic on the model
-Trained AGC, tap and level codes, 630 mVppd  0, 2, 21  0, 8, 20  0, 5, 17  logic on the model, floor flagged
-Training time, 630 mVppd, µs                 2.48      2.52      2.44      logic on the model
-===========================================  ========  ========  ========  =================================
+===========================================  =========  =========  =========  =================================
+Figure                                       tt         ss         ff         Source
+===========================================  =========  =========  =========  =================================
+Trained AGC code, 100 mVppd                  49         51         57         logic on the model
+Model's balance code, 100 mVppd              48.73      50.71      56.79      model
+Trained tap code, 100 mVppd                  5          7          5          logic on the model
+Trained level code, 100 mVppd                14         14         11         logic on the model
+Training time, 100 mVppd, µs                 2.87       2.97       3.15       logic on the model
+Trained AGC, tap and level codes, 630 mVppd  0, 8, 19   0, 11, 17  0, 17, 15  logic on the model, floor flagged
+Training time, 630 mVppd, µs                 2.54       2.49       2.65       logic on the model
+===========================================  =========  =========  =========  =================================
 
 Every training ended in DONE with no error in its checker window of 16384
 bits. These bits are the model's, not the transistor lane's. At 630 mVppd
@@ -547,26 +566,30 @@ peak of dual-Dirac jitter for the transmitter and clock together, at the
 sampling phase of the pulse's peak, at the AGC and tap codes listed. No bits
 are simulated for them.
 
-==================================================================  ==========  ===========  ==========  ===========================  =========================================
-Figure                                                              tt          ss           ff          Limit                        Source
-==================================================================  ==========  ===========  ==========  ===========================  =========================================
-Statistical eye height at 1e-12, mV                                 111.4       105.7        100.4       at least 40 (project's row)  model
-Timing margin at 1e-12, UI                                          0.233       0.229        0.225       at least 0.15 (stretch)      model
-Noise at the summer output, mV rms                                  4.46        3.82         4.28                                     schematic ``.noise``
-AGC and tap codes of the statistical eye                            50, 5       47, 8        53, 5                                    model
-Main cursor h0 and first post-cursor h1 at the summer, mV           117.7, 9.4  110.7, 15.7  111.4, 8.9                               model
-AGC settling, worst launch step between 100 and 630 mVppd, µs       1.648       1.552        1.776       at most 2                    model, AGC loop with the logic's rules
-Model's PRBS7 eye at the lane's codes, 100 mVppd, mV                197.9       177.8        183.4                                    model, no noise
-Model eye against the transistor eye, 100 mVppd, %                  4.8         2.1          4.4         at most 20                   model and schematic, 254 bits
-Model eye against the transistor eye, 630 mVppd, %                  21.6        4.3          42.2                                     model and schematic, 127 bits
-Statistical eye height at 1e-12, front end's responses, mV          113.2       104.1        104.2       at least 40                  model from schematic responses, ``eye``
-Timing margin at 1e-12, front end's responses, UI                   0.230       0.223        0.226                                    model from schematic responses, ``eye``
-AGC and tap codes of that eye                                       50, 5       47, 9        53, 5                                    ``eye`` bench
-==================================================================  ==========  ===========  ==========  ===========================  =========================================
+==================================================================  ==========  ===========  ===========  ===========================  =========================================
+Figure                                                              tt          ss           ff           Limit                        Source
+==================================================================  ==========  ===========  ===========  ===========================  =========================================
+Statistical eye height at 1e-12, mV                                 86.6        94.7         111.3        at least 40 (project's row)  model
+Timing margin at 1e-12, UI                                          0.208       0.205        0.224        at least 0.15 (stretch)      model
+Noise at the summer output, mV rms                                  4.13        3.66         4.00                                      schematic ``.noise``
+AGC and tap codes of the statistical eye                            49, 5       51, 8        57, 7                                     model
+Main cursor h0 and first post-cursor h1 at the summer, mV           103.5, 9.6  115.6, 15.1  120.6, 11.6                               model
+AGC settling, worst launch step between 100 and 630 mVppd, µs       1.616       1.680        1.872        at most 2                    model, AGC loop with the logic's rules
+Model's PRBS7 eye at the lane's codes, 100 mVppd, mV                193.8       166.6        196.6                                     model, no noise
+Model eye against the transistor eye, 100 mVppd, %                  0.2         2.9          1.4          at most 20                   model and schematic, 254 bits
+Model eye against the transistor eye, 630 mVppd, %                  16.0        5.2          23.3         at most 20 (project's row)   model and schematic, 127 bits
+Statistical eye height at 1e-12, front end's responses, mV          107.9       96.1         114.5        at least 40                  model from schematic responses, ``eye``
+Timing margin at 1e-12, front end's responses, UI                   0.218       0.203        0.226                                     model from schematic responses, ``eye``
+AGC and tap codes of that eye                                       53, 6       51, 8        57, 7                                     ``eye`` bench
+==================================================================  ==========  ===========  ===========  ===========================  =========================================
 
-At 630 mVppd the model's eye misses the transistors' by 42.2% at ff and
-21.6% at tt, because the model takes the VGA's large-signal excess as one
-figure in mean power. No row holds the model at that launch.
+The figures come from the ``blocks`` and ``lane`` benches of the two-core CI
+run of 8b1d2aa. The model now carries, besides the VGAs' fitted expansion,
+the rest of the large-signal excess that the ``model_large`` step measures,
+as a gain on its cursors (design note "Error level step and the model's path
+at the top launch"). At 630 mVppd its eye still misses the transistors' by
+23.3% at ff, where it is optimistic, and by 16.0% at tt, where it is
+pessimistic.
 
 The ``eye`` bench gives the last three rows, which carry the row
 ``stat_eye_ctle``. It finds by bisection the code whose small-signal gain
@@ -584,31 +607,36 @@ The ``blocks`` bench measures these on the schematic at each corner. The gain
 law is measured at 100 MHz from the pads to the output of vga2, with vga2
 loaded by the CTLE and the detector. Its decks give every node a 10 GΩ
 shunt, because at ff some codes find no operating point without it. At tt
-the shunt moves the gain by about 0.02 dB.
+the shunt moves the gain by about 0.02 dB. The figures come from the
+two-core CI run of 8b1d2aa. The summer's limit and the statistical eye come
+from the model built on these figures, with no bits simulated.
 
 =======================================================================  ==============  =============  ==============  ============
 Figure                                                                   tt              ss             ff              Limit
 =======================================================================  ==============  =============  ==============  ============
-VGA gain range, dB                                                       20.82           20.98          20.71           at least 20
-Gain at codes 0 and 63, dB                                               -10.13, +10.69  -9.99, +10.99  -10.22, +10.49
-Largest step between adjacent codes, dB                                  0.336           0.337          0.337           at most 0.35
-Gain error from a straight line in dB, dB                                0.007           0.034          0.072           at most 1.5
+VGA gain range, dB                                                       20.90           21.14          20.75           at least 20
+Gain at codes 0 and 63, dB                                               -11.35, +9.55   -11.39, +9.75  -11.37, +9.39   at most -10.8, at least +9.2
+Largest step between adjacent codes, dB                                  0.337           0.345          0.334           at most 0.35
+Gain error from a straight line in dB, dB                                0.118           0.100          0.106           at most 1.5
 Gain monotonic in the code                                               yes             yes            yes             yes
-Gain at code 0 with a 560 mVppd sine at the pads, over small signal, dB  +3.85           +2.22          +7.11
-VGA excess in mean power on PRBS7 near 560 mVppd at the pads, dB         2.36            1.16           4.32
-Wiper glitch, code 31 to 32 and back, mV                                 0.07            0.19           0.37
-vga1 bandwidth at code 32, GHz                                           29.9            30.4           34.6
+Gain at code 0 with a 560 mVppd sine at the pads, over small signal, dB  +5.54           +3.24          +8.65
+The same at the law's code for 560, 280 and 88 mVppd, dB                 +5.79, +1.75,   +2.83, +0.59,  +8.88, +3.26,
+                                                                         -0.07           -0.25          +0.10
+VGA excess in mean power on PRBS7 near 560 mVppd at the pads, dB         3.88            1.45           4.99
+Wiper glitch, code 31 to 32 and back, mV                                 0.11            0.13           0.32
+vga1 and vga2 bandwidth, GHz                                             19.0, 23.1      19.7, 25.8     21.7, 22.5
 Pad capacitance a side, fF                                               150.0           161.7          138.2
-CTLE peaking at 6.25 GHz over DC, dB                                     8.53            7.48           8.21
-CTLE DC gain, dB                                                         -2.83           -2.07          -3.17
-Summer gain                                                              2.24            2.03           2.38
-Summer output time constant, ps                                          7.59            7.99           7.32
-Summer output limit, mV                                                  283.9           309.6          254.9
-Tap step, mV a code                                                      1.92            1.85           1.74
-DFE loop, clock edge to 90% of the tap step at 20 mV, ps                 37.3            49.2           28.9            at most 75
-Slicer clock to output at 20 mV, ps                                      28.4            38.2           21.3
-Error level step, mV a code                                              7.00            6.52           7.80
-Error level DAC top, mV                                                  217.0           202.0          241.8
+CTLE peaking at 6.25 GHz over DC, dB                                     9.29            9.28           8.54
+CTLE DC gain, dB                                                         -2.66           -2.82          -2.57
+Summer gain                                                              2.23            2.02           2.38
+Summer output time constant, ps                                          7.60            8.00           7.32
+Summer output limit, mV                                                  269.1           300.9          233.5
+Tap step, mV a code                                                      1.92            1.86           1.74
+DFE loop, clock edge to 90% of the tap step at 20 mV, ps                 36.5            48.4           28.3            at most 75
+Slicer clock to output at 20 mV, ps                                      28.4            38.1           21.3
+Error level step, mV a code                                              8.95            8.11           10.18
+Error level DAC top, mV                                                  277.4           251.1          315.5
+Error slicer threshold over the DAC's level                              1.28            1.22           1.38
 Detector slope, mV/dB                                                    12.3            7.07           18.3
 Detector ripple at the strobe instants, mV                               1.31            0.17           8.50
 Detector ripple at the strobe instants, AGC codes                        0.32            0.07           1.41
@@ -644,41 +672,66 @@ with the resistors 20% low and 20% high. A resistor crossing keeps the
 process corner's own supply, temperature and capacitors. Four of the 18 runs
 fall on a locked corner (ss at 105 °C and 0.665 V, ss with resistors 20%
 high, ff at -40 °C and 0.735 V, ff with resistors 20% low) and repeat the
-``blocks`` bench's figures there. Figures in bold miss their rows, which
-stand in the pending list (see "Open items").
+``blocks`` bench's figures there. The figures come from the two-core CI run
+of commit 8b1d2aa, and every row is met at every crossing. The gain is
+monotonic in the code at every crossing.
 
-======================  ===========  ================  =======================  ==========================
+======================  ===========  ================  =======================  ==============================
 Crossing                Range, dB    Largest step, dB  Straight-line error, dB  Gain at codes 0 and 63, dB
-======================  ===========  ================  =======================  ==========================
-Limit                   at least 20  at most 0.35      at most 1.5
-tt, -40 °C, 0.665 V     21.39        **0.3571**        0.121                    -10.45, +10.94
-tt, -40 °C, 0.735 V     20.82        0.3387            0.055                    -10.29, +10.53
-tt, 105 °C, 0.665 V     20.89        0.3353            0.039                    -9.91, +10.97
-tt, 105 °C, 0.735 V     **19.14**    0.3427            0.654                    -8.65, +10.49
-ss, -40 °C, 0.665 V     21.38        **0.3565**        0.108                    -10.42, +10.95
-ss, -40 °C, 0.735 V     20.88        0.3397            0.045                    -10.32, +10.57
-ss, 105 °C, 0.665 V     20.98        0.3369            0.034                    -9.99, +10.99
-ss, 105 °C, 0.735 V     **18.40**    **0.3563**        0.940                    -7.89, +10.51
-ff, -40 °C, 0.665 V     21.38        **0.3567**        0.131                    -10.45, +10.93
-ff, -40 °C, 0.735 V     20.71        0.3371            0.072                    -10.22, +10.49
-ff, 105 °C, 0.665 V     20.72        0.3324            0.061                    -9.76, +10.96
-ff, 105 °C, 0.735 V     **19.07**    0.3377            0.591                    -8.59, +10.48
-tt, resistors 20% low   20.37        0.3373            0.221                    -9.65, +10.72
-tt, resistors 20% high  20.85        0.3368            0.013                    -10.19, +10.66
-ss, resistors 20% low   **19.21**    **0.3591**        0.285                    -8.44, +10.77
-ss, resistors 20% high  20.98        0.3369            0.034                    -9.99, +10.99
-ff, resistors 20% low   20.71        0.3371            0.072                    -10.22, +10.49
-ff, resistors 20% high  20.71        0.3363            0.038                    -10.27, +10.43
-======================  ===========  ================  =======================  ==========================
+======================  ===========  ================  =======================  ==============================
+Limit                   at least 20  at most 0.35      at most 1.5              at most -10.8, at least +9.2
+tt, -40 °C, 0.665 V     21.40        0.3424            0.017                    -11.62, +9.78
+tt, -40 °C, 0.735 V     20.81        0.3351            0.111                    -11.38, +9.43
+tt, 105 °C, 0.665 V     21.07        0.3430            0.105                    -11.35, +9.72
+tt, 105 °C, 0.735 V     20.38        0.3340            0.215                    -11.01, +9.37
+ss, -40 °C, 0.665 V     21.33        0.3442            0.042                    -11.53, +9.80
+ss, -40 °C, 0.735 V     20.84        0.3358            0.116                    -11.37, +9.47
+ss, 105 °C, 0.665 V     21.14        0.3447            0.100                    -11.39, +9.75
+ss, 105 °C, 0.735 V     20.45        0.3351            0.209                    -11.06, +9.39
+ff, -40 °C, 0.665 V     21.45        0.3439            0.032                    -11.69, +9.76
+ff, -40 °C, 0.735 V     20.75        0.3343            0.106                    -11.37, +9.39
+ff, 105 °C, 0.665 V     20.97        0.3405            0.109                    -11.28, +9.69
+ff, 105 °C, 0.735 V     20.25        0.3327            0.229                    -10.91, +9.34
+tt, resistors 20% low   20.89        0.3371            0.122                    -11.30, +9.59
+tt, resistors 20% high  20.87        0.3399            0.119                    -11.35, +9.52
+ss, resistors 20% low   20.60        0.3376            0.148                    -10.95, +9.64
+ss, resistors 20% high  21.14        0.3447            0.100                    -11.39, +9.75
+ff, resistors 20% low   20.75        0.3343            0.106                    -11.37, +9.39
+ff, resistors 20% high  20.71        0.3336            0.110                    -11.40, +9.31
+======================  ===========  ================  =======================  ==============================
 
-The gain is monotonic in the code at every crossing. The range misses at
-105 °C and 0.735 V at every process corner and at ss with resistors 20% low.
-The design note "Crossed corners" traces the misses at ff, 105 °C and
-0.735 V and at ss with low resistors to the VGA floors, which hold code 0
-above its target while the servos rest below threshold. The misses at tt and
-ss, 105 °C and 0.735 V were not traced. The step misses from code 0 to 1 at
--40 °C and 0.665 V at every process corner, and from code 18 to 19 at ss with
-105 °C and 0.735 V and with low resistors. Its cause is not traced.
+Code 0 sits highest at 105 °C and 0.735 V (-10.91 dB at ff) and code 63
+lowest with resistors 20% high at ff (+9.31 dB). The design note "Crossed
+corners" gives the attempts behind this law.
+
+Large signals
+~~~~~~~~~~~~~
+
+The specification's launch range reaches 630 mVppd, about 560 mVppd at the
+pads. At the codes that such levels need, the triode devices work below
+threshold and conduct more than their small-signal share as the sources
+swing, and the tails leave saturation on the low side of the swing. The
+cascade's gain then rises with the signal. The ``blocks`` bench measures it
+with a 1 GHz sine at the pads, at the code that the small-signal law gives
+for each level (table "Blocks", schematic):
+
+======  ==================  ==================  ==================  ==================
+Corner  560 mVppd, code 0   560 mVppd           280 mVppd           88 mVppd
+======  ==================  ==================  ==================  ==================
+tt      +5.54 dB            +5.79 dB, code 8    +1.75 dB, code 26   -0.07 dB, code 56
+ss      +3.24 dB            +2.83 dB, code 7    +0.59 dB, code 26   -0.25 dB, code 55
+ff      +8.65 dB            +8.88 dB, code 8    +3.26 dB, code 26   +0.10 dB, code 56
+======  ==================  ==================  ==================  ==================
+
+The plan asks for at most 1 dB over the launch range. Four recorded attempts
+did not reach it with a law that also holds at every crossing (design note
+"Crossed corners", attempts table). Attempt 4 switched resistor legs into
+vga1 by the code's upper bits and met 1 dB on test decks (+0.73, +0.39 and
++0.85 dB at code 0), but its law broke the step row at crossings of every
+corner, so it was taken back out. At 630 mVppd the loop therefore rests at
+code 0 at tt, ss and ff (row ``agc_regulates_630``, open), while the lane
+still carries its bits there without error. The lane model carries the
+expansion fitted on the transistor chain at the top launch.
 
 Input offset
 ~~~~~~~~~~~~
@@ -698,9 +751,9 @@ mismatch, in 4 to 7 CPU seconds a corner, and carries the row
 ===========================  =====  =====  =====  ===================  =======================
 Figure                       tt     ss     ff     Limit                Bench
 ===========================  =====  =====  =====  ===================  =======================
-Mean plus three sigma, mV    8.35   8.63   8.21   at most 10           ``offset``, 100 samples
-Sigma, mV                    2.65   2.77   2.59                        ``offset``, 100 samples
-Mean, mV                     0.40   0.33   0.42                        ``offset``, 100 samples
+Mean plus three sigma, mV    8.35   8.68   8.21   at most 10           ``offset``, 100 samples
+Sigma, mV                    2.65   2.78   2.60                        ``offset``, 100 samples
+Mean, mV                     0.40   0.34   0.43                        ``offset``, 100 samples
 Offset with no mismatch, mV  -0.09  -0.17  -0.08                       ``offset``
 Offset with no mismatch, mV  -0.09  -0.17  -0.08  magnitude at most 1  ``systematic``
 ===========================  =====  =====  =====  ===================  =======================
@@ -748,9 +801,9 @@ reran only the row that each must fail. Each was caught.
 ================================================================  ==========================================================  ======================
 Fault                                                             Caught by                                                   tt, ss, ff
 ================================================================  ==========================================================  ======================
-one device of the summer's main pair at 128 fins in place of 256  offset with no mismatch, at most 1 mV (schematic,           33.2, 41.4, 26.0 mV
+one device of the summer's main pair at 128 fins in place of 256  offset with no mismatch, at most 1 mV (schematic,           33.1, 40.8, 26.0 mV
                                                                   ``systematic`` bench)
-CTLE degeneration capacitor written 28 fF in place of 280 fF      statistical eye from the front end's responses, at least    -9.6, -10.0, -3.3 mV
+CTLE degeneration capacitor written 50 fF in place of 500 fF      statistical eye from the front end's responses, at least    -12.8, -10.8, -8.6 mV
                                                                   40 mV (model from schematic responses, ``eye`` bench)
 sign of the LMS tap vote reversed                                 logic bench failures, none (logic on the models)            3 failures (no corner)
 OCV derate set on cell delays only, nets left without it          derate read back, at least 5% (placed logic, ``place``      0% (no corner)
@@ -758,14 +811,14 @@ OCV derate set on cell delays only, nets left without it          derate read ba
 ================================================================  ==========================================================  ======================
 
 With the tap vote reversed, 60 of the 150 repeated cases also missed, each
-with the tap at -31. With the CTLE capacitor at 28 fF the CTLE peaks by only
-0.19 to 0.39 dB at 6.25 GHz.
+with the tap at -31. With the CTLE capacitor at 50 fF the CTLE peaks by only
+0.43 to 1.31 dB at 6.25 GHz.
 
 Stretch rows
 ------------
 
-Neither stretch row gates a release. Both are met in the clean-clone CI run
-of 54aafa2.
+Neither stretch row gates a release. Both are met in the two-core CI run of
+8b1d2aa.
 
 .. list-table::
    :header-rows: 1
@@ -777,41 +830,41 @@ of 54aafa2.
      - Limit
      - Source and assumptions
    * - Timing margin at a BER of 1e-12, UI
-     - 0.233
-     - 0.229
-     - 0.225
+     - 0.208
+     - 0.205
+     - 0.224
      - at least 0.15
-     - model estimate with the noise at the summer output of 4.46, 3.82 and
-       4.28 mV rms (schematic ``.noise``), 1.0 ps rms random jitter and
+     - model estimate with the noise at the summer output of 4.13, 3.66 and
+       4.00 mV rms (schematic ``.noise``), 1.0 ps rms random jitter and
        0.10 UI peak to peak dual-Dirac jitter, at 100 mVppd launch
    * - Energy, pJ/bit
-     - 0.572
-     - 0.511
-     - 0.656
+     - 0.576
+     - 0.527
+     - 0.648
      - at most 0.9 at tt
      - schematic, the 100 mVppd PRBS7 run, 254 bits compared
 
 The margin is the smaller of the two distances from the pulse's peak to the
 walls of the bathtub at 1e-12. The bathtub plot below shows both walls at
 each corner. The ``blocks`` bench takes the AGC and tap codes that the model
-plans from its own pulse (tap 5, 8 and 5 at tt, ss and ff), which are not
-always the codes that the logic trains in the ``lane`` bench (tap 5, 6 and 7).
+plans from its own pulse (tap 5, 8 and 7 at tt, ss and ff), which are not
+always the codes that the logic trains in the ``lane`` bench (tap 5, 7 and 5).
 
 Energy
 ------
 
-In the clean-clone CI run of 54aafa2 the lane drew 10.2 mA from its supply
-at tt during the 100 mVppd PRBS7 run on the schematic (254 bits compared),
-the bias generator included, which is 0.572 pJ/bit at 12.5 Gb/s. The
-``blocks`` bench of the same run gives the split below at tt, on the
-schematic. Their sum is 10.05 mA, with both summers at tap code 0.
+In the two-core CI run of 8b1d2aa the lane drew 10.3 mA from its supply at
+tt during the 100 mVppd PRBS7 run on the schematic (254 bits compared), the
+bias generator included, which is 0.576 pJ/bit at 12.5 Gb/s. The ``blocks``
+bench of the same run gives the split below at tt, on the schematic. Their
+sum is 10.12 mA, with both summers at tap code 0.
 
 =============================================================  =================
 Block                                                          Current at tt, mA
 =============================================================  =================
-vga1, vga2                                                     2.39, 1.99
+vga1, vga2                                                     2.42, 2.02
 agc_dac, with its replicas and servos                          0.20
-ctle                                                           1.98
+ctle                                                           2.00
 two summers at tap code 0                                      2 x 1.07
 four slicers (even, odd, error and the detector's comparator)  4 x 0.19
 clkbuf, clkdiv with the demux                                  0.17, 0.05
@@ -850,21 +903,36 @@ Trained AGC, tap and level codes      50, 5, 16    50, 5, 17    47, 6, 17    47,
 
 The extra load closes the eye at the summer by less than 1 mV and by at most
 0.023 UI, and moves the offset by at most 0.01 mV. The eye and the offset
-margin are therefore not sensitive to the wire-load estimate. The trained
-error level is. At tt the doubled loads raised the trained level code from 16
-to 17, the error slicer then never changed, and the lane bench stopped in its
-error pairing after it had printed the eyes (design note "Error slicer never
-changed at tt with every wire load doubled"). At ff the 630 mVppd run with
-doubled loads stopped on its time step at 11.7 ns, even with every node
-shunted by 10 GΩ, so it gives no bits, and the detector check there did not
-finish (design note "Lane runs without an operating point at ff").
+margin are therefore not sensitive to the wire-load estimate.
+
+The lane with doubled loads was run again on the present VGAs and CTLE, at
+tt on commit 14ae28f (``tclsh scripts/wireload.tcl --benches lane --corners
+tt``) and at ff on commit fd72805 (``signoff sim signoff/lane.toml lane
+--corner ff --at cwire=0.3e-15``), schematic, 254 and 127 bits:
+
+================================  ============  ============
+Figure, doubled loads             tt            ff
+================================  ============  ============
+Bit errors, 100 and 630 mVppd     0, 0          0, 0
+Eye height, 100 mVppd, mV         192.8         191.2
+Eye height, 630 mVppd, mV         211.4         143.2
+Error slicer changes, 100 / 630   46, 25        70, 19
+Detector flip, codes              2             1
+================================  ============  ============
+
+The error slicer now changes at both launches. At tt the detector's flip
+lies two codes from the trained code, as it does with nominal loads (see
+"Open items"). The ff runs had stopped on their time step until the bench
+transmitter rested 1 mV off zero before its first bit, because every slicer
+met an exact tie at its first decisions (design note "Lane runs without an
+operating point at ff").
 
 Plots
 -----
 
 ``make plots RUN=<spec folder> NAME="<run name>"`` draws every plot below
 from the run folders of one whole ``signoff run`` and writes the run's name
-into each image. The plots here come from the clean-clone CI run of 54aafa2.
+into each image. The plots here come from the two-core CI run of 8b1d2aa.
 The routed logic under "Logic layout" comes from another run, named there.
 The generator checks each model figure that it draws against the figure that
 the run printed and fails if they differ.
@@ -946,7 +1014,7 @@ integrator's lock check took 1.70 ns at the slow corner against the word
 clock's 1.28 ns. The ``flow`` bench reads the derate back from the routed
 timing rather than from the constraint file.
 
-In the clean-clone CI run of 54aafa2 the ``flow`` bench timed the routed
+In the two-core CI run of 8b1d2aa the ``flow`` bench timed the routed
 layout with its extracted parasitics, one corner loaded at a time.
 
 ============================  ===========  ==============
@@ -966,14 +1034,14 @@ The cell count includes 333 tap cells, one tie cell for each flop's
 asynchronous set pin and 323 hold buffers.
 
 The ``place`` bench runs the same flow only as far as placement, so it
-carries the planted layout fault. In the same run it took 146 CPU seconds
-against 1,362 for the ``flow`` bench. It times the placed design at the slow
+carries the planted layout fault. In the same run it took 118 CPU seconds
+against 1,023 for the ``flow`` bench. It times the placed design at the slow
 and the fast corner with ideal clocks and with wires estimated from placement
 with the platform's layer RC, and reads the derate back as the ``flow`` bench
 does. Hold is printed but has no row, because the flow repairs hold only after
 the clock tree is built. Before that, hold at the slow corner misses by about
 3 ps, on the reset synchroniser's removal check. The figures below come from
-the clean-clone CI run of 54aafa2.
+the two-core CI run of 8b1d2aa.
 
 ============================  ================  ==============
 Figure                        Value             Limit
@@ -991,7 +1059,7 @@ row.
 
    ``rx_logic`` routed on ASAP7, from the ``flow`` bench's run on commit
    b3ef88f (metal 2 to metal 7). ``make plots`` does not draw this plot, and
-   the layout of the clean-clone CI run of 54aafa2 is not drawn.
+   the layout of the two-core CI run of 8b1d2aa is not drawn.
 
 Limits of the work
 ------------------
@@ -1023,13 +1091,13 @@ Limits of the work
 Open items
 ----------
 
-These stand in ``signoff/pending``. Seven rows of the specification fail in
-the clean-clone CI run of 54aafa2, which therefore ended in SIGNOFF OPEN:
-``agc_regulates_630`` at the three locked corners, four rows of the gain law
-at the crossings, and the two rows of the trimmed offset, which nothing
-measures yet. Every other row is met. The other items are figures of the
-plan's budgets and reviews, study runs, one crossing beyond the locked rows,
-and one repeated case of the logic bench.
+These stand in ``signoff/pending``. In the two-core CI run of 8b1d2aa the
+rows that fail are ``agc_regulates_630`` at tt, ss and ff,
+``model_agreement_630`` at ff, ``agc_flip`` at tt, and the two rows of the
+trimmed offset, which nothing measures yet. Every other row is met at tt,
+ss and ff and at every crossing of the ``law`` bench. The other items are
+figures of the plan's budgets and reviews, study runs and one repeated case
+of the logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -1038,68 +1106,59 @@ and one repeated case of the logic bench.
      - State
    * - AGC at the top of the launch range (``agc_regulates_630``)
      - Training at 630 mVppd ends at code 0 with ``agc_floor`` set at tt, ss
-       and ff, because the cascade's gain with 560 mVppd at the pads is
-       4.9 dB above its small-signal law at the code that the law gives. The
-       loop cannot regulate there until the VGAs' large-signal gain is
-       bounded.
-   * - Gain law at the crossings (``vga_gain_range_crossed``,
-       ``agc_step_crossed``, ``vga_gain_range_passives``,
-       ``agc_step_passives``)
-     - The range misses at 105 °C and 0.735 V at every process corner and at
-       ss with resistors 20% low. The step misses at -40 °C and 0.665 V at
-       every process corner, at ss with 105 °C and 0.735 V, and at ss with
-       resistors 20% low. The figures are under "Gain law at the crossings".
+       and ff, because the cascade's gain with 560 mVppd at the pads stands
+       2.8 to 8.9 dB above its small-signal law at the code that the law
+       gives (see "Large signals"). At ss with 105 °C, 0.665 V and passives
+       low it ended at code 5. Four attempts at the large-signal gain are
+       recorded in the design note "Crossed corners".
+   * - Model's eye at 630 mVppd (``model_agreement_630``)
+     - The model's eye at code 0 stands 23.3% above the transistors' at ff.
+       tt gives 16% and ss 1%. The expansion of the VGAs was fitted at the
+       law's code for 560 mVppd and is applied unscaled at code 0 (design note
+       "Error level step and the model's path at the top launch").
+   * - Detector flip at tt (``agc_flip``)
+     - At 100 mVppd the transistor detector calls the level too large one
+       code below the trained code at tt, so its flip lies two codes away.
+       The VGAs' gain at tt rises over several nanoseconds once a signal is
+       present, so the transistors see more than the model that training ran
+       on. ss and ff flip within one code.
    * - Trimmed offset (``offset_trimmed``, ``offset_trimmed_samples``)
      - Not built. The summers have no trim DAC, the logic has no offset
        calibration, and the ``offset`` bench has no trimmed run.
+   * - VGA large-signal gain (``vga_large_signal``)
+     - The plan asks for at most 1 dB over the small-signal law over the
+       launch range. The figures are under "Large signals".
+   * - Detector flip with doubled loads at tt (``wire_load_agc_flip_tt``)
+     - With every wire load doubled the flip at tt also lies two codes from
+       the trained code. Both launches carry their bits there.
    * - Repeated training at ff, seed 7 (``logic_seed_ff_7``)
      - The logic bench's 100 mVppd training at the ff model with seed 7 ends
        with tap 7 against an h1 of 4.37 tap steps, outside the bench's check
        of two codes. The tap counts as settled after four reversals of its
        step, so its last code is wherever its dither stands at the fourth
        reversal. The stopping rule is unchanged.
-   * - Error level on transistors (``wire_load_error_level``)
-     - The level that the logic trains on the model lies high against the
-       transistor samples. With nominal loads the error slicer changed only
-       8, 4 and 24 times at tt, ss and ff in the clean-clone CI runs of
-       ac0f874 and 54aafa2. With doubled loads (commit 1dc1a24) it never
-       changed at tt.
-   * - Doubled loads at ff, 630 mVppd (``wire_load_ff_630``)
-     - The run on commit 3b5d68c stopped on its time step, so that launch
-       gives no bits there.
    * - Detector strobe sweep (``strobe_sweep``)
      - ``make strobe_sweep``, 16 decisions at the trained code and at ±1, ±2
        and ±3 codes, was not run. It costs about 12 to 18 CPU hours.
    * - Detector ripple at ff (``pdet_ripple_ff``)
-     - 1.41 codes (8.50 mV) in the clean-clone CI run of 54aafa2, above the
-       one code aimed at, because the detector's mirror poles follow the
-       diodes' gm.
-   * - VGA large-signal expansion (``vga_large_signal``)
-     - The gain at code 0 rises by 3.85, 2.22 and 7.11 dB at tt, ss and ff
-       with a 560 mVppd sine at the pads, so the loop rests at its floor at
-       630 mVppd.
+     - 1.41 codes (8.50 mV), above the one code aimed at, because the
+       detector's mirror poles follow the diodes' gm.
    * - Common-mode window (``common_mode_window``)
      - CML outputs are budgeted between 0.45 and 0.55 V. The summer's output
-       sits at 0.596 V at ff, the CTLE's at 0.443 V at ss and 0.564 V at ff,
-       and the level DAC's at 0.570 V at ff. The slicers resolve at these
-       levels.
+       sits at 0.596 V at ff and the CTLE's at 0.430 V at ss and 0.566 V at
+       ff (table "Blocks"). The slicers resolve at these levels.
    * - Summer budget (``summer_budget``)
      - Each summer draws 1.35 mA at tt with the full tap code against its
-       budget of 1.2 mA, and its gain spreads from 2.03 to 2.38 against a
+       budget of 1.2 mA, and its gain spreads from 2.02 to 2.38 against a
        budget of 2.
    * - AGC DAC budget (``agc_dac_budget``)
      - The DAC with its replica servo draws 0.20 mA at tt against its budget
        of 0.15 mA. The energy row is met.
-   * - Slow process with low passives (``crossed_corner_ss_passives``)
-     - With resistors 20% and capacitors 10% low, the ``blocks`` run on
-       commit 901e4f1 missed the statistical eye (32.2 mV) and the stretch
-       timing margin (0.131 UI), besides the gain rows above, as listed
-       under "Operating conditions".
 
 The release check, ``signoff run signoff/lane.toml --release``, ended in
 SIGNOFF PASS on a clean clone of commit 4cce8d7, with the spec stage at 49 of
 49 items and the faults stage at 4 of 4. That commit had none of the rows of
 the crossings, the trimmed offset or the AGC at 630 mVppd. No release check
-of 54aafa2 is quoted here.
+of 8b1d2aa was run.
 
 A second DFE tap and a slicer offset loop are later work.

@@ -258,7 +258,7 @@ logic.
        crossing, and a string refitted with a small taper at the lowest codes.
        The CTLE holds its peaking over the passive spread with saturated tails
        and a shared load (design note "Crossed corners").
-     - ``law`` at its 18 crossings in the two-core CI run of 0878bb1: every row
+     - ``law`` at its 18 crossings in the two-core CI run of 8b1d2aa: every row
        met, range 20.25 to 21.45 dB, largest step 0.345 dB, code 0 at most
        -10.91 dB and code 63 at least +9.31 dB. ``make crossed`` (results in
        ``doc/results/crossed.txt``) runs the ``blocks`` bench at the five
@@ -271,20 +271,30 @@ logic.
        rested at code 0.
      - Serious
      - The floor flag follows the integrator's ``railed_low`` in training and
-       tracking. The large-signal gain and the loop regulating at 630 mVppd
-       are the next work.
-     - ``logic`` case ``i_floor_track``: a step to the floor while tracking
-       and back, passed in the clean-clone CI run of 54aafa2. Training at
-       630 mVppd still ends at code 0 at every corner (row ``agc_regulates_630``,
-       pending).
+       tracking. Code 0 sits at or below -10.8 dB small-signal at every
+       corner and crossing. Four recorded attempts at a large-signal gain
+       within 1 dB of the law (design note "Crossed corners") did not reach it
+       with a law that also holds at every crossing.
+     - ``logic`` case ``i_floor_track`` passed in the two-core CI run of
+       8b1d2aa. In the same run training at 630 mVppd ends at code 0 at tt,
+       ss and ff (row ``agc_regulates_630``, pending), with the cascade
+       5.8, 2.8 and 8.9 dB above its law at 560 mVppd at the law's code.
+       At ss with 105 °C, 0.665 V and low passives it ended at code 5
+       (``make crossed``).
    * - L7
      - At 630 mVppd the logic trained a tap and a level that the transistors
        contradict, and the error slicer changed too seldom at both launches.
      - Serious
-     - The model's large-signal path and the error slicer's threshold as the
-       transistors show them.
-     - Not yet run. It is the next work, with the rows on the error slicer's
-       changes and on the model's eye at 630 mVppd.
+     - The error level's threshold is measured on an even summer with its
+       data slicer and its own clock path. The model carries the VGAs'
+       expansion fitted on the transistor chain at the top launch, and the
+       rest of the measured large-signal excess as a gain on its cursors.
+     - Two-core CI run of 8b1d2aa, schematic: the error slicer changed 80, 64
+       and 68 times at 100 mVppd and 21, 23 and 19 times at 630 mVppd at tt,
+       ss and ff (rows ``err_changes`` and ``err_changes_630``, met). The
+       model's eye missed the transistors' by 0.2, 2.9 and 1.4% at
+       100 mVppd and by 16.0, 5.2 and 23.3% at 630 mVppd, so
+       ``model_agreement_630`` misses at ff (pending).
    * - L8
      - A whole clean-clone ``.ci/run`` took 75 minutes on 8 cores, about three
        times as long on the 2 cores that CI may get, past its 120 minutes.
@@ -340,10 +350,11 @@ Findings of the review of the plan's new part
      - Code 0 at or below -10.8 dB and code 63 at or above +9.2 dB at every
        corner and crossing, and the level's threshold taken from the error
        slicer.
-     - The locked rows stand in the pending list until met. For the
-       crossings in the clean-clone CI run of 54aafa2 see L5, and
-       ``agc_regulates_630`` reads 1 at every corner. The rows on code 0, code
-       63 and the error slicer's changes are not yet written.
+     - Two-core CI run of 8b1d2aa: the ``law`` rows, with code 0 and code 63,
+       are met at all 18 crossings (code 0 at most -10.91 dB, code 63 at
+       least +9.31 dB), and the error slicer's rows at every corner (see L5
+       and L7). ``agc_regulates_630`` reads 1 at every corner and stands in
+       the pending list.
    * - P3
      - 75 minutes on 8 cores is about 225 on 2, and the DAC decoders alone
        save about 16.

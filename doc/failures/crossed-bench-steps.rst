@@ -31,12 +31,12 @@ Run on 0878bb1 with the staircase change alone (ss) and with both (ff), the
 bench ran to its end at both crossings and met every row that it measures
 there:
 
-========================  ===========  =============  ================
-Crossing                  Staircase    Eye, mV        Timing margin, UI
-========================  ===========  =============  ================
-ss, -40 C, 0.665 V        widened once 87.5           0.188
-ff, -40 C, 0.735 V        not widened  100.9          0.176
-========================  ===========  =============  ================
+========================  =============  =============  =================
+Crossing                  Staircase      Eye, mV        Timing margin, UI
+========================  =============  =============  =================
+ss, -40 C, 0.665 V        widened once   87.5           0.188
+ff, -40 C, 0.735 V        not widened    100.9          0.176
+========================  =============  =============  =================
 
 The figures come from the model that the ``blocks`` bench builds from the
 schematic's block figures (statistical eye, no bits simulated), with the

@@ -368,7 +368,10 @@ Not run
 -------
 
 The ``lane`` bench, whose transient is not required at the crossings, was run
-at none of them. The ``offset`` bench was not run at the two passive crossings
+at none of them in these runs. ``make crossed`` on commit 1683300 later ran it
+at ss with 105 C, 0.665 V and passives low, the crossing with the smallest
+statistical eye, and both launches carried their bits without error
+(``doc/results/crossed.txt``). The ``offset`` bench was not run at the two passive crossings
 or at ff, 105 C and 0.735 V. The strobe check of the detector, the AGC settling
 on transistors, and the wire-load study were not combined with any crossing.
 Supplies other than those in the table were not run.
@@ -576,21 +579,21 @@ The ``blocks`` bench at tt (``signoff sim signoff/lane.toml blocks --corner tt``
 ad7d534, schematic, the statistical eye from the model with no bits simulated) meets every
 row. Its ``vga_large`` step gives the following on the DAC and the fitted string.
 
-=========================  ==============
-Figure at tt               Value
-=========================  ==============
-Excess, 560 mVppd, code 0  +0.75 dB
-Excess, 560 mVppd, code 7  +0.51 dB
-Excess, 280 mVppd, code 26 +0.17 dB
-Excess, 88 mVppd, code 56  +0.22 dB
-Gain range, largest step   20.90 dB, 0.338 dB
-vga1, vga2 bandwidth       42.3, 13.3 GHz
-vga1, vga2 current         2.44, 1.99 mA
-DAC current                187 µA
-Statistical eye            106.9 mV
-AGC settling               1.648 µs
-Wiper glitch, 31 to 32     10.3 mV
-=========================  ==============
+==========================  ==================
+Figure at tt                Value
+==========================  ==================
+Excess, 560 mVppd, code 0   +0.75 dB
+Excess, 560 mVppd, code 7   +0.51 dB
+Excess, 280 mVppd, code 26  +0.17 dB
+Excess, 88 mVppd, code 56   +0.22 dB
+Gain range, largest step    20.90 dB, 0.338 dB
+vga1, vga2 bandwidth        42.3, 13.3 GHz
+vga1, vga2 current          2.44, 1.99 mA
+DAC current                 187 µA
+Statistical eye             106.9 mV
+AGC settling                1.648 µs
+Wiper glitch, 31 to 32      10.3 mV
+==========================  ==================
 
 The wiper glitch was 0.07 mV. vga1's gain now steps by 2.67 dB at once at every group
 boundary while the ``vc2`` servo takes some nanoseconds to follow, so a code step across a

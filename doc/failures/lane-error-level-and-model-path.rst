@@ -22,17 +22,17 @@ level code 16). There the error slicer's decisions split the ones between 121.9 
 at ``ck0``, 1.10 times the DAC's 112 mV, while the step puts code 16 at 143 mV. These changes
 of the step were tried, each on the same corner and summer figures:
 
-============================================  ===========================  ================
-Change                                         Code 16 threshold, mV         Level gain
-============================================  ===========================  ================
-Flat staircase, one clock buffer for both      142.2                         1.27
-Tap code 5 on the summer (not narrowed)        below 147 (CM 7.6 mV lower)   below 1.31
-No data slicer on the summer                   below 136.8                   below 1.22
-1010 data, ones stepping each period           138.2                         1.23
-Own clock buffer per code (kept)               143.2                         1.28
-Cosine data, threshold on an unloaded twin     above 135 (peak on ``ck0``)   above 1.20
-summer's peak                                  131.6 (peak 8.5 ps late)      1.17
-============================================  ===========================  ================
+==========================================  ===========================  ==========
+Change                                      Code 16 threshold, mV        Level gain
+==========================================  ===========================  ==========
+Flat staircase, one clock buffer for both   142.2                        1.27
+Tap code 5 on the summer (not narrowed)     below 147 (CM 7.6 mV lower)  below 1.31
+No data slicer on the summer                below 136.8                  below 1.22
+1010 data, ones stepping each period        138.2                        1.23
+Own clock buffer per code (kept)            143.2                        1.28
+Cosine data, threshold on an unloaded twin  above 135 (peak on ``ck0``)  above 1.20
+summer's peak                               131.6 (peak 8.5 ps late)     1.17
+==========================================  ===========================  ==========
 
 The data slicer's kickback is what lifts the threshold. Without it the summer's output falls
 by 1% in the 6 ps after the clock's midpoint, and with it by 15%, as in the lane. One clock
