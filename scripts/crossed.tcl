@@ -159,7 +159,9 @@ foreach name $names {
         # signoff sim exits 1 for the rows held at tt alone, so a run's exit
         # code fails the study only when no row tells why.
         set missed [llength $failures]
-        foreach line [batch::rows build/crossed/$bench-$name.report] {
+        set rows [batch::rows build/crossed/$bench-$name.report]
+        set code [lindex [batch::outcome $key] 0]
+        foreach line $rows {
             set line [verdict $line]
             puts $out "signoff: $line"
             regexp {^row (\S+),} $line -> row
@@ -171,9 +173,8 @@ foreach name $names {
             }
             lappend failures "$bench $name: $line"
         }
-        if {[lindex [batch::outcome $key] 0] != 0 && [llength $failures] == $missed
-                && ![llength [batch::rows build/crossed/$bench-$name.report]]} {
-            lappend failures "$bench $name: exit [lindex [batch::outcome $key] 0] with no row printed"
+        if {$code != 0 && [llength $failures] == $missed && ![llength $rows]} {
+            lappend failures "$bench $name: exit $code with no row printed"
         }
     }
 }
