@@ -103,6 +103,12 @@ def replica(add, tag, stage, scale, inputs, outputs, control, sizes, resistors):
                "half the stage's loop at its density"))
     add(device(f"N{tag}injp", outp, f"{tag}cmgate", "vdd", "pmos_lvt", inject, f"{share}"))
     add(device(f"N{tag}injn", outn, f"{tag}cmgate", "vdd", "pmos_lvt", inject, f"{share}"))
+
+    # Make the loop's gate node its dominant pole. The copy carries a small share of the
+    # stage's injection gates on that node while its sense resistors are scaled up, so without
+    # the capacitor the loop rings at 5.5 GHz at tt and the ringing shifts the control voltage.
+    add(f"C{tag}comp vdd {tag}cmgate {{10f*cscale}} $ dominant pole, about three times "
+        "the least that damped every corner tried")
     return [f"{tag}{net}" for net in ("srcp", "srcn", "tmidp", "tmidn", "cmin", "cmout", "cmsrc",
                                       "cmdiode", "cmgate")]
 
