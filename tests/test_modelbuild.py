@@ -199,11 +199,11 @@ def test_expansion_adds_its_branch_ahead_of_the_limit(tmp_path):
     assert np.allclose(model.cursors_mv(5, 630.0), model.code_cursors[5] * 6.3)
     assert model.excess_db(630.0) == 0.0
     assert model.balance_code(630.0) < LaneModel(built(tmp_path)).balance_code(630.0)
-    pads = np.asarray(data["expansion"]["pads_v"])
+    pads = np.asarray(data["expansion"]["fits"][0]["pads_v"])
     symbols = np.ones(200)
     level = pads[:, 2].sum() * 630.0
-    assert model.expanded_mv(symbols, 630.0)[100] == pytest.approx(1000.0 * level ** 3)
-    assert model.expanded_mv(symbols, 315.0)[100] == pytest.approx(1000.0 * level ** 3 / 8)
+    assert model.expanded_mv(symbols, 630.0, 5)[100] == pytest.approx(1000.0 * level ** 3)
+    assert model.expanded_mv(symbols, 315.0, 5)[100] == pytest.approx(1000.0 * level ** 3 / 8)
 
 
 def test_expansion_pads_follow_the_pulse_at_its_code(tmp_path):
@@ -213,7 +213,7 @@ def test_expansion_pads_follow_the_pulse_at_its_code(tmp_path):
     from sunward_rx import pulse
     pads_time, pads = pulse.through(front.pads_from_source(5), amplitude=1e-3)
     sample = pulse.LAUNCH + data["pulse_codes"]["sample_ps"][5] * 1e-12
-    row = np.asarray(data["expansion"]["pads_v"])[model_main(data)]
+    row = np.asarray(data["expansion"]["fits"][0]["pads_v"])[model_main(data)]
     assert row[2] == pytest.approx(np.interp(sample, pads_time, pads))
     assert row[0] == pytest.approx(np.interp(sample + 10e-12, pads_time, pads))
 
@@ -233,7 +233,7 @@ def test_expansion_pattern_eye_takes_the_tap(tmp_path):
 
 def test_garbled_expansion_fails(tmp_path):
     data = with_expansion(tmp_path, {"3": [0.0] * 4})
-    entry = data["expansion"]
+    entry = data["expansion"]["fits"][0]
     for bad in (dict(entry, code=64), dict(entry, kernels_mv={}), dict(entry, kernels_mv={"1": [0.0] * 4}),
                 dict(entry, kernels_mv={"3": [0.0] * 3}), dict(entry, pads_v=[[0.0] * 4])):
         with pytest.raises(ModelError):
@@ -241,6 +241,26 @@ def test_garbled_expansion_fails(tmp_path):
     with pytest.raises(ModelError):
         LaneModel(dict({key: value for key, value in data.items() if key != "pulse_codes"},
                        expansion=entry))
+
+
+def test_expansion_fits_interpolate_on_the_law(tmp_path):
+    print("two fits share a code between theirs by the law's gain, and each holds beyond")
+    pads, vga, unity = front_files(tmp_path)
+    front = frontend_model.FrontEnd.from_files(pads, vga, unity, unity)
+    detector = {"slope_mv_per_db": 10.0, "ripple_mv": 20.0}
+    fits = [{"code": code, "step_ps": 5.0, "lead": 2, "kernels_mv": {"3": [0.0, 0.0, weight, 0.0]}}
+            for code, weight in ((0, 1000.0), (8, 3000.0))]
+    data = modelbuild.build("tt", GAINS, front, 200.0, {56.0: 0.0, 500.0: 4.0}, detector,
+                            [100.0, 630.0], 100.0, 2.0, 4.0, 0.0, 1.5, 44, expansion=fits)
+    model = LaneModel(data)
+    symbols = np.ones(200)
+    low, high = (model.expanded_mv(symbols, 630.0, code)[100] for code in (0, 8))
+    assert model.expanded_mv(symbols, 630.0, 40)[100] == pytest.approx(high)
+    gain = 10 ** (np.asarray(GAINS)[[0, 4, 8]] / 20)
+    share = (gain[1] - gain[0]) / (gain[2] - gain[0])
+    assert model.expanded_mv(symbols, 630.0, 4)[100] == pytest.approx(low + share * (high - low))
+    with pytest.raises(ModelError):
+        LaneModel(dict(data, expansion={"fits": data["expansion"]["fits"][:1] * 2}))
 
 
 def test_expansion_shortfall_goes_on_the_cursors(tmp_path):

@@ -13,6 +13,8 @@ namespace eval model {
     variable large_small_ratio 8.0
     variable large_settle 4e-9
     variable large_periods 1
+    variable large_floor_code 0
+    variable large_at_once 3
     variable ui 80e-12
 }
 
@@ -184,7 +186,7 @@ proc model::power_excess_db {big_rms big_avg small_rms small_avg ratio} {
     return [expr {20 * log10($big / ($small * $ratio))}]
 }
 
-# Gain in mean power above small signal, on channel-shaped PRBS7 at each pad level
+# Gain in mean power above small signal, on channel-shaped PRBS7, at each pad level
 # Each level runs at the code whose small-signal gain brings it to the detector's
 # target, where the loop sits at that level. The detector follows mean power, and
 # the vga step's sine of the same level overstates it: a PRBS after the channel
@@ -194,6 +196,8 @@ proc model::large {} {
     variable large_small_ratio
     variable large_settle
     variable large_periods
+    variable large_floor_code
+    variable large_at_once
     variable ui
     set dir [file join [spice::get dir] model_large]
     file mkdir $dir
@@ -201,25 +205,44 @@ proc model::large {} {
     set from $large_settle
     set stop [expr {$from + $large_periods * 127 * $ui}]
     set bits [expr {int(ceil($stop / $ui)) + 8}]
-    set started {}
+
+    # each level at its law's code, then the top level again at the floor code
+    set jobs {}
+    set top 0
     foreach {tag pad} [agc::large_tags] {
         set code [agc::level_code $pad]
-        set launch [expr {$pad * 1e-3 / $pad_lf}]
-        set txfile [file join $dir tx_$tag.sp]
-        set wavefile [file join $dir chain_$tag.txt]
-        file delete $txfile $wavefile
-        spice::python -m rxmeasure.pdet_measure tx --out $txfile --bits $bits \
-            tx_big=0:$launch tx_small=0:[expr {$launch / $large_small_ratio}]
-        model::need_file $txfile
-        lappend started $tag $code $launch $wavefile [spice::start model_large_$tag \
-            [spice::deck model_large.sp] [dict create txfile $txfile wavefile $wavefile \
-            codes [lane::code_lines agc 6 $code] from [format %.6gn [expr {$from * 1e9}]] \
-            stop [format %.6gn [expr {$stop * 1e9}]]]]
+        lappend jobs $tag $pad $code
+        if {$pad > $top} {
+            lassign [list $tag $pad $code] top_tag top top_code
+        }
+    }
+    set fits [list $top_tag]
+    if {$top_code != $large_floor_code} {
+        set floor_tag [format %s_c%02d $top_tag $large_floor_code]
+        lappend jobs $floor_tag $top $large_floor_code
+        lappend fits $floor_tag
     }
 
-    # the three levels run side by side
+    # run the chains side by side, the next one starting as the first ends
     set result {}
-    foreach {tag code launch wavefile run} $started {
+    set started {}
+    set waiting $jobs
+    while {[llength $waiting] || [llength $started]} {
+        while {[llength $waiting] && [llength $started] / 5 < $large_at_once} {
+            set waiting [lassign $waiting tag pad code]
+            set launch [expr {$pad * 1e-3 / $pad_lf}]
+            set txfile [file join $dir tx_$tag.sp]
+            set wavefile [file join $dir chain_$tag.txt]
+            file delete $txfile $wavefile
+            spice::python -m rxmeasure.pdet_measure tx --out $txfile --bits $bits \
+                tx_big=0:$launch tx_small=0:[expr {$launch / $large_small_ratio}]
+            model::need_file $txfile
+            lappend started $tag $code $launch $wavefile [spice::start model_large_$tag \
+                [spice::deck model_large.sp] [dict create txfile $txfile wavefile $wavefile \
+                codes [lane::code_lines agc 6 $code] from [format %.6gn [expr {$from * 1e9}]] \
+                stop [format %.6gn [expr {$stop * 1e9}]]]]
+        }
+        set started [lassign $started tag code launch wavefile run]
         set figures [spice::finish $run]
         lassign [spice::need $figures big_rms big_avg small_rms small_avg] big_rms big_avg \
             small_rms small_avg
@@ -233,23 +256,21 @@ proc model::large {} {
         dict set result wave_file_$tag $wavefile
     }
 
-    # the VGAs' expansion from the top level, where it is largest
-    set top 0
-    foreach {name pad} [agc::large_tags] {
-        if {$pad > $top} {
-            lassign [list $name $pad] tag top
+    # the VGAs' expansion from the top level, at each of its codes
+    dict set result expansion_files {}
+    foreach tag $fits {
+        set code [dict get $result model_large_code_$tag]
+        set file [file join $dir [format expansion_c%02d.json $code]]
+        file delete $file
+        model::need_file [dict get $result wave_file_$tag]
+        set fit [spice::figures [spice::python -m rxmeasure.expansion \
+            {*}[model::frontend_args] --wave [dict get $result wave_file_$tag] \
+            --code $code --from $from --stop $stop --out $file]]
+        model::need_file $file
+        dict lappend result expansion_files $file
+        foreach name {expansion_vga_residual_mv expansion_vga_linear_gain} {
+            dict set result [format %s_c%02d $name $code] [lindex [spice::need $fit $name] 0]
         }
-    }
-    set file [file join $dir expansion.json]
-    file delete $file
-    model::need_file [dict get $result wave_file_$tag]
-    set fit [spice::figures [spice::python -m rxmeasure.expansion \
-        {*}[model::frontend_args] --wave [dict get $result wave_file_$tag] \
-        --code [dict get $result model_large_code_$tag] --from $from --stop $stop --out $file]]
-    model::need_file $file
-    dict set result expansion_file $file
-    foreach name {expansion_vga_residual_mv expansion_vga_linear_gain} {
-        dict set result $name [lindex [spice::need $fit $name] 0]
     }
     foreach name [dict keys $result] {
         if {[string match model_large_* $name] || [string match expansion_vga_* $name]} {
@@ -291,7 +312,7 @@ proc model::build {} {
         --gain-table [file join [spice::get dir] vga_gain_table.txt] \
         {*}[model::frontend_args] \
         --target-mvppd [model::target_mvppd] --large-signal {*}[model::large_signal] \
-        --expansion [bench::measured model_large expansion_file] \
+        --expansion {*}[bench::measured model_large expansion_files] \
         --large-signal-codes {*}[model::large_signal_codes] \
         --pdet-slope-mv-per-db [bench::measured pdet pdet_slope_mv_per_db] \
         --pdet-ripple-mv [bench::measured pdet pdet_ripple_mv] \

@@ -113,15 +113,30 @@ class LaneModel:
     def read_expansion(self, entry):
         """The VGAs' expansion as branches on powers of the pads' waveform, or None.
 
+        Each fit in `fits` was made on a transistor chain at its own code.
         `pads_v` holds the pads' differential level per mVppd of launch at
         instants j `step_ps` before each cursor's sampling instant, one row a
         cursor. Each branch maps the pads' level to that power through its
-        own kernel in mV at the summer, ahead of the summer's limit.
+        own kernel in mV at the summer, ahead of the summer's limit. An entry
+        without `fits` is read as a single fit.
         """
         if entry is None:
             return None
         if self.code_cursors is None:
             raise ModelError("the expansion needs the pulse_codes table")
+        try:
+            fits = [self.read_fit(fit) for fit in entry.get("fits", [entry])]
+        except AttributeError as error:
+            raise ModelError(f"expansion is missing or garbles {error}") from error
+        codes = [fit["code"] for fit in fits]
+        if not fits or len(set(codes)) != len(codes):
+            raise ModelError("the expansion needs one fit a code")
+        expansion = {"fits": sorted(fits, key=lambda fit: fit["code"]), "shortfall": None}
+        if "level_codes" in entry:
+            expansion["shortfall"] = self.expansion_shortfall(entry["level_codes"], expansion)
+        return expansion
+
+    def read_fit(self, entry):
         try:
             pads = np.asarray(entry["pads_v"], dtype=float)
             kernels = {int(order): np.asarray(kernel, dtype=float)
@@ -136,10 +151,7 @@ class LaneModel:
             if order < 2 or kernel.shape != (pads.shape[1],) or not np.all(np.isfinite(kernel)):
                 raise ModelError("expansion kernels need an order of 2 or more and one weight "
                                  "an instant")
-        expansion = {"pads": pads, "kernels": kernels, "code": code, "shortfall": None}
-        if "level_codes" in entry:
-            expansion["shortfall"] = self.expansion_shortfall(entry["level_codes"], expansion)
-        return expansion
+        return {"pads": pads, "kernels": kernels, "code": code}
 
     def expansion_shortfall(self, level_codes, expansion):
         """Rows of pad level and the dB of mean power that the branches miss there.
@@ -157,15 +169,15 @@ class LaneModel:
         if not self.large.size or sorted(codes) != [float(pad) for pad in self.large[:, 0]] or \
                 not all(0 <= code < 64 for code in codes.values()):
             raise ModelError("level_codes needs a code in 0..63 for each large_signal row")
-        self.expansion = expansion
         bits = prbs.prbs7(127)
         symbols = 2.0 * np.tile(bits, 3) - 1.0
         rows = []
         for pad, measured_db in self.large:
+            code = codes[pad]
             launch = pad / self.pad_lf
-            cursors = self.code_cursors[codes[pad]] * (launch / self.pulse_launch)
+            cursors = self.code_cursors[code] * (launch / self.pulse_launch)
             linear = np.convolve(symbols, cursors)[self.main:self.main + symbols.size]
-            expanded = linear + self.expanded_mv(symbols, launch)
+            expanded = linear + self.expanded_mv(symbols, launch, code, expansion)
 
             # one settled period, less its mean
             linear, expanded = linear[-bits.size:], expanded[-bits.size:]
@@ -181,22 +193,52 @@ class LaneModel:
         pad = np.log(launch_mvppd * self.pad_lf)
         return float(np.interp(pad, np.log(rows[:, 0]), rows[:, 1]))
 
-    def expanded_mv(self, symbols, launch_mvppd):
-        """The expansion's part of each sample, in mV at the summer ahead of its limit."""
-        if self.expansion is None:
-            return np.zeros(len(symbols))
+    def fit_weights(self, code, expansion):
+        """Share of each fit at this code, linear in the law's gain between neighbouring fits.
+
+        Below the lowest fit's code and above the highest one's, that fit
+        is held.
+        """
+        codes = [fit["code"] for fit in expansion["fits"]]
+        weights = np.zeros(len(codes))
+        if code <= codes[0]:
+            weights[0] = 1.0
+        elif code >= codes[-1]:
+            weights[-1] = 1.0
+        else:
+            upper = int(np.searchsorted(codes, code))
+            gain = 10 ** (self.gain_db[[codes[upper - 1], int(code), codes[upper]]] / 20)
+            share = (gain[1] - gain[0]) / (gain[2] - gain[0])
+            weights[upper - 1], weights[upper] = 1.0 - share, share
+        return weights
+
+    def expanded_mv(self, symbols, launch_mvppd, code, expansion=None):
+        """The expansion's part of each sample, in mV at the summer ahead of its limit.
+
+        `expansion` defaults to the model's own.
+        """
+        expansion = self.expansion if expansion is None else expansion
+        symbols = np.asarray(symbols, dtype=float)
+        total = np.zeros(symbols.size)
+        if expansion is None:
+            return total
+        for fit, weight in zip(expansion["fits"], self.fit_weights(code, expansion)):
+            if weight:
+                total += weight * self.fit_mv(fit, symbols, launch_mvppd)
+        return total
+
+    def fit_mv(self, fit, symbols, launch_mvppd):
         # Convolve by FFT, because a product of matrices this size starts BLAS threads.
         # numpy's FFT serves, since scipy.signal takes seconds to import in each logic case.
-        pads = self.expansion["pads"]
-        symbols = np.asarray(symbols, dtype=float)
+        pads = fit["pads"]
         size = symbols.size + pads.shape[0] - 1
         length = 1 << max(size - 1, 1).bit_length()
         level = np.fft.irfft(np.fft.rfft(symbols, length)[:, None]
                              * np.fft.rfft(pads, length, axis=0), length, axis=0)[:size]
         level = level[self.main:self.main + symbols.size] * launch_mvppd
-        total = np.zeros(len(symbols))
+        total = np.zeros(symbols.size)
         power, reached = np.ones_like(level), 0
-        for order, kernel in sorted(self.expansion["kernels"].items()):
+        for order, kernel in sorted(fit["kernels"].items()):
             # powers by products, because a float power is slow
             while reached < order:
                 power, reached = power * level, reached + 1
@@ -311,7 +353,7 @@ class LaneModel:
         cursors = self.cursors_mv(code, launch_mvppd)
         # ISI: sample n sees symbol n - k through cursor main + k
         linear = np.convolve(symbols, cursors)[self.main:self.main + symbols.size]
-        linear = linear + self.expanded_mv(symbols, launch_mvppd)
+        linear = linear + self.expanded_mv(symbols, launch_mvppd, code)
         previous = np.concatenate([[0.0], symbols[:-1]])
         samples = self.summer(linear) - self.tap_mv(tap_code) * previous
         if rng is not None and self.noise_mv > 0:

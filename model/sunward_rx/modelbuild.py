@@ -82,8 +82,9 @@ def build(corner, gain_db, front, target_mvppd, large_signal, detector, launches
 
     `limit` holds the summer's level_mv and sharpness; without it the summer
     stays linear. `expansion` holds the VGAs' expansion kernels fitted on
-    transistors (code, step_ps and kernels_mv by order), and `level_codes`
-    the AGC code at which each large_signal row was measured.
+    transistors (code, step_ps and kernels_mv by order), or a list of such
+    fits at different codes, and `level_codes` the AGC code at which each
+    large_signal row was measured.
     """
     step_db = (gain_db[-1] - gain_db[0]) / 63
     errors, chances = decision_table(detector["slope_mv_per_db"], detector["ripple_mv"], step_db)
@@ -132,7 +133,8 @@ def build(corner, gain_db, front, target_mvppd, large_signal, detector, launches
     data["pulse_codes"] = {"launch_mvppd": float(pulse_launch), "main": frontend_model.PRE_CURSORS,
                            "sample_ps": samples, "cursors_mv": rows}
     if expansion is not None:
-        data["expansion"] = expansion_entry(front, expansion, samples)
+        fits = [expansion] if isinstance(expansion, dict) else list(expansion)
+        data["expansion"] = {"fits": [expansion_entry(front, fit, samples) for fit in fits]}
         if level_codes is not None:
             data["expansion"]["level_codes"] = [[float(pad), int(code)]
                                                 for pad, code in sorted(level_codes.items())]
@@ -234,7 +236,8 @@ def main(argv=None):
     make.add_argument("--noise-code", type=int, required=True)
     make.add_argument("--limit-mv", type=float, help="summer's output limit, default none")
     make.add_argument("--limit-sharpness", type=float, help="sharpness of that limit")
-    make.add_argument("--expansion", help="JSON of the VGAs' expansion fitted on transistors")
+    make.add_argument("--expansion", nargs="+",
+                      help="JSON of the VGAs' expansion fitted on transistors, one a code")
     make.add_argument("--large-signal-codes", nargs="+",
                       help="pad_mvppd=code of each large-signal row, with --expansion")
     measured = commands.add_parser("decision", help="replace one launch's decision table")
@@ -273,8 +276,10 @@ def main(argv=None):
             {"level_mv": args.limit_mv, "sharpness": args.limit_sharpness}
         expansion = None
         if args.expansion:
-            with open(args.expansion) as handle:
-                expansion = json.load(handle)
+            expansion = []
+            for path in args.expansion:
+                with open(path) as handle:
+                    expansion.append(json.load(handle))
         level_codes = None
         if args.large_signal_codes:
             if expansion is None:
