@@ -191,7 +191,9 @@ proc model::power_excess_db {big_rms big_avg small_rms small_avg ratio} {
 # target, where the loop sits at that level. The detector follows mean power, and
 # the vga step's sine of the same level overstates it: a PRBS after the channel
 # reaches its full swing only on long runs. The top level's pads and vga2 give
-# the VGAs' expansion, which the model carries to the summer.
+# the VGAs' expansion, which the model carries to the summer. That level also
+# runs at the floor code, where the loop rests at the top launch, because the
+# branches fitted at the law's code overstate the expansion there.
 proc model::large {} {
     variable large_small_ratio
     variable large_settle
