@@ -195,3 +195,106 @@ at 630 mVppd also comes from a run whose gain is still rising at its end.
 The rising gain itself belongs to the VGAs at tt and was not traced to a node here. A lane run
 that also writes the VGAs' common mode and ``vc1`` and ``vc2`` would show whether it is a bias
 that follows the signal.
+
+Expansion fitted at code 0
+--------------------------
+
+In the two-core CI run of commit 8b1d2aa (schematic, 127 bits at 630 mVppd) the loop rested at
+code 0 at every corner, and the model's eye at 630 mVppd missed by 16.0% at tt (model low),
+5.2% at ss and 23.3% at ff (model high). The branches were still fitted at the law's code for
+560 mVppd (code 8, code 7 at ss) and applied unscaled at code 0.
+
+The first attempt was offline, with a short script on ``LaneModel`` and that run's model files
+and PRBS7 waves, at the codes trained in the run. Scaling the branches by the law's gain from the fit's code to code 0 (0.745, 0.769
+and 0.746 at tt, ss and ff) gave these eyes:
+
+======  =======  ==============  ================  ==================
+Corner  Tap      Transistors,    Model as run, mV  Branches scaled,
+        code     mV                                mV
+======  =======  ==============  ================  ==================
+tt      8        236.0           198.4 (16.0%)     210.8 (10.7%)
+ss      11       210.7           199.7 (5.2%)      203.0 (3.6%)
+ff      17       143.8           177.3 (23.3%)     162.8 (13.2%)
+======  =======  ==============  ================  ==================
+
+The scaling brings every corner within 20%, but no transistor run at code 0 supported it. The
+even summer samples of the ff run at the rising ``ck0`` crossings, and the model's own samples,
+were fitted on the bits by least squares (tap in, h1 is the post-cursor less the tap):
+
+============================  =======  =======  =======  ================
+Source at ff, tap 17          h-1, mV  h0, mV   h1, mV   Residual, mV rms
+============================  =======  =======  =======  ================
+Transistors, even             18.6     108.5    -17.3    14.5
+Model as run                  3.1      149.5    -3.3     25.8
+Model, cursors alone          2.8      96.0     -27.8    4.5
+Model, branches alone         1.8      77.6     42.1     45.0
+============================  =======  =======  =======  ================
+
+The model and the transistors part at the branches. The code 8 branches add 77.6 mV to the main cursor and 42.1 mV to
+the post-cursor at code 0, where the transistors' main cursor lies only 12.5 mV above the
+cursors' own, and their post-cursor without the tap is about 12 mV. The transistors also carry
+a pre-cursor of 18.6 mV against the model's 3 mV, from the sampling phase described above.
+
+Fix
+~~~
+
+The ``model_large`` step now runs the top pad level (560 mVppd) a second time at code 0, as its
+own deck, and fits the expansion on both chains. The model file keeps both fits under
+``expansion`` and ``fits``. Between two fits' codes the model interpolates their branches
+linearly in the law's gain, and beyond the outer fits it holds the nearer one, so the lower
+levels' rows and the 100 mVppd launch keep the code 8 branches as before. The step starts
+at most three chains at once, and the code 0 chain starts when the first one ends. Each chain
+took 20 to 29 CPU s in the runs below.
+
+``LaneModel.expansion_shortfall`` now passes the expansion it is building to ``expanded_mv``
+instead of setting the model's own first.
+
+The lane runs below were made on commit 7e59799 with
+``signoff sim signoff/lane.toml lane --corner ff`` (and ``--corner tt`` and ``--corner ss``),
+schematic, 254 bits at 100 mVppd and 127 bits at 630 mVppd. The lane bench runs the blocks'
+steps first, so these are also its ``model_large`` rows. The ``blocks`` bench on commit a99323f
+(``signoff sim signoff/lane.toml blocks --corner ff``, and ``--corner ss``) gave the same
+figures at ff and ss, and took 486 and 365 CPU s there against 391 and 338 s in the CI run:
+
+======  ======================  ======================  ===================  ===================
+Corner  Excess at the law's     Excess at code 0, dB    Fit residual at      Linear gain at
+        code, dB                (model's own)           vga2, mV (law, 0)    vga2 (law, 0)
+======  ======================  ======================  ===================  ===================
+tt      3.88 (code 8)           3.23 (2.99)             5.33, 3.02           0.425, 0.321
+ss      1.45 (code 7)           1.57 (1.43)             0.23, 0.17           0.331, 0.265
+ff      4.99 (code 8)           3.83 (3.62)             0.49, 0.21           0.305, 0.256
+======  ======================  ======================  ===================  ===================
+
+The model's own excess at code 0 was taken offline on each run's model file (the branches plus
+the shortfall of the 560 mVppd row, which still comes from code 8). The lane at 630 mVppd:
+
+======  ===============  ===============  ===============  ===============  ============
+Corner  Trained tap and  Transistors,     Model, mV        Error slicer     Errors
+        level codes      mV                                changes
+======  ===============  ===============  ===============  ===============  ============
+tt      6, 16 (8, 19)    233.3            208.2 (10.75%)   37 (21)          0
+ss      9, 17 (11, 17)   211.7            196.1 (7.38%)    23 (23)          0
+ff      11, 12 (17, 15)  164.7            161.5 (1.93%)    29 (19)          0
+======  ===============  ===============  ===============  ===============  ============
+
+The figures in parentheses are from the CI run of 8b1d2aa. At ff the error slicer's pairing
+found no mismatch among 14 checked samples (1 of 15 before). The 100 mVppd runs kept their
+codes and eyes (0.17%, 2.95% and 1.43% at tt, ss and ff). Every other row of the bench was met
+at the three corners except ``agc_regulates_630`` (the loop on its floor at code 0) and, at
+tt, ``agc_flip`` (2 codes). At ss the error grew from 5.2 to 7.4%, because the model's eye at
+code 0 now falls by 3.6 mV and the retrained tap moved the transistors' eye by 1 mV.
+
+On the ff run, the fit at code 0 gives the model a main cursor of 127.5 mV, a post-cursor of
+-2.8 mV and a pre-cursor of 2.9 mV (tap 11), against 108.6, -6.8 and 18.7 mV for the
+transistors' even samples. The eyes agree, but the model's main cursor is still 17% high and
+its pre-cursor low. At tt the model gives 148.9, 0.8 and 7.5 mV (tap 6) against 142.8, -0.3
+and 17.4 mV, and at ss 131.3, 1.2 and 5.5 mV (tap 9) against 124.6, -12.5 and 15.5 mV. At
+every corner the model's pre-cursor stays 10 to 16 mV below the transistors'.
+
+What is left
+~~~~~~~~~~~~
+
+The shortfall of the 560 mVppd row is still taken at the law's code, and at code 0 the model
+gives 0.14 to 0.24 dB less excess than the code 0 chain measures. The gain that rises through
+the run at tt is not in the model, and the row ``agc_regulates_630`` keeps the loop at code 0,
+where the fit at code 0 now serves.
