@@ -253,8 +253,9 @@ The lane runs below were made on commit 7e59799 with
 ``signoff sim signoff/lane.toml lane --corner ff`` (and ``--corner tt`` and ``--corner ss``),
 schematic, 254 bits at 100 mVppd and 127 bits at 630 mVppd. The lane bench runs the blocks'
 steps first, so these are also its ``model_large`` rows. The ``blocks`` bench on commit a99323f
-(``signoff sim signoff/lane.toml blocks --corner ff``, and ``--corner ss``) gave the same
-figures at ff and ss, and took 486 and 365 CPU s there against 391 and 338 s in the CI run:
+(``signoff sim signoff/lane.toml blocks --corner ff``, and ``--corner ss`` and ``--corner tt``)
+gave the same figures, and took 486, 365 and 537 CPU s at ff, ss and tt against 391, 338 and
+618 s in the CI run, on a machine shared with other runs:
 
 ======  ======================  ======================  ===================  ===================
 Corner  Excess at the law's     Excess at code 0, dB    Fit residual at      Linear gain at
