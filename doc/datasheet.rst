@@ -50,7 +50,11 @@ size drives a replica of vga2 at 1/30, with 20 mV at their input. Two
 two-stage amplifiers hold the replicas' outputs at the taps of a string that
 the code selects. One drives ``vc2`` until the cascade of replicas sits at
 tap k, and the other drives ``vc1`` until the vga1 replica sits at tap k + 14
-below code 32 and at tap 46 above. Each wiper reaches its tap through two
+below code 32 and at tap 46 above. Each replica keeps its output common mode
+with a loop of its own, whose gate node carries 10 fF to the supply as its
+dominant pole. Without it the loops rang at 5.5 GHz at tt, and the ringing
+pushed ``vc2`` up by 40 mV within 14 ns of a signal at the pads (design note
+"VGA gain that rises over nanoseconds at tt"). Each wiper reaches its tap through two
 levels of PMOS switches, decoded from the code's three low bits and its three
 high bits, and a step of one code switches one level only (design note "AGC
 DAC switch trees cost most of the gain law's CPU"). The string's ratios
@@ -105,8 +109,9 @@ ranges. Every sign-off run measures the gain law at 18 such crossings with the
 ``blocks`` bench at five more crossings that pair each process corner with
 the other end of temperature, supply or passives, and the ``lane`` bench at
 the crossing with the smallest statistical eye. Its results file,
-``doc/results/crossed.txt``, was written on commit 1683300, whose circuits,
-benches and model are those of the release's sign-off run. The eye and
+``doc/results/crossed.txt``, was written on commit f6068d5, whose circuits,
+benches and model are those of the release's sign-off run (its header notes
+uncommitted changes, which were to this datasheet only). The eye and
 timing margin come from the model built on the schematic's block figures
 (no bits simulated). Every row that the ``blocks`` bench measures is met at
 all five.
@@ -114,7 +119,7 @@ all five.
 =====================================================  ==========  =========  ==============  ========  ==================
 Crossing                                               Range, dB   Step, dB   Codes 0, 63     Eye, mV   Timing margin, UI
 =====================================================  ==========  =========  ==============  ========  ==================
-ss, -40 °C, 0.665 V, resistors +20%, capacitors +10%   21.33       0.344      -11.53, +9.80   87.4      0.188
+ss, -40 °C, 0.665 V, resistors +20%, capacitors +10%   21.33       0.344      -11.53, +9.80   93.1      0.193
 ff, 105 °C, 0.665 V, resistors -20%, capacitors -10%   20.97       0.340      -11.28, +9.69   83.7      0.215
 ff, 105 °C, 0.735 V, resistors -20%, capacitors -10%   20.25       0.333      -10.91, +9.34   87.6      0.201
 ss, 105 °C, 0.665 V, resistors -20%, capacitors -10%   20.60       0.338      -10.95, +9.64   62.7      0.203
@@ -124,8 +129,8 @@ ff, -40 °C, 0.735 V, resistors +20%, capacitors +10%   20.71       0.334      -
 The smallest eye is at ss with 105 °C, 0.665 V and passives low, where the
 ``lane`` bench carried 254 bits of PRBS7 at 100 mVppd and 127 bits at
 630 mVppd without error on the schematic. Its eyes at the summer were
-117.7 and 122.9 mV, the error slicer changed 84 and 25 times, and the
-model's eye missed the transistors' by 4.1 and 1.4%. At 630 mVppd training
+117.7 and 118.5 mV, the error slicer changed 84 and 25 times, and the
+model's eye missed the transistors' by 4.1 and 2.7%. At 630 mVppd training
 there ended at AGC code 5, off the floor.
 
 The ``offset`` bench was run at two crossings once, on commit 901e4f1, and
@@ -442,7 +447,7 @@ To train the lane:
    ends of the launch range.
 4. Write 0x0003 to CTRL (``start`` with ``agc_track``).
 5. Poll STATUS until ``done`` or ``fail`` is set. On the model, training took
-   2.8 to 3.0 µs at 100 mVppd and 2.4 to 2.5 µs at 630 mVppd (see the results
+   3.0 to 3.2 µs at 100 mVppd and 2.4 to 2.5 µs at 630 mVppd (see the results
    below).
 6. After ``done``, read the trained codes in AGC_STATUS and LMS_STATUS. To
    watch the link, write 0x0022 to CTRL (``count_clear`` with ``agc_track``
@@ -462,11 +467,11 @@ Results
 -------
 
 Every figure in this section comes from one whole ``signoff run
-signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit 8b1d2aa
-with an empty HOME and pinned to two cores (the two-core CI run of 8b1d2aa),
+signoff/lane.toml``, made by ``.ci/run`` on a clean clone of commit f6068d5
+with an empty HOME and pinned to two cores (the two-core CI run of f6068d5),
 unless its section names another run. The figures hold for the circuits,
 model and logic of that commit. The run ended in SIGNOFF OPEN, with the spec
-stage at 67 of 72 items and the faults stage at 4 of 4. The five rows that
+stage at 69 of 72 items and the faults stage at 4 of 4. The three rows that
 failed all stand in the pending list (see "Open items").
 
 Each bench measures its own figures at each corner, because benches share no
@@ -489,7 +494,7 @@ The PRBS7 run at 100 mVppd simulates 31.9 ns (398 bit times, 361 of them
 with data) and compares 254 bits with those sent. The run at 630 mVppd
 simulates 21.7 ns (271 bit times) and compares 127 bits. Eyes are those of
 the worse of the two summers, over the compared bits. Every figure comes
-from the two-core CI run of commit 8b1d2aa, on the schematic, at the codes
+from the two-core CI run of commit f6068d5, on the schematic, at the codes
 that the logic trained on the model of the same run.
 
 ==================================================================  =====  =====  =====  =============================  ============================================
@@ -497,32 +502,34 @@ Figure                                                              tt     ss   
 ==================================================================  =====  =====  =====  =============================  ============================================
 Bit errors, 100 mVppd                                               0      0      0      0                              schematic, 254 bits
 Launch swing of that run, mVppd                                     100.0  99.6   100.4  at most 101                    schematic
-Eye height at the summer, 100 mVppd, mV                             193.4  171.7  193.8  at least 40 at ss              schematic, 254 bits
-Eye width at the summer, 100 mVppd, UI                              0.895  0.827  0.929  at least 0.4 at ss             schematic, 254 bits
+Eye height at the summer, 100 mVppd, mV                             195.0  171.7  193.8  at least 40 at ss              schematic, 254 bits
+Eye width at the summer, 100 mVppd, UI                              0.908  0.827  0.929  at least 0.4 at ss             schematic, 254 bits
 Bit errors, 630 mVppd                                               0      0      0      0                              schematic, 127 bits
 Launch swing of that run, mVppd                                     628.3  624.6  632.8                                 schematic
-Eye height at the summer, 630 mVppd, mV                             236.1  210.7  143.8                                 schematic, 127 bits
-Eye width at the summer, 630 mVppd, UI                              0.856  0.795  0.868                                 schematic, 127 bits
-Energy, 100 mVppd run, pJ/bit                                       0.576  0.527  0.648  at most 1.3 at tt              schematic, 254 bits
+Eye height at the summer, 630 mVppd, mV                             221.1  211.7  164.7                                 schematic, 127 bits
+Eye width at the summer, 630 mVppd, UI                              0.848  0.804  0.888                                 schematic, 127 bits
+Energy, 100 mVppd run, pJ/bit                                       0.577  0.527  0.648  at most 1.3 at tt              schematic, 254 bits
 Latency, launch of a bit to the ``ck1g5`` edge that samples it, UI  33.5   33.8   33.3                                  schematic
-Main cursor h0 at the summer, lone bit, mV                          88.7   96.3   93.7                                  schematic
-First post-cursor h1, lone bit, mV                                  12.2   17.3   14.4                                  schematic
-Level DAC top over h0, 100 mVppd                                    3.13   2.61   3.37   at least 1.25                  schematic
+Main cursor h0 at the summer, lone bit, mV                          99.6   96.3   93.7                                  schematic
+First post-cursor h1, lone bit, mV                                  15.0   17.3   14.4                                  schematic
+Level DAC top over h0, 100 mVppd                                    2.78   2.61   3.37   at least 1.25                  schematic
 Level DAC top over h0, 630 mVppd                                    2.40   2.28   2.96   at least 1.25                  schematic
-Error samples checked against the summer, disagreeing               24, 0  27, 0  20, 0  at least 10, none disagreeing  schematic, 254 bits
-Error slicer changes, 100 mVppd                                     80     64     68     at least 16                    schematic, 254 bits
-Error slicer changes, 630 mVppd                                     21     23     19     at least 8                     schematic, 127 bits
-Detector decision flips within, codes of the trained code           2      1      1      at most 1                      schematic, three strobes a code at 100 mVppd
-CPU time of the 100 mVppd run, s a simulated bit                    0.74   0.74   0.70                                  ngspice, one thread
+Error samples checked against the summer, disagreeing               23, 0  27, 0  20, 0  at least 10, none disagreeing  schematic, 254 bits
+Error slicer changes, 100 mVppd                                     50     64     68     at least 16                    schematic, 254 bits
+Error slicer changes, 630 mVppd                                     29     23     29     at least 8                     schematic, 127 bits
+Detector decision flips within, codes of the trained code           1      1      1      at most 1                      schematic, three strobes a code at 100 mVppd
+CPU time of the 100 mVppd run, s a simulated bit                    0.68   0.70   0.72                                  ngspice, one thread
 ==================================================================  =====  =====  =====  =============================  ============================================
 
 The detector check runs the transistor front end (channel, pads, both VGAs
 with the AGC DAC, the CTLE and summers as load, the detector and its
 comparator) one code below and one code above the trained code, with three
 strobes a code at evenly spread phases of the pattern. At ss and ff the
-majority said "too small" below and "too large" above. At tt it said "too
-large" at both, so the flip lies two codes from the trained code, which
-misses the row ``agc_flip`` (see "Open items").
+majority said "too small" below and "too large" above at every corner, so
+the flip lies within one code of the trained code (row ``agc_flip``). Before
+the AGC DAC's replica loops were damped, the gain at tt rose over several
+nanoseconds once a signal was present, and the flip there lay two codes away
+(design note "VGA gain that rises over nanoseconds at tt").
 
 The bench transmitter rests 1 mV on the side of a zero until its first bit.
 With exactly no difference every slicer met a tie at its first decisions,
@@ -541,13 +548,13 @@ CI run.
 ===========================================  =========  =========  =========  =================================
 Figure                                       tt         ss         ff         Source
 ===========================================  =========  =========  =========  =================================
-Trained AGC code, 100 mVppd                  49         51         57         logic on the model
-Model's balance code, 100 mVppd              48.73      50.71      56.79      model
-Trained tap code, 100 mVppd                  5          7          5          logic on the model
+Trained AGC code, 100 mVppd                  54         51         57         logic on the model
+Model's balance code, 100 mVppd              53.33      50.71      56.79      model
+Trained tap code, 100 mVppd                  6          7          5          logic on the model
 Trained level code, 100 mVppd                14         14         11         logic on the model
-Training time, 100 mVppd, µs                 2.87       2.97       3.15       logic on the model
-Trained AGC, tap and level codes, 630 mVppd  0, 8, 19   0, 11, 17  0, 17, 15  logic on the model, floor flagged
-Training time, 630 mVppd, µs                 2.54       2.49       2.65       logic on the model
+Training time, 100 mVppd, µs                 3.13       2.97       3.15       logic on the model
+Trained AGC, tap and level codes, 630 mVppd  0, 9, 16   0, 9, 17   0, 11, 12  logic on the model, floor flagged
+Training time, 630 mVppd, µs                 2.52       2.44       2.52       logic on the model
 ===========================================  =========  =========  =========  =================================
 
 Every training ended in DONE with no error in its checker window of 16384
@@ -566,30 +573,31 @@ peak of dual-Dirac jitter for the transmitter and clock together, at the
 sampling phase of the pulse's peak, at the AGC and tap codes listed. No bits
 are simulated for them.
 
-==================================================================  ==========  ===========  ===========  ===========================  =========================================
-Figure                                                              tt          ss           ff           Limit                        Source
-==================================================================  ==========  ===========  ===========  ===========================  =========================================
-Statistical eye height at 1e-12, mV                                 86.6        94.7         111.3        at least 40 (project's row)  model
-Timing margin at 1e-12, UI                                          0.208       0.205        0.224        at least 0.15 (stretch)      model
-Noise at the summer output, mV rms                                  4.13        3.66         4.00                                      schematic ``.noise``
-AGC and tap codes of the statistical eye                            49, 5       51, 8        57, 7                                     model
-Main cursor h0 and first post-cursor h1 at the summer, mV           103.5, 9.6  115.6, 15.1  120.6, 11.6                               model
-AGC settling, worst launch step between 100 and 630 mVppd, µs       1.616       1.680        1.872        at most 2                    model, AGC loop with the logic's rules
-Model's PRBS7 eye at the lane's codes, 100 mVppd, mV                193.8       166.6        196.6                                     model, no noise
-Model eye against the transistor eye, 100 mVppd, %                  0.2         2.9          1.4          at most 20                   model and schematic, 254 bits
-Model eye against the transistor eye, 630 mVppd, %                  16.0        5.2          23.3         at most 20 (project's row)   model and schematic, 127 bits
-Statistical eye height at 1e-12, front end's responses, mV          107.9       96.1         114.5        at least 40                  model from schematic responses, ``eye``
-Timing margin at 1e-12, front end's responses, UI                   0.218       0.203        0.226                                     model from schematic responses, ``eye``
-AGC and tap codes of that eye                                       53, 6       51, 8        57, 7                                     ``eye`` bench
-==================================================================  ==========  ===========  ===========  ===========================  =========================================
+==================================================================  ===========  ===========  ===========  ===========================  =========================================
+Figure                                                              tt           ss           ff           Limit                        Source
+==================================================================  ===========  ===========  ===========  ===========================  =========================================
+Statistical eye height at 1e-12, mV                                 106.6        94.7         111.3        at least 40 (project's row)  model
+Timing margin at 1e-12, UI                                          0.219        0.205        0.224        at least 0.15 (stretch)      model
+Noise at the summer output, mV rms                                  4.13         3.66         4.00                                      schematic ``.noise``
+AGC and tap codes of the statistical eye                            53, 6        51, 8        57, 7                                     model
+Main cursor h0 and first post-cursor h1 at the summer, mV           120.1, 11.9  115.6, 15.1  120.6, 11.6                               model
+AGC settling, worst launch step between 100 and 630 mVppd, µs       1.776        1.680        1.872        at most 2                    model, AGC loop with the logic's rules
+Model's PRBS7 eye at the lane's codes, 100 mVppd, mV                195.2        166.6        196.6                                     model, no noise
+Model eye against the transistor eye, 100 mVppd, %                  0.1          2.9          1.4          at most 20                   model and schematic, 254 bits
+Model eye against the transistor eye, 630 mVppd, %                  1.4          7.4          1.9          at most 20 (project's row)   model and schematic, 127 bits
+Statistical eye height at 1e-12, front end's responses, mV          107.9        96.1         114.5        at least 40                  model from schematic responses, ``eye``
+Timing margin at 1e-12, front end's responses, UI                   0.218        0.203        0.226                                     model from schematic responses, ``eye``
+AGC and tap codes of that eye                                       53, 6        51, 8        57, 7                                     ``eye`` bench
+==================================================================  ===========  ===========  ===========  ===========================  =========================================
 
 The figures come from the ``blocks`` and ``lane`` benches of the two-core CI
-run of 8b1d2aa. The model now carries, besides the VGAs' fitted expansion,
-the rest of the large-signal excess that the ``model_large`` step measures,
-as a gain on its cursors (design note "Error level step and the model's path
-at the top launch"). At 630 mVppd its eye still misses the transistors' by
-23.3% at ff, where it is optimistic, and by 16.0% at tt, where it is
-pessimistic.
+run of f6068d5. The model carries the VGAs' expansion, fitted on the
+transistor chain at 560 mVppd at the law's code and at code 0, and the rest
+of the large-signal excess that the ``model_large`` step measures, as a gain
+on its cursors (design note "Error level step and the model's path at the top
+launch"). With the expansion fitted only at the law's code, its eye at
+630 mVppd had missed the transistors' by 23.3% at ff, because the loop rests
+at code 0.
 
 The ``eye`` bench gives the last three rows, which carry the row
 ``stat_eye_ctle``. It finds by bisection the code whose small-signal gain
@@ -608,7 +616,7 @@ law is measured at 100 MHz from the pads to the output of vga2, with vga2
 loaded by the CTLE and the detector. Its decks give every node a 10 GΩ
 shunt, because at ff some codes find no operating point without it. At tt
 the shunt moves the gain by about 0.02 dB. The figures come from the
-two-core CI run of 8b1d2aa. The summer's limit and the statistical eye come
+two-core CI run of f6068d5. The summer's limit and the statistical eye come
 from the model built on these figures, with no bits simulated.
 
 =======================================================================  ==============  =============  ==============  ============
@@ -622,7 +630,8 @@ Gain monotonic in the code                                               yes    
 Gain at code 0 with a 560 mVppd sine at the pads, over small signal, dB  +5.54           +3.24          +8.65
 The same at the law's code for 560, 280 and 88 mVppd, dB                 +5.79, +1.75,   +2.83, +0.59,  +8.88, +3.26,
                                                                          -0.07           -0.25          +0.10
-VGA excess in mean power on PRBS7 near 560 mVppd at the pads, dB         3.88            1.45           4.99
+VGA excess in mean power on PRBS7 near 560 mVppd at the pads, dB         2.99            1.45           4.99
+The same at code 0, dB                                                   2.42            1.57           3.83
 Wiper glitch, code 31 to 32 and back, mV                                 0.11            0.13           0.32
 vga1 and vga2 bandwidth, GHz                                             19.0, 23.1      19.7, 25.8     21.7, 22.5
 Pad capacitance a side, fF                                               150.0           161.7          138.2
@@ -673,7 +682,7 @@ process corner's own supply, temperature and capacitors. Four of the 18 runs
 fall on a locked corner (ss at 105 °C and 0.665 V, ss with resistors 20%
 high, ff at -40 °C and 0.735 V, ff with resistors 20% low) and repeat the
 ``blocks`` bench's figures there. The figures come from the two-core CI run
-of commit 8b1d2aa, and every row is met at every crossing. The gain is
+of commit f6068d5, and every row is met at every crossing. The gain is
 monotonic in the code at every crossing.
 
 ======================  ===========  ================  =======================  ==============================
@@ -731,7 +740,10 @@ vga1 by the code's upper bits and met 1 dB on test decks (+0.73, +0.39 and
 corner, so it was taken back out. At 630 mVppd the loop therefore rests at
 code 0 at tt, ss and ff (row ``agc_regulates_630``, open), while the lane
 still carries its bits there without error. The lane model carries the
-expansion fitted on the transistor chain at the top launch.
+expansion fitted on the transistor chain at 560 mVppd at two codes, the
+law's code and code 0 where the loop rests, and takes each code's branches
+linearly in the law's gain between them (design note "Error level step and
+the model's path at the top launch").
 
 Input offset
 ~~~~~~~~~~~~
@@ -818,7 +830,7 @@ Stretch rows
 ------------
 
 Neither stretch row gates a release. Both are met in the two-core CI run of
-8b1d2aa.
+f6068d5.
 
 .. list-table::
    :header-rows: 1
@@ -830,7 +842,7 @@ Neither stretch row gates a release. Both are met in the two-core CI run of
      - Limit
      - Source and assumptions
    * - Timing margin at a BER of 1e-12, UI
-     - 0.208
+     - 0.219
      - 0.205
      - 0.224
      - at least 0.15
@@ -838,7 +850,7 @@ Neither stretch row gates a release. Both are met in the two-core CI run of
        4.00 mV rms (schematic ``.noise``), 1.0 ps rms random jitter and
        0.10 UI peak to peak dual-Dirac jitter, at 100 mVppd launch
    * - Energy, pJ/bit
-     - 0.576
+     - 0.577
      - 0.527
      - 0.648
      - at most 0.9 at tt
@@ -847,15 +859,15 @@ Neither stretch row gates a release. Both are met in the two-core CI run of
 The margin is the smaller of the two distances from the pulse's peak to the
 walls of the bathtub at 1e-12. The bathtub plot below shows both walls at
 each corner. The ``blocks`` bench takes the AGC and tap codes that the model
-plans from its own pulse (tap 5, 8 and 7 at tt, ss and ff), which are not
-always the codes that the logic trains in the ``lane`` bench (tap 5, 7 and 5).
+plans from its own pulse (tap 6, 8 and 7 at tt, ss and ff), which are not
+always the codes that the logic trains in the ``lane`` bench (tap 6, 7 and 5).
 
 Energy
 ------
 
-In the two-core CI run of 8b1d2aa the lane drew 10.3 mA from its supply at
+In the two-core CI run of f6068d5 the lane drew 10.3 mA from its supply at
 tt during the 100 mVppd PRBS7 run on the schematic (254 bits compared), the
-bias generator included, which is 0.576 pJ/bit at 12.5 Gb/s. The ``blocks``
+bias generator included, which is 0.577 pJ/bit at 12.5 Gb/s. The ``blocks``
 bench of the same run gives the split below at tt, on the schematic. Their
 sum is 10.12 mA, with both summers at tap code 0.
 
@@ -906,23 +918,25 @@ The extra load closes the eye at the summer by less than 1 mV and by at most
 margin are therefore not sensitive to the wire-load estimate.
 
 The lane with doubled loads was run again on the present VGAs and CTLE, at
-tt on commit 14ae28f (``tclsh scripts/wireload.tcl --benches lane --corners
-tt``) and at ff on commit fd72805 (``signoff sim signoff/lane.toml lane
---corner ff --at cwire=0.3e-15``), schematic, 254 and 127 bits:
+tt on commit 9091196, whose circuits are those of f6068d5 (``tclsh
+scripts/wireload.tcl --benches lane --corners tt``, results in
+``doc/results/wire_load_lane_tt.txt``), and at ff on commit fd72805
+(``signoff sim signoff/lane.toml lane --corner ff --at cwire=0.3e-15``),
+schematic, 254 and 127 bits:
 
 ================================  ============  ============
 Figure, doubled loads             tt            ff
 ================================  ============  ============
 Bit errors, 100 and 630 mVppd     0, 0          0, 0
-Eye height, 100 mVppd, mV         192.8         191.2
-Eye height, 630 mVppd, mV         211.4         143.2
-Error slicer changes, 100 / 630   46, 25        70, 19
-Detector flip, codes              2             1
+Eye height, 100 mVppd, mV         194.6         191.2
+Eye height, 630 mVppd, mV         219.8         143.2
+Error slicer changes, 100 / 630   46, 29        70, 19
+Detector flip, codes              1             1
 ================================  ============  ============
 
-The error slicer now changes at both launches. At tt the detector's flip
-lies two codes from the trained code, as it does with nominal loads (see
-"Open items"). The ff runs had stopped on their time step until the bench
+The error slicer changes at both launches, and the detector flips within
+one code of the trained code. The ff run predates the damped replica loops
+of the AGC DAC and was not repeated. The ff runs had stopped on their time step until the bench
 transmitter rested 1 mV off zero before its first bit, because every slicer
 met an exact tie at its first decisions (design note "Lane runs without an
 operating point at ff").
@@ -932,7 +946,7 @@ Plots
 
 ``make plots RUN=<spec folder> NAME="<run name>"`` draws every plot below
 from the run folders of one whole ``signoff run`` and writes the run's name
-into each image. The plots here come from the two-core CI run of 8b1d2aa.
+into each image. The plots here come from the two-core CI run of f6068d5.
 The routed logic under "Logic layout" comes from another run, named there.
 The generator checks each model figure that it draws against the figure that
 the run printed and fails if they differ.
@@ -1014,7 +1028,7 @@ integrator's lock check took 1.70 ns at the slow corner against the word
 clock's 1.28 ns. The ``flow`` bench reads the derate back from the routed
 timing rather than from the constraint file.
 
-In the two-core CI run of 8b1d2aa the ``flow`` bench timed the routed
+In the two-core CI run of f6068d5 the ``flow`` bench timed the routed
 layout with its extracted parasitics, one corner loaded at a time.
 
 ============================  ===========  ==============
@@ -1034,14 +1048,14 @@ The cell count includes 333 tap cells, one tie cell for each flop's
 asynchronous set pin and 323 hold buffers.
 
 The ``place`` bench runs the same flow only as far as placement, so it
-carries the planted layout fault. In the same run it took 118 CPU seconds
-against 1,023 for the ``flow`` bench. It times the placed design at the slow
+carries the planted layout fault. In the same run it took 112 CPU seconds
+against 1,092 for the ``flow`` bench. It times the placed design at the slow
 and the fast corner with ideal clocks and with wires estimated from placement
 with the platform's layer RC, and reads the derate back as the ``flow`` bench
 does. Hold is printed but has no row, because the flow repairs hold only after
 the clock tree is built. Before that, hold at the slow corner misses by about
 3 ps, on the reset synchroniser's removal check. The figures below come from
-the two-core CI run of 8b1d2aa.
+the two-core CI run of f6068d5.
 
 ============================  ================  ==============
 Figure                        Value             Limit
@@ -1059,7 +1073,7 @@ row.
 
    ``rx_logic`` routed on ASAP7, from the ``flow`` bench's run on commit
    b3ef88f (metal 2 to metal 7). ``make plots`` does not draw this plot, and
-   the layout of the two-core CI run of 8b1d2aa is not drawn.
+   the layout of the two-core CI run of f6068d5 is not drawn.
 
 Limits of the work
 ------------------
@@ -1091,10 +1105,9 @@ Limits of the work
 Open items
 ----------
 
-These stand in ``signoff/pending``. In the two-core CI run of 8b1d2aa the
-rows that fail are ``agc_regulates_630`` at tt, ss and ff,
-``model_agreement_630`` at ff, ``agc_flip`` at tt, and the two rows of the
-trimmed offset, which nothing measures yet. Every other row is met at tt,
+These stand in ``signoff/pending``. In the two-core CI run of f6068d5 the
+rows that fail are ``agc_regulates_630`` at tt, ss and ff and the two rows
+of the trimmed offset, which nothing measures yet. Every other row is met at tt,
 ss and ff and at every crossing of the ``law`` bench. The other items are
 figures of the plan's budgets and reviews, study runs and one repeated case
 of the logic bench.
@@ -1111,26 +1124,12 @@ of the logic bench.
        gives (see "Large signals"). At ss with 105 °C, 0.665 V and passives
        low it ended at code 5. Four attempts at the large-signal gain are
        recorded in the design note "Crossed corners".
-   * - Model's eye at 630 mVppd (``model_agreement_630``)
-     - The model's eye at code 0 stands 23.3% above the transistors' at ff.
-       tt gives 16% and ss 1%. The expansion of the VGAs was fitted at the
-       law's code for 560 mVppd and is applied unscaled at code 0 (design note
-       "Error level step and the model's path at the top launch").
-   * - Detector flip at tt (``agc_flip``)
-     - At 100 mVppd the transistor detector calls the level too large one
-       code below the trained code at tt, so its flip lies two codes away.
-       The VGAs' gain at tt rises over several nanoseconds once a signal is
-       present, so the transistors see more than the model that training ran
-       on. ss and ff flip within one code.
    * - Trimmed offset (``offset_trimmed``, ``offset_trimmed_samples``)
      - Not built. The summers have no trim DAC, the logic has no offset
        calibration, and the ``offset`` bench has no trimmed run.
    * - VGA large-signal gain (``vga_large_signal``)
      - The plan asks for at most 1 dB over the small-signal law over the
        launch range. The figures are under "Large signals".
-   * - Detector flip with doubled loads at tt (``wire_load_agc_flip_tt``)
-     - With every wire load doubled the flip at tt also lies two codes from
-       the trained code. Both launches carry their bits there.
    * - Repeated training at ff, seed 7 (``logic_seed_ff_7``)
      - The logic bench's 100 mVppd training at the ff model with seed 7 ends
        with tap 7 against an h1 of 4.37 tap steps, outside the bench's check
@@ -1159,6 +1158,6 @@ The release check, ``signoff run signoff/lane.toml --release``, ended in
 SIGNOFF PASS on a clean clone of commit 4cce8d7, with the spec stage at 49 of
 49 items and the faults stage at 4 of 4. That commit had none of the rows of
 the crossings, the trimmed offset or the AGC at 630 mVppd. No release check
-of 8b1d2aa was run.
+of f6068d5 was run.
 
 A second DFE tap and a slicer offset loop are later work.

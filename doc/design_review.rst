@@ -190,6 +190,10 @@ run`` of the first lane, with short runs of the project's own decks.
        steps through ``signoff sim``. The review's sweep over three codes
        either side, 16 decisions a code, is ``make strobe_sweep``, which was
        not run (about 12 to 18 CPU hours) and stands in the pending list.
+       In the two-core CI run of f6068d5 the majority flipped within one
+       code of the trained code at tt, ss and ff, after the AGC DAC's
+       replica loops were damped (design note "VGA gain that rises over
+       nanoseconds at tt").
    * - L2
      - The level DAC topped out at 105.6 to 125.6 mV over the corners, below
        the main cursor at the summer (106 to 114 mV at 100 mVppd, 124 to
@@ -258,7 +262,7 @@ logic.
        crossing, and a string refitted with a small taper at the lowest codes.
        The CTLE holds its peaking over the passive spread with saturated tails
        and a shared load (design note "Crossed corners").
-     - ``law`` at its 18 crossings in the two-core CI run of 8b1d2aa: every row
+     - ``law`` at its 18 crossings in the two-core CI run of f6068d5: every row
        met, range 20.25 to 21.45 dB, largest step 0.345 dB, code 0 at most
        -10.91 dB and code 63 at least +9.31 dB. ``make crossed`` (results in
        ``doc/results/crossed.txt``) runs the ``blocks`` bench at the five
@@ -276,7 +280,7 @@ logic.
        within 1 dB of the law (design note "Crossed corners") did not reach it
        with a law that also holds at every crossing.
      - ``logic`` case ``i_floor_track`` passed in the two-core CI run of
-       8b1d2aa. In the same run training at 630 mVppd ends at code 0 at tt,
+       f6068d5. In the same run training at 630 mVppd ends at code 0 at tt,
        ss and ff (row ``agc_regulates_630``, pending), with the cascade
        5.8, 2.8 and 8.9 dB above its law at 560 mVppd at the law's code.
        At ss with 105 °C, 0.665 V and low passives it ended at code 5
@@ -287,14 +291,16 @@ logic.
      - Serious
      - The error level's threshold is measured on an even summer with its
        data slicer and its own clock path. The model carries the VGAs'
-       expansion fitted on the transistor chain at the top launch, and the
-       rest of the measured large-signal excess as a gain on its cursors.
-     - Two-core CI run of 8b1d2aa, schematic: the error slicer changed 80, 64
-       and 68 times at 100 mVppd and 21, 23 and 19 times at 630 mVppd at tt,
+       expansion fitted on the transistor chain at the top launch, at the
+       law's code and at code 0, and the rest of the measured large-signal
+       excess as a gain on its cursors.
+     - Two-core CI run of f6068d5, schematic: the error slicer changed 50, 64
+       and 68 times at 100 mVppd and 29, 23 and 29 times at 630 mVppd at tt,
        ss and ff (rows ``err_changes`` and ``err_changes_630``, met). The
-       model's eye missed the transistors' by 0.2, 2.9 and 1.4% at
-       100 mVppd and by 16.0, 5.2 and 23.3% at 630 mVppd, so
-       ``model_agreement_630`` misses at ff (pending).
+       model's eye missed the transistors' by 0.1, 2.9 and 1.4% at
+       100 mVppd and by 1.4, 7.4 and 1.9% at 630 mVppd (rows
+       ``model_agreement`` and ``model_agreement_630``, met), with the
+       expansion fitted at the law's code and at code 0.
    * - L8
      - A whole clean-clone ``.ci/run`` took 75 minutes on 8 cores, about three
        times as long on the 2 cores that CI may get, past its 120 minutes.
@@ -350,7 +356,7 @@ Findings of the review of the plan's new part
      - Code 0 at or below -10.8 dB and code 63 at or above +9.2 dB at every
        corner and crossing, and the level's threshold taken from the error
        slicer.
-     - Two-core CI run of 8b1d2aa: the ``law`` rows, with code 0 and code 63,
+     - Two-core CI run of f6068d5: the ``law`` rows, with code 0 and code 63,
        are met at all 18 crossings (code 0 at most -10.91 dB, code 63 at
        least +9.31 dB), and the error slicer's rows at every corner (see L5
        and L7). ``agc_regulates_630`` reads 1 at every corner and stands in

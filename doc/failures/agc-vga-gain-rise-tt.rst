@@ -134,8 +134,14 @@ cause.
 What is left
 ------------
 
-The lane bench was not run on commit ad8c76a, so ``agc_flip_codes``, the lane's eyes and
-the model's eye error at tt are not measured with the fix yet. Because the model now trains
-about four codes higher at 100 mVppd, the trained codes will move too. The transistor eyes
-at tt in the design note "Error level step and the model's path at the top launch" come from
-runs whose gain was still rising, so they should be taken again from the next lane run.
+Lane
+----
+
+The lane bench at tt on commit ad8c76a (``signoff sim signoff/lane.toml lane --corner tt``,
+schematic, 254 and 127 bits) trained AGC code 54 at 100 mVppd, five codes above the 49 of the
+CI run of 8b1d2aa, and the detector's majority flipped within one code of it
+(``agc_flip_codes`` = 1). Both launches carried their bits without error. With the model's
+expansion also fitted at code 0 (merge commit 9091196), the same bench gave a model error of
+0.13% at 100 mVppd and 1.43% at 630 mVppd (19.58% on ad8c76a alone), and the lane with every wire load doubled
+(``tclsh scripts/wireload.tcl --benches lane --corners tt``) flipped within one code as well.
+The two-core CI run of f6068d5 gave one code at tt, ss and ff.

@@ -296,6 +296,11 @@ What is left
 ~~~~~~~~~~~~
 
 The shortfall of the 560 mVppd row is still taken at the law's code, and at code 0 the model
-gives 0.14 to 0.24 dB less excess than the code 0 chain measures. The gain that rises through
-the run at tt is not in the model, and the row ``agc_regulates_630`` keeps the loop at code 0,
-where the fit at code 0 now serves.
+gives 0.14 to 0.24 dB less excess than the code 0 chain measures. The row
+``agc_regulates_630`` keeps the loop at code 0, where the fit at code 0 now serves.
+
+The gain that rose through the run at tt came from the AGC DAC's replica loops, which rang
+(design note "VGA gain that rises over nanoseconds at tt"). With those loops damped and the
+fits at both codes, the two-core CI run of f6068d5 (schematic, 254 and 127 bits) gave model
+errors of 0.1, 2.9 and 1.4% at 100 mVppd and 1.4, 7.4 and 1.9% at 630 mVppd at tt, ss and
+ff, and the excess at code 0 at tt fell to 2.42 dB (3.23 dB with the ringing).

@@ -25,32 +25,32 @@ Two commands do all the set-up on a fresh machine. Each first makes a virtual en
 | `make lane` | runs the `lane` bench at the typical corner through `signoff sim`, shows each step as it starts and each figure as it comes, and ends in success when the lane ran to its end, listing any row that the run did not measure |
 | `make test` | runs the unit tests, then the whole `signoff run signoff/lane.toml` |
 
-Expect `make lane` to take about 15 minutes of wall time for the `lane` bench at tt through `signoff sim` on an otherwise idle machine. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane cost 0.70 to 0.74 CPU seconds in one ngspice thread in the two-core CI run of 8b1d2aa. That whole `.ci/run`, on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), took 79.4 minutes and used 144.0 CPU minutes (GNU time, user and system), while other runs used the machine's other cores. The table gives that run's CPU minutes by bench, corner and fault, from each bench's own `bench_cpu_s` figure (`make cputable`). The three lane runs are the long pole. Each planted fault reruns a short bench: `eye` for the CTLE, `systematic` for the summer, `logic` for the logic and `place` for the layout.
+Expect `make lane` to take about 15 minutes of wall time for the `lane` bench at tt through `signoff sim` on an otherwise idle machine. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane cost 0.68 to 0.72 CPU seconds in one ngspice thread in the two-core CI run of f6068d5. That whole `.ci/run`, on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), took 78.9 minutes and used 144.3 CPU minutes (GNU time, user and system), while other runs used the machine's other cores. The table gives that run's CPU minutes by bench, corner and fault, from each bench's own `bench_cpu_s` figure (`make cputable`). The three lane runs are the long pole. Each planted fault reruns a short bench: `eye` for the CTLE, `systematic` for the summer, `logic` for the logic and `place` for the layout.
 
 | Bench or fault | tt | ss | ff | CPU minutes |
 |---|---|---|---|---|
-| `lane` | 21.4 | 20.9 | 20.8 | 63.1 |
-| `blocks` | 10.3 | 5.6 | 6.5 | 22.4 |
-| `flow` (no corner) | | | | 17.1 |
-| `law`, 18 crossings of 0.5 to 1.5 each | | | | 15.4 |
-| `offset` | 3.5 | 3.7 | 4.1 | 11.4 |
-| `logic` (no corner) | | | | 2.8 |
-| `place` (no corner) | | | | 2.0 |
-| `eye` | 0.4 | 0.2 | 0.4 | 1.0 |
-| `systematic` | 0.1 | 0.1 | 0.1 | 0.2 |
-| fault `ctle_degeneration_cap` on `eye` | 0.5 | 0.3 | 0.4 | 1.2 |
-| fault `summer_input_fins` on `systematic` | 0.1 | 0.1 | 0.1 | 0.3 |
-| fault `logic_tap_vote_sign` on `logic` | | | | 3.3 |
-| fault `layout_net_derate` on `place` | | | | 2.4 |
+| `lane` | 21.2 | 21.3 | 20.6 | 63.1 |
+| `blocks` | 9.7 | 6.1 | 7.4 | 23.2 |
+| `flow` (no corner) | | | | 18.2 |
+| `law`, 18 crossings of 0.5 to 1.2 each | | | | 14.8 |
+| `offset` | 3.8 | 3.8 | 3.6 | 11.2 |
+| `logic` (no corner) | | | | 2.5 |
+| `place` (no corner) | | | | 1.9 |
+| `eye` | 0.4 | 0.2 | 0.5 | 1.0 |
+| `systematic` | 0.1 | 0.1 | 0.1 | 0.3 |
+| fault `ctle_degeneration_cap` on `eye` | 0.5 | 0.2 | 0.4 | 1.1 |
+| fault `summer_input_fins` on `systematic` | 0.1 | 0.1 | 0.1 | 0.4 |
+| fault `logic_tap_vote_sign` on `logic` | | | | 3.0 |
+| fault `layout_net_derate` on `place` | | | | 2.0 |
 | benches and faults | | | | 142.6 |
 
 Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt and refits the AGC DAC's string, `make wireload` runs the lane and offset benches at every corner with every wire load doubled, `make crossed` runs the `blocks` bench at the five crossed corners of the design note "Crossed corners" and the `lane` bench at the one with the smallest statistical eye, and writes `doc/results/crossed.txt` (about 45 minutes on two cores), `make flow` runs `rx_logic` through the stock OpenROAD flow into `build/flow` (about 20 minutes), `make strobe_sweep` runs the detector's 16-decision sweep over seven codes at every corner (about 12 to 18 CPU hours), `make plots RUN=<spec folder> NAME="<run name>"` redraws the plots below from one whole run, and `make cputable RUN=<run folder>` prints the CPU minutes of a whole run by bench, corner and fault from each bench's own `bench_cpu_s` figure.
 
 ## Status and plots
 
-The two-core CI run of 8b1d2aa (`.ci/run` on a clean clone with an empty HOME and Debian's own Python first on PATH) ended in SIGNOFF OPEN, with the spec stage at 67 of 72 items and all four planted faults caught. The five items that failed stand in `signoff/pending`: the AGC regulating at 630 mVppd (it rests at code 0 at every corner, because the VGAs' gain rises with a large signal), the model's eye at 630 mVppd at ff (23.3% from the transistors'), the detector's flip at tt (two codes from the trained code), and the two rows of the trimmed offset, which is not built yet. Every other row is met at tt, ss and ff, and the gain law meets its rows at all 18 crossings of the `law` bench. At 100 and 630 mVppd the transistor lane carried 254 and 127 PRBS7 bits without error at tt, ss and ff on the codes that the logic trained on the model, with eyes at 100 mVppd of 193.4, 171.7 and 193.8 mV at the summer (schematic). `make crossed` found no failed row at five crossed corners, and the lane at the worst of them carried both launches without error. These short runs prove no low error rate, and ngspice's devices are silent in transient. The model's timing margin at 1e-12 is 0.208, 0.205 and 0.224 UI, an estimate with its stated noise and jitter. The datasheet's "Open items" lists what stays open.
+The two-core CI run of f6068d5 (`.ci/run` on a clean clone with an empty HOME and Debian's own Python first on PATH) ended in SIGNOFF OPEN, with the spec stage at 69 of 72 items and all four planted faults caught. The three items that failed stand in `signoff/pending`: the AGC regulating at 630 mVppd (it rests at code 0 at every corner, because the VGAs' gain rises with a large signal) and the two rows of the trimmed offset, which is not built yet. Every other row is met at tt, ss and ff, and the gain law meets its rows at all 18 crossings of the `law` bench. At 100 and 630 mVppd the transistor lane carried 254 and 127 PRBS7 bits without error at tt, ss and ff on the codes that the logic trained on the model, with eyes at 100 mVppd of 195.0, 171.7 and 193.8 mV at the summer (schematic). `make crossed` found no failed row at five crossed corners, and the lane at the worst of them carried both launches without error. These short runs prove no low error rate, and ngspice's devices are silent in transient. The model's timing margin at 1e-12 is 0.219, 0.205 and 0.224 UI, an estimate with its stated noise and jitter. The datasheet's "Open items" lists what stays open.
 
-Every plot names the run that made it. All but the routed logic come from the two-core CI run of 8b1d2aa.
+Every plot names the run that made it. All but the routed logic come from the two-core CI run of f6068d5.
 
 | Plot | Source |
 |---|---|
