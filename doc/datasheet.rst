@@ -732,6 +732,22 @@ ss      +3.24 dB            +2.83 dB, code 7    +0.59 dB, code 26   -0.25 dB, co
 ff      +8.65 dB            +8.88 dB, code 8    +3.26 dB, code 26   +0.10 dB, code 56
 ======  ==================  ==================  ==================  ==================
 
+At the five crossings of ``make crossed`` (``doc/results/crossed.txt``, the
+``blocks`` bench on f6068d5, schematic) the same step gave these, at the law's
+code for each level (codes 25 or 26 and 55 or 56 for the two lower levels):
+
+====================================  ==================  ==========  ==========
+Crossing                              560 mVppd           280 mVppd   88 mVppd
+====================================  ==================  ==========  ==========
+ss, -40 °C, 0.665 V, passives high    +7.51 dB, code 8    +2.68 dB    -0.05 dB
+ff, 105 °C, 0.665 V, passives low     +2.88 dB, code 7    +0.66 dB    -0.24 dB
+ff, 105 °C, 0.735 V, passives low     +3.61 dB, code 7    +0.92 dB    -0.10 dB
+ss, 105 °C, 0.665 V, passives low     +1.62 dB, code 6    +0.11 dB    -0.23 dB
+ff, -40 °C, 0.735 V, passives high    +9.55 dB, code 8    +4.14 dB    +0.28 dB
+====================================  ==================  ==========  ==========
+
+The excess is largest at -40 °C with passives high, at ss and at ff.
+
 The plan asks for at most 1 dB over the launch range. Four recorded attempts
 did not reach it with a law that also holds at every crossing (design note
 "Crossed corners", attempts table). Attempt 4 switched resistor legs into
@@ -1097,10 +1113,10 @@ Limits of the work
 - The channel is the project's own RLGC model of a host trace and edge
   connector. No compliance with any standard is claimed.
 - Every transistor bench but ``law`` runs at the three locked corners only,
-  so at the crossings a sign-off run measures the gain law alone. The other
-  block figures were measured at five crossings, and the offset at two, once
-  outside CI on commits 901e4f1 and 525dae5. The lane bench was run at no
-  crossing.
+  so at the crossings a sign-off run measures the gain law alone. Outside
+  CI, ``make crossed`` measured the other block figures at five crossings and
+  ran the lane at one of them, on commit f6068d5, and the offset was measured
+  at two crossings on commits 901e4f1 and 525dae5.
 
 Open items
 ----------
