@@ -25,24 +25,24 @@ Two commands do all the set-up on a fresh machine. Each first makes a virtual en
 | `make lane` | runs the `lane` bench at the typical corner through `signoff sim`, shows each step as it starts and each figure as it comes, and ends in success when the lane ran to its end, listing any row that the run did not measure |
 | `make test` | runs the unit tests, then the whole `signoff run signoff/lane.toml` |
 
-Expect `make lane` to take about 15 minutes of wall time for the `lane` bench at tt through `signoff sim` on an otherwise idle machine. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane cost 0.68 to 0.72 CPU seconds in one ngspice thread in the two-core CI run of f6068d5. That whole `.ci/run`, on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), took 78.9 minutes and used 144.3 CPU minutes (GNU time, user and system), while other runs used the machine's other cores. The table gives that run's CPU minutes by bench, corner and fault, from each bench's own `bench_cpu_s` figure (`make cputable`). The three lane runs are the long pole. Each planted fault reruns a short bench: `eye` for the CTLE, `systematic` for the summer, `logic` for the logic and `place` for the layout.
+Expect `make lane` to take about 15 minutes of wall time for the `lane` bench at tt through `signoff sim` on an otherwise idle machine. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane cost 0.71 to 0.80 CPU seconds in one ngspice thread in the two-core CI run of f2769de. That whole `.ci/run`, on a clean clone with an empty HOME and nothing beside it, pinned to two cores (`taskset -c 0,1`), took 81.1 minutes and used 148.1 CPU minutes (GNU time, user and system), while other runs used the machine's other cores. The table gives that run's CPU minutes by bench, corner and fault, from each bench's own `bench_cpu_s` figure (`make cputable`). The three lane runs are the long pole. Each planted fault reruns a short bench: `eye` for the CTLE, `systematic` for the summer, `logic` for the logic and `place` for the layout.
 
 | Bench or fault | tt | ss | ff | CPU minutes |
 |---|---|---|---|---|
-| `lane` | 21.2 | 21.3 | 20.6 | 63.1 |
-| `blocks` | 9.7 | 6.1 | 7.4 | 23.2 |
-| `flow` (no corner) | | | | 18.2 |
-| `law`, 18 crossings of 0.5 to 1.2 each | | | | 14.8 |
-| `offset` | 3.8 | 3.8 | 3.6 | 11.2 |
-| `logic` (no corner) | | | | 2.5 |
-| `place` (no corner) | | | | 1.9 |
-| `eye` | 0.4 | 0.2 | 0.5 | 1.0 |
-| `systematic` | 0.1 | 0.1 | 0.1 | 0.3 |
-| fault `ctle_degeneration_cap` on `eye` | 0.5 | 0.2 | 0.4 | 1.1 |
+| `lane` | 20.4 | 20.2 | 22.4 | 63.0 |
+| `blocks` | 10.4 | 6.9 | 8.4 | 25.7 |
+| `flow` (no corner) | | | | 17.2 |
+| `law`, 18 crossings of 0.5 to 1.3 each | | | | 15.8 |
+| `offset` | 4.1 | 4.3 | 4.3 | 12.7 |
+| `logic` (no corner) | | | | 2.7 |
+| `place` (no corner) | | | | 2.0 |
+| `eye` | 0.4 | 0.2 | 0.5 | 1.1 |
+| `systematic` | 0.1 | 0.1 | 0.1 | 0.2 |
+| fault `ctle_degeneration_cap` on `eye` | 0.4 | 0.3 | 0.4 | 1.1 |
 | fault `summer_input_fins` on `systematic` | 0.1 | 0.1 | 0.1 | 0.4 |
-| fault `logic_tap_vote_sign` on `logic` | | | | 3.0 |
+| fault `logic_tap_vote_sign` on `logic` | | | | 2.9 |
 | fault `layout_net_derate` on `place` | | | | 2.0 |
-| benches and faults | | | | 142.6 |
+| benches and faults | | | | 146.7 |
 
 Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt and refits the AGC DAC's string, `make wireload` runs the lane and offset benches at every corner with every wire load doubled, `make crossed` runs the `blocks` bench at the five crossed corners of the design note "Crossed corners" and the `lane` bench at the one with the smallest statistical eye, and writes `doc/results/crossed.txt` (about 45 minutes on two cores), `make flow` runs `rx_logic` through the stock OpenROAD flow into `build/flow` (about 20 minutes), `make strobe_sweep` runs the detector's 16-decision sweep over seven codes at every corner (about 12 to 18 CPU hours), `make plots RUN=<spec folder> NAME="<run name>"` redraws the plots below from one whole run, and `make cputable RUN=<run folder>` prints the CPU minutes of a whole run by bench, corner and fault from each bench's own `bench_cpu_s` figure.
 
