@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: setup lane blocks test pytest signoff channel agcfit plots strobe_sweep wireload crossed flow cputable
+.PHONY: setup lane blocks test pytest signoff channel agcfit plots strobe_sweep wireload crossed flow cputable trimlane
 
 setup:
 	$(TCLSH) scripts/setup.tcl
@@ -38,6 +38,9 @@ wireload: setup
 crossed: setup
 	$(TCLSH) scripts/crossed.tcl --jobs $(or $(JOBS),2) $(if $(CROSSINGS),--crossings $(CROSSINGS)) \
 		$(if $(BENCHES),--benches $(BENCHES)) $(if $(RESULTS),--results $(RESULTS))
+
+trimlane: setup
+	$(TCLSH) scripts/trimlane.tcl $(if $(OFFSET_RUN),--offset-run $(OFFSET_RUN))
 
 strobe_sweep: setup
 	$(TCLSH) scripts/strobe_sweep.tcl

@@ -18,7 +18,7 @@ if {[catch {
     spice::context
     if {$mode eq "lane"} {
         # the lane measures again only the blocks that its model is built from
-        bench::run_steps blocks {channel vga ctle summer slicer pdet model_ac model_noise model_limit model_large model}
+        bench::run_steps blocks {channel vga ctle summer trim slicer pdet model_ac model_noise model_limit model_large model}
         bench::run_steps lane
     } else {
         bench::run_steps $mode

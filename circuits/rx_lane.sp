@@ -2,7 +2,8 @@
 
 .subckt rx_lane rxp rxn vcm ckp ckn ckdet vref ib0 ib1 ib2 ib3 ib4 ib5 ib6
 + agc0 agc1 agc2 agc3 agc4 agc5 tap0 tap1 tap2 tap3 tap4 tap5
-+ elev0 elev1 elev2 elev3 elev4 d0 d1 d2 d3 d4 d5 d6 d7 ck1g5 err agcdec vdd vss
++ elev0 elev1 elev2 elev3 elev4 trime0 trime1 trime2 trime3 trime4 trime5
++ trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 d0 d1 d2 d3 d4 d5 d6 d7 ck1g5 err agcdec vdd vss
 
 * pads and gain control
 xpad rxp rxn vcm vdd vss pad_term
@@ -16,6 +17,10 @@ xcmp vdet vref ckdet agcdec agcdecb vdd vss slicer
 xctle v2p v2n eqp eqn ib3 vdd vss ctle
 xsume eqp eqn do dob tap0 tap1 tap2 tap3 tap4 tap5 sumep sumen ib4 vdd vss summer
 xsumo eqp eqn de deb tap0 tap1 tap2 tap3 tap4 tap5 sumop sumon ib5 vdd vss summer
+
+* offset trims on the summers' own bias nets
+xtrime trime0 trime1 trime2 trime3 trime4 trime5 sumep sumen ib4 vdd vss trim_dac
+xtrimo trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 sumop sumon ib5 vdd vss trim_dac
 
 * clocks
 xclk ckp ckn ck0 ck180 vdd vss clkbuf

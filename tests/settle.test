@@ -60,7 +60,7 @@ test unclocked-1 {every clocked cell goes, analog cells and the rest stay} -body
 
 test front-1 {the lane top keeps its analog instances under its own names} -body {
     instances [settle::front]
-} -result {xpad pad_term xvga1 vga1 xvga2 vga2 xdac agc_dac xdet pdet xctle ctle xsume summer xsumo summer xlevel level_dac}
+} -result {xpad pad_term xvga1 vga1 xvga2 vga2 xdac agc_dac xdet pdet xctle ctle xsume summer xsumo summer xtrime trim_dac xtrimo trim_dac xlevel level_dac}
 
 test front-2 {the summers' feedback is held at a zero's levels} -body {
     set text [settle::front]

@@ -5,7 +5,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LEAVES = ["pad_term", "vga1", "vga2", "agc_dac", "ctle", "summer", "slicer", "error_slicer",
-          "level_dac", "clkbuf", "clkdiv", "demux12", "dff", "pdet"]
+          "level_dac", "clkbuf", "clkdiv", "demux12", "dff", "pdet", "trim_dac"]
 DEVICE_MODELS = {"nmos_lvt", "pmos_lvt"}
 
 
@@ -89,3 +89,37 @@ def test_lane_top_uses_only_leaves():
         assert line[0].upper() in "XC", line
         if line[0].upper() == "X":
             assert line.split()[-1] in LEAVES, line
+
+
+def subckt_ports(path, name):
+    for line in logical_lines(path):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise AssertionError(f"{path} has no subcircuit {name}")
+
+
+def test_trim_dac_port_order():
+    ports = subckt_ports(ROOT / "circuits" / "trim_dac.sp", "trim_dac")
+    assert ports == [f"trim{bit}" for bit in range(6)] + ["outp", "outn", "ibias", "vdd", "vss"]
+
+
+def test_lane_trims_follow_the_level_code():
+    ports = subckt_ports(ROOT / "circuits" / "rx_lane.sp", "rx_lane")
+    start = ports.index("elev4") + 1
+    assert ports[start:start + 12] == [f"trime{bit}" for bit in range(6)] + \
+        [f"trimo{bit}" for bit in range(6)]
+
+
+@pytest.mark.parametrize("name, outputs, bias", [("xtrime", ["sumep", "sumen"], "ib4"),
+                                                 ("xtrimo", ["sumop", "sumon"], "ib5")])
+def test_lane_trims_sit_on_their_summers(name, outputs, bias):
+    found = [line.split() for line in elements(ROOT / "circuits" / "rx_lane.sp")
+             if line.split()[0].lower() == name]
+    assert len(found) == 1, name
+    words = found[0]
+    assert words[-1] == "trim_dac"
+    assert words[7:10] == outputs + [bias]
+    summer = [line.split() for line in elements(ROOT / "circuits" / "rx_lane.sp")
+              if line.split()[-1] == "summer" and line.split()[11:13] == outputs]
+    assert len(summer) == 1 and summer[0][13] == bias

@@ -273,7 +273,7 @@ def test_model_command_needs_both_limit_figures(tmp_path):
             f"63={tmp_path / 'vga63.txt'}", "--ctle", str(tmp_path / "unity.txt"),
             "--summer", str(tmp_path / "unity.txt"), "--target-mvppd", "200",
             "--large-signal", "56=0", "--pdet-slope-mv-per-db", "10", "--pdet-ripple-mv", "20",
-            "--launch", "100", "--pulse-launch", "100", "--tap-lsb-mv", "2",
+            "--launch", "100", "--pulse-launch", "100", "--tap-lsb-mv", "2", "--trim-lsb-mv", "1",
             "--level-lsb-mv", "4", "--level-zero-mv", "0", "--noise-mv-rms", "1.5",
             "--noise-code", "44"]
     out = tmp_path / "model.json"

@@ -135,8 +135,8 @@ def write_arguments(tmp_path, gain_table):
             "--ctle", unity, "--summer", unity, "--target-mvppd", "200",
             "--large-signal", "56=0", "560=7", "--pdet-slope-mv-per-db", "10",
             "--pdet-ripple-mv", "20", "--launch", "100", "630", "--pulse-launch", "100",
-            "--tap-lsb-mv", "2", "--level-lsb-mv", "4", "--level-zero-mv", "0",
-            "--noise-mv-rms", "1.5", "--noise-code", "44"]
+            "--tap-lsb-mv", "2", "--trim-lsb-mv", "0.95", "--level-lsb-mv", "4",
+            "--level-zero-mv", "0", "--noise-mv-rms", "1.5", "--noise-code", "44"]
 
 
 def test_write_and_decision_commands(tmp_path):
@@ -147,6 +147,7 @@ def test_write_and_decision_commands(tmp_path):
     assert "model_h0_mv = " in done.stdout
     model = LaneModel.load(tmp_path / "model.json")
     assert model.large_signal_db(630.0 * model.pad_lf) == pytest.approx(7.0)
+    assert model.trim_lsb_mv == pytest.approx(0.95)
     done = run("decision", "--model", str(tmp_path / "model.json"), "--launch", "630",
                "--codes", "3,4", "--p-too-large", "0.2,0.7")
     assert done.returncode == 0, done.stderr
@@ -284,3 +285,34 @@ def test_expansion_shortfall_less_the_branches_own_excess(tmp_path):
     for bad in ([[56.0, 40]], [[56.0, 40], [400.0, 10]], [[56.0, 40], [500.0, 64]]):
         with pytest.raises(ModelError):
             LaneModel(dict(data, expansion=dict(data["expansion"], level_codes=bad)))
+
+
+def test_trim_step_is_optional(tmp_path):
+    print("the trim step is kept when given and None when the key is absent")
+    data = built(tmp_path)
+    assert "trim_lsb_mv" not in data
+    assert LaneModel(data).trim_lsb_mv is None
+    data["trim_lsb_mv"] = 0.95
+    assert LaneModel(data).trim_lsb_mv == pytest.approx(0.95)
+    for corner in ("tt", "ss", "ff"):
+        committed = LaneModel.load(ROOT / "tests" / "cases" / f"lane_model_{corner}.json")
+        assert committed.trim_lsb_mv is None
+
+
+@pytest.mark.parametrize("value", ["x", None, 0.0, -0.95, float("nan")])
+def test_garbled_trim_step_fails(tmp_path, value):
+    print(f"trim step {value!r} must fail")
+    data = built(tmp_path)
+    data["trim_lsb_mv"] = value
+    with pytest.raises(ModelError):
+        LaneModel(data)
+
+
+def test_build_writes_the_trim_step(tmp_path):
+    pads, vga, unity = front_files(tmp_path)
+    front = frontend_model.FrontEnd.from_files(pads, vga, unity, unity)
+    detector = {"slope_mv_per_db": 10.0, "ripple_mv": 20.0}
+    data = modelbuild.build("tt", GAINS, front, 200.0, {56.0: 0.0}, detector, [100.0], 100.0,
+                            2.0, 4.0, 0.0, 1.5, 44, trim_lsb_mv=0.95)
+    assert data["trim_lsb_mv"] == pytest.approx(0.95)
+    assert LaneModel(data).trim_lsb_mv == pytest.approx(0.95)

@@ -92,6 +92,26 @@ proc frontend::summer_loop {} {
     return $result
 }
 
+# Sweep the trim DAC on the even summer over every code
+proc frontend::trim {} {
+    set opfile [file join [spice::get dir] trim trim_sweep.txt]
+    file delete $opfile
+    set figures [spice::run trim [spice::deck frontend_trim.sp] [dict create opfile $opfile \
+        vgacm [bench::measured vga vga_out_cm_v]]]
+    frontend::need_file $opfile
+    set gain [lindex [spice::need $figures trim_gain] 0]
+    set trim [spice::figures [spice::python -m rxmeasure.trim_measure --sweep $opfile \
+        --gain $gain]]
+
+    set result {}
+    foreach name {trim_lsb_mv trim_range_mv trim_monotonic trim_dnl_lsb trim_full_cm_v
+                  trim_full_ma trim_lsb_out_mv} {
+        dict set result $name [lindex [spice::need $trim $name] 0]
+        spice::report $name [dict get $result $name]
+    }
+    return $result
+}
+
 # Run a detector deck, once more at half its step limit after a time-step stop
 # At ff with high passives the strobe deck stopped at the first strobe, and at
 # ff, 105 C and 0.735 V the level deck stopped at 89 ps. Copies of both ran to
@@ -218,4 +238,5 @@ bench::register blocks 15 pad frontend::pad
 bench::register blocks 30 ctle frontend::ctle
 bench::register blocks 40 summer frontend::summer
 bench::register blocks 41 summer_loop frontend::summer_loop
+bench::register blocks 42 trim frontend::trim
 bench::register blocks 50 pdet frontend::pdet

@@ -14,6 +14,8 @@ namespace eval lane {
     # the detector's strobe check around the trained code, launch in Vppd and span in codes
     variable strobe_launch 0.1
     variable strobe_span 1
+    # a mismatch sample trimmed by the offset calibration, for make trimlane
+    variable trimmed [expr {[info exists ::env(RX_TRIMMED_LANE)] ? $::env(RX_TRIMMED_LANE) : ""}]
 }
 
 # Code sources, CMOS levels through 1 kohm
@@ -27,9 +29,11 @@ proc lane::code_lines {prefix bits value} {
     return [join $lines \n]
 }
 
-proc lane::codes {agc tap elev} {
+# The trim codes are sign and magnitude, bit 5 set for a negative value.
+proc lane::codes {agc tap elev {trim_even 0} {trim_odd 0}} {
     return [join [list [lane::code_lines agc 6 $agc] [lane::code_lines tap 6 $tap] \
-        [lane::code_lines elev 5 $elev]] \n]
+        [lane::code_lines elev 5 $elev] [lane::code_lines trime 6 $trim_even] \
+        [lane::code_lines trimo 6 $trim_odd]] \n]
 }
 
 proc lane::python_figures {args} {
@@ -55,11 +59,12 @@ proc lane::train {} {
         puts stderr "train: [expr {$launch * 1e3}] mVppd in Icarus"
         set figures [lane::python_figures [file join [spice::get root] benches logic train.py] \
             --model $model --launch [expr {$launch * 1e3}] --dir $folder --seed $seed]
-        lassign [spice::need $figures train_state train_fail_step agc_code tap_code elev_code train_us \
-            agc_floor train_errors balance_code] state step agc tap elev took floor errors balance
+        lassign [spice::need $figures train_state train_fail_step agc_code tap_code elev_code \
+            trim_even_code trim_odd_code train_us agc_floor train_errors balance_code] \
+            state step agc tap elev trim_even trim_odd took floor errors balance
         foreach {name value} [list train_state $state train_fail_step $step agc_code $agc \
-                tap_code $tap elev_code $elev train_us $took agc_floor $floor train_errors $errors \
-                model_balance_code $balance] {
+                tap_code $tap elev_code $elev trim_even_code $trim_even trim_odd_code $trim_odd \
+                train_us $took agc_floor $floor train_errors $errors model_balance_code $balance] {
             spice::report lane_$name$suffix $value
             dict set result $name$suffix $value
         }
@@ -134,6 +139,32 @@ proc lane::chain {} {
     return $result
 }
 
+# Lane netlist, mismatch include and trim codes of a PRBS run
+# With a trimmed sample the sample's cells take its phase of the lane, and that
+# phase's trim code is the one its offset calibration found.
+proc lane::trimmed_sample {dir trim_even trim_odd} {
+    variable trimmed
+    set lane [file join [spice::get root] circuits rx_lane.sp]
+    if {$trimmed eq ""} {
+        return [list $lane "* no mismatch sample" $trim_even $trim_odd]
+    }
+    set sample [spice::figures [spice::python -m rxmeasure.trimlane lane $trimmed $lane \
+        [file join $dir rx_lane_trimmed.sp]]]
+    lassign [spice::need $sample trimlane_index trimlane_code] index code
+    set index [expr {int($index)}]
+    spice::python -m rxmeasure.mismatch [spice::get netlist] [file join $dir mismatch.sp] \
+        --cells summer,slicer,error_slicer,trim_dac --first $index --count 1
+    if {$index % 2} {
+        set trim_odd [expr {int($code)}]
+    } else {
+        set trim_even [expr {int($code)}]
+    }
+    puts stderr "lane: mismatch sample $index on the [expr {$index % 2 ? "odd" : "even"}] phase,\
+        trim code [expr {int($code)}]"
+    return [list [file join $dir rx_lane_trimmed.sp] ".include \"[file join $dir mismatch.sp]\"" \
+        $trim_even $trim_odd]
+}
+
 # Start one PRBS7 run of the transistor lane on the trained codes
 proc lane::prbs_start {launch compared suffix} {
     variable ui
@@ -167,7 +198,11 @@ proc lane::prbs_start {launch compared suffix} {
     set agc [bench::measured train agc_code$suffix]
     set tap [bench::measured train tap_code$suffix]
     set elev [bench::measured train elev_code$suffix]
-    puts stderr "lane: [expr {$launch * 1e3}] mVppd on the trained codes agc $agc tap $tap elev $elev"
+    set trim_even [bench::measured train trim_even_code$suffix]
+    set trim_odd [bench::measured train trim_odd_code$suffix]
+    lassign [lane::trimmed_sample $dir $trim_even $trim_odd] lane mismatch trim_even trim_odd
+    puts stderr "lane: [expr {$launch * 1e3}] mVppd on the trained codes agc $agc tap $tap elev $elev\
+        trim $trim_even and $trim_odd"
 
     # transmitter and run description
     set bits [expr {$preamble + $compared + $max_latency + 8}]
@@ -179,7 +214,8 @@ proc lane::prbs_start {launch compared suffix} {
     set stop [expr {$start + ($preamble + $compared + 8) * $ui + $flight_s + 60 * $ui}]
 
     set subs [dict create vcm 0.5 vref [bench::measured pdet pdet_vref_v] \
-        clock_delay [format %.4gp $clock_delay] codes [lane::codes $agc $tap $elev] \
+        clock_delay [format %.4gp $clock_delay] codes [lane::codes $agc $tap $elev $trim_even $trim_odd] \
+        lane $lane mismatch $mismatch \
         stop [format %.6gn [expr {$stop * 1e9}]] run $name]
     return [dict create name $name dir $dir launch $launch suffix $suffix agc $agc tap $tap \
         simulated_bits [expr {$stop / $ui}] \

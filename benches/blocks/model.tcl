@@ -320,6 +320,7 @@ proc model::build {} {
         --pdet-ripple-mv [bench::measured pdet pdet_ripple_mv] \
         --launch {*}$launches --pulse-launch $pulse_launch \
         --tap-lsb-mv [bench::measured summer summer_tap_mv_lsb] \
+        --trim-lsb-mv [bench::measured trim trim_lsb_out_mv] \
         --level-lsb-mv [bench::measured slicer level_dac_lsb_mv] \
         --level-zero-mv [bench::measured slicer level_dac_zero_mv] \
         --noise-mv-rms [bench::measured model_noise noise_summer_mv_rms] \

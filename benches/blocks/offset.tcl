@@ -1,7 +1,7 @@
 # Untrimmed offset of the summer and slicer from mismatch samples
 
 namespace eval offset {
-    variable cells {summer slicer error_slicer}
+    variable cells {summer slicer error_slicer trim_dac}
     # cells that keep their draws, every one when empty
     variable only {}
     variable samples 100
@@ -15,6 +15,13 @@ namespace eval offset {
     # The CTLE's load resistors stand for its output as the samples' source.
     variable source_ohm 200
     variable delvtrand_mv 10.0
+    # The calibration votes on one word a step with no settling words, because
+    # each step's run starts at its codes and ngspice's devices are silent.
+    variable window 1
+    variable settle 0
+    variable replay_limit 16
+    # input offsets planted on the nominal cells for the short bench, V
+    variable planted {planted_n8=-0.0085 planted_p2=0.0019 planted_n3=-0.0032 planted_p7=0.0067}
 }
 
 # Summer gain, CTLE output common mode and the delvtrand check
@@ -67,7 +74,7 @@ proc offset::simulate {name subs} {
 }
 
 # Search one group's thresholds, one run a stage, until every sample has its offset
-proc offset::search {index state common} {
+proc offset::search {index state common {label g}} {
     variable runs
     variable source_ohm
     variable max_step
@@ -75,7 +82,7 @@ proc offset::search {index state common} {
     set cells [file join $dir offset_cells_$index.sp]
     set ohm [expr {$source_ohm * [spice::get rscale]}]
     for {set run 1} {$run <= $runs} {incr run} {
-        set name offset_g${index}_r$run
+        set name offset_$label${index}_r$run
         file mkdir [file join $dir $name]
         set samples [file join $dir $name samples.sp]
         set wave [file join $dir $name wave.txt]
@@ -97,7 +104,7 @@ proc offset::search {index state common} {
         }
         set pending [lindex [spice::need [spice::figures [spice::python -m \
             rxmeasure.offset_measure update $state $wave]] offset_pending] 0]
-        puts stderr "offset: group $index run $run, [expr {int($pending)}] samples left"
+        puts stderr "offset: $label$index run $run, [expr {int($pending)}] samples left"
         if {$pending == 0} {
             return
         }
@@ -105,13 +112,114 @@ proc offset::search {index state common} {
     error "offset group $index still has $pending samples without a threshold after $runs runs"
 }
 
-# Offset figures over every sample
+# Build the calibration's replay for a number of pairs
+proc offset::replay {pairs} {
+    set root [spice::get root]
+    set dir [file join [spice::get dir] offset_replay]
+    file mkdir $dir
+    set vvp [file join $dir replay_$pairs.vvp]
+    if {[catch {exec iverilog -g2012 -P offset_replay.PAIRS=$pairs -o $vvp \
+            [file join $root rtl offset_cal.sv] [file join $root benches offset offset_replay.sv] \
+            2>@ stderr} message]} {
+        error "iverilog could not build the calibration replay: $message"
+    }
+    return $vvp
+}
+
+# Run the logic's calibration on a plan's samples, one transistor run a step
+# Each step replays offset_cal from reset on the vote words of the steps
+# before it, and stops where it needs a word that no run has made yet.
+proc offset::calibrate {name plan groups pairs common} {
+    variable window
+    variable settle
+    variable source_ohm
+    variable replay_limit
+    set dir [file join [spice::get dir] $name]
+    file mkdir $dir
+    set words [file join $dir words.txt]
+    close [open $words w]
+    set vvp [offset::replay $pairs]
+    set ohm [expr {$source_ohm * [spice::get rscale]}]
+    for {set step 0} {$step <= $replay_limit} {incr step} {
+        set raw [file join $dir codes_$step.txt]
+        set codes [file join $dir codes_$step.json]
+        file delete $raw
+        if {[catch {exec vvp -n $vvp +codes=$raw +words=$words +window=$window \
+                +settle=$settle 2>@ stderr} message]} {
+            error "the calibration replay failed at step $step: $message"
+        }
+        set figures [spice::figures [spice::python -m rxmeasure.offset_loop codes $plan $raw $codes]]
+        if {[lindex [spice::need $figures loop_done] 0]} {
+            puts stderr "offset: $name calibrated in $step steps"
+            return $codes
+        }
+
+        # simulate the step's codes, a run for each group
+        set waves {}
+        foreach group $groups {
+            set run ${name}_s${step}_$group
+            file mkdir [file join [spice::get dir] $run]
+            set samples [file join [spice::get dir] $run samples.sp]
+            set wave [file join [spice::get dir] $run wave.txt]
+            file delete $wave
+            set output [spice::python -m rxmeasure.offset_loop deck $plan $codes $samples \
+                --group $group --words $window --common $common --source-ohm $ohm]
+            if {![regexp -line {^vectors: (.+)$} $output -> vectors]} {
+                error "offset_loop wrote no vectors for $run"
+            }
+            lassign [spice::need [spice::figures $output] loop_stop loop_max_step] stop step_limit
+            offset::simulate $run [dict create cells \
+                [file join [spice::get dir] offset_cells_$group.sp] samples $samples \
+                stop [format %.4e $stop] step $step_limit vectors $vectors wavefile $wave]
+            if {![file exists $wave]} {
+                error "$run wrote no waveforms"
+            }
+            lappend waves --wave $group=$wave
+        }
+        spice::python -m rxmeasure.offset_loop words $plan $words --words $window {*}$waves
+        puts stderr "offset: $name step $step simulated"
+    }
+    error "the calibration of $name did not finish in $replay_limit steps"
+}
+
+# Search the residual offsets at the codes found, a state for each group
+# specs maps a group to its samples' --sample arguments. Each summer carries
+# the error slicer in its even phase only, as in the lane and the calibration.
+proc offset::residual {codes specs common} {
+    set states {}
+    dict for {group samples} $specs {
+        set state [file join [spice::get dir] offset_trimmed_$group.json]
+        spice::python -m rxmeasure.offset_measure start $state --vdd [spice::get vdd] \
+            --codes $codes --near {*}$samples
+        offset::search $group $state $common t
+        lappend states $state
+    }
+    return $states
+}
+
+# Print the figures of a python measurement and return them
+proc offset::report {output names} {
+    set figures [spice::figures $output]
+    set result [dict create]
+    foreach name $names {
+        set value [lindex [spice::need $figures $name] 0]
+        spice::report $name $value
+        dict set result $name $value
+    }
+    return $result
+}
+
+# Offset figures over every sample, untrimmed and after the calibration
 proc offset::run {} {
     variable samples
     variable group
     set point [offset::operating]
+    set common [dict get $point common]
     set dir [spice::get dir]
     set states {}
+    set groups {}
+    set plan_specs {}
+    set residual_specs [dict create]
     for {set first 0} {$first < $samples} {incr first $group} {
         set index [expr {$first / $group}]
         set count [expr {min($group, $samples - $first)}]
@@ -125,33 +233,47 @@ proc offset::run {} {
         for {set sample $first} {$sample < $first + $count} {incr sample} {
             set name [format m%03d $sample]
             lappend specs --sample $name=_$name,1
+            lappend plan_specs --sample $name=_$name,$index
+            set phase [expr {$sample % 2 ? "odd" : "even"}]
+            dict lappend residual_specs $index --sample $name=_$name,1,0,$phase
         }
         set state [file join $dir offset_state_$index.json]
         spice::python -m rxmeasure.offset_measure start $state --vdd [spice::get vdd] {*}$specs
-        offset::search $index $state [dict get $point common]
+        offset::search $index $state $common
         lappend states $state
+        lappend groups $index
     }
 
-    # summarise and print
-    set figures [spice::figures [spice::python -m rxmeasure.offset_measure summary {*}$states]]
-    set result [dict create]
-    foreach name {offset_3sigma_mv samples offset_mean_mv offset_sigma_mv offset_nominal_mv
-                  offset_memory_mv offset_worst_mv} {
-        dict set result $name [lindex [spice::need $figures $name] 0]
-    }
-    dict set result offset_summer_gain [dict get $point gain]
-    dict set result offset_in_cm_v [dict get $point common]
-    dict set result offset_delvtrand_n_mv [dict get $point shift_n]
-    dict set result offset_delvtrand_p_mv [dict get $point shift_p]
-    dict for {name value} $result {
+    # summarise the untrimmed offsets
+    set result [offset::report [spice::python -m rxmeasure.offset_measure summary {*}$states] \
+        {offset_3sigma_mv samples offset_mean_mv offset_sigma_mv offset_nominal_mv
+         offset_memory_mv offset_worst_mv}]
+
+    # calibrate in pairs, even phase first, then search the residuals
+    set plan [file join $dir offset_plan.json]
+    spice::python -m rxmeasure.offset_loop plan $plan --vdd [spice::get vdd] {*}$plan_specs
+    set codes [offset::calibrate offset_loop $plan $groups [expr {$samples / 2}] $common]
+    set trimmed [offset::residual $codes $residual_specs $common]
+    set result [dict merge $result \
+        [offset::report [spice::python -m rxmeasure.offset_measure trimmed {*}$trimmed] \
+            {trimmed_3sigma_mv trimmed_samples trimmed_mean_mv trimmed_sigma_mv trimmed_worst_mv}] \
+        [offset::report [spice::python -m rxmeasure.offset_loop summary $codes] \
+            {trim_code_min trim_code_max trim_code_mean trim_code_sigma trim_railed}]]
+
+    foreach {name value} [list offset_summer_gain [dict get $point gain] offset_in_cm_v $common \
+            offset_delvtrand_n_mv [dict get $point shift_n] \
+            offset_delvtrand_p_mv [dict get $point shift_p]] {
         spice::report $name $value
+        dict set result $name $value
     }
     return $result
 }
 
-# Offset with no mismatch, rising and falling
+# Offset with no mismatch, rising and falling, and the calibration of planted offsets
 proc offset::systematic {} {
+    variable planted
     set point [offset::operating]
+    set common [dict get $point common]
     set dir [spice::get dir]
     set cells [open [file join $dir offset_cells_nominal.sp] w]
     puts $cells "* no mismatched copies: the nominal cells alone"
@@ -159,17 +281,33 @@ proc offset::systematic {} {
     set state [file join $dir offset_state_nominal.json]
     spice::python -m rxmeasure.offset_measure start $state --vdd [spice::get vdd] \
         --sample nominal=,1 --sample nominal_fall=,-1
-    offset::search nominal $state [dict get $point common]
+    offset::search nominal $state $common
+    set result [offset::report [spice::python -m rxmeasure.offset_measure nominal $state] \
+        {offset_nominal_mv offset_systematic_mv offset_memory_mv}]
 
-    set figures [spice::figures [spice::python -m rxmeasure.offset_measure nominal $state]]
-    set result [dict create]
-    foreach name {offset_nominal_mv offset_systematic_mv offset_memory_mv} {
-        dict set result $name [lindex [spice::need $figures $name] 0]
+    # calibrate the planted offsets on the nominal cells, then search the residuals
+    set plan_specs {}
+    set residual_specs [dict create]
+    foreach entry $planted {
+        lassign [split $entry =] name volts
+        set phase [expr {[llength $plan_specs] % 4 ? "odd" : "even"}]
+        lappend plan_specs --sample $name=,nominal,$volts
+        dict lappend residual_specs nominal --sample $name=,1,$volts,$phase
     }
+    set plan [file join $dir offset_plan.json]
+    spice::python -m rxmeasure.offset_loop plan $plan --vdd [spice::get vdd] {*}$plan_specs
+    set codes [offset::calibrate planted_loop $plan nominal [expr {[llength $planted] / 2}] $common]
+    set trimmed [offset::residual $codes $residual_specs $common]
+    set figures [spice::figures [spice::python -m rxmeasure.offset_measure trimmed {*}$trimmed]]
+    set worst [lindex [spice::need $figures trimmed_worst_abs_mv] 0]
+    spice::report trimmed_planted_worst_mv $worst
+    dict set result trimmed_planted_worst_mv $worst
+    set result [dict merge $result \
+        [offset::report [spice::python -m rxmeasure.offset_loop summary $codes] \
+            {trim_code_min trim_code_max trim_railed}]]
+
+    spice::report offset_summer_gain [dict get $point gain]
     dict set result offset_summer_gain [dict get $point gain]
-    dict for {name value} $result {
-        spice::report $name $value
-    }
     return $result
 }
 

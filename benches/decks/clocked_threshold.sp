@@ -24,7 +24,7 @@ rckn0 ckn_src ckn0 50
 rckp1 ckp_src ckp1 50
 rckn1 ckn_src ckn1 50
 
-* level codes and tap code 0 through 1 kohm, the summers' feedback held
+* level codes, tap and trim code 0 through 1 kohm, the summers' feedback held
 vlow low_src 0 0
 vhigh high_src 0 {vdd}
 rlow low_src low 1k
@@ -52,6 +52,7 @@ cw_eqn1 eqn1 0 {cwire}
 xclk0 ckp0 ckn0 ck0_0 ck180_0 vdd 0 clkbuf
 xdiv0 ck0_0 ck180_0 ck3g0 ck3gb0 ck1g5_0 vdd 0 clkdiv
 xsum0 eqp0 eqn0 low high low low low low low low sump0 sumn0 ib0 vdda 0 summer
+xtrim0 low low low low low low sump0 sumn0 ib0 vdda 0 trim_dac
 xse0 sump0 sumn0 ck0_0 de0 deb0 vdd 0 slicer
 xlevel0 lc00 lc01 lc02 lc03 lc04 refp0 refn0 vdda 0 level_dac
 xerr0 sump0 sumn0 refp0 refn0 ck0_0 q0 qb0 vdd 0 error_slicer
@@ -62,6 +63,7 @@ xrerr0 q0 ck180_0 eer0 vdd 0 dff
 xclk1 ckp1 ckn1 ck0_1 ck180_1 vdd 0 clkbuf
 xdiv1 ck0_1 ck180_1 ck3g1 ck3gb1 ck1g5_1 vdd 0 clkdiv
 xsum1 eqp1 eqn1 low high low low low low low low sump1 sumn1 ib1 vdda 0 summer
+xtrim1 low low low low low low sump1 sumn1 ib1 vdda 0 trim_dac
 xse1 sump1 sumn1 ck0_1 de1 deb1 vdd 0 slicer
 xlevel1 lc10 lc11 lc12 lc13 lc14 refp1 refn1 vdda 0 level_dac
 xerr1 sump1 sumn1 refp1 refn1 ck0_1 q1 qb1 vdd 0 error_slicer

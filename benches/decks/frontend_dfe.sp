@@ -31,6 +31,12 @@ xsumo inp inn de deb low low low low low low sumop sumon ib1 vdd 0 summer
 xso sumop sumon ck180 do dob vdd 0 slicer
 xsume eqp eqn do dob high high high high high low sumep sumen ib0 vdd 0 summer
 xse sumep sumen ck0 de deb vdd 0 slicer
+
+* trim DACs at code 0, a load on the summers as in the lane
+vtrim trim_src 0 0
+rtrim trim_src trim 1k
+xtrimo trim trim trim trim trim trim sumop sumon ib1 vdd 0 trim_dac
+xtrime trim trim trim trim trim trim sumep sumen ib0 vdd 0 trim_dac
 vrefp refp 0 0.5
 vrefn refn 0 0.5
 xserr sumep sumen refp refn ck0 ee eeb vdd 0 error_slicer

@@ -39,6 +39,11 @@ rtap5 tap5_src tap5 1k
 
 xsum eqp eqn fbp fbn tap0 tap1 tap2 tap3 tap4 tap5 outp outn ib0 vddsum 0 summer
 
+* trim DAC at code 0, a load on the summer as in the lane
+vtrim trim_src 0 0
+rtrim trim_src trim 1k
+xtrim trim trim trim trim trim trim outp outn ib0 vdd 0 trim_dac
+
 * even load, clock held high so the input pairs conduct
 vclk clk 0 {vdd}
 vrefp refp 0 0.5

@@ -22,6 +22,11 @@ vlow low 0 0
 vhigh high 0 {vdd}
 xsume eqp eqn high low low low low low low low sumep sumen ib1 vdd 0 summer
 xsumo eqp eqn high low low low low low low low sumop sumon ib2 vdd 0 summer
+* trim DACs at code 0, a load on the summers as in the lane
+vtrim trim_src 0 0
+rtrim trim_src trim 1k
+xtrime trim trim trim trim trim trim sumep sumen ib1 vdd 0 trim_dac
+xtrimo trim trim trim trim trim trim sumop sumon ib2 vdd 0 trim_dac
 xse sumep sumen high de deb vdd 0 slicer
 xso sumop sumon high do dob vdd 0 slicer
 vrefp refp 0 0.5

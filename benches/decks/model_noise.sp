@@ -33,6 +33,8 @@ xcmp vdet vref hi agcdec agcdecb vdd 0 slicer
 xctle v2p v2n eqp eqn ib3 vdd 0 ctle
 xsume eqp eqn lo hi tap0 tap1 tap2 tap3 tap4 tap5 sumep sumen ib4 vdd 0 summer
 xsumo eqp eqn lo hi tap0 tap1 tap2 tap3 tap4 tap5 sumop sumon ib5 vdd 0 summer
+xtrime trime0 trime1 trime2 trime3 trime4 trime5 sumep sumen ib4 vdd 0 trim_dac
+xtrimo trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 sumop sumon ib5 vdd 0 trim_dac
 xse sumep sumen hi de deb vdd 0 slicer
 xso sumop sumon hi do dob vdd 0 slicer
 xlevel elev0 elev1 elev2 elev3 elev4 refp refn vdd 0 level_dac

@@ -61,6 +61,16 @@ class LaneModel:
             raise ModelError(f"lane model is missing or garbles {error}") from error
         self.source = str(data.get("source", ""))
         self.data = data
+
+        # models written before the trim DAC have no trim step
+        self.trim_lsb_mv = None
+        if "trim_lsb_mv" in data:
+            try:
+                self.trim_lsb_mv = float(data["trim_lsb_mv"])
+            except (TypeError, ValueError) as error:
+                raise ModelError(f"trim_lsb_mv garbles {error}") from error
+            if not (np.isfinite(self.trim_lsb_mv) and self.trim_lsb_mv > 0):
+                raise ModelError("the trim step must be positive")
         self.limit_mv = self.limit_sharpness = None
         if "limit" in data:
             try:

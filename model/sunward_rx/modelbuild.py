@@ -77,14 +77,15 @@ def read_pairs(pairs):
 
 def build(corner, gain_db, front, target_mvppd, large_signal, detector, launches,
           pulse_launch, tap_lsb_mv, level_lsb_mv, level_zero_mv, noise_mv_rms, noise_code,
-          limit=None, expansion=None, level_codes=None):
+          limit=None, expansion=None, level_codes=None, trim_lsb_mv=None):
     """The corner model as a dict, its pulse taken at the balance code of `pulse_launch`.
 
     `limit` holds the summer's level_mv and sharpness; without it the summer
     stays linear. `expansion` holds the VGAs' expansion kernels fitted on
     transistors (code, step_ps and kernels_mv by order), or a list of such
     fits at different codes, and `level_codes` the AGC code at which each
-    large_signal row was measured.
+    large_signal row was measured. `trim_lsb_mv` is the trim DAC's step at
+    the summer output, left out of the model when None.
     """
     step_db = (gain_db[-1] - gain_db[0]) / 63
     errors, chances = decision_table(detector["slope_mv_per_db"], detector["ripple_mv"], step_db)
@@ -108,6 +109,8 @@ def build(corner, gain_db, front, target_mvppd, large_signal, detector, launches
         "noise_code": int(noise_code),
         "frontend": front.data,
     }
+    if trim_lsb_mv is not None:
+        data["trim_lsb_mv"] = float(trim_lsb_mv)
     if limit is not None:
         data["limit"] = {"level_mv": float(limit["level_mv"]),
                          "sharpness": float(limit["sharpness"]),
@@ -230,6 +233,8 @@ def main(argv=None):
                       help="launches of the decision tables, mVppd")
     make.add_argument("--pulse-launch", type=float, required=True, help="mVppd")
     make.add_argument("--tap-lsb-mv", type=float, required=True)
+    make.add_argument("--trim-lsb-mv", type=float, required=True,
+                      help="trim DAC step at the summer output, mV a code")
     make.add_argument("--level-lsb-mv", type=float, required=True)
     make.add_argument("--level-zero-mv", type=float, required=True)
     make.add_argument("--noise-mv-rms", type=float, required=True)
@@ -288,7 +293,8 @@ def main(argv=None):
         data = build(args.corner, gain_db, front, args.target_mvppd,
                      read_pairs(args.large_signal), detector, launches, args.pulse_launch,
                      args.tap_lsb_mv, args.level_lsb_mv, args.level_zero_mv,
-                     args.noise_mv_rms, args.noise_code, limit, expansion, level_codes)
+                     args.noise_mv_rms, args.noise_code, limit, expansion, level_codes,
+                     args.trim_lsb_mv)
         write(args.out, data)
         model = LaneModel(data)
         cursors = model.cursors

@@ -22,6 +22,10 @@ COARSE_STEP = 0.005
 COARSE_TRIES = 3
 FINE_STEP = 0.0002
 FINE_HALF = 0.0004
+# A calibrated sample's search starts on a fine staircase around zero, since
+# its residual lies within about one trim step, and falls back to the coarse
+# staircases when the residual lies beyond it.
+NEAR_HALF = 0.0007
 READOUT_FRACTION = 0.05
 
 # The coarse runs only bracket each threshold and centre the fine staircase on
@@ -57,32 +61,58 @@ def pwl(name, positive, negative, points):
     return lines
 
 
-def sample_lines(name, suffix, levels, common, source_ohm, first, period):
-    """Summer, slicer and error slicer of one sample, on their own staircase."""
+def trim_bits(code):
+    """The six trim bits of a sign-and-magnitude code, bit 5 set for a negative value."""
+    if not isinstance(code, int) or not 0 <= code < 64:
+        raise MeasureError(f"trim code {code!r} is not a 6-bit code")
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def sample_lines(name, suffix, levels, common, source_ohm, first, period, trim=0, planted=0.0,
+                 error_slicer=True):
+    """Summer, trim DAC, slicer and error slicer of one sample, on their own staircase.
+
+    planted is an input offset in volts added to every level, as a known
+    offset for the calibration to find. Without error_slicer the summer
+    carries its data slicer alone, as the odd phase does in the lane.
+    """
     if not NAME.match(name):
         raise MeasureError(f"sample name {name!r} is not a plain net name")
+    levels = [level + planted for level in levels]
     lines = [f"* sample {name}"]
     for side, sign in (("p", 1), ("n", -1)):
         lines += pwl(f"v{side}_{name}", f"{side}_{name}_src", "0",
                      stair_points(levels, first, period, common, sign))
         lines.append(f"r{side}_{name} {side}_{name}_src in{side}_{name} {source_ohm:.6g}")
     taps = " ".join([f"tap_{name}"] * 6)
+    trims = " ".join(f"trim{bit}_{name}" for bit in range(6))
     lines += [
         f"rfbp_{name} low fbp_{name} 1k",
         f"rfbn_{name} high fbn_{name} 1k",
         f"rtap_{name} low tap_{name} 1k",
         f"xsum_{name} inp_{name} inn_{name} fbp_{name} fbn_{name} {taps} sp_{name} sn_{name}"
         f" ib_{name} vdd 0 summer{suffix}",
+    ]
+    for bit, value in enumerate(trim_bits(trim)):
+        lines.append(f"rtrim{bit}_{name} {'high' if value else 'low'} trim{bit}_{name} 1k")
+    lines += [
+        f"xtrim_{name} {trims} sp_{name} sn_{name} ib_{name} vdd 0 trim_dac{suffix}",
         f"rck_{name} ck ck_{name} 50",
         f"xsl_{name} sp_{name} sn_{name} ck_{name} q_{name} qb_{name} vddsl 0 slicer{suffix}",
-        f"xerr_{name} sp_{name} sn_{name} level level ck_{name} e_{name} eb_{name} vddsl 0"
-        f" error_slicer{suffix}",
         f"nq_{name} load q_{name} tail 0 nmos_lvt l=20n nfin=32",
         f"nqb_{name} load qb_{name} tail 0 nmos_lvt l=20n nfin=32",
-        f"ce_{name} e_{name} 0 2f",
-        f"ceb_{name} eb_{name} 0 2f",
     ]
-    for net in ("inp", "inn", "sp", "sn", "ck", "ib", "fbp", "fbn", "tap", "q", "qb", "e", "eb"):
+    nets = ["inp", "inn", "sp", "sn", "ck", "ib", "fbp", "fbn", "tap", "q", "qb"]
+    nets += [f"trim{bit}" for bit in range(6)]
+    if error_slicer:
+        lines += [
+            f"xerr_{name} sp_{name} sn_{name} level level ck_{name} e_{name} eb_{name} vddsl 0"
+            f" error_slicer{suffix}",
+            f"ce_{name} e_{name} 0 2f",
+            f"ceb_{name} eb_{name} 0 2f",
+        ]
+        nets += ["e", "eb"]
+    for net in nets:
         lines.append(f"cw_{net}_{name} {net}_{name} 0 {{cwire}}")
     return lines
 
@@ -112,7 +142,8 @@ def deck_lines(state, common, source_ohm):
         levels = levels_of(sample["window"])
         longest = max(longest, len(levels))
         lines += sample_lines(name, sample["suffix"], levels, common, source_ohm,
-                              state["first"], state["period"])
+                              state["first"], state["period"], sample["trim"],
+                              sample["planted"], sample["error_slicer"])
         vectors += [f"v(q_{name})", f"v(xsl_{name}.om)", f"v(xsl_{name}.op)"]
     stop = state["first"] + (longest - 0.4) * state["period"] + 20e-12
     coarse = all(state["samples"][name]["stage"] == "coarse" for name in pending)
@@ -202,16 +233,32 @@ def readout(signals, name, vdd, period, edges, taken, levels):
 
 # the search
 
-def new_state(samples, vdd, first=FIRST_EDGE, period=PERIOD):
-    """Search state; samples maps a name to (cell suffix, +1 rising or -1 falling)."""
+def coarse_window(direction):
+    count = int(round(2 * COARSE_SPAN / COARSE_STEP)) + 1
+    return [-direction * COARSE_SPAN, direction * COARSE_STEP, count]
+
+
+def new_state(samples, vdd, first=FIRST_EDGE, period=PERIOD, near=False):
+    """Search state; samples maps a name to (cell suffix, +1 rising or -1 falling),
+    optionally followed by the trim code, a planted input offset in volts and
+    whether the summer carries the error slicer (the even phase) or not.
+    near starts every sample on a fine staircase around zero."""
     state = {"vdd": vdd, "first": first, "period": period, "samples": {}}
-    for name, (suffix, direction) in samples.items():
+    for name, spec in samples.items():
+        defaults = (0, 0.0, True)
+        suffix, direction, trim, planted, error_slicer = tuple(spec) + defaults[len(spec) - 2:]
         if not NAME.match(name) or direction not in (1, -1):
             raise MeasureError(f"cannot search the sample {name!r} in direction {direction}")
-        count = int(round(2 * COARSE_SPAN / COARSE_STEP)) + 1
-        start = -direction * COARSE_SPAN
-        state["samples"][name] = {"suffix": suffix, "direction": direction, "stage": "coarse",
-                                  "window": [start, direction * COARSE_STEP, count], "tries": 1}
+        trim_bits(trim)
+        if not math.isfinite(planted):
+            raise MeasureError(f"planted offset of {name} is not finite")
+        sample = {"suffix": suffix, "direction": direction, "stage": "coarse",
+                  "window": coarse_window(direction), "tries": 1, "trim": trim,
+                  "planted": planted, "error_slicer": bool(error_slicer)}
+        if near:
+            sample["stage"] = "near"
+            sample["window"] = fine_window(direction, -NEAR_HALF, NEAR_HALF)
+        state["samples"][name] = sample
     return state
 
 
@@ -227,6 +274,10 @@ def advance(sample, levels, taken, estimate):
     side = beyond(levels, taken)
     stage = sample["stage"]
     if side:
+        if stage == "near":
+            sample["stage"] = "coarse"
+            sample["window"] = coarse_window(direction)
+            return
         if stage == "coarse":
             if sample["tries"] >= COARSE_TRIES:
                 raise MeasureError("the threshold lies beyond every coarse staircase")
@@ -352,6 +403,40 @@ def summary(states, nominal="nominal", falling="nominal_fall"):
     }
 
 
+def trimmed(states):
+    """Residual offsets at the calibrated codes: mean, sigma, |mean| + 3 sigma and
+    the worst, in mV."""
+    values = np.array(list(offsets_of(states).values())) * 1e3
+    if values.size < 2:
+        raise MeasureError("fewer than two calibrated samples")
+    mean = float(np.mean(values))
+    sigma = float(np.std(values, ddof=1))
+    worst = float(values[np.argmax(np.abs(values))])
+    return {
+        "trimmed_3sigma_mv": abs(mean) + 3 * sigma,
+        "trimmed_samples": int(values.size),
+        "trimmed_mean_mv": mean,
+        "trimmed_sigma_mv": sigma,
+        "trimmed_worst_mv": worst,
+        "trimmed_worst_abs_mv": abs(worst),
+    }
+
+
+def calibrated_codes(path):
+    """Trim codes by sample name from a finished calibration's JSON."""
+    try:
+        with open(path) as handle:
+            result = json.load(handle)
+        done, codes = result["done"], result["codes"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasureError(f"cannot read the calibration {path}: {error}") from error
+    if done is not True:
+        raise MeasureError(f"the calibration in {path} has not finished")
+    for code in codes.values():
+        trim_bits(code)
+    return codes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="offset_measure")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -360,7 +445,11 @@ def main(argv=None):
     start.add_argument("state")
     start.add_argument("--vdd", type=float, required=True)
     start.add_argument("--sample", action="append", required=True,
-                       help="name=cell suffix,direction (1 rising, -1 falling)")
+                       help="name=cell suffix,direction (1 rising, -1 falling)"
+                       "[,planted input offset in V[,even or odd phase]]")
+    start.add_argument("--codes", help="trim codes of a finished calibration (JSON)")
+    start.add_argument("--near", action="store_true",
+                       help="start on a fine staircase around zero")
 
     stairs = sub.add_parser("stairs", help="write the instances of the samples still searched")
     stairs.add_argument("state")
@@ -377,19 +466,29 @@ def main(argv=None):
     total.add_argument("state", nargs="+")
     nominal = sub.add_parser("nominal", help="figures of the samples with no mismatch")
     nominal.add_argument("state", nargs="+")
+    residual = sub.add_parser("trimmed", help="figures of the residual offsets after calibration")
+    residual.add_argument("state", nargs="+")
     args = parser.parse_args(argv)
 
     try:
         figures = {}
         if args.command == "start":
+            codes = None if args.codes is None else calibrated_codes(args.codes)
             samples = {}
             for text in args.sample:
                 name, _, rest = text.partition("=")
                 fields = rest.split(",")
-                if len(fields) != 2 or name in samples:
+                if not 2 <= len(fields) <= 4 or name in samples:
                     raise MeasureError(f"cannot read the sample {text!r}")
-                samples[name] = (fields[0], int(fields[1]))
-            save_state(args.state, new_state(samples, args.vdd))
+                if codes is not None and name not in codes:
+                    raise MeasureError(f"the calibration found no code for the sample {name}")
+                if len(fields) > 3 and fields[3] not in ("even", "odd"):
+                    raise MeasureError(f"the sample {name} is of no phase {fields[3]!r}")
+                trim = 0 if codes is None else codes[name]
+                planted = float(fields[2]) if len(fields) > 2 else 0.0
+                samples[name] = (fields[0], int(fields[1]), trim, planted,
+                                 len(fields) < 4 or fields[3] == "even")
+            save_state(args.state, new_state(samples, args.vdd, near=args.near))
             figures["offset_search_samples"] = len(samples)
         elif args.command == "stairs":
             state = load_state(args.state)
@@ -408,6 +507,8 @@ def main(argv=None):
             save_state(args.state, state)
         elif args.command == "nominal":
             figures = systematic([load_state(path) for path in args.state])
+        elif args.command == "trimmed":
+            figures = trimmed([load_state(path) for path in args.state])
         else:
             figures = summary([load_state(path) for path in args.state])
     except (MeasureError, ValueError, KeyError, TypeError) as error:
