@@ -286,7 +286,7 @@ Unlisted addresses read 0.
    * - 0x00
      - CTRL
      - [0] start, [1] agc_track, [2] agc_override, [3] tap_override,
-       [4] elev_override, [5] count_clear
+       [4] elev_override, [5] count_clear, [6] trim_override
      - 0x0002
      - start and count_clear are one-clock pulses and read as 0
    * - 0x01
@@ -334,6 +334,22 @@ Unlisted addresses read 0.
      - [15:0]
      - 0
      - errors allowed in the window
+   * - 0x0A
+     - TRIM_CODE
+     - [5:0] even, [13:8] odd, bit 5 of each the sign
+     - 0
+     - trim codes driven while trim_override is set, in place of the search
+   * - 0x0B
+     - OFFSET_CAL
+     - [3:0] window, [7:4] settle
+     - 0x008F
+     - words voted on at each search step (0 acts as 1), and words skipped
+       after each trim change
+   * - 0x0C
+     - WAIT_TIMEOUT
+     - [15:0]
+     - 1024
+     - detector decisions in WAIT (32.8 µs)
    * - 0x10
      - STATUS
      - read only
@@ -359,7 +375,7 @@ Unlisted addresses read 0.
      - DECISIONS
      - read only, saturating
      - 0
-     - detector decisions since RESET
+     - detector decisions since the AGC step began
    * - 0x15
      - AGC_STATUS
      - [5:0] live code, [6] fast tracking, [13:8] locked code
@@ -367,31 +383,39 @@ Unlisted addresses read 0.
      -
    * - 0x16
      - LMS_STATUS
-     - [5:0] live tap, [12:8] live level
+     - [5:0] live tap, [6] tap_pinned, [12:8] live level, [13] elev_pinned
      - 0x1000
-     -
+     - a pinned loop settled against its rail
+   * - 0x17
+     - TRIM_STATUS
+     - [5:0] even trim, [6] even railed, [13:8] odd trim, [14] odd railed,
+       [15] calibration done
+     - 0
+     - live trim codes, as driven to the lane one clock later
 
 .. table:: STATUS
 
    ==========  =======================  ========================================================
    Bits        Name                     Values
    ==========  =======================  ========================================================
-   [2:0]       state                    0 IDLE, 1 RESET, 2 AGC, 3 TAP, 4 PRBS, 5 DONE, 6 FAIL
-   [3], [4]    done, fail
-   [6:5]       fail_step                1 AGC, 2 TAP, 3 PRBS
-   [9:7]       fail_reason              1 time-out, 2 railed, 3 errors, 4 ones
-   [10]        agc_locked
-   [11]        agc_floor                the integrator rests at code 0 with its last 16
+   [3:0]       state                    0 IDLE, 1 RESET, 2 OFFSET, 3 WAIT, 4 AGC, 5 TAP,
+                                        6 PRBS, 7 DONE, 8 FAIL
+   [4], [5]    done, fail
+   [8:6]       fail_step                1 OFFSET, 2 WAIT, 3 AGC, 4 TAP, 5 PRBS
+   [11:9]      fail_reason              1 time-out, 2 railed, 3 errors, 4 ones, 5 active
+   [12]        agc_locked
+   [13]        agc_floor                the integrator rests at code 0 with its last 16
                                         decisions "too large", in training or tracking
-   [12]        lms_settled
-   [13], [14]  tap_pinned, elev_pinned  the loop settled against a rail
+   [14]        lms_settled
    [15]        prbs_seeded
    ==========  =======================  ========================================================
 
 Training
 --------
 
-Training runs four steps in order. Each step has its own time-out, and a
+Training runs six steps in order. OFFSET needs the lane's input quiet (the
+far transmitter idle, both pads at ``vcm``), and every later step needs PRBS7
+on the channel. Each step that waits on the lane has its own time-out, and a
 write of ``start`` restarts training from any state.
 
 .. list-table::
@@ -403,26 +427,38 @@ write of ``start`` restarts training from any state.
      - Fails when (step, reason)
      - Default time-out
    * - RESET
-     - loads AGC_CODE, TAP_CODE and ELEV_CODE, clears the loops and the
-       checker
+     - loads AGC_CODE, TAP_CODE and ELEV_CODE, clears the loops, the checker
+       and the trim codes
      - after one clock
      -
      -
+   * - OFFSET
+     - holds the AGC at code 63 for 16 detector decisions, then searches both
+       trims at AGC code 32 with the tap driven as 0. With trim_override set
+       it drives TRIM_CODE and does neither.
+     - the search is done, or at once with trim_override
+     - any "too large" in the 16 decisions (1, active)
+     - none, it lasts about 0.75 µs
+   * - WAIT
+     - holds the AGC at code 63
+     - the detector says "too large"
+     - time-out (2, time-out)
+     - 1024 decisions
    * - AGC
-     - the integrator, one decision each 32 ns
+     - the integrator, one decision each 32 ns, from AGC_CODE
      - it locks, or rests at its floor (flagged), or agc_override skips the
        step
-     - top rail (1, railed), time-out (1, time-out)
+     - top rail (3, railed), time-out (3, time-out)
      - 256 decisions
    * - TAP
      - the LMS loops on the samples whose paired bit is 1
      - both loops have settled
-     - time-out (2, time-out)
+     - time-out (4, time-out)
      - 8192 samples
    * - PRBS
      - one checker window
      - no more than ERR_LIMIT errors and 45% to 56% ones
-     - errors (3, errors), ones (3, ones), time-out (3, time-out)
+     - errors (5, errors), ones (5, ones), time-out (5, time-out)
      - 2048 words
    * - DONE
      - the AGC tracks if agc_track is set, otherwise it holds. The LMS holds
@@ -431,37 +467,73 @@ write of ``start`` restarts training from any state.
      -
      -
    * - FAIL
-     - every code holds
+     - every code holds, the AGC at 63 after a failure in OFFSET or WAIT
      - start
      -
      -
 
+The search runs on both phases at once, on the decisions in ``d``. The
+first step takes the sign at trim code 0, and five more set the magnitude
+bits from 16 down to 1. Each step skips ``settle`` words after the trim
+changes and then takes the majority of the phase's 8 decisions a word over
+``window`` words. A majority of ones means that the summer's output is
+above zero, so the code falls, and a positive code raises the summer's
+output. The result lies within one step of the code where the phase's
+decisions change, for a noiseless input. A phase that ends at ±31 with its
+decision unchanged keeps that code and sets its railed bit in TRIM_STATUS,
+and training goes on, because the residual offset may still be small.
+
+The defaults suit the lane. The word that follows a trim change was decided
+before the change reached the slicers, so ``settle`` must cover the trim
+register, the DAC, the slicers, the demux and the 8:16 stage (about 5.6 ns,
+4.4 words). The default of 8 words leaves about 4 ns to spare. In noise the
+majority itself moves by about 1.25 sigma over the square root of the
+decisions, so the window defaults to its largest value, 15 words (120
+decisions a phase). The whole search takes 6 × 23 words, 177 ns.
+
+The tap is driven as 0 during the search whatever TAP_CODE and
+tap_override say, because a live tap feeds each summer the other phase's
+last decision and the search would lock onto it. The tap's own loop and
+LMS_STATUS keep their value. The check at code 63 must precede the search
+because nothing else makes the input quiet: at that gain a 100 mVppd launch
+puts about 300 mVppd at ``vga2``, above the detector's target. With
+trim_override set, OFFSET skips that check too, so that a lane with known
+trim codes can train on a live input.
+
 To train the lane:
 
 1. Hold ``rst_n`` low for a few cycles of ``ck1g5`` and release it. The codes
-   take their reset values (AGC 32, tap 0, level 16).
-2. Send PRBS7 on the channel. The TAP step needs the error samples of real
-   data, and the PRBS step checks the pattern.
-3. Change the start codes, ``LOCK_BAND``, the time-outs or the checker window
-   if you need to. The ``lane`` bench trains from the reset values at both
-   ends of the launch range.
+   take their reset values (AGC 32, tap 0, level 16, both trims 0).
+2. Keep the far transmitter idle.
+3. Change the start codes, ``LOCK_BAND``, the time-outs, the checker window
+   or OFFSET_CAL if you need to. The ``lane`` bench trains from the reset
+   values at both ends of the launch range.
 4. Write 0x0003 to CTRL (``start`` with ``agc_track``).
-5. Poll STATUS until ``done`` or ``fail`` is set. On the model, training took
-   3.0 to 3.2 µs at 100 mVppd and 2.4 to 2.5 µs at 630 mVppd (see the results
-   below).
-6. After ``done``, read the trained codes in AGC_STATUS and LMS_STATUS. To
+5. Poll STATUS until ``state`` reads WAIT (3), then start PRBS7 on the
+   channel within WAIT_TIMEOUT. The TAP step needs the error samples of real
+   data, and the PRBS step checks the pattern.
+6. Poll STATUS until ``done`` or ``fail`` is set. The logic bench turns the
+   transmitter on 200 ns into WAIT.
+7. After ``done``, read the trained codes in AGC_STATUS, LMS_STATUS and
+   TRIM_STATUS. To
    watch the link, write 0x0022 to CTRL (``count_clear`` with ``agc_track``
    kept set) and read ERR_COUNT and WORD_COUNT later.
 
 If training fails, ``fail_step`` and ``fail_reason`` say where and why. A
-launch far below the range rails the integrator at code 63 (AGC, railed),
-and data stuck at 0 fails the PRBS step on its count of ones. At 630 mVppd
+signal at the start fails OFFSET (OFFSET, active) and leaves both trims at 0.
+A launch far below the range never makes the detector say "too large" at
+code 63, so WAIT times out (WAIT, time-out), as it does when no signal comes.
+The integrator's own top rail (AGC, railed) remains for a launch that the
+detector sees only now and then at code 63. Data stuck at 0 fails the PRBS
+step on its count of ones. At 630 mVppd
 the loop rests at code 0 with ``agc_floor`` set and training goes on, because
 the VGA's gain still expands at large signals (see "Open items").
 
-To run the lane on fixed codes, write AGC_CODE, TAP_CODE and ELEV_CODE and
-set ``agc_override``, ``tap_override`` and ``elev_override`` in CTRL. The
-codes are driven while the bits stay set.
+To run the lane on fixed codes, write AGC_CODE, TAP_CODE, ELEV_CODE and
+TRIM_CODE and set ``agc_override``, ``tap_override``, ``elev_override`` and
+``trim_override`` in CTRL. The codes are driven while the bits stay set,
+except that OFFSET and WAIT drive their own AGC code and the search drives
+the tap as 0.
 
 Results
 -------
@@ -792,33 +864,69 @@ Logic bench
 ~~~~~~~~~~~
 
 The ``logic`` bench (cocotb on Icarus) runs the logic around the committed tt
-model in ``tests/cases/lane_model_tt.json`` with fixed seeds. The cases are a
-reset test, training at 100 mVppd followed by launch steps up and down with
-tracking and a step beyond the floor and back, training at 630 mVppd, a reset
-during training, the integrator against its Python model decision by
-decision, and two cases that must fail. The bench then repeats both trainings
-and their steps at the committed tt, ss and ff models with seeds 1 to 10. A
-repeated case that misses a check is printed with its corner, seed and check
-and counted in ``train_seed_misses``, not in the failures. A repeat that
-gives no result counts as a failure. Every figure below is from the logic on
-the committed models, not from the transistor lane.
+model in ``tests/cases/lane_model_tt.json`` with fixed seeds. The bench's
+transmitter starts quiet and is turned on 200 ns after the sequencer enters
+WAIT, as a host would. While it is quiet, each phase's summer output is the
+case's offset plus the trim code times the trim step, plus the model's noise,
+less the tap's weight times the other phase's last decision. The committed
+models carry no trim step, so the bench's own cases use 0.95 mV at the summer
+output, a test input near the design's step of about 1.0 mV.
+
+The cases are a reset test with every register's reset value, training at
+100 mVppd followed by launch steps up and down with tracking and a step
+beyond the floor and back, training at 630 mVppd, a reset during the AGC
+step, the integrator against its Python model decision by decision, and these
+cases of the offset loop:
+
+* five pairs of offsets of both signs from 0.4 to 27.3 mV, searched without
+  noise (every code within one step of its flip point) and with the model's
+  noise (within one step plus three times the vote's own spread, 2.6 codes
+  at tt), then a training to DONE on the last pair
+* offsets 2 steps past each rail, which end in DONE with both railed bits set
+* PRBS7 present at the start, which must fail at OFFSET with reason active
+  and leave both trims at 0
+* tap code 5 through the override, which must give the trims of tap code 0,
+  with the tap output at 0 throughout the search
+* a reset in the middle of the search, followed by a clean calibration and
+  training
+* a transmitter that never starts, which must fail at WAIT on its time-out
+  after WAIT_TIMEOUT decisions
+
+Four cases must fail: a launch of 10 mVppd (the detector never says "too
+large" at code 63, so WAIT times out), data stuck at 0, the live input and
+the silent transmitter. The bench then repeats both trainings and their
+steps at the committed tt, ss and ff models with seeds 1 to 10, each through
+OFFSET and WAIT with offsets of 0. A repeated case that misses a check is
+printed with its corner, seed and check and counted in
+``train_seed_misses``, not in the failures. A repeat that gives no result
+counts as a failure. Every figure below is from the logic on the committed
+models, not from the transistor lane, in one run of
+``signoff sim signoff/lane.toml logic`` on the offset loop's RTL before it
+was committed.
 
 ==========================================================  ============  ================
 Figure                                                      Value         Limit
 ==========================================================  ============  ================
-Cases run, failed                                           10, 0         at least 4, none
+Cases run, failed                                           16, 0         at least 4, none
 Outputs unknown after reset                                 0             0
-Training time at 100 mVppd, µs                              2.98
-Tracking settled after the launch step up and down, µs      1.616, 1.688
-Training time at 630 mVppd, µs                              2.549
-Repeated cases at tt, ss and ff over seeds 1 to 10, missed  150, 1
+Training time at 100 mVppd, µs                              3.879
+Tracking settled after the launch step up and down, µs      1.610, 1.682
+Training time at 630 mVppd, µs                              3.452
+Largest trim error without noise, codes                     0.84          1
+Largest trim error with 4.46 mV of noise, codes             1.32          2.61
+Repeated cases at tt, ss and ff over seeds 1 to 10, missed  150, 2
 ==========================================================  ============  ================
 
-A launch of 10 mVppd failed at the AGC step with the integrator railed, and
-data stuck at 0 failed the PRBS step on its count of ones, as those two cases
-require. The one repeated case that missed is the 100 mVppd training at the
-ff model with seed 7, which ended with tap 7 against an h1 of 4.37 tap steps,
-outside the bench's own check of two codes. It stands in the pending list.
+A live input at the start failed OFFSET 0.028 µs after the start, at the
+first decision. A transmitter that never started failed WAIT after 2.03 µs
+with WAIT_TIMEOUT at 64, and a launch of 10 mVppd failed WAIT after the
+default 1024 decisions, 33.5 µs into training. Data stuck at 0 failed the
+PRBS step on its count of ones. The two repeated cases that missed are the
+630 mVppd training at the ff model with seed 3 (tap 6 against an h1 of 3.59
+tap steps) and the 100 mVppd training at the ff model with seed 10 (tap 1
+against 4.37), each outside the bench's own check of two codes. Both are the
+tap's dither of finding L14. The miss at the ff model with seed 7 of earlier
+runs no longer occurs, because OFFSET and WAIT move every later decision.
 
 Planted faults
 ~~~~~~~~~~~~~~

@@ -85,8 +85,8 @@ set_output_delay -clock ckw -min 0 [get_ports {reg_rdata[*]}]
 # DAC codes
 # The DACs settle over many word clocks, so the budget only bounds the skew
 # between bits.
-set_output_delay -clock ckw -max [expr {0.4 * $ckw_period}] [get_ports {agc[*] tap[*] elev[*]}]
-set_output_delay -clock ckw -min 0 [get_ports {agc[*] tap[*] elev[*]}]
+set_output_delay -clock ckw -max [expr {0.4 * $ckw_period}] [get_ports {agc[*] tap[*] elev[*] trim_even[*] trim_odd[*]}]
+set_output_delay -clock ckw -min 0 [get_ports {agc[*] tap[*] elev[*] trim_even[*] trim_odd[*]}]
 
 # Status flags read by the host
 set_output_delay -clock ckw -max [expr {0.4 * $ckw_period}] [get_ports {done fail}]

@@ -15,6 +15,7 @@ module agc_integrator (
     output logic [5:0]  code,
     output logic [15:0] decisions,
     output logic        checked,
+    output logic        decision,
     output logic        locked,
     output logic [5:0]  locked_code,
     output logic        railed_high,
@@ -175,6 +176,9 @@ module agc_integrator (
             run_length <= next_run_length;
             fast       <= next_fast;
         end
+
+    // Latest decision, 1 for too large, valid with checked
+    assign decision = too_large[0];
 
     // Spread and rounded mean of the history, as balanced trees
     always_comb begin

@@ -10,7 +10,11 @@ module train_seq (
     input  logic [15:0] tap_timeout,
     input  logic [15:0] prbs_timeout,
     input  logic [15:0] err_limit,
+    input  logic        trim_force,
+    input  logic [15:0] wait_timeout,
+    input  logic        cal_done,
     input  logic        agc_checked,
+    input  logic        agc_decision,
     input  logic        agc_locked,
     input  logic        agc_railed_high,
     input  logic        agc_railed_low,
@@ -26,33 +30,67 @@ module train_seq (
     output logic        lms_clear,
     output logic        lms_run,
     output logic        prbs_clear,
-    output logic [2:0]  state,
-    output logic [1:0]  fail_step,
+    output logic        cal_clear,
+    output logic        cal_run,
+    output logic        agc_hold,
+    output logic [5:0]  agc_hold_code,
+    output logic        tap_zero,
+    output logic [3:0]  state,
+    output logic [2:0]  fail_step,
     output logic [2:0]  fail_reason,
     output logic        agc_floor
 );
 
-    localparam logic [2:0] IDLE  = 3'd0;
-    localparam logic [2:0] RESET = 3'd1;
-    localparam logic [2:0] AGC   = 3'd2;
-    localparam logic [2:0] TAP   = 3'd3;
-    localparam logic [2:0] PRBS  = 3'd4;
-    localparam logic [2:0] DONE  = 3'd5;
-    localparam logic [2:0] FAIL  = 3'd6;
+    localparam logic [3:0] IDLE   = 4'd0;
+    localparam logic [3:0] RESET  = 4'd1;
+    localparam logic [3:0] OFFSET = 4'd2;
+    localparam logic [3:0] WAIT   = 4'd3;
+    localparam logic [3:0] AGC    = 4'd4;
+    localparam logic [3:0] TAP    = 4'd5;
+    localparam logic [3:0] PRBS   = 4'd6;
+    localparam logic [3:0] DONE   = 4'd7;
+    localparam logic [3:0] FAIL   = 4'd8;
 
-    localparam logic [1:0] STEP_AGC  = 2'd1;
-    localparam logic [1:0] STEP_TAP  = 2'd2;
-    localparam logic [1:0] STEP_PRBS = 2'd3;
+    localparam logic [2:0] STEP_OFFSET = 3'd1;
+    localparam logic [2:0] STEP_WAIT   = 3'd2;
+    localparam logic [2:0] STEP_AGC    = 3'd3;
+    localparam logic [2:0] STEP_TAP    = 3'd4;
+    localparam logic [2:0] STEP_PRBS   = 3'd5;
 
     localparam logic [2:0] TIMEOUT = 3'd1;
     localparam logic [2:0] RAILED  = 3'd2;
     localparam logic [2:0] ERRORS  = 3'd3;
     localparam logic [2:0] ONES    = 3'd4;
+    localparam logic [2:0] ACTIVE  = 3'd5;
+
+    // Decisions at code 63 that must all be "too small" before the search
+    localparam logic [4:0] QUIET_CHECKS = 5'd16;
+    localparam logic [4:0] SEARCH = QUIET_CHECKS + 5'd1;
 
     logic [16:0] elapsed;
+    logic [4:0]  checks;
+    logic        signal;
+    logic        held_fail;
+    logic        integrating;
+
+    assign signal = agc_checked && agc_decision;
+
+    // Offset step
+    // The decision after the quiet check only lets the VGAs and the detector
+    // settle at code 32 before the search starts.
+    assign cal_clear = state == RESET;
+    assign cal_run   = state == OFFSET && checks == SEARCH && !trim_force;
+    assign tap_zero  = state == OFFSET && checks >= QUIET_CHECKS && !trim_force;
+
+    // AGC code held through OFFSET and WAIT, and in a FAIL from either
+    assign held_fail = state == FAIL && (fail_step == STEP_OFFSET || fail_step == STEP_WAIT);
+    assign agc_hold  = state == OFFSET || state == WAIT || held_fail;
+    assign agc_hold_code = tap_zero ? 6'd32 : 6'd63;
 
     // Loop controls
-    assign agc_clear  = state == RESET;
+    // The integrator clears again as WAIT ends, so that the AGC step counts
+    // only its own decisions.
+    assign agc_clear  = state == RESET || state == WAIT && signal;
     assign lms_clear  = state == RESET;
     assign prbs_clear = state == IDLE || state == RESET || (state == TAP && lms_settled);
     assign lms_run    = state == TAP;
@@ -63,8 +101,11 @@ module train_seq (
 
     // Follow the integrator's floor
     // The flag drops in RESET, the clock before the integrator clears its
-    // rail, so that it drops with the start as the other flags do.
-    assign agc_floor = agc_railed_low && !agc_force && state != RESET;
+    // rail, so that it drops with the start as the other flags do. OFFSET and
+    // WAIT do not run the integrator, so it shows nothing there.
+    assign integrating = state == AGC || state == TAP || state == PRBS || state == DONE
+                      || state == FAIL && !held_fail;
+    assign agc_floor = agc_railed_low && !agc_force && integrating;
 
     // Step through training
     // The AGC step judges its flags only on the clock after a decision, when
@@ -75,15 +116,35 @@ module train_seq (
             fail_step   <= '0;
             fail_reason <= '0;
             elapsed     <= '0;
+            checks      <= '0;
         end else if (start) begin
             state       <= RESET;
             fail_step   <= '0;
             fail_reason <= '0;
             elapsed     <= '0;
+            checks      <= '0;
         end else begin
             case (state)
                 RESET:
-                    state <= AGC;
+                    state <= OFFSET;
+                OFFSET:
+                    if (trim_force) begin
+                        state <= WAIT;
+                    end else if (checks < QUIET_CHECKS && signal) begin
+                        state       <= FAIL;
+                        fail_step   <= STEP_OFFSET;
+                        fail_reason <= ACTIVE;
+                    end else if (checks == SEARCH && cal_done) begin
+                        state <= WAIT;
+                    end
+                WAIT:
+                    if (signal) begin
+                        state <= AGC;
+                    end else if (elapsed >= 17'(wait_timeout)) begin
+                        state       <= FAIL;
+                        fail_step   <= STEP_WAIT;
+                        fail_reason <= TIMEOUT;
+                    end
                 AGC:
                     if (agc_force) begin
                         state <= TAP;
@@ -132,8 +193,16 @@ module train_seq (
                     state <= state;
             endcase
 
-            // Count err samples in TAP and words in PRBS
-            if (state == AGC || state == TAP && lms_settled)
+            // Count decisions in OFFSET
+            if (state == RESET)
+                checks <= '0;
+            else if (state == OFFSET && agc_checked && checks != SEARCH)
+                checks <= checks + 5'd1;
+
+            // Count decisions in WAIT, err samples in TAP and words in PRBS
+            if (state == WAIT && agc_checked && elapsed != 17'h1ffff)
+                elapsed <= elapsed + 17'd1;
+            else if (state == AGC || state == TAP && lms_settled)
                 elapsed <= '0;
             else if (state == TAP && elapsed < 17'h1fffe)
                 elapsed <= elapsed + 17'd2;

@@ -9,17 +9,25 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from sunward_rx import agcloop
 from logic_tb import (CTRL_AGC_OVERRIDE, CTRL_AGC_TRACK, CTRL_COUNT_CLEAR, CTRL_ELEV_OVERRIDE,
-                CTRL_TAP_OVERRIDE, LogicBench, Result, settings, tap_value)
+                      CTRL_TAP_OVERRIDE, CTRL_TRIM_OVERRIDE, TRIM_STEP_MV,
+                      LogicBench, Result, decode_lms_status, settings, sign_magnitude, tap_value)
 
 TRAIN_LIMIT_US = 40.0
+SEARCH_LIMIT_US = 2.0
 SETTLE_LIMIT_US = 2.0
 SETTLE_WINDOW_US = 3.0
 FLOOR_WINDOW_US = 4.0
 FLOOR_LAUNCHES = (630.0, 1000.0, 1600.0)
-STATE_AGC = 2
-STATE_DONE = 5
-STEP_AGC, STEP_PRBS = 1, 3
-REASON_TIMEOUT, REASON_RAILED, REASON_ONES = 1, 2, 4
+STATE_OFFSET, STATE_WAIT, STATE_AGC, STATE_DONE = 2, 3, 4, 7
+STEP_OFFSET, STEP_WAIT, STEP_AGC, STEP_PRBS = 1, 2, 3, 5
+REASON_TIMEOUT, REASON_RAILED, REASON_ONES, REASON_ACTIVE = 1, 2, 4, 5
+WINDOW_WORDS = 15
+DECISION_NS = 32.0
+
+# Offsets at the summer output in mV, even and odd, over both signs and sizes
+OFFSETS_MV = ((4.3, -7.6), (-12.2, 0.4), (20.7, -27.3), (-0.6, 15.5), (9.1, -2.1))
+# Offsets past the rail, 2 steps beyond code 31 in each direction
+RAILED_OFFSETS_MV = (-33.0 * TRIM_STEP_MV, 33.0 * TRIM_STEP_MV)
 
 
 async def train(bench, launch_mvppd, control=CTRL_AGC_TRACK):
@@ -29,7 +37,9 @@ async def train(bench, launch_mvppd, control=CTRL_AGC_TRACK):
     agc, tap, elev = bench.codes()
     info = {"outcome": outcome, "time_us": elapsed, "agc": agc, "tap": tap_value(tap),
             "elev": elev, "launch": launch_mvppd}
+    info["trims"] = bench.trims()
     info["status"] = await bench.status()
+    info["trim_status"] = await bench.trim_status()
     info["errors"] = await bench.read("ERR_COUNT")
     info["ones"] = await bench.read("ONES_COUNT")
     info["window"] = await bench.read("PRBS_WORDS")
@@ -60,12 +70,50 @@ def judge_training(result, bench, info):
     bits = 16 * max(info["window"], 1)
     result.check("ones within 45 to 56 % of the window", 0.45 <= info["ones"] / bits <= 0.56,
                  f"{info['ones']} ones in {bits} bits")
+    judge_trims(result, bench, info["trims"], info["trim_status"])
     for name in ("time_us", "agc", "tap", "elev", "errors", "ones"):
         result.figure(name, info[name])
     result.figure("balance_code", expect["balance"])
     result.figure("h1_over_tap_lsb", expect["tap"])
     result.figure("h0_over_level_lsb", expect["elev"])
     result.figure("agc_floor", status["agc_floor"])
+
+
+def flip_codes(bench):
+    """Signed trim codes at which each phase's residual offset crosses zero."""
+    return -bench.plant.offsets / bench.plant.trim_step
+
+
+def trim_tolerance(bench, window=WINDOW_WORDS):
+    """Codes that a found trim may lie from its flip point.
+
+    The search itself lands within one step. Noise moves each vote's own
+    threshold too: a majority of n decisions in noise of sigma rms flips at
+    a residual of 1.25 sigma / sqrt(n) rms, and three of those are allowed.
+    """
+    spread = 1.2533 * bench.plant.quiet_noise_mv / np.sqrt(8 * window)
+    return 1.0 + 3.0 * spread / bench.plant.trim_step
+
+
+def judge_trims(result, bench, trims, status, label=""):
+    """Both trims within the tolerance of their flip points, RAILED only past the rail."""
+    tolerance = trim_tolerance(bench)
+    found = [tap_value(code) for code in trims]
+    flips = flip_codes(bench)
+    for phase, value, flip, reported in zip(("even", "odd"), found, flips,
+                                            (status["trim_even"], status["trim_odd"])):
+        target = float(np.clip(flip, -31, 31))
+        result.check(f"{label}{phase} trim within {tolerance:.2f} of its flip point",
+                     abs(value - target) <= tolerance and reported == sign_magnitude(value),
+                     f"trim {value}, flip point {flip:.2f}, TRIM_STATUS {reported:#04x}")
+        railed = status[f"railed_{phase}"]
+        past = abs(flip) > 31 + tolerance
+        inside = abs(flip) < 31 - tolerance
+        result.check(f"{label}{phase} RAILED set only past the rail",
+                     railed == 1 if past else (railed == 0 if inside else True),
+                     f"railed {railed}, flip point {flip:.2f}")
+    result.check(f"{label}calibration done", status["done"] == 1, f"done {status['done']}")
+    return found
 
 
 async def launch_step(bench, result, launch_mvppd, label="", key=""):
@@ -150,13 +198,17 @@ async def reset(dut):
     await bench.power_up(result)
     defaults = {"CTRL": 0x0002, "AGC_CODE": 32, "TAP_CODE": 0, "ELEV_CODE": 16, "LOCK_BAND": 4,
                 "AGC_TIMEOUT": 256, "TAP_TIMEOUT": 8192, "PRBS_TIMEOUT": 2048,
-                "PRBS_WORDS": 1024, "ERR_LIMIT": 0, "STATUS": 0}
+                "PRBS_WORDS": 1024, "ERR_LIMIT": 0, "TRIM_CODE": 0, "OFFSET_CAL": 0x008F,
+                "WAIT_TIMEOUT": 1024, "STATUS": 0, "AGC_STATUS": 0x2020, "LMS_STATUS": 0x1000,
+                "TRIM_STATUS": 0}
     for name, value in defaults.items():
         found = await bench.read(name)
         result.check(f"{name} resets to {value:#06x}", found == value, f"read {found:#06x}")
-    await bench.write("LOCK_BAND", 7)
-    found = await bench.read("LOCK_BAND")
-    result.check("LOCK_BAND reads back a write", found == 7, f"read {found}")
+    for name, value in (("LOCK_BAND", 7), ("TRIM_CODE", 0x2A05), ("OFFSET_CAL", 0x0034),
+                        ("WAIT_TIMEOUT", 0xBEEF)):
+        await bench.write(name, value)
+        found = await bench.read(name)
+        result.check(f"{name} reads back a write", found == value, f"read {found:#06x}")
 
     # Measure the strobe in word clocks
     levels = []
@@ -172,9 +224,15 @@ async def reset(dut):
     await bench.write("AGC_CODE", 45)
     await bench.write("TAP_CODE", 32 | 5)
     await bench.write("ELEV_CODE", 9)
-    await bench.write("CTRL", CTRL_AGC_OVERRIDE | CTRL_TAP_OVERRIDE | CTRL_ELEV_OVERRIDE)
-    await bench.read("STATUS")
-    result.check("overrides reach the outputs", bench.codes() == (45, 37, 9), str(bench.codes()))
+    await bench.write("TRIM_CODE", 0x2A05)
+    await bench.write("CTRL", CTRL_AGC_OVERRIDE | CTRL_TAP_OVERRIDE | CTRL_ELEV_OVERRIDE
+                      | CTRL_TRIM_OVERRIDE)
+    control = await bench.read("CTRL")
+    result.check("CTRL reads back the trim override", control == 0x005C, f"read {control:#06x}")
+    found = bench.codes() + bench.trims()
+    result.check("overrides reach the outputs", found == (45, 37, 9, 5, 42), str(found))
+    status = await bench.read("TRIM_STATUS")
+    result.check("TRIM_STATUS shows the override codes", status == 0x2A05, f"read {status:#06x}")
     result.write(directory)
 
 
@@ -231,11 +289,13 @@ async def reset_in_training(dut):
     await bench.power_up(result)
     bench.start_plant()
     await bench.start()
-    await Timer(600, unit="ns")
+    await bench.reach(("AGC",), TRAIN_LIMIT_US)
+    await Timer(200, unit="ns")
     state = bench.state()
     result.check("reset lands inside training", state == STATE_AGC, f"state {state}")
     await bench.reset_pulse(result)
     result.check("sequencer idle after reset", bench.state() == 0, f"state {bench.state()}")
+    bench.quiet()
     info = await train(bench, 100.0)
     judge_training(result, bench, info)
     result.write(directory)
@@ -243,7 +303,7 @@ async def reset_in_training(dut):
 
 @cocotb.test()
 async def launch_below_range(dut):
-    """(f) 10 mVppd: the AGC rails high, training fails at AGC and holds its codes."""
+    """(f) 10 mVppd: the detector never sees it at code 63, so WAIT times out and holds its codes."""
     directory, model, seed = settings()
     result = Result("f_launch_10", dut._log)
     bench = LogicBench(dut, model, 10.0, seed + 3)
@@ -253,11 +313,11 @@ async def launch_below_range(dut):
     status = info["status"]
     result.check("training ends in FAIL", info["outcome"] == "fail",
                  f"{info['outcome']} after {info['time_us']:.3f} us")
-    result.check("the failing step is AGC", status["fail_step"] == STEP_AGC,
+    result.check("the failing step is WAIT", status["fail_step"] == STEP_WAIT,
                  f"step {status['fail_step']}")
-    result.check("the reason is the rail", status["fail_reason"] == REASON_RAILED,
+    result.check("the reason is the time-out", status["fail_reason"] == REASON_TIMEOUT,
                  f"reason {status['fail_reason']}")
-    result.check("agc at the top code", info["agc"] == 63, f"agc {info['agc']}")
+    result.check("agc held at the top code", info["agc"] == 63, f"agc {info['agc']}")
     held = bench.codes()
     await Timer(2, unit="us")
     result.check("codes held after FAIL", bench.codes() == held and dut.fail.value == 1,
@@ -291,6 +351,16 @@ async def data_stuck_at_zero(dut):
     result.write(directory)
 
 
+def through_wait(bench, source):
+    """A decision source for the AGC step, behind a quiet input in OFFSET and a signal in WAIT."""
+    def answer(code):
+        state = bench.state()
+        if state in (STATE_OFFSET, STATE_WAIT):
+            return int(state == STATE_WAIT)
+        return source(code)
+    return answer
+
+
 async def mirror_segment(bench, result, label, decisions, lock_band, timeout=agcloop.AGC_TIMEOUT):
     """Feed one decision sequence to the RTL and to agcloop, and compare the codes."""
     dut = bench.dut
@@ -307,13 +377,13 @@ async def mirror_segment(bench, result, label, decisions, lock_band, timeout=agc
 
     await bench.write("LOCK_BAND", lock_band)
     await bench.write("AGC_TIMEOUT", timeout)
-    bench.decision_source = answer
+    bench.decision_source = through_wait(bench, answer)
     await bench.start()
-    entered = False
+    reached = await bench.reach(("AGC",), TRAIN_LIMIT_US)
+    result.check(f"{label}: training reaches AGC", reached == "AGC", f"state {reached}")
     for _ in range(25 * (len(decisions) + 4)):
         await FallingEdge(dut.ckw)
-        entered = entered or bench.state() == STATE_AGC
-        if entered and bench.state() != STATE_AGC:
+        if bench.state() != STATE_AGC:
             break
     taken = int(dut.integrator.decisions.value)
     status = await bench.status()
@@ -359,9 +429,10 @@ async def track_segment(bench, result, label, start_code, decide, count):
     await bench.write("AGC_CODE", start_code)
     await bench.write("PRBS_WORDS", 64)
     await bench.write("ERR_LIMIT", 0xFFFF)
-    bench.decision_source = answer
+    bench.decision_source = through_wait(bench, answer)
     forced = CTRL_AGC_TRACK | CTRL_TAP_OVERRIDE | CTRL_ELEV_OVERRIDE
     bench.start_data()
+    bench.quiet()
     await bench.start(forced | CTRL_AGC_OVERRIDE)
     await bench.leave_end()
     outcome, elapsed = await bench.finish(TRAIN_LIMIT_US)
@@ -476,13 +547,220 @@ async def agc_mirror(dut):
     result.write(directory)
 
 
+async def calibrate(bench, offsets_mv, control=CTRL_AGC_TRACK):
+    """Start training on a quiet input with these offsets and stop it in WAIT.
+
+    Returns the state reached, the trims at the outputs and TRIM_STATUS.
+    """
+    bench.plant.offsets = np.array(offsets_mv, dtype=float)
+    bench.plant.transmitting = False
+    await bench.start(control)
+    await bench.reach(("OFFSET",), SEARCH_LIMIT_US)
+    reached = await bench.reach(("WAIT", "FAIL"), SEARCH_LIMIT_US)
+    await FallingEdge(bench.dut.ckw)
+    trims = bench.trims()
+    return reached, trims, await bench.trim_status()
+
+
+@cocotb.test()
+async def offset_search(dut):
+    """(j) offsets of both signs and sizes, without and with noise, then a trimmed training."""
+    directory, model, seed = settings()
+    result = Result("j_offset_search", dut._log)
+    bench = LogicBench(dut, model, 100.0, seed + 6)
+    await bench.power_up(result)
+    bench.start_plant(transmitter=False)
+    worst = {}
+    for noise_mv in (0.0, model.noise_mv):
+        bench.plant.quiet_noise_mv = noise_mv
+        label = "noiseless" if noise_mv == 0 else f"{noise_mv:.2f} mV noise"
+        errors = []
+        for even, odd in OFFSETS_MV:
+            reached, trims, status = await calibrate(bench, (even, odd))
+            prefix = f"{label}, {even:+.1f} and {odd:+.1f} mV: "
+            result.check(f"{prefix}search ends in WAIT", reached == "WAIT", f"state {reached}")
+            found = judge_trims(result, bench, trims, status, prefix)
+            errors += [abs(value - flip) for value, flip in zip(found, flip_codes(bench))]
+        worst[noise_mv] = max(errors)
+    result.figure("worst_error_noiseless_codes", worst[0.0])
+    result.figure("worst_error_noise_codes", worst[model.noise_mv])
+    result.figure("tolerance_noise_codes", trim_tolerance(bench))
+
+    # Train through to DONE on the last offsets
+    bench.quiet()
+    info = await train(bench, 100.0)
+    judge_training(result, bench, info)
+    result.write(directory)
+
+
+@cocotb.test()
+async def offset_railed(dut):
+    """(k) offsets just past the rail: both phases rail, RAILED is set and training ends in DONE."""
+    directory, model, seed = settings()
+    result = Result("k_offset_railed", dut._log)
+    bench = LogicBench(dut, model, 100.0, seed + 7, offsets_mv=RAILED_OFFSETS_MV)
+    await bench.power_up(result)
+    bench.start_plant()
+    info = await train(bench, 100.0)
+    judge_training(result, bench, info)
+    status = info["trim_status"]
+    result.check("both phases railed", (status["railed_even"], status["railed_odd"]) == (1, 1),
+                 f"even {status['railed_even']}, odd {status['railed_odd']}")
+    result.check("codes +31 and -31", [tap_value(code) for code in info["trims"]] == [31, -31],
+                 str([tap_value(code) for code in info["trims"]]))
+    result.write(directory)
+
+
+@cocotb.test()
+async def offset_live_input(dut):
+    """(l) PRBS7 present at the start: OFFSET fails with ACTIVE and leaves no trim code."""
+    directory, model, seed = settings()
+    result = Result("l_offset_active", dut._log)
+    bench = LogicBench(dut, model, 100.0, seed + 8, offsets_mv=(6.0, -6.0))
+    await bench.power_up(result)
+    bench.plant.transmitting = True
+    bench.start_plant(transmitter=False)
+    searched = []
+
+    async def watch_search():
+        while True:
+            await FallingEdge(dut.ckw)
+            if dut.sequencer.cal_run.value == 1:
+                searched.append(bench.now_us())
+
+    watcher = cocotb.start_soon(watch_search())
+    info = await train(bench, 100.0)
+    watcher.cancel()
+    status = info["status"]
+    result.check("training ends in FAIL", info["outcome"] == "fail",
+                 f"{info['outcome']} after {info['time_us']:.3f} us")
+    result.check("the failing step is OFFSET with reason ACTIVE",
+                 (status["fail_step"], status["fail_reason"]) == (STEP_OFFSET, REASON_ACTIVE),
+                 f"step {status['fail_step']} reason {status['fail_reason']}")
+    result.check("within the 16 decisions of the quiet check",
+                 info["time_us"] <= 17 * DECISION_NS * 1e-3, f"{info['time_us']:.3f} us")
+    result.check("the search never ran", not searched, f"{len(searched)} clocks of search")
+    result.check("no trim code at the outputs", info["trims"] == (0, 0), str(info["trims"]))
+    trim = info["trim_status"]
+    result.check("TRIM_STATUS shows no code and no result",
+                 all(value == 0 for value in trim.values()), str(trim))
+    result.check("agc held at code 63", info["agc"] == 63, f"agc {info['agc']}")
+    result.figure("time_us", info["time_us"])
+    result.write(directory)
+
+
+@cocotb.test()
+async def offset_with_tap(dut):
+    """(m) a tap code of 5 through the override gives the trims of tap code 0."""
+    directory, model, seed = settings()
+    result = Result("m_offset_tap", dut._log)
+    bench = LogicBench(dut, model, 100.0, seed + 9)
+    await bench.power_up(result)
+    bench.start_plant(transmitter=False)
+    bench.plant.quiet_noise_mv = 0.0
+    live_tap = []
+
+    async def watch_tap():
+        while True:
+            await FallingEdge(dut.ckw)
+            if dut.sequencer.cal_run.value == 1 and int(dut.tap.value) != 0:
+                live_tap.append(int(dut.tap.value))
+
+    watcher = cocotb.start_soon(watch_tap())
+    found = {}
+    for offsets in ((3.3, -4.1), (-1.7, 2.6)):
+        for tap in (5, 0):
+            await bench.write("TAP_CODE", tap)
+            reached, trims, status = await calibrate(bench, offsets,
+                                                     CTRL_AGC_TRACK | CTRL_TAP_OVERRIDE)
+            label = f"tap {tap}, {offsets[0]:+.1f} and {offsets[1]:+.1f} mV: "
+            result.check(f"{label}search ends in WAIT", reached == "WAIT", f"state {reached}")
+            found[offsets, tap] = [tap_value(code) for code in trims]
+            judge_trims(result, bench, trims, status, label)
+            lms = decode_lms_status(await bench.read("LMS_STATUS"))
+            result.check(f"{label}the override still holds the loop's tap", lms["tap"] == tap,
+                         f"LMS_STATUS tap {lms['tap']}")
+        result.check(f"{offsets[0]:+.1f} and {offsets[1]:+.1f} mV: tap 5 gives the trims of tap 0",
+                     found[offsets, 5] == found[offsets, 0],
+                     f"tap 5 {found[offsets, 5]}, tap 0 {found[offsets, 0]}")
+    watcher.cancel()
+    result.check("tap output 0 throughout the search", not live_tap,
+                 f"{len(live_tap)} clocks with tap {sorted(set(live_tap))}")
+    result.write(directory)
+
+
+@cocotb.test()
+async def reset_in_search(dut):
+    """(n) a reset in the middle of the search, then a clean calibration and training."""
+    directory, model, seed = settings()
+    result = Result("n_offset_reset", dut._log)
+    bench = LogicBench(dut, model, 100.0, seed + 10, offsets_mv=(-8.4, 5.2))
+    await bench.power_up(result)
+    bench.start_plant()
+    await bench.start()
+    for _ in range(int(SEARCH_LIMIT_US * 1e3 / 1.28)):
+        await FallingEdge(dut.ckw)
+        if dut.sequencer.cal_run.value == 1:
+            break
+    await Timer(60, unit="ns")
+    in_search = dut.sequencer.cal_run.value == 1 and int(dut.calibration.done.value) == 0
+    result.check("reset lands inside the search", in_search,
+                 f"state {bench.state()}, trims {bench.trims()}")
+    await bench.reset_pulse(result)
+    result.check("sequencer idle after reset", bench.state() == 0, f"state {bench.state()}")
+    for name, value in (("TRIM_STATUS", 0), ("TRIM_CODE", 0), ("OFFSET_CAL", 0x008F)):
+        found = await bench.read(name)
+        result.check(f"{name} at {value:#06x} after reset", found == value, f"read {found:#06x}")
+    bench.quiet()
+    info = await train(bench, 100.0)
+    judge_training(result, bench, info)
+    result.write(directory)
+
+
+@cocotb.test()
+async def wait_timeout(dut):
+    """(o) the transmitter never starts: WAIT times out after WAIT_TIMEOUT decisions."""
+    directory, model, seed = settings()
+    result = Result("o_wait_timeout", dut._log)
+    bench = LogicBench(dut, model, 100.0, seed + 11, offsets_mv=(2.2, -3.9))
+    await bench.power_up(result)
+    bench.start_plant(transmitter=False)
+    limit = 64
+    await bench.write("WAIT_TIMEOUT", limit)
+    await bench.start()
+    reached = await bench.reach(("WAIT", "FAIL"), SEARCH_LIMIT_US)
+    entered = bench.now_us()
+    outcome, elapsed = await bench.finish(TRAIN_LIMIT_US)
+    waited = bench.now_us() - entered
+    status = await bench.status()
+    result.check("training reaches WAIT", reached == "WAIT", f"state {reached}")
+    result.check("training ends in FAIL", outcome == "fail", f"{outcome} after {elapsed:.3f} us")
+    result.check("the failing step is WAIT with reason time-out",
+                 (status["fail_step"], status["fail_reason"]) == (STEP_WAIT, REASON_TIMEOUT),
+                 f"step {status['fail_step']} reason {status['fail_reason']}")
+    # The first decision in WAIT may come from a strobe already under way
+    result.check(f"WAIT lasts {limit - 1} to {limit + 1} decision periods",
+                 (limit - 1) * DECISION_NS <= waited * 1e3 <= (limit + 1) * DECISION_NS,
+                 f"{waited:.3f} us")
+    trims = bench.trims()
+    judge_trims(result, bench, trims, await bench.trim_status())
+    held = bench.codes() + trims
+    await Timer(1, unit="us")
+    result.check("codes held after FAIL, agc at 63",
+                 bench.codes() + bench.trims() == held and held[0] == 63,
+                 f"{held} then {bench.codes() + bench.trims()}")
+    result.figure("wait_us", waited)
+    result.write(directory)
+
+
 @cocotb.test()
 async def train_one(dut):
     """One training at the harness's launch, for the lane bench."""
     directory, model, seed = settings()
     launch = float(os.environ["LOGIC_LAUNCH"])
+    trim_step = float(os.environ["LOGIC_TRIM_STEP"])
     result = Result("train", dut._log)
-    bench = LogicBench(dut, model, launch, seed)
+    bench = LogicBench(dut, model, launch, seed, trim_step_mv=trim_step)
     await bench.power_up(result)
     bench.start_plant()
     info = await train(bench, launch)
@@ -491,6 +769,7 @@ async def train_one(dut):
     summary = {"train_state": 1 if info["outcome"] == "done" else 0,
                "train_fail_step": status["fail_step"], "train_fail_reason": status["fail_reason"],
                "agc_code": info["agc"], "tap_code": int(dut.tap.value),
+               "trim_even_code": info["trims"][0], "trim_odd_code": info["trims"][1],
                "elev_code": info["elev"], "train_us": info["time_us"],
                "balance_code": model.balance_code(launch),
                "train_errors": info["errors"], "agc_floor": status["agc_floor"],

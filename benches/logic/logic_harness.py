@@ -13,7 +13,7 @@ MODEL = ROOT / "model"
 CASES = ROOT / "tests" / "cases"
 DEFAULT_MODEL = CASES / "lane_model_tt.json"
 TOP = "rx_logic"
-OUTPUT_BITS = 16 + 1 + 1 + 6 + 6 + 5 + 1 + 1
+OUTPUT_BITS = 16 + 1 + 1 + 6 + 6 + 5 + 6 + 6 + 1 + 1
 CORNERS = ("tt", "ss", "ff")
 SEEDS = tuple(range(1, 11))
 
@@ -26,6 +26,12 @@ TESTS = (
     ("launch_below_range", ("f_launch_10",)),
     ("data_stuck_at_zero", ("g_stuck_zero",)),
     ("agc_mirror", ("h_agc_mirror",)),
+    ("offset_search", ("j_offset_search",)),
+    ("offset_railed", ("k_offset_railed",)),
+    ("offset_live_input", ("l_offset_active",)),
+    ("offset_with_tap", ("m_offset_tap",)),
+    ("reset_in_search", ("n_offset_reset",)),
+    ("wait_timeout", ("o_wait_timeout",)),
 )
 
 # Cocotb tests that run again at every corner's model and seed

@@ -15,13 +15,23 @@ from sunward_rx.lanemodel import LaneModel
 from sunward_rx.prbs import prbs7
 
 BYTE_PS = 640
-OUTPUTS = ("reg_rdata", "ckw", "ckdet", "agc", "tap", "elev", "done", "fail")
+OUTPUTS = ("reg_rdata", "ckw", "ckdet", "agc", "tap", "elev", "trim_even", "trim_odd", "done",
+           "fail")
+
+# Trim step at the summer output for the bench's own cases
+# A test input near the design's step of about 1.0 mV at the summer output,
+# not a measured figure. The committed models carry no trim step.
+TRIM_STEP_MV = 0.95
+
+# Delay from WAIT to the transmitter's first bit, as a host would take
+TRANSMIT_DELAY_NS = 200
 
 REGISTERS = {
     "CTRL": 0x00, "AGC_CODE": 0x01, "TAP_CODE": 0x02, "ELEV_CODE": 0x03, "LOCK_BAND": 0x04,
     "AGC_TIMEOUT": 0x05, "TAP_TIMEOUT": 0x06, "PRBS_TIMEOUT": 0x07, "PRBS_WORDS": 0x08,
-    "ERR_LIMIT": 0x09, "STATUS": 0x10, "ERR_COUNT": 0x11, "ONES_COUNT": 0x12,
-    "WORD_COUNT": 0x13, "DECISIONS": 0x14, "AGC_STATUS": 0x15, "LMS_STATUS": 0x16,
+    "ERR_LIMIT": 0x09, "TRIM_CODE": 0x0A, "OFFSET_CAL": 0x0B, "WAIT_TIMEOUT": 0x0C,
+    "STATUS": 0x10, "ERR_COUNT": 0x11, "ONES_COUNT": 0x12, "WORD_COUNT": 0x13,
+    "DECISIONS": 0x14, "AGC_STATUS": 0x15, "LMS_STATUS": 0x16, "TRIM_STATUS": 0x17,
 }
 CTRL_START = 1 << 0
 CTRL_AGC_TRACK = 1 << 1
@@ -29,9 +39,12 @@ CTRL_AGC_OVERRIDE = 1 << 2
 CTRL_TAP_OVERRIDE = 1 << 3
 CTRL_ELEV_OVERRIDE = 1 << 4
 CTRL_COUNT_CLEAR = 1 << 5
+CTRL_TRIM_OVERRIDE = 1 << 6
 
-STATES = {0: "IDLE", 1: "RESET", 2: "AGC", 3: "TAP", 4: "PRBS", 5: "DONE", 6: "FAIL"}
-RESET_CODES = {"agc": 32, "tap": 0, "elev": 16}
+STATES = {0: "IDLE", 1: "RESET", 2: "OFFSET", 3: "WAIT", 4: "AGC", 5: "TAP", 6: "PRBS",
+          7: "DONE", 8: "FAIL"}
+STATE_NUMBERS = {name: number for number, name in STATES.items()}
+RESET_CODES = {"agc": 32, "tap": 0, "elev": 16, "trim_even": 0, "trim_odd": 0}
 
 
 def settings():
@@ -46,12 +59,28 @@ def tap_value(code):
     return -(code & 31) if code & 32 else code & 31
 
 
+def sign_magnitude(value):
+    """6-bit sign and magnitude code of a signed value within -31..31."""
+    if not -31 <= value <= 31:
+        raise ValueError(f"{value} is outside -31..31")
+    return (32 | -value) if value < 0 else value
+
+
 def decode_status(word):
-    return {"state": word & 7, "done": word >> 3 & 1, "fail": word >> 4 & 1,
-            "fail_step": word >> 5 & 3, "fail_reason": word >> 7 & 7,
-            "agc_locked": word >> 10 & 1, "agc_floor": word >> 11 & 1,
-            "lms_settled": word >> 12 & 1, "tap_pinned": word >> 13 & 1,
-            "elev_pinned": word >> 14 & 1, "prbs_seeded": word >> 15 & 1}
+    return {"state": word & 15, "done": word >> 4 & 1, "fail": word >> 5 & 1,
+            "fail_step": word >> 6 & 7, "fail_reason": word >> 9 & 7,
+            "agc_locked": word >> 12 & 1, "agc_floor": word >> 13 & 1,
+            "lms_settled": word >> 14 & 1, "prbs_seeded": word >> 15 & 1}
+
+
+def decode_lms_status(word):
+    return {"tap": word & 63, "tap_pinned": word >> 6 & 1, "elev": word >> 8 & 31,
+            "elev_pinned": word >> 13 & 1}
+
+
+def decode_trim_status(word):
+    return {"trim_even": word & 63, "railed_even": word >> 6 & 1, "trim_odd": word >> 8 & 63,
+            "railed_odd": word >> 14 & 1, "done": word >> 15 & 1}
 
 
 class Result:
@@ -83,15 +112,17 @@ class Result:
 class LogicBench:
     """rx_logic with its clock, reset, register port and the lane plant."""
 
-    def __init__(self, dut, model, launch_mvppd, seed, stuck=None):
+    def __init__(self, dut, model, launch_mvppd, seed, stuck=None, trim_step_mv=TRIM_STEP_MV,
+                 offsets_mv=(0.0, 0.0)):
         self.dut = dut
         self.model = model
-        self.plant = LanePlant(model, launch_mvppd, seed, stuck)
+        self.plant = LanePlant(model, launch_mvppd, seed, stuck, trim_step_mv, offsets_mv)
         self.decision_source = self.plant.decide
         self.strobes = []
         self.trace = []
         self.trace_start = None
-        self.last_codes = (RESET_CODES["agc"], RESET_CODES["tap"], RESET_CODES["elev"])
+        self.transmitter_task = None
+        self.last_codes = tuple(RESET_CODES.values())
 
     def now_us(self):
         return get_sim_time(unit="ps") * 1e-6
@@ -113,6 +144,9 @@ class LogicBench:
 
     def codes(self):
         return (int(self.dut.agc.value), int(self.dut.tap.value), int(self.dut.elev.value))
+
+    def trims(self):
+        return (int(self.dut.trim_even.value), int(self.dut.trim_odd.value))
 
     def state(self):
         return int(self.dut.sequencer.state.value)
@@ -143,10 +177,11 @@ class LogicBench:
         before = len(result.unknown)
         self.dut.rst_n.value = 0
         await self.watch_unknown(result, low_edges)
-        agc, tap, elev = self.codes()
+        codes = self.codes() + self.trims()
         result.check("codes at their reset values in reset",
-                     (agc, tap, elev) == tuple(RESET_CODES.values()) and self.dut.done.value == 0
-                     and self.dut.fail.value == 0, f"agc {agc} tap {tap} elev {elev}")
+                     codes == tuple(RESET_CODES.values()) and self.dut.done.value == 0
+                     and self.dut.fail.value == 0,
+                     ", ".join(f"{name} {value}" for name, value in zip(RESET_CODES, codes)))
         self.dut.rst_n.value = 1
         await self.watch_unknown(result, after_edges)
         count = len(result.unknown) - before
@@ -179,9 +214,9 @@ class LogicBench:
     # Plant
 
     def read_codes(self):
-        """Live codes for the next chunk, and one trace row when anything moved."""
+        """Live codes for the next chunk, trims last, and one trace row when anything moved."""
         try:
-            codes = self.codes()
+            codes = self.codes() + self.trims()
             state = self.state()
         except ValueError:
             return self.last_codes
@@ -201,6 +236,25 @@ class LogicBench:
             dut.d.value = byte
             dut.err.value = error
 
+    async def transmit_in_wait(self):
+        """Turn the transmitter on a fixed delay after the sequencer next enters WAIT.
+
+        Every training passes OFFSET first, so a WAIT that is already under
+        way does not count.
+        """
+        for name in ("OFFSET", "WAIT"):
+            while self.state() != STATE_NUMBERS[name]:
+                await FallingEdge(self.dut.ckw)
+        await Timer(TRANSMIT_DELAY_NS, unit="ns")
+        self.plant.transmitting = True
+
+    def quiet(self):
+        """Stop the transmitter, to start it again in the next WAIT."""
+        if self.transmitter_task is not None:
+            self.transmitter_task.cancel()
+        self.plant.transmitting = False
+        self.transmitter_task = cocotb.start_soon(self.transmit_in_wait())
+
     async def answer_detector(self):
         dut = self.dut
         edge = RisingEdge(dut.ckdet)
@@ -210,9 +264,12 @@ class LogicBench:
             self.strobes.append((self.now_us(), code))
             dut.agcdec.value = self.decision_source(code)
 
-    def start_plant(self, data=True):
+    def start_plant(self, data=True, transmitter=True):
+        """Start the data and the detector, and the transmitter in the next WAIT."""
         if data:
             self.start_data()
+        if transmitter:
+            self.quiet()
         cocotb.start_soon(self.answer_detector())
 
     def start_data(self):
@@ -245,6 +302,17 @@ class LogicBench:
 
     async def status(self):
         return decode_status(await self.read("STATUS"))
+
+    async def trim_status(self):
+        return decode_trim_status(await self.read("TRIM_STATUS"))
+
+    async def reach(self, names, limit_us):
+        """Wait until the sequencer is in one of the named states; returns the state's name."""
+        numbers = {STATE_NUMBERS[name] for name in names}
+        end = self.now_us() + limit_us
+        while self.state() not in numbers and self.now_us() < end:
+            await FallingEdge(self.dut.ckw)
+        return STATES.get(self.state(), str(self.state()))
 
     def write_trace(self, path):
         lines = ["time_us,agc,tap,elev,state"]

@@ -12,7 +12,7 @@ import logic_harness as harness  # noqa: E402
 from sunward_rx.lanemodel import LaneModel, ModelError  # noqa: E402
 
 FIGURES = ("train_state", "train_fail_step", "agc_code", "tap_code", "elev_code", "train_us",
-           "balance_code", "agc_floor", "train_errors")
+           "balance_code", "agc_floor", "train_errors", "trim_even_code", "trim_odd_code")
 
 
 def read_training(path):
@@ -25,6 +25,18 @@ def read_training(path):
     if values["train_state"] not in (0, 1):
         raise harness.HarnessError(f"{path}: train_state must be 0 or 1")
     return values
+
+
+def trim_step_mv(model, path):
+    """The model's trim step at the summer output; a model without one raises HarnessError."""
+    step = getattr(model, "trim_lsb_mv", None)
+    if step is None:
+        raise harness.HarnessError(f"{path} has no trim_lsb_mv, so the trim step at the summer "
+                                   "is unknown; rebuild the model from a blocks run that "
+                                   "measures the trim DAC")
+    if not step > 0:
+        raise harness.HarnessError(f"{path}: trim_lsb_mv must be positive, not {step}")
+    return float(step)
 
 
 def main(argv=None):
@@ -42,13 +54,14 @@ def main(argv=None):
     if result.exists():
         result.unlink()
 
-    print(f"train: {args.launch:g} mVppd, seed {args.seed}, model {args.model}", flush=True)
+    print(f"train: {args.launch:g} mVppd, seed {args.seed}, model {args.model}, quiet until WAIT",
+          flush=True)
     before = harness.child_cpu_seconds()
     try:
-        LaneModel.load(args.model)
+        trim_step = trim_step_mv(LaneModel.load(args.model), args.model)
         harness.build(directory)
         harness.simulate(directory, "train_one", args.model, args.seed,
-                         {"LOGIC_LAUNCH": repr(args.launch)})
+                         {"LOGIC_LAUNCH": repr(args.launch), "LOGIC_TRIM_STEP": repr(trim_step)})
         values = read_training(result)
     except (ModelError, harness.HarnessError) as error:
         print(f"train: {error}", file=sys.stderr)
