@@ -74,7 +74,7 @@ def test_trace_reads_codes_and_states():
     "",
     "time,agc,tap,elev,state\n0.1,32,0,16,AGC\n",
     "time_us,agc,tap,elev,state\n",
-    "time_us,agc,tap,elev,state\n0.1,32,0,16,WAIT\n",
+    "time_us,agc,tap,elev,state\n0.1,32,0,16,HOLD\n",
     "time_us,agc,tap,elev,state\n0.1,32,0,16\n",
     "time_us,agc,tap,elev,state\n0.1,3x,0,16,AGC\n",
     "time_us,agc,tap,elev,state\n0.2,32,0,16,AGC\n0.1,33,0,16,AGC\n",

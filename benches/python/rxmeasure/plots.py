@@ -10,7 +10,7 @@ import numpy as np
 from rxmeasure import measure, plan
 from sunward_rx import channel, eye, frontend_model, lanemodel, pulse
 
-STATES = ("IDLE", "RESET", "AGC", "TAP", "PRBS", "DONE", "FAIL")
+STATES = ("IDLE", "RESET", "OFFSET", "WAIT", "AGC", "TAP", "PRBS", "DONE", "FAIL")
 TRACE_HEADER = ["time_us", "agc", "tap", "elev", "state"]
 CORNER_COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
 CORNER_LINES = {"tt": "-", "ss": "--", "ff": "-."}
