@@ -19,7 +19,7 @@ Design
 ::
 
    bench TX -- channel -- pad_term -- vga1 -- vga2 --+-- ctle --+-- summer (even) -- slicer (even) -- dff on ck180 --+-- demux 1:2 x2 -- demux 1:2 x4 -- d[7:0]
-   100-630 mVppd  14 dB at           ^       ^       |          |       ^ tap            |  error_slicer -- dff -- dff on ck1g5 -- err
+   100-630 mVppd  14 dB at           ^       ^       |          |       ^ tap, trim      |  error_slicer -- dff -- dff on ck1g5 -- err
                   6.25 GHz           vc1     vc2     |          +-- summer (odd) --- slicer (odd) ---------------------+
                                      |       |       +-- pdet -- slicer as comparator on ckdet -- agcdec
                                      +-- agc_dac (6-bit string, two rising wipers) <-- agc[5:0]
@@ -33,6 +33,17 @@ output with a level from a 5-bit DAC. The even and error decisions are
 retimed on ``ck180`` so that every capture edge sits about 80 ps from a data
 change. Two stages of 1:2 demultiplexers deliver 8 bits on the falling edge
 of ``ck1g5``, and the retimed error goes out once a byte on ``err``.
+
+A trim DAC on each summer cancels that phase's summer and slicer offset,
+referred to the summer input. It steers a binary-weighted current of 5 bits
+and a sign into one of the summer's outputs, mirrored from the summer's own
+bias diode so that its step follows the summer's tap over corners. Each
+weight is a stack of four devices in series, which holds a unit's current
+mismatch near 9% at 20 fins. The step is sized at ff, where it is smallest
+at the summer input, so that 31 steps cover more than 4.5 sigma of the
+untrimmed offset at every corner. The logic finds both codes in the OFFSET
+step of training with the input quiet (see "Training"). The error slicer has
+no trim, because the level loop sets its threshold against the data level.
 
 The gain control follows I.-H. Wang and S.-I. Liu, "A 0.18-µm CMOS
 1.25-Gbps Automatic-Gain-Control Amplifier" (Sections II and III). Each VGA
@@ -176,6 +187,11 @@ Lane ports
    * - ``elev0`` to ``elev4``
      - in
      - error slicer level
+   * - ``trime0`` to ``trime5``, ``trimo0`` to ``trimo5``
+     - in
+     - offset trim of the even and the odd summer in sign and magnitude,
+       ``trime5`` and ``trimo5`` the sign. A positive code raises the
+       summer's output.
    * - ``d0`` to ``d7``, ``ck1g5``
      - out
      - data at 1.5625 GHz and its clock. Sample ``d`` on the falling edge of
@@ -233,13 +249,18 @@ active-low asynchronous reset ``rst_n``.
    * - ``agc[5:0]``, ``tap[5:0]``, ``elev[4:0]``
      - out
      - codes to the lane, ``tap[5]`` the sign
+   * - ``trim_even[5:0]``, ``trim_odd[5:0]``
+     - out
+     - offset trim codes to the lane's ``trime`` and ``trimo`` ports, bit 5
+       the sign
    * - ``done``, ``fail``
      - out
      - training outcome
 
 The modules are ``rx_deser`` (8:16 stage and the error pairing),
 ``agc_integrator``, ``lms_tap`` (sign-sign LMS of the tap and the error
-level), ``prbs7_check``, ``train_seq``, ``rx_regs`` and the top ``rx_logic``.
+level), ``offset_cal`` (the slicer offset search), ``prbs7_check``,
+``train_seq``, ``rx_regs`` and the top ``rx_logic``.
 
 AGC integrator
 ~~~~~~~~~~~~~~

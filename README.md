@@ -6,7 +6,7 @@ The gain control follows I.-H. Wang and S.-I. Liu, "A 0.18-µm CMOS 1.25-Gbps Au
 
 ```
  bench TX -- channel -- pad_term -- vga1 -- vga2 --+-- ctle --+-- summer (even) -- slicer (even) -- dff on ck180 --+-- demux 1:2 x2 -- demux 1:2 x4 -- d[7:0]
- 100-630 mVppd  14 dB at           ^       ^       |          |       ^ tap            |  error_slicer -- dff -- dff on ck1g5 -- err
+ 100-630 mVppd  14 dB at           ^       ^       |          |       ^ tap, trim      |  error_slicer -- dff -- dff on ck1g5 -- err
                 6.25 GHz           vc1     vc2     |          +-- summer (odd) --- slicer (odd) ---------------------+
                                    |       |       +-- pdet -- slicer as comparator on ckdet -- agcdec
                                    +-- agc_dac (6-bit string, two rising wipers) <-- agc[5:0]
@@ -44,7 +44,7 @@ Expect `make lane` to take about 15 minutes of wall time for the `lane` bench at
 | fault `layout_net_derate` on `place` | | | | 2.0 |
 | benches and faults | | | | 146.7 |
 
-Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt and refits the AGC DAC's string, `make wireload` runs the lane and offset benches at every corner with every wire load doubled, `make crossed` runs the `blocks` bench at the five crossed corners of the design note "Crossed corners" and the `lane` bench at the one with the smallest statistical eye, and writes `doc/results/crossed.txt` (about 45 minutes on two cores), `make flow` runs `rx_logic` through the stock OpenROAD flow into `build/flow` (about 20 minutes), `make strobe_sweep` runs the detector's 16-decision sweep over seven codes at every corner (about 12 to 18 CPU hours), `make plots RUN=<spec folder> NAME="<run name>"` redraws the plots below from one whole run, and `make cputable RUN=<run folder>` prints the CPU minutes of a whole run by bench, corner and fault from each bench's own `bench_cpu_s` figure.
+Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt and refits the AGC DAC's string, `make wireload` runs the lane and offset benches at every corner with every wire load doubled, `make crossed` runs the `blocks` bench at the five crossed corners of the design note "Crossed corners" and the `lane` bench at the one with the smallest statistical eye, and writes `doc/results/crossed.txt` (about 45 minutes on two cores), `make flow` runs `rx_logic` through the stock OpenROAD flow into `build/flow` (about 20 minutes), `make trimlane` runs the `offset` bench at tt (or takes a finished one, `OFFSET_RUN=<signoff sim folder>`), then the transistor lane at tt with the mismatch sample whose untrimmed offset was largest on its phase, trimmed with the code that the logic's calibration found, and writes `doc/results/trimmed_lane.txt` (about 40 minutes), `make strobe_sweep` runs the detector's 16-decision sweep over seven codes at every corner (about 12 to 18 CPU hours), `make plots RUN=<spec folder> NAME="<run name>"` redraws the plots below from one whole run, and `make cputable RUN=<run folder>` prints the CPU minutes of a whole run by bench, corner and fault from each bench's own `bench_cpu_s` figure.
 
 ## Status and plots
 
@@ -70,7 +70,7 @@ Every plot names the run that made it. All but the routed logic come from the tw
 | `circuits/` | one hand-written SPICE subcircuit a leaf block, the lane top `rx_lane`, and the writers of the two DAC strings |
 | `rtl/` | the lane's logic in SystemVerilog, one module a file, top `rx_logic` |
 | `flow/` | the logic's stock OpenROAD flow script, its `config.mk` and constraints |
-| `benches/` | the command benches of `rxbench.tcl` (`blocks`, `lane`, `law`, `eye`, `offset` and `systematic`), their decks and subcircuits, the logic's cocotb bench in `benches/logic/`, and the `flow` and `place` benches of the logic's layout in `benches/flow/` |
+| `benches/` | the command benches of `rxbench.tcl` (`blocks`, `lane`, `law`, `eye`, `offset` and `systematic`), their decks and subcircuits, the logic's cocotb bench in `benches/logic/`, the Icarus replay of the offset calibration in `benches/offset/`, and the `flow` and `place` benches of the logic's layout in `benches/flow/` |
 | `benches/python/rxmeasure/` | the benches' waveform measurements, their plans and fits (the offset bench's mismatch samples, the AGC law and string fit), and the datasheet plots |
 | `model/sunward_rx/` | the lane model (channel and its ladder, pulse responses, PRBS7 and statistical eyes, the front end and its limiter, the corner model file and its builder, the AGC loop) |
 | `signoff/` | the configuration, the locked rows and the pending list |
