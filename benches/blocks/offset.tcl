@@ -59,18 +59,21 @@ proc offset::draw {path first count} {
 # step. At ff one coarse run stopped so on the bias generator's diode node,
 # and the same deck passed at 3 ps and at 2 ps.
 proc offset::simulate {name subs} {
-    set deck [spice::deck offset_search.sp]
-    set step [dict get $subs step]
-    dict set subs step [format %.4e $step]
-    if {![catch {spice::run $name $deck $subs} figures options]} {
+    dict set subs step [format %.4e [dict get $subs step]]
+    return [offset::finish $name $subs [spice::start $name [spice::deck offset_search.sp] $subs]]
+}
+
+# Wait for a started search deck, once more at half the step after a timestep stop
+proc offset::finish {name subs handle} {
+    if {![catch {spice::finish $handle} figures options]} {
         return $figures
     }
     spice::stopped_on $name $figures $options "*timestep too small*"
     file copy -force [file join [spice::get dir] $name run.log] \
         [file join [spice::get dir] $name run_first.log]
     puts stderr "offset: $name stopped on a timestep too small, so it runs again at half the step"
-    dict set subs step [format %.4e [expr {$step / 2}]]
-    return [spice::run $name $deck $subs]
+    dict set subs step [format %.4e [expr {[dict get $subs step] / 2}]]
+    return [spice::run $name [spice::deck offset_search.sp] $subs]
 }
 
 # Search one group's thresholds, one run a stage, until every sample has its offset
@@ -154,8 +157,8 @@ proc offset::calibrate {name plan groups pairs common} {
             return $codes
         }
 
-        # simulate the step's codes, a run for each group
-        set waves {}
+        # simulate the step's codes, a run for each group, side by side
+        set started {}
         foreach group $groups {
             set run ${name}_s${step}_$group
             file mkdir [file join [spice::get dir] $run]
@@ -168,13 +171,20 @@ proc offset::calibrate {name plan groups pairs common} {
                 error "offset_loop wrote no vectors for $run"
             }
             lassign [spice::need [spice::figures $output] loop_stop loop_max_step] stop step_limit
-            offset::simulate $run [dict create cells \
-                [file join [spice::get dir] offset_cells_$group.sp] samples $samples \
-                stop [format %.4e $stop] step $step_limit vectors $vectors wavefile $wave]
-            if {![file exists $wave]} {
+            set subs [dict create cells [file join [spice::get dir] offset_cells_$group.sp] \
+                samples $samples stop [format %.4e $stop] step [format %.4e $step_limit] \
+                vectors $vectors wavefile $wave]
+            lappend started [list $group $run $subs \
+                [spice::start $run [spice::deck offset_search.sp] $subs]]
+        }
+        set waves {}
+        foreach entry $started {
+            lassign $entry group run subs handle
+            offset::finish $run $subs $handle
+            if {![file exists [dict get $subs wavefile]]} {
                 error "$run wrote no waveforms"
             }
-            lappend waves --wave $group=$wave
+            lappend waves --wave $group=[dict get $subs wavefile]
         }
         spice::python -m rxmeasure.offset_loop words $plan $words --words $window {*}$waves
         puts stderr "offset: $name step $step simulated"
