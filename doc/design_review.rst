@@ -348,7 +348,9 @@ Findings of the review of the plan's new part
      - The first training step takes 16 detector decisions at code 63 and
        fails with ACTIVE on any "too large". A WAIT step holds for the signal
        before AGC.
-     - Not yet run. The slicer offset loop is not built.
+     - Logic bench case ``l_offset_active`` in CIRUN: PRBS7 at the start ends
+       training at OFFSET with reason ACTIVE and both trims at 0. Case
+       ``o_wait_timeout``: a transmitter that never starts fails at WAIT.
    * - P2
      - The new rows fail on recorded runs: the crossings, code 0 at ff, 105 °C
        and 0.735 V, and the error slicer's changes at 100 mVppd.
@@ -374,11 +376,16 @@ Findings of the review of the plan's new part
      - A live tap during calibration gives two self-consistent states.
      - Serious
      - The offset step forces both tap magnitudes to 0.
-     - Not yet run. The slicer offset loop is not built.
+     - Logic bench case ``m_offset_tap`` in CIRUN: tap code 5 through the
+       override gives the trims of tap code 0. With the forcing taken out of
+       a scratch copy the same case failed 7 checks, the search ending at
+       code 0.
    * - P5
      - The trim range is short at ff, and a railed search failed working
        lanes.
      - Serious
      - The trim step is sized at ff, and RAILED is a status that keeps ±31 and
        lets training go on.
-     - Not yet run. The slicer offset loop is not built.
+     - ``blocks`` bench in CIRUN: TRIMRANGE. Logic bench case
+       ``k_offset_railed``: offsets two steps past each rail end in DONE with
+       both railed bits set. ``offset`` bench: OFFSETTRIMMED.

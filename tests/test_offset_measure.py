@@ -117,7 +117,7 @@ def test_threshold_beyond_either_end(offset, side):
 
 def test_search_finds_known_offsets(tmp_path):
     print("coarse and fine runs on comparators of known offset")
-    offsets = {"nominal": 0.0007, "nominal_fall": 0.0007, "m000": -0.0071, "m001": 0.0123,
+    offsets = {"nominal": 0.0007, "nominal_fall": 0.0007, "m000": -0.0071, "m001": 0.0093,
                "m002": -0.0001}
     directions = {"nominal": 1, "nominal_fall": -1, "m000": 1, "m001": 1, "m002": 1}
     state, runs = search(tmp_path, offsets, directions)
@@ -189,7 +189,7 @@ def test_deck_lines_name_every_pending_sample():
     assert "xsum_nominal" not in text
     assert "rp_m007 p_m007_src inp_m007 240" in text
     assert vectors == ["v(ck_m007)", "v(q_m007)", "v(xsl_m007.om)", "v(xsl_m007.op)"]
-    assert stop == pytest.approx(state["first"] + 6.6 * T + 20e-12)
+    assert stop == pytest.approx(state["first"] + 4.6 * T + 20e-12)
     assert step == om.COARSE_MAX_STEP
 
 

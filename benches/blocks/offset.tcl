@@ -220,6 +220,8 @@ proc offset::report {output names} {
 }
 
 # Offset figures over every sample, untrimmed and after the calibration
+# The samples alternate between the even phase, whose summer carries the error
+# slicer, and the odd phase, whose summer does not, as in the lane.
 proc offset::run {} {
     variable samples
     variable group
@@ -242,9 +244,9 @@ proc offset::run {} {
         }
         for {set sample $first} {$sample < $first + $count} {incr sample} {
             set name [format m%03d $sample]
-            lappend specs --sample $name=_$name,1
-            lappend plan_specs --sample $name=_$name,$index
             set phase [expr {$sample % 2 ? "odd" : "even"}]
+            lappend specs --sample $name=_$name,1,0,$phase
+            lappend plan_specs --sample $name=_$name,$index
             dict lappend residual_specs $index --sample $name=_$name,1,0,$phase
         }
         set state [file join $dir offset_state_$index.json]

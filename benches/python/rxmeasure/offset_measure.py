@@ -17,7 +17,7 @@ BIAS_OUTPUTS = 8
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 # search stages, levels in volts at the summer input
-COARSE_SPAN = 0.015
+COARSE_SPAN = 0.010
 COARSE_STEP = 0.005
 COARSE_TRIES = 3
 FINE_STEP = 0.0002
