@@ -858,28 +858,42 @@ Input offset
 ~~~~~~~~~~~~
 
 The ``offset`` bench draws 100 mismatch samples at each corner. Every
-transistor of the even summer, its slicer and the error slicer that loads it
-gets ``delvtrand`` of 25 mV/sqrt(nfin) times a normal draw from a fixed seed.
+transistor of a summer, its trim DAC, its slicer and, on the even phase, the
+error slicer that loads it gets ``delvtrand`` of 25 mV/sqrt(nfin) times a
+normal draw from a fixed seed. The samples alternate between the even phase
+and the odd phase, whose summer carries no error slicer, as in the lane.
 Each sample's threshold at the summer input is found by a coarse and then a
-fine staircase of 0.2 mV with the slicer clocked at 6.25 GHz and the tap at
-code 0. The bench also checks at each corner that 10 mV of ``delvtrand``
-moves a diode by about 10 mV.
+fine staircase of 0.2 mV with the slicer clocked at 6.25 GHz, the tap at code
+0 and the trim at code 0. The bench also checks at each corner that 10 mV of
+``delvtrand`` moves a diode by about 10 mV.
+
+The bench then runs the logic's calibration on every sample. The samples go
+in pairs, the even phase first, and ``offset_cal`` from ``rtl/`` runs in
+Icarus with one instance a pair. Each search step replays the RTL from reset
+on the decisions of the steps before it, up to the word that it needs next,
+and writes the codes that it drives. One ngspice run a group of 25 samples
+then simulates those codes with the input quiet and gives one word of
+decisions, 8 a phase, which goes back to the RTL. The search takes six such
+runs. Because each run starts settled at its codes and ngspice's devices are
+silent, the bench sets the window to one word and the settling to none, where
+the lane's defaults are 15 and 8. The residual offset at the code found is
+then searched from a fine staircase of 0.2 mV around zero, or from the
+coarse staircases when it lies beyond. The figures count every sample, so
+both phases, and no sample is left out.
 
 The ``systematic`` bench runs the same search once on the cells with no
-mismatch, in 4 to 7 CPU seconds a corner, and carries the row
-``offset_systematic``, which bounds the magnitude of that offset at 1 mV.
+mismatch and carries the row ``offset_systematic``, which bounds the
+magnitude of that offset at 1 mV. It then runs the same calibration on the
+nominal cells with four planted input offsets of -8.5, -3.2, +1.9 and
++6.7 mV and carries the row ``offset_trimmed_planted``, which bounds the
+largest residual at the specification's 2 mV. It takes under a minute a
+corner.
 
-===========================  =====  =====  =====  ===================  =======================
-Figure                       tt     ss     ff     Limit                Bench
-===========================  =====  =====  =====  ===================  =======================
-Mean plus three sigma, mV    8.35   8.68   8.21   at most 10           ``offset``, 100 samples
-Sigma, mV                    2.65   2.78   2.60                        ``offset``, 100 samples
-Mean, mV                     0.40   0.34   0.43                        ``offset``, 100 samples
-Offset with no mismatch, mV  -0.09  -0.17  -0.08                       ``offset``
-Offset with no mismatch, mV  -0.09  -0.17  -0.08  magnitude at most 1  ``systematic``
-===========================  =====  =====  =====  ===================  =======================
+OFFSETTABLE
 
-All figures are from the schematic.
+All figures are from the schematic, in RUNNAME. The residual is one trim step
+of the search at most for a monotonic DAC and a noiseless slicer, plus the
+DAC's own mismatch and the slicer's memory. No sample railed.
 
 Logic bench
 ~~~~~~~~~~~
