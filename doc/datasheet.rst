@@ -1247,8 +1247,9 @@ Limits of the work
   that the lane carries those bits on the trained codes.
 - Error rates and margins at 1e-12 come from the model. They are estimates
   that hold only for the noise and jitter stated with them.
-- Mismatch is drawn in the ``offset`` bench alone, on the even summer and its
-  slicers. The replicas and servos of the AGC DAC get none. A 10 mV threshold
+- Mismatch is drawn in the ``offset`` bench alone, on a summer, its trim DAC,
+  its slicer and, on the even phase, the error slicer, and in ``make
+  trimlane`` on one phase of the lane. The replicas and servos of the AGC DAC get none. A 10 mV threshold
   shift on the vga2 replica's 6-fin degeneration device moves the gain at
   code 0 by -0.19 dB and at code 63 by -0.78 dB at tt.
 - The reference currents, the clock and ``vref`` come from the bench, and
@@ -1283,18 +1284,28 @@ of the logic bench.
        gives (see "Large signals"). At ss with 105 °C, 0.665 V and passives
        low it ended at code 5. Four attempts at the large-signal gain are
        recorded in the design note "Crossed corners".
-   * - Trimmed offset (``offset_trimmed``, ``offset_trimmed_samples``)
-     - Not built. The summers have no trim DAC, the logic has no offset
-       calibration, and the ``offset`` bench has no trimmed run.
+   * - Input attenuator (``agc_setting_step``, ``agc_setting_monotonic``,
+       their ``_crossed`` and ``_passives`` rows, ``agc_square_settle``,
+       ``agc_square_rails``)
+     - Not built. The lane has no input attenuator for the AGC to switch, so
+       no bench measures a setting change or runs the amplitude-step test.
+   * - Trim DAC budget (``trim_dac_budget``)
+     - Each trim DAC draws 0.163, 0.160 and 0.169 mA at full code at tt, ss
+       and ff against its budget of 0.15 mA, because its step is sized for
+       4.5 sigma of the untrimmed offset at ff (design note "Trim DAC stacks
+       slow the offset bench"). The lane's trained codes lie near 0.
    * - VGA large-signal gain (``vga_large_signal``)
      - The plan asks for at most 1 dB over the small-signal law over the
        launch range. The figures are under "Large signals".
-   * - Repeated training at ff, seed 7 (``logic_seed_ff_7``)
-     - The logic bench's 100 mVppd training at the ff model with seed 7 ends
-       with tap 7 against an h1 of 4.37 tap steps, outside the bench's check
-       of two codes. The tap counts as settled after four reversals of its
-       step, so its last code is wherever its dither stands at the fourth
-       reversal. The stopping rule is unchanged.
+   * - Repeated training at ff, seeds 3 and 10 (``logic_seed_ff_3``,
+       ``logic_seed_ff_10``)
+     - The logic bench's 630 mVppd training at the ff model with seed 3 ends
+       with tap 6 against an h1 of 3.59 tap steps, and its 100 mVppd training
+       with seed 10 with tap 1 against 4.37, outside the bench's check of two
+       codes. The tap counts as settled after four reversals of its step, so
+       its last code is wherever its dither stands at the fourth reversal.
+       The stopping rule is unchanged. Seed 7, a miss before the OFFSET and
+       WAIT steps moved every seed's draws, now passes.
    * - Detector strobe sweep (``strobe_sweep``)
      - ``make strobe_sweep``, 16 decisions at the trained code and at ±1, ±2
        and ±3 codes, was not run. It costs about 12 to 18 CPU hours.
@@ -1319,4 +1330,5 @@ SIGNOFF PASS on a clean clone of commit 4cce8d7, with the spec stage at 49 of
 the crossings, the trimmed offset or the AGC at 630 mVppd. No release check
 of f6068d5 was run.
 
-A second DFE tap and a slicer offset loop are later work.
+A second DFE tap and an input attenuator for the top of the launch range are
+later work.
