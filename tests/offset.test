@@ -178,6 +178,40 @@ test simulate-2 {any other fault stops the bench} -setup {
     file delete -force $::work
 } -returnCodes error -result {ngspice failed on offset_g0_r1: exit status 1}
 
+test finish-1 {a background run that stops on its step reruns at half the step} -setup {
+    set ::work [file join [temporaryDirectory] offset_simulate]
+    set ::steps {}
+    stub spice::get {key} {dict get [dict create dir $::work root $::root] $key}
+    stub spice::finish {run} {
+        run_log "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09"
+        error "ngspice failed on offset_g0_r1: exit status 1"
+    }
+    stub spice::run {name body {subs {}}} {
+        lappend ::steps [dict get $subs step]
+        return {done 1}
+    }
+} -body {
+    list [offset::finish offset_g0_r1 [dict create step 4.0000e-12] {offset_g0_r1 dir}] \
+        $::steps
+} -cleanup {
+    unstub
+    file delete -force $::work
+} -result {{done 1} 2.0000e-12}
+
+test finish-2 {a background run with any other fault stops the bench} -setup {
+    set ::work [file join [temporaryDirectory] offset_simulate]
+    stub spice::get {key} {dict get [dict create dir $::work root $::root] $key}
+    stub spice::finish {run} {
+        run_log "Error: unknown subckt: trim_dac_m007"
+        error "ngspice failed on offset_g0_r1: exit status 1"
+    }
+} -body {
+    offset::finish offset_g0_r1 [dict create step 4.0000e-12] {offset_g0_r1 dir}
+} -cleanup {
+    unstub
+    file delete -force $::work
+} -returnCodes error -result {ngspice failed on offset_g0_r1: exit status 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -60,14 +60,22 @@ proc offset::draw {path first count} {
 # and the same deck passed at 3 ps and at 2 ps.
 proc offset::simulate {name subs} {
     dict set subs step [format %.4e [dict get $subs step]]
-    return [offset::finish $name $subs [spice::start $name [spice::deck offset_search.sp] $subs]]
+    if {![catch {spice::run $name [spice::deck offset_search.sp] $subs} figures options]} {
+        return $figures
+    }
+    return [offset::rerun $name $subs $figures $options]
 }
 
-# Wait for a started search deck, once more at half the step after a timestep stop
+# Wait for a search deck started in the background, rerun as above
 proc offset::finish {name subs handle} {
     if {![catch {spice::finish $handle} figures options]} {
         return $figures
     }
+    return [offset::rerun $name $subs $figures $options]
+}
+
+# Run a stopped deck again at half its step, or rethrow any other fault
+proc offset::rerun {name subs figures options} {
     spice::stopped_on $name $figures $options "*timestep too small*"
     file copy -force [file join [spice::get dir] $name run.log] \
         [file join [spice::get dir] $name run_first.log]
