@@ -122,6 +122,17 @@ def test_summary_of_signed_codes():
         ol.summary(dict(result, done=False))
 
 
+def build_replay(tmp_path):
+    """The replay of two pairs, compiled into tmp_path."""
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog is needed for the replay"
+    vvp = tmp_path / "replay.vvp"
+    subprocess.run([iverilog, "-g2012", "-P", "offset_replay.PAIRS=2", "-o", str(vvp),
+                    str(ROOT / "rtl" / "offset_cal.sv"),
+                    str(ROOT / "benches" / "offset" / "offset_replay.sv")], check=True)
+    return vvp
+
+
 def comparator_plant(offsets_lsb, codes, words):
     """Decisions of ideal slicers at a quiet input: 1 once the trim passes the offset."""
     return {name: [ol.value_of(codes[name]) > offsets_lsb[name]] * (8 * words)
@@ -131,14 +142,9 @@ def comparator_plant(offsets_lsb, codes, words):
 @pytest.mark.parametrize("settle, window", [(0, 1), (2, 3)])
 def test_replay_of_the_rtl_finds_known_offsets(tmp_path, settle, window):
     print(f"offset_cal replayed against ideal slicers, settle {settle}, window {window}")
-    iverilog = shutil.which("iverilog")
-    assert iverilog, "iverilog is needed for the replay"
     offsets = {"m000": 5.3, "m001": -12.6, "m002": 40.0, "m003": -0.4}
     plan = plan_of(list(offsets))
-    vvp = tmp_path / "replay.vvp"
-    subprocess.run([iverilog, "-g2012", "-P", "offset_replay.PAIRS=2", "-o", str(vvp),
-                    str(ROOT / "rtl" / "offset_cal.sv"),
-                    str(ROOT / "benches" / "offset" / "offset_replay.sv")], check=True)
+    vvp = build_replay(tmp_path)
     words = tmp_path / "words.txt"
     words.write_text("")
     for step in range(8):
@@ -160,12 +166,7 @@ def test_replay_of_the_rtl_finds_known_offsets(tmp_path, settle, window):
 
 
 def test_replay_refuses_a_short_line(tmp_path):
-    iverilog = shutil.which("iverilog")
-    assert iverilog, "iverilog is needed for the replay"
-    vvp = tmp_path / "replay.vvp"
-    subprocess.run([iverilog, "-g2012", "-P", "offset_replay.PAIRS=2", "-o", str(vvp),
-                    str(ROOT / "rtl" / "offset_cal.sv"),
-                    str(ROOT / "benches" / "offset" / "offset_replay.sv")], check=True)
+    vvp = build_replay(tmp_path)
     words = tmp_path / "words.txt"
     words.write_text("0000 ffff\n0000\n")
     run = subprocess.run(["vvp", "-n", str(vvp), f"+codes={tmp_path / 'codes.txt'}",
