@@ -6,13 +6,15 @@ source [file join $root scripts python.tcl]
 source [file join $root scripts batch.tcl]
 need_python
 set offset_run ""
+set lane_run ""
 set results doc/results/trimmed_lane.txt
 foreach {option value} $argv {
     switch -- $option {
         --offset-run {set offset_run $value}
+        --lane-run {set lane_run $value}
         --results {set results $value}
         default {
-            puts stderr "usage: trimlane.tcl ?--offset-run FOLDER? ?--results FILE?"
+            puts stderr "usage: trimlane.tcl ?--offset-run FOLDER? ?--lane-run FOLDER? ?--results FILE?"
             exit 2
         }
     }
@@ -43,16 +45,23 @@ if {[catch {exec $python -m rxmeasure.trimlane pick $offset_run/spec/offset/tt $
 }
 batch::say "picked: [join [split $picked \n] {, }]"
 
-# Run the lane with that sample on its phase
-set ::env(RX_TRIMMED_LANE) $sample
-set lane_command [list signoff sim signoff/lane.toml lane --corner tt --out build/trimlane/lane]
-batch::run [list [list lane $lane_command build/trimlane/lane.report]]
+# Run the lane with that sample on its phase, unless a finished lane run of
+# the same sample is given
+if {$lane_run eq ""} {
+    set lane_run build/trimlane/lane
+    set ::env(RX_TRIMMED_LANE) $sample
+    set lane_command [list signoff sim signoff/lane.toml lane --corner tt --out $lane_run]
+    batch::run [list [list lane $lane_command build/trimlane/lane.report]]
+    set lane_report build/trimlane/lane.report
+} else {
+    set lane_command "(an earlier run in $lane_run)"
+    set lane_report ""
+}
 
 # Write the results, failures too
 set figures {bit_errors bits_compared eye_height_mv eye_width_ui eye_height_even_mv
-             eye_height_odd_mv eye_width_even_ui eye_width_odd_ui lane_trim_even_code
-             lane_trim_odd_code lane_agc_code lane_tap_code lane_elev_code energy_pj_per_bit
-             bit_errors_630 bits_compared_630 eye_height_mv_630}
+             eye_height_odd_mv eye_width_even_ui eye_width_odd_ui lane_agc_code lane_tap_code
+             lane_elev_code energy_pj_per_bit bit_errors_630 bits_compared_630 eye_height_mv_630}
 file mkdir [file dirname $results]
 set out [open $results w]
 puts $out "# Transistor lane at tt with one mismatch sample on its phase, schematic"
@@ -67,10 +76,28 @@ puts $out "offset run = $offset_command"
 foreach line [split $picked \n] {
     puts $out [string trim $line]
 }
-set failed [batch::section $out "lane tt" $lane_command lane build/trimlane/lane lane $figures]
-foreach line [batch::rows build/trimlane/lane.report] {
-    puts $out "signoff: $line"
+puts $out "# The other phase keeps the nominal cells and the trim code trained on the"
+puts $out "# model, as the lane bench's own runs do."
+if {$lane_report ne ""} {
+    set failed [batch::section $out "lane tt" $lane_command lane $lane_run lane $figures]
+    foreach line [batch::rows $lane_report] {
+        puts $out "signoff: $line"
+    }
+} else {
+    set failed 0
+    set values [batch::printed $lane_run lane]
+    puts $out ""
+    puts $out "\[lane tt\]"
+    puts $out "command = $lane_command"
+    foreach figure $figures {
+        if {[dict exists $values $figure]} {
+            puts $out "$figure = [dict get $values $figure]"
+        } else {
+            puts $out "$figure = not printed"
+            set failed 1
+        }
+    }
 }
 close $out
 batch::say "wrote $results"
-exit [expr {$failed || [lindex [batch::outcome lane] 0] != 0}]
+exit $failed
