@@ -342,3 +342,16 @@ def test_error_pairing_catches_wrong_level():
     meta["error_level"] = -0.05
     result = measure.error_pairing(table["time"], table, meta, edges, shift=-24)
     assert result["err_mismatches"] > 0
+
+
+@pytest.mark.parametrize("model_mv, caught", [(15.0, False), (-15.0, False), (40.0, True)])
+def test_error_pairing_takes_the_slicers_own_threshold(model_mv, caught):
+    # the slicer decides at 27 mV and a third of the ones sit at 30 mV, so a
+    # modelled level 15 mV off puts them clear on its wrong side
+    table, meta, edges = pairing_case(level=0.027)
+    meta["error_level"] = 0.027 + model_mv * 1e-3
+    result = measure.error_pairing(table["time"], table, meta, edges, shift=-24)
+    assert (result["err_mismatches"] > 0) == caught
+    assert abs(result["err_level_shift_mv"]) <= 20.0
+    if model_mv > 0 and not caught:
+        assert result["err_level_shift_mv"] < 0

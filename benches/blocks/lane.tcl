@@ -237,7 +237,8 @@ proc lane::prbs_finish {run} {
     # The rows pair the errors of the lowest launch. At the top of the range the
     # level trained on the model may lie above the whole swing.
     if {$suffix eq "" || [dict exists $figures err_checked]} {
-        lappend names err_bit_position err_lag_bytes err_checked err_mismatches err_aperture_ps
+        lappend names err_bit_position err_lag_bytes err_checked err_mismatches err_aperture_ps \
+            err_level_shift_mv
     } else {
         puts stderr "lane: the error slicer changed [dict get $figures err_slicer_changes] times\
             at [expr {$launch * 1e3}] mVppd, too few to pair its errors"

@@ -74,6 +74,8 @@ def read_table(path):
 
 # as many changes as clock_to_output needs to time the error slicer
 PAIRING_CHANGES = 4
+# largest distance of the error slicer's threshold from its modelled level, V
+LEVEL_FIT = 0.02
 
 
 def crossings(time, wave, level, rising=True):
@@ -281,17 +283,25 @@ def error_pairing(time, table, meta, word_edges, shift):
     # The slicer samples a few picoseconds after its clock's midpoint, where its
     # own kickback moves the summer's output. The instant that agrees best within
     # 20 ps is taken as its aperture; a wrong pairing is a whole clock period off.
+    # The level comes from the threshold measured at two codes and the DAC's
+    # ladder between them, which at ff missed the threshold at code 12 by more
+    # than the margin, so the threshold that agrees best within LEVEL_FIT of that
+    # level is taken as the slicer's own. A wrong pairing disagrees at any level.
     best = None
     for offset in np.arange(0.0, 20.5e-12, 1e-12):
-        seen = sample(time, diff, decision + offset) - meta["error_level"]
-        clear = valid & (np.abs(seen) > margin)
-        mismatches = int(np.count_nonzero(errors[clear] != (seen[clear] > 0)))
-        if best is None or mismatches < best[0]:
-            best = (mismatches, offset, int(np.count_nonzero(clear)))
-    mismatches, offset, checked = best
+        summer = sample(time, diff, decision + offset)
+        for shift_mv in range(-round(LEVEL_FIT * 1e3), round(LEVEL_FIT * 1e3) + 1):
+            level_shift = shift_mv * 1e-3
+            seen = summer - meta["error_level"] - level_shift
+            clear = valid & (np.abs(seen) > margin)
+            mismatches = int(np.count_nonzero(errors[clear] != (seen[clear] > 0)))
+            key = (mismatches, abs(shift_mv), offset)
+            if best is None or key < best[0]:
+                best = (key, offset, level_shift, int(np.count_nonzero(clear)))
+    (mismatches, _, _), offset, level_shift, checked = best
     return {"err_bit_position": int(position[0]), "err_lag_bytes": int(lag[0]),
             "err_checked": checked, "err_mismatches": mismatches,
-            "err_aperture_ps": offset * 1e12}
+            "err_aperture_ps": offset * 1e12, "err_level_shift_mv": level_shift * 1e3}
 
 
 def error_figures(time, table, meta, word_edges, shift):
