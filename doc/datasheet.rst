@@ -587,32 +587,38 @@ The PRBS7 run at 100 mVppd simulates 31.9 ns (398 bit times, 361 of them
 with data) and compares 254 bits with those sent. The run at 630 mVppd
 simulates 21.7 ns (271 bit times) and compares 127 bits. Eyes are those of
 the worse of the two summers, over the compared bits. Every figure comes
-from the two-core CI run of commit f6068d5, on the schematic, at the codes
-that the logic trained on the model of the same run.
+from the two-core CI run of commit d6043f6, on the schematic, at the codes
+that the logic trained on the model of the same run, both trim codes 0.
 
 ==================================================================  =====  =====  =====  =============================  ============================================
 Figure                                                              tt     ss     ff     Limit                          Source
 ==================================================================  =====  =====  =====  =============================  ============================================
 Bit errors, 100 mVppd                                               0      0      0      0                              schematic, 254 bits
 Launch swing of that run, mVppd                                     100.0  99.6   100.4  at most 101                    schematic
-Eye height at the summer, 100 mVppd, mV                             195.0  171.7  193.8  at least 40 at ss              schematic, 254 bits
-Eye width at the summer, 100 mVppd, UI                              0.908  0.827  0.929  at least 0.4 at ss             schematic, 254 bits
+Eye height at the summer, 100 mVppd, mV                             194.0  170.3  193.7  at least 40 at ss              schematic, 254 bits
+Eye width at the summer, 100 mVppd, UI                              0.908  0.824  0.929  at least 0.4 at ss             schematic, 254 bits
 Bit errors, 630 mVppd                                               0      0      0      0                              schematic, 127 bits
 Launch swing of that run, mVppd                                     628.3  624.6  632.8                                 schematic
-Eye height at the summer, 630 mVppd, mV                             221.1  211.7  164.7                                 schematic, 127 bits
-Eye width at the summer, 630 mVppd, UI                              0.848  0.804  0.888                                 schematic, 127 bits
-Energy, 100 mVppd run, pJ/bit                                       0.577  0.527  0.648  at most 1.3 at tt              schematic, 254 bits
+Eye height at the summer, 630 mVppd, mV                             220.7  209.1  170.6                                 schematic, 127 bits
+Eye width at the summer, 630 mVppd, UI                              0.848  0.795  0.896                                 schematic, 127 bits
+Energy, 100 mVppd run, pJ/bit                                       0.577  0.528  0.648  at most 1.3 at tt              schematic, 254 bits
 Latency, launch of a bit to the ``ck1g5`` edge that samples it, UI  33.5   33.8   33.3                                  schematic
-Main cursor h0 at the summer, lone bit, mV                          99.6   96.3   93.7                                  schematic
-First post-cursor h1, lone bit, mV                                  15.0   17.3   14.4                                  schematic
-Level DAC top over h0, 100 mVppd                                    2.78   2.61   3.37   at least 1.25                  schematic
-Level DAC top over h0, 630 mVppd                                    2.40   2.28   2.96   at least 1.25                  schematic
-Error samples checked against the summer, disagreeing               23, 0  27, 0  20, 0  at least 10, none disagreeing  schematic, 254 bits
-Error slicer changes, 100 mVppd                                     50     64     68     at least 16                    schematic, 254 bits
-Error slicer changes, 630 mVppd                                     29     23     29     at least 8                     schematic, 127 bits
+Main cursor h0 at the summer, lone bit, mV                          98.7   95.6   92.8                                  schematic
+First post-cursor h1, lone bit, mV                                  15.4   17.8   14.6                                  schematic
+Level DAC top over h0, 100 mVppd                                    2.82   2.63   3.40   at least 1.25                  schematic
+Level DAC top over h0, 630 mVppd                                    2.45   2.30   3.01   at least 1.25                  schematic
+Error samples checked against the summer, disagreeing               24, 0  22, 0  22, 0  at least 10, none disagreeing  schematic, 254 bits
+The slicer's threshold against its modelled level, mV               0      0      -1     within 20                      schematic, 254 bits
+Error slicer changes, 100 mVppd                                     74     80     52     at least 16                    schematic, 254 bits
+Error slicer changes, 630 mVppd                                     29     23     15     at least 8                     schematic, 127 bits
 Detector decision flips within, codes of the trained code           1      1      1      at most 1                      schematic, three strobes a code at 100 mVppd
-CPU time of the 100 mVppd run, s a simulated bit                    0.68   0.70   0.72                                  ngspice, one thread
+CPU time of the 100 mVppd run, s a simulated bit                    0.80   0.76   0.97                                  ngspice, one thread
 ==================================================================  =====  =====  =====  =============================  ============================================
+
+The error check counts a sample when the summer lies more than 10 mV from
+the error slicer's threshold at its instant. It takes that threshold within
+20 mV of the level modelled from the threshold measured at two codes (design
+note "Error pairing at ff met the level model's error").
 
 The detector check runs the transistor front end (channel, pads, both VGAs
 with the AGC DAC, the CTLE and summers as load, the detector and its
@@ -633,7 +639,8 @@ Training on the model
 ~~~~~~~~~~~~~~~~~~~~~
 
 The ``lane`` bench runs ``rx_logic`` in Icarus around the corner's model at
-each launch, from the reset values with CTRL = 0x0003. The balance code is
+each launch, from the reset values with CTRL = 0x0003, with the transmitter
+quiet until WAIT. The balance code is
 the fractional code whose gain in the model meets the loop's target at that
 launch. Tap codes are in sign and magnitude. The figures come from the same
 CI run.
@@ -643,13 +650,17 @@ Figure                                       tt         ss         ff         So
 ===========================================  =========  =========  =========  =================================
 Trained AGC code, 100 mVppd                  54         51         57         logic on the model
 Model's balance code, 100 mVppd              53.33      50.71      56.79      model
-Trained tap code, 100 mVppd                  6          7          5          logic on the model
-Trained level code, 100 mVppd                14         14         11         logic on the model
-Training time, 100 mVppd, µs                 3.13       2.97       3.15       logic on the model
-Trained AGC, tap and level codes, 630 mVppd  0, 9, 16   0, 9, 17   0, 11, 12  logic on the model, floor flagged
-Training time, 630 mVppd, µs                 2.52       2.44       2.52       logic on the model
+Trained tap code, 100 mVppd                  6          8          5          logic on the model
+Trained level code, 100 mVppd                13         12         12         logic on the model
+Trained trim codes, even and odd             0, 0       0, 0       0, 0       logic on the model
+Training time, 100 mVppd, µs                 4.04       3.97       4.17       logic on the model
+Trained AGC, tap and level codes, 630 mVppd  0, 9, 15   0, 11, 16  0, 9, 14   logic on the model, floor flagged
+Training time, 630 mVppd, µs                 3.50       3.45       3.56       logic on the model
 ===========================================  =========  =========  =========  =================================
 
+The training times include OFFSET (about 0.75 µs) and the 200 ns that the
+bench waits in WAIT before it starts the transmitter. The model has no
+offset, and the search ended at code 0 on both phases at every corner.
 Every training ended in DONE with no error in its checker window of 16384
 bits. These bits are the model's, not the transistor lane's. At 630 mVppd
 every training ended at code 0 with ``agc_floor`` set, which misses the row
@@ -763,6 +774,27 @@ first demux stage, odd             67.4   77.9
 second demux stage, worst of four  146.4  156.9
 ``err`` on ck1g5                   93.5   47.3
 =================================  =====  =====
+
+The ``trim`` step of the same bench in the two-core CI run of d6043f6 sweeps
+the trim DAC on the even summer behind the CTLE over all 63 codes, one
+operating point a code, with nominal devices. Its step and range are
+referred to the summer input through the summer's gain at the same point.
+
+==========================================================  =====  =====  =====  ==========================
+Figure                                                      tt     ss     ff     Budget
+==========================================================  =====  =====  =====  ==========================
+Trim step at the summer input, mV a code                    0.504  0.657  0.391  4.5 sigma in 31 steps
+Trim step at the summer output, mV a code                   1.126  1.325  0.931
+Trim range at the summer input, ±mV (smaller side)          15.63  20.37  12.11
+Range over the untrimmed offset's sigma                     5.8    7.3    4.7    at least 4.5
+Largest step error, steps                                   0.014  0.094  0.008
+Monotonic over the 63 codes                                 yes    yes    yes
+DAC current at full code, mA                                0.163  0.160  0.169  at most 0.15 (not met)
+Summer output common mode at full code, lower sign, V       0.518  0.465  0.576
+Summer gain with the DAC at code 0                          2.23   2.02   2.38
+Summer output time constant with the DAC at code 0, ps      7.74   8.24   7.42
+DFE loop with the DAC on the summer, ps                     36.7   48.7   28.4   at most 75
+==========================================================  =====  =====  =====  ==========================
 
 Gain law at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1043,7 +1075,11 @@ pdet                                                           0.16
 bias generator                                                 0.21
 =============================================================  =================
 
-With the full tap code each summer draws 1.35 mA at tt.
+With the full tap code each summer draws 1.35 mA at tt. Each trim DAC draws
+nothing at code 0, where the lane's trained codes lie, and 0.163, 0.160 and
+0.169 mA at full code at tt, ss and ff (``blocks`` bench of the two-core CI
+run of d6043f6). In that run the lane's 100 mVppd PRBS7 run, with both trim
+DACs in place, gave 0.577 pJ/bit at tt.
 
 Wire loads
 ----------
