@@ -565,7 +565,11 @@ with an empty HOME and pinned to two cores (the two-core CI run of f6068d5),
 unless its section names another run. The figures hold for the circuits,
 model and logic of that commit. The run ended in SIGNOFF OPEN, with the spec
 stage at 69 of 72 items and the faults stage at 4 of 4. The three rows that
-failed all stand in the pending list (see "Open items").
+failed all stand in the pending list (see "Open items"). The sections on the
+transistor lane, its training, the trim DAC, the input offset, the logic's
+planted faults and the energy of the trim DACs come from the two-core CI run
+of commit d6043f6 instead, which ended in SIGNOFF OPEN with the spec stage at
+72 of 81 items and the faults stage at 5 of 5.
 
 Each bench measures its own figures at each corner, because benches share no
 results. The ``blocks`` bench measures every block on the schematic and
@@ -921,11 +925,30 @@ nominal cells with four planted input offsets of -8.5, -3.2, +1.9 and
 largest residual at the specification's 2 mV. It takes under a minute a
 corner.
 
-OFFSETTABLE
+===============================================  =====  =====  =====  ===================  ============================
+Figure                                           tt     ss     ff     Limit                Bench
+===============================================  =====  =====  =====  ===================  ============================
+Untrimmed, mean plus three sigma, mV             8.58   9.04   8.26   at most 10           ``offset``, 100 samples
+Untrimmed, sigma, mV                             2.69   2.81   2.60                        ``offset``, 100 samples
+Untrimmed, mean, mV                              0.52   0.62   0.46                        ``offset``, 100 samples
+Trimmed, mean plus three sigma, mV               0.95   1.24   0.74   at most 2            ``offset``, 100 samples
+Trimmed, sigma, mV                               0.30   0.38   0.23                        ``offset``, 100 samples
+Trimmed, mean, mV                                0.04   0.10   0.06                        ``offset``, 100 samples
+Trimmed, worst sample, mV                        -0.81  0.88   0.65                        ``offset``, 100 samples
+Trim codes found, lowest and highest             -14,   -11,   -18,                        ``offset``, 100 samples
+                                                 11     8      14
+Trim codes found, sigma                          5.11   3.99   6.57                        ``offset``, 100 samples
+Railed phases                                    0      0      0                           ``offset``, 100 samples
+Offset with no mismatch, mV                      0.015  0.147  -0.07  magnitude at most 1  ``systematic``
+Worst residual of four planted offsets, mV       0.40   0.60   0.40   at most 2            ``systematic``
+===============================================  =====  =====  =====  ===================  ============================
 
-All figures are from the schematic, in RUNNAME. The residual is one trim step
+All figures are from the schematic, in the two-core CI run of d6043f6. The residual is one trim step
 of the search at most for a monotonic DAC and a noiseless slicer, plus the
-DAC's own mismatch and the slicer's memory. No sample railed.
+DAC's own mismatch and the slicer's memory. No sample railed. With the trim
+DAC at code 0 on every summer the untrimmed figure rose from 8.35, 8.68 and
+8.21 mV (two-core CI run of f6068d5, without the DAC and with the error
+slicer on every sample) and stays under its limit.
 
 Logic bench
 ~~~~~~~~~~~
@@ -999,7 +1022,8 @@ Planted faults
 ~~~~~~~~~~~~~~
 
 The same run applied four planted faults, each to a copy of the project, and
-reran only the row that each must fail. Each was caught.
+reran only the row that each must fail. Each was caught. The fifth, on the
+trim DAC, was applied in the two-core CI run of d6043f6.
 
 ================================================================  ==========================================================  ======================
 Fault                                                             Caught by                                                   tt, ss, ff
@@ -1011,6 +1035,8 @@ CTLE degeneration capacitor written 50 fF in place of 500 fF      statistical ey
 sign of the LMS tap vote reversed                                 logic bench failures, none (logic on the models)            3 failures (no corner)
 OCV derate set on cell delays only, nets left without it          derate read back, at least 5% (placed logic, ``place``      0% (no corner)
                                                                   bench)
+trim DAC's sign switches on the wrong summer outputs              worst residual of four planted offsets after calibration,   23.8, 28.6, 20.4 mV
+                                                                  at most 2 mV (schematic, ``systematic`` bench)
 ================================================================  ==========================================================  ======================
 
 With the tap vote reversed, 60 of the 150 repeated cases also missed, each
@@ -1301,12 +1327,12 @@ Limits of the work
 Open items
 ----------
 
-These stand in ``signoff/pending``. In the two-core CI run of f6068d5 the
-rows that fail are ``agc_regulates_630`` at tt, ss and ff and the two rows
-of the trimmed offset, which nothing measures yet. Every other row is met at tt,
-ss and ff and at every crossing of the ``law`` bench. The other items are
-figures of the plan's budgets and reviews, study runs and one repeated case
-of the logic bench.
+These stand in ``signoff/pending``. In the two-core CI run of d6043f6 the
+rows that fail are ``agc_regulates_630`` at tt, ss and ff and the eight rows
+of the input attenuator, which nothing measures yet. Every other row is met
+at tt, ss and ff and at every crossing of the ``law`` bench. The other items
+are figures of the plan's budgets and reviews, study runs, two repeated
+cases of the logic bench and the time of the two-core CI run.
 
 .. list-table::
    :header-rows: 1
@@ -1325,6 +1351,11 @@ of the logic bench.
        ``agc_square_rails``)
      - Not built. The lane has no input attenuator for the AGC to switch, so
        no bench measures a setting change or runs the amplitude-step test.
+   * - CI time on two cores (``ci_two_core_time``)
+     - The two-core CI run of d6043f6 took 127.3 minutes against 100. The
+       ``offset`` bench's calibration runs six steps of four 25-sample
+       transistor runs at each corner, and that bench took 24.4, 22.4 and
+       30.9 CPU minutes at tt, ss and ff (4.1 to 4.3 before).
    * - Trim DAC budget (``trim_dac_budget``)
      - Each trim DAC draws 0.163, 0.160 and 0.169 mA at full code at tt, ss
        and ff against its budget of 0.15 mA, because its step is sized for

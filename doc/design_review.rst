@@ -348,7 +348,7 @@ Findings of the review of the plan's new part
      - The first training step takes 16 detector decisions at code 63 and
        fails with ACTIVE on any "too large". A WAIT step holds for the signal
        before AGC.
-     - Logic bench case ``l_offset_active`` in CIRUN: PRBS7 at the start ends
+     - Logic bench case ``l_offset_active`` in the two-core CI run of d6043f6: PRBS7 at the start ends
        training at OFFSET with reason ACTIVE and both trims at 0. Case
        ``o_wait_timeout``: a transmitter that never starts fails at WAIT.
    * - P2
@@ -376,7 +376,7 @@ Findings of the review of the plan's new part
      - A live tap during calibration gives two self-consistent states.
      - Serious
      - The offset step forces both tap magnitudes to 0.
-     - Logic bench case ``m_offset_tap`` in CIRUN: tap code 5 through the
+     - Logic bench case ``m_offset_tap`` in the two-core CI run of d6043f6: tap code 5 through the
        override gives the trims of tap code 0. With the forcing taken out of
        a scratch copy the same case failed 7 checks, the search ending at
        code 0.
@@ -386,6 +386,10 @@ Findings of the review of the plan's new part
      - Serious
      - The trim step is sized at ff, and RAILED is a status that keeps ±31 and
        lets training go on.
-     - ``blocks`` bench in CIRUN: TRIMRANGE. Logic bench case
+     - ``blocks`` bench in the two-core CI run of d6043f6: a step of 0.504,
+       0.657 and 0.391 mV at the summer input at tt, ss and ff, so 31 steps
+       cover 5.8, 7.3 and 4.7 sigma of the untrimmed offset. Logic bench case
        ``k_offset_railed``: offsets two steps past each rail end in DONE with
-       both railed bits set. ``offset`` bench: OFFSETTRIMMED.
+       both railed bits set. ``offset`` bench of the same run: no sample
+       railed, and the trimmed offset is 0.95, 1.24 and 0.74 mV at 3 sigma
+       over 100 samples at each corner.

@@ -25,32 +25,33 @@ Two commands do all the set-up on a fresh machine. Each first makes a virtual en
 | `make lane` | runs the `lane` bench at the typical corner through `signoff sim`, shows each step as it starts and each figure as it comes, and ends in success when the lane ran to its end, listing any row that the run did not measure |
 | `make test` | runs the unit tests, then the whole `signoff run signoff/lane.toml` |
 
-Expect `make lane` to take about 15 minutes of wall time for the `lane` bench at tt through `signoff sim` on an otherwise idle machine. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane cost 0.71 to 0.80 CPU seconds in one ngspice thread in the two-core CI run of f2769de. That whole `.ci/run`, on a clean clone with an empty HOME and nothing beside it, pinned to two cores (`taskset -c 0,1`), took 81.1 minutes and used 148.1 CPU minutes (GNU time, user and system), while other runs used the machine's other cores. The table gives that run's CPU minutes by bench, corner and fault, from each bench's own `bench_cpu_s` figure (`make cputable`). The three lane runs are the long pole. Each planted fault reruns a short bench: `eye` for the CTLE, `systematic` for the summer, `logic` for the logic and `place` for the layout.
+Expect `make lane` to take about 15 minutes of wall time for the `lane` bench at tt through `signoff sim` on an otherwise idle machine. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane cost 0.76 to 0.97 CPU seconds in one ngspice thread in the two-core CI run of d6043f6. That whole `.ci/run`, on a clean clone with an empty HOME and a copy of the shared lock beside it, pinned to two cores (`taskset -c 0,1`), took 127.3 minutes and used 237.4 CPU minutes (GNU time, user and system) on an otherwise idle machine. That is over the 100 minutes that the project allows on two cores, and over the 120 that CI has, so a two-core CI machine would not finish it (`signoff/pending`, item `ci_two_core_time`). The table gives that run's CPU minutes by bench, corner and fault, from each bench's own `bench_cpu_s` figure (`make cputable`). The offset bench's calibration and the three lane runs are the long poles. Each planted fault reruns a short bench: `eye` for the CTLE, `systematic` for the summer and the trim DAC, `logic` for the logic and `place` for the layout.
 
 | Bench or fault | tt | ss | ff | CPU minutes |
 |---|---|---|---|---|
-| `lane` | 20.4 | 20.2 | 22.4 | 63.0 |
-| `blocks` | 10.4 | 6.9 | 8.4 | 25.7 |
-| `flow` (no corner) | | | | 17.2 |
-| `law`, 18 crossings of 0.5 to 1.3 each | | | | 15.8 |
-| `offset` | 4.1 | 4.3 | 4.3 | 12.7 |
-| `logic` (no corner) | | | | 2.7 |
-| `place` (no corner) | | | | 2.0 |
-| `eye` | 0.4 | 0.2 | 0.5 | 1.1 |
-| `systematic` | 0.1 | 0.1 | 0.1 | 0.2 |
-| fault `ctle_degeneration_cap` on `eye` | 0.4 | 0.3 | 0.4 | 1.1 |
-| fault `summer_input_fins` on `systematic` | 0.1 | 0.1 | 0.1 | 0.4 |
-| fault `logic_tap_vote_sign` on `logic` | | | | 2.9 |
-| fault `layout_net_derate` on `place` | | | | 2.0 |
-| benches and faults | | | | 146.7 |
+| `offset` | 24.4 | 22.4 | 30.9 | 77.7 |
+| `lane` | 20.4 | 20.2 | 25.9 | 66.5 |
+| `blocks` | 11.9 | 8.3 | 9.7 | 29.8 |
+| `flow` (no corner) | | | | 25.5 |
+| `law`, 18 crossings of 0.6 to 1.3 each | | | | 15.6 |
+| `logic` (no corner) | | | | 3.9 |
+| `place` (no corner) | | | | 1.8 |
+| `systematic` | 0.6 | 0.6 | 0.6 | 1.7 |
+| `eye` | 0.4 | 0.3 | 0.4 | 1.1 |
+| fault `logic_tap_vote_sign` on `logic` | | | | 3.7 |
+| fault `summer_input_fins` on `systematic` | 0.9 | 0.9 | 0.9 | 2.8 |
+| fault `trim_sign_reversed` on `systematic` | 0.8 | 0.8 | 1.1 | 2.7 |
+| fault `layout_net_derate` on `place` | | | | 1.9 |
+| fault `ctle_degeneration_cap` on `eye` | 0.4 | 0.3 | 0.5 | 1.2 |
+| benches and faults | | | | 235.8 |
 
 Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt and refits the AGC DAC's string, `make wireload` runs the lane and offset benches at every corner with every wire load doubled, `make crossed` runs the `blocks` bench at the five crossed corners of the design note "Crossed corners" and the `lane` bench at the one with the smallest statistical eye, and writes `doc/results/crossed.txt` (about 45 minutes on two cores), `make flow` runs `rx_logic` through the stock OpenROAD flow into `build/flow` (about 20 minutes), `make trimlane` runs the `offset` bench at tt (or takes a finished one, `OFFSET_RUN=<signoff sim folder>`), then the transistor lane at tt with the mismatch sample whose untrimmed offset was largest on its phase, trimmed with the code that the logic's calibration found, and writes `doc/results/trimmed_lane.txt` (about 40 minutes), `make strobe_sweep` runs the detector's 16-decision sweep over seven codes at every corner (about 12 to 18 CPU hours), `make plots RUN=<spec folder> NAME="<run name>"` redraws the plots below from one whole run, and `make cputable RUN=<run folder>` prints the CPU minutes of a whole run by bench, corner and fault from each bench's own `bench_cpu_s` figure.
 
 ## Status and plots
 
-The two-core CI run of f6068d5 (`.ci/run` on a clean clone with an empty HOME and Debian's own Python first on PATH) ended in SIGNOFF OPEN, with the spec stage at 69 of 72 items and all four planted faults caught. The three items that failed stand in `signoff/pending`: the AGC regulating at 630 mVppd (it rests at code 0 at every corner, because the VGAs' gain rises with a large signal) and the two rows of the trimmed offset, which is not built yet. Every other row is met at tt, ss and ff, and the gain law meets its rows at all 18 crossings of the `law` bench. At 100 and 630 mVppd the transistor lane carried 254 and 127 PRBS7 bits without error at tt, ss and ff on the codes that the logic trained on the model, with eyes at 100 mVppd of 195.0, 171.7 and 193.8 mV at the summer (schematic). `make crossed` found no failed row at five crossed corners, and the lane at the worst of them carried both launches without error. These short runs prove no low error rate, and ngspice's devices are silent in transient. The model's timing margin at 1e-12 is 0.219, 0.205 and 0.224 UI, an estimate with its stated noise and jitter. The datasheet's "Open items" lists what stays open.
+The two-core CI run of d6043f6 (`.ci/run` on a clean clone with an empty HOME, Debian's own Python first on PATH and a copy of the shared lock beside it) ended in SIGNOFF OPEN, with the spec stage at 72 of 81 items and all five planted faults caught. The rows that failed stand in `signoff/pending`: the AGC regulating at 630 mVppd (it rests at code 0 at every corner, because the VGAs' gain rises with a large signal) and the eight rows of the input attenuator, which is not built yet. The slicer offset loop is built: a trim DAC on each summer and the logic's calibration, which the `offset` bench replays on the transistors of 100 mismatch samples at each corner. The offset after calibration is 0.95, 1.24 and 0.74 mV at 3 sigma at tt, ss and ff against 2 mV, and the untrimmed offset 8.58, 9.04 and 8.26 mV against 10 mV (schematic). At 100 and 630 mVppd the transistor lane carried 254 and 127 PRBS7 bits without error at tt, ss and ff on the codes that the logic trained on the model, with eyes at 100 mVppd of 194.0, 170.3 and 193.7 mV at the summer (schematic). `make trimlane` ran the lane at tt with the mismatch sample of the largest untrimmed offset (-6.83 mV) on the even phase at the code that its calibration found, and it carried both launches without error (`doc/results/trimmed_lane.txt`). These short runs prove no low error rate, and ngspice's devices are silent in transient. That two-core run took 127.3 minutes, over the 100 that the project allows, because of the calibration's transistor runs (see `signoff/pending`, item `ci_two_core_time`). The datasheet's "Open items" lists what stays open.
 
-Every plot names the run that made it. All but the routed logic come from the two-core CI run of f6068d5.
+Every plot names the run that made it. All but the routed logic come from the two-core CI run of d6043f6.
 
 | Plot | Source |
 |---|---|
