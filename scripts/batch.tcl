@@ -128,16 +128,19 @@ proc batch::commit {} {
 }
 
 # Write one run's section: command, exit, minutes and the listed figures
+# A run that this batch did not start, an earlier one, has no exit or minutes.
 # Returns 1 when the run left a figure out; the caller judges the exit code.
 proc batch::section {out title command key folder bench figures} {
-    lassign [outcome $key] code took
     set values [printed $folder $bench]
     set failed 0
     puts $out ""
     puts $out "\[$title\]"
     puts $out "command = $command"
-    puts $out "exit = $code"
-    puts $out "minutes = [format %.1f [expr {$took / 60.0}]]"
+    if {[llength [outcome $key]]} {
+        lassign [outcome $key] code took
+        puts $out "exit = $code"
+        puts $out "minutes = [format %.1f [expr {$took / 60.0}]]"
+    }
     foreach figure $figures {
         if {[dict exists $values $figure]} {
             puts $out "$figure = [dict get $values $figure]"

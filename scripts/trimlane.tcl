@@ -78,24 +78,10 @@ foreach line [split $picked \n] {
 }
 puts $out "# The other phase keeps the nominal cells and the trim code trained on the"
 puts $out "# model, as the lane bench's own runs do."
+set failed [batch::section $out "lane tt" $lane_command lane $lane_run lane $figures]
 if {$lane_report ne ""} {
-    set failed [batch::section $out "lane tt" $lane_command lane $lane_run lane $figures]
     foreach line [batch::rows $lane_report] {
         puts $out "signoff: $line"
-    }
-} else {
-    set failed 0
-    set values [batch::printed $lane_run lane]
-    puts $out ""
-    puts $out "\[lane tt\]"
-    puts $out "command = $lane_command"
-    foreach figure $figures {
-        if {[dict exists $values $figure]} {
-            puts $out "$figure = [dict get $values $figure]"
-        } else {
-            puts $out "$figure = not printed"
-            set failed 1
-        }
     }
 }
 close $out
