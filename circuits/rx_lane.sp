@@ -3,11 +3,11 @@
 .subckt rx_lane rxp rxn vcm ckp ckn ckdet vref ib0 ib1 ib2 ib3 ib4 ib5 ib6
 + agc0 agc1 agc2 agc3 agc4 agc5 tap0 tap1 tap2 tap3 tap4 tap5
 + elev0 elev1 elev2 elev3 elev4 trime0 trime1 trime2 trime3 trime4 trime5
-+ trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 d0 d1 d2 d3 d4 d5 d6 d7 ck1g5 err agcdec vdd vss
++ trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 atten d0 d1 d2 d3 d4 d5 d6 d7 ck1g5 err agcdec vdd vss
 
 * pads and gain control
-xpad rxp rxn vcm vdd vss pad_term
-xvga1 rxp rxn v1p v1n vc1 ib0 vdd vss vga1
+xpad rxp rxn vcm atten gp gn vdd vss pad_term
+xvga1 gp gn v1p v1n vc1 ib0 vdd vss vga1
 xvga2 v1p v1n v2p v2n vc2 ib1 vdd vss vga2
 xdac agc0 agc1 agc2 agc3 agc4 agc5 vcm ib2 vc1 vc2 vdd vss agc_dac
 xdet v2p v2n vdet ib6 vdd vss pdet

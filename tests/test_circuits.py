@@ -123,3 +123,16 @@ def test_lane_trims_sit_on_their_summers(name, outputs, bias):
     summer = [line.split() for line in elements(ROOT / "circuits" / "rx_lane.sp")
               if line.split()[-1] == "summer" and line.split()[11:13] == outputs]
     assert len(summer) == 1 and summer[0][13] == bias
+
+
+def test_pad_term_port_order():
+    ports = subckt_ports(ROOT / "circuits" / "pad_term.sp", "pad_term")
+    assert ports == ["padp", "padn", "vcm", "atten", "inp", "inn", "vdd", "vss"]
+
+
+def test_lane_feeds_vga1_from_the_attenuator():
+    ports = subckt_ports(ROOT / "circuits" / "rx_lane.sp", "rx_lane")
+    assert "atten" in ports
+    cards = {line.split()[0].lower(): line.split() for line in elements(ROOT / "circuits" / "rx_lane.sp")}
+    assert cards["xpad"][1:7] == ["rxp", "rxn", "vcm", "atten", "gp", "gn"]
+    assert cards["xvga1"][1:3] == ["gp", "gn"]

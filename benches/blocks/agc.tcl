@@ -9,6 +9,13 @@ namespace eval agc {
     variable large_levels {560.0 280.0 88.0}
     variable target_mvppd 200.0
     variable edge 20e-12
+    # The input attenuator's setting change, as the logic makes it: a step down
+    # at code setting_in in the direct setting goes to setting_in + setting_n
+    # attenuated, and a step up at setting_out attenuated to setting_out -
+    # setting_n direct (design note "Input attenuator").
+    variable setting_n 20
+    variable setting_in 29
+    variable setting_out 62
 }
 
 # Static code bits as deck placeholders
@@ -70,12 +77,21 @@ proc agc::sine_source {mvppd} {
     return "vinp srcp vcm dc 0 ac 0.5 sin(0 $amplitude 1g)\nvinn srcn vcm dc 0 ac 0.5 180 sin(0 -$amplitude 1g)"
 }
 
-proc agc::chain_subs {source code_subs} {
-    return [dict merge $code_subs [dict create source $source loads [agc::loads]]]
+# Level of the attenuator's setting, 1 for the tap
+proc agc::setting_subs {atten} {
+    return [dict create atten [expr {$atten ? [spice::get vdd] : 0}]]
+}
+
+proc agc::chain_subs {source code_subs {atten 0}} {
+    return [dict merge $code_subs [agc::setting_subs $atten] \
+        [dict create source $source loads [agc::loads]]]
 }
 
 proc agc::gain_table {} {
     variable codes
+    variable setting_n
+    variable setting_in
+    variable setting_out
     set body [spice::deck vga_chain.sp]\n[spice::deck vga_gain.sp]
     set table [file join [spice::get dir] vga_gain_table.txt]
     set out [open $table w]
@@ -90,6 +106,24 @@ proc agc::gain_table {} {
         dict set result $name $gain
     }
     close $out
+
+    # both setting changes, each against the direct law's gain at its code
+    set changes {}
+    foreach direct [list $setting_in [expr {$setting_out - $setting_n}]] \
+            attenuated [list [expr {$setting_in + $setting_n}] $setting_out] {
+        set figures [spice::run [format vga_gain_atten_c%02d $attenuated] $body \
+            [agc::chain_subs [agc::ac_source] [agc::code_subs $attenuated] 1]]
+        set gain [lindex [spice::need $figures gain] 0]
+        spice::report [format vga_gain_atten_db_c%02d $attenuated] $gain
+        lappend changes $direct=$attenuated=$gain
+    }
+    set setting [spice::figures [spice::python -m rxmeasure.setting $table \
+        --down [lindex $changes 0] --up [lindex $changes 1]]]
+    foreach name {agc_setting_step_db agc_setting_monotonic agc_setting_down_db agc_setting_up_db} {
+        set value [lindex [spice::need $setting $name] 0]
+        spice::report $name $value
+        dict set result $name $value
+    }
 
     set law [spice::figures [spice::python -m rxmeasure.gainlaw $table]]
     foreach name {vga_gain_range_db vga_linearity_db vga_max_step_db vga_mean_step_db

@@ -7,13 +7,29 @@ namespace eval frontend {
     variable strobe_count 13
 }
 
-# Measure the pad's termination and capacitance
+# Measure the pad's termination and capacitance, and the attenuator's path
+# into vga1's gates, in both settings
 proc frontend::pad {} {
-    set figures [spice::run pad [spice::deck frontend_pad.sp]]
-    lassign [spice::need $figures pad_cap_ff pad_term_ohm] cap ohm
-    spice::report pad_cap_ff $cap
-    spice::report pad_term_ohm $ohm
-    return [dict create pad_cap_ff $cap pad_term_ohm $ohm]
+    set result {}
+    set lf {}
+    foreach atten {0 1} suffix {"" _atten} {
+        set figures [spice::run pad$suffix [spice::deck frontend_pad.sp] [agc::setting_subs $atten]]
+        lassign [spice::need $figures pad_cap_ff pad_term_ohm] cap ohm
+        dict set result pad_cap${suffix}_ff $cap
+        dict set result pad_term${suffix}_ohm $ohm
+
+        set body [spice::deck vga_chain.sp]\n[spice::deck pad_path.sp]
+        set figures [spice::run pad_path$suffix $body [agc::chain_subs [agc::ac_source] \
+            [agc::code_subs $::agc::mid_code] $atten]]
+        lassign [spice::need $figures path_lf_db path_bw_ghz] gain bandwidth
+        dict set result pad_bw${suffix}_ghz $bandwidth
+        lappend lf $gain
+    }
+    dict set result atten_db [expr {[lindex $lf 0] - [lindex $lf 1]}]
+    dict for {name value} $result {
+        spice::report $name $value
+    }
+    return $result
 }
 
 # Measure the CTLE at vga2's output common mode under both summers

@@ -34,10 +34,13 @@ proc lane::code_lines {prefix bits value} {
 }
 
 # The trim codes are sign and magnitude, bit 5 set for a negative value.
-proc lane::codes {agc tap elev {trim_even 0} {trim_odd 0}} {
+# atten is the input attenuator's setting, 1 for the tap.
+proc lane::codes {agc tap elev {trim_even 0} {trim_odd 0} {atten 0}} {
+    set level [expr {$atten ? "{vdd}" : "0"}]
     return [join [list [lane::code_lines agc 6 $agc] [lane::code_lines tap 6 $tap] \
         [lane::code_lines elev 5 $elev] [lane::code_lines trime 6 $trim_even] \
-        [lane::code_lines trimo 6 $trim_odd]] \n]
+        [lane::code_lines trimo 6 $trim_odd] "vatten atten_src 0 $level" \
+        "ratten atten_src atten 1k"] \n]
 }
 
 proc lane::python_figures {args} {

@@ -23,7 +23,7 @@ vref vref 0 0.45
 xlane rxp rxn vcm ckp ckn ckdet vref ib0 ib1 ib2 ib3 ib4 ib5 ib6
 + agc0 agc1 agc2 agc3 agc4 agc5 tap0 tap1 tap2 tap3 tap4 tap5
 + elev0 elev1 elev2 elev3 elev4 trime0 trime1 trime2 trime3 trime4 trime5
-+ trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 d0 d1 d2 d3 d4 d5 d6 d7 ck1g5 err agcdec vdd 0 rx_lane
++ trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 atten d0 d1 d2 d3 d4 d5 d6 d7 ck1g5 err agcdec vdd 0 rx_lane
 
 .control
 option klu

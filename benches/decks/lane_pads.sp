@@ -9,7 +9,8 @@ vtxn srcn 0 0.0
 rtxp srcp txp 50
 rtxn srcn txn 50
 xch txp txn rxp rxn channel
-xpad rxp rxn vcm vdd 0 pad_term
+* attenuator in its direct setting, its outputs open
+xpad rxp rxn vcm 0 gp gn vdd 0 pad_term
 
 .control
 op

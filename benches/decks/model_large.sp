@@ -17,8 +17,8 @@ vcm vcm 0 0.5
 xbias_big ibb0 ibb1 ibb2 ibb3 ibb4 ibb5 ibb6 ibb7 vdd 0 bias_cgm
 xtx_big txpb txnb tx_big
 xch_big txpb txnb padpb padnb channel
-xpad_big padpb padnb vcm vdd 0 pad_term
-xvga1_big padpb padnb v1pb v1nb vc1b ibb0 vdd 0 vga1
+xpad_big padpb padnb vcm 0 gpb gnb vdd 0 pad_term
+xvga1_big gpb gnb v1pb v1nb vc1b ibb0 vdd 0 vga1
 xvga2_big v1pb v1nb v2pb v2nb vc2b ibb1 vdd 0 vga2
 xdac_big agc0 agc1 agc2 agc3 agc4 agc5 vcm ibb2 vc1b vc2b vdd 0 agc_dac
 xctle_big v2pb v2nb eqpb eqnb ibb3 vdd 0 ctle
@@ -28,8 +28,8 @@ xdet_big v2pb v2nb vdetb ibb4 vdd 0 pdet
 xbias_small ibs0 ibs1 ibs2 ibs3 ibs4 ibs5 ibs6 ibs7 vdd 0 bias_cgm
 xtx_small txps txns tx_small
 xch_small txps txns padps padns channel
-xpad_small padps padns vcm vdd 0 pad_term
-xvga1_small padps padns v1ps v1ns vc1s ibs0 vdd 0 vga1
+xpad_small padps padns vcm 0 gps gns vdd 0 pad_term
+xvga1_small gps gns v1ps v1ns vc1s ibs0 vdd 0 vga1
 xvga2_small v1ps v1ns v2ps v2ns vc2s ibs1 vdd 0 vga2
 xdac_small agc0 agc1 agc2 agc3 agc4 agc5 vcm ibs2 vc1s vc2s vdd 0 agc_dac
 xctle_small v2ps v2ns eqps eqns ibs3 vdd 0 ctle
@@ -43,6 +43,8 @@ nspare5s ibs5 ibs5 0 0 nmos_lvt l=20n nfin=4
 nspare6s ibs6 ibs6 0 0 nmos_lvt l=20n nfin=4
 nspare7s ibs7 ibs7 0 0 nmos_lvt l=20n nfin=4
 
+cw_gpb gpb 0 {cwire}
+cw_gnb gnb 0 {cwire}
 cw_v1pb v1pb 0 {cwire}
 cw_v1nb v1nb 0 {cwire}
 cw_v2pb v2pb 0 {cwire}
@@ -50,6 +52,8 @@ cw_v2nb v2nb 0 {cwire}
 cw_eqpb eqpb 0 {cwire}
 cw_eqnb eqnb 0 {cwire}
 cw_vdetb vdetb 0 {cwire}
+cw_gps gps 0 {cwire}
+cw_gns gns 0 {cwire}
 cw_v1ps v1ps 0 {cwire}
 cw_v1ns v1ns 0 {cwire}
 cw_v2ps v2ps 0 {cwire}

@@ -23,8 +23,9 @@ rib7 ib7 0 10k
 * analog chain of the lane top, slicers clocked high as while they sample
 vhi hi 0 {vdd}
 vlo lo 0 0
-xpad rxp rxn vcm vdd 0 pad_term
-xvga1 rxp rxn v1p v1n vc1 ib0 vdd 0 vga1
+* attenuator in its direct setting
+xpad rxp rxn vcm 0 gp gn vdd 0 pad_term
+xvga1 gp gn v1p v1n vc1 ib0 vdd 0 vga1
 xvga2 v1p v1n v2p v2n vc2 ib1 vdd 0 vga2
 xdac agc0 agc1 agc2 agc3 agc4 agc5 vcm ib2 vc1 vc2 vdd 0 agc_dac
 xdet v2p v2n vdet ib6 vdd 0 pdet

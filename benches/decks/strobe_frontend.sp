@@ -27,8 +27,9 @@ cvref vref 0 {0.3p*cscale}
 * transmitter, channel and gain control
 xtx txp txn tx
 xch txp txn rxp rxn channel
-xpad rxp rxn vcm vdd 0 pad_term
-xvga1 rxp rxn v1p v1n vc1 ib0 vdd 0 vga1
+* attenuator in its direct setting
+xpad rxp rxn vcm 0 gp gn vdd 0 pad_term
+xvga1 gp gn v1p v1n vc1 ib0 vdd 0 vga1
 xvga2 v1p v1n v2p v2n vc2 ib1 vdd 0 vga2
 xdac agc0 agc1 agc2 agc3 agc4 agc5 vcm ib2 vc1 vc2 vdd 0 agc_dac
 
@@ -46,6 +47,8 @@ xsume eqp eqn fbp fbn 0 0 0 0 0 0 sumep sumen ib4 vdd 0 summer
 xsumo eqp eqn fbn fbp 0 0 0 0 0 0 sumop sumon ib5 vdd 0 summer
 
 * wire load on every local net
+cw_gp gp 0 {cwire}
+cw_gn gn 0 {cwire}
 cw_v1p v1p 0 {cwire}
 cw_v1n v1n 0 {cwire}
 cw_v2p v2p 0 {cwire}

@@ -30,8 +30,10 @@ ragc5 agc5_src agc5 1k
 
 * chain
 xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 vdd_bias 0 bias_cgm
-xpad padp padn vcm vdd 0 pad_term
-xvga1 padp padn v1p v1n vc1 ib0 vdd_vga1 0 vga1
+* attenuator setting, a CMOS level
+vatten atten 0 {{atten}}
+xpad padp padn vcm atten gp gn vdd 0 pad_term
+xvga1 gp gn v1p v1n vc1 ib0 vdd_vga1 0 vga1
 xvga2 v1p v1n v2p v2n vc2 ib1 vdd_vga2 0 vga2
 xdac agc0 agc1 agc2 agc3 agc4 agc5 vcm ib2 vc1 vc2 vdd_dac 0 agc_dac
 {{loads}}
@@ -42,6 +44,8 @@ nspare6 ib6 ib6 0 0 nmos_lvt l=20n nfin=4
 nspare7 ib7 ib7 0 0 nmos_lvt l=20n nfin=4
 
 * wire load on the chain's nets
+cw_gp gp 0 {{cwire}}
+cw_gn gn 0 {{cwire}}
 cw_v1p v1p 0 {{cwire}}
 cw_v1n v1n 0 {{cwire}}
 cw_v2p v2p 0 {{cwire}}
