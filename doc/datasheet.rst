@@ -25,6 +25,15 @@ Design
                                      +-- agc_dac (6-bit string, two rising wipers) <-- agc[5:0]
 
 The signal enters at a 50 Ω termination behind a 150 fF pad with ESD clamps.
+The termination is split at a tap of 22.7 Ω to ``vcm``, and PMOS pass
+devices of 96 fins pass either the pad or the tap to vga1's gates, set by
+the lane port ``atten`` (1 for the tap, 6.86 dB down). No DC current flows in
+the legs, so vga1's input common mode does not move with the setting. The
+pass devices add about 16 fF to each pad in the direct setting. A change of
+setting is one step of the AGC: down from direct code 29 to attenuated code
+49, and up from attenuated code 62 to direct code 42, which leaves 13 codes
+of hysteresis (design note "Input attenuator"). The logic does not switch
+the setting yet, and the lane runs in the direct setting.
 Two VGA stages set the gain, a fixed source-degenerated CTLE shapes the
 channel, and two half-rate summers, each with one direct DFE tap fed by the
 other phase's decision, drive StrongARM slicers on both phases of the
@@ -192,6 +201,10 @@ Lane ports
      - offset trim of the even and the odd summer in sign and magnitude,
        ``trime5`` and ``trimo5`` the sign. A positive code raises the
        summer's output.
+   * - ``atten``
+     - in
+     - input attenuator's setting, 1 for the termination's tap (6.86 dB
+       down); the benches hold it at 0, because the logic has no setting bit yet
    * - ``d0`` to ``d7``, ``ck1g5``
      - out
      - data at 1.5625 GHz and its clock. Sample ``d`` on the falling edge of
@@ -1338,7 +1351,10 @@ Open items
 
 These stand in ``signoff/pending``. In the two-core CI run of d6043f6 the
 rows that fail are ``agc_regulates_630`` at tt, ss and ff and the eight rows
-of the input attenuator, which nothing measures yet. Every other row is met
+of the input attenuator, which nothing measured then. Since then the
+attenuator is built, and its six rows of the setting change are met in
+single-bench runs; the two rows of the amplitude-step test wait for the
+logic. Every other row is met
 at tt, ss and ff and at every crossing of the ``law`` bench. The other items
 are figures of the plan's budgets and reviews, study runs, two repeated
 cases of the logic bench and the time of the two-core CI run.
@@ -1355,19 +1371,25 @@ cases of the logic bench and the time of the two-core CI run.
        gives (see "Large signals"). At ss with 105 °C, 0.665 V and passives
        low it ended at code 5. Four attempts at the large-signal gain are
        recorded in the design note "Crossed corners".
-   * - Input attenuator (``agc_setting_step``, ``agc_setting_monotonic``,
-       their ``_crossed`` and ``_passives`` rows, ``agc_square_settle``,
+   * - Input attenuator in the logic (``agc_square_settle``,
        ``agc_square_rails``)
-     - Not built. The lane has no input attenuator for the AGC to switch, so
-       no bench measures a setting change or runs the amplitude-step test.
+     - The attenuator is built and its setting changes meet
+       ``agc_setting_step`` and ``agc_setting_monotonic`` at tt, ss and ff and
+       at every crossing in single-bench runs (design note "Input
+       attenuator"). The logic has no setting bit yet, so the lane runs in the
+       direct setting and the amplitude-step test is not built.
+   * - Pad and attenuator budget (``pad_term_budget``)
+     - The pass devices bring each pad to 165.3, 176.2 and 155.0 fF at tt, ss
+       and ff against about 155 to 160 fF in the plan, and the selected path
+       into vga1's gates reaches 23.1, 17.7 and 29.0 GHz against at least
+       20 GHz.
    * - CI time on two cores (``ci_two_core_time``)
-     - The two-core CI run of d6043f6 took 127.3 minutes against 100. The
-       ``offset`` bench's calibration runs six steps of transistor runs at
-       each corner, and that bench took 24.4, 22.4 and 30.9 CPU minutes at
-       tt, ss and ff (4.1 to 4.3 before). Decks of five samples, a padded
-       flow and shorter lane runs have cut the work since (design note
-       "Two-core CI over its time after the offset loop"), but no two-core
-       run has yet ended within 100 minutes.
+     - The two-core CI run of d6043f6 took 127.3 minutes against 100. Decks
+       of five samples, a padded flow and shorter lane runs cut the work
+       since, and the run of 1ce302d took 115.3 minutes and 213.0 CPU
+       minutes, the lane bench at a slow hour of this machine (design note
+       "Two-core CI over its time after the offset loop"). No two-core run
+       has yet ended within 100 minutes.
    * - Trim DAC budget (``trim_dac_budget``)
      - Each trim DAC draws 0.163, 0.160 and 0.169 mA at full code at tt, ss
        and ff against its budget of 0.15 mA, because its step is sized for
@@ -1409,5 +1431,5 @@ SIGNOFF PASS on a clean clone of commit 4cce8d7, with the spec stage at 49 of
 the crossings, the trimmed offset or the AGC at 630 mVppd. No release check
 of f6068d5 was run.
 
-A second DFE tap and an input attenuator for the top of the launch range are
-later work.
+A second DFE tap, and the logic and model of the input attenuator, are later
+work.

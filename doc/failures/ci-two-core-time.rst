@@ -58,12 +58,44 @@ Tried and dropped
      one core took 5% more CPU each than one alone, so oversubscription is
      not where the time goes.
 
+Attempts
+   Three whole two-core runs, each ``env HOME=$(mktemp -d) CI=true taskset
+   -c 0,1 /usr/bin/time -v bash .ci/run`` on a clean clone with a copy of
+   the shared lock beside it:
+
+   ========  ==========  ============  ========================================
+   Commit    Wall, min   CPU, min      Notes
+   ========  ==========  ============  ========================================
+   d6043f6   127.3       237.4         before the cuts above, machine idle
+   db0622f   over 102    not known     with the cuts; stopped while its law
+                                       crossings ran at 102 minutes
+   1ce302d   115.3       213.0         with the cuts, green (SIGNOFF OPEN on
+                                       the rows of ``signoff/pending``)
+   ========  ==========  ============  ========================================
+
+   In the run of 1ce302d the benches summed to 210.6 CPU minutes (``make
+   cputable``): offset 46.2 against 77.7, flow 14.8 against 25.5, but lane
+   85.4 against 66.5. The lane ran in the run's first 45 minutes, when the
+   reference five-sample offset deck took 6.6 to 10.3 CPU seconds against
+   3.9 on a fast hour, so the lane's rise is the machine's. From its 49th
+   minute to its end, law, blocks and lane benches of this session ran on
+   the other six cores for most of the time, so that run was not on an
+   otherwise idle machine.
+
 Left
-   The CPU of each run on this machine varies by up to a factor of two over
+   The CPU of each run on this machine varies by up to a factor of 2.6 over
    a day with nothing else running (the same five-sample deck took 3.9 s and
-   7.8 s of CPU an hour apart), so a two-core CI time is a figure of one run.
-   What remains costs what its decisions and bits cost: the lane bench about
-   63 CPU minutes, the offset bench about 48, the blocks bench 30 and the law
-   16. One continuous ngspice run a group with ``offset_cal`` in ``d_cosim``
-   would save the lead and operating point of every calibration step, about
-   12% of the loop.
+   10.3 s of CPU), so a two-core CI time is a figure of one run. On the
+   CPU of the 1ce302d run with the lane at the d6043f6 run's 66.5 minutes
+   the benches would sum to about 192 CPU minutes, about 103 minutes of wall
+   time at the 1.86 cores that the runs keep busy, still over 100. What
+   remains costs what its decisions and bits cost: the lane bench 66 to 85
+   CPU minutes, the offset bench about 46, the blocks bench 27 and the law
+   15. The operating point of a five-sample calibration deck took 0.47 of
+   its 7.8 CPU seconds at tt, so one continuous ngspice run a group with
+   ``offset_cal`` in ``d_cosim`` would save about 6% of the loop, about
+   three CPU minutes in all. The change that would remove the cause is in
+   the benches' structure: the lane bench measures again, at each corner,
+   the blocks that the ``blocks`` bench measures (about 5.5 of its 19 CPU
+   minutes at tt in the run of db0622f: the detector, clock, slicer
+   threshold and large-signal steps), because benches share no results.

@@ -25,31 +25,31 @@ Two commands do all the set-up on a fresh machine. Each first makes a virtual en
 | `make lane` | runs the `lane` bench at the typical corner through `signoff sim`, shows each step as it starts and each figure as it comes, and ends in success when the lane ran to its end, listing any row that the run did not measure |
 | `make test` | runs the unit tests, then the whole `signoff run signoff/lane.toml` |
 
-Expect `make lane` to take about 15 minutes of wall time for the `lane` bench at tt through `signoff sim` on an otherwise idle machine. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane cost 0.76 to 0.97 CPU seconds in one ngspice thread in the two-core CI run of d6043f6. That whole `.ci/run`, on a clean clone with an empty HOME and a copy of the shared lock beside it, pinned to two cores (`taskset -c 0,1`), took 127.3 minutes and used 237.4 CPU minutes (GNU time, user and system) on an otherwise idle machine. That is over the 100 minutes that the project allows on two cores, and over the 120 that CI has, so a two-core CI machine would not finish it (`signoff/pending`, item `ci_two_core_time`). The table gives that run's CPU minutes by bench, corner and fault, from each bench's own `bench_cpu_s` figure (`make cputable`). The offset bench's calibration and the three lane runs are the long poles. Since that run the offset bench draws five samples a deck with its held inputs as DC sources, the flow pads its cells by one site and holds back half the M2 and M3 tracks from global routing, and the lane's PRBS7 runs end 36 UI sooner. In single-bench runs through `signoff sim` of the offset change of 79e19b5 (schematic, 100 samples a corner) this took the offset bench from 1466 to 1013 CPU seconds at tt and from 1853 to 1090 at ff, and in one flow run of each setting the flow bench went from 1384 to 903 (design note "Two-core CI over its time after the offset loop"). The CPU time of the same ngspice deck varied between 3.9 and 9.4 seconds on this machine over one day with nothing else running, so a two-core time is the figure of one run. Each planted fault reruns a short bench: `eye` for the CTLE, `systematic` for the summer and the trim DAC, `logic` for the logic and `place` for the layout.
+Expect `make lane` to take about 15 minutes of wall time for the `lane` bench at tt through `signoff sim` on an otherwise idle machine. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane cost 0.76 to 0.97 CPU seconds in one ngspice thread in the two-core CI run of d6043f6. The last whole `.ci/run`, of commit 1ce302d on a clean clone with an empty HOME and a copy of the shared lock beside it, pinned to two cores (`taskset -c 0,1`), took 115.3 minutes and used 213.0 CPU minutes (GNU time, user and system), and ended green with SIGNOFF OPEN on the rows of `signoff/pending`. That is over the 100 minutes that the project allows on two cores (`signoff/pending`, item `ci_two_core_time`, with the two runs before it). The machine was not idle for all of it: from the run's 49th minute to its end, benches of the input attenuator ran on the other six cores for most of the time. The table gives that run's CPU minutes by bench, corner and fault, from each bench's own `bench_cpu_s` figure (`make cputable`). Against the run of d6043f6 (237.4 CPU minutes, 127.3 minutes of wall time), the offset bench draws five samples a deck with its held inputs as DC sources (46.2 CPU minutes against 77.7), the flow pads its cells by one site and holds back half the M2 and M3 tracks from global routing (14.8 against 25.5), and the lane's PRBS7 runs end 36 UI sooner. The lane took 85.4 CPU minutes against 66.5, because it ran while this machine was slow: the same ngspice deck took between 3.9 and 10.3 CPU seconds over one day with nothing else running, so a two-core time is the figure of one run (design note "Two-core CI over its time after the offset loop"). Each planted fault reruns a short bench: `eye` for the CTLE, `systematic` for the summer and the trim DAC, `logic` for the logic and `place` for the layout.
 
 | Bench or fault | tt | ss | ff | CPU minutes |
 |---|---|---|---|---|
-| `offset` | 24.4 | 22.4 | 30.9 | 77.7 |
-| `lane` | 20.4 | 20.2 | 25.9 | 66.5 |
-| `blocks` | 11.9 | 8.3 | 9.7 | 29.8 |
-| `flow` (no corner) | | | | 25.5 |
-| `law`, 18 crossings of 0.6 to 1.3 each | | | | 15.6 |
-| `logic` (no corner) | | | | 3.9 |
-| `place` (no corner) | | | | 1.8 |
-| `systematic` | 0.6 | 0.6 | 0.6 | 1.7 |
-| `eye` | 0.4 | 0.3 | 0.4 | 1.1 |
-| fault `logic_tap_vote_sign` on `logic` | | | | 3.7 |
-| fault `summer_input_fins` on `systematic` | 0.9 | 0.9 | 0.9 | 2.8 |
-| fault `trim_sign_reversed` on `systematic` | 0.8 | 0.8 | 1.1 | 2.7 |
-| fault `layout_net_derate` on `place` | | | | 1.9 |
-| fault `ctle_degeneration_cap` on `eye` | 0.4 | 0.3 | 0.5 | 1.2 |
-| benches and faults | | | | 235.8 |
+| `lane` | 31.3 | 29.9 | 24.2 | 85.4 |
+| `offset` | 16.0 | 15.1 | 15.1 | 46.2 |
+| `blocks` | 12.8 | 6.3 | 8.3 | 27.4 |
+| `law`, 18 crossings of 0.5 to 1.4 each | | | | 14.9 |
+| `flow` (no corner) | | | | 14.8 |
+| `logic` (no corner) | | | | 2.9 |
+| `place` (no corner) | | | | 2.2 |
+| `systematic` | 0.7 | 0.7 | 0.7 | 2.1 |
+| `eye` | 0.5 | 0.3 | 0.6 | 1.5 |
+| fault `logic_tap_vote_sign` on `logic` | | | | 4.3 |
+| fault `summer_input_fins` on `systematic` | 1.2 | 1.1 | 0.9 | 3.1 |
+| fault `trim_sign_reversed` on `systematic` | 0.8 | 0.7 | 0.8 | 2.3 |
+| fault `layout_net_derate` on `place` | | | | 2.1 |
+| fault `ctle_degeneration_cap` on `eye` | 0.5 | 0.3 | 0.6 | 1.3 |
+| benches and faults | | | | 210.6 |
 
 Other targets: `make blocks` runs the block benches at tt, `make channel` refits the channel and rewrites its SPICE ladder, `make agcfit` measures the 64-code gain law at tt and refits the AGC DAC's string, `make wireload` runs the lane and offset benches at every corner with every wire load doubled, `make crossed` runs the `blocks` bench at the five crossed corners of the design note "Crossed corners" and the `lane` bench at the one with the smallest statistical eye, and writes `doc/results/crossed.txt` (about 45 minutes on two cores), `make flow` runs `rx_logic` through the stock OpenROAD flow into `build/flow` (about 20 minutes), `make trimlane` runs the `offset` bench at tt (or takes a finished one, `OFFSET_RUN=<signoff sim folder>`), then the transistor lane at tt with the mismatch sample whose untrimmed offset was largest on its phase, trimmed with the code that the logic's calibration found, and writes `doc/results/trimmed_lane.txt` (about 40 minutes), `make strobe_sweep` runs the detector's 16-decision sweep over seven codes at every corner (about 12 to 18 CPU hours), `make plots RUN=<spec folder> NAME="<run name>"` redraws the plots below from one whole run, and `make cputable RUN=<run folder>` prints the CPU minutes of a whole run by bench, corner and fault from each bench's own `bench_cpu_s` figure.
 
 ## Status and plots
 
-The two-core CI run of d6043f6 (`.ci/run` on a clean clone with an empty HOME, Debian's own Python first on PATH and a copy of the shared lock beside it) ended in SIGNOFF OPEN, with the spec stage at 72 of 81 items and all five planted faults caught. The rows that failed stand in `signoff/pending`: the AGC regulating at 630 mVppd (it rests at code 0 at every corner, because the VGAs' gain rises with a large signal) and the eight rows of the input attenuator, which is not built yet. The slicer offset loop is built: a trim DAC on each summer and the logic's calibration, which the `offset` bench replays on the transistors of 100 mismatch samples at each corner. The offset after calibration is 0.95, 1.24 and 0.74 mV at 3 sigma at tt, ss and ff against 2 mV, and the untrimmed offset 8.58, 9.04 and 8.26 mV against 10 mV (schematic). At 100 and 630 mVppd the transistor lane carried 254 and 127 PRBS7 bits without error at tt, ss and ff on the codes that the logic trained on the model, with eyes at 100 mVppd of 194.0, 170.3 and 193.7 mV at the summer (schematic). `make trimlane` ran the lane at tt with the mismatch sample of the largest untrimmed offset (-6.83 mV) on the even phase at the code that its calibration found, and it carried both launches without error (`doc/results/trimmed_lane.txt`). These short runs prove no low error rate, and ngspice's devices are silent in transient. That two-core run took 127.3 minutes, over the 100 that the project allows, because of the calibration's transistor runs (see `signoff/pending`, item `ci_two_core_time`). The datasheet's "Open items" lists what stays open.
+The two-core CI run of d6043f6 (`.ci/run` on a clean clone with an empty HOME, Debian's own Python first on PATH and a copy of the shared lock beside it) ended in SIGNOFF OPEN, with the spec stage at 72 of 81 items and all five planted faults caught. The rows that failed stand in `signoff/pending`: the AGC regulating at 630 mVppd (it rests at code 0 at every corner, because the VGAs' gain rises with a large signal) and the eight rows of the input attenuator, which was not built then. The attenuator is built since: a tap on the termination that PMOS pass devices select for vga1's gates. Its setting changes met `agc_setting_step` and `agc_setting_monotonic` at tt, ss and ff and at every crossing in single-bench runs through `signoff sim` (schematic), and the lane at tt carried 254 and 127 PRBS7 bits without error in the direct setting (design note "Input attenuator"). The logic does not switch it yet, so `agc_regulates_630` and the two rows of the amplitude-step test stay pending. The slicer offset loop is built: a trim DAC on each summer and the logic's calibration, which the `offset` bench replays on the transistors of 100 mismatch samples at each corner. The offset after calibration is 0.95, 1.24 and 0.74 mV at 3 sigma at tt, ss and ff against 2 mV, and the untrimmed offset 8.58, 9.04 and 8.26 mV against 10 mV (schematic). At 100 and 630 mVppd the transistor lane carried 254 and 127 PRBS7 bits without error at tt, ss and ff on the codes that the logic trained on the model, with eyes at 100 mVppd of 194.0, 170.3 and 193.7 mV at the summer (schematic). `make trimlane` ran the lane at tt with the mismatch sample of the largest untrimmed offset (-6.83 mV) on the even phase at the code that its calibration found, and it carried both launches without error (`doc/results/trimmed_lane.txt`). These short runs prove no low error rate, and ngspice's devices are silent in transient. That two-core run took 127.3 minutes, and the run of 1ce302d, after the cuts above, 115.3 minutes, both over the 100 that the project allows (see `signoff/pending`, item `ci_two_core_time`). The datasheet's "Open items" lists what stays open.
 
 Every plot names the run that made it. All but the routed logic come from the two-core CI run of d6043f6.
 
