@@ -80,9 +80,12 @@ Fix
    item ``pad_term_budget``). The pole is the pass device's resistance into
    vga1's input pair of 720 fins, so a wider device adds pad capacitance as
    fast as it adds bandwidth; a smaller vga1 input pair, or the attenuator
-   placed behind a first stage, would move it. The lane at tt carried 254
-   and 127 PRBS7 bits without error with an eye of 191.0 mV at 100 mVppd
-   (194.0 mV before).
+   placed behind a first stage, would move it. The lane (``signoff sim``
+   on commit 3ad4aef, whose circuits and benches are those of the
+   attenuator's commit) carried 254 and 127 PRBS7 bits without error at tt,
+   ss and ff in the direct setting, with eyes at 100 mVppd of 191.0, 164.7
+   and 189.9 mV at the summer (194.0, 170.3 and 193.7 mV in the two-core CI
+   run of d6043f6), and every lane row but ``agc_regulates_630`` met.
    The complement of the setting for the tap's devices is made in
    ``pad_term`` by one small inverter, because the lane top holds only leaf
    blocks, so ``pad_term``'s ports are the plan's without ``attenb``.
