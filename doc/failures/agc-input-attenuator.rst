@@ -64,10 +64,8 @@ Fix
    Measured with this choice (``signoff sim``, schematic, on the working tree
    of this note's commit): the ``blocks`` bench gave changes of 0.167, 0.082
    and 0.219 dB at tt, ss and ff, and the ``law`` bench 0.078 to 0.310 dB at
-   the twelve crossings of ss and ff, every change in the direction of its
-   decision. At the six crossings of tt the ``law`` bench gave 0.066 to
-   0.279 dB with pass devices of 160 fins, which moved the change at tt by
-   less than 0.0001 dB against 96 fins in the ``blocks`` bench.
+   the 18 crossings (the six of tt on commit 3ad4aef, which has the same
+   circuits and benches), every change in the direction of its decision.
 
    The pass devices have 96 fins: the selected path into ``vga1``'s gates
    reached 23.4 GHz at tt with 96 fins and 25.5 GHz with 160 (short AC decks
