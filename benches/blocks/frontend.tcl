@@ -12,14 +12,14 @@ namespace eval frontend {
 proc frontend::pad {} {
     set result {}
     set lf {}
+    set path [spice::deck vga_chain.sp]\n[spice::deck pad_path.sp]
     foreach atten {0 1} suffix {"" _atten} {
         set figures [spice::run pad$suffix [spice::deck frontend_pad.sp] [agc::setting_subs $atten]]
         lassign [spice::need $figures pad_cap_ff pad_term_ohm] cap ohm
         dict set result pad_cap${suffix}_ff $cap
         dict set result pad_term${suffix}_ohm $ohm
 
-        set body [spice::deck vga_chain.sp]\n[spice::deck pad_path.sp]
-        set figures [spice::run pad_path$suffix $body [agc::chain_subs [agc::ac_source] \
+        set figures [spice::run pad_path$suffix $path [agc::chain_subs [agc::ac_source] \
             [agc::code_subs $::agc::mid_code] $atten]]
         lassign [spice::need $figures path_lf_db path_bw_ghz] gain bandwidth
         dict set result pad_bw${suffix}_ghz $bandwidth

@@ -16,6 +16,9 @@ import numpy as np
 from sunward_rx.modelbuild import GainTableError as SettingError
 from sunward_rx.modelbuild import read_gain_table as read_table
 
+# the largest gain step that the specification allows one decision, dB
+LARGEST_STEP_DB = 0.35
+
 
 def parse_change(text):
     """DIRECT=ATTENUATED=GAIN: the direct code, the attenuated code and its gain in dB."""
@@ -49,14 +52,14 @@ def changes(gains, down, up):
     }
 
 
-def search(tables, step, hysteresis, largest=0.35):
+def search(tables, step, hysteresis):
     """Change codes with the narrowest window of spans over every table.
 
     Each table is a direct law. For a step of `step` codes, the change down at
     code c_in spans gains[c_in + step] - gains[c_in], and the change up at
     c_out spans gains[c_out] - gains[c_out - step]. An attenuation A in dB
     meets the limit at every table when every span lies within
-    [A - largest, A]. The small-signal hysteresis c_out - step - c_in is at
+    [A - LARGEST_STEP_DB, A]. The small-signal hysteresis c_out - step - c_in is at
     least `hysteresis` codes. Returns (width, c_in, c_out, lowest span,
     highest span), narrowest first and then widest hysteresis.
     """
@@ -113,7 +116,8 @@ def main_search(argv):
         print("step  c_in  c_out  spans, dB        attenuation window, dB")
         for step in range(args.steps[0], args.steps[1] + 1):
             width, c_in, c_out, low, high = search(tables, step, args.hysteresis)[0]
-            window = f"{high:.3f} to {low + 0.35:.3f}" if width <= 0.35 else "none"
+            window = (f"{high:.3f} to {low + LARGEST_STEP_DB:.3f}" if width <= LARGEST_STEP_DB
+                      else "none")
             print(f"{step:4d}  {c_in:4d}  {c_out:5d}  {low:.3f} to {high:.3f}  {window}")
     except SettingError as error:
         print(f"setting: {error}", file=sys.stderr)
