@@ -29,7 +29,9 @@ The termination is split at a tap of 22.7 Ω to ``vcm``, and PMOS pass
 devices of 96 fins pass either the pad or the tap to vga1's gates, set by
 the lane port ``atten`` (1 for the tap, 6.86 dB down). No DC current flows in
 the legs, so vga1's input common mode does not move with the setting. The
-pass devices add about 16 fF to each pad in the direct setting. A change of
+pass devices add about 15 fF to each pad in the direct setting (165.3 fF at
+tt, and 6.856 dB of attenuation, in the ``blocks`` bench through ``signoff
+sim`` on commit 299b911, schematic). A change of
 setting is one step of the AGC: down from direct code 29 to attenuated code
 49, and up from attenuated code 62 to direct code 42, which leaves 13 codes
 of hysteresis (design note "Input attenuator"). The logic does not switch
@@ -1375,14 +1377,17 @@ cases of the logic bench and the time of the two-core CI run.
        ``agc_square_rails``)
      - The attenuator is built and its setting changes meet
        ``agc_setting_step`` and ``agc_setting_monotonic`` at tt, ss and ff and
-       at every crossing in single-bench runs (design note "Input
+       at every crossing in single-bench runs of ``blocks`` and ``law``
+       through ``signoff sim`` on commits 299b911 and 3ad4aef, which share
+       their circuits and benches (schematic, design note "Input
        attenuator"). The logic has no setting bit yet, so the lane runs in the
        direct setting and the amplitude-step test is not built.
    * - Pad and attenuator budget (``pad_term_budget``)
      - The pass devices bring each pad to 165.3, 176.2 and 155.0 fF at tt, ss
        and ff against about 155 to 160 fF in the plan, and the selected path
        into vga1's gates reaches 23.1, 17.7 and 29.0 GHz against at least
-       20 GHz.
+       20 GHz (``blocks`` through ``signoff sim`` on commit 299b911,
+       schematic).
    * - CI time on two cores (``ci_two_core_time``)
      - The two-core CI run of d6043f6 took 127.3 minutes against 100. Decks
        of five samples, a padded flow and shorter lane runs cut the work
