@@ -560,10 +560,14 @@ signal at the start fails OFFSET (OFFSET, active) and leaves both trims at 0.
 A launch far below the range never makes the detector say "too large" at
 code 63, so WAIT times out (WAIT, time-out), as it does when no signal comes.
 The integrator's own top rail (AGC, railed) remains for a launch that the
-detector sees only now and then at code 63. Data stuck at 0 fails the PRBS
-step on its count of ones. At 630 mVppd
-the loop rests at code 0 with ``agc_floor`` set and training goes on, because
-the VGA's gain still expands at large signals (see "Open items").
+detector sees only now and then at code 63. Data stuck at 0 with the
+default CTRL of 0x0003 fails TAP on its time-out (TAP, time-out), because
+the tap and level loops take only the samples whose paired bit is 1 and
+never get one. With ``tap_override`` and ``elev_override`` set, TAP ends at
+once and data stuck at 0 fails PRBS on its count of ones (PRBS, ones). At
+630 mVppd the loop rests at code 0 with ``agc_floor`` set and training goes
+on, because the VGA's gain still expands at large signals (see "Open
+items").
 
 To run the lane on fixed codes, write AGC_CODE, TAP_CODE, ELEV_CODE and
 TRIM_CODE and set ``agc_override``, ``tap_override``, ``elev_override`` and
@@ -584,7 +588,8 @@ failed all stand in the pending list (see "Open items"). The sections on the
 transistor lane, its training, the trim DAC, the input offset, the logic's
 planted faults and the energy of the trim DACs come from the two-core CI run
 of commit d6043f6 instead, which ended in SIGNOFF OPEN with the spec stage at
-72 of 81 items and the faults stage at 5 of 5.
+72 of 81 items and the faults stage at 5 of 5, except for the transistor
+lane's figures that name the later runs of the shipped circuits.
 
 Each bench measures its own figures at each corner, because benches share no
 results. The ``blocks`` bench measures every block on the schematic and
@@ -605,34 +610,41 @@ Transistor lane
 The PRBS7 run at 100 mVppd simulates 31.9 ns (398 bit times, 361 of them
 with data) and compares 254 bits with those sent. The run at 630 mVppd
 simulates 21.7 ns (271 bit times) and compares 127 bits. Eyes are those of
-the worse of the two summers, over the compared bits. Every figure comes
-from the two-core CI run of commit d6043f6, on the schematic, at the codes
-that the logic trained on the model of the same run, both trim codes 0.
+the worse of the two summers, over the compared bits. Every figure is from
+the schematic, at the codes that the logic trained on the model of the same
+run, both trim codes 0, with the input attenuator in its direct setting. The
+bit errors, the eye heights at 100 mVppd and the energy come from the
+``lane`` bench run alone on the shipped circuits (``signoff sim
+signoff/lane.toml lane``, at ss and ff on commit 3ad4aef and at tt on the
+same circuits and benches before that commit). Those runs met every lane row
+but ``agc_regulates_630``, and their other figures were not kept. The rows
+whose source reads "before the attenuator" come from the two-core CI run of
+commit d6043f6, which predates the attenuator's pass devices.
 
-==================================================================  =====  =====  =====  =============================  ============================================
+==================================================================  =====  =====  =====  =============================  ===========================================
 Figure                                                              tt     ss     ff     Limit                          Source
-==================================================================  =====  =====  =====  =============================  ============================================
+==================================================================  =====  =====  =====  =============================  ===========================================
 Bit errors, 100 mVppd                                               0      0      0      0                              schematic, 254 bits
-Launch swing of that run, mVppd                                     100.0  99.6   100.4  at most 101                    schematic
-Eye height at the summer, 100 mVppd, mV                             194.0  170.3  193.7  at least 40 at ss              schematic, 254 bits
-Eye width at the summer, 100 mVppd, UI                              0.908  0.824  0.929  at least 0.4 at ss             schematic, 254 bits
+Launch swing of that run, mVppd                                     100.0  99.6   100.4  at most 101                    schematic, before the attenuator
+Eye height at the summer, 100 mVppd, mV                             191.0  164.7  189.9  at least 40 at ss              schematic, 254 bits
+Eye width at the summer, 100 mVppd, UI                              0.908  0.824  0.929  at least 0.4 at ss             schematic, 254 bits, before the attenuator
 Bit errors, 630 mVppd                                               0      0      0      0                              schematic, 127 bits
-Launch swing of that run, mVppd                                     628.3  624.6  632.8                                 schematic
-Eye height at the summer, 630 mVppd, mV                             220.7  209.1  170.6                                 schematic, 127 bits
-Eye width at the summer, 630 mVppd, UI                              0.848  0.795  0.896                                 schematic, 127 bits
-Energy, 100 mVppd run, pJ/bit                                       0.577  0.528  0.648  at most 1.3 at tt              schematic, 254 bits
-Latency, launch of a bit to the ``ck1g5`` edge that samples it, UI  33.5   33.8   33.3                                  schematic
-Main cursor h0 at the summer, lone bit, mV                          98.7   95.6   92.8                                  schematic
-First post-cursor h1, lone bit, mV                                  15.4   17.8   14.6                                  schematic
-Level DAC top over h0, 100 mVppd                                    2.82   2.63   3.40   at least 1.25                  schematic
-Level DAC top over h0, 630 mVppd                                    2.45   2.30   3.01   at least 1.25                  schematic
-Error samples checked against the summer, disagreeing               24, 0  22, 0  22, 0  at least 10, none disagreeing  schematic, 254 bits
-The slicer's threshold against its modelled level, mV               0      0      -1     within 20                      schematic, 254 bits
-Error slicer changes, 100 mVppd                                     74     80     52     at least 16                    schematic, 254 bits
-Error slicer changes, 630 mVppd                                     29     23     15     at least 8                     schematic, 127 bits
-Detector decision flips within, codes of the trained code           1      1      1      at most 1                      schematic, three strobes a code at 100 mVppd
-CPU time of the 100 mVppd run, s a simulated bit                    0.80   0.76   0.97                                  ngspice, one thread
-==================================================================  =====  =====  =====  =============================  ============================================
+Launch swing of that run, mVppd                                     628.3  624.6  632.8                                 schematic, before the attenuator
+Eye height at the summer, 630 mVppd, mV                             220.7  209.1  170.6                                 schematic, 127 bits, before the attenuator
+Eye width at the summer, 630 mVppd, UI                              0.848  0.795  0.896                                 schematic, 127 bits, before the attenuator
+Energy, 100 mVppd run, pJ/bit                                       0.578  0.529  0.648  at most 1.3 at tt              schematic, 254 bits
+Latency, launch of a bit to the ``ck1g5`` edge that samples it, UI  33.5   33.8   33.3                                  schematic, before the attenuator
+Main cursor h0 at the summer, lone bit, mV                          98.7   95.6   92.8                                  schematic, before the attenuator
+First post-cursor h1, lone bit, mV                                  15.4   17.8   14.6                                  schematic, before the attenuator
+Level DAC top over h0, 100 mVppd                                    2.82   2.63   3.40   at least 1.25                  schematic, before the attenuator
+Level DAC top over h0, 630 mVppd                                    2.45   2.30   3.01   at least 1.25                  schematic, before the attenuator
+Error samples checked against the summer, disagreeing               24, 0  22, 0  22, 0  at least 10, none disagreeing  schematic, 254 bits, before the attenuator
+The slicer's threshold against its modelled level, mV               0      0      -1     within 20                      schematic, 254 bits, before the attenuator
+Error slicer changes, 100 mVppd                                     74     80     52     at least 16                    schematic, 254 bits, before the attenuator
+Error slicer changes, 630 mVppd                                     29     23     15     at least 8                     schematic, 127 bits, before the attenuator
+Detector flip from a precharged start, codes from the trained code  1      1      1      at most 1                      schematic, 100 mVppd, before the attenuator
+CPU time of the 100 mVppd run, s a simulated bit                    0.80   0.76   0.97                                  ngspice, one thread, before the attenuator
+==================================================================  =====  =====  =====  =============================  ===========================================
 
 The error check counts a sample when the summer lies more than 10 mV from
 the error slicer's threshold at its instant. It takes that threshold within
@@ -641,13 +653,18 @@ note "Error pairing at ff met the level model's error").
 
 The detector check runs the transistor front end (channel, pads, both VGAs
 with the AGC DAC, the CTLE and summers as load, the detector and its
-comparator) one code below and one code above the trained code, with three
-strobes a code at evenly spread phases of the pattern. At ss and ff the
-majority said "too small" below and "too large" above at every corner, so
-the flip lies within one code of the trained code (row ``agc_flip``). Before
-the AGC DAC's replica loops were damped, the gain at tt rose over several
-nanoseconds once a signal was present, and the flip there lay two codes away
-(design note "VGA gain that rises over nanoseconds at tt").
+comparator) one code below and one code above the trained code, from a
+precharged detector, with three strobes a code at evenly spread phases of
+the pattern. In this check the majority said "too small" below and "too
+large" above at every corner, so the flip lies within one code of the
+trained code (row ``agc_flip``). The check does not show where a settled
+detector flips. With strobes taken after the detector has settled, the
+detector still says "too small" more than one code above the trained code at
+ss and ff, so a transistor AGC loop settles at more gain than the code that
+the logic trains on the model. The lane carries its bits at the trained
+codes. Before the AGC DAC's replica loops were damped, the gain at tt rose
+over several nanoseconds once a signal was present, and the flip there lay
+two codes away (design note "VGA gain that rises over nanoseconds at tt").
 
 The bench transmitter rests 1 mV on the side of a zero until its first bit.
 With exactly no difference every slicer met a tie at its first decisions,
@@ -940,6 +957,12 @@ nominal cells with four planted input offsets of -8.5, -3.2, +1.9 and
 largest residual at the specification's 2 mV. It takes under a minute a
 corner.
 
+Both benches hold both references of the error slicer at 0.5 V, a level of
+zero, so their figures leave out the error slicer's kickback into the even
+summer. The lane runs the level at code 16 in the OFFSET step and at 12 to
+16 after training, where the error slicer decides 0 at every strobe on a
+quiet input.
+
 ===============================================  =====  =====  =====  ===================  ============================
 Figure                                           tt     ss     ff     Limit                Bench
 ===============================================  =====  =====  =====  ===================  ============================
@@ -958,12 +981,17 @@ Offset with no mismatch, mV                      0.015  0.147  -0.07  magnitude 
 Worst residual of four planted offsets, mV       0.40   0.60   0.40   at most 2            ``systematic``
 ===============================================  =====  =====  =====  ===================  ============================
 
-All figures are from the schematic, in the two-core CI run of d6043f6. The residual is one trim step
-of the search at most for a monotonic DAC and a noiseless slicer, plus the
-DAC's own mismatch and the slicer's memory. No sample railed. With the trim
-DAC at code 0 on every summer the untrimmed figure rose from 8.35, 8.68 and
-8.21 mV (two-core CI run of f6068d5, without the DAC and with the error
-slicer on every sample) and stays under its limit.
+All figures are from the schematic, in the two-core CI run of d6043f6. At
+the lane's level codes the error slicer's kickback puts the even phase's
+offset with no mismatch beyond 1 mV in magnitude at tt, ss and ff, and
+brings the even phase's own untrimmed figure close to the 10 mV limit. The
+odd phase, whose summer carries no error slicer, holds the 1 mV bound. The
+residual is one trim step of the search at most for a monotonic DAC and a
+noiseless slicer, plus the DAC's own mismatch and the slicer's memory. No
+sample railed. With the trim DAC at code 0 on every summer the untrimmed
+figure rose from 8.35, 8.68 and 8.21 mV (two-core CI run of f6068d5, without
+the DAC and with the error slicer on every sample) and stays under its
+limit.
 
 Logic bench
 ~~~~~~~~~~~
@@ -998,16 +1026,16 @@ cases of the offset loop:
   after WAIT_TIMEOUT decisions
 
 Four cases must fail: a launch of 10 mVppd (the detector never says "too
-large" at code 63, so WAIT times out), data stuck at 0, the live input and
-the silent transmitter. The bench then repeats both trainings and their
-steps at the committed tt, ss and ff models with seeds 1 to 10, each through
-OFFSET and WAIT with offsets of 0. A repeated case that misses a check is
-printed with its corner, seed and check and counted in
-``train_seed_misses``, not in the failures. A repeat that gives no result
-counts as a failure. Every figure below is from the logic on the committed
-models, not from the transistor lane, in one run of
-``signoff sim signoff/lane.toml logic`` on the offset loop's RTL before it
-was committed.
+large" at code 63, so WAIT times out), data stuck at 0 with ``tap_override``
+and ``elev_override`` set, the live input and the silent transmitter. The
+bench then repeats both trainings and their steps at the committed tt, ss
+and ff models with seeds 1 to 10, each through OFFSET and WAIT with offsets
+of 0. A repeated case that misses a check is printed with its corner, seed
+and check and counted in ``train_seed_misses``, not in the failures. A
+repeat that gives no result counts as a failure. Every figure below is from
+the logic on the committed models, not from the transistor lane, in one run
+of ``signoff sim signoff/lane.toml logic`` on the offset loop's RTL before
+it was committed.
 
 ==========================================================  ============  ================
 Figure                                                      Value         Limit
@@ -1025,13 +1053,14 @@ Repeated cases at tt, ss and ff over seeds 1 to 10, missed  150, 2
 A live input at the start failed OFFSET 0.028 µs after the start, at the
 first decision. A transmitter that never started failed WAIT after 2.03 µs
 with WAIT_TIMEOUT at 64, and a launch of 10 mVppd failed WAIT after the
-default 1024 decisions, 33.5 µs into training. Data stuck at 0 failed the
-PRBS step on its count of ones. The two repeated cases that missed are the
-630 mVppd training at the ff model with seed 3 (tap 6 against an h1 of 3.59
-tap steps) and the 100 mVppd training at the ff model with seed 10 (tap 1
-against 4.37), each outside the bench's own check of two codes. Both are the
-tap's dither of finding L14. The miss at the ff model with seed 7 of earlier
-runs no longer occurs, because OFFSET and WAIT move every later decision.
+default 1024 decisions, 33.5 µs into training. Data stuck at 0, with both
+overrides set, failed the PRBS step on its count of ones. The two repeated
+cases that missed are the 630 mVppd training at the ff model with seed 3
+(tap 6 against an h1 of 3.59 tap steps) and the 100 mVppd training at the ff
+model with seed 10 (tap 1 against 4.37), each outside the bench's own check
+of two codes. Both are the tap's dither of finding L14. The miss at the ff
+model with seed 7 of earlier runs no longer occurs, because OFFSET and WAIT
+move every later decision.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -1160,29 +1189,33 @@ scripts/wireload.tcl --benches lane --corners tt``, results in
 (``signoff sim signoff/lane.toml lane --corner ff --at cwire=0.3e-15``),
 schematic, 254 and 127 bits:
 
-================================  ============  ============
-Figure, doubled loads             tt            ff
-================================  ============  ============
-Bit errors, 100 and 630 mVppd     0, 0          0, 0
-Eye height, 100 mVppd, mV         194.6         191.2
-Eye height, 630 mVppd, mV         219.8         143.2
-Error slicer changes, 100 / 630   46, 29        70, 19
-Detector flip, codes              1             1
-================================  ============  ============
+==============================================  ============  ============
+Figure, doubled loads                           tt            ff
+==============================================  ============  ============
+Bit errors, 100 and 630 mVppd                   0, 0          0, 0
+Eye height, 100 mVppd, mV                       194.6         191.2
+Eye height, 630 mVppd, mV                       219.8         143.2
+Error slicer changes, 100 / 630                 46, 29        70, 19
+Detector flip from a precharged start, codes    1             1
+==============================================  ============  ============
 
-The error slicer changes at both launches, and the detector flips within
-one code of the trained code. The ff run predates the damped replica loops
-of the AGC DAC and was not repeated. The ff runs had stopped on their time step until the bench
-transmitter rested 1 mV off zero before its first bit, because every slicer
-met an exact tie at its first decisions (design note "Lane runs without an
-operating point at ff").
+The error slicer changes at both launches, and in the strobe check from a
+precharged start the detector flips within one code of the trained code (see
+"Transistor lane" for a settled detector). The ff run predates the damped
+replica loops of the AGC DAC and was not repeated. The ff runs had stopped
+on their time step until the bench transmitter rested 1 mV off zero before
+its first bit, because every slicer met an exact tie at its first decisions
+(design note "Lane runs without an operating point at ff").
 
 Plots
 -----
 
 ``make plots RUN=<spec folder> NAME="<run name>"`` draws every plot below
 from the run folders of one whole ``signoff run`` and writes the run's name
-into each image. The plots here come from the two-core CI run of f6068d5.
+into each image. The plots here come from the two-core CI run of d6043f6,
+which predates the input attenuator, so the summer eyes are those of the
+lane before it (see "Transistor lane" for the eye heights of the shipped
+lane).
 The routed logic under "Logic layout" comes from another run, named there.
 The generator checks each model figure that it draws against the figure that
 the run printed and fails if they differ.
@@ -1355,10 +1388,10 @@ These stand in ``signoff/pending``. In the two-core CI run of d6043f6 the
 rows that fail are ``agc_regulates_630`` at tt, ss and ff and the eight rows
 of the input attenuator, which nothing measured then. Since then the
 attenuator is built, and its six rows of the setting change are met in
-single-bench runs; the two rows of the amplitude-step test wait for the
-logic. Every other row is met
-at tt, ss and ff and at every crossing of the ``law`` bench. The other items
-are figures of the plan's budgets and reviews, study runs, two repeated
+single-bench runs. The two rows of the amplitude-step test are not built,
+and ``agc_square_rails`` would fail with the built logic. Every other row is
+met at tt, ss and ff and at every crossing of the ``law`` bench. The other
+items are figures of the plan's budgets and reviews, study runs, two repeated
 cases of the logic bench and the time of the two-core CI run.
 
 .. list-table::
@@ -1381,7 +1414,11 @@ cases of the logic bench and the time of the two-core CI run.
        through ``signoff sim`` on commits 299b911 and 3ad4aef, which share
        their circuits and benches (schematic, design note "Input
        attenuator"). The logic has no setting bit yet, so the lane runs in the
-       direct setting and the amplitude-step test is not built.
+       direct setting and the amplitude-step test is not built. With the
+       built logic the AGC already rests on code 0 at 630 mVppd
+       (``agc_regulates_630``), so every 630 mVppd half period of the test
+       would end on a rail and ``agc_square_rails`` fails now, not only for
+       want of its test.
    * - Pad and attenuator budget (``pad_term_budget``)
      - The pass devices bring each pad to 165.3, 176.2 and 155.0 fF at tt, ss
        and ff against about 155 to 160 fF in the plan, and the selected path

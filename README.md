@@ -49,13 +49,13 @@ Other targets: `make blocks` runs the block benches at tt, `make channel` refits
 
 ## Status and plots
 
-The two-core CI run of d6043f6 (`.ci/run` on a clean clone with an empty HOME, Debian's own Python first on PATH and a copy of the shared lock beside it) ended in SIGNOFF OPEN, with the spec stage at 72 of 81 items and all five planted faults caught. The rows that failed stand in `signoff/pending`: the AGC regulating at 630 mVppd (it rests at code 0 at every corner, because the VGAs' gain rises with a large signal) and the eight rows of the input attenuator, which was not built then. The attenuator is built since: a tap on the termination that PMOS pass devices select for vga1's gates. Its setting changes met `agc_setting_step` and `agc_setting_monotonic` at tt, ss and ff and at every crossing in single-bench runs of `blocks` and `law` through `signoff sim` on commits 299b911 and 3ad4aef, which share their circuits and benches (schematic), and the lane carried 254 and 127 PRBS7 bits without error at tt, ss and ff in the direct setting, with eyes at 100 mVppd of 191.0, 164.7 and 189.9 mV (`lane` through `signoff sim` on 3ad4aef and, at tt, on the same circuits and benches before that commit; schematic; design note "Input attenuator"). The logic does not switch it yet, so `agc_regulates_630` and the two rows of the amplitude-step test stay pending. The slicer offset loop is built: a trim DAC on each summer and the logic's calibration, which the `offset` bench replays on the transistors of 100 mismatch samples at each corner. The offset after calibration is 0.95, 1.24 and 0.74 mV at 3 sigma at tt, ss and ff against 2 mV, and the untrimmed offset 8.58, 9.04 and 8.26 mV against 10 mV (schematic). At 100 and 630 mVppd the transistor lane carried 254 and 127 PRBS7 bits without error at tt, ss and ff on the codes that the logic trained on the model, with eyes at 100 mVppd of 194.0, 170.3 and 193.7 mV at the summer (schematic). `make trimlane` ran the lane at tt with the mismatch sample of the largest untrimmed offset (-6.83 mV) on the even phase at the code that its calibration found, and it carried both launches without error (`doc/results/trimmed_lane.txt`). These short runs prove no low error rate, and ngspice's devices are silent in transient. That two-core run took 127.3 minutes, and the run of 1ce302d, after the cuts above, 115.3 minutes, both over the 100 that the project allows (see `signoff/pending`, item `ci_two_core_time`). The datasheet's "Open items" lists what stays open.
+The two-core CI run of d6043f6 (`.ci/run` on a clean clone with an empty HOME, Debian's own Python first on PATH and a copy of the shared lock beside it) ended in SIGNOFF OPEN, with the spec stage at 72 of 81 items and all five planted faults caught. The rows that failed stand in `signoff/pending`: the AGC regulating at 630 mVppd (it rests at code 0 at every corner, because the VGAs' gain rises with a large signal) and the eight rows of the input attenuator, which was not built then. The attenuator is built since: a tap on the termination that PMOS pass devices select for vga1's gates. Its setting changes met `agc_setting_step` and `agc_setting_monotonic` at tt, ss and ff and at every crossing in single-bench runs of `blocks` and `law` through `signoff sim` on commits 299b911 and 3ad4aef, which share their circuits and benches (schematic), and the lane carried 254 and 127 PRBS7 bits without error at tt, ss and ff in the direct setting, with eyes at 100 mVppd of 191.0, 164.7 and 189.9 mV (`lane` through `signoff sim` on 3ad4aef and, at tt, on the same circuits and benches before that commit; schematic; design note "Input attenuator"). The logic does not switch it yet, so `agc_regulates_630` and the two rows of the amplitude-step test stay pending. The slicer offset loop is built: a trim DAC on each summer and the logic's calibration, which the `offset` bench replays on the transistors of 100 mismatch samples at each corner. The offset after calibration is 0.95, 1.24 and 0.74 mV at 3 sigma at tt, ss and ff against 2 mV, and the untrimmed offset 8.58, 9.04 and 8.26 mV against 10 mV (schematic). The bench holds the error slicer's references at a level of zero, and at the lane's level codes the error slicer's kickback brings the even phase's untrimmed figure close to 10 mV (datasheet, "Input offset"). `make trimlane` ran the lane at tt with the mismatch sample of the largest untrimmed offset (-6.83 mV) on the even phase at the code that its calibration found, and it carried both launches without error (`doc/results/trimmed_lane.txt`). These short runs prove no low error rate, and ngspice's devices are silent in transient. That two-core run took 127.3 minutes, and the run of 1ce302d, after the cuts above, 115.3 minutes, both over the 100 that the project allows (see `signoff/pending`, item `ci_two_core_time`). The datasheet's "Open items" lists what stays open.
 
 Every plot names the run that made it. All but the routed logic come from the two-core CI run of d6043f6.
 
 | Plot | Source |
 |---|---|
-| [Summer eyes at tt](doc/plots/eye_tt.png), [ss](doc/plots/eye_ss.png), [ff](doc/plots/eye_ff.png) | schematic, PRBS7 at 100 mVppd, 254 bits compared |
+| [Summer eyes at tt](doc/plots/eye_tt.png), [ss](doc/plots/eye_ss.png), [ff](doc/plots/eye_ff.png) | schematic, PRBS7 at 100 mVppd, 254 bits compared, the lane before the input attenuator |
 | [Bathtub at 1e-12](doc/plots/bathtub.png) | model estimate with the noise of each corner, 1.0 ps rms random and 0.10 UI dual-Dirac jitter |
 | [Training trace](doc/plots/training.png) | logic in Icarus on each corner's model, 100 mVppd |
 | [Gain law](doc/plots/gain_law.png) | schematic, blocks bench |
