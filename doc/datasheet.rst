@@ -588,8 +588,8 @@ failed all stand in the pending list (see "Open items"). The sections on the
 transistor lane, its training, the trim DAC, the input offset, the logic's
 planted faults and the energy of the trim DACs come from the two-core CI run
 of commit d6043f6 instead, which ended in SIGNOFF OPEN with the spec stage at
-72 of 81 items and the faults stage at 5 of 5, except for the transistor
-lane's figures that name the later runs of the shipped circuits.
+72 of 81 items and the faults stage at 5 of 5. The table of the transistor
+lane comes from a later CI run of the shipped circuits, named there.
 
 Each bench measures its own figures at each corner, because benches share no
 results. The ``blocks`` bench measures every block on the schematic and
@@ -610,41 +610,39 @@ Transistor lane
 The PRBS7 run at 100 mVppd simulates 31.9 ns (398 bit times, 361 of them
 with data) and compares 254 bits with those sent. The run at 630 mVppd
 simulates 21.7 ns (271 bit times) and compares 127 bits. Eyes are those of
-the worse of the two summers, over the compared bits. Every figure is from
-the schematic, at the codes that the logic trained on the model of the same
-run, both trim codes 0, with the input attenuator in its direct setting. The
-bit errors, the eye heights at 100 mVppd and the energy come from the
-``lane`` bench run alone on the shipped circuits (``signoff sim
-signoff/lane.toml lane``, at ss and ff on commit 3ad4aef and at tt on the
-same circuits and benches before that commit). Those runs met every lane row
-but ``agc_regulates_630``, and their other figures were not kept. The rows
-whose source reads "before the attenuator" come from the two-core CI run of
-commit d6043f6, which predates the attenuator's pass devices.
+the worse of the two summers, over the compared bits. Every figure comes
+from the CI run of commit c3bd47a (``.ci/run`` on a clean clone with an empty
+HOME and a copy of the shared lock beside it, on eight cores), on the
+schematic of the shipped circuits with the input attenuator in its direct
+setting, at the codes that the logic trained on the model of the same run,
+both trim codes 0. The ``lane`` runs of commit 3ad4aef at ss and ff, and at
+tt on the same circuits and benches before that commit, gave the same eye
+heights at 100 mVppd and the same energy.
 
-==================================================================  =====  =====  =====  =============================  ===========================================
+==================================================================  =====  =====  =====  =============================  ============================================
 Figure                                                              tt     ss     ff     Limit                          Source
-==================================================================  =====  =====  =====  =============================  ===========================================
+==================================================================  =====  =====  =====  =============================  ============================================
 Bit errors, 100 mVppd                                               0      0      0      0                              schematic, 254 bits
-Launch swing of that run, mVppd                                     100.0  99.6   100.4  at most 101                    schematic, before the attenuator
+Launch swing of that run, mVppd                                     100.0  99.6   100.4  at most 101                    schematic
 Eye height at the summer, 100 mVppd, mV                             191.0  164.7  189.9  at least 40 at ss              schematic, 254 bits
-Eye width at the summer, 100 mVppd, UI                              0.908  0.824  0.929  at least 0.4 at ss             schematic, 254 bits, before the attenuator
+Eye width at the summer, 100 mVppd, UI                              0.909  0.811  0.927  at least 0.4 at ss             schematic, 254 bits
 Bit errors, 630 mVppd                                               0      0      0      0                              schematic, 127 bits
-Launch swing of that run, mVppd                                     628.3  624.6  632.8                                 schematic, before the attenuator
-Eye height at the summer, 630 mVppd, mV                             220.7  209.1  170.6                                 schematic, 127 bits, before the attenuator
-Eye width at the summer, 630 mVppd, UI                              0.848  0.795  0.896                                 schematic, 127 bits, before the attenuator
+Launch swing of that run, mVppd                                     628.3  624.5  632.8                                 schematic
+Eye height at the summer, 630 mVppd, mV                             217.2  205.2  170.0                                 schematic, 127 bits
+Eye width at the summer, 630 mVppd, UI                              0.847  0.780  0.899                                 schematic, 127 bits
 Energy, 100 mVppd run, pJ/bit                                       0.578  0.529  0.648  at most 1.3 at tt              schematic, 254 bits
-Latency, launch of a bit to the ``ck1g5`` edge that samples it, UI  33.5   33.8   33.3                                  schematic, before the attenuator
-Main cursor h0 at the summer, lone bit, mV                          98.7   95.6   92.8                                  schematic, before the attenuator
-First post-cursor h1, lone bit, mV                                  15.4   17.8   14.6                                  schematic, before the attenuator
-Level DAC top over h0, 100 mVppd                                    2.82   2.63   3.40   at least 1.25                  schematic, before the attenuator
-Level DAC top over h0, 630 mVppd                                    2.45   2.30   3.01   at least 1.25                  schematic, before the attenuator
-Error samples checked against the summer, disagreeing               24, 0  22, 0  22, 0  at least 10, none disagreeing  schematic, 254 bits, before the attenuator
-The slicer's threshold against its modelled level, mV               0      0      -1     within 20                      schematic, 254 bits, before the attenuator
-Error slicer changes, 100 mVppd                                     74     80     52     at least 16                    schematic, 254 bits, before the attenuator
-Error slicer changes, 630 mVppd                                     29     23     15     at least 8                     schematic, 127 bits, before the attenuator
-Detector flip from a precharged start, codes from the trained code  1      1      1      at most 1                      schematic, 100 mVppd, before the attenuator
-CPU time of the 100 mVppd run, s a simulated bit                    0.80   0.76   0.97                                  ngspice, one thread, before the attenuator
-==================================================================  =====  =====  =====  =============================  ===========================================
+Latency, launch of a bit to the ``ck1g5`` edge that samples it, UI  33.6   33.9   33.4                                  schematic
+Main cursor h0 at the summer, lone bit, mV                          97.7   94.0   92.2                                  schematic
+First post-cursor h1, lone bit, mV                                  16.0   17.9   14.2                                  schematic
+Level DAC top over h0, 100 mVppd                                    2.85   2.68   3.42   at least 1.25                  schematic
+Level DAC top over h0, 630 mVppd                                    2.48   2.34   3.04   at least 1.25                  schematic
+Error samples checked against the summer, disagreeing               22, 0  23, 0  22, 0  at least 10, none disagreeing  schematic, 254 bits
+The slicer's threshold against its modelled level, mV               0      0      -1     within 20                      schematic, 254 bits
+Error slicer changes, 100 mVppd                                     68     70     46     at least 16                    schematic, 254 bits
+Error slicer changes, 630 mVppd                                     24     18     24     at least 8                     schematic, 127 bits
+Detector flip from a precharged start, codes from the trained code  1      1      1      at most 1                      schematic, three strobes a code at 100 mVppd
+CPU time of the 100 mVppd run, s a simulated bit                    1.16   0.92   0.97                                  ngspice, one thread
+==================================================================  =====  =====  =====  =============================  ============================================
 
 The error check counts a sample when the summer lies more than 10 mV from
 the error slicer's threshold at its instant. It takes that threshold within
@@ -678,8 +676,8 @@ The ``lane`` bench runs ``rx_logic`` in Icarus around the corner's model at
 each launch, from the reset values with CTRL = 0x0003, with the transmitter
 quiet until WAIT. The balance code is
 the fractional code whose gain in the model meets the loop's target at that
-launch. Tap codes are in sign and magnitude. The figures come from the same
-CI run.
+launch. Tap codes are in sign and magnitude. The figures come from the
+two-core CI run of d6043f6.
 
 ===========================================  =========  =========  =========  =================================
 Figure                                       tt         ss         ff         Source
@@ -1214,8 +1212,7 @@ Plots
 from the run folders of one whole ``signoff run`` and writes the run's name
 into each image. The plots here come from the two-core CI run of d6043f6,
 which predates the input attenuator, so the summer eyes are those of the
-lane before it (see "Transistor lane" for the eye heights of the shipped
-lane).
+lane before it (see "Transistor lane" for the eyes of the shipped lane).
 The routed logic under "Logic layout" comes from another run, named there.
 The generator checks each model figure that it draws against the figure that
 the run printed and fails if they differ.

@@ -25,7 +25,7 @@ Two commands do all the set-up on a fresh machine. Each first makes a virtual en
 | `make lane` | runs the `lane` bench at the typical corner through `signoff sim`, shows each step as it starts and each figure as it comes, and ends in success when the lane ran to its end, listing any row that the run did not measure |
 | `make test` | runs the unit tests, then the whole `signoff run signoff/lane.toml` |
 
-Expect `make lane` to take about 15 minutes of wall time for the `lane` bench at tt through `signoff sim` on an otherwise idle machine. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane cost 0.76 to 0.97 CPU seconds in one ngspice thread in the two-core CI run of d6043f6. The last whole `.ci/run`, of commit 1ce302d on a clean clone with an empty HOME and a copy of the shared lock beside it, pinned to two cores (`taskset -c 0,1`), took 115.3 minutes and used 213.0 CPU minutes (GNU time, user and system), and ended green with SIGNOFF OPEN on the rows of `signoff/pending`. That is over the 100 minutes that the project allows on two cores (`signoff/pending`, item `ci_two_core_time`, with the two runs before it). The machine was not idle for all of it: from the run's 49th minute to its end, benches of the input attenuator ran on the other six cores for most of the time. The table gives that run's CPU minutes by bench, corner and fault, from each bench's own `bench_cpu_s` figure (`make cputable`). Against the run of d6043f6 (237.4 CPU minutes, 127.3 minutes of wall time), the offset bench draws five samples a deck with its held inputs as DC sources (46.2 CPU minutes against 77.7), the flow pads its cells by one site and holds back half the M2 and M3 tracks from global routing (14.8 against 25.5), and the lane's PRBS7 runs end 36 UI sooner. The lane took 85.4 CPU minutes against 66.5, because it ran while this machine was slow: the same ngspice deck took between 3.9 and 10.3 CPU seconds over one day with nothing else running, so a two-core time is the figure of one run (design note "Two-core CI over its time after the offset loop"). Each planted fault reruns a short bench: `eye` for the CTLE, `systematic` for the summer and the trim DAC, `logic` for the logic and `place` for the layout.
+Expect `make lane` to take about 15 minutes of wall time for the `lane` bench at tt through `signoff sim` on an otherwise idle machine. The lane bench measures again every block that its model is built from, because benches share no results, and a simulated bit of the transistor lane cost 0.76 to 0.97 CPU seconds in one ngspice thread in the two-core CI run of d6043f6. The last two-core `.ci/run`, of commit 1ce302d on a clean clone with an empty HOME and a copy of the shared lock beside it, pinned to two cores (`taskset -c 0,1`), took 115.3 minutes and used 213.0 CPU minutes (GNU time, user and system), and ended green with SIGNOFF OPEN on the rows of `signoff/pending`. That is over the 100 minutes that the project allows on two cores (`signoff/pending`, item `ci_two_core_time`, with the two runs before it). The machine was not idle for all of it: from the run's 49th minute to its end, benches of the input attenuator ran on the other six cores for most of the time. The table gives that run's CPU minutes by bench, corner and fault, from each bench's own `bench_cpu_s` figure (`make cputable`). Against the run of d6043f6 (237.4 CPU minutes, 127.3 minutes of wall time), the offset bench draws five samples a deck with its held inputs as DC sources (46.2 CPU minutes against 77.7), the flow pads its cells by one site and holds back half the M2 and M3 tracks from global routing (14.8 against 25.5), and the lane's PRBS7 runs end 36 UI sooner. The lane took 85.4 CPU minutes against 66.5, because it ran while this machine was slow: the same ngspice deck took between 3.9 and 10.3 CPU seconds over one day with nothing else running, so a two-core time is the figure of one run (design note "Two-core CI over its time after the offset loop"). Each planted fault reruns a short bench: `eye` for the CTLE, `systematic` for the summer and the trim DAC, `logic` for the logic and `place` for the layout.
 
 | Bench or fault | tt | ss | ff | CPU minutes |
 |---|---|---|---|---|
