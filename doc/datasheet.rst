@@ -655,14 +655,14 @@ comparator) one code below and one code above the trained code, from a
 precharged detector, with three strobes a code at evenly spread phases of
 the pattern. In this check the majority said "too small" below and "too
 large" above at every corner, so the flip lies within one code of the
-trained code (row ``agc_flip``). The check does not show where a settled
-detector flips. With strobes taken after the detector has settled, the
-detector still says "too small" more than one code above the trained code at
-ss and ff, so a transistor AGC loop settles at more gain than the code that
-the logic trains on the model. The lane carries its bits at the trained
-codes. Before the AGC DAC's replica loops were damped, the gain at tt rose
-over several nanoseconds once a signal was present, and the flip there lay
-two codes away (design note "VGA gain that rises over nanoseconds at tt").
+trained code (row ``agc_flip``). With strobes taken after the detector has
+settled, the detector still says "too small" more than one code above the
+trained code at ss and ff, so a transistor AGC loop settles at more gain
+than the code that the logic trains on the model (runs outside the project's
+benches, not recorded here). The lane carries its bits at the trained codes.
+Before the AGC DAC's replica loops were damped, the gain at tt rose over
+several nanoseconds once a signal was present, and the flip there lay two
+codes away (design note "VGA gain that rises over nanoseconds at tt").
 
 The bench transmitter rests 1 mV on the side of a zero until its first bit.
 With exactly no difference every slicer met a tie at its first decisions,
@@ -982,14 +982,14 @@ Worst residual of four planted offsets, mV       0.40   0.60   0.40   at most 2 
 All figures are from the schematic, in the two-core CI run of d6043f6. At
 the lane's level codes the error slicer's kickback puts the even phase's
 offset with no mismatch beyond 1 mV in magnitude at tt, ss and ff, and
-brings the even phase's own untrimmed figure close to the 10 mV limit. The
-odd phase, whose summer carries no error slicer, holds the 1 mV bound. The
-residual is one trim step of the search at most for a monotonic DAC and a
-noiseless slicer, plus the DAC's own mismatch and the slicer's memory. No
-sample railed. With the trim DAC at code 0 on every summer the untrimmed
-figure rose from 8.35, 8.68 and 8.21 mV (two-core CI run of f6068d5, without
-the DAC and with the error slicer on every sample) and stays under its
-limit.
+brings the even phase's own untrimmed figure close to the 10 mV limit (runs
+outside the project's benches, not recorded here). The odd phase, whose
+summer carries no error slicer, holds the 1 mV bound. The residual is one
+trim step of the search at most for a monotonic DAC and a noiseless slicer,
+plus the DAC's own mismatch and the slicer's memory. No sample railed. With
+the trim DAC at code 0 on every summer the untrimmed figure rose from 8.35,
+8.68 and 8.21 mV (two-core CI run of f6068d5, without the DAC and with the
+error slicer on every sample) and stays under its limit.
 
 Logic bench
 ~~~~~~~~~~~
